@@ -1,0 +1,10 @@
+.subckt tester_ref out vdd i=10u
+* source impedance of the tester
+iref vdd out {i}
+rref vdd out 100meg
+cref vdd out 0.5p
+.ends
+
+.subckt tester_logic in out vdd vss
+xbuf in vss vss vdd vdd out sky130_fd_sc_hd__buf_2
+.ends
