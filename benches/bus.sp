@@ -10,6 +10,8 @@ coolcolumn bus: settled bus voltage, dark against 20 uA
 .csparam t_fall={t_fall}
 .csparam t_stop={t_stop}
 
+.option method=gear
+
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}
 vtester vtester 0 {vdd}

@@ -5,6 +5,8 @@ coolcolumn thd: 10 uA plus 9 uA sine at 1 MHz sunk at the bus
 
 .param f0=1meg
 .csparam f0={f0}
+.option method=gear
+
 vdd vdd 0 {vdd}
 vtester vtester 0 {vdd}
 xiref iref vtester tester_ref i=10u

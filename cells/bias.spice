@@ -102,7 +102,8 @@ xpin1 vld vrefl vtail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=
 xpin2 vfl_amp vrefin vtail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnld1 vld vld vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnld2 vfl_amp vld vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* miller compensation with nulling resistor
+* miller capacitor on the gate side of the break
+* nulling resistor, about 9 kohm
 xcc vfl_gate vcz sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xrz vcz vrefl vss sky130_fd_pr__res_high_po_0p35 l=8.3
 

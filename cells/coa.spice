@@ -25,13 +25,22 @@ xtopc a vbpc topc vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 p
 
 * dominant pole, with a zero near the bus pole
 xcc az vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xrz a az vss sky130_fd_pr__res_high_po_0p69 l=16
+xrz a az vss sky130_fd_pr__res_high_po_0p69 l=18
 
 * class ab drive: two followers whose vgs differ by the gap between the gates
+* 60 and 30 uA in three units each, so the gate poles stay clear of the crossing at ff_cold
 xfolp vdd a gp vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xfolp2 vdd a gp vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xfolp3 vdd a gp vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xfolps gp vbnk vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xfolps2 gp vbnk vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xfolps3 gp vbnk vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xfoln vdd a gn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfoln2 vdd a gn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfoln3 vdd a gn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xfolns gn vbnk vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfolns2 gn vbnk vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfolns3 gn vbnk vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * pfet mirror, 48 um2 each for offset
 xpfb dpfb gp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58

@@ -16,8 +16,8 @@ xnphase4 phase4 phase3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=
 * lvt transmission gate, on at out = 0.85 V and 1.71 V
 xnsw out phase2 hold vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpsw out phase1 hold vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* dummies switch on after both main devices are off; widths trimmed
-* a little over half for the least pedestal change from 0.55 to 0.85 V
+* dummies close after both main devices open
+* widths trimmed for a flat pedestal
 xndm hold phase3 hold vss sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.15 ad=0.32 as=0.32 pd=2.78 ps=2.78
 xpdm hold phase4 hold vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 ad=0.7 as=0.7 pd=5.38 ps=5.38
 

@@ -99,13 +99,23 @@ def post(folder):
                           capture_output=True, text=True)
 
 
-PARAMS = "t_ramp = 0\nt0 = 0\nperiod = 100n\ntrack = 80n\nidd_ref = 230u\nvbus_ref = 0.6\n"
+PARAMS = ("t_ramp = 0\nt0 = 0\nperiod = 100n\ntrack = 80n\nidd_ref = 230u\nvbus_ref = 0.6\n"
+          "t_bright = 5.5u\nt_check = 5.88u\nout_ref = 0.85\n")
+
+
+def bright(t, supply, out_after=0.85):
+    # a 20 uA pixel from 5.5 us: more supply current, OUT steps up
+    after = t >= 5.5e-6
+    supply = np.where(after, supply + 20e-6, supply)
+    out = np.where(after, 0.55 + (out_after - 0.55) * (1 - np.exp(-(t - 5.5e-6) / 10e-9)), 0.55)
+    return supply, out
 
 
 def test_startup_post(tmp_path):
     t = uneven_time(6e-6, 7)
     supply, bus = record(t)
-    write_wrdata(tmp_path / "startup.dat", {"time": t, "idd": supply, "vbus": bus})
+    supply, out = bright(t, supply)
+    write_wrdata(tmp_path / "startup.dat", {"time": t, "idd": supply, "vbus": bus, "out": out})
     (tmp_path / "params.txt").write_text(PARAMS)
     done = post(tmp_path)
     assert done.returncode == 0, done.stderr
@@ -115,24 +125,43 @@ def test_startup_post(tmp_path):
 
 def test_startup_post_ramp_offset(tmp_path):
     t = uneven_time(6e-6, 8)
-    write_wrdata(tmp_path / "startup.dat", {"time": t, **dict(zip(["idd", "vbus"], record(t)))})
+    supply, bus = record(t)
+    supply, out = bright(t, supply)
+    write_wrdata(tmp_path / "startup.dat", {"time": t, "idd": supply, "vbus": bus, "out": out})
     (tmp_path / "params.txt").write_text(PARAMS.replace("t_ramp = 0", "t_ramp = -0.5u"))
     done = post(tmp_path)
     assert done.returncode == 0, done.stderr
     assert float(done.stdout.split("=")[1]) == pytest.approx(expected_start(1e-6, 0.5e-6) * 1e6 + 0.5, abs=1e-6)
 
 
-@pytest.mark.parametrize("damage", ["latched", "no_column", "no_key", "no_params", "nan", "short"])
+def test_startup_post_output_latched(tmp_path):
+    # supply and bus start, but a 20 uA pixel moves OUT only half way
+    t = uneven_time(6e-6, 10)
+    supply, bus = record(t)
+    supply, out = bright(t, supply, out_after=0.70)
+    write_wrdata(tmp_path / "startup.dat", {"time": t, "idd": supply, "vbus": bus, "out": out})
+    (tmp_path / "params.txt").write_text(PARAMS)
+    done = post(tmp_path)
+    assert done.returncode != 0 and done.stdout == "" and "wrong state" in done.stderr
+
+
+@pytest.mark.parametrize("damage", ["latched", "no_column", "no_out", "no_key", "no_params", "nan", "short", "order"])
 def test_startup_post_bad_inputs(tmp_path, damage):
     t = uneven_time(6e-6 if damage != "short" else 0.05e-6, 9)
     supply, bus = record(t, wrong=0.8 if damage == "latched" else 1.0)
-    columns = {"time": t, "idd": supply, "vbus": bus}
+    supply, out = bright(t, supply)
+    columns = {"time": t, "idd": supply, "vbus": bus, "out": out}
+    if damage == "no_out":
+        del columns["out"]
     if damage == "no_column":
         del columns["vbus"]
     if damage == "nan":
         columns["idd"][500] = np.nan
     write_wrdata(tmp_path / "startup.dat", columns)
     if damage != "no_params":
-        (tmp_path / "params.txt").write_text(PARAMS.replace("idd_ref = 230u\n", "") if damage == "no_key" else PARAMS)
+        text = PARAMS.replace("idd_ref = 230u\n", "") if damage == "no_key" else PARAMS
+        if damage == "order":
+            text = text.replace("t_check = 5.88u", "t_check = 5.4u")
+        (tmp_path / "params.txt").write_text(text)
     done = post(tmp_path)
     assert done.returncode != 0 and done.stdout == "" and done.stderr.startswith("error: startup")

@@ -3,6 +3,9 @@
 iref vdd out {i}
 rref vdd out 100meg
 cref vdd out 0.5p
+* compliance, out stays below vdd + 0.3 V while the load is off
+dcompliance out vdd compliance_model
+.model compliance_model d is=1e-15 n=0.5
 .ends
 
 .subckt tester_logic in out vdd vss

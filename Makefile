@@ -1,0 +1,32 @@
+CONFIG := signoff/coolcolumn.toml
+BENCH ?= settle
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: all test sim readout smoke clean
+
+all: build/sequencer.spice
+
+build/sequencer.v: rtl/sequencer.sv scripts/synth.tcl
+	mkdir -p build
+	TMPDIR=/tmp yosys -q -l build/sequencer_synth.log -c scripts/synth.tcl
+
+build/sequencer.spice: build/sequencer.v scripts/spice_netlist.py
+	$(PYTHON) scripts/spice_netlist.py build/sequencer.v -o $@ --ports "clk rst_n test row_sel_in row_sel dac_code track"
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+
+sim: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+readout: all
+	signoff sim $(CONFIG) readout --corner tt
+	$(PYTHON) scripts/held_values.py build/signoff/coolcolumn.sim.readout/spec/readout/tt
+
+smoke: all
+	cd tests && ngspice -b sequencer_smoke.sp
+
+clean:
+	rm -rf build

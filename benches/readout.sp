@@ -1,0 +1,86 @@
+coolcolumn readout: a pixel sequence at 10 MHz against the same pixels after a long settle
+.include cells/column.spice
+.include benches/models/bus_ladder.spice
+.include benches/models/photodiode.spice
+.include benches/models/tester.spice
+.include benches/models/column_load.spice
+
+* u is the time each pixel stays selected: one period, then two for the reference
+.param u=100n t_stop=840n
+* the default reltol leaves 0.6 mv of charge error in the pedestal
+.option method=gear reltol=1e-4
+
+vdd vdd 0 {vdd}
+vddd vddd 0 {vddd}
+vtester vtester 0 {vddd}
+xiref iref vtester tester_ref i=10u
+xitref itref vtester tester_ref i=2.5u
+
+* 100 mhz clock; reset released between edges, so the first period starts at 35 ns
+vclk clk_in 0 pulse(0 {vddd} 5n 0.2n 0.2n 4.8n 10n)
+vrst rst_in 0 pwl(0 0 30n 0 30.2n {vddd})
+xdclk clk_in clk vtester 0 tester_logic
+xdrst rst_in rst_n vtester 0 tester_logic
+
+* rows 0 1 0 3 2 0 1 2: dark, 20 uA, dark, 20 uA, 10 uA, dark, 20 uA, 10 uA
+* each change 50 ns into the period before it takes effect
+vrow0 row0_in 0 pwl(0 {vddd}
++ {1*u-15n} {vddd} {1*u-14.8n} 0
++ {2*u-15n} 0 {2*u-14.8n} {vddd}
++ {3*u-15n} {vddd} {3*u-14.8n} 0
++ {4*u-15n} 0 {4*u-14.8n} 0
++ {5*u-15n} 0 {5*u-14.8n} {vddd}
++ {6*u-15n} {vddd} {6*u-14.8n} 0
++ {7*u-15n} 0 {7*u-14.8n} 0)
+vrow1 row1_in 0 pwl(0 0
++ {1*u-15n} 0 {1*u-14.8n} {vddd}
++ {2*u-15n} {vddd} {2*u-14.8n} 0
++ {3*u-15n} 0 {3*u-14.8n} 0
++ {4*u-15n} 0 {4*u-14.8n} 0
++ {5*u-15n} 0 {5*u-14.8n} 0
++ {6*u-15n} 0 {6*u-14.8n} {vddd}
++ {7*u-15n} {vddd} {7*u-14.8n} 0)
+vrow2 row2_in 0 pwl(0 0
++ {1*u-15n} 0 {1*u-14.8n} 0
++ {2*u-15n} 0 {2*u-14.8n} 0
++ {3*u-15n} 0 {3*u-14.8n} 0
++ {4*u-15n} 0 {4*u-14.8n} {vddd}
++ {5*u-15n} {vddd} {5*u-14.8n} 0
++ {6*u-15n} 0 {6*u-14.8n} 0
++ {7*u-15n} 0 {7*u-14.8n} {vddd})
+vrow3 row3_in 0 pwl(0 0
++ {1*u-15n} 0 {1*u-14.8n} 0
++ {2*u-15n} 0 {2*u-14.8n} 0
++ {3*u-15n} 0 {3*u-14.8n} {vddd}
++ {4*u-15n} {vddd} {4*u-14.8n} 0
++ {5*u-15n} 0 {5*u-14.8n} 0
++ {6*u-15n} 0 {6*u-14.8n} 0
++ {7*u-15n} 0 {7*u-14.8n} 0)
+xdrow0 row0_in row_sel_in0 vtester 0 tester_logic
+xdrow1 row1_in row_sel_in1 vtester 0 tester_logic
+xdrow2 row2_in row_sel_in2 vtester 0 tester_logic
+xdrow3 row3_in row_sel_in3 vtester 0 tester_logic
+
+xsequencer clk rst_n 0 row_sel_in0 row_sel_in1 row_sel_in2 row_sel_in3 row0 row1 row2 row3 code0 code1 code2 track vddd 0 sequencer
+xcolumn bus out hold track code0 code1 code2 iref itref vdd 0 column
+xload bus row0 row1 row2 row3 vtester 0 column_load
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.1n 840n 0 0.5n
+let hold = v(hold)
+wrdata readout.dat hold
+alterparam u = 200n
+reset
+tran 0.1n 1640n 0 0.5n
+let hold = v(hold)
+wrdata readout_ref.dat hold
+* held 3 ns before the next period starts
+echo t_sample = 132n > params.txt
+echo period = 100n >> params.txt
+echo count = 8 >> params.txt
+echo ref_t_sample = 232n >> params.txt
+echo ref_period = 200n >> params.txt
+.endc
+.end

@@ -1,0 +1,31 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure import MeasureError
+from measure.waves import param, read_params, read_wrdata, real_column, sample
+
+
+def held(folder, name, start, period, count):
+    data = read_wrdata(folder / name)
+    return sample(real_column(data, "time"), real_column(data, "hold"), [start + k * period for k in range(count)])
+
+
+def main(folder):
+    folder = Path(folder)
+    params = read_params(folder / "params.txt")
+    count = int(param(params, "count"))
+    values = held(folder, "readout.dat", param(params, "t_sample"), param(params, "period"), count)
+    references = held(folder, "readout_ref.dat", param(params, "ref_t_sample"), param(params, "ref_period"), count)
+    print("period  held (V)   settled (V)  error (mV)")
+    for index, (value, reference) in enumerate(zip(values, references)):
+        print(f"{index:6d}  {value:.6f}   {reference:.6f}     {(value - reference) * 1e3:+.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1])
+    except (MeasureError, IndexError) as error:
+        print(f"error: held values: {error}", file=sys.stderr)
+        sys.exit(1)
