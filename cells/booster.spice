@@ -7,7 +7,7 @@ xref side ref tail vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.5 ad=5.8 as=5.8 pd=4
 xtail tailc vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xtailc tail vbnc tailc vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* poly loads of 28 kohm, gain near 8 at every corner
+* poly loads of 28 kohm, gain about 8
 xrout vdd out vss sky130_fd_pr__res_high_po_0p69 l=56
 xrside vdd side vss sky130_fd_pr__res_high_po_0p69 l=56
 

@@ -276,7 +276,10 @@ at ff_cold, and 2.00 pF.
 
 ``photodiode_bright pd vdd vss`` (parameter ``i``, 20 uA by default) holds
 a replica of the pixel's readout and select devices at 0.6 V with an ideal
-current ``i`` and finds the gate level with a bench servo. That level
+current ``i`` and finds the gate level with a bench servo. The servo's
+output is bounded to 0 to 1.8 V and its loop is slowed by a 10 nF replica
+capacitor: unbounded, it found an operating point at 10.3 V with the
+supplies at 0 V (see Design failures). That level
 drives ``pd`` through 10 kOhm, and a sky130_fd_pr__diode_pw2nd_05v5 of
 100 um2 gives the node about 0.1 pF. ``photodiode_dark pd vss`` holds pd at
 0 V through the same 10 kOhm and diode. The replica current returns to

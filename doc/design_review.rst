@@ -24,10 +24,11 @@ Findings on the plan
        devices changes 1.5 to 4.7 times over the swing, the loop bandwidth with it, and THD lands at
        -30 to -45 dB
      - high
-     - 5 uA quiescent current; the pfet and nfet gates are driven by two followers from one node, so
-       the nfet turns off as the pfet takes the full current and the summed gm stays nearly flat
-     - thd row at every corner; loop bench prints the unity-gain frequency at 0, 1, 10 and 20 uA and
-       their ratio
+     - about 4.5 uA quiescent current at tt; the pfet and nfet gates are driven by two followers from
+       one node, so the nfet turns off as the pfet takes the full current. The quiescent current
+       follows the supply (1.6 uA at ss_cold), so the fix holds at three corners only
+     - thd row at every corner, pending at ss_cold (-37.9 dB); loop bench prints the unity-gain
+       frequency at 0, 1, 10 and 20 uA and their ratio
    * - The step to dark was never measured
      - 20 uA to dark settles at the dark bandwidth, 74 to 162 ns at tt if the dark gm is low
      - high
@@ -39,7 +40,7 @@ Findings on the plan
      - high
      - pfet_01v8 and nfet_01v8 mirrors of 48 and 16 um2; the bus sink and the node A source are copies
        of one local reference, 192 and 512 um2 a device
-     - offset_sigma row; gain_sigma stretch row
+     - offset_sigma row, pending at ff_cold (104 nA); gain_sigma stretch row; Offset budget
    * - Node A reaches VDD when dark at fast and hot corners
      - ff, 85 C, 1.71 V: a low-threshold source into node A drops out
      - high at the crossing
@@ -132,6 +133,8 @@ Cases raised afterwards
 
 The class AB driver differs from the plan: the plan held V_SG,P + V_GS,N through replicas referred to
 each rail, and the column uses two followers of fixed current from node A instead, since a floating
-class AB pair fed at one node put a zero near 3 MHz into the pfet path (see ``doc/failures.rst``).
-The quiescent current therefore moves with supply and corner. This change has not been reviewed as
-the plan was.
+class AB pair fed at one node put a zero near 3 MHz into the pfet path (see Design failures). The
+quiescent current therefore moves with supply and corner, from 1.6 uA at ss_cold to 6.5 uA at
+ff_cold, and the two rows still pending at a corner (THD at ss_cold, offset at ff_cold) follow from
+it. The booster also differs: its output level is set by a replica rather than by diode loads (see
+Design failures). Neither change has been reviewed as the plan was.

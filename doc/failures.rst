@@ -18,7 +18,7 @@ gm/C near 3 MHz and turns resistive above it: the loop gain flattened near 2 fro
 
 Fix: node A drives both gates through two nfet followers whose gate-source voltages differ by the gap
 between the nfet and pfet gate levels. The quiescent current is no longer held by replicas, so it
-moves with corner and supply (see ``doc/design_review.rst``).
+moves with corner and supply (see Design review).
 
 Bus pole inside the main loop
 -----------------------------
@@ -26,9 +26,9 @@ Bus pole inside the main loop
 With the followers, the main loop reached 28 degrees at 31 MHz. The booster raises the input
 conductance only to about 0.8 mS, so the 2 pF bus puts a pole near 60 MHz.
 
-Fix: a 8 kOhm poly resistor (res_high_po, 0.69 um wide, 16 um long) in series with the compensation
-capacitor puts a zero near the bus pole; the loop now has 61 to 64 degrees at 24 to 28 MHz, and the
-booster loop 52 to 57 degrees.
+Fix: a poly resistor (res_high_po, 0.69 um wide) in series with the compensation capacitor puts a
+zero near the bus pole. With 8 kOhm (16 um) the loop had 61 to 64 degrees at 24 to 28 MHz at tt; the
+resistor is now 18 um long (about 8.7 kOhm, see Loop margin at ff_cold).
 
 Slow tail from the bias lines
 -----------------------------
@@ -66,3 +66,106 @@ Cause: trapezoidal integration rings on the fast buffer edge into the select gat
 
 Fix: every transient bench runs with ``.option method=gear``; the off current is then 1.5 pA, as
 with an ideal edge.
+
+Booster output level at ss_cold
+-------------------------------
+
+At ss_cold the output rang for more than 150 ns after each step, so settling could not be measured,
+and THD was -38 dB. The booster loop had 7.7 to 19 degrees at 64 to 74 MHz (aux bench), against 52 to
+57 at tt.
+
+Cause: the booster's diode loads fixed its output level at VDD minus the diode's V_SG, while M1 needs
+its gate at VBUS plus its own V_GS. The two move apart over corners: at ss_cold the output diode had
+0.39 V where its partner had 0.69 V, the pair was far from balance with the bus 44 mV below VBUS,
+and the diode current nearly vanished, so the booster gain rose from 2.6 to 11.
+
+Fix: poly loads of 28 kOhm give a gain of about 8 set by a gm and a resistor, not by a diode
+current, and an nfet sink on the
+output takes whatever current the load carries beyond the pair. The sink's gate (``level``) comes
+from a quarter-size replica of the booster and M1 whose bus node an integrator holds at VBUS, so the
+servo is outside the signal path and adds no tail to a step. The booster loop now has 66 to 85
+degrees, and the bus sits within 8 mV of VBUS at tt, ss_cold and ff_cold (operating points).
+
+Tried first, and dropped:
+
+- bleed currents copied from the tail's own line: 9.3 degrees at ss_cold, no change
+- an lvt M1: 28 degrees at ss_cold, and at ff_cold the booster gain fell below 1
+- a mirror load with a series RC for the gain: margins of 54 to 78 degrees, but the closed loop kept a
+  pole at the RC zero near 6 MHz and settling at ss_hot took 145 ns
+- the integrator acting on the main booster itself: a 100 ns tail, settling 115 ns at ff_cold
+
+Loop margin at ff_cold
+----------------------
+
+The main loop had 48.2 degrees at 28.6 to 33.1 MHz at ff_cold, against 61.8 at tt.
+
+Cause: the class AB quiescent current rises with supply (6.5 uA at ff_cold against 4.5 at tt), which
+raises the crossing, and at 31 MHz the follower into the pfet mirror gates (about 0.6 pF) already cost
+12 degrees. A 23% larger compensation capacitor gave 57.3 degrees but 81.6 ns of settling at ss_hot.
+
+Fix: each follower is three units (60 uA into the pfet gates, 30 uA into the nfet gates) and the
+zero resistor is 18 um long. With the booster above, the loop has 58.1 degrees at ff_cold and
+settling at ss_hot is 73.5 ns.
+
+Charge error in the sampled value
+---------------------------------
+
+The readout bench gave 0.228% at tt. OUT agreed with the reference run to 0.1 mV at every sample,
+but the held values were off by up to 0.69 mV, and the pedestal of one dark pixel read -0.33 mV in one
+period and +0.27 mV in another.
+
+Cause: at ngspice's default reltol of 1e-3 the charge that the switch injects is integrated with an
+error that depends on the time steps near the edge. This is a bench failure, not a circuit one.
+
+Fix: the readout bench runs with reltol=1e-4. The pedestals are then 0.26 mV dark and 0.86 mV at
+20 uA in both runs, and the readout error is 0.040%.
+
+Start-up bench started from a dead supply
+-----------------------------------------
+
+The start-up bench did not finish at tt within an hour, and its reference run showed the bus at
+1.735 V.
+
+Cause: the reference run was meant to start from the operating point, but its supply began at 0 V
+and stepped up in 1 ps. The photodiode model's servo, an ideal high-gain source, then had an
+operating point with the pixel gate at 10.3 V, which pulled the bus away. The start-up run used
+``uic`` and stalled in the first nanoseconds.
+
+Fix: the reference run starts with both supplies at their full value, from the operating point, and
+the start-up run from the operating point with both supplies at 0 V. The photodiode servo's output is
+bounded to 0 to 1.8 V and its loop slowed by a 10 nF replica capacitor. Start-up then takes 1.335 to
+1.435 us from the 1 us ramp at the four corners. A 1 ns supply step was also run outside CI at tt,
+ss_cold and ff_cold, and each period from the first one after reset met the start-up criterion.
+
+Open: THD at ss_cold
+--------------------
+
+THD is -37.9 dB at ss_cold against -53.8 to -56.2 dB at the other corners, so the row stays pending.
+The error is second harmonic, and the output leads or lags by about 0.14 uA near 4.5 uA on the rising
+and falling slopes: a loop delay that changes with the current. At ss_cold the class AB quiescent
+current is 1.6 uA and the unity-gain frequency ranges from 10.8 MHz dark to 20 MHz, a ratio of 0.54.
+
+Attempts, all run at ss_cold:
+
+- the booster rework above: -37.9 dB
+- a replica servo that held the quiescent current at 5 uA: -43.7 dB, with 1.3 mA of supply at
+  ss_cold, 104 ns settling there and 54.1 degrees at ff_cold
+- 10 kOhm degeneration of the nfet mirror: -37.1 dB
+
+A driver whose quiescent current does not follow the supply, as the plan intended, is still needed.
+
+Open: offset at ff_cold
+-----------------------
+
+The offset sigma is 104 nA at ff_cold (30 samples) against 65 to 84 nA at the other corners. The nfet
+mirror (16 um2 a device) carries most of it, and its gm at 6.5 uA is 57 uS at ff_cold.
+
+Attempts:
+
+- nfet mirror W 6 L 6: lower offset, but 49.8 degrees at ff_cold
+- 10 kOhm degeneration of the nfet mirror: 91.7 nA at ff_cold, but settling at ss_cold reached 79.4 ns
+  and the unity-gain ratio fell to 0.43
+- 5 kOhm degeneration: 96.5 nA at ff_cold, settling 81.6 ns at ss_hot
+- quiescent current held at 5 uA by a replica servo: 102 nA at ff_cold
+
+Each was run with ``signoff sim`` on a copy of the project; none is in the circuit.

@@ -209,8 +209,13 @@ The references come from the circuit's normal operating point, not from the reco
 circuit that settles into a wrong state fails. It fails when the last period misses either
 reference, or when fewer than three good periods close the record.
 
-startup.py prints ``startup_us`` from ``t_ramp`` to that period's start. The deck takes
-``idd_ref`` and ``vbus_ref`` from a run of the same circuit started from its operating point.
+startup.py prints ``startup_us`` from ``t_ramp`` to that period's start, judged over the dark
+periods before ``t_bright``. The deck takes ``idd_ref``, ``vbus_ref`` and ``out_ref`` from a run
+of the same circuit that starts with the supplies at their full value, from its operating point;
+the start-up run starts from the operating point with both supplies at 0 V. After the dark
+periods a 20 uA pixel is selected, and the script fails unless OUT at ``t_check`` is within 3 mV
+(1% of full scale) of ``out_ref``, so a latched output stage that still draws a steady current
+is caught.
 
 Test sequence
 -------------
@@ -227,6 +232,8 @@ readout.py samples ``readout.dat`` at ``t_sample + k period`` and ``readout_ref.
 ``ref_t_sample + k ref_period`` for ``k`` = 0 to ``count - 1``. Full scale is the spread of the
 reference values, so the sequence holds a dark and a 20 uA pixel.
 ``worst_error_pct(held, reference, full_scale)`` is ``max |held - reference| / full_scale 100``.
+The readout deck runs with ``reltol=1e-4``: at the default, the charge that the switch injects at
+each hold varied by 0.6 mV with the time steps near the edge (see Design failures).
 
 Tests
 -----
