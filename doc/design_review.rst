@@ -40,7 +40,8 @@ Findings on the plan
      - high
      - pfet_01v8 and nfet_01v8 mirrors of 48 and 16 um2; the bus sink and the node A source are copies
        of one local reference, 192 and 512 um2 a device
-     - offset_sigma row, pending at ff_cold (104 nA); gain_sigma stretch row; Offset budget
+     - offset_sigma row (judged at tt); 104 nA at ff_cold in a run outside CI, on the pending list;
+       gain_sigma stretch row; Offset budget
    * - Node A reaches VDD when dark at fast and hot corners
      - ff, 85 C, 1.71 V: a low-threshold source into node A drops out
      - high at the crossing
@@ -135,6 +136,5 @@ The class AB driver differs from the plan: the plan held V_SG,P + V_GS,N through
 each rail, and the column uses two followers of fixed current from node A instead, since a floating
 class AB pair fed at one node put a zero near 3 MHz into the pfet path (see Design failures). The
 quiescent current therefore moves with supply and corner, from 1.6 uA at ss_cold to 6.5 uA at
-ff_cold, and the two rows still pending at a corner (THD at ss_cold, offset at ff_cold) follow from
-it. The booster also differs: its output level is set by a replica rather than by diode loads (see
+ff_cold, and the two misses at a corner (THD at ss_cold, offset at ff_cold) follow from it. The booster also differs: its output level is set by a replica rather than by diode loads (see
 Design failures). Neither change has been reviewed as the plan was.

@@ -157,8 +157,9 @@ A driver whose quiescent current does not follow the supply, as the plan intende
 Open: offset at ff_cold
 -----------------------
 
-The offset sigma is 104 nA at ff_cold (30 samples) against 65 to 84 nA at the other corners. The nfet
-mirror (16 um2 a device) carries most of it, and its gm at 6.5 uA is 57 uS at ff_cold.
+The offset sigma is 104 nA at ff_cold (30 samples, ``signoff sim`` outside CI, since sign-off judges
+mismatch at tt) against 65 to 84 nA at the other corners. The nfet mirror (16 um2 a device) is taken
+to carry most of it (see Offset budget), and its gm at 6.5 uA is 57 uS at ff_cold.
 
 Attempts:
 

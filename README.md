@@ -18,7 +18,28 @@ amplifiers.
 
 ## Results
 
-RESULTS
+Every figure below is from the schematic (with junction areas and estimated wire loads; nothing is
+extracted yet), made by `signoff run signoff/coolcolumn.toml` inside `.ci/run` on a clean clone of
+commit 776028c on 2026-12-24. Each entry is the worst value at that corner, over both edges, the four
+pixel currents or every loop, as the row asks. The offset at ff_cold comes from a separate
+`signoff sim signoff/coolcolumn.toml match --corner ff_cold --samples 30` of the same circuits,
+since sign-off judges mismatch at tt alone.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| settling to 0.1%, 20 uA step (ns) | at most 80 | 54.5 | 73.5 | 76.7 | 45.8 |
+| main loop phase margin (deg) | at least 55 | 67.7 | 72.0 | 79.2 | 58.1 |
+| auxiliary and booster loop margins (deg) | at least 45 | 55.4 | 58.6 | 62.0 | 51.6 |
+| start-up from a 1 us ramp (us) | at most 10 | 1.335 | 1.335 | 1.435 | 1.335 |
+| bus shift, 0 to 20 uA (mV) | at most 10 | 1.22 | 1.55 | 1.38 | 1.01 |
+| THD, 1 to 19 uA at 1 MHz (dB) | at most -50 | -54.6 | -56.2 | **-37.9, pending** | -53.8 |
+| offset sigma, 30 samples (nA) | at most 100 | 84.2 | | | **104, pending** (outside CI) |
+| gain error sigma, 30 samples (%), stretch | at most 0.5 | 0.45 | | | |
+| supply current, dark, DAC off (uA) | at most 400 | 290 | | | |
+| readout error at 10 MHz (% of full scale) | at most 0.1 | 0.040 | | | |
+| smallest test-mode step (LSB) | at least 0.5 | 0.978 | 0.975 | 0.978 | 0.976 |
+
+The model, the sequencer's own bench and its flow are not built yet, so their seven rows are pending.
 
 ## Use
 
@@ -37,7 +58,7 @@ make readout    # the column reading a pixel sequence at tt, with the held value
 runs one bench at one corner. CI (`.ci/run`) installs what it needs, runs `make test`, prints the
 pending list and fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`.
 
-CIWALL
+On this machine (8 cores) the whole of `.ci/run`, package installation included, took 432 s.
 
 ## Contents
 
@@ -54,7 +75,8 @@ CIWALL
 
 - The class AB driver is two followers of fixed current from node A, not a replica-held pair. Its
   quiescent current follows the supply: 1.6 uA at ss_cold, 4.5 uA at tt and 6.5 uA at ff_cold. The
-  THD row at ss_cold and the offset row at ff_cold miss for that reason and are pending.
+  THD row misses at ss_cold for that reason, and so does the offset at ff_cold (104 nA in a run
+  outside CI; sign-off judges mismatch at tt). Both are on the pending list.
 - The booster's output level is set by a sink whose gate comes from a quarter-size replica of the
   input stage, not by diode loads.
 - VBUS and the VREFL target are fractions of VDD (1/3 and 0.306), so they move with the supply.
