@@ -20,7 +20,7 @@ amplifiers.
 
 Every figure below is from the schematic (with junction areas and estimated wire loads; nothing is
 extracted yet), made by `signoff run signoff/coolcolumn.toml` inside `.ci/run` on a clean clone of
-commit 776028c on 2026-12-24. Each entry is the worst value at that corner, over both edges, the four
+commit 07d9950 on 2026-12-24, whose verdict was `SIGNOFF OPEN`. Each entry is the worst value at that corner, over both edges, the four
 pixel currents or every loop, as the row asks. The offset at ff_cold comes from a separate
 `signoff sim signoff/coolcolumn.toml match --corner ff_cold --samples 30` of the same circuits,
 since sign-off judges mismatch at tt alone.
@@ -58,7 +58,7 @@ make readout    # the column reading a pixel sequence at tt, with the held value
 runs one bench at one corner. CI (`.ci/run`) installs what it needs, runs `make test`, prints the
 pending list and fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`.
 
-On this machine (8 cores) the whole of `.ci/run`, package installation included, took 432 s.
+On this machine (8 cores) the whole of `.ci/run`, package installation included, took 509 s.
 
 ## Contents
 
