@@ -1,6 +1,7 @@
 import numpy as np
 
 from measure import MeasureError
+from measure.waves import real_column, sample
 
 
 def worst_error_pct(held, reference, full_scale):
@@ -12,3 +13,9 @@ def worst_error_pct(held, reference, full_scale):
     if not (np.isfinite(full_scale) and full_scale > 0):
         raise MeasureError(f"full scale {full_scale!r} is not positive")
     return np.max(np.abs(held - reference)) / full_scale * 100
+
+
+def held_values(data, first, period, count):
+    if not period > 0:
+        raise MeasureError(f"period {period!r} is not positive")
+    return sample(real_column(data, "time"), real_column(data, "hold"), first + period * np.arange(count))

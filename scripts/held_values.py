@@ -4,12 +4,12 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasureError
-from measure.waves import param, read_params, read_wrdata, real_column, sample
+from measure.readout import held_values
+from measure.waves import param, read_params, read_wrdata
 
 
 def held(folder, name, start, period, count):
-    data = read_wrdata(folder / name)
-    return sample(real_column(data, "time"), real_column(data, "hold"), [start + k * period for k in range(count)])
+    return held_values(read_wrdata(folder / name), start, period, count)
 
 
 def main(folder):

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError
-from measure.readout import worst_error_pct
+from measure.readout import held_values, worst_error_pct
 from measure.steps import min_step_lsb, nominal_lsb, wrap_residual_lsb
 from measure.waves import write_wrdata
 
@@ -63,6 +63,20 @@ def test_readout_worst_error():
 def test_readout_rejects(held, reference, scale):
     with pytest.raises(MeasureError):
         worst_error_pct(held, reference, scale)
+
+
+def test_held_values_sample_each_period():
+    t = np.linspace(0, 400e-9, 4001)
+    hold = np.floor(t / 100e-9) * 0.1
+    data = {"time": t, "hold": hold}
+    assert held_values(data, 97e-9, 100e-9, 4) == pytest.approx([0.0, 0.1, 0.2, 0.3])
+
+
+@pytest.mark.parametrize("period", [0.0, -100e-9])
+def test_held_values_reject_period(period):
+    data = {"time": np.linspace(0, 1e-6, 11), "hold": np.zeros(11)}
+    with pytest.raises(MeasureError):
+        held_values(data, 0.0, period, 3)
 
 
 def staircase(levels, first, period, stop, seed):

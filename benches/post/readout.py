@@ -7,14 +7,8 @@ import numpy as np
 
 from measure import MeasureError
 from measure.figures import main
-from measure.readout import worst_error_pct
-from measure.waves import param, read_params, read_wrdata, real_column, sample
-
-
-def held_values(data, first, period, count):
-    if not period > 0:
-        raise MeasureError(f"period {period!r} is not positive")
-    return sample(real_column(data, "time"), real_column(data, "hold"), first + period * np.arange(count))
+from measure.readout import held_values, worst_error_pct
+from measure.waves import param, read_params, read_wrdata
 
 
 def measure(folder, figures):
