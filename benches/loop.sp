@@ -1,4 +1,7 @@
 coolcolumn loop: main loop broken between in_force and in_sense, double injection
+.include cells/bias.spice
+.include cells/sample_hold.spice
+.include cells/test_dac.spice
 .include benches/models/bus_ladder.spice
 .include benches/models/tester.spice
 
