@@ -62,7 +62,7 @@ xdrow2 row2_in row_sel_in2 vtester 0 tester_logic
 xdrow3 row3_in row_sel_in3 vtester 0 tester_logic
 
 xsequencer clk rst_n 0 row_sel_in0 row_sel_in1 row_sel_in2 row_sel_in3 row0 row1 row2 row3 code0 code1 code2 track vddd 0 sequencer
-xcolumn bus out hold track code0 code1 code2 iref itref vdd 0 column
+xcolumn bus out hold vrefl track code0 code1 code2 iref itref vdd 0 column
 xload bus row0 row1 row2 row3 vtester 0 column_load
 
 .control

@@ -24,7 +24,7 @@ vrow1 row1_in 0 pwl(0 0 {t_rise} 0 {t_rise+0.2n} {vddd} {t_fall} {vddd} {t_fall+
 xdrive0 row0_in row0 vddd 0 tester_logic
 xdrive1 row1_in row1 vddd 0 tester_logic
 
-xcolumn bus out hold vddd 0 0 0 iref itref vdd 0 column
+xcolumn bus out hold vrefl vddd 0 0 0 iref itref vdd 0 column
 xload bus row0 row1 0 0 vtester 0 column_load
 
 .control

@@ -29,7 +29,7 @@ xdrow0 row0_in row_sel_in0 vtester 0 tester_logic
 xdrow1 row1_in row_sel_in1 vtester 0 tester_logic
 
 xsequencer clk rst_n 0 row_sel_in0 row_sel_in1 0 0 row0 row1 row2 row3 code0 code1 code2 track vddd 0 sequencer
-xcolumn bus out hold track code0 code1 code2 iref itref vdd 0 column
+xcolumn bus out hold vrefl track code0 code1 code2 iref itref vdd 0 column
 xload bus row0 row1 row2 row3 vtester 0 column_load
 
 .control

@@ -24,7 +24,7 @@ xdclk clk_in clk vtester 0 tester_logic
 xdrst rst_in rst_n vtester 0 tester_logic
 
 xsequencer clk rst_n 0 vtester 0 0 0 row0 row1 row2 row3 code0 code1 code2 track vddd 0 sequencer
-xcolumn bus out hold track code0 code1 code2 iref itref vdd 0 column
+xcolumn bus out hold vrefl track code0 code1 code2 iref itref vdd 0 column
 xload bus row0 row1 row2 row3 vtester 0 column_load
 
 .control

@@ -25,7 +25,7 @@ xdtest test_in test vtester 0 tester_logic
 
 * row 1 (20 uA) is requested and must stay deselected in test mode
 xsequencer clk rst_n test 0 vtester 0 0 row0 row1 row2 row3 code0 code1 code2 track vddd 0 sequencer
-xcolumn bus out hold track code0 code1 code2 iref itref vdd 0 column
+xcolumn bus out hold vrefl track code0 code1 code2 iref itref vdd 0 column
 xload bus row0 row1 row2 row3 vtester 0 column_load
 
 .control

@@ -12,7 +12,7 @@ vtester vtester 0 {vdd}
 xiref iref vtester tester_ref i=10u
 xitref itref vtester tester_ref i=2.5u
 
-xcolumn bus out hold vdd 0 0 0 iref itref vdd 0 column
+xcolumn bus out hold vrefl vdd 0 0 0 iref itref vdd 0 column
 
 * the bench's sine sink behind a pixel-like source impedance
 xladder bus far 0 bus_ladder
