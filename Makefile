@@ -1,4 +1,5 @@
 CONFIG := signoff/coolcolumn.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= settle
 CORNER ?= tt
 PYTHON ?= python3
@@ -16,7 +17,7 @@ build/sequencer.spice: build/sequencer.v scripts/spice_netlist.py
 
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -6,7 +6,8 @@ coolcolumn readout: a pixel sequence at 10 MHz against the same pixels after a l
 .include benches/models/column_load.spice
 
 * u is the time each pixel stays selected: one period, then two for the reference
-.param u=100n t_stop=840n
+* the reference stops after the fifth pixel, by which every row has settled once
+.param u=100n
 * the default reltol leaves 0.6 mv of charge error in the pedestal
 .option method=gear reltol=1e-4
 
@@ -66,6 +67,7 @@ xcolumn bus out hold vrefl track code0 code1 code2 iref itref vdd 0 column
 xload bus row0 row1 row2 row3 vtester 0 column_load
 
 .control
+save hold
 set wr_singlescale
 set wr_vecnames
 tran 0.1n 840n 0 0.5n
@@ -73,13 +75,14 @@ let hold = v(hold)
 wrdata readout.dat hold
 alterparam u = 200n
 reset
-tran 0.1n 1640n 0 0.5n
+tran 0.1n 1040n 0 0.5n
 let hold = v(hold)
 wrdata readout_ref.dat hold
 * held 3 ns before the next period starts
 echo t_sample = 132n > params.txt
 echo period = 100n >> params.txt
-echo count = 8 >> params.txt
+echo rows = 0 1 0 3 2 0 1 2 >> params.txt
+echo ref_rows = 0 1 0 3 2 >> params.txt
 echo ref_t_sample = 232n >> params.txt
 echo ref_period = 200n >> params.txt
 .endc

@@ -91,8 +91,8 @@ Bench inputs
      - ``t_sample`` (held sample of the first code 0), ``period``, s
      - ``min_step_lsb``, ``wrap_residual_lsb``
    * - readout.py
-     - ``readout.dat``: ``time``, ``hold`` (the sequence at 10 MHz); ``readout_ref.dat``: ``time``, ``hold`` (the same pixels, each after a long settle)
-     - ``t_sample``, ``period``, ``count``, ``ref_t_sample``, ``ref_period``
+     - ``readout.dat``: ``time``, ``hold`` (the sequence at 10 MHz); ``readout_ref.dat``: ``time``, ``hold`` (the rows, each after a long settle)
+     - ``t_sample``, ``period``, ``rows`` (the row read in each period), ``ref_t_sample``, ``ref_period``, ``ref_rows``
      - ``error_pct``
 
 Other columns in a file are ignored.
@@ -228,9 +228,12 @@ code 0 after the wrap. With ``LSB = (h_7 - h_0) / 7``,
 Readout
 -------
 
-readout.py samples ``readout.dat`` at ``t_sample + k period`` and ``readout_ref.dat`` at
-``ref_t_sample + k ref_period`` for ``k`` = 0 to ``count - 1``. Full scale is the spread of the
-reference values, so the sequence holds a dark and a 20 uA pixel.
+readout.py samples ``readout.dat`` at ``t_sample + k period`` for each entry of ``rows`` and
+``readout_ref.dat`` at ``ref_t_sample + k ref_period`` for each entry of ``ref_rows``. Each pixel is
+compared with the last settled read of its own row (for a dark pixel, the one after a bright pixel,
+as in a sequence), and a row that is read but never settled fails. The reference run stops once every
+row has settled (five pixels of 200 ns), which took the deck from 314 s to 241 s at tt. Full scale is the spread of the reference values, so the sequence holds a dark
+and a 20 uA pixel.
 ``worst_error_pct(held, reference, full_scale)`` is ``max |held - reference| / full_scale 100``.
 The readout deck runs with ``reltol=1e-4``: at the default, the charge that the switch injects at
 each hold varied by 0.6 mV with the time steps near the edge (see Design failures).

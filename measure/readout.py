@@ -19,3 +19,15 @@ def held_values(data, first, period, count):
     if not period > 0:
         raise MeasureError(f"period {period!r} is not positive")
     return sample(real_column(data, "time"), real_column(data, "hold"), first + period * np.arange(count))
+
+
+def settled_for_rows(rows, reference_rows, reference):
+    # each pixel against the last settled read of its own row
+    reference = np.asarray(reference, dtype=float)
+    if len(reference_rows) != len(reference) or len(rows) == 0:
+        raise MeasureError(f"{len(reference)} settled values for {len(reference_rows)} settled rows, {len(rows)} rows read")
+    last = {row: index for index, row in enumerate(reference_rows)}
+    missing = sorted(set(rows) - set(last))
+    if missing:
+        raise MeasureError(f"row {missing[0]} is read but never settled in the reference run")
+    return reference[[last[row] for row in rows]]

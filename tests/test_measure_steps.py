@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError
-from measure.readout import held_values, worst_error_pct
+from measure.readout import held_values, settled_for_rows, worst_error_pct
 from measure.steps import min_step_lsb, nominal_lsb, wrap_residual_lsb
 from measure.waves import write_wrdata
 
@@ -133,9 +133,10 @@ def readout_case(folder, errors, seed=3):
     pixels = np.array([0.0, 20e-6, 0.0, 20e-6, 10e-6, 0.0]) * 15e3 + 0.55
     t, y = staircase(pixels + errors, 95e-9, 100e-9, 0.7e-6, seed)
     write_wrdata(folder / "readout.dat", {"time": t, "hold": y})
-    t, y = staircase(pixels, 900e-9, 1e-6, 6.1e-6, seed + 1)
+    t, y = staircase(pixels[:5], 900e-9, 1e-6, 5.1e-6, seed + 1)
     write_wrdata(folder / "readout_ref.dat", {"time": t, "hold": y})
-    (folder / "params.txt").write_text("t_sample = 95n\nperiod = 100n\ncount = 6\nref_t_sample = 900n\nref_period = 1u\n")
+    (folder / "params.txt").write_text("t_sample = 95n\nperiod = 100n\nrows = 0 1 0 3 2 0\nref_rows = 0 1 0 3 2\n"
+                                       "ref_t_sample = 900n\nref_period = 1u\n")
 
 
 @pytest.mark.parametrize("errors", [np.array([0, 1e-4, 0, -2e-4, 0, 0]), np.array([0, -2e-4, 0, 1e-4, 0, 0])])
@@ -146,7 +147,7 @@ def test_readout_post(tmp_path, errors):
     assert figures(done) == {"error_pct": pytest.approx(2e-4 / 0.3 * 100, rel=1e-6)}
 
 
-@pytest.mark.parametrize("damage", ["no_reference", "no_data", "no_column", "no_key", "garbled", "count", "short", "flat"])
+@pytest.mark.parametrize("damage", ["no_reference", "no_data", "no_column", "no_key", "garbled", "unsettled_row", "short", "flat"])
 def test_readout_post_bad_inputs(tmp_path, damage):
     readout_case(tmp_path, np.zeros(6))
     if damage == "no_reference":
@@ -161,12 +162,31 @@ def test_readout_post_bad_inputs(tmp_path, damage):
         lines = (tmp_path / "readout.dat").read_text().splitlines()
         lines[200] = lines[200].replace(" ", " - ", 2)
         (tmp_path / "readout.dat").write_text("\n".join(lines))
-    elif damage == "count":
-        (tmp_path / "params.txt").write_text((tmp_path / "params.txt").read_text().replace("count = 6", "count = 2.5"))
+    elif damage == "unsettled_row":
+        (tmp_path / "params.txt").write_text((tmp_path / "params.txt").read_text().replace("rows = 0 1 0 3 2 0", "rows = 0 1 0 3 2 7"))
     elif damage == "short":
-        (tmp_path / "params.txt").write_text((tmp_path / "params.txt").read_text().replace("count = 6", "count = 8"))
+        (tmp_path / "params.txt").write_text((tmp_path / "params.txt").read_text().replace("rows = 0 1 0 3 2 0", "rows = 0 1 0 3 2 0 1 2"))
     elif damage == "flat":
-        t = np.linspace(0, 7e-6, 7001)
+        t = np.linspace(0, 6e-6, 6001)
         write_wrdata(tmp_path / "readout_ref.dat", {"time": t, "hold": np.full_like(t, 0.55)})
     done = post(tmp_path, "readout")
     assert done.returncode != 0 and done.stdout == "" and done.stderr.startswith("error: readout")
+
+
+def test_settled_for_rows_maps_each_row():
+    settled = np.array([0.55, 0.85, 0.5502, 0.849, 0.7])
+    rows = ["0", "1", "0", "3", "2", "0", "1", "2"]
+    assert settled_for_rows(rows, ["0", "1", "0", "3", "2"], settled) == pytest.approx(
+        [0.5502, 0.85, 0.5502, 0.849, 0.7, 0.5502, 0.85, 0.7])
+    assert settled_for_rows(rows[::-1], ["2", "3", "0", "1", "0"], settled[::-1]) == pytest.approx(
+        [0.7, 0.85, 0.55, 0.7, 0.849, 0.55, 0.85, 0.55])
+
+
+@pytest.mark.parametrize("rows, reference_rows, settled", [
+    (["0", "4"], ["0", "1"], [0.55, 0.85]),
+    (["0", "1"], ["0", "1", "2"], [0.55, 0.85]),
+    ([], ["0"], [0.55]),
+])
+def test_settled_for_rows_rejects(rows, reference_rows, settled):
+    with pytest.raises(MeasureError):
+        settled_for_rows(rows, reference_rows, settled)
