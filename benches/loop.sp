@@ -36,14 +36,14 @@ foreach current 0 1 10 20
   alterparam acv = 1
   alterparam aci = 0
   reset
-  ac dec 20 1 10g
+  ac dec 20 1 1g
   let vreturn = v(return)
   let vforward = v(forward)
   wrdata loop_v_{$current}.dat vreturn vforward
   alterparam acv = 0
   alterparam aci = 1
   reset
-  ac dec 20 1 10g
+  ac dec 20 1 1g
   let ireturn = i(vinj)
   let iforward = i(vsense)
   wrdata loop_i_{$current}.dat ireturn iforward

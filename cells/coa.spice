@@ -1,57 +1,124 @@
 .subckt coa in_sense in_force out bst_out m1_gate auxp_out casp_gate auxn_out casn_gate vbn vbnc vbp vbpc vbus vdd vss
 * input: boosted common gate
-xm1 a m1_gate in_sense vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbst in_sense vbus bst_out vbn vbnc vbp vdd vss booster
+xm1 a m1_gate in_sense vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbst in_sense vbus bst_out vbn vbnc vbpk vdd vss booster
+
+* bus clamp on in_sense
 
 * local 10 uA reference: the bus sink and the node a source are both copies of it
 xrefs refsc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xrefsc nref vbpc refsc vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xnref nrefc nref vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xnrefc nref vbnc nrefc vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* 768 um2 each for offset
+xnref nrefc nref vss vss sky130_fd_pr__nfet_01v8 w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xnrefc nref vbnc nrefc vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
-* bus sink 10 uA, 192 um2 for offset
-xsink sinkc nref vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xsinkc in_sense vbnc sinkc vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* bus sink 10 uA
+xsink sinkc nref vss vss sky130_fd_pr__nfet_01v8 w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xsinkc in_sense vbnc sinkc vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
-* pfet diode fed by a third copy
-xnp nptc nref vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xnpc pref vbnc nptc vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xpref prefc pref vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=8 ad=18.56 as=18.56 pd=129.16 ps=129.16
-xprefc pref vbpc prefc vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=129.16 ps=129.16
+* pfet diode fed by a third copy, 2048 um2
+xnp nptc nref vss vss sky130_fd_pr__nfet_01v8 w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xnpc pref vbnc nptc vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpref prefc pref vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=16 ad=37.12 as=37.12 pd=256.58 ps=256.58
+xprefc pref vbpc prefc vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=0.5 ad=37.12 as=37.12 pd=256.58 ps=256.58
 
-* node a: 10 uA in, all of it to m1, 512 um2 for offset
-xtop topc pref vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=8 ad=18.56 as=18.56 pd=129.16 ps=129.16
-xtopc a vbpc topc vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=129.16 ps=129.16
+* node a: 10 uA in, all of it to m1
+xtop topc pref vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=16 ad=37.12 as=37.12 pd=256.58 ps=256.58
+xtopc a vbpc topc vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
-* dominant pole, with a zero near the bus pole
-xcc az vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xrz a az vss sky130_fd_pr__res_high_po_0p69 l=18
+* dominant pole, its zero on the pfet transit pole
+xcc az vss sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xrz a az vss sky130_fd_pr__res_high_po_0p69 l=36
 
-* class ab drive: two followers whose vgs differ by the gap between the gates
-* 60 and 30 uA in three units each, so the gate poles stay clear of the crossing at ff_cold
-xfolp vdd a gp vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xfolp2 vdd a gp vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xfolp3 vdd a gp vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* node a clamp: a comparator turns a pfet on once a falls below its 26 uA level
+xacl a cmx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcma cmd a cmt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcmr cmx clr cmt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcmt cmt vbnk vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmd cmd cmd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmo cmx cmd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* its level: a quarter pfet mirror at 6.5 uA and a follower unit at its density
+xclp1 clpm cl1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xclp2 cl1 cl1 clpm vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcld clr clr cl1 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xcls clsc pref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xclsc clr vbpc clsc vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xclk clkc nref vss vss sky130_fd_pr__nfet_01v8 w=43.2 l=16 ad=12.528 as=12.528 pd=86.98 ps=86.98
+xclkc cl1 vbnc clkc vss sky130_fd_pr__nfet_01v8_lvt w=43.2 l=0.5 ad=12.528 as=12.528 pd=86.98 ps=86.98
+
+* class ab drive: two followers from node a
+* 60 uA in three units to the pfet gates
+xfolp vdd a gp vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xfolp2 vdd a gp vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xfolp3 vdd a gp vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* wide sinks, low vdsat, since gp falls low at 20 uA
 xfolps gp vbnk vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xfolps2 gp vbnk vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xfolps3 gp vbnk vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xfoln vdd a gn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xfoln2 vdd a gn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xfoln3 vdd a gn vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xfolns gn vbnk vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfolns2 gn vbnk vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfolns3 gn vbnk vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 30 uA in three units to the nfet gates through the gap resistor
+xfoln vdd a sn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfoln2 vdd a sn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfoln3 vdd a sn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfolns sn vbnk vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfolns2 sn vbnk vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfolns3 sn vbnk vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* gap: 0 to 6 uA up through 75 kohm, bypassed
+xrg1 gn rg1 vss sky130_fd_pr__res_high_po_0p69 l=52
+xrg2 rg1 rg2 vss sky130_fd_pr__res_high_po_0p69 l=52
+xrg3 rg2 sn vss sky130_fd_pr__res_high_po_0p69 l=52
+xcg1 gn sn sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcg2 gn sn sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcg3 gn sn sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcg4 gn sn sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcor1 gn ctl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcor2 gn ctl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcor3 gn ctl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* pfet mirror, 48 um2 each for offset
-xpfb dpfb gp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xpout dpout gp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* replica of the driver, one follower unit each and a third of the gap current
+xrfp vdd ra rgp vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xrfps rgp vbnk vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrfn vdd ra rsn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrfns rsn vbnk vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrrg1 rgn rrg1 vss sky130_fd_pr__res_high_po_0p69 l=52
+xrrg2 rrg1 rrg2 vss sky130_fd_pr__res_high_po_0p69 l=52
+xrrg3 rrg2 rrg3 vss sky130_fd_pr__res_high_po_0p69 l=52
+xrrg4 rrg3 rrg4 vss sky130_fd_pr__res_high_po_0p69 l=52
+xrrg5 rrg4 rrg5 vss sky130_fd_pr__res_high_po_0p69 l=52
+xrrg6 rrg5 rrg6 vss sky130_fd_pr__res_high_po_0p69 l=52
+xrrg7 rrg6 rrg7 vss sky130_fd_pr__res_high_po_0p69 l=52
+xrrg8 rrg7 rrg8 vss sky130_fd_pr__res_high_po_0p69 l=52
+xrrg9 rrg8 rsn vss sky130_fd_pr__res_high_po_0p69 l=52
+xrcor rgn ctl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* and of the mirrors at half scale, self-biased at balance
+xrp1 rpm rgp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrp2 rpd rgp rpm vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrpc ra vpcf rpd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrn1 rnm rgn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrn2 rnd rgn rnm vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrnc ra vncf rnd vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrac ra vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* integrator: replica current against a quarter of the local reference
+xip1 ipm rgp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xip2 ctl rgp ipm vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xin ctlc nref vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=16 ad=3.712 as=3.712 pd=26.18 ps=26.18
+xinc ctl vbnc ctlc vss sky130_fd_pr__nfet_01v8_lvt w=12.8 l=0.5 ad=3.712 as=3.712 pd=26.18 ps=26.18
+xic ctl vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* pfet mirror, two segments each, 48 um2
+xpfb1 pfbm gp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpfb2 dpfb gp pfbm vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpout1 poutm gp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xpout2 dpout gp poutm vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xpfbc in_force vpcf dpfb vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xpoutc out casp_gate dpout vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xauxp dpfb dpout auxp_out vbnk vbp vbpc vdd vss aux_p
 
-* nfet mirror, 16 um2 each
-xnfb dnfb gn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnout dnout gn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* nfet mirror, two segments each, 16 um2
+xnfb1 nfbm gn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnfb2 dnfb gn nfbm vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnout1 noutm gn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnout2 dnout gn noutm vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnfbc in_force vncf dnfb vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xnoutc out casn_gate dnout vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xauxn dnfb dnout auxn_out vbn vbnc vbpk vbpc vdd vss aux_n
