@@ -34,7 +34,7 @@ xrz a az vss sky130_fd_pr__res_high_po_0p69 l=36
 xacl a cmx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcma cmd a cmt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcmr cmx clr cmt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcmt cmt vbnk vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmt cmt vbnk vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcmd cmd cmd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmo cmx cmd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * its level: a quarter pfet mirror at 6.5 uA and a follower unit at its density
@@ -43,25 +43,24 @@ xclp2 cl1 cl1 clpm vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 p
 xcld clr clr cl1 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xcls clsc pref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xclsc clr vbpc clsc vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xclk clkc nref vss vss sky130_fd_pr__nfet_01v8 w=43.2 l=16 ad=12.528 as=12.528 pd=86.98 ps=86.98
-xclkc cl1 vbnc clkc vss sky130_fd_pr__nfet_01v8_lvt w=43.2 l=0.5 ad=12.528 as=12.528 pd=86.98 ps=86.98
+xclk cl1 nref vss vss sky130_fd_pr__nfet_01v8 w=43.2 l=16 ad=12.528 as=12.528 pd=86.98 ps=86.98
 
 * class ab drive: two followers from node a
 * 60 uA in three units to the pfet gates
 xfolp vdd a gp vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xfolp2 vdd a gp vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 xfolp3 vdd a gp vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-* wide sinks, low vdsat, since gp falls low at 20 uA
-xfolps gp vbnk vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xfolps2 gp vbnk vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xfolps3 gp vbnk vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* wide sinks at half density, low vdsat, since gp falls low at 20 uA
+xfolps gp vbnk vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xfolps2 gp vbnk vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xfolps3 gp vbnk vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * 30 uA in three units to the nfet gates through the gap resistor
 xfoln vdd a sn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xfoln2 vdd a sn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xfoln3 vdd a sn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfolns sn vbnk vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfolns2 sn vbnk vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfolns3 sn vbnk vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfolns sn vbnk vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xfolns2 sn vbnk vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xfolns3 sn vbnk vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * gap: 0 to 6 uA up through 75 kohm, bypassed
 xrg1 gn rg1 vss sky130_fd_pr__res_high_po_0p69 l=52
 xrg2 rg1 rg2 vss sky130_fd_pr__res_high_po_0p69 l=52
@@ -76,9 +75,9 @@ xcor3 gn ctl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=
 
 * replica of the driver, one follower unit each and a third of the gap current
 xrfp vdd ra rgp vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xrfps rgp vbnk vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrfps rgp vbnk vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xrfn vdd ra rsn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrfns rsn vbnk vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrfns rsn vbnk vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrrg1 rgn rrg1 vss sky130_fd_pr__res_high_po_0p69 l=52
 xrrg2 rrg1 rrg2 vss sky130_fd_pr__res_high_po_0p69 l=52
 xrrg3 rrg2 rrg3 vss sky130_fd_pr__res_high_po_0p69 l=52
@@ -91,8 +90,7 @@ xrrg9 rrg8 rsn vss sky130_fd_pr__res_high_po_0p69 l=52
 xrcor rgn ctl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * and of the mirrors at half scale, self-biased at balance
 xrp1 rpm rgp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrp2 rpd rgp rpm vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrpc ra vpcf rpd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrp2 ra rgp rpm vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrn1 rnm rgn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrn2 rnd rgn rnm vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrnc ra vncf rnd vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -124,7 +122,7 @@ xnoutc out casn_gate dnout vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=
 xauxn dnfb dnout auxn_out vbn vbnc vbpk vbpc vdd vss aux_n
 
 * quiet copies of the bias lines for devices whose drains swing
-xknd vbnk vbnk vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xknd vbnk vbnk vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xkns vbnks vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xknsc vbnk vbpc vbnks vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xknc vbnk vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
