@@ -3,7 +3,7 @@ BENCH ?= settle
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all test sim readout smoke clean
+.PHONY: all test sim readout smoke headroom offset-groups clean
 
 all: build/sequencer.spice
 
@@ -27,6 +27,13 @@ readout: all
 
 smoke: all
 	cd tests && ngspice -b sequencer_smoke.sp
+
+headroom:
+	$(PYTHON) scripts/headroom.py -o doc/headroom.rst
+
+# not in CI: the match bench at ff_cold, 100 samples, mismatch on one group of devices at a time
+offset-groups:
+	$(PYTHON) scripts/offset_groups.py --corner ff_cold --samples 100 -j 2
 
 clean:
 	rm -rf build
