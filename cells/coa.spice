@@ -8,29 +8,29 @@ xbst in_sense vbus bst_out vbn vbnc vbpk vdd vss booster
 * local 10 uA reference: the bus sink and the node a source are both copies of it
 xrefs refsc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xrefsc nref vbpc refsc vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* 768 um2 each for offset
-xnref nrefc nref vss vss sky130_fd_pr__nfet_01v8 w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xnrefc nref vbnc nrefc vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* 432 um2 each for offset
+xnref nrefc nref vss vss sky130_fd_pr__nfet_01v8 w=36 l=12 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xnrefc nref vbnc nrefc vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * bus sink 10 uA
-xsink sinkc nref vss vss sky130_fd_pr__nfet_01v8 w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xsinkc in_sense vbnc sinkc vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xsink sinkc nref vss vss sky130_fd_pr__nfet_01v8 w=36 l=12 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xsinkc in_sense vbnc sinkc vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
-* pfet diode fed by a third copy, 1024 um2 at twice the overdrive
-xnp nptc nref vss vss sky130_fd_pr__nfet_01v8 w=48 l=16 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xnpc pref vbnc nptc vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xpref prefc pref vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xprefc pref vbpc prefc vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=0.5 ad=37.12 as=37.12 pd=256.58 ps=256.58
+* pfet diode fed by a third copy, 1152 um2
+xnp nptc nref vss vss sky130_fd_pr__nfet_01v8 w=36 l=12 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xnpc pref vbnc nptc vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xpref prefc pref vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=12 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xprefc pref vbpc prefc vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58
 
 * start-up: pulls pref down while its copy is off, since 10 uA slews its 20 pF slowly
-xsts st pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xstk st nref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=16 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsts st pref vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xstk st nref vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=12 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xsti st2 st vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xstu st2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xstc pref st2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * node a: 10 uA in, all of it to m1
-xtop topc pref vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=16 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xtop topc pref vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=12 ad=27.84 as=27.84 pd=192.58 ps=192.58
 xtopc a vbpc topc vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * dominant pole, its zero on the pfet transit pole
@@ -48,9 +48,9 @@ xcmo cmx cmd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 xclp1 clpm cl1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xclp2 cl1 cl1 clpm vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcld clr clr cl1 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xcls clsc pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcls clsc pref vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xclsc clr vbpc clsc vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xclk cl1 nref vss vss sky130_fd_pr__nfet_01v8 w=43.2 l=16 ad=12.528 as=12.528 pd=86.98 ps=86.98
+xclk cl1 nref vss vss sky130_fd_pr__nfet_01v8 w=32.4 l=12 ad=9.396 as=9.396 pd=65.38 ps=65.38
 
 * class ab drive: two followers from node a
 * 60 uA in three units to the pfet gates
@@ -106,8 +106,8 @@ xrac ra vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * integrator: replica current against a quarter of the local reference
 xip1 ipm rgp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xip2 ctl rgp ipm vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xin ctlc nref vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=16 ad=3.712 as=3.712 pd=26.18 ps=26.18
-xinc ctl vbnc ctlc vss sky130_fd_pr__nfet_01v8_lvt w=12.8 l=0.5 ad=3.712 as=3.712 pd=26.18 ps=26.18
+xin ctlc nref vss vss sky130_fd_pr__nfet_01v8 w=9.6 l=12 ad=2.784 as=2.784 pd=19.78 ps=19.78
+xinc ctl vbnc ctlc vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=0.5 ad=2.784 as=2.784 pd=19.78 ps=19.78
 xic ctl vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * pfet mirror, two segments each, 48 um2
