@@ -50,7 +50,7 @@ xclp2 cl1 cl1 clpm vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 p
 xcld clr clr cl1 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xcls clsc pref vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xclsc clr vbpc clsc vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xclk cl1 nref vss vss sky130_fd_pr__nfet_01v8 w=32.4 l=12 ad=9.396 as=9.396 pd=65.38 ps=65.38
+xclk cl1 nref vss vss sky130_fd_pr__nfet_01v8 w=36 l=12 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * class ab drive: two followers from node a
 * 60 uA in three units to the pfet gates

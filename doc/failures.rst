@@ -137,36 +137,89 @@ bounded to 0 to 1.8 V and its loop slowed by a 10 nF replica capacitor. Start-up
 1.435 us from the 1 us ramp at the four corners. A 1 ns supply step was also run outside CI at tt,
 ss_cold and ff_cold, and each period from the first one after reset met the start-up criterion.
 
-Open: THD at ss_cold
---------------------
+THD at ss_cold
+--------------
 
-THD is -37.9 dB at ss_cold against -53.8 to -56.2 dB at the other corners, so the row stays pending.
-The error is second harmonic, and the output leads or lags by about 0.14 uA near 4.5 uA on the rising
-and falling slopes: a loop delay that changes with the current. At ss_cold the class AB quiescent
-current is 1.6 uA and the unity-gain frequency ranges from 10.8 MHz dark to 20 MHz, a ratio of 0.54.
+THD was -37.9 dB at ss_cold against -53.8 to -56.2 dB at the other corners. The error was second
+harmonic, the output leading or lagging by about 0.14 uA near 4.5 uA: a loop delay that changed with
+the current. The class AB driver was two followers with a fixed gap, so I_Q followed the supply (1.6
+uA at ss_cold, 6.5 uA at ff_cold) and the unity-gain frequency ranged from 10.8 MHz dark to 20 MHz.
 
-Attempts, all run at ss_cold:
+Attempts before the fix, all at ss_cold: a booster rework, -37.9 dB; a replica servo that moved a
+follower's current, -43.7 dB with 1.3 mA of supply; 10 kOhm degeneration of the nfet mirror,
+-37.1 dB.
 
-- the booster rework above: -37.9 dB
-- a replica servo that held the quiescent current at 5 uA: -43.7 dB, with 1.3 mA of supply at
-  ss_cold, 104 ns settling there and 54.1 degrees at ff_cold
-- 10 kOhm degeneration of the nfet mirror: -37.1 dB
+Fix: the gap is an I R drop across a bypassed 75 kOhm poly resistor, its current set by an integrator
+on a replica of the driver and mirrors (see Current amplifier core). I_Q is 4.97 to 5.08 uA at every
+corner and crossing, and THD is -53.7 dB at ss_cold (thd bench, schematic).
 
-A driver whose quiescent current does not follow the supply, as the plan intended, is still needed.
+Offset at ff_cold
+-----------------
 
-Open: offset at ff_cold
------------------------
+The offset sigma was 104 nA at ff_cold (30 samples) with I_Q at 6.5 uA there. Attempts before the
+fix: nfet mirror W 6, L 6 (49.8 degrees at ff_cold); 10 and 5 kOhm degeneration of the nfet mirror
+(91.7 and 96.5 nA, settling 79.4 and 81.6 ns); I_Q held at 5 uA by moving a follower's current (102
+nA).
 
-The offset sigma is 104 nA at ff_cold (30 samples, ``signoff sim`` outside CI, since sign-off judges
-mismatch at tt) against 65 to 84 nA at the other corners. The nfet mirror (16 um2 a device) is taken
-to carry most of it (see Offset budget), and its gm at 6.5 uA is 57 uS at ff_cold.
+Fix: I_Q held at 5 uA by the gap servo, and the local reference at 2.25 times its area. The match
+bench gives 62 to 75 nA at the four corners (30 samples). The 100-sample run with the mismatch groups
+(Offset budget) puts the sigma at ff_cold near 88 nA, so the margin is about 12%.
 
-Attempts:
+Gap current of the replica
+--------------------------
 
-- nfet mirror W 6 L 6: lower offset, but 49.8 degrees at ff_cold
-- 10 kOhm degeneration of the nfet mirror: 91.7 nA at ff_cold, but settling at ss_cold reached 79.4 ns
-  and the unity-gain ratio fell to 0.43
-- 5 kOhm degeneration: 96.5 nA at ff_cold, settling 81.6 ns at ss_hot
-- quiescent current held at 5 uA by a replica servo: 102 nA at ff_cold
+The first replica matched the main driver's gap current to within a factor of 1.7 only, and I_Q
+came out at 3.7 uA. Cause: the main gap pfet was one device of W 3 and the replica's one of W 1, and
+the kit's threshold depends on the width. Fix: three units of W 2 in the main driver and one in the
+replica. The same cause made the booster's main pair unbalanced by 5 uA against its quarter replica
+(tail W 16 against W 4), which left the bus 20 mV below VBUS; every booster device is now four units
+of its replica's.
 
-Each was run with ``signoff sim`` on a copy of the project; none is in the circuit.
+Booster loop with a gain of 16
+------------------------------
+
+Raising the booster's gain to about 16 (56 kOhm loads beside pfet sources of W 19.2, L 4) left the
+booster loop 40 degrees at ss_cold. Cause: the booster's output pole, 56 kOhm on about 50 fF, fell
+near the loop's 65 MHz crossing. Fix: 40 kOhm loads (a gain of about 12), pfet sources of W 1, L 1,
+and M1 at W 4, which halves its gate. The booster loop has 51.6 to 53.4 degrees at the four corners
+(aux bench). The budget's 60 degrees is not reached.
+
+Loop post at 10 GHz
+-------------------
+
+The loop bench's post stopped at tt, 20 uA: the phase moved 92 degrees between two points near 6 GHz,
+where the loop gain is -130 dB. That is a numerical notch, not a property of the circuit. Fix: the
+loop bench sweeps 1 Hz to 1 GHz, 30 times the highest crossing.
+
+Booster integrator offset
+-------------------------
+
+The booster replica's integrator held its bus 20 mV above VBUS at ss_cold, and 9 to 33 mV below it
+with lvt loads. Cause: its native pair's drains sat at different voltages (0.52 and 0.67 V) and the
+native devices' drain conductance turned that into an input offset. Fix: pfet loads of W 4, L 2,
+which put the diode's drain near the output's; the replica bus is within 8 mV of VBUS.
+
+Slow start of the enlarged local reference
+------------------------------------------
+
+With the local reference at four times its area, the start-up bench read the bus at 1.65 V at its
+end (tt). Cause: the pfet reference line carried about 40 pF of gate, and 10 uA slews it in about 4
+us. Until it was down, the node A source was off, the node A clamp pulled node A up, the pfet mirror
+drove the bus high and the booster turned M1 off. Fix: a start-up circuit discharges that line while
+its sensor copy is off (a pfet pull-down with a threshold near 1 V was too weak), and the reference
+is 2.25 times its first area, not four. Start-up then takes 1.84 us at tt and 1.94 us at ss_cold.
+
+Pfet reference near triode
+--------------------------
+
+A pfet reference of W 64, L 16 (half the gate of W 128, L 16, with the same offset by hand) gave a
+nominal offset of 233 nA at ff_cold. Cause: at twice the overdrive, the node A source needs more
+V_SD than its cascode leaves it (0.22 V), so it and the pfet diode, whose V_SD differed by 30 mV,
+carried 1.8% apart. Fix: W 96, L 12, at the first column's density.
+
+Larger input pair in aux_n
+--------------------------
+
+aux_n's tail cascode is 24 mV out of saturation at ff 85 C 1.71 V, dark (Headroom). A pair of W 16
+or W 32 in place of W 8 lifts the tail node, but took aux_n's margin at ff_cold from 51.2 to 42.5
+and 30.9 degrees. The pair stays at W 8, and the entry stays in Headroom.
