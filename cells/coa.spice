@@ -34,7 +34,7 @@ xtop topc pref vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=12 ad=27.84 as=27.84 pd=19
 xtopc a vbpc topc vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * dominant pole, its zero on the pfet transit pole
-xcc az vss sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xcc az vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xrz a az vss sky130_fd_pr__res_high_po_0p69 l=36
 
 * node a clamp: a comparator turns a pfet on once a falls below its 26 uA level
