@@ -181,8 +181,8 @@ Booster loop with a gain of 16
 Raising the booster's gain to about 16 (56 kOhm loads beside pfet sources of W 19.2, L 4) left the
 booster loop 40 degrees at ss_cold. Cause: the booster's output pole, 56 kOhm on about 50 fF, fell
 near the loop's 65 MHz crossing. Fix: 40 kOhm loads (a gain of about 12), pfet sources of W 1, L 1,
-and M1 at W 4, which halves its gate. The booster loop has 51.6 to 53.4 degrees at the four corners
-(aux bench). The budget's 60 degrees is not reached.
+and M1 at W 4, which halves its gate. The booster loop has 55.7 to 67.8 degrees at the four corners
+(aux bench); at ss_cold the budget's 60 degrees is not reached.
 
 Loop post at 10 GHz
 -------------------
@@ -216,6 +216,33 @@ A pfet reference of W 64, L 16 (half the gate of W 128, L 16, with the same offs
 nominal offset of 233 nA at ff_cold. Cause: at twice the overdrive, the node A source needs more
 V_SD than its cascode leaves it (0.22 V), so it and the pfet diode, whose V_SD differed by 30 mV,
 carried 1.8% apart. Fix: W 96, L 12, at the first column's density.
+
+Node A clamp too close to full scale
+------------------------------------
+
+With the clamp level at node A's 26 uA level by design, the pfet mirror stopped at 21.1 uA at
+ss_cold, and one of 30 mismatch samples at ss_cold clamped the output at 20 uA by 321 nA (match
+bench, the transfer no longer a line). Cause: the level's replica chain lands lower than designed
+at the slow corner, and a sample's mismatch moves it by about 1 uA. Fix: the level's sink at 10 uA in
+place of 9, so the mirror stops at 23.5 to 25.6 uA at the four corners; the 30 samples at ss_cold
+then pass.
+
+Open: unity-gain frequency at ss_hot
+------------------------------------
+
+The plan budgets the main loop's unity-gain frequency at 22 MHz or more at every corner; at ss_hot it
+is 20.8 to 23.0 MHz (loop bench). This is a budget of the plan, not a row of the specification.
+
+Attempts, each run with the loop and settle benches at ss_hot and ff_cold:
+
+- compensation 11.5 x 11.5 um with a 20 kOhm zero resistor: 22.6 MHz at ss_hot, but 55.5 degrees at
+  ff_cold
+- 12 x 12 um with 20 kOhm: 22.3 MHz and 57.9 degrees at ff_cold, but settling rose to 73.3 ns at
+  ss_hot and 69.8 ns at ss_cold, against 64.5 and 64.2 ns with 17 kOhm
+- 12 x 12 um with 17 kOhm, kept: 20.8 MHz, 58.1 degrees at ff_cold
+
+Settling feeds the readout row, which missed at ss_cold in the first column, so the faster settling
+was kept.
 
 Larger input pair in aux_n
 --------------------------

@@ -3,54 +3,65 @@ Offset budget
 
 The output offset current is the output current with the pixel dark. It has a systematic part, which
 is the same in every part, and a random part from device mismatch. The specification bounds the
-sigma of the total over mismatch at 100 nA, untrimmed. The mismatch run is the match bench: a DC sweep
-of the pixel current from 0 to 20 uA with the column's core, bias, load and DAC at transistor level,
-30 samples with fixed seeds. The offset is the output current at 0 uA, and the gain
-error is the slope's deviation from 1.
+sigma of the total over mismatch at 100 nA, untrimmed, at every corner. The mismatch run is the match
+bench: a DC sweep of the pixel current from 0 to 20 uA with the column's core, bias, load and DAC at
+transistor level, with fixed seeds. The offset is the intercept of the line fitted to that sweep, and
+the gain error is its slope's deviation from 1.
 
-Budget and measurement
-----------------------
+Measurement
+-----------
 
-The budget is the plan's, at tt. The measured figures are from ``signoff sim signoff/coolcolumn.toml
-match --corner C`` on the schematic, each with 30 samples; the nominal offset is the same run with no
-mismatch (``--samples 0``).
+``signoff sim signoff/coolcolumn.toml match --corner C --samples 30`` on the schematic. The runs at
+tt, ss_hot and ff_cold were made at commit 9f3cbb4, before the node A clamp level and the
+compensation network were last changed; neither moves the operating point from 0 to 20 uA. The run
+at ss_cold was made at commit c82292e, after the clamp change (at 9f3cbb4 one of its 30 samples
+clamped at 20 uA, see Design failures). I_Q is from the operating point (Headroom).
 
-========================================= ============ ===============================
-Group                                     Budget (nA)  Devices
-========================================= ============ ===============================
-input-stage sources (bus sink, node A)    30           nfet 192 um2, pfet 512 um2 each
-output mirrors (four devices at I_Q)      70           pfet 48 um2, nfet 16 um2 each
-auxiliary amplifier offsets               20           aux_p, aux_n, booster
-root sum of squares                       79
-========================================= ============ ===============================
+======== ========= ================ ================== =======================
+Corner   I_Q (uA)  offset sigma (nA) offset range (nA)  gain error sigma (%)
+======== ========= ================ ================== =======================
+tt       5.03      70.3             -120 to 216        0.400
+ss_hot   5.08      63.2             -112 to 194        0.361
+ss_cold  5.07      74.6             -145 to 216        0.424
+ff_cold  4.97      74.9             -112 to 240        0.424
+======== ========= ================ ================== =======================
 
-======== ========= ============= ================= ============ ============
-Corner   I_Q (uA)  gm pfet (uS)  gm nfet (uS)      nominal (nA) sigma (nA)
-======== ========= ============= ================= ============ ============
-tt       4.5       40            45                45.8         84.2
-ss_hot   4.1       34            38                43.5         72.6
-ss_cold  1.6       22            25                45.2         65.2
-ff_cold  6.5       52            58                50.2         104
-======== ========= ============= ================= ============ ============
-
-I_Q and the gm of the feedback devices come from operating points of the column with the pixel dark.
-Sign-off judges the offset_sigma row at tt, where it is met. The runs at the other corners were
-made outside CI, and at ff_cold the sigma misses the specification's 100 nA; that miss is on the
-pending list as a row of the project's own. The total at tt is 6% above the budget's root sum of
-squares.
-
-Where the offset comes from
----------------------------
-
-The groups were not simulated one at a time. The split below is inferred from the operating points:
-each mirror adds gm times its threshold mismatch, so the output mirrors scale with I_Q, and the nfet
-pair, with the smallest area and the largest gm, is taken as the largest share. Two runs on copies
-of the circuit agree with this. A 10 kOhm resistor under each nfet mirror device, which divides that
-pair's share by about 1.6, took ff_cold from 104 to 91.7 nA, and a larger nfet pair (W 6, L 6) lowered
-the nominal offset too, though each cost margin elsewhere (see Design failures).
-
-The nominal offset of 44 to 50 nA is the ratio error between the bus sink and the node A source.
+The nominal offset, about 70 to 85 nA, is the ratio error between the bus sink and the node A source.
 Both are copies of the local 10 uA reference, the node A source through a third nfet copy and a pfet
-diode, so a 0.5% error in that chain gives 50 nA. It does not enter the sigma.
+diode, so a 0.8% error in that chain gives 80 nA. It does not enter the sigma.
 
-The gain-error sigma, a stretch row, is 0.41 to 0.46% at the four corners against 0.5%.
+Groups
+------
+
+``make offset-groups`` (not in CI) runs the match bench's circuit at ff_cold with 100 samples and
+the kit's threshold mismatch on one group of transistors at a time. Each sample is one ngspice run
+with the kit's mismatch switched on and a fixed seed, as sign-off draws it. The run reads every
+transistor's drawn delvto, then sweeps once per group with the transistors outside the group altered
+back to their nominal delvto, so the product netlist is not touched. The kit's FET mismatch is a
+threshold shift alone (delvto), so a group run is that group's whole FET mismatch. Resistor and
+capacitor mismatch stays at the draw in every group. The offset is fitted as the match bench fits
+it.
+
+Results on the schematic at commit c82292e, ff_cold, 100 samples:
+
+=================================================== =========== ========== ===========
+Group                                               Transistors Budget     sigma (nA)
+=================================================== =========== ========== ===========
+input-stage sources (local reference, sink, source) 12          25         34.4
+output mirrors and their cascodes                   12          85         78.2
+auxiliary amplifiers and booster                    63          10         3.3
+the rest (driver, replica, clamp, bias block, DAC)  134                    6.0
+root sum of squares of the groups                                          85.7
+all together                                        221         89         84.4
+=================================================== =========== ========== ===========
+
+The groups add as independent sources to within 2%. The output mirrors carry most of the offset, as
+the plan budgeted: four devices at I_Q = 5 uA, each a stack of two segments. The input-stage sources
+miss their budget, because the local reference is 2.25 times its first area and not four: at four
+times, its pfet line took about 4 us to start (see Design failures). With all transistors, the
+100-sample sigma at ff_cold is 84.4 nA, about 12% under the specification; the 30 samples of the
+match bench give 74.9 nA there.
+
+The next levers, not yet used: a start-up aid on the nfet reference line as well, so that the local
+reference can grow to four times its area (about 23 nA from the input group), and source
+degeneration of the nfet mirror.

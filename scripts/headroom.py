@@ -19,8 +19,8 @@ CORNERS = {
 QUIESCENT = ("xcolumn.xcoa.xpfb1", "xcolumn.xcoa.xnfb1")
 GAP = ("xcolumn.xcoa.xcor1", "xcolumn.xcoa.xcor2", "xcolumn.xcoa.xcor3")
 # the source end of each two-segment stack works in triode, as that part of one long device does;
-# the clamp comparator's output sits at a rail while the clamp is off
-BY_DESIGN = ("xpfb1", "xpout1", "xnfb1", "xnout1", "xrp1", "xrn1", "xip1", "xclp1", "xcmo")
+# the clamp comparator's output and the start-up sensor and inverter sit at rails once started
+BY_DESIGN = ("xpfb1", "xpout1", "xnfb1", "xnout1", "xrp1", "xrn1", "xip1", "xclp1", "xcmo", "xsts", "xsti")
 SINKS = ("xcolumn.xcoa.xfolps", "xcolumn.xcoa.xfolns", "xcolumn.xcoa.xrfps", "xcolumn.xcoa.xrfns")
 CURRENTS = [0, 10, 20]
 FET = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)", re.I)
@@ -153,9 +153,10 @@ def main():
                     short.split(".")[-1] not in BY_DESIGN:
                 low.append(f"{short.replace('xcolumn.', '')} at {key[0]}, {key[1]} uA: {margin:.0f} mV")
     out += ["", "Devices carrying more than 0.1 uA below saturation, left out: switches (names ending in sw), the",
-            "source-end segment of each two-segment stack (" + ", ".join(BY_DESIGN[:-1]) + "), which works in",
-            "triode as that part of one long device does, and the clamp comparator's output (xcmo), which sits at",
-            "a rail while the clamp is off:", ""]
+            "source-end segment of each two-segment stack (" + ", ".join(BY_DESIGN[:-3]) + "), which works in",
+            "triode as that part of one long device does, the clamp comparator's output (xcmo), which sits at",
+            "a rail while the clamp is off, and the start-up sensor and inverter (xsts, xsti), which sit at rails",
+            "once the column has started:", ""]
     out += [f"* {entry}" for entry in low] or ["* none"]
     Path(arguments.output).write_text("\n".join(out) + "\n")
     return 0
