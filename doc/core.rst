@@ -167,4 +167,10 @@ ss_cold  63.5 to 64.2      -53.5    1.09
 ff_cold  35.2 to 59.0      -57.1    1.08
 ======== ================= ======== =============
 
+The bus shifts were run at commit c82292e; the compensation change after it does not move a settled
+operating point. Start-up from a 1 us supply ramp takes 1.835, 1.935, 1.935 and 1.735 us at tt,
+ss_hot, ss_cold and ff_cold (startup bench), and the readout bench at ss_cold gives 0.039% (``signoff
+sim signoff/coolcolumn.toml readout --corner ss_cold``), both on the schematic at commit 5611c1c.
+Readout was not run at the other corners.
+
 The headroom of every device at 0, 10 and 20 uA is tabled in Headroom.

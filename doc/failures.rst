@@ -207,7 +207,7 @@ end (tt). Cause: the pfet reference line carried about 40 pF of gate, and 10 uA 
 us. Until it was down, the node A source was off, the node A clamp pulled node A up, the pfet mirror
 drove the bus high and the booster turned M1 off. Fix: a start-up circuit discharges that line while
 its sensor copy is off (a pfet pull-down with a threshold near 1 V was too weak), and the reference
-is 2.25 times its first area, not four. Start-up then takes 1.84 us at tt and 1.94 us at ss_cold.
+is 2.25 times its first area, not four. Start-up then takes 1.735 to 1.935 us at the four corners.
 
 Pfet reference near triode
 --------------------------
