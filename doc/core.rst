@@ -53,7 +53,7 @@ loop 40 degrees at ss_cold (see Design failures). An nfet sink on its output car
 so the output can sit wherever M1 needs its gate. That sink's gate (``level``) comes from a
 quarter-size replica of the booster, M1 and the bus sink, whose bus node an integrator holds at
 VBUS. Every device of the booster is four units of its replica's, so the two run at the same current
-density and the bus sits within 8 mV of VBUS at every corner and crossing. The replica is outside
+density and the bus sits within 10 mV of VBUS at every corner and crossing. The replica is outside
 the signal path.
 
 Node A carries the dominant pole: a MIM capacitor of 12 x 12 um in series with a poly resistor

@@ -197,7 +197,7 @@ Booster integrator offset
 The booster replica's integrator held its bus 20 mV above VBUS at ss_cold, and 9 to 33 mV below it
 with lvt loads. Cause: its native pair's drains sat at different voltages (0.52 and 0.67 V) and the
 native devices' drain conductance turned that into an input offset. Fix: pfet loads of W 4, L 2,
-which put the diode's drain near the output's; the replica bus is within 8 mV of VBUS.
+which put the diode's drain near the output's; the replica bus is within 8 mV of VBUS at tt, ss_cold, ff_cold and ff 85 C 1.71 V.
 
 Slow start of the enlarged local reference
 ------------------------------------------
