@@ -37,14 +37,14 @@ xtopc a vbpc topc vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 p
 xcc az vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xrz a az vss sky130_fd_pr__res_high_po_0p69 l=36
 
-* node a clamp: a comparator turns a pfet on once a falls below its 26 uA level
+* node a clamp: a comparator turns a pfet on once a falls below its 24 uA level
 xacl a cmx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcma cmd a cmt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcmr cmx clr cmt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcmt cmt vbnk vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcmd cmd cmd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmo cmx cmd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* its level: a quarter pfet mirror at 6.5 uA and a follower unit at its density
+* its level: a quarter pfet mirror at 7.5 uA and a follower unit at its density
 xclp1 clpm cl1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xclp2 cl1 cl1 clpm vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcld clr clr cl1 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
