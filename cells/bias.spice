@@ -70,9 +70,9 @@ xrd20 vd19 vd20 vss sky130_fd_pr__res_high_po_0p35 l=4.1
 xrd21 vd20 vd21 vss sky130_fd_pr__res_high_po_0p35 l=4.1
 xrd22 vd21 vd22 vss sky130_fd_pr__res_high_po_0p35 l=4.1
 xrd23 vd22 vd23 vss sky130_fd_pr__res_high_po_0p35 l=4.1
-xrd24 vd23 vbus vss sky130_fd_pr__res_high_po_0p35 l=4.1
-xrd25 vbus vrefin vss sky130_fd_pr__res_high_po_0p35 l=4.1
-xrd26 vrefin vd26 vss sky130_fd_pr__res_high_po_0p35 l=4.1
+xrd24 vd23 vbusd vss sky130_fd_pr__res_high_po_0p35 l=4.1
+xrd25 vbusd vrefd vss sky130_fd_pr__res_high_po_0p35 l=4.1
+xrd26 vrefd vd26 vss sky130_fd_pr__res_high_po_0p35 l=4.1
 xrd27 vd26 vd27 vss sky130_fd_pr__res_high_po_0p35 l=4.1
 xrd28 vd27 vd28 vss sky130_fd_pr__res_high_po_0p35 l=4.1
 xrd29 vd28 vd29 vss sky130_fd_pr__res_high_po_0p35 l=4.1
@@ -83,9 +83,39 @@ xrd33 vd32 vd33 vss sky130_fd_pr__res_high_po_0p35 l=4.1
 xrd34 vd33 vd34 vss sky130_fd_pr__res_high_po_0p35 l=4.1
 xrd35 vd34 vd35 vss sky130_fd_pr__res_high_po_0p35 l=4.1
 xrd36 vd35 vss vss sky130_fd_pr__res_high_po_0p35 l=4.1
-* vbus decoupling, 1 pF
-xcbus vbus vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcref vrefin vss sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7
+* vbus filter, 600 kohm and 2 pf: at least 1 us at res and cap low
+xrfb1 vbusd vbf1 vss sky130_fd_pr__res_high_po_0p35 l=50
+xrfb2 vbf1 vbf2 vss sky130_fd_pr__res_high_po_0p35 l=50
+xrfb3 vbf2 vbf3 vss sky130_fd_pr__res_high_po_0p35 l=50
+xrfb4 vbf3 vbf4 vss sky130_fd_pr__res_high_po_0p35 l=50
+xrfb5 vbf4 vbf5 vss sky130_fd_pr__res_high_po_0p35 l=50
+xrfb6 vbf5 vbf6 vss sky130_fd_pr__res_high_po_0p35 l=50
+xrfb7 vbf6 vbf7 vss sky130_fd_pr__res_high_po_0p35 l=50
+xrfb8 vbf7 vbf8 vss sky130_fd_pr__res_high_po_0p35 l=50
+xrfb9 vbf8 vbf9 vss sky130_fd_pr__res_high_po_0p35 l=50
+xrfb10 vbf9 vbf10 vss sky130_fd_pr__res_high_po_0p35 l=50
+xrfb11 vbf10 vbf11 vss sky130_fd_pr__res_high_po_0p35 l=50
+xrfb12 vbf11 vbf12 vss sky130_fd_pr__res_high_po_0p35 l=50
+xrfb13 vbf12 vbus vss sky130_fd_pr__res_high_po_0p35 l=50
+xcbus vbus vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* vrefl target filter, 280 kohm and 4 pf; the larger capacitor takes the buffer pair's kick
+xrfr1 vrefd vrf1 vss sky130_fd_pr__res_high_po_0p35 l=50
+xrfr2 vrf1 vrf2 vss sky130_fd_pr__res_high_po_0p35 l=50
+xrfr3 vrf2 vrf3 vss sky130_fd_pr__res_high_po_0p35 l=50
+xrfr4 vrf3 vrf4 vss sky130_fd_pr__res_high_po_0p35 l=50
+xrfr5 vrf4 vrf5 vss sky130_fd_pr__res_high_po_0p35 l=50
+xrfr6 vrf5 vrefin vss sky130_fd_pr__res_high_po_0p35 l=50
+xcref vrefin vss sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
+
+* start-up bypass: the filters are shorted until a 1 pf ramp from a weak pfet
+* crosses the inverter, about 1.6 us after a 1 us supply ramp, so a fast ramp
+* does not wait four filter time constants; the divider itself lags by 0.24 us
+xpchg por vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcpor por vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xpinv bypass por vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xninv bypass por vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnbyb vbusd bypass vbus vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnbyr vrefd bypass vrefin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vrefl buffer tail, 20 uA
 xpt1 vtail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
