@@ -12,6 +12,7 @@ xnrefc nref vbnc nrefc vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.9
 * bus sink 10 uA, 192 um2 for offset
 xsink sinkc nref vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xsinkc in_sense vbnc sinkc vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xclamp in_sense vbus vbn vbnc vdd vss bus_clamp
 
 * pfet diode fed by a third copy
 xnp nptc nref vss vss sky130_fd_pr__nfet_01v8 w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
