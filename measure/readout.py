@@ -19,3 +19,21 @@ def held_values(data, first, period, count):
     if not period > 0:
         raise MeasureError(f"period {period!r} is not positive")
     return sample(real_column(data, "time"), real_column(data, "hold"), first + period * np.arange(count))
+
+
+def held_against_vrefl(data, first, period, count):
+    # as a converter reads it: hold sampled against the load's reference
+    if not period > 0:
+        raise MeasureError(f"period {period!r} is not positive")
+    times = first + period * np.arange(count)
+    t = real_column(data, "time")
+    return sample(t, real_column(data, "hold"), times) - sample(t, real_column(data, "vrefl"), times)
+
+
+def held_shifts(disturbed, quiet):
+    disturbed, quiet = np.asarray(disturbed, dtype=float), np.asarray(quiet, dtype=float)
+    if disturbed.shape != quiet.shape or disturbed.ndim != 1 or len(disturbed) == 0:
+        raise MeasureError(f"{np.size(disturbed)} disturbed values against {np.size(quiet)} quiet ones")
+    if not (np.all(np.isfinite(disturbed)) and np.all(np.isfinite(quiet))):
+        raise MeasureError("nan or inf in the held values")
+    return np.abs(disturbed - quiet)

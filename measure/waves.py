@@ -212,3 +212,12 @@ def write_wrdata(path, columns):
     lines = [" " + "".join(f"{name:<16}" for name in names)]
     lines += ["".join(f"{value: .8e} " for value in row) for row in zip(*fields)]
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def largest_difference(first, second, start, stop):
+    # two records of one node, each on its own time steps
+    (t1, y1), (t2, y2) = first, second
+    t1, y1 = check_time(t1, y1)
+    t2, y2 = check_time(t2, y2)
+    times = np.union1d(window(t1, y1, start, stop)[0], window(t2, y2, start, stop)[0])
+    return float(np.max(np.abs(np.interp(times, t1, y1) - np.interp(times, t2, y2))))

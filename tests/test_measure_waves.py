@@ -146,3 +146,20 @@ def test_integrals_on_uneven_time():
 def test_time_running_backwards():
     with pytest.raises(MeasureError, match="backwards"):
         sample(np.array([0.0, 2.0, 1.0, 3.0]), np.zeros(4), [0.5])
+
+
+def test_largest_difference_on_own_time_steps():
+    from measure.waves import largest_difference
+    t1, t2 = np.linspace(0, 100e-9, 1001), np.linspace(0, 100e-9, 337)
+    bump = 0.26e-3 * np.exp(-((t1 - 50e-9) / 5e-9) ** 2)
+    assert largest_difference((t1, 0.6 + bump), (t2, np.full(t2.shape, 0.6)), 20e-9, 80e-9) == pytest.approx(0.26e-3, rel=0.01)
+    assert largest_difference((t2, np.full(t2.shape, 0.6)), (t1, 0.6 - bump), 20e-9, 80e-9) == pytest.approx(0.26e-3, rel=0.01)
+    # outside the window the bump is not seen
+    assert largest_difference((t1, 0.6 + bump), (t2, np.full(t2.shape, 0.6)), 80e-9, 100e-9) < 1e-9
+
+
+def test_largest_difference_window_outside_fails():
+    from measure.waves import largest_difference
+    t = np.linspace(0, 100e-9, 101)
+    with pytest.raises(MeasureError):
+        largest_difference((t, t), (t, t), 50e-9, 150e-9)

@@ -1,0 +1,32 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+import numpy as np
+
+from measure import MeasureError
+from measure.figures import main
+from measure.readout import held_values, worst_error_pct
+from measure.waves import param, params_list, read_params, read_wrdata
+
+
+def measure(folder, figures):
+    params = read_params(folder / "params.txt")
+    count = param(params, "count")
+    if count != int(count) or count < 2:
+        raise MeasureError(f"count {count!r} is not a whole number of two or more pixels")
+    judged = params_list(params, "judged")
+    if not judged or any(index != int(index) or not 0 <= index < count for index in judged):
+        raise MeasureError(f"judged periods {judged!r} must be whole numbers below count {int(count)}")
+    judged = [int(index) for index in judged]
+    held = held_values(read_wrdata(folder / "overload.dat"), param(params, "t_sample"), param(params, "period"), int(count))
+    reference = held_values(read_wrdata(folder / "overload_ref.dat"), param(params, "ref_t_sample"), param(params, "ref_period"), int(count))
+    # full scale: spread of the settled references
+    full_scale = np.ptp(reference)
+    errors = [worst_error_pct(held[[index]], reference[[index]], full_scale) for index in judged]
+    figures.add_all("error_pct", errors, "max")
+
+
+if __name__ == "__main__":
+    sys.exit(main(measure, "overload"))
