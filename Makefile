@@ -3,7 +3,7 @@ BENCH ?= settle
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all test sim readout smoke clean
+.PHONY: all test sim readout smoke crossings clean
 
 all: build/sequencer.spice
 
@@ -24,6 +24,17 @@ sim: all
 readout: all
 	signoff sim $(CONFIG) readout --corner tt
 	$(PYTHON) scripts/held_values.py build/signoff/coolcolumn.sim.readout/spec/readout/tt
+
+# each block's shortest bench once at the crossings, outside CI; the logs stay in build/crossings
+CROSSINGS := ss_cold_high ff_hot_low ss_passives_low ff_passives_high
+CROSSING_BENCHES := references clamp loop aux bus settle testmode
+
+crossings: all
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim crossings/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+		echo "$$bench $$corner exit $$?"; head -n 1 build/crossings/$$bench.$$corner.log; \
+	done; done
 
 smoke: all
 	cd tests && ngspice -b sequencer_smoke.sp
