@@ -1,12 +1,12 @@
-coolcolumn overload: a 40 uA pixel before each of 20, 10 and 0 uA, against the same pixels after a dark one
+coolcolumn overload: a 40 uA pixel before each of 20, 10 and 0 uA, against the same pixels selected for two periods
 .include cells/column.spice
 .include benches/models/bus_ladder.spice
 .include benches/models/photodiode.spice
 .include benches/models/tester.spice
 .include benches/models/overload_load.spice
 
-* u is the time each pixel stays selected; over = 1 selects the 40 uA pixel, 0 a dark one in its place
-.param u=100n over=1
+* over = 1 selects the 40 uA pixel; over = 0 selects the next pixel one period early in its place
+.param over=1
 .option method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
@@ -22,27 +22,36 @@ xdclk clk_in clk vtester 0 tester_logic
 xdrst rst_in rst_n vtester 0 tester_logic
 
 * rows 0 3 1 3 2 3 0: dark, 40 uA, 20 uA, 40 uA, 10 uA, 40 uA, dark
+* reference rows 0 1 1 2 2 0 0: each judged pixel selected for two periods
 * each change 50 ns into the period before it takes effect
 vrow0 row0_in 0 pwl(0 {vddd}
-+ {1*u-15n} {vddd} {1*u-14.8n} {(1-over)*vddd}
-+ {2*u-15n} {(1-over)*vddd} {2*u-14.8n} 0
-+ {3*u-15n} 0 {3*u-14.8n} {(1-over)*vddd}
-+ {4*u-15n} {(1-over)*vddd} {4*u-14.8n} 0
-+ {5*u-15n} 0 {5*u-14.8n} {(1-over)*vddd}
-+ {6*u-15n} {(1-over)*vddd} {6*u-14.8n} {vddd})
++ 85n {vddd} 85.2n 0
++ 185n 0 185.2n 0
++ 285n 0 285.2n 0
++ 385n 0 385.2n 0
++ 485n 0 485.2n {(1-over)*vddd}
++ 585n {(1-over)*vddd} 585.2n {vddd})
 vrow1 row1_in 0 pwl(0 0
-+ {2*u-15n} 0 {2*u-14.8n} {vddd}
-+ {3*u-15n} {vddd} {3*u-14.8n} 0)
++ 85n 0 85.2n {(1-over)*vddd}
++ 185n {(1-over)*vddd} 185.2n {vddd}
++ 285n {vddd} 285.2n 0
++ 385n 0 385.2n 0
++ 485n 0 485.2n 0
++ 585n 0 585.2n 0)
 vrow2 row2_in 0 pwl(0 0
-+ {4*u-15n} 0 {4*u-14.8n} {vddd}
-+ {5*u-15n} {vddd} {5*u-14.8n} 0)
++ 85n 0 85.2n 0
++ 185n 0 185.2n 0
++ 285n 0 285.2n {(1-over)*vddd}
++ 385n {(1-over)*vddd} 385.2n {vddd}
++ 485n {vddd} 485.2n 0
++ 585n 0 585.2n 0)
 vrow3 row3_in 0 pwl(0 0
-+ {1*u-15n} 0 {1*u-14.8n} {over*vddd}
-+ {2*u-15n} {over*vddd} {2*u-14.8n} 0
-+ {3*u-15n} 0 {3*u-14.8n} {over*vddd}
-+ {4*u-15n} {over*vddd} {4*u-14.8n} 0
-+ {5*u-15n} 0 {5*u-14.8n} {over*vddd}
-+ {6*u-15n} {over*vddd} {6*u-14.8n} 0)
++ 85n 0 85.2n {over*vddd}
++ 185n {over*vddd} 185.2n 0
++ 285n 0 285.2n {over*vddd}
++ 385n {over*vddd} 385.2n 0
++ 485n 0 485.2n {over*vddd}
++ 585n {over*vddd} 585.2n 0)
 xdrow0 row0_in row_sel_in0 vtester 0 tester_logic
 xdrow1 row1_in row_sel_in1 vtester 0 tester_logic
 xdrow2 row2_in row_sel_in2 vtester 0 tester_logic
@@ -59,18 +68,15 @@ tran 0.1n 740n 0 0.5n
 let hold = v(hold)
 let bus = v(bus)
 wrdata overload.dat hold bus
-alterparam u = 200n
 alterparam over = 0
 reset
-tran 0.1n 1440n 0 0.5n
+tran 0.1n 740n 0 0.5n
 let hold = v(hold)
 let bus = v(bus)
 wrdata overload_ref.dat hold bus
 * held 3 ns before the next period starts; periods 2, 4 and 6 follow the 40 uA pixel
 echo t_sample = 132n > params.txt
 echo period = 100n >> params.txt
-echo ref_t_sample = 232n >> params.txt
-echo ref_period = 200n >> params.txt
 echo count = 7 >> params.txt
 echo judged = 2 4 6 >> params.txt
 .endc

@@ -21,7 +21,7 @@ def measure(folder, figures):
         raise MeasureError(f"judged periods {judged!r} must be whole numbers below count {int(count)}")
     judged = [int(index) for index in judged]
     held = held_values(read_wrdata(folder / "overload.dat"), param(params, "t_sample"), param(params, "period"), int(count))
-    reference = held_values(read_wrdata(folder / "overload_ref.dat"), param(params, "ref_t_sample"), param(params, "ref_period"), int(count))
+    reference = held_values(read_wrdata(folder / "overload_ref.dat"), param(params, "t_sample"), param(params, "period"), int(count))
     # full scale: spread of the settled references
     full_scale = np.ptp(reference)
     errors = [worst_error_pct(held[[index]], reference[[index]], full_scale) for index in judged]
