@@ -1,7 +1,7 @@
 .subckt bus_clamp bus vbus vbn vbnc vdd vss
 
 * clamp, off by the margin while the bus is regulated
-* twice the replica's width: 5 nA at the margin, 18 uA about 80 mV past it
+* twice the replica's width: about 5 uA once the bus is the margin below vbus
 xclamp vdd gate bus vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * replica follower at 2.5 uA, its source held 250 mV below vbus

@@ -101,8 +101,38 @@ closes the reference loop. The resistors move the cascode drains by about
 
 vbus and the VREFL target come from one divider of 36 equal
 res_high_po_0p35 units (about 5 kOhm each) from vdd, tapped at 12 and 11
-units. Both follow vdd as a ratio and do not depend on the resistor corner.
-vbus is decoupled by a 1 pF MIM capacitor, the VREFL target by 0.5 pF.
+units. Both follow vdd as a ratio and do not depend on the resistor corner,
+so the headroom that they serve scales with the supply. Each tap then passes
+a first-order filter to vss, so that a disturbance on vdd during track
+reaches neither the bus nor the load:
+
+======================= ====================================== ============================
+Filter                  Devices                                Time constant
+======================= ====================================== ============================
+vbus                    13 res_high_po_0p35 units, L 50 each   1.46 us at tt, 1.13 us at
+                        (about 600 kOhm), MIM 31.5 by 31.5     ff_cold, 1.86 us at ss_hot
+                        (2 pF)
+VREFL target            6 units, L 50 (about 280 kOhm), MIM    1.56 us at tt, 1.21 us at
+                        44.6 by 44.6 (4 pF)                    ff_cold, 2.00 us at ss_hot
+======================= ====================================== ============================
+
+The time constants are taken from the 3 dB corner of vdd to each node in the
+references bench (``signoff sim signoff/coolcolumn.toml references`` at each
+corner, schematic). The resistor and capacitor both run low at ff_cold, which
+sets the minimum. The VREFL target has the larger capacitor because the
+buffer's input pair kicks it through its gate capacitance when the load
+current steps. The kick is returned when the pair settles, so it leaves no
+lasting error.
+
+A filter of 1.5 us would hold vbus about 4 time constants, 6 us, away from
+its value after a fast supply ramp. Two nfet switches (W 1, L 0.15) therefore
+short both filter resistors at start-up. Their gate (``bypass``) is an
+inverter driven by a 1 pF MIM capacitor that a weak pfet on vbp (W 2, L 8)
+charges once the bias has started. The switches open about 1.6 us after a
+1 us ramp, when the divider has settled, and stay open while vdd is present.
+From an operating point the capacitor sits at vdd and the switches are off.
+After a supply ramp much slower than 1 us the switches may open before the
+ramp ends, and the filters then settle with their own time constants.
 
 The VREFL buffer is a unity-gain two-stage amplifier. An lvt pfet pair
 (W 10, L 1, 20 uA tail) with an nfet mirror load drives ``vfl_amp``. The
@@ -162,6 +192,72 @@ buffer and 28 uA in the rest (10 uA pfet reference, 7.5 uA cascode bias,
 10 uA divider). From a 1 us supply ramp with IREF from the tester model,
 vrefl is within 2 mV of its final value 0.17 us after the ramp at tt
 and 0.21 us at ss_cold.
+
+Bus clamp
+---------
+
+The bus clamp supplies the bus when a pixel sinks more than the amplifier's
+pfet mirror can deliver, so that the bus and the loop stay near their
+regulated levels during an overload. It is one instance inside coa, on
+in_sense beside the bus sink. An nfet from vdd has its source on the bus.
+Its gate sits a fixed margin below the level at which an nfet follower
+would hold the bus at vbus, so the clamp is off while the bus is regulated
+and turns on as the bus falls below vbus by more than the margin.
+
+======== ========= ==============================================
+Port     Direction Function
+======== ========= ==============================================
+bus      inout     column bus (in_sense of coa)
+vbus     input     bus reference, high impedance
+vbn      input     nfet mirror gate from the bias block
+vbnc     input     nfet cascode gate from the bias block
+vdd, vss supply
+======== ========= ==============================================
+
+The gate level comes from a replica follower (nfet W 4, L 0.5) at 2.5 uA.
+Its source sits 250 mV below vbus, because 2.5 uA from a pfet source flows
+through about 100 kOhm of res_high_po_0p35 from the compared node down to
+it. A servo amplifier (a native nfet pair, W 4, L 0.9, with a 2.5 uA cascoded
+tail and a pfet mirror load) holds the compared node at vbus and drives the
+gates of the replica and of the clamp. A 1 pF MIM capacitor on the gate sets
+the servo's dominant pole and holds the gate when the bus falls fast. The
+clamp (W 8, L 0.5) is twice the replica's width. The servo lies outside the
+signal path, and the pfet source is mirrored from vbn inside the cell, so
+the cell needs no pfet bias line. It draws 10 uA.
+
+============ ====================================== ===============================
+Device       Size (um)                              Reason
+============ ====================================== ===============================
+xclamp       nfet_01v8 W 8, L 0.5                   18 uA 80 mV deeper than 2.5 uA
+                                                    (ff_cold)
+xreplica     nfet_01v8 W 4, L 0.5                   same length as the clamp
+xmargin      res_high_po_0p35, L 107                250 mV at 2.5 uA
+xpaira/b     nfet_03v3_nvt W 4, L 0.9               inputs near 0.35 and 0.6 V
+xcgate       cap_mim_m3_1, 22.2 by 22.2             1 pF
+============ ====================================== ===============================
+
+The clamp bench holds the bus a set depth below vbus with a bench source and
+sweeps it (``signoff sim signoff/coolcolumn.toml clamp``, schematic). The
+leak is taken 10 mV below vbus, the most that the bus_shift limit lets a
+regulated bus sit below it. The full depth is where the clamp carries 18 uA,
+the excess of a 40 uA pixel over a 22 uA mirror.
+
+========= ============ ===============
+Corner    leak (nA)    full depth (mV)
+========= ============ ===============
+tt        0.73         352
+ss_hot    1.05         394
+ss_cold   0.11         377
+ff_cold   1.13         315
+========= ============ ===============
+
+A clamp with a fixed gate needs about seven subthreshold slopes (near
+300 mV) to go from a leak of 20 nA to 18 uA, so in an overload the bus falls
+300 to 400 mV before the clamp carries the excess. The pixel after an
+overload must recharge the 2 pF bus by that much from the mirror's margin
+over its own current. With today's core the pfet mirror delivers the full
+40 uA at every corner, the bus falls only 20 to 30 mV, and the clamp stays
+off (see Design failures, overload).
 
 Sample-and-hold
 ---------------

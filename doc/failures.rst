@@ -170,3 +170,75 @@ Attempts:
 - quiescent current held at 5 uA by a replica servo: 102 nA at ff_cold
 
 Each was run with ``signoff sim`` on a copy of the project; none is in the circuit.
+
+Filtered references late after start-up
+---------------------------------------
+
+With the filters of 1.5 us in place, the start-up bench failed at tt: the bus read 0.571 V against
+0.595 V in the last dark period, 1.1 us after the ramp.
+
+Cause: the first bypass switches opened about 0.4 us after the 1 us supply ramp. The divider
+(about 40 kOhm seen from each tap) was still charging the 6 pF of both filters, and the rest of the
+error then decayed with the filters' own 1.5 us.
+
+Fix: the bypass capacitor is charged by a weaker pfet (W 2, L 8 in place of W 8, L 8), so the switches
+open about 1.6 us after the ramp. Start-up then takes 1.635 us at tt, 1.735 us at ss_cold, 1.835 us at
+ss_hot and 1.435 us at ff_cold (startup bench, schematic).
+
+Bus clamp margin at the passive crossings
+-----------------------------------------
+
+With a 200 mV margin (86 um of res_high_po_0p35) the clamp leaked 4.1 to 6.0 nA at the four corners
+but 19.2 nA at ff 85 C 1.71 V with the passives low, and 27.6 nA at ss 85 C 1.71 V with the passives
+low (clamp bench on the crossings configuration).
+
+Cause: the margin is 2.5 uA through a poly resistor, so it shrinks by 14% with the resistor corner,
+while the leak grows by one decade for every 90 mV lost at 85 C.
+
+Fix: the margin is 250 mV (107 um). The leak is then 0.11 to 1.13 nA at the four corners.
+
+Open: overload
+--------------
+
+The overload row misses at every corner. The error of the pixel that follows a 40 uA pixel, in percent
+of full scale (overload bench, schematic, with the core of today):
+
+========= ========================== ===============================================
+Corner    worst of 20, 10 and 0 uA   the dark pixel
+========= ========================== ===============================================
+tt        31.3                       reads 94 mV high
+ss_hot    107                        all three miss, the best by 0.56%
+ss_cold   114                        reads 379 mV low, the output sinks current
+ff_cold   0.498                      20 and 10 uA are met (0.004 and 0.042%)
+========= ========================== ===============================================
+
+The pfet mirror delivers the whole 40 uA at every corner, so the bus falls only 20 to 30 mV below vbus
+and the bus clamp, which needs 300 to 400 mV, never turns on. The error comes from the core's recovery
+from a 40 uA output: the step back to dark is twice full scale and rings at ss_cold and ss_hot. A clamp
+with a fixed gate cannot take the excess at a smaller depth while it leaks under 20 nA at a regulated
+bus, so the core must stop its output near its 22 uA level (node A clamp) for the pair to work. Once it
+does, the bus falls to the clamp's full depth, and the next pixel must recharge 2 pF by about 0.35 V
+from the mirror's margin over its own current.
+
+Attempts:
+
+- the clamp with a 250 mV margin, the circuit as it stands: the figures above
+- a 200 mV margin: it leaked 27.6 nA at a crossing (entry above), and the bus never reached it either
+
+Open: supply disturbance
+------------------------
+
+A 30 mV, 10 ns pulse on the supply source (1 ohm, 1 ns edges), 40 ns into track at 20 uA, moves the
+held value against vrefl by 1.51 mV at tt and 3.62 mV at ss_cold against 0.3 mV (disturb bench,
+schematic). vbus and the VREFL target move by at most 0.31 and 0.16 mV during that track window at tt,
+so the filters do their part.
+
+Cause: the pfet mirror's gate (gp) is driven from node A by an nfet follower and holds still against
+vss, while the mirror's sources move with vdd. The pulse changes the current of both pfet mirror
+devices by about 1.5 uA. OUT moves by up to 38 mV at tt and is still 1.9 mV off when track ends,
+30 ns after the pulse. vrefl, which carries the same current error through the load, adds about
+0.15 mV.
+
+Attempts:
+
+- filters of at least 1 us on vbus and the VREFL target (the circuit as it stands): 1.51 mV at tt
