@@ -31,10 +31,11 @@ def steps(levels):
     return np.asarray(levels)[index]
 
 
-def overload_case(folder, errors, judged="2 4 6"):
+def overload_case(folder, errors, judged="2 4 6", depth=0.0):
     reference = [0.55, 0.85, 0.85, 0.70, 0.70, 0.55, 0.55]
     held = [0.55, 1.15, 0.85 + errors[0], 1.15, 0.70 + errors[1], 1.15, 0.55 + errors[2]]
-    write_wrdata(folder / "overload.dat", {"time": T, "hold": steps(held), "bus": np.full(T.shape, 0.6)})
+    bus = steps([0.6, 0.6 - depth, 0.6, 0.6 - depth / 2, 0.6, 0.6, 0.6])
+    write_wrdata(folder / "overload.dat", {"time": T, "hold": steps(held), "bus": bus})
     write_wrdata(folder / "overload_ref.dat", {"time": T, "hold": steps(reference), "bus": np.full(T.shape, 0.6)})
     (folder / "params.txt").write_text(f"t_sample = 132n\nperiod = 100n\ncount = 7\njudged = {judged}\n")
 
@@ -46,6 +47,12 @@ def test_overload_known_answer_both_orders(tmp_path, errors, worst):
     assert done.returncode == 0, done.stderr
     assert figures(done, "error_pct_worst") == [pytest.approx(worst, rel=1e-3)]
     assert len(figures(done, "error_pct")) == 3
+
+
+def test_overload_bus_depth(tmp_path):
+    overload_case(tmp_path, (0.0, 0.0, 0.0), depth=0.35)
+    done = post(tmp_path, "overload")
+    assert figures(done, "bus_depth_mv") == [pytest.approx(350, rel=1e-3)]
 
 
 def test_overload_never_judges_the_40_ua_pixel(tmp_path):

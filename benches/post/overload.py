@@ -8,7 +8,7 @@ import numpy as np
 from measure import MeasureError
 from measure.figures import main
 from measure.readout import held_values, worst_error_pct
-from measure.waves import param, params_list, read_params, read_wrdata
+from measure.waves import param, params_list, read_params, read_wrdata, real_column, sample, window
 
 
 def measure(folder, figures):
@@ -20,12 +20,19 @@ def measure(folder, figures):
     if not judged or any(index != int(index) or not 0 <= index < count for index in judged):
         raise MeasureError(f"judged periods {judged!r} must be whole numbers below count {int(count)}")
     judged = [int(index) for index in judged]
-    held = held_values(read_wrdata(folder / "overload.dat"), param(params, "t_sample"), param(params, "period"), int(count))
+    record = read_wrdata(folder / "overload.dat")
+    held = held_values(record, param(params, "t_sample"), param(params, "period"), int(count))
     reference = held_values(read_wrdata(folder / "overload_ref.dat"), param(params, "t_sample"), param(params, "period"), int(count))
     # full scale: spread of the settled references
     full_scale = np.ptp(reference)
     errors = [worst_error_pct(held[[index]], reference[[index]], full_scale) for index in judged]
     figures.add_all("error_pct", errors, "max")
+    # how far the bus falls below its dark level while the 40 uA pixels are read
+    t, bus = real_column(record, "time"), real_column(record, "bus")
+    first, period = param(params, "t_sample"), param(params, "period")
+    dark = float(sample(t, bus, [first])[0])
+    _, during = window(t, bus, first, first + (count - 1) * period)
+    figures.add("bus_depth_mv", (dark - np.min(during)) * 1e3)
 
 
 if __name__ == "__main__":
