@@ -200,45 +200,64 @@ Fix: the margin is 250 mV (107 um). The leak is then 0.11 to 1.13 nA at the four
 Open: overload
 --------------
 
-The overload row misses at every corner. The error of the pixel that follows a 40 uA pixel, in percent
-of full scale (overload bench, schematic, with the core of today):
+The overload row misses at ss_hot alone. The error of the pixel that follows a 40 uA pixel, in percent
+of full scale, and the depth to which the bus falls below its dark level while the 40 uA pixels are
+read (overload bench, schematic, ``signoff sim signoff/coolcolumn.toml overload`` at each corner):
 
-========= ========================== ===============================================
-Corner    worst of 20, 10 and 0 uA   the dark pixel
-========= ========================== ===============================================
-tt        31.3                       reads 94 mV high
-ss_hot    107                        all three miss, the best by 0.56%
-ss_cold   114                        reads 379 mV low, the output sinks current
-ff_cold   0.498                      20 and 10 uA are met (0.004 and 0.042%)
-========= ========================== ===============================================
+========= ======================= ======================= ================
+Corner    before the node A clamp with the node A clamp   bus depth (mV)
+========= ======================= ======================= ================
+tt        31.3                    0.036                   31
+ss_hot    107                     0.1007                  37
+ss_cold   114                     0.071                   not printed
+ff_cold   0.498                   0.049                   30
+========= ======================= ======================= ================
 
-The pfet mirror delivers the whole 40 uA at every corner, so the bus falls only 20 to 30 mV below vbus
-and the bus clamp, which needs 300 to 400 mV, never turns on. The error comes from the core's recovery
-from a 40 uA output: the step back to dark is twice full scale and rings at ss_cold and ss_hot. A clamp
-with a fixed gate cannot take the excess at a smaller depth while it leaks under 20 nA at a regulated
-bus, so the core must stop its output near its 22 uA level (node A clamp) for the pair to work. Once it
-does, the bus falls to the clamp's full depth, and the next pixel must recharge 2 pF by about 0.35 V
-from the mirror's margin over its own current.
+Before the core had its node A clamp, the pfet mirror delivered the whole 40 uA and the step back to
+dark, twice full scale, rang for longer than a track window. With the node A clamp the core itself
+supplies the excess through M1, the bus falls only 30 to 37 mV, and the bus clamp, which needs 300 to
+400 mV, never turns on. It stays a backstop for a pixel beyond what M1 can carry. At ss_hot the dark
+pixel after the overload misses by 0.0007% of full scale: node A is still 3.4 mV from its value in
+the reference run when that pixel is held, and OUT is 0.18 mV low. While a 40 uA pixel is read at
+ss_hot, OUT swings between the levels of about 10 and 32 uA with a period near 30 ns, and vrefl
+follows by up to 50 mV. That pixel is not judged, but the ringing is the core's.
+
+A clamp with a fixed gate cannot take the excess at a smaller depth while it leaks under 20 nA at a
+regulated bus, because it needs about seven subthreshold slopes from 20 nA to 18 uA.
 
 Attempts:
 
-- the clamp with a 250 mV margin, the circuit as it stands: the figures above
+- the bus clamp with a 250 mV margin and the core before its node A clamp: 114% at ss_cold
 - a 200 mV margin: it leaked 27.6 nA at a crossing (entry above), and the bus never reached it either
+- the same bus clamp with the core's node A clamp: 0.1007% at ss_hot, met at the other corners
 
 Open: supply disturbance
 ------------------------
 
 A 30 mV, 10 ns pulse on the supply source (1 ohm, 1 ns edges), 40 ns into track at 20 uA, moves the
-held value against vrefl by 1.51 mV at tt and 3.62 mV at ss_cold against 0.3 mV (disturb bench,
-schematic). vbus and the VREFL target move by at most 0.31 and 0.16 mV during that track window at tt,
-so the filters do their part.
+held value against vrefl by more than 0.3 mV at every corner (disturb bench, schematic,
+``signoff sim signoff/coolcolumn.toml disturb`` at each corner). During that track window vbus and
+the VREFL target move by at most the amounts in the last column, so the filters do their part. What
+remains on vbus is coupled through the gate-drain capacitance of the input pairs that compare with it
+(about 25 fF against 2 pF), not through the filter resistor.
+
+========= ======================= ======================= =========================
+Corner    before the core's       with the core's         vbus or VREFL target
+          replica-held driver     replica-held driver     (mV)
+========= ======================= ======================= =========================
+tt        1.51                    0.46                    0.31
+ss_hot    4.80                    1.58                    0.27
+ss_cold   3.62                    2.54                    0.29
+ff_cold   1.58                    1.62                    0.35
+========= ======================= ======================= =========================
 
 Cause: the pfet mirror's gate (gp) is driven from node A by an nfet follower and holds still against
 vss, while the mirror's sources move with vdd. The pulse changes the current of both pfet mirror
-devices by about 1.5 uA. OUT moves by up to 38 mV at tt and is still 1.9 mV off when track ends,
-30 ns after the pulse. vrefl, which carries the same current error through the load, adds about
-0.15 mV.
+devices by about 1.5 uA. At ss_hot OUT moves by up to 39 mV and is still 1.7 mV off when track ends,
+30 ns after the pulse. vrefl carries the same current error through the load and adds about 0.2 mV.
 
 Attempts:
 
-- filters of at least 1 us on vbus and the VREFL target (the circuit as it stands): 1.51 mV at tt
+- filters of at least 1 us on vbus and the VREFL target, with the core before its replica-held driver:
+  1.51 mV at tt
+- the same filters with the core's replica-held driver: 0.46 mV at tt, 2.54 mV at ss_cold
