@@ -189,9 +189,13 @@ vrefl by 2.3 mV and a 5 uA source lowers it by 1.0 mV.
 
 The block draws 58 uA from vdd at tt, IREF excluded: 30 uA in the VREFL
 buffer and 28 uA in the rest (10 uA pfet reference, 7.5 uA cascode bias,
-10 uA divider). From a 1 us supply ramp with IREF from the tester model,
-vrefl is within 2 mV of its final value 0.17 us after the ramp at tt
-and 0.21 us at ss_cold.
+10 uA divider), before the filters were added. With the filters and their
+bypass, the column met the start-up row in 1.635 us at tt, 1.735 us at
+ss_cold, 1.835 us at ss_hot and 1.435 us at ff_cold (startup bench,
+schematic, with the core before its replica-held driver). With the core's
+commit that adds the replica-held driver, the start-up bench fails at tt
+with the bus held at 1.65 V, and it fails in the same way with the bias
+block before its filters and no bus clamp.
 
 Bus clamp
 ---------
@@ -255,9 +259,10 @@ A clamp with a fixed gate needs about seven subthreshold slopes (near
 300 mV) to go from a leak of 20 nA to 18 uA, so in an overload the bus falls
 300 to 400 mV before the clamp carries the excess. The pixel after an
 overload must recharge the 2 pF bus by that much from the mirror's margin
-over its own current. With today's core the pfet mirror delivers the full
-40 uA at every corner, the bus falls only 20 to 30 mV, and the clamp stays
-off (see Design failures, overload).
+over its own current. With the core's node A clamp the core supplies the
+excess through M1, the bus falls only 30 to 37 mV (overload bench), and the
+bus clamp stays off. It remains a backstop for a pixel beyond what M1 can
+carry (see Design failures, overload).
 
 Sample-and-hold
 ---------------
