@@ -53,7 +53,7 @@ loop 40 degrees at ss_cold (see Design failures). An nfet sink on its output car
 so the output can sit wherever M1 needs its gate. That sink's gate (``level``) comes from a
 quarter-size replica of the booster, M1 and the bus sink, whose bus node an integrator holds at
 VBUS. Every device of the booster is four units of its replica's, so the two run at the same current
-density and the bus sits within 8 mV of VBUS at every corner and crossing. The replica is outside
+density and the bus sits within 10 mV of VBUS at every corner and crossing. The replica is outside
 the signal path.
 
 Node A carries the dominant pole: a MIM capacitor of 12 x 12 um in series with a poly resistor
@@ -166,5 +166,11 @@ ss_hot   63.0 to 64.5      -54.3    1.52
 ss_cold  63.5 to 64.2      -53.5    1.09
 ff_cold  35.2 to 59.0      -57.1    1.08
 ======== ================= ======== =============
+
+The bus shifts were run at commit c82292e; the compensation change after it does not move a settled
+operating point. Start-up from a 1 us supply ramp takes 1.835, 1.935, 1.935 and 1.735 us at tt,
+ss_hot, ss_cold and ff_cold (startup bench), and the readout bench at ss_cold gives 0.039% (``signoff
+sim signoff/coolcolumn.toml readout --corner ss_cold``), both on the schematic at commit 5611c1c.
+Readout was not run at the other corners.
 
 The headroom of every device at 0, 10 and 20 uA is tabled in Headroom.

@@ -288,7 +288,7 @@ Booster integrator offset
 The booster replica's integrator held its bus 20 mV above VBUS at ss_cold, and 9 to 33 mV below it
 with lvt loads. Cause: its native pair's drains sat at different voltages (0.52 and 0.67 V) and the
 native devices' drain conductance turned that into an input offset. Fix: pfet loads of W 4, L 2,
-which put the diode's drain near the output's; the replica bus is within 8 mV of VBUS.
+which put the diode's drain near the output's; the replica bus is within 8 mV of VBUS at tt, ss_cold, ff_cold and ff 85 C 1.71 V.
 
 Slow start of the enlarged local reference
 ------------------------------------------
@@ -298,7 +298,7 @@ end (tt). Cause: the pfet reference line carried about 40 pF of gate, and 10 uA 
 us. Until it was down, the node A source was off, the node A clamp pulled node A up, the pfet mirror
 drove the bus high and the booster turned M1 off. Fix: a start-up circuit discharges that line while
 its sensor copy is off (a pfet pull-down with a threshold near 1 V was too weak), and the reference
-is 2.25 times its first area, not four. Start-up then takes 1.84 us at tt and 1.94 us at ss_cold.
+is 2.25 times its first area, not four. Start-up then takes 1.735 to 1.935 us at the four corners.
 
 Pfet reference near triode
 --------------------------
