@@ -59,7 +59,7 @@ testmode wrap_residual_lsb             0.032        0.021      0.019           0
 
 Two figures without a row sit outside the plan's budgets. The main loop's unity-gain frequency is
 20.8 MHz at ff_hot_low and 20.2 MHz at ss_passives_low against the 22 MHz that the plan budgets for
-THD, and the loop's margin at ff_hot_low (55.5 degrees) is the smallest of any corner or crossing.
+THD, and the loop's margin at ff_hot_low (55.5 degrees) is within half a degree of its limit.
 Neither thd nor the overload, supply disturbance and readout benches were run at the crossings.
 
 An earlier run of the same benches, before the core had its node A clamp and replica-held driver,
