@@ -192,10 +192,8 @@ buffer and 28 uA in the rest (10 uA pfet reference, 7.5 uA cascode bias,
 10 uA divider), before the filters were added. With the filters and their
 bypass, the column met the start-up row in 1.635 us at tt, 1.735 us at
 ss_cold, 1.835 us at ss_hot and 1.435 us at ff_cold (startup bench,
-schematic, with the core before its replica-held driver). With the core's
-commit that adds the replica-held driver, the start-up bench fails at tt
-with the bus held at 1.65 V, and it fails in the same way with the bias
-block before its filters and no bus clamp.
+schematic, with the core before its replica-held driver), and in 1.835 us
+at tt and 1.735 us at ff_cold with the core of commit b3c31e0.
 
 Bus clamp
 ---------
@@ -260,7 +258,7 @@ A clamp with a fixed gate needs about seven subthreshold slopes (near
 300 to 400 mV before the clamp carries the excess. The pixel after an
 overload must recharge the 2 pF bus by that much from the mirror's margin
 over its own current. With the core's node A clamp the core supplies the
-excess through M1, the bus falls only 30 to 37 mV (overload bench), and the
+excess through M1, the bus falls only 29 to 37 mV (overload bench), and the
 bus clamp stays off. It remains a backstop for a pixel beyond what M1 can
 carry (see Design failures, overload).
 

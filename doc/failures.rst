@@ -204,27 +204,29 @@ Fix: the margin is 250 mV (107 um). The leak is then 0.11 to 1.13 nA at the four
 Open: overload
 --------------
 
-The overload row misses at ss_hot alone. The error of the pixel that follows a 40 uA pixel, in percent
-of full scale, and the depth to which the bus falls below its dark level while the 40 uA pixels are
-read (overload bench, schematic, ``signoff sim signoff/coolcolumn.toml overload`` at each corner):
+The overload row is met at tt, ss_hot and ff_cold and misses at ss_cold. The error of the pixel that follows a
+40 uA pixel, in percent of full scale, and the depth to which the bus falls below its dark level while
+the 40 uA pixels are read (overload bench, schematic, ``signoff sim signoff/coolcolumn.toml overload``
+at each corner), with three states of the core:
 
-========= ======================= ======================= ================
-Corner    before the node A clamp with the node A clamp   bus depth (mV)
-========= ======================= ======================= ================
-tt        31.3                    0.036                   31
-ss_hot    107                     0.1007                  37
-ss_cold   114                     0.071                   not printed
-ff_cold   0.498                   0.049                   30
-========= ======================= ======================= ================
+========= ================== ======================= ======================== ================
+Corner    before the node A  node A clamp at its     node A clamp at its      bus depth (mV),
+          clamp              26 uA level (21ffb8a)   24 uA level (b3c31e0)    b3c31e0
+========= ================== ======================= ======================== ================
+tt        31.3               0.036                   0.034                    31
+ss_hot    107                0.1007                  0.083                    37
+ss_cold   114                0.071                   0.106                    29
+ff_cold   0.498              0.049                   0.048                    30
+========= ================== ======================= ======================== ================
 
 Before the core had its node A clamp, the pfet mirror delivered the whole 40 uA and the step back to
 dark, twice full scale, rang for longer than a track window. With the node A clamp the core itself
-supplies the excess through M1, the bus falls only 30 to 37 mV, and the bus clamp, which needs 300 to
-400 mV, never turns on. It stays a backstop for a pixel beyond what M1 can carry. At ss_hot the dark
-pixel after the overload misses by 0.0007% of full scale: node A is still 3.4 mV from its value in
-the reference run when that pixel is held, and OUT is 0.18 mV low. While a 40 uA pixel is read at
-ss_hot, OUT swings between the levels of about 10 and 32 uA with a period near 30 ns, and vrefl
-follows by up to 50 mV. That pixel is not judged, but the ringing is the core's.
+supplies the excess through M1, the bus falls only 29 to 37 mV, and the bus clamp, which needs 300 to
+400 mV, never turns on. It stays a backstop for a pixel beyond what M1 can carry. With the 26 uA level
+at ss_hot, the dark pixel after the overload missed because node A was still 3.4 mV from its value in
+the reference run when that pixel was held. While a 40 uA pixel is read at ss_hot, OUT swings between
+the levels of about 10 and 32 uA with a period near 30 ns, and vrefl follows by up to 50 mV (26 uA
+level, from a copy of the bench with more nodes saved). That pixel is not judged.
 
 A clamp with a fixed gate cannot take the excess at a smaller depth while it leaks under 20 nA at a
 regulated bus, because it needs about seven subthreshold slopes from 20 nA to 18 uA.
@@ -233,7 +235,8 @@ Attempts:
 
 - the bus clamp with a 250 mV margin and the core before its node A clamp: 114% at ss_cold
 - a 200 mV margin: it leaked 27.6 nA at a crossing (entry above), and the bus never reached it either
-- the same bus clamp with the core's node A clamp: 0.1007% at ss_hot, met at the other corners
+- the same bus clamp with the core's node A clamp at its 26 uA level: 0.1007% at ss_hot, met at the
+  other corners; at its 24 uA level: 0.106% at ss_cold, met at the other corners
 
 Open: supply disturbance
 ------------------------
@@ -245,15 +248,15 @@ the VREFL target move by at most the amounts in the last column, so the filters 
 remains on vbus is coupled through the gate-drain capacitance of the input pairs that compare with it
 (about 25 fF against 2 pF), not through the filter resistor.
 
-========= ======================= ======================= =========================
-Corner    before the core's       with the core's         vbus or VREFL target
-          replica-held driver     replica-held driver     (mV)
-========= ======================= ======================= =========================
-tt        1.51                    0.46                    0.31
-ss_hot    4.80                    1.58                    0.27
-ss_cold   3.62                    2.54                    0.29
-ff_cold   1.58                    1.62                    0.35
-========= ======================= ======================= =========================
+========= ==================== ==================== ==================== ====================
+Corner    before the core's    replica-held driver  latest core          vbus or VREFL target
+          replica-held driver  (21ffb8a)            (b3c31e0)            (mV), b3c31e0
+========= ==================== ==================== ==================== ====================
+tt        1.51                 0.46                 1.00                 0.31
+ss_hot    4.80                 1.58                 not run              0.27 (21ffb8a)
+ss_cold   3.62                 2.54                 3.07                 0.29
+ff_cold   1.58                 1.62                 1.37                 0.35
+========= ==================== ==================== ==================== ====================
 
 Cause: the pfet mirror's gate (gp) is driven from node A by an nfet follower and holds still against
 vss, while the mirror's sources move with vdd. The pulse changes the current of both pfet mirror
@@ -265,6 +268,7 @@ Attempts:
 - filters of at least 1 us on vbus and the VREFL target, with the core before its replica-held driver:
   1.51 mV at tt
 - the same filters with the core's replica-held driver: 0.46 mV at tt, 2.54 mV at ss_cold
+- the same filters with the core of b3c31e0: 1.00 mV at tt, 3.07 mV at ss_cold
 
 Booster loop with a gain of 16
 ------------------------------
