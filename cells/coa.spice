@@ -4,6 +4,7 @@ xm1 a m1_gate in_sense vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=
 xbst in_sense vbus bst_out vbn vbnc vbpk vdd vss booster
 
 * bus clamp on in_sense
+xclamp in_sense vbus vbn vbnc vdd vss bus_clamp
 
 * local 10 uA reference: the bus sink and the node a source are both copies of it
 xrefs refsc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
