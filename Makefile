@@ -2,8 +2,10 @@ CONFIG := signoff/coolcolumn.toml
 BENCH ?= settle
 CORNER ?= tt
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test sim readout smoke clean
+.PHONY: all test sim readout smoke layout clean
 
 all: build/sequencer.spice
 
@@ -24,6 +26,17 @@ sim: all
 readout: all
 	signoff sim $(CONFIG) readout --corner tt
 	$(PYTHON) scripts/held_values.py build/signoff/coolcolumn.sim.readout/spec/readout/tt
+
+layout: build/layout/coa.gds doc/layout.png
+
+build/layout/coa.gds: layout/coa.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/coa.tcl > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; false)
+	test -s $@
+
+doc/layout.png: build/layout/coa.gds layout/render.py
+	$(KLAYOUT_PYTHON) layout/render.py $< $@
 
 smoke: all
 	cd tests && ngspice -b sequencer_smoke.sp

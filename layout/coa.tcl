@@ -1,0 +1,308 @@
+set kit sky130::sky130_fd_pr__
+set pitch 0.8
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out
+
+proc q {v} {expr {round($v * 200) / 200.0}}
+
+proc rect {layer x0 y0 x1 y1} {
+    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
+    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
+    box [q $x0]um [q $y0]um [q $x1]um [q $y1]um
+    paint $layer
+}
+
+proc pad {layer x y s {t ""}} {
+    if {$t eq ""} {set t $s}
+    set h [expr {$s / 2.0}]
+    set v [expr {$t / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $v}] [expr {$x + $h}] [expr {$y + $v}]
+}
+
+# cell state: columns with a channel of metal-3 tracks on their right,
+# one metal-4 line per net in a band above them
+
+proc begin {name} {
+    load $name
+    set ::cell $name
+    set ::nextx 0
+    set ::top 0
+    set ::stubs {}
+    set ::tracks [dict create]
+    set ::incolumn 0
+}
+
+proc column {{well n}} {
+    close_column
+    set ::colx $::nextx
+    set ::coly 0
+    set ::colright $::nextx
+    set ::well $well
+    set ::incolumn 1
+}
+
+proc stub {net x y layer} {lappend ::stubs [list $net $x $y $layer]}
+
+proc grow {right top} {
+    if {$right > $::colright} {set ::colright $right}
+    set ::coly $top
+}
+
+proc close_column {} {
+    if {!$::incolumn} return
+    set ::incolumn 0
+    if {$::well eq "p"} {
+        rect nwell [expr {$::colx - 0.4}] -0.4 [expr {$::colright + 0.2}] [expr {$::coly - 0.6}]
+    }
+    set x0 [expr {$::colright + 0.8}]
+    set nets {}
+    foreach s $::stubs {
+        if {[lindex $s 0] ni $nets} {lappend nets [lindex $s 0]}
+    }
+    foreach net $nets {
+        set xt [expr {$x0 + [lsearch $nets $net] * $::pitch}]
+        set ys {}
+        foreach s $::stubs {
+            lassign $s n x y layer
+            if {$n ne $net} continue
+            lappend ys $y
+            if {$layer eq "m2"} {
+                rect m2 $x [expr {$y - 0.15}] $xt [expr {$y + 0.15}]
+                pad via2 $xt $y 0.4
+            } else {
+                rect m4 $x [expr {$y - 0.2}] $xt [expr {$y + 0.2}]
+                pad via3 $xt $y 0.4
+            }
+        }
+        set ys [lsort -real $ys]
+        foreach a [lrange $ys 0 end-1] b [lrange $ys 1 end] {
+            if {$b - $a < $::pitch} {rect m2 [expr {$xt - 0.2}] $a [expr {$xt + 0.2}] $b}
+        }
+        dict lappend ::tracks $net [list $xt [lindex $ys 0] [lindex $ys end]]
+    }
+    set ::stubs {}
+    set ::nextx [expr {$x0 + [llength $nets] * $::pitch + 1.2}]
+    if {$::coly > $::top} {set ::top $::coly}
+}
+
+proc place {type name args} {
+    box [q $::colx]um [q $::coly]um [q $::colx]um [q $::coly]um
+    magic::gencell $::kit$type $name {*}$args
+    set fb [cellname list property [instance list celldef $name] FIXED_BBOX]
+    lmap v $fb {expr {$v * 0.005}}
+}
+
+# one transistor: fingers joined by a gate bar on top (metal 1),
+# drains and sources by metal-2 bars across the diffusion, body from the ring
+
+proc mos {type name w l nf d g s b} {
+    lassign [place $type $name w $w l $l nf $nf viagb 100] fl fb fr ft
+    set xc [expr {$::colx - $fl}]
+    set yc [expr {$::coly - $fb}]
+    set rr [expr {$xc + $fr}]
+    set dx [expr {$l + 0.29}]
+    set g2p [expr {[string match pfet* $type] ? 0.32 : 0.275}]
+    set yg [expr {$yc + $w / 2.0 + $g2p}]
+    set x0 [expr {$xc - ($nf - 1) * $dx / 2.0}]
+    rect m1 [expr {$x0 - 0.2}] [expr {$yg - 0.115}] [expr {$rr + 0.73}] [expr {$yg + 0.115}]
+    set yb [expr {2 * $yc - $yg}]
+    rect m1 [expr {$x0 - 0.2}] [expr {$yb - 0.115}] [expr {2 * $xc - $x0 + 0.2}] [expr {$yb + 0.115}]
+    pad via1 [expr {$rr + 0.6}] $yg 0.26 0.32
+    stub $g [expr {$rr + 0.6}] $yg m2
+    foreach net [list $d $s] y [list [expr {$yc + $w / 4.0}] [expr {$yc - $w / 4.0}]] k0 {0 1} {
+        for {set k $k0} {$k <= $nf} {incr k 2} {
+            pad via1 [expr {$xc + ($k - $nf / 2.0) * $dx}] $y 0.26 0.32
+        }
+        stub $net [expr {$xc + ($k0 - $nf / 2.0) * $dx}] $y m2
+    }
+    pad via1 [expr {$rr - 0.4}] $::coly 0.26 0.32
+    stub $b [expr {$rr - 0.4}] $::coly m2
+    grow [expr {$rr + 0.75}] [expr {$yc + $ft + 1.2}]
+}
+
+proc res {name l a b body} {
+    lassign [place res_high_po_0p69 $name l $l viagb 100] fl fb fr ft
+    set xc [expr {$::colx - $fl}]
+    set yc [expr {$::coly - $fb}]
+    set ye [expr {$l / 2.0 + 1.0}]
+    foreach net [list $a $b] y [list [expr {$yc + $ye}] [expr {$yc - $ye}]] {
+        pad via1 $xc $y 0.26 0.32
+        stub $net $xc $y m2
+    }
+    pad via1 [expr {$xc + 0.5}] $::coly 0.26 0.32
+    stub $body [expr {$xc + 0.5}] $::coly m2
+    grow [expr {$xc + $fr + 0.5}] [expr {$yc + $ft + 1.2}]
+}
+
+# mim capacitor: top plate out upwards in metal 4, bottom plate from its strip
+
+proc cap {name w l top bot} {
+    lassign [place cap_mim_m3_1 $name w $w l $l] fl fb fr ft
+    set xc [expr {$::colx - $fl}]
+    set yc [expr {$::coly - $fb}]
+    set mr [expr {$xc + $fr - 0.2}]
+    set xm [expr {$xc + ($fl + $fr) / 2.0}]
+    set yt [expr {$yc + $ft + 0.8}]
+    rect m4 [expr {$xm - 0.2}] $yc [expr {$xm + 0.2}] [expr {$yt + 0.2}]
+    stub $top $xm $yt m4
+    stub $bot [expr {$mr + 1.4}] $yc m4
+    grow [expr {$mr + 1.66}] [expr {$yt + 1.6}]
+}
+
+# matched units: order is a string of letters, one unit each, x a dummy;
+# every device is split into equal units, each with nf fingers
+
+proc units {order nf devices} {
+    set count [dict create]
+    foreach c [split $order ""] {dict incr count $c}
+    set first [lindex [dict keys $devices] 0]
+    foreach c [split $order ""] {
+        if {$c eq "x"} {
+            lassign [dict get $devices $first] type name w l d g s b
+            set n [dict get $count $first]
+            set name ${name}_dummy[incr ::dummies]
+            set d $b; set g $b; set s $b
+        } else {
+            lassign [dict get $devices $c] type name w l d g s b
+            set n [dict get $count $c]
+            set name ${name}_[incr ::unit($name)]
+        }
+        mos $type $name [q [expr {double($w) / $n / $nf}]] $l $nf $d $g $s $b
+    }
+}
+
+# band of metal-4 lines, and ports as metal-3 pins at the top edge
+
+proc finish {ports} {
+    close_column
+    set y0 [expr {$::top + 0.4}]
+    set xpin [expr {$::nextx}]
+    set i 0
+    set lines {}
+    dict for {net tr} $::tracks {
+        if {[llength $tr] > 1 || $net in $ports} {lappend lines $net}
+    }
+    foreach net $ports {
+        if {![dict exists $::tracks $net]} {lappend lines $net; dict set ::tracks $net {}}
+    }
+    foreach net $lines {
+        set y [expr {$y0 + [incr i] * $::pitch}]
+        set xs {}
+        foreach t [dict get $::tracks $net] {
+            lassign $t x ymin
+            lappend xs $x
+            rect m3 [expr {$x - 0.2}] [expr {$ymin - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            pad via3 $x $y 0.4
+        }
+        if {$net in $ports} {
+            set xp [expr {$xpin + [lsearch $ports $net] * $::pitch}]
+            lappend xs $xp
+            dict set ::pins($::cell) $net $xp
+        }
+        rect m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {$y - 0.2}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.2}]
+        dict set ::line $net $y
+    }
+    dict for {net tr} $::tracks {
+        if {$net in $lines} continue
+        lassign [lindex $tr 0] x ymin ymax
+        rect m3 [expr {$x - 0.2}] [expr {$ymin - 0.2}] [expr {$x + 0.2}] [expr {$ymax + 0.2}]
+    }
+    set ytop [expr {$y0 + ($i + 1) * $::pitch}]
+    foreach net $ports {
+        set xp [dict get $::pins($::cell) $net]
+        set y [dict get $::line $net]
+        rect m3 [expr {$xp - 0.2}] [expr {$y - 0.2}] [expr {$xp + 0.2}] $ytop
+        pad via3 $xp $y 0.4
+        box [q [expr {$xp - 0.2}]]um [q [expr {$y - 0.2}]]um [q [expr {$xp + 0.2}]]um [q [expr {$y + 0.2}]]um
+        label $net c metal4
+        port make
+    }
+    set ::ytop($::cell) $ytop
+    select top cell
+    set ::bbox($::cell) [lmap v [box values] {expr {$v * 0.005}}]
+    select clear
+}
+
+# a drawn block as one column of its parent, its pins joined from the band
+
+proc block {cell name nets} {
+    lassign $::bbox($cell) bl bb
+    box [q $::colx]um [q $::coly]um [q $::colx]um [q $::coly]um
+    getcell $cell
+    set dx [expr {$::colx - $bl}]
+    set dy [expr {$::coly - $bb}]
+    foreach {port net} $nets {
+        set x [expr {[dict get $::pins($cell) $port] + $dx}]
+        dict lappend ::tracks $net [list $x [expr {$::ytop($cell) + $dy}] 0]
+    }
+    lassign $::bbox($cell) bl bb br bt
+    grow [expr {$br + $dx}] [expr {$bt + $dy + 1.2}]
+}
+
+# aux_p
+
+begin aux_p
+column n
+units xabbax 1 {a {nfet_01v8_lvt xfp 4 0.5 vdd inp sp vss} b {nfet_01v8_lvt xfn 4 0.5 vdd inn sn vss}}
+units xabbax 1 {a {nfet_01v8 xsp 2 4 sp vbn vss vss} b {nfet_01v8 xsn 2 4 sn vbn vss vss}}
+units xabbax 1 {a {nfet_01v8 xlm 2 2 mir mir vss vss} b {nfet_01v8 xlo 2 2 out mir vss vss}}
+column p
+mos pfet_01v8 xtail 4 4 4 tailc vbp vdd vdd
+mos pfet_01v8_lvt xtailc 4 0.5 4 tail vbpc tailc vdd
+units xabbax 1 {a {pfet_01v8_lvt xpp 8 1 mir sp tail vdd} b {pfet_01v8_lvt xpn 8 1 out sn tail vdd}}
+column n
+cap xcc 10 10 out vss
+finish {inp inn out vbn vbp vbpc vdd vss}
+
+# aux_n
+
+begin aux_n
+column p
+units xabbax 1 {a {pfet_01v8_lvt xfp 4 0.5 vss inp sp vdd} b {pfet_01v8_lvt xfn 4 0.5 vss inn sn vdd}}
+units xabbax 1 {a {pfet_01v8 xsp 8 4 sp vbp vdd vdd} b {pfet_01v8 xsn 8 4 sn vbp vdd vdd}}
+units xabbax 1 {a {pfet_01v8_lvt xlm 4 2 mir mir vdd vdd} b {pfet_01v8_lvt xlo 4 2 out mir vdd vdd}}
+column n
+mos nfet_01v8 xtail 4 4 1 tailc vbn vss vss
+mos nfet_01v8_lvt xtailc 4 0.5 1 tail vbnc tailc vss
+units xabbax 1 {a {nfet_01v8_lvt xnp 8 1 mir sp tail vss} b {nfet_01v8_lvt xnn 8 1 out sn tail vss}}
+column n
+cap xcc 10 10 out vss
+finish {inp inn out vbn vbnc vbp vbpc vdd vss}
+
+# booster
+
+begin booster
+column n
+units xabbax 2 {a {nfet_03v3_nvt xin 20 0.5 out in tail vss} b {nfet_03v3_nvt xref 20 0.5 side ref tail vss}}
+column n
+units xabbax 1 {a {nfet_03v3_nvt xrin 5 0.5 rout rbus rtail vss} b {nfet_03v3_nvt xrref 5 0.5 rside ref rtail vss}}
+units xabbax 1 {a {nfet_03v3_nvt xsa 4 0.9 sd rbus stail vss} b {nfet_03v3_nvt xsb 4 0.9 level ref stail vss}}
+column n
+mos nfet_01v8 xtail 4 4 4 tailc vbn vss vss
+mos nfet_01v8_lvt xtailc 4 0.5 4 tail vbnc tailc vss
+mos nfet_01v8 xsink 4 1 1 out level vss vss
+mos nfet_01v8 xrtail 4 4 1 rtailc vbn vss vss
+mos nfet_01v8_lvt xrtailc 4 0.5 1 rtail vbnc rtailc vss
+mos nfet_01v8 xrsink 1 1 1 rout level vss vss
+mos nfet_01v8 xm1r 2 0.3 1 vdd rout rbus vss
+mos nfet_01v8 xrbus 2 4 1 rbusc vbn vss vss
+mos nfet_01v8_lvt xrbusc 2 0.5 1 rbus vbnc rbusc vss
+mos nfet_01v8 xstail 1 8 1 stail vbn vss vss
+column p
+units xabx 1 {a {pfet_01v8 xsd 1 4 sd sd vdd vdd} b {pfet_01v8 xsm 1 4 level sd vdd vdd}}
+foreach {name a b} {xrout vdd out xrside vdd side xrout1 vdd rout1 xrside1 vdd rside1
+        xrout2 rout1 rout2 xrside2 rside1 rside2 xrout3 rout2 rout3 xrside3 rside2 rside3
+        xrout4 rout3 rout xrside4 rside3 rside} {
+    column n
+    res $name 56 $a $b vss
+}
+column n
+cap xcs 10 10 level vss
+finish {in ref out vbn vbnc vbp vdd vss}
+
+foreach cell {aux_p aux_n booster} {
+    load $cell
+    gds write $out/$cell.gds
+}
+quit -noprompt
