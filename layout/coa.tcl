@@ -1,5 +1,6 @@
 set kit sky130::sky130_fd_pr__
-set pitch 0.8
+set pitch 1.2
+set linepitch 1.2
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out
 
@@ -30,6 +31,7 @@ proc begin {name} {
     set ::stubs {}
     set ::tracks [dict create]
     set ::incolumn 0
+    set ::first {}
 }
 
 proc column {{well n}} {
@@ -173,50 +175,47 @@ proc units {order nf devices} {
 
 # band of metal-4 lines, and ports as metal-3 pins at the top edge
 
-proc finish {ports} {
+proc finish {ports {pins 0}} {
     close_column
     set y0 [expr {$::top + 0.4}]
-    set xpin [expr {$::nextx}]
     set i 0
     set lines {}
     dict for {net tr} $::tracks {
         if {[llength $tr] > 1 || $net in $ports} {lappend lines $net}
     }
     foreach net $ports {
-        if {![dict exists $::tracks $net]} {lappend lines $net; dict set ::tracks $net {}}
+        if {![dict exists $::tracks $net]} {lappend lines $net}
     }
+    set lines [concat [lmap net $::first {expr {$net in $lines ? $net : [continue]}}] \
+        [lmap net $lines {expr {$net in $::first ? [continue] : $net}}]]
+    set ytop [expr {$y0 + ([llength $lines] + 1) * $::linepitch}]
     foreach net $lines {
-        set y [expr {$y0 + [incr i] * $::pitch}]
+        set y [expr {$y0 + [incr i] * $::linepitch}]
         set xs {}
-        foreach t [dict get $::tracks $net] {
+        set tr [expr {[dict exists $::tracks $net] ? [dict get $::tracks $net] : {}}]
+        foreach t $tr {
             lassign $t x ymin
             lappend xs $x
             rect m3 [expr {$x - 0.2}] [expr {$ymin - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
             pad via3 $x $y 0.4
         }
-        if {$net in $ports} {
-            set xp [expr {$xpin + [lsearch $ports $net] * $::pitch}]
-            lappend xs $xp
+        if {$xs eq ""} {lappend xs $::nextx; set ::nextx [expr {$::nextx + $::pitch}]}
+        set xp [tcl::mathfunc::max {*}$xs]
+        rect m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {$y - 0.2}] [expr {$xp + 0.2}] [expr {$y + 0.2}]
+        if {$net ni $ports} continue
+        if {$pins} {
+            rect m3 [expr {$xp - 0.2}] [expr {$y - 0.2}] [expr {$xp + 0.2}] $ytop
+            pad via3 $xp $y 0.4
             dict set ::pins($::cell) $net $xp
         }
-        rect m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {$y - 0.2}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.2}]
-        dict set ::line $net $y
+        box [q [expr {$xp - 0.2}]]um [q [expr {$y - 0.2}]]um [q [expr {$xp + 0.2}]]um [q [expr {$y + 0.2}]]um
+        label $net c metal4
+        port make
     }
     dict for {net tr} $::tracks {
         if {$net in $lines} continue
         lassign [lindex $tr 0] x ymin ymax
         rect m3 [expr {$x - 0.2}] [expr {$ymin - 0.2}] [expr {$x + 0.2}] [expr {$ymax + 0.2}]
-    }
-    set ytop [expr {$y0 + ($i + 1) * $::pitch}]
-    foreach net $ports {
-        set xp [dict get $::pins($::cell) $net]
-        set y [dict get $::line $net]
-        rect m3 [expr {$xp - 0.2}] [expr {$y - 0.2}] [expr {$xp + 0.2}] $ytop
-        pad via3 $xp $y 0.4
-        box [q [expr {$xp - 0.2}]]um [q [expr {$y - 0.2}]]um [q [expr {$xp + 0.2}]]um [q [expr {$y + 0.2}]]um
-        label $net c metal4
-        port make
     }
     set ::ytop($::cell) $ytop
     select top cell
@@ -230,6 +229,7 @@ proc block {cell name nets} {
     lassign $::bbox($cell) bl bb
     box [q $::colx]um [q $::coly]um [q $::colx]um [q $::coly]um
     getcell $cell
+    identify $name
     set dx [expr {$::colx - $bl}]
     set dy [expr {$::coly - $bb}]
     foreach {port net} $nets {
@@ -253,7 +253,7 @@ mos pfet_01v8_lvt xtailc 4 0.5 4 tail vbpc tailc vdd
 units xabbax 1 {a {pfet_01v8_lvt xpp 8 1 mir sp tail vdd} b {pfet_01v8_lvt xpn 8 1 out sn tail vdd}}
 column n
 cap xcc 10 10 out vss
-finish {inp inn out vbn vbp vbpc vdd vss}
+finish {inp inn out vbn vbp vbpc vdd vss} 1
 
 # aux_n
 
@@ -268,7 +268,7 @@ mos nfet_01v8_lvt xtailc 4 0.5 1 tail vbnc tailc vss
 units xabbax 1 {a {nfet_01v8_lvt xnp 8 1 mir sp tail vss} b {nfet_01v8_lvt xnn 8 1 out sn tail vss}}
 column n
 cap xcc 10 10 out vss
-finish {inp inn out vbn vbnc vbp vbpc vdd vss}
+finish {inp inn out vbn vbnc vbp vbpc vdd vss} 1
 
 # booster
 
@@ -299,10 +299,66 @@ foreach {name a b} {xrout vdd out xrside vdd side xrout1 vdd rout1 xrside1 vdd r
 }
 column n
 cap xcs 10 10 level vss
-finish {in ref out vbn vbnc vbp vdd vss}
+finish {in ref out vbn vbnc vbp vdd vss} 1
 
-foreach cell {aux_p aux_n booster} {
-    load $cell
-    gds write $out/$cell.gds
-}
+# coa
+
+begin coa
+column n
+units xabccbax 2 {a {nfet_01v8 xnref 24 8 nrefc nref vss vss} b {nfet_01v8 xsink 24 8 sinkc nref vss vss} c {nfet_01v8 xnp 24 8 nptc nref vss vss}}
+column p
+units xabbax 4 {a {pfet_01v8 xpref 64 8 prefc pref vdd vdd} b {pfet_01v8 xtop 64 8 topc pref vdd vdd}}
+column n
+mos nfet_01v8_lvt xnrefc 6 0.5 4 nref vbnc nrefc vss
+mos nfet_01v8_lvt xnpc 6 0.5 4 pref vbnc nptc vss
+mos nfet_01v8_lvt xsinkc 6 0.5 4 in_sense vbnc sinkc vss
+column n
+block booster xbst {in in_sense ref vbus out bst_out vbn vbn vbnc vbnc vbp vbp vdd vdd vss vss}
+column p
+mos pfet_01v8 xrefs 8 4 4 refsc vbp vdd vdd
+mos pfet_01v8_lvt xrefsc 8 0.5 4 nref vbpc refsc vdd
+mos pfet_01v8_lvt xprefc 8 0.5 8 pref vbpc prefc vdd
+mos pfet_01v8_lvt xtopc 8 0.5 8 a vbpc topc vdd
+column n
+foreach i {"" 2 3} {mos nfet_01v8_lvt xfoln$i 5 0.5 4 vdd a gn vss}
+foreach i {"" 2 3} {mos nfet_01v8 xfolp$i 6 0.5 2 vdd a gp vss}
+mos nfet_01v8 xm1 4 0.3 2 a m1_gate in_sense vss
+column n
+res xrz 18 a az vss
+foreach i {"" 2 3} {mos nfet_01v8 xfolps$i 8 4 2 gp vbnk vss vss}
+foreach i {"" 2 3} {mos nfet_01v8 xfolns$i 4 4 2 gn vbnk vss vss}
+column p
+mos pfet_01v8 xkns 8 4 1 vbnks vbp vdd vdd
+mos pfet_01v8_lvt xknsc 8 0.5 1 vbnk vbpc vbnks vdd
+mos pfet_01v8 xkpd 8 4 1 vbpk vbpk vdd vdd
+mos pfet_01v8 xvpcf 8 4 1 vpcf vpcf vdd vdd
+mos pfet_01v8 xvncfs 8 4 1 vncfs vbp vdd vdd
+mos pfet_01v8_lvt xvncfsc 8 0.5 1 vncf vbpc vncfs vdd
+mos pfet_01v8_lvt xpfbc 10 0.5 2 in_force vpcf dpfb vdd
+mos pfet_01v8_lvt xpoutc 10 0.5 2 out casp_gate dpout vdd
+units xabbax 1 {a {pfet_01v8 xpfb 12 4 dpfb gp vdd vdd} b {pfet_01v8 xpout 12 4 dpout gp vdd vdd}}
+column n
+mos nfet_01v8 xknd 2 4 1 vbnk vbnk vss vss
+mos nfet_01v8 xkps 2 4 1 vbpks vbn vss vss
+mos nfet_01v8_lvt xkpsc 2 0.5 1 vbpk vbnc vbpks vss
+mos nfet_01v8 xvpcfk 2 4 1 vpcfk vbn vss vss
+mos nfet_01v8_lvt xvpcfkc 2 0.5 1 vpcf vbnc vpcfk vss
+mos nfet_01v8 xvncf 1 4 1 vncf vncf vss vss
+mos nfet_01v8_lvt xnfbc 10 0.5 2 in_force vncf dnfb vss
+mos nfet_01v8_lvt xnoutc 10 0.5 2 out casn_gate dnout vss
+units xabbax 1 {a {nfet_01v8 xnfb 4 4 dnfb gn vss vss} b {nfet_01v8 xnout 4 4 dnout gn vss vss}}
+column n
+block aux_p xauxp {inp dpfb inn dpout out auxp_out vbn vbnk vbp vbp vbpc vbpc vdd vdd vss vss}
+column n
+block aux_n xauxn {inp dnfb inn dnout out auxn_out vbn vbn vbnc vbnc vbp vbpk vbpc vbpc vdd vdd vss vss}
+column n
+cap xcc 14 14 az vss
+cap xknc 10 10 vbnk vss
+cap xkpc 10 10 vbpk vdd
+set first {a gp gn bst_out m1_gate dpfb dpout dnfb dnout in_force out in_sense casp_gate casn_gate auxp_out auxn_out az}
+finish {in_sense in_force out bst_out m1_gate auxp_out casp_gate auxn_out casn_gate vbn vbnc vbp vbpc vbus vdd vss}
+
+# one write a session: a second write loses the grown resistor implant
+load coa
+gds write $out/coa.gds
 quit -noprompt
