@@ -170,3 +170,32 @@ Attempts:
 - quiescent current held at 5 uA by a replica servo: 102 nA at ff_cold
 
 Each was run with ``signoff sim`` on a copy of the project; none is in the circuit.
+
+Resistor implant lost on a second GDS write
+-------------------------------------------
+
+The booster passed LVS as a cell of its own, but inside coa its ten poly resistors were extracted as
+res_generic_po. The resistor cell in coa's GDS had no RPM layer (86/20), while the same cell in the
+booster's GDS had it.
+
+Cause: the script wrote the GDS of each block and then of coa in one Magic session. Magic writes the
+grown RPM layer of a cell only in the first GDS of the session that contains the cell.
+
+Fix: the script writes coa's GDS only, once a session. The blocks are checked on their own as the
+cells of that file.
+
+Loop margin lost to long wires
+------------------------------
+
+The first extraction of coa gave 41.3 degrees at ff_cold for loop_pm (``signoff run
+signoff/coa.toml``), against 58.1 on the schematic (``signoff sim signoff/coa.toml loop --corner
+ff_cold --schematic``).
+
+Cause: every port line of coa ran across the whole core to a pin column at its right edge, so
+bst_out carried 110 fF of wiring and m1_gate 79 fF, and the two are one node above coa. The lines of
+dpfb and dnfb ran to the auxiliary amplifiers at the far side, and dnfb had 34 fF to dnout alone.
+
+Fix: the top cell labels each port on its line where the line already runs, the auxiliary
+amplifiers sit beside their mirrors, the booster beside M1, the devices of the signal path at the
+top of their columns next to the band, and the tracks are 1.2 um apart. The same circuit then had
+57.6 degrees at ff_cold, extracted.
