@@ -122,8 +122,8 @@ proc mos {type name w l nf d g s b} {
     grow [expr {$rr + 0.75}] [expr {$yc + $ft + 1.2}]
 }
 
-proc res {name l a b body} {
-    lassign [place res_high_po_0p69 $name l $l viagb 100] fl fb fr ft
+proc res {width name l a b body} {
+    lassign [place res_high_po_$width $name l $l viagb 100] fl fb fr ft
     set xc [expr {$::colx - $fl}]
     set yc [expr {$::coly - $fb}]
     set ye [expr {$l / 2.0 + 1.0}]
@@ -177,35 +177,51 @@ proc units {order nf devices} {
 
 proc finish {ports {pins 0}} {
     close_column
-    set y0 [expr {$::top + 0.4}]
-    set i 0
     set lines {}
     dict for {net tr} $::tracks {
         if {[llength $tr] > 1 || $net in $ports} {lappend lines $net}
     }
     foreach net $ports {
-        if {![dict exists $::tracks $net]} {lappend lines $net}
+        if {![dict exists $::tracks $net]} {
+            dict set ::tracks $net [list [list $::nextx $::top 0]]
+            set ::nextx [expr {$::nextx + $::pitch}]
+            lappend lines $net
+        }
+    }
+    set span [dict create]
+    foreach net $lines {
+        set xs [lmap t [dict get $::tracks $net] {lindex $t 0}]
+        dict set span $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
     set lines [concat [lmap net $::first {expr {$net in $lines ? $net : [continue]}}] \
-        [lmap net $lines {expr {$net in $::first ? [continue] : $net}}]]
-    set ytop [expr {$y0 + ([llength $lines] + 1) * $::linepitch}]
+        [lsort -command {apply {{a b} {upvar span span
+            expr {[lindex [dict get $span $a] 0] < [lindex [dict get $span $b] 0] ? -1 : 1}}}} \
+            [lmap net $lines {expr {$net in $::first ? [continue] : $net}}]]]
+
+    # lines share a row where they do not overlap
+    set ends {}
     foreach net $lines {
-        set y [expr {$y0 + [incr i] * $::linepitch}]
-        set xs {}
-        set tr [expr {[dict exists $::tracks $net] ? [dict get $::tracks $net] : {}}]
-        foreach t $tr {
+        lassign [dict get $span $net] x0 x1
+        set row 0
+        while {$row < [llength $ends] && [lindex $ends $row] > $x0 - 2.0} {incr row}
+        if {$row == [llength $ends]} {lappend ends $x1} else {lset ends $row $x1}
+        dict set ::row $net $row
+    }
+
+    set y0 [expr {$::top + 0.4}]
+    set ytop [expr {$y0 + ([llength $ends] + 1) * $::linepitch}]
+    foreach net $lines {
+        set y [expr {$y0 + ([dict get $::row $net] + 1) * $::linepitch}]
+        lassign [dict get $span $net] x0 xp
+        foreach t [dict get $::tracks $net] {
             lassign $t x ymin
-            lappend xs $x
             rect m3 [expr {$x - 0.2}] [expr {$ymin - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
             pad via3 $x $y 0.4
         }
-        if {$xs eq ""} {lappend xs $::nextx; set ::nextx [expr {$::nextx + $::pitch}]}
-        set xp [tcl::mathfunc::max {*}$xs]
-        rect m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {$y - 0.2}] [expr {$xp + 0.2}] [expr {$y + 0.2}]
+        rect m4 [expr {$x0 - 0.8}] [expr {$y - 0.2}] [expr {$xp + 0.2}] [expr {$y + 0.2}]
         if {$net ni $ports} continue
         if {$pins} {
             rect m3 [expr {$xp - 0.2}] [expr {$y - 0.2}] [expr {$xp + 0.2}] $ytop
-            pad via3 $xp $y 0.4
             dict set ::pins($::cell) $net $xp
         }
         box [q [expr {$xp - 0.2}]]um [q [expr {$y - 0.2}]]um [q [expr {$xp + 0.2}]]um [q [expr {$y + 0.2}]]um
@@ -295,11 +311,31 @@ foreach {name a b} {xrout vdd out xrside vdd side xrout1 vdd rout1 xrside1 vdd r
         xrout2 rout1 rout2 xrside2 rside1 rside2 xrout3 rout2 rout3 xrside3 rside2 rside3
         xrout4 rout3 rout xrside4 rside3 rside} {
     column n
-    res $name 56 $a $b vss
+    res 0p69 $name 56 $a $b vss
 }
 column n
 cap xcs 10 10 level vss
 finish {in ref out vbn vbnc vbp vdd vss} 1
+
+# bus clamp
+
+begin bus_clamp
+column n
+units xabax 1 {a {nfet_01v8 xclamp 8 0.5 vdd gate bus vss} b {nfet_01v8 xreplica 4 0.5 vdd gate follow vss}}
+units aa 1 {a {nfet_01v8 xsink 4 4 follow vbn vss vss}}
+mos nfet_01v8 xnbias 2 4 1 pbias vbn vss vss
+mos nfet_01v8 xtail 2 4 1 tailc vbn vss vss
+mos nfet_01v8_lvt xtailc 2 0.5 1 tail vbnc tailc vss
+column n
+units xabbax 1 {a {nfet_03v3_nvt xpaira 4 0.9 gate shifted tail vss} b {nfet_03v3_nvt xpairb 4 0.9 mirror vbus tail vss}}
+column p
+units xabx 1 {a {pfet_01v8 xpbias 8 4 pbias pbias vdd vdd} b {pfet_01v8 xpmargin 8 4 shifted pbias vdd vdd}}
+units xabbax 1 {a {pfet_01v8 xload 8 4 mirror mirror vdd vdd} b {pfet_01v8 xloadout 8 4 gate mirror vdd vdd}}
+column n
+res 0p35 xmargin 107 shifted follow vss
+column n
+cap xcgate 22.2 22.2 gate vss
+finish {bus vbus vbn vbnc vdd vss} 1
 
 # coa
 
@@ -324,7 +360,7 @@ foreach i {"" 2 3} {mos nfet_01v8_lvt xfoln$i 5 0.5 4 vdd a gn vss}
 foreach i {"" 2 3} {mos nfet_01v8 xfolp$i 6 0.5 2 vdd a gp vss}
 mos nfet_01v8 xm1 4 0.3 2 a m1_gate in_sense vss
 column n
-res xrz 18 a az vss
+res 0p69 xrz 18 a az vss
 foreach i {"" 2 3} {mos nfet_01v8 xfolps$i 8 4 2 gp vbnk vss vss}
 foreach i {"" 2 3} {mos nfet_01v8 xfolns$i 4 4 2 gn vbnk vss vss}
 column p

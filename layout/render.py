@@ -23,4 +23,6 @@ for (layer, datatype), colour in colours.items():
     props.dither_pattern = 5
     view.insert_layer(view.end_layers(), props)
 view.zoom_fit()
-view.save_image(png, 1000, 700)
+box = view.active_cellview().cell.dbbox()
+width = 1200
+view.save_image(png, width, int(width * box.height() / box.width()) + 20)
