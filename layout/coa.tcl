@@ -136,6 +136,38 @@ proc res {width name l a b body} {
     grow [expr {$xc + $fr + 0.5}] [expr {$yc + $ft + 1.2}]
 }
 
+# series chain of poly resistors side by side, joined by metal-1 bridges
+# at alternate ends; only the two ends and the body come out
+
+proc chain {width l nets body} {
+    set n [expr {[llength $nets] - 1}]
+    set x $::colx
+    for {set k 0} {$k < $n} {incr k} {
+        box [q $x]um [q $::coly]um [q $x]um [q $::coly]um
+        magic::gencell ${::kit}res_high_po_$width r[incr ::chains] l $l viagb 100
+        lassign [lmap v [cellname list property [instance list celldef r$::chains] FIXED_BBOX] {expr {$v * 0.005}}] fl fb fr ft
+        set xc [expr {$x - $fl}]
+        set yc [expr {$::coly - $fb}]
+        set ye [expr {$l / 2.0 + 1.0}]
+        if {$k > 0} {
+            set y [expr {$k % 2 ? $yc - $ye : $yc + $ye}]
+            rect m1 $xp [expr {$y - 0.2}] $xc [expr {$y + 0.2}]
+        }
+        set xp $xc
+        set x [expr {$xc + $fr + 0.6}]
+    }
+    rect m1 [expr {$::colx + 0.2}] [expr {$::coly - 0.115}] [expr {$x - 0.8}] [expr {$::coly + 0.115}]
+    set ya [expr {$yc + $ye + 0.6}]
+    set yb [expr {$n % 2 ? $yc - $ye : $yc + $ye - 0.6}]
+    pad via1 [expr {$::colx - $fl}] $ya 0.26 0.32
+    stub [lindex $nets 0] [expr {$::colx - $fl}] $ya m2
+    pad via1 $xp $yb 0.26 0.32
+    stub [lindex $nets end] $xp $yb m2
+    pad via1 [expr {$xp + 0.5}] $::coly 0.26 0.32
+    stub $body [expr {$xp + 0.5}] $::coly m2
+    grow [expr {$xp + $fr + 0.5}] [expr {$yc + $ft + 1.2}]
+}
+
 # mim capacitor: top plate out upwards in metal 4, bottom plate from its strip
 
 proc cap {name w l top bot} {
@@ -307,12 +339,14 @@ mos nfet_01v8_lvt xrbusc 2 0.5 1 rbus vbnc rbusc vss
 mos nfet_01v8 xstail 1 8 1 stail vbn vss vss
 column p
 units xabx 1 {a {pfet_01v8 xsd 1 4 sd sd vdd vdd} b {pfet_01v8 xsm 1 4 level sd vdd vdd}}
-foreach {name a b} {xrout vdd out xrside vdd side xrout1 vdd rout1 xrside1 vdd rside1
-        xrout2 rout1 rout2 xrside2 rside1 rside2 xrout3 rout2 rout3 xrside3 rside2 rside3
-        xrout4 rout3 rout xrside4 rside3 rside} {
-    column n
-    res 0p69 $name 56 $a $b vss
-}
+column n
+res 0p69 xrout 56 vdd out vss
+column n
+res 0p69 xrside 56 vdd side vss
+column n
+chain 0p69 56 {vdd rout1 rout2 rout3 rout} vss
+column n
+chain 0p69 56 {vdd rside1 rside2 rside3 rside} vss
 column n
 cap xcs 10 10 level vss
 finish {in ref out vbn vbnc vbp vdd vss} 1
