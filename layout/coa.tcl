@@ -38,9 +38,16 @@ proc column {{well n}} {
     close_column
     set ::colx $::nextx
     set ::coly 0
+    set ::colstart 0
     set ::colright $::nextx
     set ::well $well
     set ::incolumn 1
+}
+
+# a short column starts higher, so its wires to the band stay short
+proc skip {h} {
+    set ::coly [expr {$::coly + $h}]
+    set ::colstart $::coly
 }
 
 proc stub {net x y layer} {lappend ::stubs [list $net $x $y $layer]}
@@ -53,8 +60,9 @@ proc grow {right top} {
 proc close_column {} {
     if {!$::incolumn} return
     set ::incolumn 0
+    puts "COLUMN $::cell [format %.1f $::colx] [format %.1f $::colright] [format %.1f $::coly]"
     if {$::well eq "p"} {
-        rect nwell [expr {$::colx - 0.4}] -0.4 [expr {$::colright + 0.2}] [expr {$::coly - 0.6}]
+        rect nwell [expr {$::colx - 0.4}] [expr {$::colstart - 0.4}] [expr {$::colright + 0.2}] [expr {$::coly - 0.6}]
     }
     set x0 [expr {$::colright + 0.8}]
     set nets {}
@@ -171,6 +179,12 @@ proc chain {width l nets body} {
 # mim capacitor: top plate out upwards in metal 4, bottom plate from its strip
 
 proc cap {name w l top bot} {
+    if {$w > 30 || $l > 30} {
+        set n [expr {int(ceil($w * $l / 900.0))}]
+        set side [expr {round(sqrt($w * $l / $n) * 100) / 100.0}]
+        for {set k 1} {$k <= $n} {incr k} {cap ${name}_$k $side $side $top $bot}
+        return
+    }
     lassign [place cap_mim_m3_1 $name w $w l $l] fl fb fr ft
     set xc [expr {$::colx - $fl}]
     set yc [expr {$::coly - $fb}]
@@ -211,13 +225,12 @@ proc finish {ports {pins 0}} {
     close_column
     set lines {}
     dict for {net tr} $::tracks {
-        if {[llength $tr] > 1 || $net in $ports} {lappend lines $net}
+        if {[llength $tr] > 1} {lappend lines $net}
     }
     foreach net $ports {
         if {![dict exists $::tracks $net]} {
-            dict set ::tracks $net [list [list $::nextx $::top 0]]
+            dict set ::tracks $net [list [list $::nextx $::top $::top]]
             set ::nextx [expr {$::nextx + $::pitch}]
-            lappend lines $net
         }
     }
     set span [dict create]
@@ -260,10 +273,21 @@ proc finish {ports {pins 0}} {
         label $net c metal4
         port make
     }
+
+    # a port on one track is labelled on it, or is that track carried up
     dict for {net tr} $::tracks {
         if {$net in $lines} continue
         lassign [lindex $tr 0] x ymin ymax
+        if {$net in $ports} {
+            set ymax [expr {$pins ? $ytop - 0.2 : max($ymax, $ymin + 1.0)}]
+            dict set ::pins($::cell) $net $x
+        }
         rect m3 [expr {$x - 0.2}] [expr {$ymin - 0.2}] [expr {$x + 0.2}] [expr {$ymax + 0.2}]
+        if {$net in $ports} {
+            box [q [expr {$x - 0.2}]]um [q [expr {$ymax - 0.2}]]um [q [expr {$x + 0.2}]]um [q [expr {$ymax + 0.2}]]um
+            label $net c metal3
+            port make
+        }
     }
     set ::ytop($::cell) $ytop
     select top cell
@@ -293,7 +317,7 @@ proc block {cell name nets} {
 begin aux_p
 column n
 units xabbax 1 {a {nfet_01v8_lvt xfp 4 0.5 vdd inp sp vss} b {nfet_01v8_lvt xfn 4 0.5 vdd inn sn vss}}
-units xabbax 1 {a {nfet_01v8 xsp 2 4 sp vbn vss vss} b {nfet_01v8 xsn 2 4 sn vbn vss vss}}
+units xabbax 1 {a {nfet_01v8 xsp 4 4 sp vbn vss vss} b {nfet_01v8 xsn 4 4 sn vbn vss vss}}
 units xabbax 1 {a {nfet_01v8 xlm 2 2 mir mir vss vss} b {nfet_01v8 xlo 2 2 out mir vss vss}}
 column p
 mos pfet_01v8 xtail 4 4 4 tailc vbp vdd vdd
@@ -322,33 +346,40 @@ finish {inp inn out vbn vbnc vbp vbpc vdd vss} 1
 
 begin booster
 column n
-units xabbax 2 {a {nfet_03v3_nvt xin 20 0.5 out in tail vss} b {nfet_03v3_nvt xref 20 0.5 side ref tail vss}}
-column n
-units xabbax 1 {a {nfet_03v3_nvt xrin 5 0.5 rout rbus rtail vss} b {nfet_03v3_nvt xrref 5 0.5 rside ref rtail vss}}
-units xabbax 1 {a {nfet_03v3_nvt xsa 4 0.9 sd rbus stail vss} b {nfet_03v3_nvt xsb 4 0.9 level ref stail vss}}
-column n
-mos nfet_01v8 xtail 4 4 4 tailc vbn vss vss
-mos nfet_01v8_lvt xtailc 4 0.5 4 tail vbnc tailc vss
-mos nfet_01v8 xsink 4 1 1 out level vss vss
-mos nfet_01v8 xrtail 4 4 1 rtailc vbn vss vss
-mos nfet_01v8_lvt xrtailc 4 0.5 1 rtail vbnc rtailc vss
-mos nfet_01v8 xrsink 1 1 1 rout level vss vss
-mos nfet_01v8 xm1r 2 0.3 1 vdd rout rbus vss
+units aabaa 1 {a {nfet_01v8 xtail 16 4 tailc vbn vss vss} b {nfet_01v8 xrtail 4 4 rtailc vbn vss vss}}
+units aabaa 1 {a {nfet_01v8_lvt xtailc 16 0.5 tail vbnc tailc vss} b {nfet_01v8_lvt xrtailc 4 0.5 rtail vbnc rtailc vss}}
+mos nfet_01v8 xstail 1 8 1 stail vbn vss vss
 mos nfet_01v8 xrbus 2 4 1 rbusc vbn vss vss
 mos nfet_01v8_lvt xrbusc 2 0.5 1 rbus vbnc rbusc vss
-mos nfet_01v8 xstail 1 8 1 stail vbn vss vss
+mos nfet_01v8 xm1r 1 0.3 1 vdd rout rbus vss
+column n
+units xabbax 1 {a {nfet_03v3_nvt xsa 4 0.9 sd rbus stail vss} b {nfet_03v3_nvt xsb 4 0.9 level ref stail vss}}
+units xabx 1 {a {nfet_03v3_nvt xrin 5 0.5 rout rbus rtail vss} b {nfet_03v3_nvt xrref 5 0.5 rside ref rtail vss}}
+column n
+skip 40
+units xabbax 2 {a {nfet_03v3_nvt xin 20 0.5 out in tail vss} b {nfet_03v3_nvt xref 20 0.5 side ref tail vss}}
 column p
-units xabx 1 {a {pfet_01v8 xsd 1 4 sd sd vdd vdd} b {pfet_01v8 xsm 1 4 level sd vdd vdd}}
+skip 45
+units xabx 1 {a {pfet_01v8 xsd 4 2 sd sd vdd vdd} b {pfet_01v8 xsm 4 2 level sd vdd vdd}}
+mos pfet_01v8 xrpside 1 3 1 rside vbp vdd vdd
+mos pfet_01v8 xrpout 1 1 1 rout vbp vdd vdd
+mos pfet_01v8 xpside 1 3 4 side vbp vdd vdd
+mos pfet_01v8 xpout 1 1 4 out vbp vdd vdd
 column n
-res 0p69 xrout 56 vdd out vss
+skip 30
+chain 0p69 42 {vdd outr out} vss
+mos nfet_01v8 xrsink 1 1 1 rout level vss vss
+mos nfet_01v8 xsink 1 1 4 out level vss vss
 column n
-res 0p69 xrside 56 vdd side vss
+skip 40
+chain 0p69 42 {vdd sider side} vss
 column n
-chain 0p69 56 {vdd rout1 rout2 rout3 rout} vss
+chain 0p69 84 {vdd rout1 rout2 rout3 rout} vss
 column n
-chain 0p69 56 {vdd rside1 rside2 rside3 rside} vss
+chain 0p69 84 {vdd rside1 rside2 rside3 rside} vss
 column n
 cap xcs 10 10 level vss
+set first {out side}
 finish {in ref out vbn vbnc vbp vdd vss} 1
 
 # bus clamp
@@ -375,28 +406,47 @@ finish {bus vbus vbn vbnc vdd vss} 1
 
 begin coa
 column n
-units xabccbax 2 {a {nfet_01v8 xnref 24 8 nrefc nref vss vss} b {nfet_01v8 xsink 24 8 sinkc nref vss vss} c {nfet_01v8 xnp 24 8 nptc nref vss vss}}
+block bus_clamp xclamp {bus in_sense vbus vbus vbn vbn vbnc vbnc vdd vdd vss vss}
+column n
+units xabcdedcbax 4 {a {nfet_01v8 xnref 48 16 nrefc nref vss vss} b {nfet_01v8 xsink 48 16 sinkc nref vss vss} c {nfet_01v8 xnp 48 16 nptc nref vss vss} d {nfet_01v8 xclk 43.2 16 cl1 nref vss vss} e {nfet_01v8 xin 12.8 16 ctlc nref vss vss}}
 column p
-units xabbax 4 {a {pfet_01v8 xpref 64 8 prefc pref vdd vdd} b {pfet_01v8 xtop 64 8 topc pref vdd vdd}}
-column n
-mos nfet_01v8_lvt xnrefc 6 0.5 4 nref vbnc nrefc vss
-mos nfet_01v8_lvt xnpc 6 0.5 4 pref vbnc nptc vss
-mos nfet_01v8_lvt xsinkc 6 0.5 4 in_sense vbnc sinkc vss
-column n
-block booster xbst {in in_sense ref vbus out bst_out vbn vbn vbnc vbnc vbp vbp vdd vdd vss vss}
+units xabcbax 8 {a {pfet_01v8 xpref 128 16 prefc pref vdd vdd} b {pfet_01v8 xtop 128 16 topc pref vdd vdd} c {pfet_01v8 xcls 32 16 clsc pref vdd vdd}}
 column p
 mos pfet_01v8 xrefs 8 4 4 refsc vbp vdd vdd
 mos pfet_01v8_lvt xrefsc 8 0.5 4 nref vbpc refsc vdd
-mos pfet_01v8_lvt xprefc 8 0.5 8 pref vbpc prefc vdd
+mos pfet_01v8_lvt xclsc 8 0.5 2 clr vbpc clsc vdd
+mos pfet_01v8_lvt xprefc 8 0.5 16 pref vbpc prefc vdd
 mos pfet_01v8_lvt xtopc 8 0.5 8 a vbpc topc vdd
 column n
-foreach i {"" 2 3} {mos nfet_01v8_lvt xfoln$i 5 0.5 4 vdd a gn vss}
-foreach i {"" 2 3} {mos nfet_01v8 xfolp$i 6 0.5 2 vdd a gp vss}
-mos nfet_01v8 xm1 4 0.3 2 a m1_gate in_sense vss
+mos nfet_01v8_lvt xnrefc 8 0.5 6 nref vbnc nrefc vss
+mos nfet_01v8_lvt xnpc 8 0.5 6 pref vbnc nptc vss
+mos nfet_01v8_lvt xinc 6.4 0.5 2 ctl vbnc ctlc vss
+mos nfet_01v8_lvt xsinkc 8 0.5 6 in_sense vbnc sinkc vss
 column n
-res 0p69 xrz 18 a az vss
-foreach i {"" 2 3} {mos nfet_01v8 xfolps$i 8 4 2 gp vbnk vss vss}
-foreach i {"" 2 3} {mos nfet_01v8 xfolns$i 4 4 2 gn vbnk vss vss}
+block booster xbst {in in_sense ref vbus out bst_out vbn vbn vbnc vbnc vbp vbpk vdd vdd vss vss}
+column n
+skip 60
+mos nfet_01v8 xcmt 4 4 1 cmt vbnk vss vss
+mos nfet_01v8 xcld 4.5 0.5 1 clr clr cl1 vss
+units xabx 1 {a {nfet_01v8 xcma 4 1 cmd a cmt vss} b {nfet_01v8 xcmr 4 1 cmx clr cmt vss}}
+mos nfet_01v8 xm1 4 0.3 1 a m1_gate in_sense vss
+column p
+skip 55
+units xabx 1 {a {pfet_01v8 xclp1 3 2 clpm cl1 vdd vdd} b {pfet_01v8 xclp2 3 2 cl1 cl1 clpm vdd}}
+units xabx 1 {a {pfet_01v8 xcmd 2 1 cmd cmd vdd vdd} b {pfet_01v8 xcmo 2 1 cmx cmd vdd vdd}}
+mos pfet_01v8 xacl 4 0.5 1 a cmx vdd vdd
+column n
+skip 50
+res 0p69 xrz 36 a az vss
+cap xcc 11.5 11.5 az vss
+column n
+skip 36
+units aaba 4 {a {nfet_01v8 xfolns 48 4 sn vbnk vss vss} b {nfet_01v8 xrfns 16 4 rsn vbnk vss vss}}
+units aaba 4 {a {nfet_01v8 xfolps 96 4 gp vbnk vss vss} b {nfet_01v8 xrfps 32 4 rgp vbnk vss vss}}
+column n
+skip 33
+units aaba 2 {a {nfet_01v8_lvt xfoln 24 0.5 vdd a sn vss} b {nfet_01v8_lvt xrfn 8 0.5 vdd ra rsn vss}}
+units aaba 4 {a {nfet_01v8 xfolp 108 0.5 vdd a gp vss} b {nfet_01v8 xrfp 36 0.5 vdd ra rgp vss}}
 column p
 mos pfet_01v8 xkns 8 4 1 vbnks vbp vdd vdd
 mos pfet_01v8_lvt xknsc 8 0.5 1 vbnk vbpc vbnks vdd
@@ -404,28 +454,53 @@ mos pfet_01v8 xkpd 8 4 1 vbpk vbpk vdd vdd
 mos pfet_01v8 xvpcf 8 4 1 vpcf vpcf vdd vdd
 mos pfet_01v8 xvncfs 8 4 1 vncfs vbp vdd vdd
 mos pfet_01v8_lvt xvncfsc 8 0.5 1 vncf vbpc vncfs vdd
+column p
+skip 33
+units xabx 1 {a {pfet_01v8 xrp1 6 2 rpm rgp vdd vdd} b {pfet_01v8 xrp2 6 2 ra rgp rpm vdd}}
 mos pfet_01v8_lvt xpfbc 10 0.5 2 in_force vpcf dpfb vdd
 mos pfet_01v8_lvt xpoutc 10 0.5 2 out casp_gate dpout vdd
-units xabbax 1 {a {pfet_01v8 xpfb 12 4 dpfb gp vdd vdd} b {pfet_01v8 xpout 12 4 dpout gp vdd vdd}}
+column p
+skip 48
+units xacbddbcax 2 {a {pfet_01v8 xpfb1 12 2 pfbm gp vdd vdd} b {pfet_01v8 xpfb2 12 2 dpfb gp pfbm vdd} c {pfet_01v8 xpout1 12 2 poutm gp vdd vdd} d {pfet_01v8 xpout2 12 2 dpout gp poutm vdd}}
 column n
-mos nfet_01v8 xknd 2 4 1 vbnk vbnk vss vss
+skip 18
+block aux_p xauxp {inp dpfb inn dpout out auxp_out vbn vbnk vbp vbp vbpc vbpc vdd vdd vss vss}
+column p
+skip 52
+units xabx 1 {a {pfet_01v8 xip1 6 2 ipm rgp vdd vdd} b {pfet_01v8 xip2 6 2 ctl rgp ipm vdd}}
+units aaba 1 {a {pfet_01v8 xcor 6 2 gn ctl vdd vdd} b {pfet_01v8 xrcor 2 2 rgn ctl vdd vdd}}
+column n
+skip 48
+chain 0p69 52 {gn rg1 rg2 sn} vss
+column n
+chain 0p69 52 {rgn rrg1 rrg2 rrg3 rrg4 rrg5 rrg6 rrg7 rrg8 rsn} vss
+column n
+mos nfet_01v8 xknd 4 4 1 vbnk vbnk vss vss
 mos nfet_01v8 xkps 2 4 1 vbpks vbn vss vss
 mos nfet_01v8_lvt xkpsc 2 0.5 1 vbpk vbnc vbpks vss
 mos nfet_01v8 xvpcfk 2 4 1 vpcfk vbn vss vss
 mos nfet_01v8_lvt xvpcfkc 2 0.5 1 vpcf vbnc vpcfk vss
 mos nfet_01v8 xvncf 1 4 1 vncf vncf vss vss
+column n
+mos nfet_01v8_lvt xrnc 10 0.5 1 ra vncf rnd vss
+units xabx 1 {a {nfet_01v8 xrn1 2 2 rnm rgn vss vss} b {nfet_01v8 xrn2 2 2 rnd rgn rnm vss}}
 mos nfet_01v8_lvt xnfbc 10 0.5 2 in_force vncf dnfb vss
 mos nfet_01v8_lvt xnoutc 10 0.5 2 out casn_gate dnout vss
-units xabbax 1 {a {nfet_01v8 xnfb 4 4 dnfb gn vss vss} b {nfet_01v8 xnout 4 4 dnout gn vss vss}}
-column n
-block aux_p xauxp {inp dpfb inn dpout out auxp_out vbn vbnk vbp vbp vbpc vbpc vdd vdd vss vss}
+units xacbddbcax 1 {a {nfet_01v8 xnfb1 4 2 nfbm gn vss vss} b {nfet_01v8 xnfb2 4 2 dnfb gn nfbm vss} c {nfet_01v8 xnout1 4 2 noutm gn vss vss} d {nfet_01v8 xnout2 4 2 dnout gn noutm vss}}
 column n
 block aux_n xauxn {inp dnfb inn dnout out auxn_out vbn vbn vbnc vbnc vbp vbpk vbpc vbpc vdd vdd vss vss}
 column n
-cap xcc 14 14 az vss
+cap xcg1 35 35 gn sn
+cap xcg2 35 35 gn sn
+column n
+cap xcg3 35 35 gn sn
+cap xcg4 35 35 gn sn
+column n
+cap xic 20 20 ctl vdd
+cap xrac 10 10 ra vss
 cap xknc 10 10 vbnk vss
 cap xkpc 10 10 vbpk vdd
-set first {a gp gn bst_out m1_gate dpfb dpout dnfb dnout in_force out in_sense casp_gate casn_gate auxp_out auxn_out az}
+set first {a gp gn sn bst_out m1_gate dpfb dpout dnfb dnout in_force out in_sense casp_gate casn_gate auxp_out auxn_out az}
 finish {in_sense in_force out bst_out m1_gate auxp_out casp_gate auxn_out casn_gate vbn vbnc vbp vbpc vbus vdd vss}
 
 # one write a session: a second write loses the grown resistor implant
