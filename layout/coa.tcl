@@ -316,30 +316,32 @@ proc block {cell name nets} {
 
 begin aux_p
 column n
-units xabbax 1 {a {nfet_01v8_lvt xfp 4 0.5 vdd inp sp vss} b {nfet_01v8_lvt xfn 4 0.5 vdd inn sn vss}}
-units xabbax 1 {a {nfet_01v8 xsp 4 4 sp vbn vss vss} b {nfet_01v8 xsn 4 4 sn vbn vss vss}}
 units xabbax 1 {a {nfet_01v8 xlm 2 2 mir mir vss vss} b {nfet_01v8 xlo 2 2 out mir vss vss}}
+units xabbax 1 {a {nfet_01v8 xsp 4 4 sp vbn vss vss} b {nfet_01v8 xsn 4 4 sn vbn vss vss}}
+units xabbax 1 {a {nfet_01v8_lvt xfp 4 0.5 vdd inp sp vss} b {nfet_01v8_lvt xfn 4 0.5 vdd inn sn vss}}
 column p
 mos pfet_01v8 xtail 4 4 4 tailc vbp vdd vdd
 mos pfet_01v8_lvt xtailc 4 0.5 4 tail vbpc tailc vdd
 units xabbax 1 {a {pfet_01v8_lvt xpp 8 1 mir sp tail vdd} b {pfet_01v8_lvt xpn 8 1 out sn tail vdd}}
 column n
 cap xcc 10 10 out vss
+set first {inp inn}
 finish {inp inn out vbn vbp vbpc vdd vss} 1
 
 # aux_n
 
 begin aux_n
 column p
-units xabbax 1 {a {pfet_01v8_lvt xfp 4 0.5 vss inp sp vdd} b {pfet_01v8_lvt xfn 4 0.5 vss inn sn vdd}}
-units xabbax 1 {a {pfet_01v8 xsp 8 4 sp vbp vdd vdd} b {pfet_01v8 xsn 8 4 sn vbp vdd vdd}}
 units xabbax 1 {a {pfet_01v8_lvt xlm 4 2 mir mir vdd vdd} b {pfet_01v8_lvt xlo 4 2 out mir vdd vdd}}
+units xabbax 1 {a {pfet_01v8 xsp 8 4 sp vbp vdd vdd} b {pfet_01v8 xsn 8 4 sn vbp vdd vdd}}
+units xabbax 1 {a {pfet_01v8_lvt xfp 4 0.5 vss inp sp vdd} b {pfet_01v8_lvt xfn 4 0.5 vss inn sn vdd}}
 column n
 mos nfet_01v8 xtail 4 4 1 tailc vbn vss vss
 mos nfet_01v8_lvt xtailc 4 0.5 1 tail vbnc tailc vss
 units xabbax 1 {a {nfet_01v8_lvt xnp 8 1 mir sp tail vss} b {nfet_01v8_lvt xnn 8 1 out sn tail vss}}
 column n
 cap xcc 10 10 out vss
+set first {inp inn}
 finish {inp inn out vbn vbnc vbp vbpc vdd vss} 1
 
 # booster
@@ -397,7 +399,7 @@ column p
 units xabx 1 {a {pfet_01v8 xpbias 8 4 pbias pbias vdd vdd} b {pfet_01v8 xpmargin 8 4 shifted pbias vdd vdd}}
 units xabbax 1 {a {pfet_01v8 xload 8 4 mirror mirror vdd vdd} b {pfet_01v8 xloadout 8 4 gate mirror vdd vdd}}
 column n
-res 0p35 xmargin 107 shifted follow vss
+chain 0p35 53.5 {shifted margin follow} vss
 column n
 cap xcgate 22.2 22.2 gate vss
 finish {bus vbus vbn vbnc vdd vss} 1
@@ -416,7 +418,6 @@ mos pfet_01v8 xrefs 8 4 4 refsc vbp vdd vdd
 mos pfet_01v8_lvt xrefsc 8 0.5 4 nref vbpc refsc vdd
 mos pfet_01v8_lvt xclsc 8 0.5 2 clr vbpc clsc vdd
 mos pfet_01v8_lvt xprefc 8 0.5 16 pref vbpc prefc vdd
-mos pfet_01v8_lvt xtopc 8 0.5 8 a vbpc topc vdd
 column n
 mos nfet_01v8_lvt xnrefc 8 0.5 6 nref vbnc nrefc vss
 mos nfet_01v8_lvt xnpc 8 0.5 6 pref vbnc nptc vss
@@ -435,6 +436,7 @@ skip 55
 units xabx 1 {a {pfet_01v8 xclp1 3 2 clpm cl1 vdd vdd} b {pfet_01v8 xclp2 3 2 cl1 cl1 clpm vdd}}
 units xabx 1 {a {pfet_01v8 xcmd 2 1 cmd cmd vdd vdd} b {pfet_01v8 xcmo 2 1 cmx cmd vdd vdd}}
 mos pfet_01v8 xacl 4 0.5 1 a cmx vdd vdd
+mos pfet_01v8_lvt xtopc 8 0.5 8 a vbpc topc vdd
 column n
 skip 50
 res 0p69 xrz 36 a az vss
