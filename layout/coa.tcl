@@ -1,8 +1,7 @@
 set kit sky130::sky130_fd_pr__
 set pitch 1.2
 set linepitch 1.2
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
-file mkdir $out
+file mkdir build/layout
 
 proc q {v} {expr {round($v * 200) / 200.0}}
 
@@ -32,10 +31,12 @@ proc begin {name} {
     set ::tracks [dict create]
     set ::incolumn 0
     set ::first {}
+    set ::order {}
 }
 
-proc column {{well n}} {
+proc column {{well n} {order {}}} {
     close_column
+    set ::order $order
     set ::colx $::nextx
     set ::coly 0
     set ::colstart 0
@@ -60,12 +61,11 @@ proc grow {right top} {
 proc close_column {} {
     if {!$::incolumn} return
     set ::incolumn 0
-    puts "COLUMN $::cell [format %.1f $::colx] [format %.1f $::colright] [format %.1f $::coly]"
     if {$::well eq "p"} {
         rect nwell [expr {$::colx - 0.4}] [expr {$::colstart - 0.4}] [expr {$::colright + 0.2}] [expr {$::coly - 0.6}]
     }
     set x0 [expr {$::colright + 0.8}]
-    set nets {}
+    set nets $::order
     foreach s $::stubs {
         if {[lindex $s 0] ni $nets} {lappend nets [lindex $s 0]}
     }
@@ -357,7 +357,7 @@ mos nfet_01v8 xm1r 1 0.3 1 vdd rout rbus vss
 column n
 units xabbax 1 {a {nfet_03v3_nvt xsa 4 0.9 sd rbus stail vss} b {nfet_03v3_nvt xsb 4 0.9 level ref stail vss}}
 units xabx 1 {a {nfet_03v3_nvt xrin 5 0.5 rout rbus rtail vss} b {nfet_03v3_nvt xrref 5 0.5 rside ref rtail vss}}
-column n
+column n {out vss tail ref side in}
 skip 40
 units xabbax 2 {a {nfet_03v3_nvt xin 20 0.5 out in tail vss} b {nfet_03v3_nvt xref 20 0.5 side ref tail vss}}
 column p
@@ -381,7 +381,7 @@ column n
 chain 0p69 84 {vdd rside1 rside2 rside3 rside} vss
 column n
 cap xcs 10 10 level vss
-set first {out side}
+set first {out vss side}
 finish {in ref out vbn vbnc vbp vdd vss} 1
 
 # bus clamp
@@ -507,5 +507,5 @@ finish {in_sense in_force out bst_out m1_gate auxp_out casp_gate auxn_out casn_g
 
 # one write a session: a second write loses the grown resistor implant
 load coa
-gds write $out/coa.gds
+gds write build/layout/coa.gds
 quit -noprompt
