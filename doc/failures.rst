@@ -199,3 +199,28 @@ Fix: the top cell labels each port on its line where the line already runs, the 
 amplifiers sit beside their mirrors, the booster beside M1, the devices of the signal path at the
 top of their columns next to the band, and the tracks are 1.2 um apart. The same circuit then had
 57.6 degrees at ff_cold, extracted.
+
+Loop margin lost to the booster output wiring
+---------------------------------------------
+
+The first extraction of the core with the replica-held driver (branch core at 6e946ba) gave 49.0
+degrees at ff_cold for loop_pm, against 58.7 on the schematic (``signoff sim signoff/coa.toml loop
+--corner ff_cold``, with and without ``--schematic``).
+
+Cause: the booster output (bst_out, one node with m1_gate above coa) carried 82 fF of wiring. Its
+devices lay in four columns far below the band, and each of its ports ran up to coa's band. On the
+schematic, 80 fF on that node alone takes the margin at ff_cold from 58.7 to 47.5 degrees, about
+0.14 degrees a femtofarad. The feedback mirror drains (dnfb, dpfb) cost about 0.05 degrees a
+femtofarad, and node A raises the margin, because it lowers the crossing.
+
+Fix: a port on a single track is labelled on it, the booster's output devices sit in adjacent
+columns raised next to its band, its sources and sinks are multi-finger devices, and its output track
+and line are kept apart from its input and its other output. bst_out then carries 31.8 fF, and
+loop_pm is 55.13 degrees at ff_cold on branch core at 21ffb8a, against 57.37 on the schematic.
+
+Tried and dropped, each at ff_cold on the extracted core:
+
+- tracks and lines 1.6 um apart instead of 1.2: 54.5 degrees, and 17% more area
+- the feedback mirror drains kept apart from in_force and from each other in their channels: 54.6
+- node A's cascode moved beside M1, which took node A from 102 to 75 fF: the crossing rose and the
+  margin fell from 55.3 to 54.4; kept, since wiring on node A is not a compensation element

@@ -1,0 +1,112 @@
+Layout of the amplifier core
+============================
+
+The amplifier core (``coa``) is drawn by one Magic script, ``layout/coa.tcl``, from the kit's device
+generators. Every device of the schematic is drawn with its own kind and size. The booster, the two
+auxiliary amplifiers and the bus clamp are cells of their own, drawn by the same script and placed
+inside coa. Every wire is a straight rectangle that the script paints, and no router is used.
+
+.. image:: layout.png
+
+The picture is rendered by ``make layout`` from the GDS that it writes (KLayout, all levels).
+
+Floorplan
+---------
+
+Each cell is a row of device columns under a band of horizontal metal-4 lines.
+
+- A column is a stack of generated devices, each in its own guard ring. The nfet and pfet columns
+  are separate, and each pfet column lies in one n-well. The native devices of the booster and the
+  bus clamp have columns of their own, so that the thick-oxide marker holds nothing else.
+- Each transistor brings its terminals out to the right on metal 2. The drains and the sources are
+  joined by two bars across the fingers, the gate by a metal-1 bar on the top row of gate contacts,
+  and the body comes from the bottom side of the guard ring.
+- A channel to the right of each column holds one vertical metal-3 track for each net of the
+  column, and each bar ends on the track of its net.
+- A net that leaves its column has one metal-4 line in the band, with a via on each of its tracks.
+  Lines that do not overlap share a row of the band.
+- A port on a single track is labelled on that track. A block carries each port track up to its top
+  edge, where coa joins it as one of its own tracks.
+- A short column starts higher, so that its tracks to the band stay short.
+
+Series poly resistors are drawn side by side as one chain joined by metal-1 bridges at alternate
+ends. The margin resistor of the bus clamp (107 um) is drawn as two series segments of 53.5 um, which
+LVS merges back into one. The generator draws a MIM capacitor of at most 30 um a side, so each
+35 by 35 um capacitor of the gap bypass is drawn as two parallel squares of 24.75 um with the same
+area within 0.01%.
+
+From left to right, coa holds the bus clamp, the mirror units of the local reference (nref and
+pref), their cascodes, the booster beside M1 and the node A clamp, the compensation network, the
+followers and their sinks, the pfet bias copies and output mirror, aux_p, the integrator and gap
+current pfets, the gap resistor and its replica, the nfet bias copies and output mirror, aux_n, and
+the capacitors.
+
+Matching
+--------
+
+A matched group is drawn as equal units in one column, in the order set in the script. D is a dummy
+unit of the same size with every terminal on its rail, which LVS drops.
+
+===================== =========================== ==============================================
+Group                 Order, bottom to top        Devices
+===================== =========================== ==============================================
+pfet output mirror    D A C B D' D' B C A D       A, B feedback stack (xpfb1, xpfb2), C, D'
+                                                  output stack (xpout1, xpout2), one centroid
+nfet output mirror    D A C B D' D' B C A D       the same for xnfb1, xnfb2, xnout1, xnout2
+local nfet reference  D A B C K I K C B A D       xnref, xsink, xnp, xclk, and xin at the centre
+local pfet reference  D A B C B A D               xpref, xtop, and xcls at the centre
+booster input pair    D A B B A D                 xin, xref, fingers of the replica's width
+booster tails         A A R A A                   replica unit at the centre
+followers, sinks      A A R A                     replica unit beside the three main units
+other pairs           D A B B A D or D A B D      integrator, auxiliary amplifiers, clamps
+===================== =========================== ==============================================
+
+Units of one device are in parallel, and LVS merges them into the schematic's device.
+
+Building
+--------
+
+``make layout`` runs the script in batch, writes ``build/layout/coa.gds`` and renders
+``doc/layout.png``. The script writes only coa's GDS, once a session (see Design failures). The
+configuration ``signoff/coa.toml`` takes that GDS as coa's layout, and ``signoff run
+signoff/coa.toml`` runs DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the
+loop row on the extracted core and the planted layout fault.
+
+Results
+-------
+
+The results are from ``signoff run signoff/coa.toml`` with the cells of branch core at commit
+21ffb8a (unchanged in 09d7a17) and the bus clamp of branch periph instantiated at its place in coa.
+
+=============== =====================================================================================
+Check           Result
+=============== =====================================================================================
+DRC             no errors, KLayout deck and Magic full rules
+LVS             match
+Extraction      6872 fF of wiring capacitance (coa.wiring_fF)
+loop_pm         55.13 degrees at ff_cold, extracted, against 57.37 on the schematic (at least 55)
+Layout fault    caught by LVS
+Area            144291 um2, 976.3 by 147.8 um (coa.area_um2)
+=============== =====================================================================================
+
+The loop's phase margin at each corner, worst and best over 0 to 20 uA, is from ``signoff sim
+signoff/coa.toml loop --corner CORNER`` on the extracted core.
+
+======== ============ ==============
+Corner   pm_deg       ugf_mhz
+======== ============ ==============
+tt       58.8 to 65.4 22.4 to 24.1
+ss_hot   62.3 to 67.2 18.2 to 19.5
+ss_cold  60.7 to 69.4 23.0 to 26.4
+ff_cold  55.1 to 62.0 24.7 to 26.5
+======== ============ ==============
+
+The margin at ff_cold is most sensitive to the booster output (bst_out with m1_gate), which
+loses 0.14 degrees for each femtofarad, and to the feedback mirror drains dnfb and dpfb (about 0.05
+degrees a femtofarad). Capacitance on node A lowers the crossing and so raises the margin. The
+layout therefore keeps the booster output short and apart from the booster's input and its other
+output, and puts the devices on these nodes next to the band. bst_out carries 31.8 fF of wiring.
+
+Each block was also checked on its own, as a cell of the same GDS, with ``signoff run --only
+drc,lvs`` on a configuration under ``build/``: booster (16075 um2), aux_p (5798 um2), aux_n
+(5892 um2) and bus clamp (7882 um2), each DRC clean and LVS matched.
