@@ -215,8 +215,9 @@ femtofarad, and node A raises the margin, because it lowers the crossing.
 
 Fix: a port on a single track is labelled on it, the booster's output devices sit in adjacent
 columns raised next to its band, its sources and sinks are multi-finger devices, and its output track
-and line are kept apart from its input and its other output. bst_out then carries 31.8 fF, and
-loop_pm is 55.13 degrees at ff_cold on branch core at 21ffb8a, against 57.37 on the schematic.
+and line are kept apart from its input and its other output, and the tracks and lines are narrowed
+to 0.34 and 0.3 um. bst_out then carries 29.8 fF, and loop_pm is 55.14 degrees at ff_cold on branch
+core at c2d3915, against 57.14 on the schematic.
 
 Tried and dropped, each at ff_cold on the extracted core:
 

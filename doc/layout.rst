@@ -76,36 +76,38 @@ Results
 -------
 
 The results are from ``signoff run signoff/coa.toml`` with the cells of branch core at commit
-21ffb8a (unchanged in 09d7a17) and the bus clamp of branch periph instantiated at its place in coa.
+c2d3915 and the bus clamp of branch periph instantiated at its place in coa.
 
 =============== =====================================================================================
 Check           Result
 =============== =====================================================================================
 DRC             no errors, KLayout deck and Magic full rules
 LVS             match
-Extraction      6872 fF of wiring capacitance (coa.wiring_fF)
-loop_pm         55.13 degrees at ff_cold, extracted, against 57.37 on the schematic (at least 55)
+Extraction      6048 fF of wiring capacitance (coa.wiring_fF)
+loop_pm         55.14 degrees at ff_cold, extracted, against 57.14 on the schematic (at least 55)
 Layout fault    caught by LVS
-Area            144291 um2, 976.3 by 147.8 um (coa.area_um2)
+Area            139298 um2 (coa.area_um2)
 =============== =====================================================================================
 
 The loop's phase margin at each corner, worst and best over 0 to 20 uA, is from ``signoff sim
-signoff/coa.toml loop --corner CORNER`` on the extracted core.
+signoff/coa.toml loop --corner CORNER``, on the extracted core and with ``--schematic``.
 
-======== ============ ==============
-Corner   pm_deg       ugf_mhz
-======== ============ ==============
-tt       58.8 to 65.4 22.4 to 24.1
-ss_hot   62.3 to 67.2 18.2 to 19.5
-ss_cold  60.7 to 69.4 23.0 to 26.4
-ff_cold  55.1 to 62.0 24.7 to 26.5
-======== ============ ==============
+======== ============ ============ ============== ==============
+Corner   pm_deg       pm_deg       ugf_mhz        ugf_mhz
+         extracted    schematic    extracted      schematic
+======== ============ ============ ============== ==============
+tt       59.2 to 65.7 61.2 to 65.9 22.4 to 24.1   25.3 to 27.3
+ss_hot   62.8 to 67.6 63.4 to 67.1 18.2 to 19.4   20.7 to 22.6
+ss_cold  61.2 to 70.0 63.4 to 70.4 23.0 to 26.4   25.5 to 30.7
+ff_cold  55.1 to 62.1 57.1 to 62.1 24.7 to 26.6   27.2 to 29.5
+======== ============ ============ ============== ==============
 
 The margin at ff_cold is most sensitive to the booster output (bst_out with m1_gate), which
 loses 0.14 degrees for each femtofarad, and to the feedback mirror drains dnfb and dpfb (about 0.05
 degrees a femtofarad). Capacitance on node A lowers the crossing and so raises the margin. The
 layout therefore keeps the booster output short and apart from the booster's input and its other
-output, and puts the devices on these nodes next to the band. bst_out carries 31.8 fF of wiring.
+output, and puts the devices on these nodes next to the band. The tracks are 0.34 um wide on metal 3
+and the lines 0.3 um on metal 4, both 1.2 um apart. bst_out carries 29.8 fF of wiring.
 
 Each block was also checked on its own, as a cell of the same GDS, with ``signoff run --only
 drc,lvs`` on a configuration under ``build/``: booster (16075 um2), aux_p (5798 um2), aux_n

@@ -77,16 +77,16 @@ proc close_column {} {
             if {$n ne $net} continue
             lappend ys $y
             if {$layer eq "m2"} {
-                rect m2 $x [expr {$y - 0.15}] $xt [expr {$y + 0.15}]
-                pad via2 $xt $y 0.4
+                rect m2 $x [expr {$y - 0.1}] $xt [expr {$y + 0.1}]
+                pad via2 $xt $y 0.34 0.4
             } else {
-                rect m4 $x [expr {$y - 0.2}] $xt [expr {$y + 0.2}]
-                pad via3 $xt $y 0.4
+                rect m4 $x [expr {$y - 0.15}] $xt [expr {$y + 0.15}]
+                pad via3 $xt $y 0.34 0.4
             }
         }
         set ys [lsort -real $ys]
         foreach a [lrange $ys 0 end-1] b [lrange $ys 1 end] {
-            if {$b - $a < $::pitch} {rect m2 [expr {$xt - 0.2}] $a [expr {$xt + 0.2}] $b}
+            if {$b - $a < $::pitch} {rect m2 [expr {$xt - 0.17}] $a [expr {$xt + 0.17}] $b}
         }
         dict lappend ::tracks $net [list $xt [lindex $ys 0] [lindex $ys end]]
     }
@@ -260,13 +260,13 @@ proc finish {ports {pins 0}} {
         lassign [dict get $span $net] x0 xp
         foreach t [dict get $::tracks $net] {
             lassign $t x ymin
-            rect m3 [expr {$x - 0.2}] [expr {$ymin - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-            pad via3 $x $y 0.4
+            rect m3 [expr {$x - 0.17}] [expr {$ymin - 0.2}] [expr {$x + 0.17}] [expr {$y + 0.2}]
+            pad via3 $x $y 0.34 0.4
         }
-        rect m4 [expr {$x0 - 0.8}] [expr {$y - 0.2}] [expr {$xp + 0.2}] [expr {$y + 0.2}]
+        rect m4 [expr {$x0 - 0.8}] [expr {$y - 0.15}] [expr {$xp + 0.2}] [expr {$y + 0.15}]
         if {$net ni $ports} continue
         if {$pins} {
-            rect m3 [expr {$xp - 0.2}] [expr {$y - 0.2}] [expr {$xp + 0.2}] $ytop
+            rect m3 [expr {$xp - 0.17}] [expr {$y - 0.2}] [expr {$xp + 0.17}] $ytop
             dict set ::pins($::cell) $net $xp
         }
         box [q [expr {$xp - 0.2}]]um [q [expr {$y - 0.2}]]um [q [expr {$xp + 0.2}]]um [q [expr {$y + 0.2}]]um
@@ -282,7 +282,7 @@ proc finish {ports {pins 0}} {
             set ymax [expr {$pins ? $ytop - 0.2 : max($ymax, $ymin + 1.0)}]
             dict set ::pins($::cell) $net $x
         }
-        rect m3 [expr {$x - 0.2}] [expr {$ymin - 0.2}] [expr {$x + 0.2}] [expr {$ymax + 0.2}]
+        rect m3 [expr {$x - 0.17}] [expr {$ymin - 0.2}] [expr {$x + 0.17}] [expr {$ymax + 0.2}]
         if {$net in $ports} {
             box [q [expr {$x - 0.2}]]um [q [expr {$ymax - 0.2}]]um [q [expr {$x + 0.2}]]um [q [expr {$ymax + 0.2}]]um
             label $net c metal3
@@ -412,13 +412,18 @@ block bus_clamp xclamp {bus in_sense vbus vbus vbn vbn vbnc vbnc vdd vdd vss vss
 column n
 units xabcdedcbax 4 {a {nfet_01v8 xnref 48 16 nrefc nref vss vss} b {nfet_01v8 xsink 48 16 sinkc nref vss vss} c {nfet_01v8 xnp 48 16 nptc nref vss vss} d {nfet_01v8 xclk 43.2 16 cl1 nref vss vss} e {nfet_01v8 xin 12.8 16 ctlc nref vss vss}}
 column p
-units xabcbax 8 {a {pfet_01v8 xpref 128 16 prefc pref vdd vdd} b {pfet_01v8 xtop 128 16 topc pref vdd vdd} c {pfet_01v8 xcls 32 16 clsc pref vdd vdd}}
+units xabcbax 4 {a {pfet_01v8 xpref 64 16 prefc pref vdd vdd} b {pfet_01v8 xtop 64 16 topc pref vdd vdd} c {pfet_01v8 xcls 16 16 clsc pref vdd vdd}}
 column p
+mos pfet_01v8 xstu 1 4 1 st2 vbp vdd vdd
+mos pfet_01v8 xsts 8 16 1 st pref vdd vdd
 mos pfet_01v8 xrefs 8 4 4 refsc vbp vdd vdd
 mos pfet_01v8_lvt xrefsc 8 0.5 4 nref vbpc refsc vdd
 mos pfet_01v8_lvt xclsc 8 0.5 2 clr vbpc clsc vdd
 mos pfet_01v8_lvt xprefc 8 0.5 16 pref vbpc prefc vdd
 column n
+mos nfet_01v8 xstk 1.5 16 1 st nref vss vss
+mos nfet_01v8 xsti 1 1 1 st2 st vss vss
+mos nfet_01v8 xstc 1 1 1 pref st2 vss vss
 mos nfet_01v8_lvt xnrefc 8 0.5 6 nref vbnc nrefc vss
 mos nfet_01v8_lvt xnpc 8 0.5 6 pref vbnc nptc vss
 mos nfet_01v8_lvt xinc 6.4 0.5 2 ctl vbnc ctlc vss
