@@ -102,13 +102,14 @@ ss_cold  61.2 to 70.0 63.4 to 70.4 23.0 to 26.4   25.5 to 30.7
 ff_cold  55.1 to 62.1 57.1 to 62.1 24.7 to 26.6   27.2 to 29.5
 ======== ============ ============ ============== ==============
 
-The margin at ff_cold is most sensitive to the booster output (bst_out with m1_gate), which
-loses 0.14 degrees for each femtofarad, and to the feedback mirror drains dnfb and dpfb (about 0.05
-degrees a femtofarad). Capacitance on node A lowers the crossing and so raises the margin. The
-layout therefore keeps the booster output short and apart from the booster's input and its other
-output, and puts the devices on these nodes next to the band. The tracks are 0.34 um wide on metal 3
-and the lines 0.3 um on metal 4, both 1.2 um apart. bst_out carries 29.8 fF of wiring.
+The margin at ff_cold is most sensitive to the booster output (bst_out with m1_gate), which loses
+about 0.14 degrees for each femtofarad (80 fF added on the schematic), and to the feedback mirror
+drains dnfb and dpfb (about 0.05 degrees a femtofarad). Capacitance on node A lowers the crossing
+and so raises the margin. The layout therefore keeps the booster output short and apart from the
+booster's input and its other output, and puts the devices on these nodes next to the band. The
+tracks are 0.34 um wide on metal 3 and the lines 0.3 um on metal 4, both 1.2 um apart. bst_out
+carries 29.8 fF of wiring.
 
 Each block was also checked on its own, as a cell of the same GDS, with ``signoff run --only
 drc,lvs`` on a configuration under ``build/``: booster (16075 um2), aux_p (5798 um2), aux_n
-(5892 um2) and bus clamp (7882 um2), each DRC clean and LVS matched.
+(5889 um2) and bus clamp (7882 um2), each DRC clean and LVS matched.
