@@ -225,3 +225,21 @@ Tried and dropped, each at ff_cold on the extracted core:
 - the feedback mirror drains kept apart from in_force and from each other in their channels: 54.6
 - node A's cascode moved beside M1, which took node A from 102 to 75 fF: the crossing rose and the
   margin fell from 55.3 to 54.4; kept, since wiring on node A is not a compensation element
+
+Via off the grid
+----------------
+
+With the local reference at 432 um2 a device, a reference unit has fingers 4.5 um wide, and the
+script put the via on its drain bar at a quarter of the width, 2.5 nm off Magic's grid. The pad then
+lost half a grid step of metal, and both decks reported the via's enclosure (m2.5, via.5a).
+
+Fix: every via pad is centred on the grid before its edges are drawn.
+
+Open: loop margin at ff_cold on the extracted core
+--------------------------------------------------
+
+loop_pm is 53.16 degrees at ff_cold on the extracted core with branch core at 9f3cbb4, against 55.39
+on the schematic (``signoff run signoff/coa.toml``; ``signoff sim signoff/coa.toml loop --corner
+ff_cold --schematic``). The layout costs 2.2 degrees there. On c2d3915, with 57.14 on the schematic,
+the same layout gave 55.14. The attempts on the layout are listed under Loop margin lost to the
+booster output wiring.

@@ -76,17 +76,18 @@ Results
 -------
 
 The results are from ``signoff run signoff/coa.toml`` with the cells of branch core at commit
-c2d3915 and the bus clamp of branch periph instantiated at its place in coa.
+9f3cbb4 and the bus clamp of branch periph instantiated at its place in coa.
 
 =============== =====================================================================================
 Check           Result
 =============== =====================================================================================
 DRC             no errors, KLayout deck and Magic full rules
 LVS             match
-Extraction      6048 fF of wiring capacitance (coa.wiring_fF)
-loop_pm         55.14 degrees at ff_cold, extracted, against 57.14 on the schematic (at least 55)
+Extraction      5896 fF of wiring capacitance (coa.wiring_fF)
+loop_pm         53.16 degrees at ff_cold, extracted, against 55.39 on the schematic (at least 55);
+                not met
 Layout fault    caught by LVS
-Area            139298 um2 (coa.area_um2)
+Area            133891 um2 (coa.area_um2)
 =============== =====================================================================================
 
 The loop's phase margin at each corner, worst and best over 0 to 20 uA, is from ``signoff sim
@@ -96,10 +97,10 @@ signoff/coa.toml loop --corner CORNER``, on the extracted core and with ``--sche
 Corner   pm_deg       pm_deg       ugf_mhz        ugf_mhz
          extracted    schematic    extracted      schematic
 ======== ============ ============ ============== ==============
-tt       59.2 to 65.7 61.2 to 65.9 22.4 to 24.1   25.3 to 27.3
-ss_hot   62.8 to 67.6 63.4 to 67.1 18.2 to 19.4   20.7 to 22.6
-ss_cold  61.2 to 70.0 63.4 to 70.4 23.0 to 26.4   25.5 to 30.7
-ff_cold  55.1 to 62.1 57.1 to 62.1 24.7 to 26.6   27.2 to 29.5
+tt       57.3 to 64.6 59.5 to 65.0 23.2 to 25.0   25.9 to 28.1
+ss_hot   61.2 to 66.9 62.5 to 66.5 18.6 to 20.1   21.1 to 23.3
+ss_cold  59.2 to 69.2 61.9 to 69.8 23.6 to 27.4   26.1 to 31.6
+ff_cold  53.2 to 60.8 55.4 to 60.9 25.6 to 27.5   27.9 to 30.3
 ======== ============ ============ ============== ==============
 
 The margin at ff_cold is most sensitive to the booster output (bst_out with m1_gate), which loses

@@ -14,6 +14,8 @@ proc rect {layer x0 y0 x1 y1} {
 
 proc pad {layer x y s {t ""}} {
     if {$t eq ""} {set t $s}
+    set x [q $x]
+    set y [q $y]
     set h [expr {$s / 2.0}]
     set v [expr {$t / 2.0}]
     rect $layer [expr {$x - $h}] [expr {$y - $v}] [expr {$x + $h}] [expr {$y + $v}]
@@ -410,24 +412,24 @@ begin coa
 column n
 block bus_clamp xclamp {bus in_sense vbus vbus vbn vbn vbnc vbnc vdd vdd vss vss}
 column n
-units xabcdedcbax 4 {a {nfet_01v8 xnref 48 16 nrefc nref vss vss} b {nfet_01v8 xsink 48 16 sinkc nref vss vss} c {nfet_01v8 xnp 48 16 nptc nref vss vss} d {nfet_01v8 xclk 43.2 16 cl1 nref vss vss} e {nfet_01v8 xin 12.8 16 ctlc nref vss vss}}
+units xabcdedcbax 4 {a {nfet_01v8 xnref 36 12 nrefc nref vss vss} b {nfet_01v8 xsink 36 12 sinkc nref vss vss} c {nfet_01v8 xnp 36 12 nptc nref vss vss} d {nfet_01v8 xclk 32.4 12 cl1 nref vss vss} e {nfet_01v8 xin 9.6 12 ctlc nref vss vss}}
 column p
-units xabcbax 4 {a {pfet_01v8 xpref 64 16 prefc pref vdd vdd} b {pfet_01v8 xtop 64 16 topc pref vdd vdd} c {pfet_01v8 xcls 16 16 clsc pref vdd vdd}}
+units xabcbax 4 {a {pfet_01v8 xpref 96 12 prefc pref vdd vdd} b {pfet_01v8 xtop 96 12 topc pref vdd vdd} c {pfet_01v8 xcls 24 12 clsc pref vdd vdd}}
 column p
 mos pfet_01v8 xstu 1 4 1 st2 vbp vdd vdd
-mos pfet_01v8 xsts 8 16 1 st pref vdd vdd
+mos pfet_01v8 xsts 12 12 1 st pref vdd vdd
 mos pfet_01v8 xrefs 8 4 4 refsc vbp vdd vdd
 mos pfet_01v8_lvt xrefsc 8 0.5 4 nref vbpc refsc vdd
 mos pfet_01v8_lvt xclsc 8 0.5 2 clr vbpc clsc vdd
-mos pfet_01v8_lvt xprefc 8 0.5 16 pref vbpc prefc vdd
+mos pfet_01v8_lvt xprefc 6 0.5 16 pref vbpc prefc vdd
 column n
-mos nfet_01v8 xstk 1.5 16 1 st nref vss vss
+mos nfet_01v8 xstk 1.2 12 1 st nref vss vss
 mos nfet_01v8 xsti 1 1 1 st2 st vss vss
 mos nfet_01v8 xstc 1 1 1 pref st2 vss vss
-mos nfet_01v8_lvt xnrefc 8 0.5 6 nref vbnc nrefc vss
-mos nfet_01v8_lvt xnpc 8 0.5 6 pref vbnc nptc vss
-mos nfet_01v8_lvt xinc 6.4 0.5 2 ctl vbnc ctlc vss
-mos nfet_01v8_lvt xsinkc 8 0.5 6 in_sense vbnc sinkc vss
+mos nfet_01v8_lvt xnrefc 6 0.5 6 nref vbnc nrefc vss
+mos nfet_01v8_lvt xnpc 6 0.5 6 pref vbnc nptc vss
+mos nfet_01v8_lvt xinc 4.8 0.5 2 ctl vbnc ctlc vss
+mos nfet_01v8_lvt xsinkc 6 0.5 6 in_sense vbnc sinkc vss
 column n
 block booster xbst {in in_sense ref vbus out bst_out vbn vbn vbnc vbnc vbp vbpk vdd vdd vss vss}
 column n
