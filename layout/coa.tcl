@@ -361,19 +361,19 @@ units xabbax 1 {a {nfet_03v3_nvt xsa 4 0.9 sd rbus stail vss} b {nfet_03v3_nvt x
 units xabx 1 {a {nfet_03v3_nvt xrin 5 0.5 rout rbus rtail vss} b {nfet_03v3_nvt xrref 5 0.5 rside ref rtail vss}}
 column n {out vss tail ref side in}
 skip 40
-units xabbax 2 {a {nfet_03v3_nvt xin 20 0.5 out in tail vss} b {nfet_03v3_nvt xref 20 0.5 side ref tail vss}}
+units xabbax 2 {a {nfet_03v3_nvt xin 20 0.5 tail in out vss} b {nfet_03v3_nvt xref 20 0.5 tail ref side vss}}
 column p
 skip 45
 units xabx 1 {a {pfet_01v8 xsd 4 2 sd sd vdd vdd} b {pfet_01v8 xsm 4 2 level sd vdd vdd}}
 mos pfet_01v8 xrpside 1 3 1 rside vbp vdd vdd
 mos pfet_01v8 xrpout 1 1 1 rout vbp vdd vdd
 mos pfet_01v8 xpside 1 3 4 side vbp vdd vdd
-mos pfet_01v8 xpout 1 1 4 out vbp vdd vdd
+mos pfet_01v8 xpout 1 1 4 vdd vbp out vdd
 column n
 skip 30
 chain 0p69 42 {vdd outr out} vss
 mos nfet_01v8 xrsink 1 1 1 rout level vss vss
-mos nfet_01v8 xsink 1 1 4 out level vss vss
+mos nfet_01v8 xsink 1 1 4 vss level out vss
 column n
 skip 40
 chain 0p69 42 {vdd sider side} vss
@@ -466,11 +466,11 @@ mos pfet_01v8_lvt xvncfsc 8 0.5 1 vncf vbpc vncfs vdd
 column p
 skip 33
 units xabx 1 {a {pfet_01v8 xrp1 6 2 rpm rgp vdd vdd} b {pfet_01v8 xrp2 6 2 ra rgp rpm vdd}}
-mos pfet_01v8_lvt xpfbc 10 0.5 2 in_force vpcf dpfb vdd
-mos pfet_01v8_lvt xpoutc 10 0.5 2 out casp_gate dpout vdd
+mos pfet_01v8_lvt xpfbc 10 0.5 2 dpfb vpcf in_force vdd
+mos pfet_01v8_lvt xpoutc 10 0.5 2 dpout casp_gate out vdd
 column p
 skip 48
-units xacbddbcax 2 {a {pfet_01v8 xpfb1 12 2 pfbm gp vdd vdd} b {pfet_01v8 xpfb2 12 2 dpfb gp pfbm vdd} c {pfet_01v8 xpout1 12 2 poutm gp vdd vdd} d {pfet_01v8 xpout2 12 2 dpout gp poutm vdd}}
+units xacbddbcax 2 {a {pfet_01v8 xpfb1 12 2 pfbm gp vdd vdd} b {pfet_01v8 xpfb2 12 2 pfbm gp dpfb vdd} c {pfet_01v8 xpout1 12 2 poutm gp vdd vdd} d {pfet_01v8 xpout2 12 2 poutm gp dpout vdd}}
 column n
 skip 18
 block aux_p xauxp {inp dpfb inn dpout out auxp_out vbn vbnk vbp vbp vbpc vbpc vdd vdd vss vss}
@@ -493,8 +493,8 @@ mos nfet_01v8 xvncf 1 4 1 vncf vncf vss vss
 column n
 mos nfet_01v8_lvt xrnc 10 0.5 1 ra vncf rnd vss
 units xabx 1 {a {nfet_01v8 xrn1 2 2 rnm rgn vss vss} b {nfet_01v8 xrn2 2 2 rnd rgn rnm vss}}
-mos nfet_01v8_lvt xnfbc 10 0.5 2 in_force vncf dnfb vss
-mos nfet_01v8_lvt xnoutc 10 0.5 2 out casn_gate dnout vss
+mos nfet_01v8_lvt xnfbc 10 0.5 2 dnfb vncf in_force vss
+mos nfet_01v8_lvt xnoutc 10 0.5 2 dnout casn_gate out vss
 units xacbddbcax 1 {a {nfet_01v8 xnfb1 4 2 nfbm gn vss vss} b {nfet_01v8 xnfb2 4 2 dnfb gn nfbm vss} c {nfet_01v8 xnout1 4 2 noutm gn vss vss} d {nfet_01v8 xnout2 4 2 dnout gn noutm vss}}
 column n
 block aux_n xauxn {inp dnfb inn dnout out auxn_out vbn vbn vbnc vbnc vbp vbpk vbpc vbpc vdd vdd vss vss}
