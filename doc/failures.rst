@@ -238,8 +238,9 @@ Fix: every via pad is centred on the grid before its edges are drawn.
 Open: loop margin at ff_cold on the extracted core
 --------------------------------------------------
 
-loop_pm is 53.16 degrees at ff_cold on the extracted core with branch core at 9f3cbb4, against 55.39
+loop_pm is 53.73 degrees at ff_cold on the extracted core with branch core at c82292e, against 55.40
 on the schematic (``signoff run signoff/coa.toml``; ``signoff sim signoff/coa.toml loop --corner
-ff_cold --schematic``). The layout costs 2.2 degrees there. On c2d3915, with 57.14 on the schematic,
-the same layout gave 55.14. The attempts on the layout are listed under Loop margin lost to the
+ff_cold --schematic``). The layout costs 1.7 degrees there. On c2d3915, with 57.14 on the schematic,
+the layout gave 55.14. Putting the signal node of each multi-finger device on its inner diffusion
+strips gained 0.56 degrees. The attempts on the layout are listed under Loop margin lost to the
 booster output wiring.

@@ -412,7 +412,7 @@ begin coa
 column n
 block bus_clamp xclamp {bus in_sense vbus vbus vbn vbn vbnc vbnc vdd vdd vss vss}
 column n
-units xabcdedcbax 4 {a {nfet_01v8 xnref 36 12 nrefc nref vss vss} b {nfet_01v8 xsink 36 12 sinkc nref vss vss} c {nfet_01v8 xnp 36 12 nptc nref vss vss} d {nfet_01v8 xclk 32.4 12 cl1 nref vss vss} e {nfet_01v8 xin 9.6 12 ctlc nref vss vss}}
+units xabcdedcbax 4 {a {nfet_01v8 xnref 36 12 nrefc nref vss vss} b {nfet_01v8 xsink 36 12 sinkc nref vss vss} c {nfet_01v8 xnp 36 12 nptc nref vss vss} d {nfet_01v8 xclk 36 12 cl1 nref vss vss} e {nfet_01v8 xin 9.6 12 ctlc nref vss vss}}
 column p
 units xabcbax 4 {a {pfet_01v8 xpref 96 12 prefc pref vdd vdd} b {pfet_01v8 xtop 96 12 topc pref vdd vdd} c {pfet_01v8 xcls 24 12 clsc pref vdd vdd}}
 column p
