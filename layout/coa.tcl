@@ -466,8 +466,8 @@ mos pfet_01v8_lvt xvncfsc 8 0.5 1 vncf vbpc vncfs vdd
 column p
 skip 33
 units xabx 1 {a {pfet_01v8 xrp1 6 2 rpm rgp vdd vdd} b {pfet_01v8 xrp2 6 2 ra rgp rpm vdd}}
-mos pfet_01v8_lvt xpfbc 10 0.5 2 dpfb vpcf in_force vdd
-mos pfet_01v8_lvt xpoutc 10 0.5 2 dpout casp_gate out vdd
+mos pfet_01v8_lvt xpfbc 10 0.5 2 in_force vpcf dpfb vdd
+mos pfet_01v8_lvt xpoutc 10 0.5 2 out casp_gate dpout vdd
 column p
 skip 48
 units xacbddbcax 2 {a {pfet_01v8 xpfb1 12 2 pfbm gp vdd vdd} b {pfet_01v8 xpfb2 12 2 pfbm gp dpfb vdd} c {pfet_01v8 xpout1 12 2 poutm gp vdd vdd} d {pfet_01v8 xpout2 12 2 poutm gp dpout vdd}}
@@ -493,9 +493,9 @@ mos nfet_01v8 xvncf 1 4 1 vncf vncf vss vss
 column n
 mos nfet_01v8_lvt xrnc 10 0.5 1 ra vncf rnd vss
 units xabx 1 {a {nfet_01v8 xrn1 2 2 rnm rgn vss vss} b {nfet_01v8 xrn2 2 2 rnd rgn rnm vss}}
-mos nfet_01v8_lvt xnfbc 10 0.5 2 dnfb vncf in_force vss
-mos nfet_01v8_lvt xnoutc 10 0.5 2 dnout casn_gate out vss
-units xacbddbcax 1 {a {nfet_01v8 xnfb1 4 2 nfbm gn vss vss} b {nfet_01v8 xnfb2 4 2 dnfb gn nfbm vss} c {nfet_01v8 xnout1 4 2 noutm gn vss vss} d {nfet_01v8 xnout2 4 2 dnout gn noutm vss}}
+mos nfet_01v8_lvt xnfbc 10 0.5 2 in_force vncf dnfb vss
+mos nfet_01v8_lvt xnoutc 10 0.5 2 out casn_gate dnout vss
+units xacbddbcax 2 {a {nfet_01v8 xnfb1 4 2 nfbm gn vss vss} b {nfet_01v8 xnfb2 4 2 nfbm gn dnfb vss} c {nfet_01v8 xnout1 4 2 noutm gn vss vss} d {nfet_01v8 xnout2 4 2 noutm gn dnout vss}}
 column n
 block aux_n xauxn {inp dnfb inn dnout out auxn_out vbn vbn vbnc vbnc vbp vbpk vbpc vbpc vdd vdd vss vss}
 column n
