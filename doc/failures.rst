@@ -235,12 +235,19 @@ lost half a grid step of metal, and both decks reported the via's enclosure (m2.
 
 Fix: every via pad is centred on the grid before its edges are drawn.
 
-Open: loop margin at ff_cold on the extracted core
---------------------------------------------------
+Loop margin at ff_cold on the extracted core
+--------------------------------------------
 
-loop_pm is 53.73 degrees at ff_cold on the extracted core with branch core at c82292e, against 55.40
-on the schematic (``signoff run signoff/coa.toml``; ``signoff sim signoff/coa.toml loop --corner
-ff_cold --schematic``). The layout costs 1.7 degrees there. On c2d3915, with 57.14 on the schematic,
-the layout gave 55.14. Putting the signal node of each multi-finger device on its inner diffusion
-strips gained 0.56 degrees. The attempts on the layout are listed under Loop margin lost to the
-booster output wiring.
+With branch core at c82292e, loop_pm was 53.73 degrees at ff_cold on the extracted core, against
+55.40 on the schematic (``signoff run signoff/coa.toml``; ``signoff sim signoff/coa.toml loop
+--corner ff_cold --schematic``). On c2d3915, with 57.14 on the schematic, the same layout had given
+55.14.
+
+Cause: the drains of the single-finger nfet mirror segments and of the cascodes on dnfb, dnout,
+dpfb and dpout lay on the outer diffusion strips, so the extracted junctions were larger than
+needed on the nodes that set the non-dominant poles.
+
+Fix: each multi-finger device on bst_out, the mirror drains, gp and sn has that node on its inner
+strips, and the nfet mirror segments have two fingers. loop_pm is then 55.02 degrees at ff_cold.
+The margin left is 0.02 degrees, so a change of the circuit that lowers the schematic's margin at
+ff_cold will fail this row on the extracted core.

@@ -83,11 +83,10 @@ Check           Result
 =============== =====================================================================================
 DRC             no errors, KLayout deck and Magic full rules
 LVS             match
-Extraction      5897 fF of wiring capacitance (coa.wiring_fF)
-loop_pm         53.73 degrees at ff_cold, extracted, against 55.40 on the schematic (at least 55);
-                not met
+Extraction      5909 fF of wiring capacitance (coa.wiring_fF)
+loop_pm         55.02 degrees at ff_cold, extracted, against 55.40 on the schematic (at least 55)
 Layout fault    caught by LVS
-Area            133891 um2 (coa.area_um2)
+Area            134235 um2 (coa.area_um2)
 =============== =====================================================================================
 
 The loop's phase margin at each corner, worst and best over 0 to 20 uA, is from ``signoff sim
@@ -97,10 +96,10 @@ signoff/coa.toml loop --corner CORNER``, on the extracted core and with ``--sche
 Corner   pm_deg       pm_deg       ugf_mhz        ugf_mhz
          extracted    schematic    extracted      schematic
 ======== ============ ============ ============== ==============
-tt       57.9 to 65.3 59.5 to 64.8 22.9 to 24.7   26.0 to 28.1
-ss_hot   61.7 to 67.6 62.5 to 66.5 18.5 to 19.9   21.2 to 23.3
-ss_cold  60.2 to 70.1 61.9 to 69.9 23.4 to 26.9   26.1 to 31.6
-ff_cold  53.7 to 61.4 55.4 to 60.8 25.4 to 27.3   27.9 to 30.3
+tt       59.7 to 65.5 59.5 to 64.8 22.4 to 23.5   26.0 to 28.1
+ss_hot   63.6 to 67.8 62.5 to 66.5 18.3 to 18.8   21.2 to 23.3
+ss_cold  63.6 to 70.3 61.9 to 69.9 23.1 to 24.6   26.1 to 31.6
+ff_cold  55.0 to 61.5 55.4 to 60.8 25.0 to 26.4   27.9 to 30.3
 ======== ============ ============ ============== ==============
 
 The margin at ff_cold is most sensitive to the booster output (bst_out with m1_gate), which loses
@@ -108,9 +107,9 @@ about 0.14 degrees for each femtofarad (80 fF added on the schematic), and to th
 drains dnfb and dpfb (about 0.05 degrees a femtofarad). Capacitance on node A lowers the crossing
 and so raises the margin. The layout therefore keeps the booster output short and apart from the
 booster's input and its other output, and puts the devices on these nodes next to the band. The
-tracks are 0.34 um wide on metal 3 and the lines 0.3 um on metal 4, both 1.2 um apart. Each
-multi-finger device has its signal node on the inner diffusion strips. bst_out carries 26.9 fF of
-wiring.
+tracks are 0.34 um wide on metal 3 and the lines 0.3 um on metal 4, both 1.2 um apart. Each multi-
+finger device on those nodes, and on gp and sn, has the node on its inner diffusion strips, which
+halves its junction area. bst_out carries 26.9 fF of wiring.
 
 Each block was also checked on its own, as a cell of the same GDS, with ``signoff run --only
 drc,lvs`` on a configuration under ``build/``: booster (16075 um2), aux_p (5798 um2), aux_n

@@ -450,8 +450,8 @@ res 0p69 xrz 36 a az vss
 cap xcc 11.5 11.5 az vss
 column n
 skip 36
-units aaba 4 {a {nfet_01v8 xfolns 48 4 sn vbnk vss vss} b {nfet_01v8 xrfns 16 4 rsn vbnk vss vss}}
-units aaba 4 {a {nfet_01v8 xfolps 96 4 gp vbnk vss vss} b {nfet_01v8 xrfps 32 4 rgp vbnk vss vss}}
+units aaba 4 {a {nfet_01v8 xfolns 48 4 vss vbnk sn vss} b {nfet_01v8 xrfns 16 4 vss vbnk rsn vss}}
+units aaba 4 {a {nfet_01v8 xfolps 96 4 vss vbnk gp vss} b {nfet_01v8 xrfps 32 4 vss vbnk rgp vss}}
 column n
 skip 33
 units aaba 2 {a {nfet_01v8_lvt xfoln 24 0.5 vdd a sn vss} b {nfet_01v8_lvt xrfn 8 0.5 vdd ra rsn vss}}
