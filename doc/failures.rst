@@ -248,6 +248,6 @@ dpfb and dpout lay on the outer diffusion strips, so the extracted junctions wer
 needed on the nodes that set the non-dominant poles.
 
 Fix: each multi-finger device on bst_out, the mirror drains, gp and sn has that node on its inner
-strips, and the nfet mirror segments have two fingers. loop_pm is then 55.02 degrees at ff_cold.
-The margin left is 0.02 degrees, so a change of the circuit that lowers the schematic's margin at
-ff_cold will fail this row on the extracted core.
+strips, and the nfet mirror segments have two fingers. loop_pm was then 55.02 degrees at ff_cold
+on c82292e, and is 57.52 on 5611c1c (58.01 on the schematic), whose compensation capacitor is
+12 um a side.

@@ -76,17 +76,17 @@ Results
 -------
 
 The results are from ``signoff run signoff/coa.toml`` with the cells of branch core at commit
-c82292e and the bus clamp of branch periph instantiated at its place in coa.
+5611c1c and the bus clamp of branch periph instantiated at its place in coa.
 
 =============== =====================================================================================
 Check           Result
 =============== =====================================================================================
 DRC             no errors, KLayout deck and Magic full rules
 LVS             match
-Extraction      5909 fF of wiring capacitance (coa.wiring_fF)
-loop_pm         55.02 degrees at ff_cold, extracted, against 55.40 on the schematic (at least 55)
+Extraction      5911 fF of wiring capacitance (coa.wiring_fF)
+loop_pm         57.52 degrees at ff_cold, extracted, against 58.01 on the schematic (at least 55)
 Layout fault    caught by LVS
-Area            134235 um2 (coa.area_um2)
+Area            134310 um2 (coa.area_um2)
 =============== =====================================================================================
 
 The loop's phase margin at each corner, worst and best over 0 to 20 uA, is from ``signoff sim
@@ -96,10 +96,10 @@ signoff/coa.toml loop --corner CORNER``, on the extracted core and with ``--sche
 Corner   pm_deg       pm_deg       ugf_mhz        ugf_mhz
          extracted    schematic    extracted      schematic
 ======== ============ ============ ============== ==============
-tt       59.7 to 65.5 59.5 to 64.8 22.4 to 23.5   26.0 to 28.1
-ss_hot   63.6 to 67.8 62.5 to 66.5 18.3 to 18.8   21.2 to 23.3
-ss_cold  63.6 to 70.3 61.9 to 69.9 23.1 to 24.6   26.1 to 31.6
-ff_cold  55.0 to 61.5 55.4 to 60.8 25.0 to 26.4   27.9 to 30.3
+tt       62.2 to 67.9 62.0 to 67.4 21.9 to 23.0   25.4 to 27.6
+ss_hot   66.0 to 70.2 65.0 to 68.9 17.9 to 18.4   20.8 to 22.9
+ss_cold  65.8 to 72.5 64.0 to 72.2 22.7 to 24.3   25.7 to 31.3
+ff_cold  57.5 to 63.9 58.0 to 63.4 24.4 to 25.8   27.2 to 29.6
 ======== ============ ============ ============== ==============
 
 The margin at ff_cold is most sensitive to the booster output (bst_out with m1_gate), which loses

@@ -447,7 +447,7 @@ mos pfet_01v8_lvt xtopc 8 0.5 8 a vbpc topc vdd
 column n
 skip 50
 res 0p69 xrz 36 a az vss
-cap xcc 11.5 11.5 az vss
+cap xcc 12 12 az vss
 column n
 skip 36
 units aaba 4 {a {nfet_01v8 xfolns 48 4 vss vbnk sn vss} b {nfet_01v8 xrfns 16 4 vss vbnk rsn vss}}
