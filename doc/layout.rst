@@ -76,7 +76,8 @@ Results
 -------
 
 The results are from ``signoff run signoff/coa.toml`` with the cells of branch core at commit
-5611c1c and the bus clamp of branch periph instantiated at its place in coa.
+b3c31e0 and the bus clamp of branch periph instantiated at its place in coa, as in branch periph at
+ee8d561.
 
 =============== =====================================================================================
 Check           Result
