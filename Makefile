@@ -3,8 +3,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= settle
 CORNER ?= tt
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test sim readout smoke crossings headroom offset-groups clean
+.PHONY: all test sim readout smoke layout crossings headroom offset-groups clean
 
 all: build/sequencer.spice
 
@@ -15,7 +17,7 @@ build/sequencer.v: rtl/sequencer.sv scripts/synth.tcl
 build/sequencer.spice: build/sequencer.v scripts/spice_netlist.py
 	$(PYTHON) scripts/spice_netlist.py build/sequencer.v -o $@ --ports "clk rst_n test row_sel_in row_sel dac_code track"
 
-test: all
+test: all layout
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
@@ -36,6 +38,17 @@ crossings: all
 		signoff sim crossings/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1; \
 		echo "$$bench $$corner exit $$?"; head -n 1 build/crossings/$$bench.$$corner.log; \
 	done; done
+
+layout: build/layout/coa.gds doc/layout.png
+
+build/layout/coa.gds: layout/coa.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/coa.tcl > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; false)
+	test -s $@
+
+doc/layout.png: build/layout/coa.gds layout/render.py
+	$(KLAYOUT_PYTHON) layout/render.py $< $@
 
 smoke: all
 	cd tests && ngspice -b sequencer_smoke.sp

@@ -345,3 +345,85 @@ Larger input pair in aux_n
 aux_n's tail cascode is 24 mV out of saturation at ff 85 C 1.71 V, dark (Headroom). A pair of W 16
 or W 32 in place of W 8 lifts the tail node, but took aux_n's margin at ff_cold from 51.2 to 42.5
 and 30.9 degrees. The pair stays at W 8, and the entry stays in Headroom.
+Each was run with ``signoff sim`` on a copy of the project; none is in the circuit.
+
+Resistor implant lost on a second GDS write
+-------------------------------------------
+
+The booster passed LVS as a cell of its own, but inside coa its ten poly resistors were extracted as
+res_generic_po. The resistor cell in coa's GDS had no RPM layer (86/20), while the same cell in the
+booster's GDS had it.
+
+Cause: the script wrote the GDS of each block and then of coa in one Magic session. Magic writes the
+grown RPM layer of a cell only in the first GDS of the session that contains the cell.
+
+Fix: the script writes coa's GDS only, once a session. The blocks are checked on their own as the
+cells of that file.
+
+Loop margin lost to long wires
+------------------------------
+
+The first extraction of coa gave 41.3 degrees at ff_cold for loop_pm (``signoff run
+signoff/coa.toml``), against 58.1 on the schematic (``signoff sim signoff/coa.toml loop --corner
+ff_cold --schematic``).
+
+Cause: every port line of coa ran across the whole core to a pin column at its right edge, so
+bst_out carried 110 fF of wiring and m1_gate 79 fF, and the two are one node above coa. The lines of
+dpfb and dnfb ran to the auxiliary amplifiers at the far side, and dnfb had 34 fF to dnout alone.
+
+Fix: the top cell labels each port on its line where the line already runs, the auxiliary
+amplifiers sit beside their mirrors, the booster beside M1, the devices of the signal path at the
+top of their columns next to the band, and the tracks are 1.2 um apart. The same circuit then had
+57.6 degrees at ff_cold, extracted.
+
+Loop margin lost to the booster output wiring
+---------------------------------------------
+
+The first extraction of the core with the replica-held driver (branch core at 6e946ba) gave 49.0
+degrees at ff_cold for loop_pm, against 58.7 on the schematic (``signoff sim signoff/coa.toml loop
+--corner ff_cold``, with and without ``--schematic``).
+
+Cause: the booster output (bst_out, one node with m1_gate above coa) carried 82 fF of wiring. Its
+devices lay in four columns far below the band, and each of its ports ran up to coa's band. On the
+schematic, 80 fF on that node alone takes the margin at ff_cold from 58.7 to 47.5 degrees, about
+0.14 degrees a femtofarad. The feedback mirror drains (dnfb, dpfb) cost about 0.05 degrees a
+femtofarad, and node A raises the margin, because it lowers the crossing.
+
+Fix: a port on a single track is labelled on it, the booster's output devices sit in adjacent
+columns raised next to its band, its sources and sinks are multi-finger devices, and its output track
+and line are kept apart from its input and its other output, and the tracks and lines are narrowed
+to 0.34 and 0.3 um. bst_out then carries 29.8 fF, and loop_pm is 55.14 degrees at ff_cold on branch
+core at c2d3915, against 57.14 on the schematic.
+
+Tried and dropped, each at ff_cold on the extracted core:
+
+- tracks and lines 1.6 um apart instead of 1.2: 54.5 degrees, and 17% more area
+- the feedback mirror drains kept apart from in_force and from each other in their channels: 54.6
+- node A's cascode moved beside M1, which took node A from 102 to 75 fF: the crossing rose and the
+  margin fell from 55.3 to 54.4; kept, since wiring on node A is not a compensation element
+
+Via off the grid
+----------------
+
+With the local reference at 432 um2 a device, a reference unit has fingers 4.5 um wide, and the
+script put the via on its drain bar at a quarter of the width, 2.5 nm off Magic's grid. The pad then
+lost half a grid step of metal, and both decks reported the via's enclosure (m2.5, via.5a).
+
+Fix: every via pad is centred on the grid before its edges are drawn.
+
+Loop margin at ff_cold on the extracted core
+--------------------------------------------
+
+With branch core at c82292e, loop_pm was 53.73 degrees at ff_cold on the extracted core, against
+55.40 on the schematic (``signoff run signoff/coa.toml``; ``signoff sim signoff/coa.toml loop
+--corner ff_cold --schematic``). On c2d3915, with 57.14 on the schematic, the same layout had given
+55.14.
+
+Cause: the drains of the single-finger nfet mirror segments and of the cascodes on dnfb, dnout,
+dpfb and dpout lay on the outer diffusion strips, so the extracted junctions were larger than
+needed on the nodes that set the non-dominant poles.
+
+Fix: each multi-finger device on bst_out, the mirror drains, gp and sn has that node on its inner
+strips, and the nfet mirror segments have two fingers. loop_pm was then 55.02 degrees at ff_cold
+on c82292e, and is 57.52 on 5611c1c (58.01 on the schematic), whose compensation capacitor is
+12 um a side.
