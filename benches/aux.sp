@@ -27,8 +27,6 @@ xcoa bus bus out return_booster m1_gate return_auxp casp_gate return_auxn casn_g
 xbias iref vbn vbnc vbp vbpc vbus vrefl return_vrefl vfl_gate vdd 0 bias
 xsh out vrefl vdd hold vdd 0 sample_hold
 xdac bus itref 0 0 0 vdd 0 test_dac
-cwbus bus 0 30f
-cwout out 0 20f
 
 * pixel current at the far end, with the source impedance of a pixel
 xladder bus far 0 bus_ladder

@@ -20,8 +20,6 @@ xcoa sense return out bst bst auxp auxp auxn auxn vbn vbnc vbp vbpc vbus vdd 0 c
 xbias iref vbn vbnc vbp vbpc vbus vrefl follower follower vdd 0 bias
 xsh out vrefl vdd hold vdd 0 sample_hold
 xdac sense itref 0 0 0 vdd 0 test_dac
-cwbus sense 0 30f
-cwout out 0 20f
 
 * pixel current at the far end, with the source impedance of a pixel
 xladder sense far 0 bus_ladder

@@ -12,8 +12,6 @@ xbias iref vbn vbnc vbp vbpc vbus vrefl follower follower vdd 0 bias
 vout out load dc 0
 xsh load vrefl vdd hold vdd 0 sample_hold
 xdac bus itref 0 0 0 vdd 0 test_dac
-cwbus bus 0 30f
-cwout out 0 20f
 
 * pixel current at the far end, with the source impedance of a pixel
 xladder bus far 0 bus_ladder

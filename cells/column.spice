@@ -4,13 +4,6 @@ xbias iref vbn vbnc vbp vbpc vbus vrefl follower follower vdd vss bias
 xsh out vrefl track hold vdd vss sample_hold
 xdac bus itref code0 code1 code2 vdd vss test_dac
 
-* estimated wire loads
-cwbus bus vss 30f
-cwout out vss 20f
+* estimated wire load, bias to sample_hold
 cwvrefl vrefl vss 20f
-cwvbn vbn vss 15f
-cwvbp vbp vss 15f
-cwvbnc vbnc vss 15f
-cwvbpc vbpc vss 15f
-cwvbus vbus vss 10f
 .ends
