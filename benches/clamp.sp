@@ -1,4 +1,5 @@
 coolcolumn clamp: bus clamp current with the bus held below vbus
+.include cells/bus_clamp.spice
 .include benches/models/tester.spice
 
 vdd vdd 0 {vdd}

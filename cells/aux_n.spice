@@ -16,5 +16,5 @@ xlm mir mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 xlo out mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * dominant pole
-xcc out vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcc out vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 .ends

@@ -156,6 +156,10 @@ specification's 55; the booster loop has 55.7 degrees at ss_cold and aux_n 51.2 
 the plan's 60 and the specification's 45. The auxiliary and booster crossings (13 to 67 MHz) are not
 three times the main loop's, as the plan budgets.
 
+These margins are from aux_n with a 10 um compensation capacitor. With the core extracted, aux_n fell
+to 36.0 to 39.3 degrees at 20 uA, and its capacitor is now 18 um a side, which gives 50.9 to 56.9
+degrees worst on the extracted core at the four corners (Design failures).
+
 Transient rows on the schematic (``signoff sim signoff/coolcolumn.toml BENCH --corner C``):
 
 ======== ================= ======== =============

@@ -24,11 +24,10 @@ Findings on the plan
        devices changes 1.5 to 4.7 times over the swing, the loop bandwidth with it, and THD lands at
        -30 to -45 dB
      - high
-     - about 4.5 uA quiescent current at tt; the pfet and nfet gates are driven by two followers from
-       one node, so the nfet turns off as the pfet takes the full current. The quiescent current
-       follows the supply (1.6 uA at ss_cold), so the fix holds at three corners only
-     - thd row at every corner, pending at ss_cold (-37.9 dB); loop bench prints the unity-gain
-       frequency at 0, 1, 10 and 20 uA and their ratio
+     - I_Q of 5 uA held within 2% at every corner by a replica and an I R drop in the class AB gap;
+       output devices with matched current factors
+     - thd row at every corner; loop bench prints the unity-gain frequency at 0, 1, 10 and 20 uA and
+       their ratio
    * - The step to dark was never measured
      - 20 uA to dark settles at the dark bandwidth, 74 to 162 ns at tt if the dark gm is low
      - high
@@ -40,13 +39,12 @@ Findings on the plan
      - high
      - pfet_01v8 and nfet_01v8 mirrors of 48 and 16 um2; the bus sink and the node A source are copies
        of one local reference, 192 and 512 um2 a device
-     - offset_sigma row (judged at tt); 104 nA at ff_cold in a run outside CI, on the pending list;
-       gain_sigma stretch row; Offset budget
+     - offset_sigma row at every corner; gain_sigma stretch row; Offset budget
    * - Node A reaches VDD when dark at fast and hot corners
      - ff, 85 C, 1.71 V: a low-threshold source into node A drops out
      - high at the crossing
      - node A is not at a pfet gate level; it drives two nfet followers and sits near 1.2 to 1.35 V
-     - headroom table (ff, 85 C, 1.71 V among its corners); crossing runs still open
+     - headroom table (ff, 85 C, 1.71 V among its corners); the crossing runs (Crossings)
    * - The bus pole closes in at ff_cold
      - ff_cold, 20 uA: bus pole at 1.7 times the unity-gain frequency, about 58 degrees
      - medium
@@ -101,8 +99,8 @@ Cases raised afterwards
      - a 48 um2 pfet at 5 uA has a transit time near 10 ns; the kit's quasi-static model hides the
        resulting phase loss of about 15 degrees at 30 MHz
      - high
-     - not fixed yet: the mirror devices are still simulated as single quasi-static devices
-     - open, on the pending list
+     - every mirror device is a series stack of two segments with a common gate, simulated as drawn
+     - loop_pm, settling and thd rows
    * - Settling judged at OUT only
      - a slow sampling switch at ss_cold leaves the hold capacitor 0.23% off while OUT is settled
      - medium
@@ -132,9 +130,62 @@ Cases raised afterwards
        high has code 0; reset holds the phase so the first edge after release starts a period
      - testmode bench raises TEST in the middle of a period; the sequencer's own bench is not built yet
 
-The class AB driver differs from the plan: the plan held V_SG,P + V_GS,N through replicas referred to
-each rail, and the column uses two followers of fixed current from node A instead, since a floating
-class AB pair fed at one node put a zero near 3 MHz into the pfet path (see Design failures). The
-quiescent current therefore moves with supply and corner, from 1.6 uA at ss_cold to 6.5 uA at
-ff_cold, and the two misses at a corner (THD at ss_cold, offset at ff_cold) follow from it. The booster also differs: its output level is set by a replica rather than by diode loads (see
-Design failures). Neither change has been reviewed as the plan was.
+Second review
+-------------
+
+The first column was simulated at four corners and read against the revised plan. The five findings
+below hold for the circuits as they were then. Each fix is now in the circuit, and the last column
+names the row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 25 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A pixel above full scale ruins the next one
+     - ss_cold, 40 uA then 20 uA: the pfet mirror runs out of drive near 20 uA, node A and aux_p hit
+       their rails, and the next pixel reads 9.9% of full scale wrong at tt and about 100% at ss_cold
+     - high
+     - a node A clamp stops the pfet mirror at 23.5 to 25.6 uA, and a bus clamp from VDD, its gate a
+       fixed margin below a replica follower held at VBUS, stands by beyond that
+     - overload row of the project's own at every corner, pending at ss_cold; clamp_leak row at
+       every corner
+   * - The replica servo cannot move the class AB gap through a follower's current
+     - ss_cold: raising I_Q from 1.6 to 5 uA through the gp follower would take it to 300 to 450 uA
+       with its sinks in triode
+     - high
+     - the gap is an I R drop across about 75 kOhm of poly bypassed by 9.8 pF of MIM, 0.7 to 3.7 uA
+       from a slow integrator that compares a replica with the local reference; follower currents
+       stay fixed
+     - I_Q and every follower sink's margin at 0, 10 and 20 uA at four corners and two crossings
+       (Headroom); thd and settling rows at every corner
+   * - The offset budget fails at ff_cold, and stacks make it worse
+     - ff_cold, I_Q of 6.5 uA: 104 nA against 100 nA
+     - high
+     - I_Q held at 5 uA, mirrors as stacks of two segments with matched current factors, the local
+       reference at 2.25 times its former area
+     - offset_sigma row at every corner, 30 samples; ``make offset-groups`` at ff_cold, 100 samples,
+       one group at a time (Offset budget)
+   * - Phase margin fails at ff_cold once the transit delay is simulated
+     - ff_cold: the pfet feedback device's transit pole near 70 MHz costs about 15 degrees
+     - high
+     - every mirror device is simulated as a stack of two segments; the booster gain is about 12,
+       since 16 left the booster loop at 40 degrees at ss_cold (Design failures); the compensation
+       zero sits near the transit pole
+     - loop_pm row at every corner, and in the core's own configuration on the extracted core
+   * - References from IREF through poly resistors follow the resistor corner
+     - res high at ss_hot and ss_cold: VBUS 0.69 to 0.72 V, where the booster cannot lift M1's gate
+     - medium
+     - VBUS and the VREFL target stay fractions of VDD, each behind a filter of at least 1 us, and
+       VREFL is a port of the column
+     - reference_filter and supply_disturbance rows of the project's own at every corner, the
+       latter pending; bus_shift row; the crossing runs (Crossings)
+
+The class AB driver now follows the plan as revised: a replica outside the signal path holds the
+gap, and the correction is an I R drop. The booster's output level is still set by a replica rather
+than by diode loads (see Design failures). Neither the replica-held driver nor the clamps have been
+reviewed as the plan was.

@@ -427,3 +427,51 @@ Fix: each multi-finger device on bst_out, the mirror drains, gp and sn has that 
 strips, and the nfet mirror segments have two fingers. loop_pm was then 55.02 degrees at ff_cold
 on c82292e, and is 57.52 on 5611c1c (58.01 on the schematic), whose compensation capacitor is
 12 um a side.
+
+Open: settling with the core extracted
+--------------------------------------
+
+With coa's layout in the column, the settling row misses: 80.2 ns at tt and 97.1 ns at ss_hot
+(``signoff sim signoff/coolcolumn.toml settle`` at each corner, core extracted), against 57.9 ns at
+tt on the schematic (the same run with ``--schematic``). The step to dark is the slow edge. OUT
+undershoots by about 74 mV (5 uA), rings once and leaves the 0.3 mV band only near 80 ns at tt.
+
+Cause: the channel-routed core carries 5.9 pF of wiring (coa.wiring_fF). With every wiring capacitor
+taken out of the extracted netlist, the same bench settles in 51.1 ns at tt. No single net carries
+the loss. Taking out the wiring of one group of nets at a time (the gate drives gn and sn, gp, node A,
+the replica and its integrator, the mirror drains and the cascode gates, the bias lines, the bus
+nodes) leaves 73.4 to 80.2 ns, and only the bus nodes together bring it to 60.0 ns. The extracted
+loop crosses unity at 21.9 MHz at tt and 17.9 MHz at ss_hot, against 25.4 and 20.8 MHz on the
+schematic (Layout of the amplifier core).
+
+Attempts, each on an edited copy of the extracted netlist through a scratch configuration of
+``signoff sim``, none in the circuit:
+
+- the compensation capacitor from 9 to 14 um a side with the zero resistor from 22 to 44 um
+  (21 pairs): at ss_hot the best pair (9 um, 26 um) settles in 79.1 ns, but every pair under 12 um
+  leaves loop_pm at ff_cold at 42.2 to 48.2 degrees against 55, and every pair at 12 um or more
+  settles in 93.9 to 109.6 ns at ss_hot
+- the integrator capacitor of the class AB servo at 30 um a side and the replica's capacitor at 20
+  or 30 um, since the replica nodes drift by 2 to 5 mV after the step: 79.7 to 80.2 ns at tt, no
+  change
+- the follower sinks 1.5 and 2 times wider: loop_pm at ff_cold 59.6 and 60.6 degrees, but 96.1 and
+  95.3 ns at ss_hot, and 371 and 396 uA of supply at tt
+
+A compact layout, with the gate drives, node A and the bus nodes kept short and the replica away from
+the signal lines, is the next step.
+
+aux_n margin with the core extracted
+------------------------------------
+
+The first run of the column with coa extracted gave 36.0 to 39.3 degrees for aux_n at 20 uA
+(aux bench in ``.ci/run``), against 51.2 to 53.4 on the schematic. The other loops lost 1 to 2
+degrees.
+
+Cause: at 20 uA the nfet output device carries almost nothing, so aux_n's inner pole at its output
+cascode is low, and the extracted wiring on auxn_out (56 fF), casn_gate and dnout moved its
+non-dominant pole in towards the crossing.
+
+Fix: aux_n's compensation capacitor is 18 um a side instead of 10, drawn so in the layout. The aux
+bench on the extracted core then gives 54.6, 56.9, 50.9 and 53.5 degrees worst at tt, ss_hot,
+ss_cold and ff_cold (``signoff sim signoff/coolcolumn.toml aux`` at each corner), and settling at tt
+is unchanged (80.4 ns). A 14 um capacitor gave 46.0 degrees at ff_cold.

@@ -342,7 +342,7 @@ mos nfet_01v8 xtail 4 4 1 tailc vbn vss vss
 mos nfet_01v8_lvt xtailc 4 0.5 1 tail vbnc tailc vss
 units xabbax 1 {a {nfet_01v8_lvt xnp 8 1 mir sp tail vss} b {nfet_01v8_lvt xnn 8 1 out sn tail vss}}
 column n
-cap xcc 10 10 out vss
+cap xcc 18 18 out vss
 set first {inp inn}
 finish {inp inn out vbn vbnc vbp vbpc vdd vss} 1
 

@@ -1,4 +1,3 @@
-import os
 import shutil
 import subprocess
 import sys
@@ -13,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError
 from measure.loopgain import loop_margin, middlebrook, phase_degrees, phase_margin
 from measure.waves import write_wrdata
+from postrun import figures, post
 
 CASES = ROOT / "tests" / "cases"
 F = np.logspace(0, 10, 201)
@@ -160,16 +160,6 @@ def write_runs(folder, prefix, tag, loop, frequency=F):
     v_return, v_forward, i_return, i_forward = injection_runs(loop)
     write_wrdata(folder / f"{prefix}_v_{tag}.dat", {"frequency": frequency, "vreturn": v_return, "vforward": v_forward})
     write_wrdata(folder / f"{prefix}_i_{tag}.dat", {"frequency": frequency, "ireturn": i_return, "iforward": i_forward})
-
-
-def post(folder, name):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "post" / f"{name}.py")], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
-
-
-def figures(done, name):
-    return [float(line.split("=")[1]) for line in done.stdout.splitlines() if line.split("=")[0].strip() == name]
 
 
 @pytest.mark.parametrize("order", [1, -1])

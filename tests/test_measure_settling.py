@@ -1,4 +1,3 @@
-import os
 import shutil
 import subprocess
 import sys
@@ -13,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError
 from measure.settling import settled_value, settling_time, step_size
 from measure.waves import write_wrdata
+from postrun import figures, post
 
 CASES = ROOT / "tests" / "cases"
 LN1000 = np.log(1000)
@@ -120,16 +120,6 @@ def test_step_size_and_settled_value():
     assert step == pytest.approx(0.3, rel=1e-6)
     with pytest.raises(MeasureError, match="not settled"):
         settled_value(t, y, 190e-9, 230e-9, band=1e-4)
-
-
-def post(folder, name):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "post" / f"{name}.py")], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
-
-
-def figures(done, name):
-    return [float(line.split("=")[1]) for line in done.stdout.splitlines() if line.split("=")[0].strip() == name]
 
 
 def settle_case(folder, tau_rise, tau_fall, t_rise=300e-9, t_fall=700e-9, params=None, hold_factor=1.0):

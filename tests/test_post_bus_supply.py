@@ -1,5 +1,3 @@
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,16 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure.waves import write_wrdata
-
-
-def post(folder, name):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "post" / f"{name}.py")], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
-
-
-def figures(done, name):
-    return [float(line.split("=")[1]) for line in done.stdout.splitlines() if line.split("=")[0].strip() == name]
+from postrun import figures, post
 
 
 def uneven_time(stop, seed=3):

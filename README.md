@@ -18,66 +18,78 @@ amplifiers.
 
 ## Results
 
-Every figure below is from the schematic (with junction areas and estimated wire loads; nothing is
-extracted yet), made by `signoff run signoff/coolcolumn.toml` inside `.ci/run` on a clean clone of
-commit 07d9950 on 2026-12-24, whose verdict was `SIGNOFF OPEN`. Each entry is the worst value at that corner, over both edges, the four
-pixel currents or every loop, as the row asks. The offset at ff_cold comes from a separate
-`signoff sim signoff/coolcolumn.toml match --corner ff_cold --samples 30` of the same circuits,
-since sign-off judges mismatch at tt alone.
+Every figure below is from the column with the amplifier core (coa) extracted from its layout
+(capacitance only) and every other block as its schematic, made by `signoff run
+signoff/coolcolumn.toml` inside `.ci/run` on a clean clone of commit a22366c on 2026-12-24, whose
+verdicts were `SIGNOFF PASS` for coa and `SIGNOFF FAIL` for the column. The aux row at every corner,
+and the thd and settling entries marked with an asterisk, are from `signoff sim
+signoff/coolcolumn.toml BENCH --corner C` after aux_n's compensation capacitor went from 10 to 18 um
+a side (Design failures), which that run did not have. Each entry is the worst value at that
+corner, over both edges, the four pixel currents or every loop, as the row asks. Mismatch rows are
+the sigma of 30 samples.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| settling to 0.1%, 20 uA step (ns) | at most 80 | 54.5 | 73.5 | 76.7 | 45.8 |
-| main loop phase margin (deg) | at least 55 | 67.7 | 72.0 | 79.2 | 58.1 |
-| auxiliary and booster loop margins (deg) | at least 45 | 55.4 | 58.6 | 62.0 | 51.6 |
-| start-up from a 1 us ramp (us) | at most 10 | 1.335 | 1.335 | 1.435 | 1.335 |
-| bus shift, 0 to 20 uA (mV) | at most 10 | 1.22 | 1.55 | 1.38 | 1.01 |
-| THD, 1 to 19 uA at 1 MHz (dB) | at most -50 | -54.6 | -56.2 | **-37.9, pending** | -53.8 |
-| offset sigma, 30 samples (nA) | at most 100 | 84.2 | | | **104, pending** (outside CI) |
-| gain error sigma, 30 samples (%), stretch | at most 0.5 | 0.45 | | | |
-| supply current, dark, DAC off (uA) | at most 400 | 290 | | | |
-| readout error at 10 MHz (% of full scale) | at most 0.1 | 0.040 | | | |
-| smallest test-mode step (LSB) | at least 0.5 | 0.978 | 0.975 | 0.978 | 0.976 |
+| settling to 0.1%, 20 uA step (ns) | at most 80 | **80.2, pending** | **98.1\*, pending** | **95.2, pending** | 72.4 |
+| main loop phase margin (deg) | at least 55 | 62.8 | 66.5 | 66.3 | 58.1 |
+| auxiliary and booster loop margins (deg) | at least 45 | 54.6 | 56.9 | 50.9 | 53.5 |
+| start-up from a 1 us ramp (us) | at most 10 | 1.835 | 1.935 | see below | 1.735 |
+| bus shift, 0 to 20 uA (mV) | at most 10 | 1.17 | 1.58 | 1.13 | 1.06 |
+| THD, 1 to 19 uA at 1 MHz (dB) | at most -50 | -59.9\* | -58.7 | -59.6\* | -59.8 |
+| offset sigma (nA) | at most 100 | 88.1 | 77.6 | 89.0 | 96.9 |
+| gain error sigma (%), stretch | at most 0.5 | 0.37 | 0.34 | 0.39 | 0.40 |
+| supply current, dark, DAC off (uA) | at most 400 | 346 | | | |
+| readout error at 10 MHz (% of full scale) | at most 0.1 | **0.112, pending** | 0.070 | 0.026 | 0.040 |
+| smallest test-mode step (LSB) | at least 0.5 | 0.977 | 0.975 | 0.978 | 0.977 |
+| reference filter time constant (us), own row | at least 1 | 1.46 | 1.86 | 1.78 | 1.13 |
+| bus clamp leak, bus 10 mV down (nA), own row | at most 20 | 0.73 | 1.05 | 0.11 | 1.13 |
+| pixel after a 40 uA pixel (% of full scale), own row | at most 0.1 | **0.196, pending** | **0.117, pending** | **0.451, pending** | 0.035 |
+| held value after a 30 mV, 10 ns VDD pulse (mV), own row | at most 0.3 | **2.00, pending** | **1.31, pending** | **4.26, pending** | **0.37, pending** |
 
-The model, the sequencer's own bench and its flow are not built yet, so their seven rows are pending.
+The clamp leak figures are from the bench of the bus clamp alone (schematic, `signoff sim` at each
+corner before coa was drawn into the column), since that run's clamp bench named a cell that the
+column no longer lists; the bench now includes the clamp's schematic. The start-up bench at ss_cold
+needed more dark periods than its record held with the core extracted and is now longer. On the
+schematic, start-up took 1.735 to 1.935 us at the four corners.
 
-## Use
+The core alone (`signoff run signoff/coa.toml`, same run): DRC clean in the kit's KLayout deck and
+Magic's full rules, LVS matched, 5.9 pF of extracted wiring, 134,310 um2, and its loop row met as in
+the table (Layout of the amplifier core).
+Figures of the schematic alone are in Current amplifier core, Offset budget, Headroom and Crossings.
 
-The project needs the kit at `$PDK_ROOT` (sky130A), ngspice 45, Yosys with the sky130_fd_sc_hd
-library, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool, which must be
-installed on the machine. Only a run whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF
-OPEN` means that everything that failed is on the pending list, `signoff/pending`.
+Settling, readout, the overload row and the supply-disturbance row miss and stand in
+`signoff/pending` with their attempts in Design failures. On the schematic the same bench gives 57.9 ns
+at tt (`signoff sim ... settle --corner tt --schematic`), so the miss comes from the drawn core's
+wiring. The model,
+the sequencer's own bench and its flow are not built yet, so their seven rows are pending.
 
-```
-make test       # measurement tests, then signoff run signoff/coolcolumn.toml
-make readout    # the column reading a pixel sequence at tt, with the held values
-```
-
-`make` alone synthesises the sequencer with Yosys and writes its transistor-level netlist to
-`build/sequencer.spice` (generated by `scripts/spice_netlist.py`). `make sim BENCH=settle CORNER=tt`
-runs one bench at one corner. CI (`.ci/run`) installs what it needs, runs `make test`, prints the
-pending list and fails unless the verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`.
-
-On this machine (8 cores) the whole of `.ci/run`, package installation included, took 509 s.
+On this machine (8 cores) the whole of `.ci/run`, package installation included, took 1997 s for
+that run, above the 30 minutes that CI aims at. The longest benches are readout, overload, disturb,
+startup and testmode, 4 to 8 minutes a corner each.
 
 ## Contents
 
 | Path | Content |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit a block: pixel, coa with booster, aux_p and aux_n, bias, sample_hold, test_dac, and column, the level above |
+| `cells/` | one hand-written SPICE subcircuit a block: pixel, coa with booster, aux_p, aux_n and bus_clamp, bias, sample_hold, test_dac, and column, the level above |
 | `rtl/sequencer.sv` | the sequencer: period counter, track strobe, row selects and the test sequence |
 | `benches/` | plain ngspice decks, one a specification row, their scripts in `benches/post/`, and the bench models (bus ladder, photodiode, tester sources) in `benches/models/` |
 | `measure/` | the measurements that the bench scripts use (settling, loop gain by double injection, THD, slope, start-up, readout error), with tests in `tests/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | Current amplifier core, Plain blocks of the column, Sequencer, Measurement, Offset budget, Headroom, Design review, Design failures |
+| `layout/coa.tcl` | the Magic script that draws coa from the kit's device generators (`make layout`), and `layout/render.py`, which renders doc/layout.png |
+| `signoff/` | the column's configuration (kind models), the core's (kind analog), the locked limits and the pending list |
+| `crossings/` | the configuration of the crossing corners, outside CI (`make crossings`) |
+| `tests/faults/` | the planted faults, each a patch with its first lines saying that it is a deliberate test bug |
+| `doc/` | Current amplifier core, Layout of the amplifier core, Plain blocks of the column, Crossings, Sequencer, Measurement, Offset budget, Headroom, Design review, Design failures |
 
 ## Departures from the plan
 
-- The class AB driver is two followers of fixed current from node A, not a replica-held pair. Its
-  quiescent current follows the supply: 1.6 uA at ss_cold, 4.5 uA at tt and 6.5 uA at ff_cold. The
-  THD row misses at ss_cold for that reason, and so does the offset at ff_cold (104 nA in a run
-  outside CI; sign-off judges mismatch at tt). Both are on the pending list.
-- The booster's output level is set by a sink whose gate comes from a quarter-size replica of the
-  input stage, not by diode loads.
-- VBUS and the VREFL target are fractions of VDD (1/3 and 0.306), so they move with the supply.
-- The core is not drawn yet, and every figure is from the schematic with estimated wire loads.
+- The booster's gain is about 12, not 16, since 16 left the booster loop at 40 degrees at ss_cold.
+  Its output level is set by a sink whose gate comes from a replica, not by diode loads.
+- The local reference of the input stage is 2.25 times its former area, not four times, since the
+  larger pfet line took about 4 us to start.
+- The main loop crosses unity at 17.9 to 24.4 MHz on the extracted core (20.8 to 31.3 on the
+  schematic), below the plan's 22 MHz at ss_hot and at tt.
+- The bus clamp never conducts in the overload row: the core's node A clamp lets M1 supply the
+  excess, so the bus falls only 31 to 40 mV.
+- The core is drawn with a channel of metal-3 tracks beside each device column and metal-4 lines
+  above, which costs area (134,310 um2) and 5.9 pF of wiring.
