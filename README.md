@@ -22,7 +22,7 @@ Every figure below is from the column with the amplifier core (coa) extracted fr
 (capacitance only) and every other block as its schematic, made by `signoff run
 signoff/coolcolumn.toml` inside `.ci/run` on a clean clone of commit a22366c on 2026-12-24, whose
 verdicts were `SIGNOFF PASS` for coa and `SIGNOFF FAIL` for the column. The aux row at every corner,
-and the thd and settling entries marked with an asterisk, are from `signoff sim
+and the entries marked with an asterisk, are from `signoff sim
 signoff/coolcolumn.toml BENCH --corner C` after aux_n's compensation capacitor went from 10 to 18 um
 a side (Design failures), which that run did not have. Each entry is the worst value at that
 corner, over both edges, the four pixel currents or every loop, as the row asks. Mismatch rows are
@@ -33,7 +33,7 @@ the sigma of 30 samples.
 | settling to 0.1%, 20 uA step (ns) | at most 80 | **80.2, pending** | **98.1\*, pending** | **95.2, pending** | 72.4 |
 | main loop phase margin (deg) | at least 55 | 62.8 | 66.5 | 66.3 | 58.1 |
 | auxiliary and booster loop margins (deg) | at least 45 | 54.6 | 56.9 | 50.9 | 53.5 |
-| start-up from a 1 us ramp (us) | at most 10 | 1.835 | 1.935 | see below | 1.735 |
+| start-up from a 1 us ramp (us) | at most 10 | 1.835 | 1.935 | 2.035\* | 1.735 |
 | bus shift, 0 to 20 uA (mV) | at most 10 | 1.17 | 1.58 | 1.13 | 1.06 |
 | THD, 1 to 19 uA at 1 MHz (dB) | at most -50 | -59.9\* | -58.7 | -59.6\* | -59.8 |
 | offset sigma (nA) | at most 100 | 88.1 | 77.6 | 89.0 | 96.9 |
@@ -48,9 +48,9 @@ the sigma of 30 samples.
 
 The clamp leak figures are from the bench of the bus clamp alone (schematic, `signoff sim` at each
 corner before coa was drawn into the column), since that run's clamp bench named a cell that the
-column no longer lists; the bench now includes the clamp's schematic. The start-up bench at ss_cold
-needed more dark periods than its record held with the core extracted and is now longer. On the
-schematic, start-up took 1.735 to 1.935 us at the four corners.
+column no longer lists; the bench now includes the clamp's schematic. In that run the start-up bench at
+ss_cold found too few settled periods in its record with the core extracted; its record now holds 22
+dark periods in place of 12, and the entry marked with an asterisk is from the longer bench.
 
 The core alone (`signoff run signoff/coa.toml`, same run): DRC clean in the kit's KLayout deck and
 Magic's full rules, LVS matched, 5.9 pF of extracted wiring, 134,310 um2, and its loop row met as in
