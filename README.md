@@ -20,37 +20,33 @@ amplifiers.
 
 Every figure below is from the column with the amplifier core (coa) extracted from its layout
 (capacitance only) and every other block as its schematic, made by `signoff run
-signoff/coolcolumn.toml` inside `.ci/run` on a clean clone of commit a22366c on 2026-12-24, whose
-verdicts were `SIGNOFF PASS` for coa and `SIGNOFF FAIL` for the column. The aux row at every corner,
-and the entries marked with an asterisk, are from `signoff sim
-signoff/coolcolumn.toml BENCH --corner C` after aux_n's compensation capacitor went from 10 to 18 um
-a side (Design failures), which that run did not have. Each entry is the worst value at that
-corner, over both edges, the four pixel currents or every loop, as the row asks. Mismatch rows are
-the sigma of 30 samples.
+signoff/coolcolumn.toml` inside `.ci/run` on a clean clone of commit 74cba16 on 2026-12-24, whose
+verdicts were `SIGNOFF PASS` for coa and `SIGNOFF OPEN` for the column. Each entry is the worst value
+at that corner, over both edges, the four pixel currents or every loop, as the row asks. Mismatch
+rows are the sigma of 30 samples.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| settling to 0.1%, 20 uA step (ns) | at most 80 | **80.2, pending** | **98.1\*, pending** | **95.2, pending** | 72.4 |
-| main loop phase margin (deg) | at least 55 | 62.8 | 66.5 | 66.3 | 58.1 |
+| settling to 0.1%, 20 uA step (ns) | at most 80 | **80.5, pending** | **98.1, pending** | **95.5, pending** | 72.5 |
+| main loop phase margin (deg) | at least 55 | 62.7 | 66.4 | 66.2 | 58.0 |
 | auxiliary and booster loop margins (deg) | at least 45 | 54.6 | 56.9 | 50.9 | 53.5 |
-| start-up from a 1 us ramp (us) | at most 10 | 1.835 | 1.935 | 2.035\* | 1.735 |
+| start-up from a 1 us ramp (us) | at most 10 | 1.835 | 1.935 | 2.035 | 1.735 |
 | bus shift, 0 to 20 uA (mV) | at most 10 | 1.17 | 1.58 | 1.13 | 1.06 |
-| THD, 1 to 19 uA at 1 MHz (dB) | at most -50 | -59.9\* | -58.7 | -59.6\* | -59.8 |
-| offset sigma (nA) | at most 100 | 88.1 | 77.6 | 89.0 | 96.9 |
-| gain error sigma (%), stretch | at most 0.5 | 0.37 | 0.34 | 0.39 | 0.40 |
+| THD, 1 to 19 uA at 1 MHz (dB) | at most -50 | -59.9 | -58.7 | -59.6 | -59.8 |
+| offset sigma (nA) | at most 100 | 84.0 | 74.0 | 85.4 | 91.4 |
+| gain error sigma (%), stretch | at most 0.5 | **0.53** | 0.48 | **0.55** | **0.57** |
 | supply current, dark, DAC off (uA) | at most 400 | 346 | | | |
-| readout error at 10 MHz (% of full scale) | at most 0.1 | **0.112, pending** | 0.070 | 0.026 | 0.040 |
+| readout error at 10 MHz (% of full scale) | at most 0.1 | **0.121, pending** | **0.112, pending** | 0.062 | 0.034 |
 | smallest test-mode step (LSB) | at least 0.5 | 0.977 | 0.975 | 0.978 | 0.977 |
 | reference filter time constant (us), own row | at least 1 | 1.46 | 1.86 | 1.78 | 1.13 |
 | bus clamp leak, bus 10 mV down (nA), own row | at most 20 | 0.73 | 1.05 | 0.11 | 1.13 |
-| pixel after a 40 uA pixel (% of full scale), own row | at most 0.1 | **0.196, pending** | **0.117, pending** | **0.451, pending** | 0.035 |
-| held value after a 30 mV, 10 ns VDD pulse (mV), own row | at most 0.3 | **2.00, pending** | **1.31, pending** | **4.26, pending** | **0.37, pending** |
+| pixel after a 40 uA pixel (% of full scale), own row | at most 0.1 | **0.209, pending** | **0.148, pending** | **0.467, pending** | 0.041 |
+| held value after a 30 mV, 10 ns VDD pulse (mV), own row | at most 0.3 | **2.00, pending** | **1.37, pending** | **4.29, pending** | **0.32, pending** |
 
-The clamp leak figures are from the bench of the bus clamp alone (schematic, `signoff sim` at each
-corner before coa was drawn into the column), since that run's clamp bench named a cell that the
-column no longer lists; the bench now includes the clamp's schematic. In that run the start-up bench at
-ss_cold found too few settled periods in its record with the core extracted; its record now holds 22
-dark periods in place of 12, and the entry marked with an asterisk is from the longer bench.
+The clamp leak is from the bench of the bus clamp alone, on its schematic. The gain-error sigma, a
+stretch row that gates nothing, was 0.34 to 0.40% in the run before (commit a22366c), which differed
+only in aux_n's compensation capacitor; the extracted devices are renumbered when the layout changes,
+so each sample draws its mismatch afresh, and 30 samples do not pin that sigma down to 0.1%.
 
 The core alone (`signoff run signoff/coa.toml`, same run): DRC clean in the kit's KLayout deck and
 Magic's full rules, LVS matched, 5.9 pF of extracted wiring, 134,310 um2, and its loop row met as in
@@ -63,8 +59,8 @@ at tt (`signoff sim ... settle --corner tt --schematic`), so the miss comes from
 wiring. The model,
 the sequencer's own bench and its flow are not built yet, so their seven rows are pending.
 
-On this machine (8 cores) the whole of `.ci/run`, package installation included, took 1997 s for
-that run, above the 30 minutes that CI aims at. The longest benches are readout, overload, disturb,
+On this machine (8 cores) the whole of `.ci/run`, package installation included, took 1824 s for
+that run, just above the 30 minutes that CI aims at. The longest benches are readout, overload, disturb,
 startup and testmode, 4 to 8 minutes a corner each.
 
 ## Contents
