@@ -118,6 +118,13 @@ def param(params, key):
     return values[0]
 
 
+def whole_param(params, key, minimum):
+    value = param(params, key)
+    if value != int(value) or value < minimum:
+        raise MeasureError(f"{params['_path']}: {key} {value!r} is not a whole number of at least {minimum}")
+    return int(value)
+
+
 def params_list(params, key):
     if key not in params or key.startswith("_"):
         raise MeasureError(f"{params['_path']}: missing key {key}")

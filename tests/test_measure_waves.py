@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasureError
 from measure.waves import (integral_at, mean_over, param, params_list, params_words, read_params, read_wrdata,
-                           real_column, complex_column, sample, spice_number, write_wrdata)
+                           real_column, complex_column, sample, spice_number, whole_param, write_wrdata)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -163,3 +163,12 @@ def test_largest_difference_window_outside_fails():
     t = np.linspace(0, 100e-9, 101)
     with pytest.raises(MeasureError):
         largest_difference((t, t), (t, t), 50e-9, 150e-9)
+
+
+def test_whole_param(tmp_path):
+    (tmp_path / "params.txt").write_text("count = 7\nhalf = 2.5\nnone = 0\n")
+    params = read_params(tmp_path / "params.txt")
+    assert whole_param(params, "count", 2) == 7
+    for key in ("half", "none", "missing"):
+        with pytest.raises(MeasureError):
+            whole_param(params, key, 1)
