@@ -63,6 +63,25 @@ On this machine (8 cores) the whole of `.ci/run`, package installation included,
 that run, just above the 30 minutes that CI aims at. The longest benches are readout, overload, disturb,
 startup and testmode, 4 to 8 minutes a corner each.
 
+## Use
+
+The project needs the kit at `$PDK_ROOT` (sky130A), ngspice 45, Yosys with the sky130_fd_sc_hd
+library, Magic, Netgen and KLayout for the drawn core, Python 3 with NumPy and pytest, and
+`signoff`, the project's sign-off tool, which must be installed on the machine. Only a run whose
+last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
+on the pending list, `signoff/pending`.
+
+```
+make test       # measurement tests, the drawn core, then signoff run on each configuration
+make readout    # the column reading a pixel sequence at tt, with the held values
+```
+
+`make` alone synthesises the sequencer with Yosys and writes its transistor-level netlist to
+`build/sequencer.spice`. `make layout` draws the core into `build/layout/coa.gds` and renders
+`doc/layout.png`. `make sim BENCH=settle CORNER=tt` runs one bench at one corner. CI (`.ci/run`)
+installs what it needs, runs `make test`, prints the pending list and fails unless each
+configuration's verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`.
+
 ## Contents
 
 | Path | Content |
