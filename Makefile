@@ -6,7 +6,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test sim readout smoke layout crossings headroom offset-groups clean
+.PHONY: all test sim readout smoke layout crossings headroom offset-groups plots clean
 
 all: build/sequencer.spice
 
@@ -59,6 +59,35 @@ headroom:
 # not in CI: the match bench at ff_cold, 100 samples, mismatch on one group of devices at a time
 offset-groups:
 	$(PYTHON) scripts/offset_groups.py --corner ff_cold --samples 100 -j 2
+
+# not in CI: the datasheet's plots, from kept records of signoff sim, with matplotlib in a venv of its own
+PLOT_VENV := build/plotvenv
+PLOT_RUNS := settle.tt settle.ss_hot loop.tt thd.tt
+MODEL_TRANSFER ?= build/model/transfer.dat
+
+# the model's transfer curve is drawn where the file exists, and must exist where MODEL_TRANSFER is given
+ifeq ($(origin MODEL_TRANSFER),file)
+TRANSFER_OPTION := --transfer-if-present $(MODEL_TRANSFER)
+else
+TRANSFER_OPTION := --transfer $(MODEL_TRANSFER)
+endif
+
+plots: $(PLOT_VENV)/bin/python $(PLOT_RUNS:%=build/plots/%/sim.log)
+	$(PLOT_VENV)/bin/python scripts/plots.py --runs build/plots --out doc/plots $(TRANSFER_OPTION)
+
+$(PLOT_VENV)/bin/python:
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install --quiet numpy matplotlib
+
+# a bench's next run empties its folder, so each record is copied out; never run two of one bench at once.
+# signoff sim exits 1 on a missed row too: the status is kept in the log, and plots.py reads the figures line
+build/plots/%/sim.log: build/sequencer.spice build/layout/coa.gds
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	signoff sim $(CONFIG) $(basename $*) --corner $(subst .,,$(suffix $*)) > $(@D)/sim.part 2>&1; echo "exit $$?" >> $(@D)/sim.part
+	cat $(@D)/sim.part
+	cp -r build/signoff/coolcolumn.sim.$(basename $*)/spec/$(basename $*)/$(subst .,,$(suffix $*))/. $(@D)/
+	mv $(@D)/sim.part $@
 
 clean:
 	rm -rf build

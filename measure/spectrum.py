@@ -7,7 +7,8 @@ POINTS_PER_PERIOD = 1024
 SAMPLES_PER_HARMONIC = 20
 
 
-def harmonic_amplitudes(t, y, f0, harmonics=10, periods=4):
+def line_spectrum(t, y, f0, harmonics=10, periods=4):
+    # whole periods at the end of the record, resampled uniformly: frequencies and peak amplitudes
     t, y = check_time(t, y)
     if not f0 > 0 or int(periods) != periods or periods < 1 or int(harmonics) != harmonics or harmonics < 2:
         raise MeasureError(f"f0 {f0!r}, periods {periods!r}, harmonics {harmonics!r}: need f0 > 0, whole periods, two or more harmonics")
@@ -20,16 +21,19 @@ def harmonic_amplitudes(t, y, f0, harmonics=10, periods=4):
     if widest > 1 / (SAMPLES_PER_HARMONIC * harmonics * f0):
         raise MeasureError(f"time step up to {widest:.3g} s is too coarse for harmonic {harmonics} of {f0:.6g} Hz "
                            f"(at most {1 / (SAMPLES_PER_HARMONIC * harmonics * f0):.3g} s)")
-    # whole periods at the end, resampled uniformly
     count = int(periods) * POINTS_PER_PERIOD
     uniform = start + np.arange(count) * (span / count)
     values = np.interp(uniform, t, y)
-    spectrum = np.fft.rfft(values) / count * 2
-    amplitudes = np.abs(spectrum[[k * int(periods) for k in range(1, int(harmonics) + 1)]])
+    amplitudes = np.abs(np.fft.rfft(values) / count * 2)
     alternating = np.sqrt(2) * np.std(values)
-    if not amplitudes[0] > 0.5 * alternating:
-        raise MeasureError(f"the fundamental at {f0:.6g} Hz ({amplitudes[0]:.3g}) carries little of the signal (ac amplitude {alternating:.3g})")
-    return amplitudes
+    if not amplitudes[int(periods)] > 0.5 * alternating:
+        raise MeasureError(f"the fundamental at {f0:.6g} Hz ({amplitudes[int(periods)]:.3g}) carries little of the signal (ac amplitude {alternating:.3g})")
+    return np.arange(len(amplitudes)) / span, amplitudes
+
+
+def harmonic_amplitudes(t, y, f0, harmonics=10, periods=4):
+    _, amplitudes = line_spectrum(t, y, f0, harmonics, periods)
+    return amplitudes[[k * int(periods) for k in range(1, int(harmonics) + 1)]]
 
 
 def thd_db(t, y, f0, harmonics=10, periods=4):

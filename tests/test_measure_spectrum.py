@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError
-from measure.spectrum import harmonic_amplitudes, thd_db
+from measure.spectrum import harmonic_amplitudes, line_spectrum, thd_db
 from measure.waves import write_wrdata
 
 F0 = 1e6
@@ -126,3 +126,12 @@ def test_thd_post_bad_inputs(tmp_path, damage):
         (tmp_path / "params.txt").write_text("period = 1u\n" if damage == "no_f0" else "f0 = 1meg\n")
     done = post(tmp_path)
     assert done.returncode != 0 and done.stdout == "" and done.stderr.startswith("error: thd")
+
+
+def test_line_spectrum_bins():
+    t = uneven_time(8e-6, 7)
+    frequencies, amplitudes = line_spectrum(t, signal(t, hd3=0.004), F0, periods=4)
+    assert frequencies[4] == pytest.approx(F0) and frequencies[12] == pytest.approx(3 * F0)
+    assert amplitudes[4] == pytest.approx(9e-6, rel=1e-3)
+    assert amplitudes[12] == pytest.approx(0.036e-6, rel=1e-2)
+    assert amplitudes[8] < 1e-3 * amplitudes[12]
