@@ -97,6 +97,9 @@ path is 0.93 ns against the 10 ns clock. The required values in the table
 leave margin for clock skew on the chip; the hold limit of 0 ns assumes
 the driver's clock skew to ``clk`` is smaller than its own clock-to-output
 delay.
+The placed and routed block, with its clock tree and a 5% derate, meets
+the table's setup, hold, recovery and removal times at both of these
+views (Sequencer place and route).
 
 Loads
 -----
