@@ -72,6 +72,7 @@ else
 TRANSFER_OPTION := --transfer $(MODEL_TRANSFER)
 endif
 
+.NOTPARALLEL: plots
 plots: $(PLOT_VENV)/bin/python $(PLOT_RUNS:%=build/plots/%/sim.log)
 	$(PLOT_VENV)/bin/python scripts/plots.py --runs build/plots --out doc/plots $(TRANSFER_OPTION)
 

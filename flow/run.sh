@@ -11,7 +11,8 @@ orfs() {
 }
 
 started=$(date +%s)
-rm -f "$work"/reports/sky130hd/sequencer/base/7_final*.rpt
+# a whole run every time, since make would keep the steps of an earlier one
+rm -rf "$work/objects" "$work/results" "$work/logs" "$work/reports"
 if ! orfs > "$work/flow.log" 2>&1; then
     tail -n 30 "$work/flow.log" >&2
     echo "error: seq_flow: the flow failed, log in $work/flow.log" >&2
