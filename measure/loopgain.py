@@ -76,14 +76,19 @@ def phase_margin(f, gain):
     return unity, margin
 
 
-def loop_margin(folder, voltage_file, current_file):
+def loop_gain(folder, voltage_file, current_file):
     voltage, current = read_wrdata(Path(folder) / voltage_file), read_wrdata(Path(folder) / current_file)
     f_voltage, f_current = real_column(voltage, "frequency"), real_column(current, "frequency")
     if f_voltage.shape != f_current.shape or not np.allclose(f_voltage, f_current, rtol=1e-9, atol=0):
         raise MeasureError(f"{voltage_file} and {current_file} were swept over different frequencies")
     gain = middlebrook(complex_column(voltage, "vreturn"), complex_column(voltage, "vforward"),
                        complex_column(current, "ireturn"), complex_column(current, "iforward"))
+    return f_voltage, gain
+
+
+def loop_margin(folder, voltage_file, current_file):
+    f, gain = loop_gain(folder, voltage_file, current_file)
     try:
-        return phase_margin(f_voltage, gain)
+        return phase_margin(f, gain)
     except MeasureError as error:
         raise MeasureError(f"{voltage_file}, {current_file}: {error}") from None

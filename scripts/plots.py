@@ -13,10 +13,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 from measure import MeasureError
-from measure.loopgain import middlebrook, phase_degrees, phase_margin
+from measure.loopgain import loop_gain, phase_degrees, phase_margin
 from measure.settling import FINAL_FRACTION, settling_time, step_size
 from measure.spectrum import line_spectrum, thd_db
-from measure.waves import complex_column, param, read_params, read_wrdata, real_column
+from measure.waves import param, read_params, read_wrdata, real_column
 
 CONFIG = "signoff/coolcolumn.toml"
 BAND = 1e-3
@@ -102,13 +102,7 @@ def settle_plot(runs, out):
 def loop_plot(run, currents, out):
     figure, (gain_axis, phase_axis) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
     for current in currents:
-        voltage = read_wrdata(run.folder / f"loop_v_{current}.dat")
-        injected = read_wrdata(run.folder / f"loop_i_{current}.dat")
-        f = real_column(voltage, "frequency")
-        if not np.allclose(f, real_column(injected, "frequency"), rtol=1e-9, atol=0):
-            raise MeasureError(f"{run.folder}: loop files at {current} uA were swept over different frequencies")
-        gain = middlebrook(complex_column(voltage, "vreturn"), complex_column(voltage, "vforward"),
-                           complex_column(injected, "ireturn"), complex_column(injected, "iforward"))
+        f, gain = loop_gain(run.folder, f"loop_v_{current}.dat", f"loop_i_{current}.dat")
         unity, margin = phase_margin(f, gain)
         label = f"{current} uA: {unity / 1e6:.1f} MHz, {margin:.1f} deg"
         gain_axis.semilogx(f, 20 * np.log10(np.abs(gain)), label=label)
