@@ -40,7 +40,7 @@ xsink2 out level vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58
 xsink3 out level vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink4 out level vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* quarter replica of the booster and m1 sets level, loads of 224 kohm
+* replica of the booster (a quarter) and m1 (a sixth) sets level, loads of 224 kohm
 * it lies outside the signal path, so the servo adds no slow tail to a step
 xrin rout rbus rtail vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrref rside ref rtail vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58

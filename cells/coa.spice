@@ -1,38 +1,38 @@
 .subckt coa in_sense in_force out bst_out m1_gate auxp_out casp_gate auxn_out casn_gate vbn vbnc vbp vbpc vbus vdd vss
 * input: boosted common gate
-xm1 a m1_gate in_sense vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm1 a m1_gate in_sense vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xbst in_sense vbus bst_out vbn vbnc vbpk vdd vss booster
 
 * bus clamp on in_sense
 xclamp in_sense vbus vbn vbnc vdd vss bus_clamp
 
-* local 10 uA reference: the bus sink and the node a source are both copies of it
-xrefs refsc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xrefsc nref vbpc refsc vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* 432 um2 each for offset
-xnref nrefc nref vss vss sky130_fd_pr__nfet_01v8 w=36 l=12 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xnrefc nref vbnc nrefc vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* local 15 uA reference: the bus sink and the node a source are both copies of it
+xrefs refsc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xrefsc nref vbpc refsc vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* 648 um2 each for offset
+xnref nrefc nref vss vss sky130_fd_pr__nfet_01v8 w=54 l=12 ad=15.66 as=15.66 pd=108.58 ps=108.58
+xnrefc nref vbnc nrefc vss sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 ad=15.66 as=15.66 pd=108.58 ps=108.58
 
-* bus sink 10 uA
-xsink sinkc nref vss vss sky130_fd_pr__nfet_01v8 w=36 l=12 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xsinkc in_sense vbnc sinkc vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* bus sink 15 uA
+xsink sinkc nref vss vss sky130_fd_pr__nfet_01v8 w=54 l=12 ad=15.66 as=15.66 pd=108.58 ps=108.58
+xsinkc in_sense vbnc sinkc vss sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 ad=15.66 as=15.66 pd=108.58 ps=108.58
 
-* pfet diode fed by a third copy, 1152 um2
-xnp nptc nref vss vss sky130_fd_pr__nfet_01v8 w=36 l=12 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xnpc pref vbnc nptc vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xpref prefc pref vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=12 ad=27.84 as=27.84 pd=192.58 ps=192.58
-xprefc pref vbpc prefc vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58
+* pfet diode fed by a third copy, 1728 um2
+xnp nptc nref vss vss sky130_fd_pr__nfet_01v8 w=54 l=12 ad=15.66 as=15.66 pd=108.58 ps=108.58
+xnpc pref vbnc nptc vss sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 ad=15.66 as=15.66 pd=108.58 ps=108.58
+xpref prefc pref vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=12 ad=41.76 as=41.76 pd=288.58 ps=288.58
+xprefc pref vbpc prefc vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=0.5 ad=41.76 as=41.76 pd=288.58 ps=288.58
 
-* start-up: pulls pref down while its copy is off, since 10 uA slews its 20 pF slowly
+* start-up: pulls pref down while its copy is off, since 15 uA slews its 30 pF slowly
 xsts st pref vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xstk st nref vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=12 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xsti st2 st vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xstu st2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xstc pref st2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* node a: 10 uA in, all of it to m1
-xtop topc pref vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=12 ad=27.84 as=27.84 pd=192.58 ps=192.58
-xtopc a vbpc topc vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* node a: 15 uA in, all of it to m1; it slews node a up on the step to dark
+xtop topc pref vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=12 ad=41.76 as=41.76 pd=288.58 ps=288.58
+xtopc a vbpc topc vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58
 
 * dominant pole, its zero on the pfet transit pole
 xcc az vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12

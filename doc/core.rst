@@ -35,13 +35,15 @@ on in_sense.
 Input stage
 -----------
 
-The pixel sinks its current from the bus. M1 (nfet W 4, L 0.3) is a common-gate stage from the bus
-to node A, and carries 10 uA from a pfet source at node A. A 10 uA nfet sink holds the other end of
-the bus. Both sources are copies of a local 10 uA reference inside coa, so their ratio error is the
-only input-stage offset that does not depend on matching of a local pair. The nfet copies are 432
-um2 each and the pfet diode and node A source 1152 um2 each, 2.25 times the first column's area.
+The pixel sinks its current from the bus. M1 (nfet W 6, L 0.3) is a common-gate stage from the bus
+to node A, and carries 15 uA from a pfet source at node A. A 15 uA nfet sink holds the other end of
+the bus. Both sources are copies of a local 15 uA reference inside coa, so their ratio error is the
+only input-stage offset that does not depend on matching of a local pair. The nfet copies are 648
+um2 each and the pfet diode and node A source 1728 um2 each. The node A source also sets how fast
+node A rises on the step to dark, when M1 is cut off (Design failures, Settling with the core
+extracted), which is why it carries 15 uA and not the 10 uA of the first column.
 
-That pfet line carries about 20 pF of gate, which 10 uA alone slews in about 2 us. A start-up
+That pfet line carries about 30 pF of gate, which 15 uA alone slews in about 2 us. A start-up
 circuit pulls it down while its sensor copy (xsts) is off: a weak sink (xstk) then holds ``st`` low,
 an inverter (xsti, xstu) lifts ``st2``, and xstc discharges the line. Once the sensor carries more
 than the sink, ``st2`` falls to within 3 mV of ground and xstc is off.
@@ -51,8 +53,9 @@ W 5, L 0.5 a side, 20 uA tail) with 40 kOhm poly loads beside pfet sources of ab
 a gain of about 12 by hand calculation (0.3 mS times 40 kOhm). The plan's gain of 16 left the booster
 loop 40 degrees at ss_cold (see Design failures). An nfet sink on its output carries the load current that the pair does not,
 so the output can sit wherever M1 needs its gate. That sink's gate (``level``) comes from a
-quarter-size replica of the booster, M1 and the bus sink, whose bus node an integrator holds at
-VBUS. Every device of the booster is four units of its replica's, so the two run at the same current
+replica of the booster at a quarter of its size and of M1 and the bus sink at a sixth, whose bus
+node an integrator holds at VBUS. Every device of the booster is four units of its replica's, and M1
+runs at its replica's density, so the two run at the same current
 density and the bus sits within 10 mV of VBUS at every corner and crossing. The replica is outside
 the signal path.
 

@@ -428,8 +428,8 @@ strips, and the nfet mirror segments have two fingers. loop_pm was then 55.02 de
 on c82292e, and is 57.52 on 5611c1c (58.01 on the schematic), whose compensation capacitor is
 12 um a side.
 
-Open: settling with the core extracted
---------------------------------------
+Settling with the core extracted
+--------------------------------
 
 With coa's layout in the column, the settling row misses: 80.2 ns at tt and 97.1 ns at ss_hot
 (``signoff sim signoff/coolcolumn.toml settle`` at each corner, core extracted), against 57.9 ns at
@@ -457,8 +457,47 @@ Attempts, each on an edited copy of the extracted netlist through a scratch conf
 - the follower sinks 1.5 and 2 times wider: loop_pm at ff_cold 59.6 and 60.6 degrees, but 96.1 and
   95.3 ns at ss_hot, and 371 and 396 uA of supply at tt
 
-A compact layout, with the gate drives, node A and the bus nodes kept short and the replica away from
-the signal lines, is the next step.
+Cause, found after those attempts: the step to dark is slew-limited at node A. When the pixel turns
+off, the bus rises (36 mV at tt), M1 turns off, and only the node A source, then 10 uA, lifts node A
+and the compensation capacitor by about 280 mV. During that time the loop is open, the bus error
+builds up, and node A overshoots by about 80 mV once the loop closes again. OUT then undershoots by
+70 mV (23% of the step) on the schematic and on the extracted core alike, and the ringing that
+follows has to decay by a factor of about 230. The schematic just decays fast enough. The extracted
+wiring leaves the loop's gain margin at 8.6 dB (10.2 dB without wiring), so the same ringing decays
+more slowly and the last exit from the band moves out by one ring period, about 20 ns. The step to
+bright has no such limit, because M1 can sink far more than its quiescent current.
+
+Fix: the local reference, the bus sink and the node A source carry 15 uA instead of 10, every device
+of that chain 1.5 times as wide at the same length, and M1 is 6 um wide instead of 4, so that it runs
+at the density of its replica in the booster. The undershoot falls to about 20 mV, and the settle
+bench on the extracted core gives 68.9, 75.5, 72.8 and 62.9 ns at tt, ss_hot, ss_cold and ff_cold
+(``signoff sim signoff/coolcolumn.toml settle`` at each corner). loop_pm rises to 67.0 degrees at
+ff_cold, the main loop's crossing falls to 16.6 to 22.3 MHz, and the supply current at tt rises by
+about 13 uA to 358.7 uA (supply bench). With the compensation capacitor at 10, 10.5, 11, 13 or 14 um a side instead of 12,
+settling at ss_hot was 88.0 to 102.7 ns (scratch copies of the extracted netlist), so 12 um stays.
+
+Open: readout at tt
+-------------------
+
+With the step to dark no longer slew-limited (previous entry), the readout row still misses at tt:
+0.111% against 0.1% (``signoff sim signoff/coolcolumn.toml readout --corner tt``, core extracted).
+At ss_hot it gives 0.083% (the same run at ss_hot, with M1 at W 4; M1 at W 6 changes settling there
+by 2 ns).
+
+Each held value equals OUT at the fall of track to within 5 uV, and vrefl, vbus and the bus move by
+less than 0.15 mV between the sequence and the reference (a copy of the bench that saves them). The
+error is the loop's own tail. The reference run itself is 0.16 to 0.25 mV away from its final value
+80 ns into its first period, in the direction of the step. A bright pixel after a dark one reads
+0.19 mV high in the second period and 0.34 mV high in the seventh, after two more steps, so a part
+of the tail outlasts a period. The class AB servo's integrator node (ctl) moves by about 2.8 mV with
+each bright pixel, and the output devices' quiescent current with it.
+
+Attempts:
+
+- the node A source at 15 uA (previous entry): 0.121% to 0.111% at tt, and 0.112% to 0.083% at
+  ss_hot
+- the compensation capacitor at 10 to 14 um a side: settling at ss_hot got worse at every size
+  (previous entry), so readout was not run
 
 aux_n margin with the core extracted
 ------------------------------------

@@ -75,19 +75,18 @@ loop row on the extracted core and the planted layout fault.
 Results
 -------
 
-The results are from ``signoff run signoff/coa.toml`` with the cells of branch core at commit
-b3c31e0 and the bus clamp of branch periph instantiated at its place in coa, as in branch periph at
-ee8d561.
+The results are from ``signoff run signoff/coa.toml`` on the circuit with the 15 uA local reference
+and M1 at W 6 (Current amplifier core).
 
 =============== =====================================================================================
 Check           Result
 =============== =====================================================================================
 DRC             no errors, KLayout deck and Magic full rules
 LVS             match
-Extraction      5911 fF of wiring capacitance (coa.wiring_fF)
-loop_pm         57.52 degrees at ff_cold, extracted, against 58.01 on the schematic (at least 55)
+Extraction      6437 fF of wiring capacitance (coa.wiring_fF)
+loop_pm         67.0 degrees at ff_cold, the worst corner, extracted (at least 55)
 Layout fault    caught by LVS
-Area            134310 um2 (coa.area_um2)
+Area            152130 um2 (coa.area_um2)
 =============== =====================================================================================
 
 The loop's phase margin at each corner, worst and best over 0 to 20 uA, is from ``signoff sim
@@ -97,10 +96,10 @@ signoff/coa.toml loop --corner CORNER``, on the extracted core and with ``--sche
 Corner   pm_deg       pm_deg       ugf_mhz        ugf_mhz
          extracted    schematic    extracted      schematic
 ======== ============ ============ ============== ==============
-tt       62.2 to 67.9 62.0 to 67.4 21.9 to 23.0   25.4 to 27.6
-ss_hot   66.0 to 70.2 65.0 to 68.9 17.9 to 18.4   20.8 to 22.9
-ss_cold  65.8 to 72.5 64.0 to 72.2 22.7 to 24.3   25.7 to 31.3
-ff_cold  57.5 to 63.9 58.0 to 63.4 24.4 to 25.8   27.2 to 29.6
+tt       71.1 to 75.6 70.1 to 74.8 20.0 to 22.2   25.2 to 27.4
+ss_hot   74.1 to 77.4 72.3 to 76.0 16.6 to 17.8   21.1 to 23.0
+ss_cold  75.0 to 79.6 71.8 to 79.1 20.2 to 22.3   25.6 to 31.1
+ff_cold  67.0 to 72.2 66.4 to 71.3 22.3 to 24.4   27.0 to 29.4
 ======== ============ ============ ============== ==============
 
 The margin at ff_cold is most sensitive to the booster output (bst_out with m1_gate), which loses

@@ -412,24 +412,24 @@ begin coa
 column n
 block bus_clamp xclamp {bus in_sense vbus vbus vbn vbn vbnc vbnc vdd vdd vss vss}
 column n
-units xabcdedcbax 4 {a {nfet_01v8 xnref 36 12 nrefc nref vss vss} b {nfet_01v8 xsink 36 12 sinkc nref vss vss} c {nfet_01v8 xnp 36 12 nptc nref vss vss} d {nfet_01v8 xclk 36 12 cl1 nref vss vss} e {nfet_01v8 xin 9.6 12 ctlc nref vss vss}}
+units xabcdedcbax 4 {a {nfet_01v8 xnref 54 12 nrefc nref vss vss} b {nfet_01v8 xsink 54 12 sinkc nref vss vss} c {nfet_01v8 xnp 54 12 nptc nref vss vss} d {nfet_01v8 xclk 36 12 cl1 nref vss vss} e {nfet_01v8 xin 9.6 12 ctlc nref vss vss}}
 column p
-units xabcbax 4 {a {pfet_01v8 xpref 96 12 prefc pref vdd vdd} b {pfet_01v8 xtop 96 12 topc pref vdd vdd} c {pfet_01v8 xcls 24 12 clsc pref vdd vdd}}
+units xabcbax 4 {a {pfet_01v8 xpref 144 12 prefc pref vdd vdd} b {pfet_01v8 xtop 144 12 topc pref vdd vdd} c {pfet_01v8 xcls 24 12 clsc pref vdd vdd}}
 column p
 mos pfet_01v8 xstu 1 4 1 st2 vbp vdd vdd
 mos pfet_01v8 xsts 12 12 1 st pref vdd vdd
-mos pfet_01v8 xrefs 8 4 4 refsc vbp vdd vdd
-mos pfet_01v8_lvt xrefsc 8 0.5 4 nref vbpc refsc vdd
+mos pfet_01v8 xrefs 12 4 4 refsc vbp vdd vdd
+mos pfet_01v8_lvt xrefsc 12 0.5 4 nref vbpc refsc vdd
 mos pfet_01v8_lvt xclsc 8 0.5 2 clr vbpc clsc vdd
-mos pfet_01v8_lvt xprefc 6 0.5 16 pref vbpc prefc vdd
+mos pfet_01v8_lvt xprefc 9 0.5 16 pref vbpc prefc vdd
 column n
 mos nfet_01v8 xstk 1.2 12 1 st nref vss vss
 mos nfet_01v8 xsti 1 1 1 st2 st vss vss
 mos nfet_01v8 xstc 1 1 1 pref st2 vss vss
-mos nfet_01v8_lvt xnrefc 6 0.5 6 nref vbnc nrefc vss
-mos nfet_01v8_lvt xnpc 6 0.5 6 pref vbnc nptc vss
+mos nfet_01v8_lvt xnrefc 9 0.5 6 nref vbnc nrefc vss
+mos nfet_01v8_lvt xnpc 9 0.5 6 pref vbnc nptc vss
 mos nfet_01v8_lvt xinc 4.8 0.5 2 ctl vbnc ctlc vss
-mos nfet_01v8_lvt xsinkc 6 0.5 6 in_sense vbnc sinkc vss
+mos nfet_01v8_lvt xsinkc 9 0.5 6 in_sense vbnc sinkc vss
 column n
 block booster xbst {in in_sense ref vbus out bst_out vbn vbn vbnc vbnc vbp vbpk vdd vdd vss vss}
 column n
@@ -437,13 +437,13 @@ skip 60
 mos nfet_01v8 xcmt 4 4 1 cmt vbnk vss vss
 mos nfet_01v8 xcld 4.5 0.5 1 clr clr cl1 vss
 units xabx 1 {a {nfet_01v8 xcma 4 1 cmd a cmt vss} b {nfet_01v8 xcmr 4 1 cmx clr cmt vss}}
-mos nfet_01v8 xm1 4 0.3 1 a m1_gate in_sense vss
+mos nfet_01v8 xm1 6 0.3 1 a m1_gate in_sense vss
 column p
 skip 55
 units xabx 1 {a {pfet_01v8 xclp1 3 2 clpm cl1 vdd vdd} b {pfet_01v8 xclp2 3 2 cl1 cl1 clpm vdd}}
 units xabx 1 {a {pfet_01v8 xcmd 2 1 cmd cmd vdd vdd} b {pfet_01v8 xcmo 2 1 cmx cmd vdd vdd}}
 mos pfet_01v8 xacl 4 0.5 1 a cmx vdd vdd
-mos pfet_01v8_lvt xtopc 8 0.5 8 a vbpc topc vdd
+mos pfet_01v8_lvt xtopc 12 0.5 8 a vbpc topc vdd
 column n
 skip 50
 res 0p69 xrz 36 a az vss
