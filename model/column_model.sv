@@ -1,0 +1,120 @@
+timeunit 1ns;
+timeprecision 1ps;
+
+module column_model (
+    input  real        pixel [4],
+    input  logic [3:0] row_sel,
+    input  logic [2:0] dac_code,
+    input  logic       track,
+    output real        out,
+    output real        hold,
+    output real        vrefl
+);
+
+    // defaults at tt, core extracted: loop and settle benches, first estimates
+    real time_step   = 20e-12;  // s
+    real dac_unit    = 2.5e-6;  // A, ITREF
+    real gain        = 1.0;     // output over bus current
+    real offset      = 0.0;     // A, output current when dark
+    real clamp       = 24e-6;   // A, node A clamp
+    real r_load      = 1.5e4;   // ohm
+    real vrefl_level = 0.551;   // V
+    real tau_load    = 3e-9;    // s
+    real tau_hold    = 1e-9;    // s
+    real slew_rise   = 2.31e3;  // A/s
+    real slew_fall   = 1.41e3;  // A/s
+    real natural_0   = 2.13e8;  // rad/s, dark
+    real natural_10  = 2.06e8;  // rad/s at 10 uA
+    real natural_20  = 2.30e8;  // rad/s at 20 uA
+    real damping_0   = 0.475;
+    real damping_10  = 0.493;
+    real damping_20  = 0.539;
+
+    real bus_current;
+    real target;
+    real current;  // output current, A
+    real slope;    // its rate, A/s
+    real natural, damping, acceleration;
+
+    task automatic read_parameters(input string file);
+        int    fd, found;
+        string name;
+        real   value;
+        fd = $fopen(file, "r");
+        if (fd == 0) $fatal(1, "column_model: cannot open %s", file);
+        while (!$feof(fd)) begin
+            found = $fscanf(fd, " %s %f \n", name, value);
+            if (found == -1) break;
+            if (found != 2) $fatal(1, "column_model: %s: a line is not 'name value'", file);
+            if (name == "time_step") time_step = value;
+            else if (name == "dac_unit") dac_unit = value;
+            else if (name == "gain") gain = value;
+            else if (name == "offset") offset = value;
+            else if (name == "clamp") clamp = value;
+            else if (name == "r_load") r_load = value;
+            else if (name == "vrefl") vrefl_level = value;
+            else if (name == "tau_load") tau_load = value;
+            else if (name == "tau_hold") tau_hold = value;
+            else if (name == "slew_rise") slew_rise = value;
+            else if (name == "slew_fall") slew_fall = value;
+            else if (name == "natural_0") natural_0 = value;
+            else if (name == "natural_10") natural_10 = value;
+            else if (name == "natural_20") natural_20 = value;
+            else if (name == "damping_0") damping_0 = value;
+            else if (name == "damping_10") damping_10 = value;
+            else if (name == "damping_20") damping_20 = value;
+            else $fatal(1, "column_model: %s: unknown parameter %s", file, name);
+        end
+        $fclose(fd);
+        if (!(time_step > 0 && r_load > 0 && tau_load > 0 && tau_hold > 0 && slew_rise > 0 && slew_fall > 0
+              && natural_0 > 0 && natural_10 > 0 && natural_20 > 0
+              && damping_0 > 0 && damping_10 > 0 && damping_20 > 0))
+            $fatal(1, "column_model: %s: a time, rate or frequency is not positive", file);
+    endtask
+
+    // linear between 0, 10 and 20 uA, flat beyond
+    function automatic real between(input real at_0, input real at_10, input real at_20, input real at);
+        real share;
+        share = at / 10e-6;
+        if (share <= 0.0) return at_0;
+        if (share <= 1.0) return at_0 + share * (at_10 - at_0);
+        if (share <= 2.0) return at_10 + (share - 1.0) * (at_20 - at_10);
+        return at_20;
+    endfunction
+
+    initial begin
+        string file;
+        if ($value$plusargs("params=%s", file)) read_parameters(file);
+
+        current = offset;
+        slope   = 0.0;
+        vrefl   = vrefl_level;
+        out     = vrefl_level + r_load * current;
+        hold    = out;
+
+        forever begin
+            #(time_step * 1e9);
+
+            // bus: selected pixels and the test dac
+            bus_current = dac_code * dac_unit;
+            for (int row = 0; row < 4; row++)
+                if (row_sel[row] === 1'b1) bus_current += pixel[row];
+
+            // closed loop, second order in the output current
+            target = gain * bus_current + offset;
+            if (target > clamp) target = clamp;
+            natural = between(natural_0, natural_10, natural_20, current);
+            damping = between(damping_0, damping_10, damping_20, current);
+            acceleration = natural * natural * (target - current) - 2.0 * damping * natural * slope;
+            slope += acceleration * time_step;
+            if (slope > slew_rise) slope = slew_rise;
+            if (slope < -slew_fall) slope = -slew_fall;
+            current += slope * time_step;
+
+            // load, then the hold capacitor while tracking
+            out += (vrefl_level + r_load * current - out) * (1.0 - $exp(-time_step / tau_load));
+            if (track) hold += (out - hold) * (1.0 - $exp(-time_step / tau_hold));
+        end
+    end
+
+endmodule
