@@ -48,3 +48,22 @@ def settling_time(t, y, t_step, band, final=None, final_window=None, t_end=None)
     if final_window is not None and crossing > t_end - final_window:
         raise MeasureError(f"last exit at {crossing:.6g} s falls inside the final window: the record is too short to settle")
     return crossing - t_step
+
+
+def both_edges(t, y, t_rise, t_fall, band=1e-3):
+    # settling of a step up at t_rise and back down at t_fall, each to band times its own size
+    t, y = check_time(t, y)
+    start, end = t[0], t[-1]
+    if not start < t_rise < t_fall < end:
+        raise MeasureError(f"need {start:.6g} < t_rise {t_rise:.6g} < t_fall {t_fall:.6g} < {end:.6g} s")
+    _, _, rise = step_size(t, y, start, t_rise, t_fall)
+    if not rise > 0:
+        raise MeasureError(f"does not rise at t_rise ({rise:.6g})")
+    # settled before the rise
+    settled_value(t, y, t_rise - FINAL_FRACTION * (t_rise - start), t_rise, band=band * rise)
+    _, _, fall = step_size(t, y, t_rise, t_fall, end)
+    if not fall < 0:
+        raise MeasureError(f"does not fall at t_fall ({fall:.6g})")
+    rising = settling_time(t, y, t_rise, band * rise, t_end=t_fall)
+    falling = settling_time(t, y, t_fall, band * -fall, t_end=end)
+    return rising, falling

@@ -18,7 +18,8 @@ module column_model (
     real offset      = 0.0;     // A, output current when dark
     real clamp       = 24e-6;   // A, node A clamp
     real r_load      = 1.5e4;   // ohm
-    real vrefl_level = 0.551;   // V
+    real vrefl_level = 0.551;   // V, dark
+    real r_vrefl     = 100.0;   // ohm, vrefl buffer
     real tau_load    = 3e-9;    // s
     real tau_hold    = 1e-9;    // s
     real slew_rise   = 2.31e3;  // A/s
@@ -33,8 +34,10 @@ module column_model (
     real bus_current;
     real target;
     real current;  // output current, A
-    real slope;    // its rate, A/s
-    real natural, damping, acceleration;
+    real charge;   // error charge on the bus, A s
+    real slope;    // rate of the output current, A/s
+    real load;     // current through the load, A
+    real natural, damping;
 
     task automatic read_parameters(input string file);
         int    fd, found;
@@ -53,6 +56,7 @@ module column_model (
             else if (name == "clamp") clamp = value;
             else if (name == "r_load") r_load = value;
             else if (name == "vrefl") vrefl_level = value;
+            else if (name == "r_vrefl") r_vrefl = value;
             else if (name == "tau_load") tau_load = value;
             else if (name == "tau_hold") tau_hold = value;
             else if (name == "slew_rise") slew_rise = value;
@@ -87,9 +91,10 @@ module column_model (
         if ($value$plusargs("params=%s", file)) read_parameters(file);
 
         current = offset;
-        slope   = 0.0;
-        vrefl   = vrefl_level;
-        out     = vrefl_level + r_load * current;
+        charge  = 0.0;
+        load    = offset;
+        vrefl   = vrefl_level + r_vrefl * load;
+        out     = vrefl + r_load * load;
         hold    = out;
 
         forever begin
@@ -105,14 +110,16 @@ module column_model (
             if (target > clamp) target = clamp;
             natural = between(natural_0, natural_10, natural_20, current);
             damping = between(damping_0, damping_10, damping_20, current);
-            acceleration = natural * natural * (target - current) - 2.0 * damping * natural * slope;
-            slope += acceleration * time_step;
+            charge += (target - current) * time_step;
+            slope = natural * natural * charge + 2.0 * damping * natural * (target - current);
             if (slope > slew_rise) slope = slew_rise;
             if (slope < -slew_fall) slope = -slew_fall;
             current += slope * time_step;
 
             // load, then the hold capacitor while tracking
-            out += (vrefl_level + r_load * current - out) * (1.0 - $exp(-time_step / tau_load));
+            load += (current - load) * (1.0 - $exp(-time_step / tau_load));
+            vrefl = vrefl_level + r_vrefl * load;
+            out = vrefl + r_load * load;
             if (track) hold += (out - hold) * (1.0 - $exp(-time_step / tau_hold));
         end
     end

@@ -1,0 +1,156 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from measure import MeasureError
+from measure.figures import main
+from measure.linearity import fit_line
+from measure.loopgain import middlebrook
+from measure.model import lag_time_constant, natural_and_damping, steepest, worst_error_pct
+from measure.settling import both_edges
+from measure.transfer import value_at
+from measure.waves import complex_column, param, read_params, read_wrdata, real_column
+
+BENCH = ROOT / "benches" / "model"
+MODEL = ROOT / "model" / "column_model.sv"
+CURRENTS = ["0", "10", "20"]
+FULL_SCALE = 20e-6
+OVERLOAD = 40e-6
+DAC_CODE = 7
+TIME_STEP = 20e-12
+BAND = 1e-3
+# lags are fitted while the step moves, from its start to this long after it
+LAG_WINDOW = 60e-9
+
+
+def simulate(folder, deck):
+    # the deck with this run's models and netlist, run where signoff asked
+    text = (BENCH / deck).read_text()
+    for name, value in (("$SIGNOFF_HEADER", os.environ.get("SIGNOFF_HEADER")),
+                        ("$SIGNOFF_NETLIST", os.environ.get("SIGNOFF_NETLIST")), ("$ROOT", str(ROOT))):
+        if not value:
+            raise MeasureError(f"{name[1:]} is not set")
+        text = text.replace(name, value)
+    (folder / deck).write_text(text)
+    log = folder / (Path(deck).stem + ".log")
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    errors = [line for line in log.read_text(errors="replace").splitlines() if line.lower().startswith("error")]
+    if done.returncode != 0 or errors:
+        raise MeasureError(f"{deck}: ngspice exited with {done.returncode}: {(errors or ['no error line'])[0]}; see {log}")
+
+
+def loop_parameters(folder):
+    parameters = {}
+    for current in CURRENTS:
+        voltage = read_wrdata(folder / f"loop_v_{current}.dat")
+        injected = read_wrdata(folder / f"loop_i_{current}.dat")
+        gain = middlebrook(complex_column(voltage, "vreturn"), complex_column(voltage, "vforward"),
+                           complex_column(injected, "ireturn"), complex_column(injected, "iforward"))
+        try:
+            natural, damping = natural_and_damping(real_column(voltage, "frequency"), gain)
+        except MeasureError as error:
+            raise MeasureError(f"loop at {current} uA: {error}") from None
+        parameters[f"natural_{current}"] = natural
+        parameters[f"damping_{current}"] = damping
+    return parameters
+
+
+def dc_parameters(folder):
+    data = read_wrdata(folder / "transfer.dat")
+    bus = real_column(data, data["_scale"])
+    output, load, reference = (real_column(data, name) for name in ("output", "load", "reference"))
+    gain, offset = fit_line(bus, output, 0, FULL_SCALE)
+    r_load, _ = fit_line(output, load)
+    r_vrefl, vrefl = fit_line(output, reference)
+    overload = read_wrdata(folder / "overload.dat")
+    dac = real_column(read_wrdata(folder / "dac.dat"), "output")
+    return {
+        "gain": gain,
+        "offset": offset,
+        "clamp": value_at(real_column(overload, overload["_scale"]), real_column(overload, "output"), OVERLOAD),
+        "r_load": r_load,
+        "vrefl": vrefl,
+        "r_vrefl": r_vrefl,
+        "dac_unit": (dac[0] - offset) / (gain * DAC_CODE),
+    }
+
+
+def step_parameters(folder, parameters):
+    data = read_wrdata(folder / "step.dat")
+    times = read_params(folder / "step_params.txt")
+    t_rise, t_fall = param(times, "t_rise"), param(times, "t_fall")
+    t = real_column(data, "time")
+    output, out, hold, reference = (real_column(data, name) for name in ("output", "out", "hold", "reference"))
+    load = reference + parameters["r_load"] * output
+    # the lag of out behind r_load times the core's current, and of hold behind out
+    lags = {"tau_load": (load, out), "tau_hold": (out, hold)}
+    for name, (source, follower) in lags.items():
+        # both edges, the worse one
+        parameters[name] = max(lag_time_constant(t, source, follower, edge, edge + LAG_WINDOW) for edge in (t_rise, t_fall))
+    parameters["slew_rise"] = steepest(t, output, t_rise, t_fall, 1)
+    parameters["slew_fall"] = steepest(t, output, t_fall, t[-1], -1)
+    return parameters
+
+
+def run_model(folder, parameters, times):
+    file = folder / "model_params.txt"
+    file.write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
+    binary = folder / "model_steps.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(MODEL), str(BENCH / "steps.sv")],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise MeasureError(f"iverilog: {compiled.stderr.strip()[:300]}")
+    arguments = [f"+params={file}", f"+out={folder / 'model_steps.dat'}"]
+    arguments += [f"+{name}={param(times, name):.9g}" for name in ("t_rise", "t_fall", "t_stop")]
+    done = subprocess.run(["vvp", "-n", str(binary)] + arguments, capture_output=True, text=True)
+    (folder / "model_steps.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
+        raise MeasureError(f"vvp exited with {done.returncode}: {(done.stdout + done.stderr).strip()[-300:]}")
+    return read_wrdata(folder / "model_steps.dat")
+
+
+def edges(data, times):
+    t_rise, t_fall = param(times, "t_rise"), param(times, "t_fall")
+    return [edge * 1e9 for edge in both_edges(real_column(data, "time"), real_column(data, "out"), t_rise, t_fall, BAND)]
+
+
+def measure(folder, figures):
+    for deck in ("loop.sp", "dc.sp", "step.sp", "settle.sp"):
+        simulate(folder, deck)
+    parameters = {"time_step": TIME_STEP}
+    parameters.update(loop_parameters(folder))
+    parameters.update(dc_parameters(folder))
+    step_parameters(folder, parameters)
+
+    times = read_params(folder / "settle_params.txt")
+    try:
+        model = edges(run_model(folder, parameters, times), times)
+    except MeasureError as error:
+        raise MeasureError(f"model: {error}") from None
+    try:
+        transistors = edges(read_wrdata(folder / "settle.dat"), times)
+    except MeasureError as error:
+        raise MeasureError(f"transistors: {error}") from None
+
+    figures.add_all("settling_ns", model, "max")
+    figures.add("error_pct", worst_error_pct(model, transistors))
+    for value in transistors:
+        figures.add("transistor_settling_ns", value)
+    for current in CURRENTS:
+        figures.add("natural_mhz", parameters[f"natural_{current}"] / (2e6 * math.pi))
+    for current in CURRENTS:
+        figures.add("damping", parameters[f"damping_{current}"])
+    figures.add("slew_rise_ua_per_ns", parameters["slew_rise"] * 1e-3)
+    figures.add("slew_fall_ua_per_ns", parameters["slew_fall"] * 1e-3)
+    figures.add("tau_load_ns", parameters["tau_load"] * 1e9)
+    figures.add("tau_hold_ns", parameters["tau_hold"] * 1e9)
+
+
+if __name__ == "__main__":
+    sys.exit(main(measure, "model"))
