@@ -6,7 +6,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test sim readout smoke layout crossings headroom offset-groups clean
+.PHONY: all test sim readout smoke layout crossings headroom offset-groups model-transfer model-sequence clean
 
 all: build/sequencer.spice
 
@@ -59,6 +59,18 @@ headroom:
 # not in CI: the match bench at ff_cold, 100 samples, mismatch on one group of devices at a time
 offset-groups:
 	$(PYTHON) scripts/offset_groups.py --corner ff_cold --samples 100 -j 2
+
+# not in CI: long records with the real-number model, parameters from one model bench run at tt
+build/model/model_params.txt: build/layout/coa.gds $(wildcard cells/*.spice) model/column_model.sv $(wildcard benches/model/*)
+	signoff sim $(CONFIG) model --corner tt
+	mkdir -p build/model
+	cp build/signoff/coolcolumn.sim.model/spec/model/tt/model_params.txt $@
+
+model-transfer: build/model/model_params.txt
+	$(PYTHON) scripts/model_records.py transfer --params $< | tee build/model/transfer.log
+
+model-sequence: build/model/model_params.txt
+	$(PYTHON) scripts/model_records.py sequence --params $< | tee build/model/sequence.log
 
 clean:
 	rm -rf build

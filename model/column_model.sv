@@ -38,38 +38,41 @@ module column_model (
     real slope;    // rate of the output current, A/s
     real load;     // current through the load, A
     real natural, damping;
+    real load_share, hold_share;  // per time step
 
     task automatic read_parameters(input string file);
         int    fd, found;
         string name;
         real   value;
+        logic [17:0] seen = '0;
         fd = $fopen(file, "r");
         if (fd == 0) $fatal(1, "column_model: cannot open %s", file);
         while (!$feof(fd)) begin
             found = $fscanf(fd, " %s %f \n", name, value);
             if (found == -1) break;
             if (found != 2) $fatal(1, "column_model: %s: a line is not 'name value'", file);
-            if (name == "time_step") time_step = value;
-            else if (name == "dac_unit") dac_unit = value;
-            else if (name == "gain") gain = value;
-            else if (name == "offset") offset = value;
-            else if (name == "clamp") clamp = value;
-            else if (name == "r_load") r_load = value;
-            else if (name == "vrefl") vrefl_level = value;
-            else if (name == "r_vrefl") r_vrefl = value;
-            else if (name == "tau_load") tau_load = value;
-            else if (name == "tau_hold") tau_hold = value;
-            else if (name == "slew_rise") slew_rise = value;
-            else if (name == "slew_fall") slew_fall = value;
-            else if (name == "natural_0") natural_0 = value;
-            else if (name == "natural_10") natural_10 = value;
-            else if (name == "natural_20") natural_20 = value;
-            else if (name == "damping_0") damping_0 = value;
-            else if (name == "damping_10") damping_10 = value;
-            else if (name == "damping_20") damping_20 = value;
+            if (name == "time_step") begin time_step = value; seen[0] = 1'b1; end
+            else if (name == "dac_unit") begin dac_unit = value; seen[1] = 1'b1; end
+            else if (name == "gain") begin gain = value; seen[2] = 1'b1; end
+            else if (name == "offset") begin offset = value; seen[3] = 1'b1; end
+            else if (name == "clamp") begin clamp = value; seen[4] = 1'b1; end
+            else if (name == "r_load") begin r_load = value; seen[5] = 1'b1; end
+            else if (name == "vrefl") begin vrefl_level = value; seen[6] = 1'b1; end
+            else if (name == "r_vrefl") begin r_vrefl = value; seen[7] = 1'b1; end
+            else if (name == "tau_load") begin tau_load = value; seen[8] = 1'b1; end
+            else if (name == "tau_hold") begin tau_hold = value; seen[9] = 1'b1; end
+            else if (name == "slew_rise") begin slew_rise = value; seen[10] = 1'b1; end
+            else if (name == "slew_fall") begin slew_fall = value; seen[11] = 1'b1; end
+            else if (name == "natural_0") begin natural_0 = value; seen[12] = 1'b1; end
+            else if (name == "natural_10") begin natural_10 = value; seen[13] = 1'b1; end
+            else if (name == "natural_20") begin natural_20 = value; seen[14] = 1'b1; end
+            else if (name == "damping_0") begin damping_0 = value; seen[15] = 1'b1; end
+            else if (name == "damping_10") begin damping_10 = value; seen[16] = 1'b1; end
+            else if (name == "damping_20") begin damping_20 = value; seen[17] = 1'b1; end
             else $fatal(1, "column_model: %s: unknown parameter %s", file, name);
         end
         $fclose(fd);
+        if (!(&seen)) $fatal(1, "column_model: %s: %0d of the %0d parameters are missing", file, $bits(seen) - $countones(seen), $bits(seen));
         if (!(time_step > 0 && r_load > 0 && tau_load > 0 && tau_hold > 0 && slew_rise > 0 && slew_fall > 0
               && natural_0 > 0 && natural_10 > 0 && natural_20 > 0
               && damping_0 > 0 && damping_10 > 0 && damping_20 > 0))
@@ -90,6 +93,8 @@ module column_model (
         string file;
         if ($value$plusargs("params=%s", file)) read_parameters(file);
 
+        load_share = 1.0 - $exp(-time_step / tau_load);
+        hold_share = 1.0 - $exp(-time_step / tau_hold);
         current = offset;
         charge  = 0.0;
         load    = offset;
@@ -117,10 +122,10 @@ module column_model (
             current += slope * time_step;
 
             // load, then the hold capacitor while tracking
-            load += (current - load) * (1.0 - $exp(-time_step / tau_load));
+            load += (current - load) * load_share;
             vrefl = vrefl_level + r_vrefl * load;
             out = vrefl + r_load * load;
-            if (track) hold += (out - hold) * (1.0 - $exp(-time_step / tau_hold));
+            if (track) hold += (out - hold) * hold_share;
         end
     end
 

@@ -1,0 +1,81 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.waves import read_wrdata, sample
+
+CASES = ROOT / "tests" / "cases"
+PARAMS = CASES / "model_linear.txt"
+
+
+@pytest.fixture(scope="module")
+def binary(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model")
+    binary = folder / "model_step.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "column_model.sv"),
+                    str(CASES / "model_step.sv")], check=True)
+    return binary
+
+
+def run(binary, params):
+    return subprocess.run(["vvp", "-n", str(binary), f"+params={params}"], cwd=binary.parent,
+                          capture_output=True, text=True)
+
+
+@pytest.fixture(scope="module")
+def record(binary):
+    done = run(binary, PARAMS)
+    assert done.returncode == 0, done.stdout + done.stderr
+    data = read_wrdata(binary.parent / "model_step.dat")
+    return data["time"], data
+
+
+def output_current(bus, gain=0.98, offset=0.2e-6, clamp=20e-6):
+    return min(gain * bus + offset, clamp)
+
+
+def test_settled_levels(record):
+    t, data = record
+    # dac code 2, rows 1 and 3, row 1 and code 7 (clamped), then held and dark
+    for time, bus in ((199e-9, 5e-6), (399e-9, 8e-6), (599e-9, 21.5e-6), (799e-9, 0.0)):
+        current = output_current(bus)
+        assert sample(t, data["vrefl"], time)[0] == pytest.approx(0.55 + 100 * current, abs=1e-6)
+        assert sample(t, data["out"], time)[0] == pytest.approx(0.55 + 15.1e3 * current, abs=1e-5)
+    assert sample(t, data["hold"], 799e-9)[0] == pytest.approx(0.55 + 15.1e3 * 20e-6, abs=1e-4)
+
+
+def test_linear_step_against_its_equations(record):
+    # the output current answers a step of its target with
+    # (2 zeta wn s + wn^2) / (s^2 + 2 zeta wn s + wn^2)
+    t, data = record
+    natural, damping = 2e8, 0.5
+    before, after = output_current(5e-6), output_current(8e-6)
+    times = np.linspace(200e-9, 260e-9, 601)
+    x = times - 200e-9
+    sigma, ringing = damping * natural, natural * np.sqrt(1 - damping ** 2)
+    expected = before + (after - before) * (1 - np.exp(-sigma * x) * (np.cos(ringing * x) - sigma / ringing * np.sin(ringing * x)))
+    current = (sample(t, data["out"], times) - 0.55) / 15.1e3
+    assert np.max(np.abs(current - expected)) < 0.01 * (after - before)
+
+
+def test_parameter_file_faults_fail(binary, tmp_path):
+    lines = PARAMS.read_text().splitlines()
+    cases = {
+        "garbled.txt": ["gain abc"] + lines[1:],
+        "unknown.txt": lines + ["gian 1.0"],
+        "missing.txt": lines[:-1],
+        "negative.txt": [line if not line.startswith("tau_load") else "tau_load -1e-9" for line in lines],
+    }
+    for name, text in cases.items():
+        (tmp_path / name).write_text("\n".join(text) + "\n")
+        done = run(binary, tmp_path / name)
+        assert done.returncode != 0, name
+        assert "column_model" in done.stdout + done.stderr
+    done = run(binary, tmp_path / "absent.txt")
+    assert done.returncode != 0
