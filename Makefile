@@ -67,10 +67,10 @@ build/model/model_params.txt: build/layout/coa.gds $(wildcard cells/*.spice) mod
 	cp build/signoff/coolcolumn.sim.model/spec/model/tt/model_params.txt $@
 
 model-transfer: build/model/model_params.txt
-	$(PYTHON) scripts/model_records.py transfer --params $< | tee build/model/transfer.log
+	$(PYTHON) scripts/model_records.py transfer --params $< > build/model/transfer.log 2>&1; status=$$?; cat build/model/transfer.log; exit $$status
 
 model-sequence: build/model/model_params.txt
-	$(PYTHON) scripts/model_records.py sequence --params $< | tee build/model/sequence.log
+	$(PYTHON) scripts/model_records.py sequence --params $< > build/model/sequence.log 2>&1; status=$$?; cat build/model/sequence.log; exit $$status
 
 clean:
 	rm -rf build

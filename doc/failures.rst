@@ -475,3 +475,37 @@ Fix: aux_n's compensation capacitor is 18 um a side instead of 10, drawn so in t
 bench on the extracted core then gives 54.6, 56.9, 50.9 and 53.5 degrees worst at tt, ss_hot,
 ss_cold and ff_cold (``signoff sim signoff/coolcolumn.toml aux`` at each corner), and settling at tt
 is unchanged (80.4 ns). A 14 um capacitor gave 46.0 degrees at ff_cold.
+
+Open: model agreement at ss_cold
+--------------------------------
+
+The real-number model settles in 55.0 and 79.5 ns at ss_cold against the transistors' 66.2 and
+95.3 ns, 16.8% apart against the specification's 10% (``signoff sim signoff/coolcolumn.toml model
+--corner ss_cold``, core extracted). At tt, ss_hot and ff_cold it is within 8.8%.
+
+Cause: after the fast part of each edge the extracted column recovers slowly. At ss_cold OUT stops
+about 40 mV short of a rising step at 25 ns and covers it over 40 ns without ringing, and after a
+falling step it keeps a tail of 0.2 to 0.4 mV until about 100 ns. An ideal current step on the bus
+shows the same. The second order read from the loop gain carries the decay rate but not the size of
+that slow part.
+
+Attempts, the first three and the fifth with the model in Icarus against the records of the loop
+and settle benches at each corner (``signoff sim signoff/coolcolumn.toml loop`` and ``settle``, core
+extracted), outside the model bench:
+
+- a plain second order whose rate is clipped at the slew rates, natural frequency and damping from
+  the 90 degree point of T / (1 + T), slew rates from OUT in the settle records: within 7.3% on
+  the rising edge at tt, ss_hot and ff_cold, but
+  13 to 36% fast on the falling edge at every corner, with too small an undershoot after the slew
+- natural frequency and damping of the two-pole loop with the measured crossing and phase margin:
+  21 to 58% fast at every corner, since the margin hides the poles beyond the crossing
+- a dead time with a second order, both fitted to T / (1 + T) by least squares up to its 180 degree
+  point: 55 and 30% fast at tt
+- the bus charge winding up while the rate is clipped, the form now in the model: 16.8% at ss_cold,
+  within 10% elsewhere
+- the same windup through the clipped rate alone, which keeps the plain second order in small
+  signal: 17.7 and 21.3% fast at ss_cold and 17.5% on the falling edge at ss_hot
+
+The miss stands in ``signoff/pending``. A slow mode taken from the step run would follow it, but
+that run is the transistors' step with an ideal source, so the agreement would no longer test the
+model.

@@ -115,8 +115,10 @@ step, each the mean of the last quarter of its segment, and their difference.
 ``band`` about it.
 
 settle.py measures ``out`` and then ``hold``, the node that is finally sampled, since a slow
-switch leaves the capacitor off while OUT has settled. For each it takes three segments, record start to ``t_rise``, ``t_rise`` to ``t_fall``,
-``t_fall`` to record end, and the settled level of each from its last quarter. The band of each
+switch leaves the capacitor off while OUT has settled. For each it calls
+``both_edges(t, y, t_rise, t_fall, band)``, which takes three segments, record start to ``t_rise``, ``t_rise`` to ``t_fall``,
+``t_fall`` to record end, and the settled level of each from its last quarter. The model bench uses
+the same function for the model and for the transistors. The band of each
 edge is 0.1% of its step. It fails when OUT does not rise at ``t_rise`` and fall at ``t_fall``
 (swapped keys or an inverted output), or when the dark level before ``t_rise`` is not settled
 within the band. Each settled quarter needs at least four time points: keep the maximum
@@ -184,6 +186,22 @@ frequency (10 GHz) at 20 points a decade or more.
 
 loop.py prints ``ugf_ratio``, the lowest of the four unity-gain frequencies over the highest.
 
+Model parameters
+----------------
+
+``natural_and_damping(f, loop_gain)`` reads the closed loop T / (1 + T) as a second order: the
+natural frequency (rad/s) is where its phase reaches -90 degrees, interpolated in log frequency
+between the two points around it, and the damping is half the inverse of its magnitude there over
+its magnitude at the first frequency. It fails when the loop gain does not start between -100 and
+10 degrees (not negative feedback) or when the closed loop never lags 90 degrees in the sweep.
+
+``lag_time_constant(t, source, follower, start, stop)`` returns tau of a first-order lag,
+follower' = (source - follower) / tau, as the area between source and follower over the window
+divided by the follower's move. It fails when the follower does not move or leads its source.
+``steepest(t, y, start, stop, direction)`` returns the largest rate of rise (direction 1) or fall
+(-1), from samples every 0.1 ns, and fails when there is none. ``worst_error_pct(model,
+reference)`` returns the worst of abs(model - reference) / reference in percent.
+
 Offset and gain
 ---------------
 
@@ -250,3 +268,5 @@ installed: ``tests/cases/loop_injection.sp``, a three-pole loop broken and injec
 with both signs, against its analytic margin; ``tests/cases/rc.sp``, a settling record of two
 RC nodes (10 ns at ``out``, 20 ns at ``hold``) through settle.py and an ac record against
 ``tests/cases/rc_ac.dat``, which ngspice 45 wrote with complex and real columns.
+``tests/test_column_model.py`` runs the real-number model in Icarus on ``tests/cases/model_step.sv``
+with ``tests/cases/model_linear.txt`` and fails where Icarus is not installed.

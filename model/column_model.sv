@@ -11,25 +11,25 @@ module column_model (
     output real        vrefl
 );
 
-    // defaults at tt, core extracted: loop and settle benches, first estimates
-    real time_step   = 20e-12;  // s
-    real dac_unit    = 2.5e-6;  // A, ITREF
-    real gain        = 1.0;     // output over bus current
-    real offset      = 0.0;     // A, output current when dark
-    real clamp       = 24e-6;   // A, node A clamp
-    real r_load      = 1.5e4;   // ohm
-    real vrefl_level = 0.551;   // V, dark
-    real r_vrefl     = 100.0;   // ohm, vrefl buffer
-    real tau_load    = 3e-9;    // s
-    real tau_hold    = 1e-9;    // s
-    real slew_rise   = 2.31e3;  // A/s
-    real slew_fall   = 1.41e3;  // A/s
-    real natural_0   = 2.13e8;  // rad/s, dark
-    real natural_10  = 2.06e8;  // rad/s at 10 uA
-    real natural_20  = 2.30e8;  // rad/s at 20 uA
-    real damping_0   = 0.475;
-    real damping_10  = 0.493;
-    real damping_20  = 0.539;
+    // defaults: the model bench at tt, core extracted, commit 38f0d2e
+    real time_step   = 20e-12;     // s
+    real dac_unit    = 2.4919e-6;  // A
+    real gain        = 0.998685;   // output over bus current
+    real offset      = 129.5e-9;   // A, output current when dark
+    real clamp       = 27.833e-6;  // A, output at a 40 uA pixel
+    real r_load      = 15008.2;    // ohm
+    real vrefl_level = 0.550138;   // V, dark
+    real r_vrefl     = 96.885;     // ohm, vrefl buffer
+    real tau_load    = 3.3009e-9;  // s
+    real tau_hold    = 0.16462e-9; // s
+    real slew_rise   = 2949.2;     // A/s
+    real slew_fall   = 1574.7;     // A/s
+    real natural_0   = 213.81e6;   // rad/s, dark
+    real natural_10  = 206.65e6;   // rad/s at 10 uA
+    real natural_20  = 230.54e6;   // rad/s at 20 uA
+    real damping_0   = 0.47351;
+    real damping_10  = 0.49155;
+    real damping_20  = 0.53804;
 
     real bus_current;
     real target;
@@ -110,13 +110,15 @@ module column_model (
             for (int row = 0; row < 4; row++)
                 if (row_sel[row] === 1'b1) bus_current += pixel[row];
 
-            // closed loop, second order in the output current
+            // closed loop: the error charges the bus, which drives the output current
             target = gain * bus_current + offset;
             if (target > clamp) target = clamp;
             natural = between(natural_0, natural_10, natural_20, current);
             damping = between(damping_0, damping_10, damping_20, current);
             charge += (target - current) * time_step;
             slope = natural * natural * charge + 2.0 * damping * natural * (target - current);
+            // the charge keeps growing while the rate is clipped, as the bus does when
+            // the input device is cut off, and the overshoot after the slew returns it
             if (slope > slew_rise) slope = slew_rise;
             if (slope < -slew_fall) slope = -slew_fall;
             current += slope * time_step;

@@ -56,8 +56,14 @@ Figures of the schematic alone are in Current amplifier core, Offset budget, Hea
 Settling, readout, the overload row and the supply-disturbance row miss and stand in
 `signoff/pending` with their attempts in Design failures. On the schematic the same bench gives 57.9 ns
 at tt (`signoff sim ... settle --corner tt --schematic`), so the miss comes from the drawn core's
-wiring. The model,
-the sequencer's own bench and its flow are not built yet, so their seven rows are pending.
+wiring. The sequencer's own bench and its flow are not built yet, so their five rows are pending.
+
+The real-number model (Real-number model) was run by its own bench, not yet inside `.ci/run`:
+`signoff sim signoff/coolcolumn.toml model --corner C` on commit 38f0d2e, core extracted. Its
+settling is within 8.8, 7.1 and 8.6% of the transistors' at tt, ss_hot and ff_cold, and 16.8% at
+ss_cold, so model_agreement is pending. Its settling is 83.6, 98.7, 79.5 and 76.8 ns at tt,
+ss_hot, ss_cold and ff_cold, so model_settling is pending at ss_hot, where the transistors take
+97.9 ns.
 
 On this machine (8 cores) the whole of `.ci/run`, package installation included, took 1824 s for
 that run, just above the 30 minutes that CI aims at. The longest benches are readout, overload, disturb,
@@ -69,13 +75,14 @@ startup and testmode, 4 to 8 minutes a corner each.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block: pixel, coa with booster, aux_p, aux_n and bus_clamp, bias, sample_hold, test_dac, and column, the level above |
 | `rtl/sequencer.sv` | the sequencer: period counter, track strobe, row selects and the test sequence |
+| `model/column_model.sv` | the timed real-number model of the column, with its bench and long records in `benches/model/` (`make model-transfer`, `make model-sequence`) |
 | `benches/` | plain ngspice decks, one a specification row, their scripts in `benches/post/`, and the bench models (bus ladder, photodiode, tester sources) in `benches/models/` |
-| `measure/` | the measurements that the bench scripts use (settling, loop gain by double injection, THD, slope, start-up, readout error), with tests in `tests/` |
+| `measure/` | the measurements that the bench scripts use (settling, loop gain by double injection, THD, slope, start-up, readout error, the model's parameters), with tests in `tests/` |
 | `layout/coa.tcl` | the Magic script that draws coa from the kit's device generators (`make layout`), and `layout/render.py`, which renders doc/layout.png |
 | `signoff/` | the column's configuration (kind models), the core's (kind analog), the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, outside CI (`make crossings`) |
 | `tests/faults/` | the planted faults, each a patch with its first lines saying that it is a deliberate test bug |
-| `doc/` | Current amplifier core, Layout of the amplifier core, Plain blocks of the column, Crossings, Sequencer, Measurement, Offset budget, Headroom, Design review, Design failures |
+| `doc/` | Current amplifier core, Layout of the amplifier core, Plain blocks of the column, Crossings, Sequencer, Real-number model, Measurement, Offset budget, Headroom, Design review, Design failures |
 
 ## Departures from the plan
 
