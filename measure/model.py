@@ -12,6 +12,8 @@ def natural_and_damping(f, loop_gain):
     # the closed loop T / (1 + T) as a second order: it lags 90 deg at the natural
     # frequency, where its magnitude over the dc gain is 1 / (2 damping)
     loop_gain = np.asarray(loop_gain, dtype=complex)
+    if not np.all(np.isfinite(loop_gain)):
+        raise MeasureError("nan or inf in the loop gain")
     if len(loop_gain) and not -100 <= np.degrees(np.angle(loop_gain[0])) <= 10:
         raise MeasureError(f"loop gain starts at {np.degrees(np.angle(loop_gain[0])):.1f} deg, not between -100 and 10: not negative feedback")
     if np.any(loop_gain == -1):

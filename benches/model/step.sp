@@ -4,7 +4,7 @@ coolcolumn model: 20 uA step of the bus current and back, for slew and the load 
 .include $ROOT/benches/models/bus_ladder.spice
 .include $ROOT/benches/models/tester.spice
 
-.param t_rise=300n t_fall=500n t_stop=700n
+.param t_rise=300n t_fall=600n t_stop=900n
 .csparam t_rise={t_rise}
 .csparam t_fall={t_fall}
 .csparam t_stop={t_stop}
