@@ -479,9 +479,10 @@ is unchanged (80.4 ns). A 14 um capacitor gave 46.0 degrees at ff_cold.
 Open: model agreement at ss_cold
 --------------------------------
 
-The real-number model settles in 55.0 and 79.5 ns at ss_cold against the transistors' 66.2 and
-95.3 ns, 16.8% apart against the specification's 10% (``signoff sim signoff/coolcolumn.toml model
---corner ss_cold``, core extracted). At tt, ss_hot and ff_cold it is within 8.8%.
+The real-number model settles in 55.0 and 79.5 ns at ss_cold against the transistors' 66.1 and
+95.4 ns, 16.7% apart against the specification's 10% (``signoff sim signoff/coolcolumn.toml model
+--corner ss_cold``, core extracted, commit 2c7acad). At tt, ss_hot and ff_cold it is within 9.96%,
+6.9% and 7.3%.
 
 Cause: after the fast part of each edge the extracted column recovers slowly. At ss_cold OUT stops
 about 40 mV short of a rising step at 25 ns and covers it over 40 ns without ringing, and after a
@@ -501,7 +502,7 @@ extracted), outside the model bench:
   21 to 58% fast at every corner, since the margin hides the poles beyond the crossing
 - a dead time with a second order, both fitted to T / (1 + T) by least squares up to its 180 degree
   point: 55 and 30% fast at tt
-- the bus charge winding up while the rate is clipped, the form now in the model: 16.8% at ss_cold,
+- the bus charge winding up while the rate is clipped, the form now in the model: 16.7% at ss_cold,
   within 10% elsewhere
 - the same windup through the clipped rate alone, which keeps the plain second order in small
   signal: 17.7 and 21.3% fast at ss_cold and 17.5% on the falling edge at ss_hot

@@ -11,7 +11,7 @@ module column_model (
     output real        vrefl
 );
 
-    // defaults: the model bench at tt, core extracted, commit 38f0d2e
+    // defaults: the model bench at tt, core extracted, commit 2c7acad
     real time_step   = 20e-12;     // s
     real dac_unit    = 2.4919e-6;  // A
     real gain        = 0.998685;   // output over bus current
@@ -23,7 +23,7 @@ module column_model (
     real tau_load    = 3.3009e-9;  // s
     real tau_hold    = 0.16462e-9; // s
     real slew_rise   = 2949.2;     // A/s
-    real slew_fall   = 1574.7;     // A/s
+    real slew_fall   = 1571.7;     // A/s
     real natural_0   = 213.81e6;   // rad/s, dark
     real natural_10  = 206.65e6;   // rad/s at 10 uA
     real natural_20  = 230.54e6;   // rad/s at 20 uA

@@ -59,11 +59,11 @@ at tt (`signoff sim ... settle --corner tt --schematic`), so the miss comes from
 wiring. The sequencer's own bench and its flow are not built yet, so their five rows are pending.
 
 The real-number model (Real-number model) was run by its own bench, not yet inside `.ci/run`:
-`signoff sim signoff/coolcolumn.toml model --corner C` on commit 38f0d2e, core extracted. Its
-settling is within 8.8, 7.1 and 8.6% of the transistors' at tt, ss_hot and ff_cold, and 16.8% at
-ss_cold, so model_agreement is pending. Its settling is 83.6, 98.7, 79.5 and 76.8 ns at tt,
+`signoff sim signoff/coolcolumn.toml model --corner C` on commit 2c7acad, core extracted. Its
+settling is within 9.96, 6.9 and 7.3% of the transistors' at tt, ss_hot and ff_cold, and 16.7% at
+ss_cold, so model_agreement is pending. Its settling is 83.6, 98.8, 79.5 and 76.8 ns at tt,
 ss_hot, ss_cold and ff_cold, so model_settling is pending at ss_hot, where the transistors take
-97.9 ns.
+97.6 ns.
 
 On this machine (8 cores) the whole of `.ci/run`, package installation included, took 1824 s for
 that run, just above the 30 minutes that CI aims at. The longest benches are readout, overload, disturb,
