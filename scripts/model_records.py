@@ -74,19 +74,22 @@ def sequence(params, folder, periods, seed):
     data = read_wrdata(reference)
     gain, offset, span = full_scale_volts(real_column(data, "bus"), real_column(data, "settled"))
     error = (held - (gain * bus + offset)) / span * 100
-    previous = np.concatenate(([0.0], bus[:-1]))
-    step = np.abs(bus - previous) / FULL_SCALE
-    big = step > 0.5
-    return [
+    # the previous period's pixel, dark before the first
+    step = (bus - np.concatenate(([0.0], bus[:-1]))) / FULL_SCALE
+    lines = [
         f"{periods} periods, seed {seed}",
         f"error in % of full scale: mean {np.mean(error):+.4f}, rms {np.sqrt(np.mean(error ** 2)):.4f}, "
         f"worst {error[np.argmax(np.abs(error))]:+.4f}",
         f"periods beyond {LIMIT_PCT}%: {np.count_nonzero(np.abs(error) > LIMIT_PCT)}",
-        f"after a step of more than half of full scale ({np.count_nonzero(big)} periods): "
-        f"worst {np.max(np.abs(error[big])) if np.any(big) else float('nan'):.4f}%",
-        f"after a step of at most half ({np.count_nonzero(~big)} periods): "
-        f"worst {np.max(np.abs(error[~big])) if np.any(~big) else float('nan'):.4f}%",
     ]
+    groups = {"a rise of more than half of full scale": step > 0.5, "a fall of more than half": step < -0.5,
+              "a step of at most half": np.abs(step) <= 0.5}
+    for name, chosen in groups.items():
+        if np.any(chosen):
+            worst = error[chosen][np.argmax(np.abs(error[chosen]))]
+            lines.append(f"after {name} ({np.count_nonzero(chosen)} periods): worst {worst:+.4f}%, "
+                         f"beyond {LIMIT_PCT}%: {np.count_nonzero(np.abs(error[chosen]) > LIMIT_PCT)}")
+    return lines
 
 
 def main():

@@ -63,7 +63,9 @@ The real-number model (Real-number model) was run by its own bench, not yet insi
 settling is within 9.96, 6.9 and 7.3% of the transistors' at tt, ss_hot and ff_cold, and 16.7% at
 ss_cold, so model_agreement is pending. Its settling is 83.6, 98.8, 79.5 and 76.8 ns at tt,
 ss_hot, ss_cold and ff_cold, so model_settling is pending at ss_hot, where the transistors take
-97.6 ns.
+97.6 ns. The second circuit fault, the hold capacitor drawn about 1 pF, moves the model's
+settling to 100.9 ns at tt and 126.0 ns at ss_cold, but stays pending, since model_settling fails
+at ss_hot without it and signoff judges the row over every corner.
 
 On this machine (8 cores) the whole of `.ci/run`, package installation included, took 1824 s for
 that run, just above the 30 minutes that CI aims at. The longest benches are readout, overload, disturb,
