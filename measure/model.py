@@ -36,10 +36,9 @@ def natural_and_damping(f, loop_gain):
 def lag_time_constant(t, source, follower, start, stop):
     # follower' = (source - follower) / tau, so the area between them over a window
     # in which the follower moves from rest to rest is tau times its move
-    t, source = check_time(t, source)
-    t, follower = check_time(t, follower) if np.shape(follower) == np.shape(source) else (t, None)
-    if follower is None:
-        raise MeasureError("source and follower differ in length")
+    source, follower = np.asarray(source, dtype=float), np.asarray(follower, dtype=float)
+    if source.shape != follower.shape:
+        raise MeasureError(f"source has {np.size(source)} points and follower {np.size(follower)}")
     if not stop > start:
         raise MeasureError(f"empty window {start:.6g} to {stop:.6g} s")
     area = np.diff(integral_at(t, source - follower, [start, stop]))[0]
