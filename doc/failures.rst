@@ -492,7 +492,7 @@ that slow part.
 
 Attempts, the first three and the fifth with the model in Icarus against the records of the loop
 and settle benches at each corner (``signoff sim signoff/coolcolumn.toml loop`` and ``settle``, core
-extracted), outside the model bench:
+extracted, each edge 200 ns), outside the model bench:
 
 - a plain second order whose rate is clipped at the slew rates, natural frequency and damping from
   the 90 degree point of T / (1 + T), slew rates from OUT in the settle records: within 7.3% on
@@ -506,6 +506,9 @@ extracted), outside the model bench:
   within 10% elsewhere
 - the same windup through the clipped rate alone, which keeps the plain second order in small
   signal: 17.7 and 21.3% fast at ss_cold and 17.5% on the falling edge at ss_hot
+- the damping from the closed loop's group delay at 1 MHz (2 zeta / wn), with the model and the
+  records of the model bench at each corner on 2c7acad: 0.77 to 1.03, and 15 to 34% fast at every
+  corner
 
 The miss stands in ``signoff/pending``. A slow mode taken from the step run would follow it, but
 that run is the transistors' step with an ideal source, so the agreement would no longer test the
