@@ -6,7 +6,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test sim readout smoke layout crossings headroom offset-groups plots clean
+.PHONY: all test sim readout smoke layout crossings headroom offset-groups plots model-transfer model-sequence clean
 
 all: build/sequencer.spice
 
@@ -89,6 +89,18 @@ build/plots/%/sim.log: build/sequencer.spice build/layout/coa.gds
 	cat $(@D)/sim.part
 	cp -r build/signoff/coolcolumn.sim.$(basename $*)/spec/$(basename $*)/$(subst .,,$(suffix $*))/. $(@D)/
 	mv $(@D)/sim.part $@
+
+# not in CI: long records with the real-number model, parameters from one model bench run at tt
+build/model/model_params.txt: build/layout/coa.gds $(wildcard cells/*.spice) model/column_model.sv $(wildcard benches/model/*)
+	signoff sim $(CONFIG) model --corner tt
+	mkdir -p build/model
+	cp build/signoff/coolcolumn.sim.model/spec/model/tt/model_params.txt $@
+
+model-transfer: build/model/model_params.txt
+	$(PYTHON) scripts/model_records.py transfer --params $< > build/model/transfer.log 2>&1; status=$$?; cat build/model/transfer.log; exit $$status
+
+model-sequence: build/model/model_params.txt
+	$(PYTHON) scripts/model_records.py sequence --params $< > build/model/sequence.log 2>&1; status=$$?; cat build/model/sequence.log; exit $$status
 
 clean:
 	rm -rf build

@@ -1,0 +1,134 @@
+timeunit 1ns;
+timeprecision 1ps;
+
+module column_model (
+    input  real        pixel [4],
+    input  logic [3:0] row_sel,
+    input  logic [2:0] dac_code,
+    input  logic       track,
+    output real        out,
+    output real        hold,
+    output real        vrefl
+);
+
+    // defaults: the model bench at tt, core extracted, commit 2c7acad
+    real time_step   = 20e-12;     // s
+    real dac_unit    = 2.4919e-6;  // A
+    real gain        = 0.998685;   // output over bus current
+    real offset      = 129.5e-9;   // A, output current when dark
+    real clamp       = 27.833e-6;  // A, output at a 40 uA pixel
+    real r_load      = 15008.2;    // ohm
+    real vrefl_level = 0.550138;   // V, dark
+    real r_vrefl     = 96.885;     // ohm, vrefl buffer
+    real tau_load    = 3.3009e-9;  // s
+    real tau_hold    = 0.16462e-9; // s
+    real slew_rise   = 2949.2;     // A/s
+    real slew_fall   = 1571.7;     // A/s
+    real natural_0   = 213.81e6;   // rad/s, dark
+    real natural_10  = 206.65e6;   // rad/s at 10 uA
+    real natural_20  = 230.54e6;   // rad/s at 20 uA
+    real damping_0   = 0.47351;
+    real damping_10  = 0.49155;
+    real damping_20  = 0.53804;
+
+    real bus_current;
+    real target;
+    real current;  // output current, A
+    real charge;   // error charge on the bus, A s
+    real slope;    // rate of the output current, A/s
+    real load;     // current through the load, A
+    real natural, damping;
+    real load_share, hold_share;  // per time step
+
+    task automatic read_parameters(input string file);
+        int    fd, found;
+        string name;
+        real   value;
+        logic [17:0] seen = '0;
+        fd = $fopen(file, "r");
+        if (fd == 0) $fatal(1, "column_model: cannot open %s", file);
+        while (!$feof(fd)) begin
+            found = $fscanf(fd, " %s %f \n", name, value);
+            if (found == -1) break;
+            if (found != 2) $fatal(1, "column_model: %s: a line is not 'name value'", file);
+            if (name == "time_step") begin time_step = value; seen[0] = 1'b1; end
+            else if (name == "dac_unit") begin dac_unit = value; seen[1] = 1'b1; end
+            else if (name == "gain") begin gain = value; seen[2] = 1'b1; end
+            else if (name == "offset") begin offset = value; seen[3] = 1'b1; end
+            else if (name == "clamp") begin clamp = value; seen[4] = 1'b1; end
+            else if (name == "r_load") begin r_load = value; seen[5] = 1'b1; end
+            else if (name == "vrefl") begin vrefl_level = value; seen[6] = 1'b1; end
+            else if (name == "r_vrefl") begin r_vrefl = value; seen[7] = 1'b1; end
+            else if (name == "tau_load") begin tau_load = value; seen[8] = 1'b1; end
+            else if (name == "tau_hold") begin tau_hold = value; seen[9] = 1'b1; end
+            else if (name == "slew_rise") begin slew_rise = value; seen[10] = 1'b1; end
+            else if (name == "slew_fall") begin slew_fall = value; seen[11] = 1'b1; end
+            else if (name == "natural_0") begin natural_0 = value; seen[12] = 1'b1; end
+            else if (name == "natural_10") begin natural_10 = value; seen[13] = 1'b1; end
+            else if (name == "natural_20") begin natural_20 = value; seen[14] = 1'b1; end
+            else if (name == "damping_0") begin damping_0 = value; seen[15] = 1'b1; end
+            else if (name == "damping_10") begin damping_10 = value; seen[16] = 1'b1; end
+            else if (name == "damping_20") begin damping_20 = value; seen[17] = 1'b1; end
+            else $fatal(1, "column_model: %s: unknown parameter %s", file, name);
+        end
+        $fclose(fd);
+        if (!(&seen)) $fatal(1, "column_model: %s: %0d of the %0d parameters are missing", file, $bits(seen) - $countones(seen), $bits(seen));
+        if (!(time_step > 0 && r_load > 0 && tau_load > 0 && tau_hold > 0 && slew_rise > 0 && slew_fall > 0
+              && natural_0 > 0 && natural_10 > 0 && natural_20 > 0
+              && damping_0 > 0 && damping_10 > 0 && damping_20 > 0))
+            $fatal(1, "column_model: %s: a time, rate or frequency is not positive", file);
+    endtask
+
+    // linear between 0, 10 and 20 uA, flat beyond
+    function automatic real between(input real at_0, input real at_10, input real at_20, input real at);
+        real share;
+        share = at / 10e-6;
+        if (share <= 0.0) return at_0;
+        if (share <= 1.0) return at_0 + share * (at_10 - at_0);
+        if (share <= 2.0) return at_10 + (share - 1.0) * (at_20 - at_10);
+        return at_20;
+    endfunction
+
+    initial begin
+        string file;
+        if ($value$plusargs("params=%s", file)) read_parameters(file);
+
+        load_share = 1.0 - $exp(-time_step / tau_load);
+        hold_share = 1.0 - $exp(-time_step / tau_hold);
+        current = offset;
+        charge  = 0.0;
+        load    = offset;
+        vrefl   = vrefl_level + r_vrefl * load;
+        out     = vrefl + r_load * load;
+        hold    = out;
+
+        forever begin
+            #(time_step * 1e9);
+
+            // bus: selected pixels and the test dac
+            bus_current = dac_code * dac_unit;
+            for (int row = 0; row < 4; row++)
+                if (row_sel[row] === 1'b1) bus_current += pixel[row];
+
+            // closed loop: the error charges the bus, which drives the output current
+            target = gain * bus_current + offset;
+            if (target > clamp) target = clamp;
+            natural = between(natural_0, natural_10, natural_20, current);
+            damping = between(damping_0, damping_10, damping_20, current);
+            charge += (target - current) * time_step;
+            slope = natural * natural * charge + 2.0 * damping * natural * (target - current);
+            // the charge keeps growing while the rate is clipped, as the bus does when
+            // the input device is cut off, and the overshoot after the slew returns it
+            if (slope > slew_rise) slope = slew_rise;
+            if (slope < -slew_fall) slope = -slew_fall;
+            current += slope * time_step;
+
+            // load, then the hold capacitor while tracking
+            load += (current - load) * load_share;
+            vrefl = vrefl_level + r_vrefl * load;
+            out = vrefl + r_load * load;
+            if (track) hold += (out - hold) * hold_share;
+        end
+    end
+
+endmodule
