@@ -10,12 +10,12 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 all: build/sequencer.spice
 
-build/sequencer.v: rtl/sequencer.sv scripts/synth.tcl
+build/sequencer.v build/sequencer.json &: rtl/sequencer.sv scripts/synth.tcl
 	mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/sequencer_synth.log -c scripts/synth.tcl
 
-build/sequencer.spice: build/sequencer.v scripts/spice_netlist.py
-	$(PYTHON) scripts/spice_netlist.py build/sequencer.v -o $@ --ports "clk rst_n test row_sel_in row_sel dac_code track"
+build/sequencer.spice: build/sequencer.json scripts/json_spice.py
+	$(PYTHON) scripts/json_spice.py build/sequencer.json -o $@ --ports "clk rst_n test row_sel_in row_sel dac_code track"
 
 test: all layout
 	$(PYTHON) -m pytest -q tests

@@ -19,3 +19,11 @@ yosys insbuf -buf sky130_fd_sc_hd__buf_2 A X
 yosys check -assert
 yosys stat -liberty $liberty
 yosys write_verilog -noattr -noexpr -nohex -nodec build/$top.v
+
+# the json view is read back from the verilog, so both views share their net and instance names
+yosys design -reset
+yosys read_liberty -lib $liberty
+yosys read_verilog build/$top.v
+yosys hierarchy -top $top
+yosys select $top
+yosys write_json -selected build/$top.json

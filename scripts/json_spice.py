@@ -1,0 +1,143 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import os
+import re
+import sys
+
+SUPPLIES = {"VPWR": "power", "VPB": "power", "VGND": "ground", "VNB": "ground"}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def read_kit_ports(path):
+    with open(path) as f:
+        text = re.sub(r"\n\+", " ", f.read())
+    ports = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            ports[fields[1]] = fields[2:]
+    if not ports:
+        raise NetlistError(f"{path} has no subcircuit")
+    return ports
+
+
+def spice_name(name):
+    return re.sub(r"[^A-Za-z0-9_]", "_", name)
+
+
+def bit_names(module):
+    # a port's name before any other, shown names before hidden ones
+    def rank(item):
+        name, net = item
+        return (name not in module["ports"], net.get("hide_name", 0), name)
+
+    names = {}
+    for name, net in sorted(module["netnames"].items(), key=rank):
+        if net.get("upto"):
+            raise NetlistError(f"net {name} is declared with an ascending range")
+        bits = net["bits"]
+        offset = net.get("offset", 0)
+        for index, bit in enumerate(bits):
+            if isinstance(bit, int):
+                label = name if len(bits) == 1 else f"{name}{offset + index}"
+                names.setdefault(bit, spice_name(label))
+    return names
+
+
+def subcircuit(design, top, order, kit_ports, power, ground):
+    if top not in design["modules"]:
+        raise NetlistError(f"no module {top}")
+    module = design["modules"][top]
+    names = bit_names(module)
+
+    def node(bit, where):
+        if not isinstance(bit, int):
+            raise NetlistError(f"{where} is tied to constant {bit}")
+        return names[bit]
+
+    # ports in the order given, each vector's bits ascending
+    ports = module["ports"]
+    for name in order:
+        if name not in ports:
+            raise NetlistError(f"{name} is not a port of {top}")
+    if sorted(order) != sorted(ports):
+        raise NetlistError(f"port order {' '.join(order)} does not name each port of {top} once")
+    port_nodes = [node(bit, f"port {name}") for name in order for bit in ports[name]["bits"]]
+
+    lines = []
+    owners = {}
+    for bit, name in names.items():
+        owners.setdefault(name.lower(), []).append(bit)
+    for instance, cell in module["cells"].items():
+        kind = cell["type"]
+        if kind not in kit_ports:
+            raise NetlistError(f"{instance}: no subcircuit {kind} in the kit SPICE")
+        pins = kit_ports[kind]
+        connections = cell["connections"]
+        for pin in connections:
+            if pin not in pins or pin in SUPPLIES:
+                raise NetlistError(f"{instance}: pin {pin} is not a signal pin of {kind}")
+        nodes = []
+        for pin in pins:
+            if pin in SUPPLIES:
+                nodes.append(power if SUPPLIES[pin] == "power" else ground)
+                continue
+            bits = connections.get(pin, [])
+            if len(bits) > 1:
+                raise NetlistError(f"{instance}: pin {pin} is {len(bits)} bits wide")
+            if bits:
+                nodes.append(node(bits[0], f"{instance} pin {pin}"))
+            elif cell.get("port_directions", {}).get(pin) == "output":
+                name = spice_name(f"nc_{instance}_{pin}")
+                owners.setdefault(name.lower(), []).append(f"{instance}.{pin}")
+                nodes.append(name)
+            else:
+                raise NetlistError(f"{instance}: input {pin} is unconnected")
+        lines.append(f"x{spice_name(instance)} {' '.join(nodes)} {kind}")
+
+    # ngspice ignores case
+    reserved = {"0", "gnd", power.lower(), ground.lower()}
+    for name, users in owners.items():
+        if len(users) > 1 or name in reserved:
+            raise NetlistError(f"node name {name} is ambiguous in ngspice")
+    instances = [line.split()[0].lower() for line in lines]
+    if len(set(instances)) != len(instances):
+        raise NetlistError("two instances share one SPICE name")
+
+    return [f".subckt {top} {' '.join(port_nodes)} {power} {ground}"] + lines + [".ends"]
+
+
+def main():
+    kit = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.ref", "sky130_fd_sc_hd")
+    parser = argparse.ArgumentParser(description="Yosys JSON netlist of kit cells to a SPICE subcircuit")
+    parser.add_argument("netlist", help="write_json output of the mapped design")
+    parser.add_argument("-o", "--output", required=True)
+    parser.add_argument("--top", default="sequencer")
+    parser.add_argument("--ports", required=True, help="port names in subcircuit order, vectors bit 0 first")
+    parser.add_argument("--kit-spice", default=os.path.join(kit, "spice", "sky130_fd_sc_hd.spice"))
+    parser.add_argument("--power", default="vddd")
+    parser.add_argument("--ground", default="vss")
+    args = parser.parse_args()
+
+    try:
+        with open(args.netlist) as f:
+            design = json.load(f)
+        body = subcircuit(design, args.top, args.ports.split(), read_kit_ports(args.kit_spice),
+                          args.power, args.ground)
+    except (NetlistError, OSError, ValueError, KeyError) as error:
+        sys.exit(f"json_spice: {args.netlist}: {error}")
+
+    text = f"* generated by scripts/json_spice.py from {args.netlist}, do not edit\n"
+    text += "\n".join(body) + "\n"
+    with open(args.output + ".tmp", "w") as f:
+        f.write(text)
+    os.replace(args.output + ".tmp", args.output)
+    print(f"{args.output}: {len(body) - 2} cells")
+
+
+if __name__ == "__main__":
+    main()
