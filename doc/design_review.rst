@@ -128,7 +128,8 @@ Cases raised afterwards
      - medium
      - both are sampled on the period-start edge with 2 ns setup; the first period with TEST sampled
        high has code 0; reset holds the phase so the first edge after release starts a period
-     - testmode bench raises TEST in the middle of a period; the sequencer's own bench is not built yet
+     - testmode bench raises TEST in the middle of a period; seq_bench changes row_sel_in 2 ns before
+       and 0.1 ns after the period edge and raises TEST mid-period (logic_bench row)
 
 Second review
 -------------

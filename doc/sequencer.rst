@@ -120,27 +120,139 @@ The tt liberty maps the logic onto 40 cells, 493 um2: 11 dfrtp_1 and 2
 dfstp_1 flip-flops (``phase`` resets to 9), and 27 gates. There are no
 constant drivers and no latches.
 
-Build:
+Build (``make build/sequencer.spice``):
 
 .. code-block:: sh
 
    mkdir -p build
    TMPDIR=/tmp yosys -q -l build/sequencer_synth.log -c scripts/synth.tcl
-   python3 scripts/spice_netlist.py build/sequencer.v -o build/sequencer.spice \
+   python3 scripts/json_spice.py build/sequencer.json -o build/sequencer.spice \
        --ports "clk rst_n test row_sel_in row_sel dac_code track"
 
 ``scripts/synth.tcl`` reads the RTL with read_slang, maps the flip-flops
 with dfflibmap and the logic with abc onto the tt liberty, keeps
-power-gating and probe cells out, and writes ``build/sequencer.v``.
-``scripts/spice_netlist.py`` writes one ``x`` instance per cell with its
-ports in the order of the kit's cell SPICE, VPWR and VPB on ``vddd``, VGND
-and VNB on ``vss``. It stops with an error on any statement it does not
-parse, any cell that the kit SPICE or liberty lacks, an unconnected input,
-a net with other than one driver, and SPICE names that clash when case is
-ignored.
+power-gating and probe cells out, and writes ``build/sequencer.v``. It then
+reads that netlist back, with the liberty cells as black boxes, and writes
+it as Yosys JSON (``build/sequencer.json``), so the Verilog and SPICE views
+share their net and instance names.
+
+``scripts/json_spice.py`` writes the SPICE subcircuit from the JSON. Each
+cell becomes one ``x`` instance with its pins in the order of the cell's
+``.subckt`` line in the kit's cell SPICE, VPWR and VPB on ``vddd`` and VGND
+and VNB on ``vss``. A bit of a vector takes its index as a suffix
+(``row_sel_in0``), and a port's name is used before any other name of the
+same net. The script stops with an error on a cell that the kit SPICE
+lacks, a supply or unknown pin in the netlist, an unconnected input, a
+constant on a pin, a port order that does not name each port once, and
+node names that are equal when case is ignored. Driven and undriven nets
+are checked by ``check -assert`` in the synthesis script.
+``tests/test_json_spice.py`` tests it on a small netlist in ``tests/cases``.
 
 Verification
 ------------
+
+Testbench
+~~~~~~~~~
+
+``benches/seq_bench.sv`` is a self-checking testbench around the sequencer
+and the column's real-number model (``model/column_model.sv``, at its
+default tt parameters). ``benches/seq_bench.sh`` runs it in Icarus twice,
+on the RTL and on ``build/sequencer.v`` with the kit's functional cell
+models (``primitives.v`` and ``sky130_fd_sc_hd.v`` with ``-DFUNCTIONAL
+-DUNIT_DELAY=#1``, so every flip-flop switches 1 ns after its clock edge
+and gates have no delay). It is the ``seq_bench`` command of
+``signoff/coolcolumn.toml``. Each run prints ``failures`` for the
+specification's logic_bench row and ``unknown_outputs`` for its
+logic_reset row, and both must be 0. The script exits non-zero when a
+netlist does not compile, a run stops, or a run does not print both
+counts. The testbench stops itself after 10 us of simulated time without
+printing counts.
+
+The testbench keeps its own count of periods. The first rising CLK edge
+after the release of ``rst_n`` is a period start S, and S recurs every ten
+clocks. On each S it takes the ``test`` and ``row_sel_in`` that it drives
+and works out ``row_sel``, ``dac_code`` and ``track`` for the period. The
+outputs are sampled on every falling CLK edge, and the held output of the
+model 0.5 ns before the next S. A check is counted once, when its period
+ends, and fails if any of its samples differs. A kind of check that was
+never made counts as one more failure.
+
+The stimulus, with a 100 MHz clock and the first S at 35 ns:
+
+* ``rst_n`` low from 1 ns and released at 32 ns, with ``test`` and
+  ``row_sel_in`` unknown until 20 ns
+* with TEST low, ``row_sel_in`` changed in mid-period, 2 ns before S, and
+  0.1 ns after S
+* TEST raised in mid-period for ten periods, lowered in mid-period, and
+  raised again 2 ns before S
+* ``rst_n`` pulled low 43 ns into a period with TEST high and released
+  3 ns before a clock edge, then a full sweep of the codes and the wrap.
+
+===================================================================  ============
+Check                                                                Made per run
+===================================================================  ============
+``track`` high on clocks 0 to 7 and low on 8 and 9 of every period   30
+``row_sel`` equals ``row_sel_in`` taken on S, TEST low               5
+``row_sel_in`` changed 2 ns before S is taken on that S              2
+``row_sel_in`` changed 0.1 ns after S waits for the next period      1
+``row_sel`` is 0, TEST high                                          22
+``dac_code`` is 0, TEST low                                          8
+TEST raised in mid-period, code 0 in the first full TEST period      1
+TEST raised 2 ns before S, code 0 in that period                     1
+TEST high through reset, code 0 in the first period                  1
+``dac_code`` steps by one, TEST high                                 17
+``dac_code`` wraps from 7 to 0                                       2
+held output above that of the code before it                         17
+all outputs 0 in reset, from 2 ns after ``rst_n`` falls              2
+===================================================================  ============
+
+The first sample of each reset is taken 2 ns after ``rst_n`` falls and
+before the next clock edge, so the reset check covers the asynchronous
+clear.
+
+Reset test
+~~~~~~~~~~
+
+From 2 ns after ``rst_n`` first falls (3 ns, before the first clock edge)
+to the end of the run, each of the eight output bits (``row_sel``,
+``dac_code``, ``track``) is tested for X or Z whenever an output changes
+and on every falling CLK edge. ``unknown_outputs`` is the number of output
+bits that were ever unknown. The inputs are unknown during the first part
+of the reset, so the reset values do not depend on them.
+
+Results
+~~~~~~~
+
+``signoff sim signoff/coolcolumn.toml seq_bench --corner tt``, with the
+model of commit 7875e90 at its default parameters:
+
+===========================  ========  ===============  ============
+Netlist                      failures  unknown_outputs  checks made
+===========================  ========  ===============  ============
+RTL                          0         0                109
+synthesised, kit cells       0         0                109
+===========================  ========  ===============  ============
+
+The model's held outputs at the end of each hold in the first sweep, the
+same on both netlists:
+
+====  ======  ======  ======  ======  ======  ======  ======  ======
+Code  0       1       2       3       4       5       6       7
+====  ======  ======  ======  ======  ======  ======  ======  ======
+V     0.5511  0.5885  0.6260  0.6635  0.7010  0.7385  0.7760  0.8135
+====  ======  ======  ======  ======  ======  ======  ======  ======
+
+The planted fault ``fault_logic`` (``tests/faults/test_every_clock.patch``)
+samples TEST on every clock. TEST raised in mid-period then starts the
+sweep at code 1, and every later code of that sweep is one ahead.
+signoff's faults check, run on the two logic rows alone, plants it in a copy, rebuilds ``build/sequencer.v``
+(``make build/sequencer.v``) and runs seq_bench, which reads 11 failures
+on each netlist: the mid-period entry, eight code steps, the wrap, and the
+held output of the period that expects code 7, in which the sequencer has
+already wrapped to code 0 and the output falls.
+
+Transistor level
+~~~~~~~~~~~~~~~~
 
 ``tests/sequencer_smoke.sp`` runs the netlist at transistor level on the
 kit cells, with CLK, ``rst_n`` and ``test`` through sky130_fd_sc_hd__buf_2,
@@ -159,10 +271,10 @@ ss, 1.71 V, 85 C      79.96 ns    20.04 ns    0.53 ns     0.61 ns     0
 ====================  ==========  ==========  ==========  ==========  ========
 
 A run of 1 us takes about 73 s of one core at tt, of which about 16 s
-reads the models and the cell SPICE.
+reads the models and the cell SPICE. The tt row is from ``make smoke`` on
+the netlist written by ``scripts/json_spice.py``.
 
-The RTL and the synthesised netlist (with the kit's functional Verilog
-models) passed an Icarus bench against a reference model, checking reset
-values, pass-through of ``row_sel_in`` sampled on S only, test entry in
-the middle of a period with code 0 first, the wrap from 7 to 0, test exit
-and an asynchronous reset in the middle of a period.
+In the column's testmode bench the sequencer is this netlist on the kit
+cells. ``signoff sim signoff/coolcolumn.toml testmode --corner tt``, with
+the core extracted, gives min_step_lsb = 0.977 and wrap_residual_lsb =
+0.016 on it.
