@@ -10,14 +10,14 @@ status=0
 run() {
     netlist=$1
     shift
-    echo "seq_bench on the $netlist"
+    echo "seq_bench on $netlist"
     if ! iverilog -g2012 -o "$work/$netlist.vvp" model/column_model.sv benches/seq_bench.sv "$@"; then
-        echo "seq_bench: the $netlist does not compile" >&2
+        echo "seq_bench: $netlist does not compile" >&2
         return 1
     fi
     if ! vvp -n "$work/$netlist.vvp" > "$work/$netlist.log"; then
         cat "$work/$netlist.log"
-        echo "seq_bench: the $netlist run stopped" >&2
+        echo "seq_bench: the run on $netlist stopped" >&2
         return 1
     fi
     cat "$work/$netlist.log"
@@ -25,7 +25,7 @@ run() {
     # a run that prints no count has failed
     for figure in failures unknown_outputs; do
         if ! grep -Eq "^$figure = [0-9]+$" "$work/$netlist.log"; then
-            echo "seq_bench: the $netlist run printed no $figure" >&2
+            echo "seq_bench: the run on $netlist printed no $figure" >&2
             return 1
         fi
     done
