@@ -88,7 +88,23 @@ FIGURES_TABLE
 Sequencer timing
 ----------------
 
-FLOW_TABLE
+======================================== ============ ============================================
+Quantity                                 Value        Condition
+======================================== ============ ============================================
+clock period                             10 ns        100 MHz
+pixel period                             10 clocks    track high for 8, low for 2
+test, row_sel_in setup to period start   2 ns         required, hold 0 ns
+clock to output                          0.39-0.61 ns transistor level, 20 fF load (Sequencer)
+worst setup slack, routed                SETUP_SLACK  sky130hd slow and fast Liberty, 5% derate
+worst hold slack, routed                 HOLD_SLACK   the same
+router violations                        ROUTE_VIOL   the same run
+routed area                              848 um2      50 by 50 um core, 106 cells without fill
+======================================== ============ ============================================
+
+The slack and violations are from the seq_flow bench (the stock OpenROAD flow on sky130hd, FLOW_RUN).
+The self-checking bench around the sequencer and the real-number model (seq_bench, Icarus) found
+SEQ_FAILURES failed checks and SEQ_UNKNOWN unknown outputs after reset, on the RTL and on the
+synthesised gate netlist.
 
 Supply current and area
 -----------------------
@@ -100,7 +116,28 @@ covers 134,310 um2 (``signoff run signoff/coa.toml``).
 Typical curves
 --------------
 
-PLOTS
+The curves below are drawn by ``make plots`` (``scripts/plots.py``) from ``signoff sim`` runs with
+the core extracted. Each picture has a text file beside it in ``doc/plots/`` with the commands and
+the figures of its runs.
+
+.. figure:: plots/settle.png
+
+   OUT at the 20 uA step, both edges, at tt and at ss_hot, the slowest corner (settle bench). The
+   lower plots show the error in percent of the step against the 0.1% band and the 80 ns limit.
+
+.. figure:: plots/loop.png
+
+   Gain and phase of the main loop, broken at the bus, at 0 and 20 uA, tt (loop bench).
+
+.. figure:: plots/spectrum.png
+
+   Spectrum of the output current for a 1 MHz sine from 1 to 19 uA at the bus, tt (thd bench).
+
+TRANSFER_FIGURE
+
+.. figure:: layout.png
+
+   The drawn core (coa) with its booster, auxiliary amplifiers and bus clamp (``make layout``).
 
 Known limits
 ------------

@@ -269,6 +269,10 @@ Attempts:
   1.51 mV at tt
 - the same filters with the core's replica-held driver: 0.46 mV at tt, 2.54 mV at ss_cold
 - the same filters with the core of b3c31e0: 1.00 mV at tt, 3.07 mV at ss_cold
+- with the core extracted and the 15 uA input stage: 2.90, 3.21 and 4.16 mV at tt, ss_hot and
+  ss_cold; the compensation capacitor split into two halves, one to vss and one to vdd, so that
+  node A, and with it both gate drives, follows half of the pulse (a scratch copy of the extracted
+  netlist): 2.38 mV at tt, so the mirror gates held against vss are not the whole path
 
 Booster loop with a gain of 16
 ------------------------------

@@ -103,11 +103,12 @@ configuration's verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`.
 
 - The booster's gain is about 12, not 16, since 16 left the booster loop at 40 degrees at ss_cold.
   Its output level is set by a sink whose gate comes from a replica, not by diode loads.
-- The local reference of the input stage is 2.25 times its former area, not four times, since the
-  larger pfet line took about 4 us to start.
-- The main loop crosses unity at 17.9 to 24.4 MHz on the extracted core (20.8 to 31.3 on the
-  schematic), below the plan's 22 MHz at ss_hot and at tt.
+- The input stage carries 15 uA, not 10 uA, so that node A is not slew-limited on the step to dark.
+  Its local reference is 3.4 times the first column's area, not four times, since the larger pfet
+  line took about 4 us to start.
+- The main loop crosses unity at 16.6 to 22.3 MHz on the extracted core (21.1 to 31.1 on the
+  schematic), below the plan's 22 MHz at three corners, with 67 to 80 degrees of margin.
 - The bus clamp never conducts in the overload row: the core's node A clamp lets M1 supply the
-  excess, so the bus falls only 31 to 40 mV.
+  excess, so the bus falls only 28 to 32 mV.
 - The core is drawn with a channel of metal-3 tracks beside each device column and metal-4 lines
-  above, which costs area (134,310 um2) and 5.9 pF of wiring.
+  above, which costs area (152,130 um2) and 6.4 pF of wiring.
