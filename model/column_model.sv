@@ -24,27 +24,31 @@ module column_model (
     real tau_hold    = 0.16462e-9; // s
     real slew_rise   = 2949.2;     // A/s
     real slew_fall   = 1571.7;     // A/s
-    real natural_0   = 213.81e6;   // rad/s, dark
-    real natural_10  = 206.65e6;   // rad/s at 10 uA
-    real natural_20  = 230.54e6;   // rad/s at 20 uA
-    real damping_0   = 0.47351;
-    real damping_10  = 0.49155;
-    real damping_20  = 0.53804;
+    real bandwidth_0  = 109.605e6; // rad/s, w |T| at 1 MHz, dark
+    real bandwidth_10 = 109.290e6; // rad/s at 10 uA
+    real bandwidth_20 = 119.562e6; // rad/s at 20 uA
+    real resonance_0  = 384.117e6; // rad/s, dark
+    real resonance_10 = 382.490e6; // rad/s at 10 uA
+    real resonance_20 = 437.163e6; // rad/s at 20 uA
+    real quality_0    = 1.39553;
+    real quality_10   = 1.25573;
+    real quality_20   = 1.34876;
 
     real bus_current;
     real target;
     real current;  // output current, A
     real charge;   // error charge on the bus, A s
-    real slope;    // rate of the output current, A/s
+    real rate;     // rate of the output current, A/s
     real load;     // current through the load, A
-    real natural, damping;
+    real bandwidth, resonance, quality;
+    real next_charge, next_rate;
     real load_share, hold_share;  // per time step
 
     task automatic read_parameters(input string file);
         int    fd, found;
         string name;
         real   value;
-        logic [17:0] seen = '0;
+        logic [20:0] seen = '0;
         fd = $fopen(file, "r");
         if (fd == 0) $fatal(1, "column_model: cannot open %s", file);
         while (!$feof(fd)) begin
@@ -63,19 +67,23 @@ module column_model (
             else if (name == "tau_hold") begin tau_hold = value; seen[9] = 1'b1; end
             else if (name == "slew_rise") begin slew_rise = value; seen[10] = 1'b1; end
             else if (name == "slew_fall") begin slew_fall = value; seen[11] = 1'b1; end
-            else if (name == "natural_0") begin natural_0 = value; seen[12] = 1'b1; end
-            else if (name == "natural_10") begin natural_10 = value; seen[13] = 1'b1; end
-            else if (name == "natural_20") begin natural_20 = value; seen[14] = 1'b1; end
-            else if (name == "damping_0") begin damping_0 = value; seen[15] = 1'b1; end
-            else if (name == "damping_10") begin damping_10 = value; seen[16] = 1'b1; end
-            else if (name == "damping_20") begin damping_20 = value; seen[17] = 1'b1; end
+            else if (name == "bandwidth_0") begin bandwidth_0 = value; seen[12] = 1'b1; end
+            else if (name == "bandwidth_10") begin bandwidth_10 = value; seen[13] = 1'b1; end
+            else if (name == "bandwidth_20") begin bandwidth_20 = value; seen[14] = 1'b1; end
+            else if (name == "resonance_0") begin resonance_0 = value; seen[15] = 1'b1; end
+            else if (name == "resonance_10") begin resonance_10 = value; seen[16] = 1'b1; end
+            else if (name == "resonance_20") begin resonance_20 = value; seen[17] = 1'b1; end
+            else if (name == "quality_0") begin quality_0 = value; seen[18] = 1'b1; end
+            else if (name == "quality_10") begin quality_10 = value; seen[19] = 1'b1; end
+            else if (name == "quality_20") begin quality_20 = value; seen[20] = 1'b1; end
             else $fatal(1, "column_model: %s: unknown parameter %s", file, name);
         end
         $fclose(fd);
         if (!(&seen)) $fatal(1, "column_model: %s: %0d of the %0d parameters are missing", file, $bits(seen) - $countones(seen), $bits(seen));
         if (!(time_step > 0 && r_load > 0 && tau_load > 0 && tau_hold > 0 && slew_rise > 0 && slew_fall > 0
-              && natural_0 > 0 && natural_10 > 0 && natural_20 > 0
-              && damping_0 > 0 && damping_10 > 0 && damping_20 > 0))
+              && bandwidth_0 > 0 && bandwidth_10 > 0 && bandwidth_20 > 0
+              && resonance_0 > 0 && resonance_10 > 0 && resonance_20 > 0
+              && quality_0 > 0 && quality_10 > 0 && quality_20 > 0))
             $fatal(1, "column_model: %s: a time, rate or frequency is not positive", file);
     endtask
 
@@ -96,7 +104,8 @@ module column_model (
         load_share = 1.0 - $exp(-time_step / tau_load);
         hold_share = 1.0 - $exp(-time_step / tau_hold);
         current = offset;
-        charge  = 0.0;
+        charge  = offset / bandwidth_0;
+        rate    = 0.0;
         load    = offset;
         vrefl   = vrefl_level + r_vrefl * load;
         out     = vrefl + r_load * load;
@@ -110,18 +119,24 @@ module column_model (
             for (int row = 0; row < 4; row++)
                 if (row_sel[row] === 1'b1) bus_current += pixel[row];
 
-            // closed loop: the error charges the bus, which drives the output current
+            // closed loop: the error charges the bus, and the charge drives the
+            // output current through the resonant pair
             target = gain * bus_current + offset;
             if (target > clamp) target = clamp;
-            natural = between(natural_0, natural_10, natural_20, current);
-            damping = between(damping_0, damping_10, damping_20, current);
-            charge += (target - current) * time_step;
-            slope = natural * natural * charge + 2.0 * damping * natural * (target - current);
-            // the charge keeps growing while the rate is clipped, as the bus does when
-            // the input device is cut off, and the overshoot after the slew returns it
-            if (slope > slew_rise) slope = slew_rise;
-            if (slope < -slew_fall) slope = -slew_fall;
-            current += slope * time_step;
+            bandwidth = between(bandwidth_0, bandwidth_10, bandwidth_20, current);
+            resonance = between(resonance_0, resonance_10, resonance_20, current);
+            quality   = between(quality_0, quality_10, quality_20, current);
+            next_charge = charge + (target - current) * time_step;
+            next_rate = rate + (resonance * resonance * (bandwidth * next_charge - current)
+                                - resonance / quality * rate) * time_step;
+            // at a slew limit the rate is held there and the charge stops
+            if (next_rate > slew_rise) rate = slew_rise;
+            else if (next_rate < -slew_fall) rate = -slew_fall;
+            else begin
+                rate = next_rate;
+                charge = next_charge;
+            end
+            current += rate * time_step;
 
             // load, then the hold capacitor while tracking
             load += (current - load) * load_share;

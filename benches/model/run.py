@@ -11,7 +11,7 @@ from measure import MeasureError
 from measure.figures import main
 from measure.linearity import fit_line
 from measure.loopgain import middlebrook
-from measure.model import lag_time_constant, natural_and_damping, steepest, worst_error_pct
+from measure.model import lag_time_constant, resonant_loop, steepest, worst_error_pct
 from measure.settling import both_edges
 from measure.transfer import value_at
 from measure.waves import complex_column, param, read_params, read_wrdata, real_column
@@ -53,11 +53,12 @@ def loop_parameters(folder):
         gain = middlebrook(complex_column(voltage, "vreturn"), complex_column(voltage, "vforward"),
                            complex_column(injected, "ireturn"), complex_column(injected, "iforward"))
         try:
-            natural, damping = natural_and_damping(real_column(voltage, "frequency"), gain)
+            bandwidth, resonance, quality = resonant_loop(real_column(voltage, "frequency"), gain)
         except MeasureError as error:
             raise MeasureError(f"loop at {current} uA: {error}") from None
-        parameters[f"natural_{current}"] = natural
-        parameters[f"damping_{current}"] = damping
+        parameters[f"bandwidth_{current}"] = bandwidth
+        parameters[f"resonance_{current}"] = resonance
+        parameters[f"quality_{current}"] = quality
     return parameters
 
 
@@ -143,9 +144,11 @@ def measure(folder, figures):
     for value in transistors:
         figures.add("transistor_settling_ns", value)
     for current in CURRENTS:
-        figures.add("natural_mhz", parameters[f"natural_{current}"] / (2e6 * math.pi))
+        figures.add("bandwidth_mhz", parameters[f"bandwidth_{current}"] / (2e6 * math.pi))
     for current in CURRENTS:
-        figures.add("damping", parameters[f"damping_{current}"])
+        figures.add("resonance_mhz", parameters[f"resonance_{current}"] / (2e6 * math.pi))
+    for current in CURRENTS:
+        figures.add("quality", parameters[f"quality_{current}"])
     figures.add("slew_rise_ua_per_ns", parameters["slew_rise"] * 1e-3)
     figures.add("slew_fall_ua_per_ns", parameters["slew_fall"] * 1e-3)
     figures.add("tau_load_ns", parameters["tau_load"] * 1e9)
