@@ -11,25 +11,25 @@ module column_model (
     output real        vrefl
 );
 
-    // defaults: the model bench at tt, core extracted, commit 2c7acad
-    real time_step   = 20e-12;     // s
-    real dac_unit    = 2.4919e-6;  // A
-    real gain        = 0.998685;   // output over bus current
-    real offset      = 129.5e-9;   // A, output current when dark
-    real clamp       = 27.833e-6;  // A, output at a 40 uA pixel
-    real r_load      = 15008.2;    // ohm
-    real vrefl_level = 0.550138;   // V, dark
-    real r_vrefl     = 96.885;     // ohm, vrefl buffer
-    real tau_load    = 3.3009e-9;  // s
-    real tau_hold    = 0.16462e-9; // s
-    real slew_rise   = 2949.2;     // A/s
-    real slew_fall   = 1571.7;     // A/s
-    real bandwidth_0  = 109.605e6; // rad/s, w |T| at 1 MHz, dark
-    real bandwidth_10 = 109.290e6; // rad/s at 10 uA
-    real bandwidth_20 = 119.562e6; // rad/s at 20 uA
-    real resonance_0  = 384.117e6; // rad/s, dark
-    real resonance_10 = 382.490e6; // rad/s at 10 uA
-    real resonance_20 = 437.163e6; // rad/s at 20 uA
+    // defaults: the model bench at tt, core extracted, commit 0f7840e
+    real time_step    = 20e-12;     // s
+    real dac_unit     = 2.49228e-6; // A
+    real gain         = 0.998072;   // output over bus current
+    real offset       = 156.19e-9;  // A, output current when dark
+    real clamp        = 25.369e-6;  // A, output at a 40 uA pixel
+    real r_load       = 15008.2;    // ohm
+    real vrefl_level  = 0.550139;   // V, dark
+    real r_vrefl      = 96.811;     // ohm, vrefl buffer
+    real tau_load     = 3.3004e-9;  // s
+    real tau_hold     = 0.16453e-9; // s
+    real slew_rise    = 2791.6;     // A/s
+    real slew_fall    = 1973.4;     // A/s
+    real bandwidth_0  = 109.605e6;  // rad/s, w |T| at 1 MHz, dark
+    real bandwidth_10 = 109.290e6;  // rad/s at 10 uA
+    real bandwidth_20 = 119.562e6;  // rad/s at 20 uA
+    real resonance_0  = 384.117e6;  // rad/s, dark
+    real resonance_10 = 382.490e6;  // rad/s at 10 uA
+    real resonance_20 = 437.163e6;  // rad/s at 20 uA
     real quality_0    = 1.39553;
     real quality_10   = 1.25573;
     real quality_20   = 1.34876;

@@ -51,15 +51,21 @@ def test_settled_levels(record):
 
 
 def test_linear_step_against_its_equations(record):
-    # the output current answers a step of its target with
-    # (2 zeta wn s + wn^2) / (s^2 + 2 zeta wn s + wn^2)
+    # charge' = target - I, rate' = resonance^2 (bandwidth charge - I) - resonance / quality rate,
+    # I' = rate: the step from its settled state, through the eigenvalues of that system
     t, data = record
-    natural, damping = 2e8, 0.5
+    bandwidth, resonance, quality = 1e8, 4e8, 0.8
     before, after = output_current(5e-6), output_current(8e-6)
+    system = np.array([[0.0, 0.0, -1.0],
+                       [bandwidth * resonance ** 2, -resonance / quality, -resonance ** 2],
+                       [0.0, 1.0, 0.0]])
+    values, vectors = np.linalg.eig(system)
+    start = np.array([before / bandwidth, 0.0, before])
+    final = np.array([after / bandwidth, 0.0, after])
+    weights = np.linalg.solve(vectors, start - final)
     times = np.linspace(200e-9, 260e-9, 601)
     x = times - 200e-9
-    sigma, ringing = damping * natural, natural * np.sqrt(1 - damping ** 2)
-    expected = before + (after - before) * (1 - np.exp(-sigma * x) * (np.cos(ringing * x) - sigma / ringing * np.sin(ringing * x)))
+    expected = after + (vectors[2] * weights * np.exp(np.outer(x, values))).sum(axis=1).real
     current = (sample(t, data["out"], times) - 0.55) / 15.1e3
     assert np.max(np.abs(current - expected)) < 0.01 * (after - before)
 

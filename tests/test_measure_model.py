@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasureError
-from measure.model import lag_time_constant, natural_and_damping, steepest, worst_error_pct
+from measure.model import lag_time_constant, resonant_loop, steepest, worst_error_pct
 from measure.settling import both_edges
 
 F = np.logspace(3, 9, 241)
@@ -15,50 +15,55 @@ S = 2j * np.pi * F
 MHZ = 2e6 * np.pi
 
 
-def two_pole(unity, pole):
-    # T = wu / (s (1 + s / p)): the closed loop has wn = sqrt(wu p), damping p / (2 wn)
-    return unity / (S * (1 + S / pole))
+def resonant(bandwidth, resonance, quality, dc_gain=None):
+    # T = bandwidth / s * resonance^2 / (s^2 + s resonance / quality + resonance^2),
+    # with a finite dc gain where given
+    integrator = bandwidth / S if dc_gain is None else dc_gain / (1 + S * dc_gain / bandwidth)
+    return integrator * resonance ** 2 / (S ** 2 + S * resonance / quality + resonance ** 2)
 
 
-@pytest.mark.parametrize("unity, pole", [(20 * MHZ, 50 * MHZ), (40 * MHZ, 25 * MHZ)])
-def test_two_pole_loop(unity, pole):
-    natural, damping = natural_and_damping(F, two_pole(unity, pole))
-    expected = np.sqrt(unity * pole)
-    assert natural == pytest.approx(expected, rel=0.01)
-    assert damping == pytest.approx(pole / (2 * expected), rel=0.01)
+@pytest.mark.parametrize("bandwidth, resonance, quality", [(17 * MHZ, 60 * MHZ, 1.3), (30 * MHZ, 120 * MHZ, 0.8)])
+def test_resonant_loop(bandwidth, resonance, quality):
+    found = resonant_loop(F, resonant(bandwidth, resonance, quality))
+    assert found == pytest.approx((bandwidth, resonance, quality), rel=0.01)
 
 
-def test_finite_dc_gain_is_taken_out():
-    # T = A0 / ((1 + s / p1)(1 + s / p2)): wn = sqrt(p1 p2 (1 + A0)), damping (p1 + p2) / (2 wn)
-    a0, p1, p2 = 20.0, 1 * MHZ, 30 * MHZ
-    natural, damping = natural_and_damping(F, a0 / ((1 + S / p1) * (1 + S / p2)))
-    expected = np.sqrt(p1 * p2 * (1 + a0))
-    assert natural == pytest.approx(expected, rel=0.01)
-    assert damping == pytest.approx((p1 + p2) / (2 * expected), rel=0.01)
+def test_finite_dc_gain_leaves_the_bandwidth():
+    # a dominant pole at 34 kHz, far below the 1 MHz reading
+    found = resonant_loop(F, resonant(17 * MHZ, 60 * MHZ, 1.3, dc_gain=500))
+    assert found == pytest.approx((17 * MHZ, 60 * MHZ, 1.3), rel=0.01)
+
+
+def test_pair_is_not_the_bandwidth():
+    # twice the quality, the same frequencies: only the quality moves
+    low, high = resonant_loop(F, resonant(17 * MHZ, 60 * MHZ, 0.7)), resonant_loop(F, resonant(17 * MHZ, 60 * MHZ, 1.4))
+    assert high[2] / low[2] == pytest.approx(2, rel=0.01)
+    assert high[:2] == pytest.approx(low[:2], rel=0.01)
 
 
 def test_positive_feedback_fails():
     with pytest.raises(MeasureError, match="not negative feedback"):
-        natural_and_damping(F, -two_pole(20 * MHZ, 50 * MHZ))
-    with pytest.raises(MeasureError, match="not negative feedback"):
-        natural_and_damping(F, -20 / ((1 + S / MHZ) * (1 + S / (30 * MHZ))))
+        resonant_loop(F, -resonant(17 * MHZ, 60 * MHZ, 1.3))
 
 
 def test_sweep_that_stops_short_fails():
-    short = F < 5e6
-    with pytest.raises(MeasureError, match="never lags 90"):
-        natural_and_damping(F[short], two_pole(20 * MHZ, 50 * MHZ)[short])
+    short = F < 30e6
+    with pytest.raises(MeasureError, match="never lags 180"):
+        resonant_loop(F[short], resonant(17 * MHZ, 60 * MHZ, 1.3)[short])
+    short = F < 2e5
+    with pytest.raises(MeasureError, match="does not hold"):
+        resonant_loop(F[short], resonant(17 * MHZ, 60 * MHZ, 1.3)[short])
 
 
 def test_garbled_loop_gain_fails():
-    gain = two_pole(20 * MHZ, 50 * MHZ)
+    gain = resonant(17 * MHZ, 60 * MHZ, 1.3)
     gain[100] = np.nan
     with pytest.raises(MeasureError):
-        natural_and_damping(F, gain)
+        resonant_loop(F, gain)
     with pytest.raises(MeasureError):
-        natural_and_damping(F[::-1], two_pole(20 * MHZ, 50 * MHZ))
+        resonant_loop(F[::-1], resonant(17 * MHZ, 60 * MHZ, 1.3))
     with pytest.raises(MeasureError):
-        natural_and_damping(F[:-1], gain)
+        resonant_loop(F[:-1], gain)
 
 
 def lagged(tau, t, t_step):
