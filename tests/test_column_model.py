@@ -85,3 +85,19 @@ def test_parameter_file_faults_fail(binary, tmp_path):
         assert "column_model" in done.stdout + done.stderr
     done = run(binary, tmp_path / "absent.txt")
     assert done.returncode != 0
+
+
+@pytest.mark.parametrize("rise, fall", [(1e3, 0.5e3), (0.5e3, 1e3)])
+def test_slew_rates_bound_both_edges(binary, tmp_path, rise, fall):
+    # 8 to 20 uA at 400 ns, then 20 uA to dark at 600 ns
+    lines = [line for line in PARAMS.read_text().splitlines() if not line.startswith("slew_")]
+    params = tmp_path / "slew.txt"
+    params.write_text("\n".join(lines + [f"slew_rise {rise}", f"slew_fall {fall}"]) + "\n")
+    done = subprocess.run(["vvp", "-n", str(binary), f"+params={params}"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    data = read_wrdata(tmp_path / "model_step.dat")
+    t, current = data["time"], (data["out"] - 0.55) / 15.1e3
+    rate = np.diff(current) / np.diff(t)
+    rising, falling = (t[1:] > 400e-9) & (t[1:] < 450e-9), (t[1:] > 600e-9) & (t[1:] < 650e-9)
+    assert np.max(rate[rising]) == pytest.approx(rise, rel=0.02)
+    assert -np.min(rate[falling]) == pytest.approx(fall, rel=0.02)
