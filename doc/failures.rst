@@ -515,8 +515,60 @@ bench on the extracted core then gives 54.6, 56.9, 50.9 and 53.5 degrees worst a
 ss_cold and ff_cold (``signoff sim signoff/coolcolumn.toml aux`` at each corner), and settling at tt
 is unchanged (80.4 ns). A 14 um capacitor gave 46.0 degrees at ff_cold.
 
-Open: model agreement at ss_cold
+Open: model agreement at ff_cold
 --------------------------------
+
+The real-number model settles in 49.9 and 59.0 ns at ff_cold against the transistors' 44.9 and
+60.4 ns, 11.0% apart on the rising edge against the specification's 10% (``signoff sim
+signoff/coolcolumn.toml model --corner ff_cold``, core extracted, commit 0f7840e). At tt, ss_hot and
+ss_cold it is within 3.1%, 9.8% and 9.7%, and model_settling is met at every corner (77.2 ns worst,
+at ss_hot).
+
+Cause: the transistors' rising edge at ff_cold approaches its final value without ringing after
+40 ns, while the model's resonant pair, read from the loop gain at 20 uA (q 1.22), still rings by
+0.1% of the step at 55 ns. The column's falling edge rings at the same 60 to 65 MHz, so the loop
+carries the pair, but the rising edge damps it, a large-signal difference that the small-signal
+loop runs do not show. Figures at ss_hot and ss_cold are within 0.3 ns of the limit for the same
+reason, since a 0.1% band is crossed by the last ring or by the slow tail.
+
+Attempts on the core with the 15 uA input stage, each against the transistors' steps of the model
+bench at each corner on efa6bef (tt 58.9 and 66.0 ns, ss_hot 75.2 and 70.3, ss_cold 72.2 and 72.2,
+ff_cold 44.9 and 60.4, rising then falling). The first and the last are ``signoff sim`` runs of the
+bench; the others ran the model's equations in a script on the loop, transfer and step records of
+those runs, outside the bench. The worst error is given at tt, ss_hot, ss_cold and ff_cold:
+
+- the previous model (a second order from the 90 degree point of T / (1 + T), its bus charge winding
+  up while the rate is clipped): 9.3, 14.3, 28.3 and 11.0%; it overshoots a step by about 20% where
+  the transistors do not overshoot
+- the same natural frequency and damping as a plain second order without the bus charge's zero:
+  24.8, 28.4, 40.8 and 8.5%, every corner fast but ff_cold
+- a second order times a doublet, both fitted by least squares to T / (1 + T) up to abs(T / (1 + T))
+  of 0.5: 26.5, 26.4, 33.5 and 26.4%; the fit gives a first-order closed loop of 5 to 7 ns and
+  misses the transistors' slower approach
+- T as an integrator, a lead and a dead time, fitted by least squares up to the 180 degree point:
+  11.5, 18.9, 4.9 and 14.6%, and 11.9 to 53.4% at the worst corner with bands ending at abs(T) of
+  0.2 or 0.1
+- T as an integrator and a resonant pair read at points (w_L at 1 MHz, w_0 at the 180 degree point,
+  q from abs(T) there): 2.8, 8.2, 19.1 and 21.8%
+- the resonant pair fitted to T from 300 kHz, the band ending at abs(T) of 0.5 or 0.2 instead of
+  0.3: 30 to 39% at every corner, and 5.8, 8.5, 20.5 and 17.8%
+- the resonant loop with the integrator's output, not the bus charge, as its state, so that a change
+  of w_L with the current moves only the rate of integration: 2.7, 9.6, 3.3 and 19.5%
+- the resonant loop with the charge winding up at a slew limit: 10.5, 11.5, 9.7 and 11.0%
+- the resonant loop with a slow first-order tail of the size that the step run shows (0.05 to 0.2%
+  of the step, 30 to 200 ns, either sign): no such tail brings the rising edge at ff_cold under
+  50 ns, and at the other corners a tail that helps one edge moves the other out
+- the same with larger tails (2 to 20% of the step, 6 to 20 ns): the tails that bring each corner
+  within 10% differ from corner to corner (20% over 6 ns at ff_cold leaves ss_hot at 10.5% and
+  ss_cold at 15.5%), and the amplitude and time constant read from the step run as the moments of
+  its difference from the model's own step were unusable (negative or above 100%)
+- the resonant loop fitted to T from 300 kHz up to abs(T) of 0.3, the form now in the model: 3.1,
+  9.8, 9.7 and 11.0% (``signoff sim signoff/coolcolumn.toml model`` at each corner on 0f7840e)
+
+The miss stands in ``signoff/pending``.
+
+On the earlier core
+~~~~~~~~~~~~~~~~~~~
 
 The real-number model settles in 55.0 and 79.5 ns at ss_cold against the transistors' 66.1 and
 95.4 ns, 16.7% apart against the specification's 10% (``signoff sim signoff/coolcolumn.toml model

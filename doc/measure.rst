@@ -189,11 +189,14 @@ loop.py prints ``ugf_ratio``, the lowest of the four unity-gain frequencies over
 Model parameters
 ----------------
 
-``natural_and_damping(f, loop_gain)`` reads the closed loop T / (1 + T) as a second order: the
-natural frequency (rad/s) is where its phase reaches -90 degrees, interpolated in log frequency
-between the two points around it, and the damping is half the inverse of its magnitude there over
-its magnitude at the first frequency. It fails when the loop gain does not start between -100 and
-10 degrees (not negative feedback) or when the closed loop never lags 90 degrees in the sweep.
+``resonant_loop(f, loop_gain)`` reads the loop gain as an integrator and a resonant pair,
+T = w_L / s * w_0^2 / (s^2 + s w_0 / q + w_0^2), and returns w_L and w_0 (rad/s) and q. w_L is w
+abs(T) at 1 MHz, interpolated in log frequency. w_0 and q are fitted by least squares to log T,
+magnitude and phase alike, from 300 kHz up to the first point past the 180 degree point where abs(T)
+falls below 0.3, starting from w_0 at the 180 degree point and q equal to abs(T) there times w_0
+over w_L. It fails when the loop gain does not start between -100 and 10 degrees (not negative
+feedback), when the sweep does not hold 1 MHz, never lags 180 degrees or leaves fewer than ten
+points to fit, on nan, and when the fit does not settle in 100 steps.
 
 ``lag_time_constant(t, source, follower, start, stop)`` returns tau of a first-order lag,
 follower' = (source - follower) / tau, as the area between source and follower over the window
