@@ -555,6 +555,9 @@ those runs, outside the bench. The worst error is given at tt, ss_hot, ss_cold a
 - the resonant loop with the integrator's output, not the bus charge, as its state, so that a change
   of w_L with the current moves only the rate of integration: 2.7, 9.6, 3.3 and 19.5%
 - the resonant loop with the charge winding up at a slew limit: 10.5, 11.5, 9.7 and 11.0%
+- the resonant loop with the rate saturating smoothly (each slew rate times tanh of the rate over
+  it) instead of clipped, on the parameters of the 0f7840e runs: 15.5, 15.7, 21.2 and 27.7% with
+  the charge winding up, and 43 to 88% with the saturated rate fed back
 - the resonant loop with a slow first-order tail of the size that the step run shows (0.05 to 0.2%
   of the step, 30 to 200 ns, either sign): no such tail brings the rising edge at ff_cold under
   50 ns, and at the other corners a tail that helps one edge moves the other out
