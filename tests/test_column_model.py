@@ -51,15 +51,21 @@ def test_settled_levels(record):
 
 
 def test_linear_step_against_its_equations(record):
-    # the output current answers a step of its target with
-    # (2 zeta wn s + wn^2) / (s^2 + 2 zeta wn s + wn^2)
+    # charge' = target - I, rate' = resonance^2 (bandwidth charge - I) - resonance / quality rate,
+    # I' = rate: the step from its settled state, through the eigenvalues of that system
     t, data = record
-    natural, damping = 2e8, 0.5
+    bandwidth, resonance, quality = 1e8, 4e8, 0.8
     before, after = output_current(5e-6), output_current(8e-6)
+    system = np.array([[0.0, 0.0, -1.0],
+                       [bandwidth * resonance ** 2, -resonance / quality, -resonance ** 2],
+                       [0.0, 1.0, 0.0]])
+    values, vectors = np.linalg.eig(system)
+    start = np.array([before / bandwidth, 0.0, before])
+    final = np.array([after / bandwidth, 0.0, after])
+    weights = np.linalg.solve(vectors, start - final)
     times = np.linspace(200e-9, 260e-9, 601)
     x = times - 200e-9
-    sigma, ringing = damping * natural, natural * np.sqrt(1 - damping ** 2)
-    expected = before + (after - before) * (1 - np.exp(-sigma * x) * (np.cos(ringing * x) - sigma / ringing * np.sin(ringing * x)))
+    expected = after + (vectors[2] * weights * np.exp(np.outer(x, values))).sum(axis=1).real
     current = (sample(t, data["out"], times) - 0.55) / 15.1e3
     assert np.max(np.abs(current - expected)) < 0.01 * (after - before)
 
@@ -79,3 +85,19 @@ def test_parameter_file_faults_fail(binary, tmp_path):
         assert "column_model" in done.stdout + done.stderr
     done = run(binary, tmp_path / "absent.txt")
     assert done.returncode != 0
+
+
+@pytest.mark.parametrize("rise, fall", [(1e3, 0.5e3), (0.5e3, 1e3)])
+def test_slew_rates_bound_both_edges(binary, tmp_path, rise, fall):
+    # 8 to 20 uA at 400 ns, then 20 uA to dark at 600 ns
+    lines = [line for line in PARAMS.read_text().splitlines() if not line.startswith("slew_")]
+    params = tmp_path / "slew.txt"
+    params.write_text("\n".join(lines + [f"slew_rise {rise}", f"slew_fall {fall}"]) + "\n")
+    done = subprocess.run(["vvp", "-n", str(binary), f"+params={params}"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    data = read_wrdata(tmp_path / "model_step.dat")
+    t, current = data["time"], (data["out"] - 0.55) / 15.1e3
+    rate = np.diff(current) / np.diff(t)
+    rising, falling = (t[1:] > 400e-9) & (t[1:] < 450e-9), (t[1:] > 600e-9) & (t[1:] < 650e-9)
+    assert np.max(rate[rising]) == pytest.approx(rise, rel=0.02)
+    assert -np.min(rate[falling]) == pytest.approx(fall, rel=0.02)
