@@ -60,8 +60,9 @@ Findings on the plan
    * - One natural frequency cannot model both edges
      - the model rises 8 to 22% apart from the transistors and falls 2 to 4 times too fast
      - medium
-     - the model's natural frequency and damping will follow the output current
-     - model rows; the model is not built yet
+     - the model's loop bandwidth, resonance and quality follow the output current, each read from
+       the loop runs at 0, 10 and 20 uA (Real-number model)
+     - model_agreement and model_settling on both edges at every corner (model bench)
    * - The start-up criterion can never settle
      - clock and track edges draw peaks far outside a 5% band
      - medium
