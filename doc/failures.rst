@@ -237,6 +237,11 @@ Attempts:
 - a 200 mV margin: it leaked 27.6 nA at a crossing (entry above), and the bus never reached it either
 - the same bus clamp with the core's node A clamp at its 26 uA level: 0.1007% at ss_hot, met at the
   other corners; at its 24 uA level: 0.106% at ss_cold, met at the other corners
+- with the core extracted and the 15 uA input stage: 0.082, 0.065, 0.107 and 0.034% at tt, ss_hot,
+  ss_cold and ff_cold (``signoff run signoff/coolcolumn.toml --only spec``); the bus falls 25 to
+  32 mV
+- the same, with the clamp level's sink (xclk) 10% wider, which raises the node A clamp's level: 0.118%
+  at ss_hot and 0.120% at ss_cold (scratch copy of the extracted netlist), so the level stays
 
 Open: supply disturbance
 ------------------------
@@ -485,8 +490,8 @@ Open: readout at tt
 
 With the step to dark no longer slew-limited (previous entry), the readout row still misses at tt:
 0.111% against 0.1% (``signoff sim signoff/coolcolumn.toml readout --corner tt``, core extracted).
-At ss_hot it gives 0.083% (the same run at ss_hot, with M1 at W 4; M1 at W 6 changes settling there
-by 2 ns).
+The other corners meet it: 0.065, 0.029 and 0.070% at ss_hot, ss_cold and ff_cold (``signoff run
+signoff/coolcolumn.toml --only spec`` on commit 80df0dc).
 
 Each held value equals OUT at the fall of track to within 5 uV, and vrefl, vbus and the bus move by
 less than 0.15 mV between the sequence and the reference (a copy of the bench that saves them). The
@@ -502,6 +507,9 @@ Attempts:
   ss_hot
 - the compensation capacitor at 10 to 14 um a side: settling at ss_hot got worse at every size
   (previous entry), so readout was not run
+
+Two attempts are recorded, fewer than the three that would show the row out of reach, so the row
+stays pending as a miss to be worked on, not as one out of reach.
 
 aux_n margin with the core extracted
 ------------------------------------
