@@ -36,31 +36,33 @@ testmode   test_dac, sequencer            testmode
 Results
 -------
 
-Every figure below is from ``make crossings`` on the schematic (junction areas and estimated wire
-loads, nothing extracted), with the core of commit b3c31e0 and the bias and bus clamp of this
-branch. Each entry is the worst value that the bench prints. All 28 runs finished and every judged
-row is met at every crossing.
+Every figure below is from ``make crossings`` with the core extracted from its layout (the
+crossings configuration includes the column's, whose coa has its layout key) and every other block
+as its schematic, on the circuit of commit 80df0dc (the 15 uA input stage). Each entry is the worst
+value that the bench prints. All 28 runs finished. Settling misses its 80 ns at two crossings,
+marked in bold; every other judged row is met.
 
 ============================= ======== ============ ========== =============== ================
 Figure                        Limit    ss_cold_high ff_hot_low ss_passives_low ff_passives_high
 ============================= ======== ============ ========== =============== ================
-filter_us                     >= 1     1.781        1.181      1.105           1.903
+filter_us                     >= 1     1.780        1.180      1.104           1.902
 clamp leak_na                 <= 20    0.153        5.08       7.82            0.071
 clamp full_depth_mv                    368          339        324             388
-loop pm_deg                   >= 55    63.8         55.5       56.4            61.9
-loop ugf_mhz                           30.1         20.8       20.2            30.4
-loop ugf_ratio                         0.901        0.953      0.927           0.897
-aux pm_deg                    >= 45    50.8         51.0       49.7            52.2
-bus shift_mv                  <= 10    0.833        1.868      1.719           0.962
-settle settling_ns            <= 80    65.8         67.5       68.6            65.2
-testmode min_step_lsb         >= 0.5   0.978        0.983      0.977           0.976
-testmode wrap_residual_lsb             0.032        0.021      0.019           0.022
+loop pm_deg                   >= 55    75.5         64.6       66.9            69.7
+loop ugf_mhz                           21.3         17.9       16.1            25.0
+loop ugf_ratio                         0.832        0.956      0.938           0.885
+aux pm_deg                    >= 45    51.1         52.9       48.9            48.5
+bus shift_mv                  <= 10    0.913        1.886      1.869           0.980
+settle settling_ns            <= 80    72.3         **80.5**   **87.8**        69.9
+testmode min_step_lsb         >= 0.5   0.979        0.980      0.977           0.978
+testmode wrap_residual_lsb             0.032        0.028      0.030           0.024
 ============================= ======== ============ ========== =============== ================
 
-Two figures without a row sit outside the plan's budgets. The main loop's unity-gain frequency is
-20.8 MHz at ff_hot_low and 20.2 MHz at ss_passives_low against the 22 MHz that the plan budgets for
-THD, and the loop's margin at ff_hot_low (55.5 degrees) is within half a degree of its limit.
-Neither thd nor the overload, supply disturbance and readout benches were run at the crossings.
+The two settling misses are the hot crossings with the passives low, where the main loop crosses
+unity at 16.1 to 17.9 MHz. They are not mended yet and stand in the pending list
+(crossings_settling). On the schematic, before the core was drawn (commit b3c31e0), the same crossings
+settled in 67.5 and 68.6 ns. Neither thd nor the overload, supply disturbance and readout benches
+were run at the crossings.
 
 An earlier run of the same benches, before the core had its node A clamp and replica-held driver,
 found the bus clamp leaking 19.2 nA at ff_hot_low and 27.6 nA at ss_passives_low with a 200 mV
