@@ -11,23 +11,21 @@ the gain error is its slope's deviation from 1.
 Measurement
 -----------
 
-``signoff sim signoff/coolcolumn.toml match --corner C --samples 30`` on the schematic. The runs at
-tt, ss_hot and ff_cold were made at commit 9f3cbb4, before the node A clamp level and the
-compensation network were last changed; neither moves the operating point from 0 to 20 uA. The run
-at ss_cold was made at commit c82292e, after the clamp change (at 9f3cbb4 one of its 30 samples
-clamped at 20 uA, see Design failures). I_Q is from the operating point (Headroom).
+The figures are from ``signoff run signoff/coolcolumn.toml --only spec`` on commit 80df0dc, with
+the core extracted from its layout and the 15 uA input stage, 30 samples at each corner. I_Q is from
+the schematic's operating point (Headroom).
 
-======== ========= ================ ================== =======================
-Corner   I_Q (uA)  offset sigma (nA) offset range (nA)  gain error sigma (%)
-======== ========= ================ ================== =======================
-tt       5.03      70.3             -120 to 216        0.400
-ss_hot   5.08      63.2             -112 to 194        0.361
-ss_cold  5.07      74.6             -145 to 216        0.424
-ff_cold  4.97      74.9             -112 to 240        0.424
-======== ========= ================ ================== =======================
+======== ========= ================= =======================
+Corner   I_Q (uA)  offset sigma (nA) gain error sigma (%)
+======== ========= ================= =======================
+tt       4.99      71.3              0.447
+ss_hot   5.06      63.2              0.406
+ss_cold  5.04      73.1              0.463
+ff_cold  4.94      77.3              0.474
+======== ========= ================= =======================
 
 The nominal offset, about 70 to 85 nA, is the ratio error between the bus sink and the node A source.
-Both are copies of the local 10 uA reference, the node A source through a third nfet copy and a pfet
+Both are copies of the local reference (10 uA when this was measured, 15 uA now), the node A source through a third nfet copy and a pfet
 diode, so a 0.8% error in that chain gives 80 nA. It does not enter the sigma.
 
 Groups
@@ -42,7 +40,9 @@ threshold shift alone (delvto), so a group run is that group's whole FET mismatc
 capacitor mismatch stays at the draw in every group. The offset is fitted as the match bench fits
 it.
 
-Results on the schematic at commit c82292e, ff_cold, 100 samples:
+Results on the schematic at commit c82292e, ff_cold, 100 samples, with the input stage at 10 uA. The
+groups were not run again after the input stage went to 15 uA with every device of its chain 1.5
+times as wide; that scales its group by about the square root of 1.5, to near 42 nA:
 
 =================================================== =========== ========== ===========
 Group                                               Transistors Budget     sigma (nA)
