@@ -83,7 +83,33 @@ otherwise, the amplifier core (coa) is extracted from its layout (capacitance on
 block is its schematic. Mismatch rows are the sigma of 30 fixed-seed samples. A figure in bold
 misses its limit and stands on the pending list (Known limits).
 
-FIGURES_TABLE
+=================================================== ============= ========== ========== ========== ========== ==========
+Row                                                 Limit         tt         ss_hot     ss_cold    ff_cold    Source
+=================================================== ============= ========== ========== ========== ========== ==========
+settling to 0.1%, 20 uA step, both edges (ns)       at most 80    68.9       75.5       72.8       62.9       extracted
+main loop phase margin, 0 to 20 uA (deg)            at least 55   71.1       74.1       75.0       67.0       extracted
+auxiliary and booster loop margins (deg)            at least 45   51.5       52.5       51.2       51.1       extracted
+start-up from a 1 us supply ramp (us)               at most 10    1.835      1.935      2.035      1.735      extracted
+bus shift, 0 to 20 uA (mV)                          at most 10    1.23       1.66       1.18       1.11       extracted
+THD, 1 to 19 uA at 1 MHz (dB)                       at most -50   -62.5      -64.6      -63.9      -62.2      extracted
+offset sigma, 30 samples (nA)                       at most 100   71.3       63.2       73.1       77.3       extracted
+gain error sigma, 30 samples (%), stretch           at most 0.5   0.447      0.406      0.463      0.474      extracted
+supply current, dark, DAC off (uA)                  at most 400   358.7                                       extracted
+readout error at 10 MHz (% of full scale)           at most 0.1   **0.111**  0.065      0.029      0.070      extracted
+smallest test-mode step (LSB)                       at least 0.5  0.978      0.977      0.979      0.977      extracted
+model settling against the transistors (%)          at most 10    3.1        9.8        9.7        **11.0**   model
+model settling (ns)                                 at most 88    64.5       77.2       75.5       59.0       model
+reference filter time constant (us), own row        at least 1    1.46       1.86       1.78       1.13       schematic
+bus clamp leak, bus 10 mV down (nA), own row        at most 20    0.73       1.05       0.11       1.13       schematic
+pixel after a 40 uA pixel (% FS), own row           at most 0.1   0.082      0.065      **0.107**  0.034      extracted
+held shift, 30 mV 10 ns VDD pulse (mV), own row     at most 0.3   **2.90**   **3.21**   **4.16**   0.13       extracted
+=================================================== ============= ========== ========== ========== ========== ==========
+
+The transistor figures are from ``signoff run signoff/coolcolumn.toml --only spec`` on commit
+80df0dc; the model's from ``signoff sim signoff/coolcolumn.toml model --corner C`` on commit
+d57fd24, whose circuits are those of 80df0dc. "Extracted" means the core extracted and the other
+blocks as schematics. The reference filter is in the bias block and the clamp leak comes from the
+bus clamp's own bench, both on schematics. The sequencer's rows are in Sequencer timing.
 
 Sequencer timing
 ----------------
@@ -95,23 +121,24 @@ clock period                             10 ns        100 MHz
 pixel period                             10 clocks    track high for 8, low for 2
 test, row_sel_in setup to period start   2 ns         required, hold 0 ns
 clock to output                          0.39-0.61 ns transistor level, 20 fF load (Sequencer)
-worst setup slack, routed                SETUP_SLACK  sky130hd slow and fast Liberty, 5% derate
-worst hold slack, routed                 HOLD_SLACK   the same
-router violations                        ROUTE_VIOL   the same run
+worst setup slack, routed                0.0985 ns    sky130hd slow and fast Liberty, 5% derate
+worst hold slack, routed                 0.0951 ns    the same
+router violations                        0            the same run
 routed area                              848 um2      50 by 50 um core, 106 cells without fill
 ======================================== ============ ============================================
 
-The slack and violations are from the seq_flow bench (the stock OpenROAD flow on sky130hd, FLOW_RUN).
+The slack and violations are from the seq_flow bench (the stock OpenROAD flow on sky130hd, in the same spec run).
 The self-checking bench around the sequencer and the real-number model (seq_bench, Icarus) found
-SEQ_FAILURES failed checks and SEQ_UNKNOWN unknown outputs after reset, on the RTL and on the
+0 failed checks and 0 unknown outputs after reset, on the RTL and on the
 synthesised gate netlist.
 
 Supply current and area
 -----------------------
 
-The column draws SUPPLY_FIGURE from vdd and vddd at tt with the pixel dark and the test DAC off,
+The column draws 358.7 uA from vdd and vddd at tt with the pixel dark and the test DAC off,
 sequencer included. The drawn core (coa, with its booster, auxiliary amplifiers and bus clamp)
-covers 134,310 um2 (``signoff run signoff/coa.toml``).
+covers 152,130 um2 and carries 6.4 pF of extracted wiring (``signoff run signoff/coa.toml``,
+DRC clean, LVS matched). The routed sequencer takes 848 um2.
 
 Typical curves
 --------------
@@ -133,7 +160,11 @@ the figures of its runs.
 
    Spectrum of the output current for a 1 MHz sine from 1 to 19 uA at the bus, tt (thd bench).
 
-TRANSFER_FIGURE
+.. figure:: plots/transfer.png
+
+   Transfer curve of the real-number model, settled and held at 10 MHz, and the held curve less the
+   settled line (``make model-transfer`` with the parameters of the model bench at tt). This curve is
+   from the model, not the transistors.
 
 .. figure:: layout.png
 
@@ -142,4 +173,21 @@ TRANSFER_FIGURE
 Known limits
 ------------
 
-LIMITS
+Five figures of the specification and one record outside CI are not met. Each stands in
+``signoff/pending`` with its reason, and the Design failures document records the attempts.
+
+* Readout at tt, 0.111% of full scale against 0.1%. OUT is within 0.19 mV of its final value 80 ns
+  into track, but a pixel that follows two steps reads up to 0.15 mV further off, from a slow tail
+  of the loop. The other corners meet the row.
+* Overload at ss_cold, 0.107% against 0.1%. The core supplies the excess of a 40 uA pixel through
+  M1 and its node A clamp, and the pixel that follows recovers just too slowly.
+* Supply disturbance at tt, ss_hot and ss_cold, 2.90 to 4.16 mV against 0.3 mV. A 30 mV pulse on
+  VDD during track changes the output mirrors' source-gate voltage, and the loop has not removed the
+  error by the end of track. Only ff_cold meets the row.
+* Model agreement at ff_cold, 11.0% against 10%. The model's resonant loop keeps a 60 MHz ring on
+  the rising edge that the transistors damp.
+* Settling at two crossings outside the specification's corner table (ff and ss at 1.71 V, 85 C,
+  passives low): 80.5 and 87.8 ns (``make crossings``).
+
+The main loop crosses unity at 16.6 to 22.3 MHz on the extracted core, below the 22 MHz that the
+plan budgets, with 67 to 80 degrees of margin. The noise of the column was not simulated.

@@ -18,55 +18,59 @@ amplifiers.
 
 ## Results
 
-Every figure below is from the column with the amplifier core (coa) extracted from its layout
-(capacitance only) and every other block as its schematic, made by `signoff run
-signoff/coolcolumn.toml` inside `.ci/run` on a clean clone of commit 74cba16 on 2026-12-24, whose
-verdicts were `SIGNOFF PASS` for coa and `SIGNOFF OPEN` for the column. Each entry is the worst value
-at that corner, over both edges, the four pixel currents or every loop, as the row asks. Mismatch
-rows are the sigma of 30 samples.
+The datasheet (Datasheet, `doc/datasheet.rst`) gives the pins, operating conditions, curves and
+known limits. Every figure below is from the column with the amplifier core (coa) extracted from its
+layout (capacitance only) and every other block as its schematic, made by `signoff run
+signoff/coolcolumn.toml --only spec` on commit 80df0dc; the model's rows are from `signoff sim
+signoff/coolcolumn.toml model --corner C` on commit d57fd24, whose circuits are the same. Each
+entry is the worst value at that corner, over both edges, the four pixel currents or every loop, as
+the row asks. Mismatch rows are the sigma of 30 samples. A figure in bold misses and stands in
+`signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| settling to 0.1%, 20 uA step (ns) | at most 80 | **80.5, pending** | **98.1, pending** | **95.5, pending** | 72.5 |
-| main loop phase margin (deg) | at least 55 | 62.7 | 66.4 | 66.2 | 58.0 |
-| auxiliary and booster loop margins (deg) | at least 45 | 54.6 | 56.9 | 50.9 | 53.5 |
+| settling to 0.1%, 20 uA step (ns) | at most 80 | 68.9 | 75.5 | 72.8 | 62.9 |
+| main loop phase margin (deg) | at least 55 | 71.1 | 74.1 | 75.0 | 67.0 |
+| auxiliary and booster loop margins (deg) | at least 45 | 51.5 | 52.5 | 51.2 | 51.1 |
 | start-up from a 1 us ramp (us) | at most 10 | 1.835 | 1.935 | 2.035 | 1.735 |
-| bus shift, 0 to 20 uA (mV) | at most 10 | 1.17 | 1.58 | 1.13 | 1.06 |
-| THD, 1 to 19 uA at 1 MHz (dB) | at most -50 | -59.9 | -58.7 | -59.6 | -59.8 |
-| offset sigma (nA) | at most 100 | 84.0 | 74.0 | 85.4 | 91.4 |
-| gain error sigma (%), stretch | at most 0.5 | **0.53** | 0.48 | **0.55** | **0.57** |
-| supply current, dark, DAC off (uA) | at most 400 | 346 | | | |
-| readout error at 10 MHz (% of full scale) | at most 0.1 | **0.121, pending** | **0.112, pending** | 0.062 | 0.034 |
-| smallest test-mode step (LSB) | at least 0.5 | 0.977 | 0.975 | 0.978 | 0.977 |
+| bus shift, 0 to 20 uA (mV) | at most 10 | 1.23 | 1.66 | 1.18 | 1.11 |
+| THD, 1 to 19 uA at 1 MHz (dB) | at most -50 | -62.5 | -64.6 | -63.9 | -62.2 |
+| offset sigma (nA) | at most 100 | 71.3 | 63.2 | 73.1 | 77.3 |
+| gain error sigma (%), stretch | at most 0.5 | 0.447 | 0.406 | 0.463 | 0.474 |
+| supply current, dark, DAC off (uA) | at most 400 | 358.7 | | | |
+| readout error at 10 MHz (% of full scale) | at most 0.1 | **0.111** | 0.065 | 0.029 | 0.070 |
+| smallest test-mode step (LSB) | at least 0.5 | 0.978 | 0.977 | 0.979 | 0.977 |
+| model settling against the transistors (%), model | at most 10 | 3.1 | 9.8 | 9.7 | **11.0** |
+| model settling (ns), model | at most 88 | 64.5 | 77.2 | 75.5 | 59.0 |
+| sequencer bench failures and unknown outputs after reset | 0 and 0 | 0, 0 | | | |
+| routed sequencer: setup and hold slack (ns), violations | at least 0, 0 | 0.0985, 0.0951, 0 | | | |
 | reference filter time constant (us), own row | at least 1 | 1.46 | 1.86 | 1.78 | 1.13 |
 | bus clamp leak, bus 10 mV down (nA), own row | at most 20 | 0.73 | 1.05 | 0.11 | 1.13 |
-| pixel after a 40 uA pixel (% of full scale), own row | at most 0.1 | **0.209, pending** | **0.148, pending** | **0.467, pending** | 0.041 |
-| held value after a 30 mV, 10 ns VDD pulse (mV), own row | at most 0.3 | **2.00, pending** | **1.37, pending** | **4.29, pending** | **0.32, pending** |
+| pixel after a 40 uA pixel (% of full scale), own row | at most 0.1 | 0.082 | 0.065 | **0.107** | 0.034 |
+| held value after a 30 mV, 10 ns VDD pulse (mV), own row | at most 0.3 | **2.90** | **3.21** | **4.16** | 0.13 |
 
-The clamp leak is from the bench of the bus clamp alone, on its schematic. The gain-error sigma, a
-stretch row that gates nothing, was 0.34 to 0.40% in the run before (commit a22366c), which differed
-only in aux_n's compensation capacitor; the extracted devices are renumbered when the layout changes,
-so each sample draws its mismatch afresh, and 30 samples do not pin that sigma down to 0.1%.
+The reference filter is in the bias block and the clamp leak comes from the bench of the bus clamp
+alone, both schematics. The sequencer's rows have no corner: its bench runs in Icarus and its flow
+times the kit's slow and fast Liberty with a 5% derate. The core alone (`signoff run
+signoff/coa.toml`): DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched, 6.4 pF
+of extracted wiring, 152,130 um2, loop_pm 67.0 degrees at ff_cold. Figures of the schematic alone
+are in Current amplifier core, Offset budget, Headroom and Crossings.
 
-The core alone (`signoff run signoff/coa.toml`, same run): DRC clean in the kit's KLayout deck and
-Magic's full rules, LVS matched, 5.9 pF of extracted wiring, 134,310 um2, and its loop row met as in
-the table (Layout of the amplifier core).
-Figures of the schematic alone are in Current amplifier core, Offset budget, Headroom and Crossings.
+Readout at tt, overload at ss_cold, the supply-disturbance row at three corners and the model's
+agreement at ff_cold miss, and stand in `signoff/pending` with their attempts in Design failures.
+The pending list also holds settling at two crossings outside CI (Crossings).
 
-Settling, readout, the overload row and the supply-disturbance row miss and stand in
-`signoff/pending` with their attempts in Design failures. On the schematic the same bench gives 57.9 ns
-at tt (`signoff sim ... settle --corner tt --schematic`), so the miss comes from the drawn core's
-wiring. The model and
-| `doc/` | Datasheet, Current amplifier core, Layout of the amplifier core, Plain blocks of the column, Crossings, Sequencer, Sequencer place and route, Real-number model, Measurement, Offset budget, Headroom, Design review, Design failures |
-
-On this machine (8 cores) the whole of `.ci/run`, package installation included, took 1824 s for
-that run, just above the 30 minutes that CI aims at. The longest benches are readout, overload, disturb,
-startup and testmode, 4 to 8 minutes a corner each.
+On this machine (8 cores) the whole of `.ci/run` on commit 74cba16, before the model, the
+sequencer's bench and its flow, took 1824 s, package installation included, just above the 30
+minutes that CI aims at. The longest benches are readout, overload, disturb, startup and testmode,
+4 to 8 minutes a corner each.
 
 ## Use
 
 The project needs the kit at `$PDK_ROOT` (sky130A), ngspice 45, Yosys with the sky130_fd_sc_hd
-library, Magic, Netgen and KLayout for the drawn core, Python 3 with NumPy and pytest, and
+library, Magic, Netgen and KLayout for the drawn core, Icarus Verilog for the model and the
+sequencer's bench, OpenROAD-flow-scripts at `$FLOW_HOME` for the sequencer's flow, Python 3 with
+NumPy and pytest, and
 `signoff`, the project's sign-off tool, which must be installed on the machine. Only a run whose
 last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
 on the pending list, `signoff/pending`.
@@ -74,6 +78,8 @@ on the pending list, `signoff/pending`.
 ```
 make test       # measurement tests, the drawn core, then signoff run on each configuration
 make readout    # the column reading a pixel sequence at tt, with the held values
+make plots      # the datasheet's plots, outside CI
+make model-transfer model-sequence    # long records with the real-number model, outside CI
 ```
 
 `make` alone synthesises the sequencer with Yosys and writes its transistor-level netlist to
