@@ -105,9 +105,8 @@ pixel after a 40 uA pixel (% FS), own row           at most 0.1   0.082      0.0
 held shift, 30 mV 10 ns VDD pulse (mV), own row     at most 0.3   **2.90**   **3.21**   **4.16**   0.13       extracted
 =================================================== ============= ========== ========== ========== ========== ==========
 
-The transistor figures are from ``signoff run signoff/coolcolumn.toml --only spec`` on commit
-80df0dc; the model's from ``signoff sim signoff/coolcolumn.toml model --corner C`` on commit
-d57fd24, whose circuits are those of 80df0dc. "Extracted" means the core extracted and the other
+Every figure is from ``signoff run signoff/coolcolumn.toml`` inside ``.ci/run`` on a clean clone of
+commit e03d29c (verdict SIGNOFF OPEN, the misses on the pending list). "Extracted" means the core extracted and the other
 blocks as schematics. The reference filter is in the bias block and the clamp leak comes from the
 bus clamp's own bench, both on schematics. The sequencer's rows are in Sequencer timing.
 
@@ -127,7 +126,7 @@ router violations                        0            the same run
 routed area                              848 um2      50 by 50 um core, 106 cells without fill
 ======================================== ============ ============================================
 
-The slack and violations are from the seq_flow bench (the stock OpenROAD flow on sky130hd, in the same spec run).
+The slack and violations are from the seq_flow bench (the stock OpenROAD flow on sky130hd, in the same run).
 The self-checking bench around the sequencer and the real-number model (seq_bench, Icarus) found
 0 failed checks and 0 unknown outputs after reset, on the RTL and on the
 synthesised gate netlist.

@@ -507,9 +507,10 @@ Attempts:
   ss_hot
 - the compensation capacitor at 10 to 14 um a side: settling at ss_hot got worse at every size
   (previous entry), so readout was not run
+- the class AB servo's integrator capacitor at 30 um a side instead of 20, so that ctl moves less
+  with each pixel (a scratch copy of the extracted netlist): 0.112% at tt, no change
 
-Two attempts are recorded, fewer than the three that would show the row out of reach, so the row
-stays pending as a miss to be worked on, not as one out of reach.
+The tail does not come from the servo, and its source is not found yet.
 
 aux_n margin with the core extracted
 ------------------------------------

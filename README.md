@@ -21,8 +21,9 @@ amplifiers.
 The datasheet (Datasheet, `doc/datasheet.rst`) gives the pins, operating conditions, curves and
 known limits. Every figure below is from the column with the amplifier core (coa) extracted from its
 layout (capacitance only) and every other block as its schematic, made by `signoff run
-signoff/coolcolumn.toml --only spec` on commit 80df0dc; the model's rows are from `signoff sim
-signoff/coolcolumn.toml model --corner C` on commit d57fd24, whose circuits are the same. Each
+signoff/coolcolumn.toml` inside `.ci/run` on a clean clone of commit e03d29c, whose verdicts were
+`SIGNOFF PASS` for coa and `SIGNOFF OPEN` for the column; all three planted faults of the column
+and the layout fault of coa were caught. Each
 entry is the worst value at that corner, over both edges, the four pixel currents or every loop, as
 the row asks. Mismatch rows are the sigma of 30 samples. A figure in bold misses and stands in
 `signoff/pending`.
@@ -60,10 +61,11 @@ Readout at tt, overload at ss_cold, the supply-disturbance row at three corners 
 agreement at ff_cold miss, and stand in `signoff/pending` with their attempts in Design failures.
 The pending list also holds settling at two crossings outside CI (Crossings).
 
-On this machine (8 cores) the whole of `.ci/run` on commit 74cba16, before the model, the
-sequencer's bench and its flow, took 1824 s, package installation included, just above the 30
-minutes that CI aims at. The longest benches are readout, overload, disturb, startup and testmode,
-4 to 8 minutes a corner each.
+On this machine (8 cores) that `.ci/run`, package installation included, took 4052 s, while a
+second `.ci/run` of the same commit in a clone with nothing beside it ran at the same time (4007 s,
+the same verdicts). The last run alone on the machine, on commit 74cba16 before the model, the
+sequencer's bench and its flow, took 1824 s, already above the 30 minutes that CI aims at. The
+longest benches are readout, overload, disturb, startup and testmode, 4 to 8 minutes a corner each.
 
 ## Use
 
