@@ -183,8 +183,9 @@ Five figures of the specification and one record outside CI are not met. Each st
 * Supply disturbance at tt, ss_hot and ss_cold, 2.90 to 4.16 mV against 0.3 mV. A 30 mV pulse on
   VDD during track changes the output mirrors' source-gate voltage, and the loop has not removed the
   error by the end of track. Only ff_cold meets the row.
-* Model agreement at ff_cold, 11.0% against 10%. The model's resonant loop keeps a 60 MHz ring on
-  the rising edge that the transistors damp.
+* Model agreement at ff_cold, 11.0% against 10%. The transistors' rising edge pauses at 92% and
+  approaches slowly, a small-signal response of the loop gain that the model's fitted resonant pair
+  does not keep.
 * Settling at two crossings outside the specification's corner table (ff and ss at 1.71 V, 85 C,
   passives low): 80.5 and 87.8 ns (``make crossings``).
 

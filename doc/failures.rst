@@ -510,7 +510,21 @@ Attempts:
 - the class AB servo's integrator capacitor at 30 um a side instead of 20, so that ctl moves less
   with each pixel (a scratch copy of the extracted netlist): 0.112% at tt, no change
 
-The tail does not come from the servo, and its source is not found yet.
+- the class AB stage's quiescent current at 7.5 uA instead of 5 (the replica's reference copy xin and
+  its cascode 1.5 times as wide, added to a scratch copy of the extracted netlist, not drawn), so
+  that the nfet output device still carries about 0.8 uA at 20 uA: readout 0.072% at tt, but
+  settling 76.9 ns at tt (68.9 before), THD -56.3 dB at tt (-62.5), loop margin 63.1 degrees at tt
+  and 60.0 at ff_cold, aux margin 49.9 degrees at tt, and model agreement 21.5% at ff_cold
+  (``signoff sim`` of readout, settle, thd, loop, aux and model on that copy, one corner each); not
+  taken, since settling at ss_hot, 75.5 ns before, would leave little or no margin
+
+The tail does not come from the servo. It comes with the nfet output device near cut-off at 20 uA:
+a copy of the model bench's step deck that saves the core's inner nodes (ff_cold, 20 uA step) shows
+node A and the mirror gates within 2 mV of their final values 50 ns after the step, while the nfet
+feedback stack's drain (dnfb) still rises by 4 mV and auxn_out falls by 3 mV up to 290 ns, and the
+core's output current moves by up to 0.1% of the step over that time. The fourth attempt above,
+which keeps that device on, meets the row. The row stays open until the stage's compensation is
+reworked for a larger quiescent current.
 
 aux_n margin with the core extracted
 ------------------------------------
@@ -580,6 +594,33 @@ those runs, outside the bench. The worst error is given at tt, ss_hot, ss_cold a
   its difference from the model's own step were unusable (negative or above 100%)
 - the resonant loop fitted to T from 300 kHz up to abs(T) of 0.3, the form now in the model: 3.1,
   9.8, 9.7 and 11.0% (``signoff sim signoff/coolcolumn.toml model`` at each corner on 0f7840e)
+
+Further attempts, on the records of ``signoff sim signoff/coolcolumn.toml model`` at each corner on
+5a4e7d1 (core extracted, the same figures as above), each run in a script outside the bench with
+the model in Icarus:
+
+- the closed loop T / (1 + T) of the measured loop gain at 20 uA, ff_cold, stepped by its sine
+  integral, as a check: it follows the transistors' current for a small step (19 to 20 uA, a copy
+  of the step deck) within about 1% of the step from 16 ns on, 2 ns ahead, with the same pause at
+  92% for 5 ns and at 99.4% for 6 ns. The 20 uA step has the same shape, so the rising edge is a
+  small-signal response that the loop gain holds and the fitted pair loses.
+- the pair refitted to T / (1 + T) with the weight of the step error (abs(dH / s) squared): quality
+  1.5 to 1.7, 67.9% at ff_cold
+- the pair refitted to that closed-loop step over 0 to 80 ns: 7.9, 13.0, 11.6 and 28.8%
+- T as an integrator, a zero and two resonant pairs, fitted to T from 300 kHz up to abs(T) of 0.3
+  (zero 18 to 62 MHz, pairs at 36 to 62 MHz with q 0.54 to 0.76 and at 76 to 125 MHz with q 1.3
+  to 1.6), with the slew limit on the output rate, on the integrator's rate, on the inner pair's
+  rate, and on the integrator's rate with the clipped charge kept: every rising edge within 3.5 to
+  7.5%, but the falling edge at ss_hot 25 to 32% slow and at ss_cold 8.6 to 13%. The fall ends
+  dark, where the loop has a slow closed-loop mode: a small step from 1 uA to dark at ss_hot (a
+  copy of the step deck) is still 1.5% of the step away 50 ns after it, about 15 nA, and after the
+  20 uA fall the transistors are 0.3% (60 nA) away, so the mode's size does not scale with the
+  step as the linear model's does
+- the same form fitted with the band ending at abs(T) of 0.5, 0.2 or 0.1: 23 to 227% at the worst
+  corner
+- the same form with its parameters taken at the target current instead of the present one: 31.1%
+- the circuit with the class AB quiescent current at 7.5 uA (Open: readout at tt): 21.5% at ff_cold
+  with the form now in the model
 
 The miss stands in ``signoff/pending``.
 

@@ -203,8 +203,13 @@ The specification's agreement of 10% (model_agreement) is met at tt, ss_hot and 
 at ff_cold, where the model's rising edge is 5.0 ns slow (11.0%). There the transistors' rising
 edge approaches its final value without ringing after 40 ns, while the model's resonant pair, read
 at 20 uA with a quality of 1.22, still rings by 0.1% of the step at 55 ns. The column's falling edge
-rings at the same 60 to 65 MHz, so the damping of the rising edge is a large-signal effect that the
-loop runs at fixed currents do not show. At ss_hot and ss_cold the agreement is met by 0.2 and 0.3
+rings at the same 60 to 65 MHz. The damping is not a large-signal effect: a 1 uA step at 20 uA has
+the same shape as the 20 uA step, a pause at 92% and a slow approach, and the closed loop of the
+measured loop gain, stepped by its sine integral, follows it. The loop gain holds the response and
+the resonant pair, fitted to it, loses it. A loop with a zero and two pairs keeps it and meets every
+rising edge, but then misses the fall at ss_hot, which ends dark on a slow closed-loop mode that
+a large step excites less than the linear model does (Design failures, Open: model agreement at
+ff_cold). At ss_hot and ss_cold the agreement is met by 0.2 and 0.3
 percentage points. A 0.1% band is left on the last ring or on the slow tail, so a small change in
 the loop moves these figures by several ns (Design failures, Model agreement at ff_cold). The row
 stays in ``signoff/pending``. The model's settling (model_settling, at most 88 ns) is met at every
