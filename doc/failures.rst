@@ -523,8 +523,8 @@ a copy of the model bench's step deck that saves the core's inner nodes (ff_cold
 node A and the mirror gates within 2 mV of their final values 50 ns after the step, while the nfet
 feedback stack's drain (dnfb) still rises by 4 mV and auxn_out falls by 3 mV up to 290 ns, and the
 core's output current moves by up to 0.1% of the step over that time. The fourth attempt above,
-which keeps that device on, meets the row. The row stays open until the stage's compensation is
-reworked for a larger quiescent current.
+which keeps that device on, meets the row at tt, the only corner it was run at. The row stays open
+until the stage's compensation is reworked for a larger quiescent current.
 
 aux_n margin with the core extracted
 ------------------------------------

@@ -132,8 +132,8 @@ rides on that approach.
 
 The previous model answered with a second order read from the 90 degree point of T / (1 + T),
 whose bus charge added a zero. On the revised core it overshot a step by about 20% where the
-transistors do not overshoot, and came within 10% only at tt (Design failures, Model agreement at
-ff_cold).
+transistors do not overshoot, and came within 10% only at tt (Design failures, Open: model
+agreement at ff_cold).
 
 A slow first-order tail, a pole-zero doublet, was the other candidate, and the runs do not support
 one that would matter. Scratch AC runs of the closed-loop transfer from a bus current to the output
@@ -146,7 +146,7 @@ from a large-signal state and not from the small-signal loop. The class AB servo
 which moves by about 2.8 mV with a bright pixel (Design failures, Open: readout at tt), is one such
 state. Added to the resonant loop, no tail of that size, of either sign, brings the rising edge at
 ff_cold within 10% of the transistors', and the longer ones hold the model outside the band well
-past 80 ns (Design failures, Model agreement at ff_cold).
+past 80 ns (Design failures, Open: model agreement at ff_cold).
 
 Model bench
 -----------
@@ -209,10 +209,10 @@ measured loop gain, stepped by its sine integral, follows it. The loop gain hold
 the resonant pair, fitted to it, loses it. A loop with a zero and two pairs keeps it and meets every
 rising edge, but then misses the fall at ss_hot, which ends dark on a slow closed-loop mode that
 a large step excites less than the linear model does (Design failures, Open: model agreement at
-ff_cold). At ss_hot and ss_cold the agreement is met by 0.2 and 0.3
-percentage points. A 0.1% band is left on the last ring or on the slow tail, so a small change in
-the loop moves these figures by several ns (Design failures, Model agreement at ff_cold). The row
-stays in ``signoff/pending``. The model's settling (model_settling, at most 88 ns) is met at every
+ff_cold). At ss_hot and ss_cold the agreement is met by 0.2 and 0.3 percentage points. A 0.1% band
+is left on the last ring or on the slow tail, so a small change in the loop moves these figures by
+several ns (Design failures, Open: model agreement at ff_cold). The row stays in
+``signoff/pending``. The model's settling (model_settling, at most 88 ns) is met at every
 corner, 77.2 ns worst at ss_hot.
 
 The tests of the model (``tests/test_column_model.py``) check its settled levels, the clamp and the
