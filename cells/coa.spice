@@ -129,6 +129,10 @@ xnfbc in_force vncf dnfb vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.
 xnoutc out casn_gate dnout vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xauxn dnfb dnout auxn_out vbn vbnc vbpk vbpc vdd vss aux_n
 
+* bleed, a tenth of the reference unit: the nfet cascodes never carry less
+xblfb dnfb nref vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=12 ad=1.566 as=1.566 pd=11.38 ps=11.38
+xblout dnout nref vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=12 ad=1.566 as=1.566 pd=11.38 ps=11.38
+
 * quiet copies of the bias lines for devices whose drains swing
 xknd vbnk vbnk vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xkns vbnks vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
