@@ -6,7 +6,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test sim readout smoke layout crossings headroom offset-groups plots model-transfer model-sequence clean
+.PHONY: all test sim readout readout-mismatch smoke layout crossings headroom offset-groups plots model-transfer model-sequence clean
 
 all: build/sequencer.spice
 
@@ -28,8 +28,12 @@ readout: all
 	signoff sim $(CONFIG) readout --corner tt
 	$(PYTHON) scripts/held_values.py build/signoff/coolcolumn.sim.readout/spec/readout/tt
 
+# not in CI: the readout sequence with five mismatch seeds at tt and ss_cold
+readout-mismatch: all layout
+	signoff sim crossings/readout_mismatch.toml readout --corner tt,ss_cold --samples 5 -j 2 --out build/readout_mismatch
+
 # each block's shortest bench once at the crossings, outside CI; the logs stay in build/crossings
-CROSSINGS := ss_cold_high ff_hot_low ss_passives_low ff_passives_high
+CROSSINGS := ss_cold_high ff_hot_low ss_passives_low ff_passives_high tt_hot_rhigh_clow tt_hot_rlow_chigh ff_hot_rhigh_clow ff_hot_rlow_chigh
 CROSSING_BENCHES := references clamp loop aux bus settle testmode
 
 crossings: all

@@ -5,33 +5,31 @@ coolcolumn disturb: a 30 mV, 10 ns pulse on vdd during track at 20 uA, held valu
 .include benches/models/tester.spice
 .include benches/models/column_load.spice
 
-* the pulse starts 40 ns into the track window of the fourth period (335 ns)
+* the pulse starts 40 ns into the track window of the third period (235 ns)
 * and reaches vdd through the supply's 1 ohm, with 1 ns edges
-.param step=30m t_step=375n
+.param step=30m t_step=275n
 .option method=gear reltol=1e-4
 
 vsupply supply 0 pwl(0 {vdd} {t_step} {vdd} {t_step+1n} {vdd+step} {t_step+10n} {vdd+step} {t_step+11n} {vdd})
 rsupply supply vdd 1
-vddd vddd 0 {vddd}
 vtester vtester 0 {vddd}
 xiref iref vtester tester_ref i=10u
 xitref itref vtester tester_ref i=2.5u
 
-* 100 mhz clock; reset released between edges, so the first period starts at 35 ns
-vclk clk_in 0 pulse(0 {vddd} 5n 0.2n 0.2n 4.8n 10n)
-vrst rst_in 0 pwl(0 0 30n 0 30.2n {vddd})
-xdclk clk_in clk vtester 0 tester_logic
-xdrst rst_in rst_n vtester 0 tester_logic
+* tester sources in place of the sequencer, timed as its outputs: a period starts at 35 ns
+* and every 100 ns after, track high for the first 80 ns of each
+vtrack track_in 0 pulse(0 {vddd} 35.3n 0.2n 0.2n 79.8n 100n)
+xdtrack track_in track vtester 0 tester_logic
 
 * row 1 (20 uA) throughout
-xsequencer clk rst_n 0 0 vtester 0 0 row0 row1 row2 row3 code0 code1 code2 track vddd 0 sequencer
-xcolumn bus out hold vrefl track code0 code1 code2 iref itref vdd 0 column
-xload bus row0 row1 row2 row3 vtester 0 column_load
+xdrow1 vtester row1 vtester 0 tester_logic
+xcolumn bus out hold vrefl track 0 0 0 iref itref vdd 0 column
+xload bus 0 row1 0 0 vtester 0 column_load
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 540n 0 0.5n
+tran 0.1n 440n 0 0.5n
 let hold = v(hold)
 let vrefl = v(vrefl)
 let vbus = v(xcolumn.vbus)
@@ -39,17 +37,17 @@ let vtarget = v(xcolumn.xbias.vrefin)
 wrdata disturb.dat hold vrefl vbus vtarget
 alterparam step = 0
 reset
-tran 0.1n 540n 0 0.5n
+tran 0.1n 440n 0 0.5n
 let hold = v(hold)
 let vrefl = v(vrefl)
 let vbus = v(xcolumn.vbus)
 let vtarget = v(xcolumn.xbias.vrefin)
 wrdata disturb_quiet.dat hold vrefl vbus vtarget
 * the disturbed period and the next, held 3 ns before each next period
-echo t_sample = 432n > params.txt
+echo t_sample = 332n > params.txt
 echo period = 100n >> params.txt
 echo count = 2 >> params.txt
-echo track_start = 335n >> params.txt
-echo track_stop = 415n >> params.txt
+echo track_start = 235n >> params.txt
+echo track_stop = 315n >> params.txt
 .endc
 .end

@@ -20,7 +20,7 @@ ipixel sink 0 dc 0
 rpixel sink 0 10meg
 
 .control
-dc ipixel 0 20u 1u
+dc ipixel 0 20u 10u
 let iin = i(vpixel)
 let iout = i(vout)
 set wr_singlescale

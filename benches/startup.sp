@@ -7,7 +7,7 @@ coolcolumn startup: supply ramp from zero, dark periods, then a 20 uA pixel, aga
 
 * ramp is the supply ramp time, s0 the first period start, dark the dark periods before row 1
 * on = 1 starts the supplies at their full value, from the operating point
-.param ramp=1u s0=1035n dark=22 on=0
+.param ramp=1u s0=1035n dark=15 on=0
 .option method=gear
 
 vdd vdd 0 pwl(0 {on*vdd} {ramp} {vdd})
@@ -53,9 +53,9 @@ set out_ref_value = $&out_ref
 * start-up: ramp from the operating point with both supplies at 0 V
 alterparam on = 0
 alterparam s0 = 1035n
-alterparam dark = 22
+alterparam dark = 15
 reset
-tran 0.1n 3540n 0 0.5n
+tran 0.1n 2840n 0 0.5n
 let idd = -i(vdd) - i(vddd)
 let vbus = v(bus)
 let out = v(out)
@@ -67,7 +67,7 @@ echo track = 80n >> params.txt
 echo idd_ref = $idd_ref_value >> params.txt
 echo vbus_ref = $vbus_ref_value >> params.txt
 echo out_ref = $out_ref_value >> params.txt
-echo t_bright = 3235n >> params.txt
-echo t_check = 3515n >> params.txt
+echo t_bright = 2535n >> params.txt
+echo t_check = 2815n >> params.txt
 .endc
 .end

@@ -4,20 +4,17 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasureError
-from measure.readout import held_values, settled_for_rows
-from measure.waves import param, params_words, read_params, read_wrdata
-
-
-def held(folder, name, start, period, count):
-    return held_values(read_wrdata(folder / name), start, period, count)
+from measure.readout import held_at_periods, held_values, settled_for_rows
+from measure.waves import param, params_list, params_words, read_params, read_wrdata
 
 
 def main(folder):
     folder = Path(folder)
     params = read_params(folder / "params.txt")
     rows, reference_rows = params_words(params, "rows"), params_words(params, "ref_rows")
-    values = held(folder, "readout.dat", param(params, "t_sample"), param(params, "period"), len(rows))
-    settled = held(folder, "readout_ref.dat", param(params, "ref_t_sample"), param(params, "ref_period"), len(reference_rows))
+    data, first, period = read_wrdata(folder / "readout.dat"), param(params, "t_sample"), param(params, "period")
+    values = held_values(data, first, period, len(rows))
+    settled = held_at_periods(data, first, period, params_list(params, "ref_periods"))
     references = settled_for_rows(rows, reference_rows, settled)
     print("period  row  held (V)   settled (V)  error (mV)")
     for index, (row, value, reference) in enumerate(zip(rows, values, references)):

@@ -129,14 +129,14 @@ def test_testmode_post_bad_inputs(tmp_path, damage):
     assert done.returncode != 0 and done.stdout == "" and done.stderr.startswith("error: testmode")
 
 
-def readout_case(folder, errors, seed=3):
+def readout_case(folder, errors, seed=3, periods="7 8 10 11"):
+    # six judged pixels, then the settled reads of rows 0 1 3 2 at periods 7, 8, 10 and 11
     pixels = np.array([0.0, 20e-6, 0.0, 20e-6, 10e-6, 0.0]) * 15e3 + 0.55
-    t, y = staircase(pixels + errors, 95e-9, 100e-9, 0.7e-6, seed)
+    settled = np.array([0.0, 20e-6, 20e-6, 20e-6, 10e-6, 10e-6]) * 15e3 + 0.55 + np.array([0, 0, 1e-4, 0, 1e-4, 0])
+    t, y = staircase(list(pixels + errors) + [pixels[0]] + list(settled), 95e-9, 100e-9, 1.3e-6, seed)
     write_wrdata(folder / "readout.dat", {"time": t, "hold": y})
-    t, y = staircase(pixels[:5], 900e-9, 1e-6, 5.1e-6, seed + 1)
-    write_wrdata(folder / "readout_ref.dat", {"time": t, "hold": y})
-    (folder / "params.txt").write_text("t_sample = 95n\nperiod = 100n\nrows = 0 1 0 3 2 0\nref_rows = 0 1 0 3 2\n"
-                                       "ref_t_sample = 900n\nref_period = 1u\n")
+    (folder / "params.txt").write_text("t_sample = 95n\nperiod = 100n\nrows = 0 1 0 3 2 0\nref_rows = 0 1 3 2\n"
+                                       f"ref_periods = {periods}\n")
 
 
 @pytest.mark.parametrize("errors", [np.array([0, 1e-4, 0, -2e-4, 0, 0]), np.array([0, -2e-4, 0, 1e-4, 0, 0])])
@@ -147,28 +147,44 @@ def test_readout_post(tmp_path, errors):
     assert figures(done) == {"error_pct": pytest.approx(2e-4 / 0.3 * 100, rel=1e-6)}
 
 
-@pytest.mark.parametrize("damage", ["no_reference", "no_data", "no_column", "no_key", "garbled", "unsettled_row", "short", "flat"])
+def test_readout_post_reads_the_named_periods(tmp_path):
+    # settled reads one period early land on the steps' other side and move the figure
+    readout_case(tmp_path, np.zeros(6), periods="6 7 9 10")
+    done = post(tmp_path, "readout")
+    assert done.returncode == 0, done.stderr
+    assert figures(done)["error_pct"] > 10
+
+
+@pytest.mark.parametrize("damage", ["no_data", "no_column", "no_key", "garbled", "unsettled_row", "short", "flat",
+                                    "overlap", "twice", "fraction", "beyond"])
 def test_readout_post_bad_inputs(tmp_path, damage):
     readout_case(tmp_path, np.zeros(6))
-    if damage == "no_reference":
-        (tmp_path / "readout_ref.dat").unlink()
-    elif damage == "no_data":
+    params = (tmp_path / "params.txt").read_text()
+    if damage == "no_data":
         (tmp_path / "readout.dat").unlink()
     elif damage == "no_column":
         (tmp_path / "readout.dat").write_text((tmp_path / "readout.dat").read_text().replace("hold", "held", 1))
     elif damage == "no_key":
-        (tmp_path / "params.txt").write_text((tmp_path / "params.txt").read_text().replace("ref_period = 1u\n", ""))
+        (tmp_path / "params.txt").write_text(params.replace("ref_periods = 7 8 10 11\n", ""))
     elif damage == "garbled":
         lines = (tmp_path / "readout.dat").read_text().splitlines()
         lines[200] = lines[200].replace(" ", " - ", 2)
         (tmp_path / "readout.dat").write_text("\n".join(lines))
     elif damage == "unsettled_row":
-        (tmp_path / "params.txt").write_text((tmp_path / "params.txt").read_text().replace("rows = 0 1 0 3 2 0", "rows = 0 1 0 3 2 7"))
+        (tmp_path / "params.txt").write_text(params.replace("rows = 0 1 0 3 2 0", "rows = 0 1 0 3 2 7"))
     elif damage == "short":
-        (tmp_path / "params.txt").write_text((tmp_path / "params.txt").read_text().replace("rows = 0 1 0 3 2 0", "rows = 0 1 0 3 2 0 1 2"))
+        (tmp_path / "params.txt").write_text(params.replace("ref_periods = 7 8 10 11", "ref_periods = 7 8 10 30"))
     elif damage == "flat":
-        t = np.linspace(0, 6e-6, 6001)
-        write_wrdata(tmp_path / "readout_ref.dat", {"time": t, "hold": np.full_like(t, 0.55)})
+        t = np.linspace(0, 1.3e-6, 2001)
+        write_wrdata(tmp_path / "readout.dat", {"time": t, "hold": np.full_like(t, 0.55)})
+    elif damage == "overlap":
+        (tmp_path / "params.txt").write_text(params.replace("ref_periods = 7 8 10 11", "ref_periods = 5 8 10 11"))
+    elif damage == "twice":
+        (tmp_path / "params.txt").write_text(params.replace("ref_periods = 7 8 10 11", "ref_periods = 7 8 8 11"))
+    elif damage == "fraction":
+        (tmp_path / "params.txt").write_text(params.replace("ref_periods = 7 8 10 11", "ref_periods = 7 8.5 10 11"))
+    elif damage == "beyond":
+        (tmp_path / "params.txt").write_text(params.replace("ref_periods = 7 8 10 11", "ref_periods = 7 8 10"))
     done = post(tmp_path, "readout")
     assert done.returncode != 0 and done.stdout == "" and done.stderr.startswith("error: readout")
 
