@@ -66,7 +66,7 @@ offset-groups:
 
 # not in CI: the datasheet's plots, from kept records of signoff sim, with matplotlib in a venv of its own
 PLOT_VENV := build/plotvenv
-PLOT_RUNS := settle.tt settle.ss_hot loop.tt thd.tt
+PLOT_RUNS := settle.tt settle.ss_hot_rhigh_clow settle.ss_hot_rlow_chigh loop.tt thd.tt rejection.tt rejection.ss_hot_rhigh_clow disturb.tt disturb.ss_hot_rhigh_clow
 MODEL_TRANSFER ?= build/model/transfer.dat
 
 # the model's transfer curve is drawn where the file exists, and must exist where MODEL_TRANSFER is given

@@ -41,7 +41,7 @@ alterparam on = 1
 alterparam s0 = 35n
 alterparam dark = 5
 reset
-tran 0.1n 840n 0 0.5n
+tran 0.1n 840n 0 2n
 let idd = -i(vdd) - i(vddd)
 meas tran idd_ref avg idd from=235n to=535n
 meas tran vbus_ref find v(bus) at=515n
@@ -55,7 +55,7 @@ alterparam on = 0
 alterparam s0 = 1035n
 alterparam dark = 15
 reset
-tran 0.1n 2840n 0 0.5n
+tran 0.1n 2840n 0 2n
 let idd = -i(vdd) - i(vddd)
 let vbus = v(bus)
 let out = v(out)

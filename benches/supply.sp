@@ -28,7 +28,7 @@ xcolumn bus out hold vrefl track code0 code1 code2 iref itref vdd 0 column
 xload bus row0 row1 row2 row3 vtester 0 column_load
 
 .control
-tran 0.1n $&t_stop 0 0.5n
+tran 0.1n $&t_stop 0 2n
 let idd = -i(vdd) - i(vddd)
 set wr_singlescale
 set wr_vecnames

@@ -29,7 +29,7 @@ xcolumn bus out hold vrefl track code0 code1 code2 iref itref vdd 0 column
 xload bus row0 row1 row2 row3 vtester 0 column_load
 
 .control
-tran 0.1n 1040n 0 0.5n
+tran 0.1n 1040n 0 2n
 let hold = v(hold)
 set wr_singlescale
 set wr_vecnames

@@ -191,3 +191,75 @@ The class AB driver now follows the plan as revised: a replica outside the signa
 gap, and the correction is an I R drop. The booster's output level is still set by a replica rather
 than by diode loads (see Design failures). Neither the replica-held driver nor the clamps have been
 reviewed as the plan was.
+
+Third review
+------------
+
+The drawn column was read as a design and run at corners that the first corner table left out.
+Four faults (the first four rows) came from those runs. The revised plan was then read by hand
+against the circuits, which gave the last four. Each row's last column names the bench, test or
+run that covers it; the figures are in the README's results and the documents named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 25 15
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Settling misses where the passives vary apart
+     - ss, 1.71 V, 85 C with the core extracted: 95.4 ns with the poly high and the MIM low, 91.0 ns
+       the other way; the strip layout put 83 fF on node a, 104 fF on gp and 115 fF on in_sense
+     - high
+     - two locked slow hot corners with the passives apart; the core redrawn as a compact
+       floorplan under a wiring budget per net; compensation sized with R and C apart
+     - settling and loop_pm rows at five corners with the core extracted; the wiring table of Core
+       layout; the crossings at 85 C with the passives apart (Crossings)
+   * - The nfet cascodes starve at full scale
+     - tt, a pixel after two steps: the nfet output device nearly cuts off at 20 uA and its cascode
+       and aux_n creep for about 300 ns, readout 0.111%
+     - high
+     - a matched bleed from each nfet cascode's source node to vss, from long devices outside the
+       loop
+     - cascode_floor row of the project's own at every corner (cascode bench); readout row at every
+       corner; aux_pm row
+   * - CI does not fit a two-core machine
+     - 204 CPU-minutes at four corners, about 243 at five
+     - high
+     - the match bench at 0, 10 and 20 uA; overload and disturb on tester sources; readout in one
+       record; a shorter start-up record
+     - the CPU table per bench and corner of the README, from a clean-clone run
+   * - The model's transfer curve has steps
+     - tt: 0.04% of full scale at 10 and 20 uA from piecewise-linear parameters
+     - low
+     - parameters interpolated smoothly in the output current
+     - ``make model-transfer`` and its nonlinearity figure against the match bench's slope (Model)
+   * - A floor on the output devices breaks the flat summed gm
+     - square law with a floor at a fifth of I_Q: ratio 0.68 against 0.8, THD about -44 to -48 dB
+     - high
+     - no floor on the output devices, the bleed instead
+     - loop bench at 0, 1, 5, 10, 12, 15, 18 and 20 uA with its ratio; thd row at every corner
+   * - A floor through the gate drives fights the gap's bypass capacitor
+     - ss_hot, 0 to 20 uA: gn lifted 50 to 100 mV across 9.9 pF for about 230 ns, then a leak over
+       0.8 us, so the next dark pixel runs at 1.3 to 1.6 I_Q
+     - high
+     - the bleed, which leaves the gap untouched
+     - I_Q over 1 us after a 20 uA to dark step (cascode bench, Current amplifier core);
+       ``make readout-mismatch``, five seeds at tt and ss_cold
+   * - A swinging capacitor plate over the bias devices reaches OUT
+     - the gap capacitor's bottom plate (sn) moves about 0.2 V; 20 fF onto pref or nref gives 0.2%
+       at the step
+     - high
+     - MIM over devices only where the bottom plate is a rail; the gap capacitor kept off the long
+       bias devices; coupling from each swinging net to each slow bias node under 2 fF
+     - coupling table of Core layout from the extraction; readout and settling rows at five corners
+       with the core extracted
+   * - A model fitted on the judged step agrees by construction
+     - ff_cold: fitted from the 0 to 20 uA ladder step, the model returns about 45 ns whatever its
+       form
+     - medium
+     - large-signal parameters from steps of other sizes or from block runs, never from the judged
+       step
+     - model_agreement row at five corners; the model's 1 MHz THD against the thd bench at tt (Model)

@@ -25,8 +25,8 @@ def held_at_periods(data, first, period, indices):
     indices = np.asarray(indices, dtype=float)
     if not period > 0:
         raise MeasureError(f"period {period!r} is not positive")
-    if indices.ndim != 1 or len(indices) == 0 or np.any(indices != np.round(indices)) or np.any(indices < 0):
-        raise MeasureError(f"periods {list(indices)} are not whole numbers from 0")
+    if indices.ndim != 1 or len(indices) == 0 or np.any(indices != np.round(indices)):
+        raise MeasureError(f"periods {list(indices)} are not whole numbers")
     if len(set(indices)) != len(indices):
         raise MeasureError(f"periods {list(indices)} name one period twice")
     return sample(real_column(data, "time"), real_column(data, "hold"), first + period * indices)

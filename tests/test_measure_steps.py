@@ -156,7 +156,7 @@ def test_readout_post_reads_the_named_periods(tmp_path):
 
 
 @pytest.mark.parametrize("damage", ["no_data", "no_column", "no_key", "garbled", "unsettled_row", "short", "flat",
-                                    "overlap", "twice", "fraction", "beyond"])
+                                    "overlap", "twice", "fraction", "beyond", "before"])
 def test_readout_post_bad_inputs(tmp_path, damage):
     readout_case(tmp_path, np.zeros(6))
     params = (tmp_path / "params.txt").read_text()
@@ -183,6 +183,8 @@ def test_readout_post_bad_inputs(tmp_path, damage):
         (tmp_path / "params.txt").write_text(params.replace("ref_periods = 7 8 10 11", "ref_periods = 7 8 8 11"))
     elif damage == "fraction":
         (tmp_path / "params.txt").write_text(params.replace("ref_periods = 7 8 10 11", "ref_periods = 7 8.5 10 11"))
+    elif damage == "before":
+        (tmp_path / "params.txt").write_text(params.replace("ref_periods = 7 8 10 11", "ref_periods = -1 8 10 11"))
     elif damage == "beyond":
         (tmp_path / "params.txt").write_text(params.replace("ref_periods = 7 8 10 11", "ref_periods = 7 8 10"))
     done = post(tmp_path, "readout")

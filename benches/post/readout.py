@@ -18,9 +18,9 @@ def measure(folder, figures):
         raise MeasureError(f"{len(rows)} rows read, fewer than two pixels")
     data, first, period = read_wrdata(folder / "readout.dat"), param(params, "t_sample"), param(params, "period")
     held = held_values(data, first, period, len(rows))
-    # settled reads later in the same record, each after a long run of its own current
+    # settled reads in the same record, each after a long run of its own current
     reference_periods = params_list(params, "ref_periods")
-    if min(reference_periods) < len(rows):
+    if any(0 <= index < len(rows) for index in reference_periods):
         raise MeasureError(f"settled periods {reference_periods} overlap the {len(rows)} judged ones")
     settled = held_at_periods(data, first, period, reference_periods)
     reference = settled_for_rows(rows, reference_rows, settled)
