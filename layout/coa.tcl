@@ -3,6 +3,17 @@ set pitch 1.2
 set linepitch 1.2
 file mkdir build/layout
 
+# slow bias nets keep to their own side of every channel and band, behind the rails
+set slow {pref nref vbnk vbpk ctl vbn vbp vbnc vbpc vpcf vncf vbus ref}
+set rails {vss vdd}
+
+proc shielded {nets} {
+    set signal [lmap n $nets {expr {$n in $::slow || $n in $::rails ? [continue] : $n}}]
+    set rail [lmap n $nets {expr {$n in $::rails ? $n : [continue]}}]
+    set bias [lmap n $nets {expr {$n in $::slow ? $n : [continue]}}]
+    concat $signal $rail $bias
+}
+
 proc q {v} {expr {round($v * 200) / 200.0}}
 
 proc rect {layer x0 y0 x1 y1} {
@@ -71,6 +82,7 @@ proc close_column {} {
     foreach s $::stubs {
         if {[lindex $s 0] ni $nets} {lappend nets [lindex $s 0]}
     }
+    set nets [shielded $nets]
     foreach net $nets {
         set xt [expr {$x0 + [lsearch $nets $net] * $::pitch}]
         set ys {}
@@ -246,10 +258,18 @@ proc finish {ports {pins 0}} {
             [lmap net $lines {expr {$net in $::first ? [continue] : $net}}]]]
 
     # lines share a row where they do not overlap
+    set lines [shielded $lines]
     set ends {}
+    set floor 0
+    set group signal
     foreach net $lines {
         lassign [dict get $span $net] x0 x1
-        set row 0
+        set kind [expr {$net in $::rails ? "rail" : ($net in $::slow ? "bias" : "signal")}]
+        if {$kind ne $group} {
+            set group $kind
+            set floor [llength $ends]
+        }
+        set row $floor
         while {$row < [llength $ends] && [lindex $ends $row] > $x0 - 2.0} {incr row}
         if {$row == [llength $ends]} {lappend ends $x1} else {lset ends $row $x1}
         dict set ::row $net $row
@@ -406,56 +426,90 @@ column n
 cap xcgate 22.2 22.2 gate vss
 finish {bus vbus vbn vbnc vdd vss} 1
 
-# coa
+# coa, in the order that the current flows: input, node a, driver, mirrors, then the bias
 
 begin coa
 column n
 block bus_clamp xclamp {bus in_sense vbus vbus vbn vbn vbnc vbnc vdd vdd vss vss}
 column n
-units xabcdedcbax 4 {a {nfet_01v8 xnref 54 12 nrefc nref vss vss} b {nfet_01v8 xsink 54 12 sinkc nref vss vss} c {nfet_01v8 xnp 54 12 nptc nref vss vss} d {nfet_01v8 xclk 36 12 cl1 nref vss vss} e {nfet_01v8 xin 9.6 12 ctlc nref vss vss}}
-column p
-units xabcbax 4 {a {pfet_01v8 xpref 144 12 prefc pref vdd vdd} b {pfet_01v8 xtop 144 12 topc pref vdd vdd} c {pfet_01v8 xcls 24 12 clsc pref vdd vdd}}
-column p
-mos pfet_01v8 xstu 1 4 1 st2 vbp vdd vdd
-mos pfet_01v8 xsts 12 12 1 st pref vdd vdd
-mos pfet_01v8 xrefs 12 4 4 refsc vbp vdd vdd
-mos pfet_01v8_lvt xrefsc 12 0.5 4 nref vbpc refsc vdd
-mos pfet_01v8_lvt xclsc 8 0.5 2 clr vbpc clsc vdd
-mos pfet_01v8_lvt xprefc 9 0.5 16 pref vbpc prefc vdd
-column n
-mos nfet_01v8 xstk 1.2 12 1 st nref vss vss
-mos nfet_01v8 xsti 1 1 1 st2 st vss vss
-mos nfet_01v8 xstc 1 1 1 pref st2 vss vss
-mos nfet_01v8_lvt xnrefc 9 0.5 6 nref vbnc nrefc vss
-mos nfet_01v8_lvt xnpc 9 0.5 6 pref vbnc nptc vss
-mos nfet_01v8_lvt xinc 4.8 0.5 2 ctl vbnc ctlc vss
-mos nfet_01v8_lvt xsinkc 9 0.5 6 in_sense vbnc sinkc vss
-column n
 block booster xbst {in in_sense ref vbus out bst_out vbn vbn vbnc vbnc vbp vbpk vdd vdd vss vss}
+
+# input and node a
 column n
-skip 60
-mos nfet_01v8 xcmt 4 4 1 cmt vbnk vss vss
 mos nfet_01v8 xcld 4.5 0.5 1 clr clr cl1 vss
+mos nfet_01v8 xcmt 4 4 1 cmt vbnk vss vss
+mos nfet_01v8_lvt xsinkc 9 0.5 6 in_sense vbnc sinkc vss
 units xabx 1 {a {nfet_01v8 xcma 4 1 cmd a cmt vss} b {nfet_01v8 xcmr 4 1 cmx clr cmt vss}}
 mos nfet_01v8 xm1 6 0.3 1 a m1_gate in_sense vss
 column p
-skip 55
+mos pfet_01v8_lvt xclsc 8 0.5 2 clr vbpc clsc vdd
 units xabx 1 {a {pfet_01v8 xclp1 3 2 clpm cl1 vdd vdd} b {pfet_01v8 xclp2 3 2 cl1 cl1 clpm vdd}}
 units xabx 1 {a {pfet_01v8 xcmd 2 1 cmd cmd vdd vdd} b {pfet_01v8 xcmo 2 1 cmx cmd vdd vdd}}
 mos pfet_01v8 xacl 4 0.5 1 a cmx vdd vdd
 mos pfet_01v8_lvt xtopc 12 0.5 8 a vbpc topc vdd
 column n
-skip 50
-res 0p69 xrz 36 a az vss
 cap xcc 12 12 az vss
+res 0p69 xrz 36 a az vss
+
+# class ab driver, the output mirrors, the gap and its replica
 column n
-skip 36
 units aaba 4 {a {nfet_01v8 xfolns 48 4 vss vbnk sn vss} b {nfet_01v8 xrfns 16 4 vss vbnk rsn vss}}
-units aaba 4 {a {nfet_01v8 xfolps 96 4 vss vbnk gp vss} b {nfet_01v8 xrfps 32 4 vss vbnk rgp vss}}
-column n
-skip 33
 units aaba 2 {a {nfet_01v8_lvt xfoln 24 0.5 vdd a sn vss} b {nfet_01v8_lvt xrfn 8 0.5 vdd ra rsn vss}}
 units aaba 4 {a {nfet_01v8 xfolp 108 0.5 vdd a gp vss} b {nfet_01v8 xrfp 36 0.5 vdd ra rgp vss}}
+column n
+units aaba 4 {a {nfet_01v8 xfolps 96 4 vss vbnk gp vss} b {nfet_01v8 xrfps 32 4 vss vbnk rgp vss}}
+column p
+mos pfet_01v8_lvt xpfbc 10 0.5 2 in_force vpcf dpfb vdd
+mos pfet_01v8_lvt xpoutc 10 0.5 2 out casp_gate dpout vdd
+units xacbddbcax 2 {a {pfet_01v8 xpfb1 12 2 pfbm gp vdd vdd} b {pfet_01v8 xpfb2 12 2 pfbm gp dpfb vdd} c {pfet_01v8 xpout1 12 2 poutm gp vdd vdd} d {pfet_01v8 xpout2 12 2 poutm gp dpout vdd}}
+column n
+block aux_p xauxp {inp dpfb inn dpout out auxp_out vbn vbnk vbp vbp vbpc vbpc vdd vdd vss vss}
+column n
+chain 0p69 26 {gn g1 g2 g3 g4 g5 sn} vss
+chain 0p69 26 {rgn r1 r2 r3 r4 r5 r6 r7 r8 r9} vss
+chain 0p69 26 {r9 s1 s2 s3 s4 s5 s6 s7 s8 rsn} vss
+column n
+cap xcg1 35 35 gn sn
+cap xcg2 35 35 gn sn
+column n
+cap xcg3 35 35 gn sn
+cap xcg4 35 35 gn sn
+
+column n
+units xabbax 1 {a {nfet_01v8 xblfb 5.4 12 dnfb nref vss vss} b {nfet_01v8 xblout 5.4 12 dnout nref vss vss}}
+mos nfet_01v8_lvt xnfbc 10 0.5 2 in_force vncf dnfb vss
+mos nfet_01v8_lvt xnoutc 10 0.5 2 out casn_gate dnout vss
+units xacbddbcax 2 {a {nfet_01v8 xnfb1 4 2 nfbm gn vss vss} b {nfet_01v8 xnfb2 4 2 nfbm gn dnfb vss} c {nfet_01v8 xnout1 4 2 noutm gn vss vss} d {nfet_01v8 xnout2 4 2 noutm gn dnout vss}}
+column n
+block aux_n xauxn {inp dnfb inn dnout out auxn_out vbn vbn vbnc vbnc vbp vbpk vbpc vbpc vdd vdd vss vss}
+
+column p
+units aaba 1 {a {pfet_01v8 xcor 6 2 gn ctl vdd vdd} b {pfet_01v8 xrcor 2 2 rgn ctl vdd vdd}}
+units xabx 1 {a {pfet_01v8 xip1 6 2 ipm rgp vdd vdd} b {pfet_01v8 xip2 6 2 ctl rgp ipm vdd}}
+units xabx 1 {a {pfet_01v8 xrp1 6 2 rpm rgp vdd vdd} b {pfet_01v8 xrp2 6 2 ra rgp rpm vdd}}
+column n
+mos nfet_01v8_lvt xrnc 10 0.5 1 ra vncf rnd vss
+units xabx 1 {a {nfet_01v8 xrn1 2 2 rnm rgn vss vss} b {nfet_01v8 xrn2 2 2 rnd rgn rnm vss}}
+mos nfet_01v8_lvt xinc 4.8 0.5 2 ctl vbnc ctlc vss
+cap xrac 10 10 ra vss
+
+# bias: the local reference and the quiet copies
+column n
+units xabcdedcbax 4 {a {nfet_01v8 xnref 54 12 nrefc nref vss vss} b {nfet_01v8 xsink 54 12 sinkc nref vss vss} c {nfet_01v8 xnp 54 12 nptc nref vss vss} d {nfet_01v8 xclk 36 12 cl1 nref vss vss} e {nfet_01v8 xin 9.6 12 ctlc nref vss vss}}
+column p
+units xabcbax 8 {a {pfet_01v8 xpref 144 12 prefc pref vdd vdd} b {pfet_01v8 xtop 144 12 topc pref vdd vdd} c {pfet_01v8 xcls 24 12 clsc pref vdd vdd}}
+column p
+mos pfet_01v8_lvt xprefc 9 0.5 16 pref vbpc prefc vdd
+mos pfet_01v8 xrefs 12 4 4 refsc vbp vdd vdd
+mos pfet_01v8_lvt xrefsc 12 0.5 4 nref vbpc refsc vdd
+mos pfet_01v8 xsts 12 12 1 st pref vdd vdd
+mos pfet_01v8 xstu 1 4 1 st2 vbp vdd vdd
+column n
+mos nfet_01v8_lvt xnrefc 9 0.5 6 nref vbnc nrefc vss
+mos nfet_01v8_lvt xnpc 9 0.5 6 pref vbnc nptc vss
+mos nfet_01v8 xstk 1.2 12 1 st nref vss vss
+mos nfet_01v8 xsti 1 1 1 st2 st vss vss
+mos nfet_01v8 xstc 1 1 1 pref st2 vss vss
 column p
 mos pfet_01v8 xkns 8 4 1 vbnks vbp vdd vdd
 mos pfet_01v8_lvt xknsc 8 0.5 1 vbnk vbpc vbnks vdd
@@ -463,26 +517,6 @@ mos pfet_01v8 xkpd 8 4 1 vbpk vbpk vdd vdd
 mos pfet_01v8 xvpcf 8 4 1 vpcf vpcf vdd vdd
 mos pfet_01v8 xvncfs 8 4 1 vncfs vbp vdd vdd
 mos pfet_01v8_lvt xvncfsc 8 0.5 1 vncf vbpc vncfs vdd
-column p
-skip 33
-units xabx 1 {a {pfet_01v8 xrp1 6 2 rpm rgp vdd vdd} b {pfet_01v8 xrp2 6 2 ra rgp rpm vdd}}
-mos pfet_01v8_lvt xpfbc 10 0.5 2 in_force vpcf dpfb vdd
-mos pfet_01v8_lvt xpoutc 10 0.5 2 out casp_gate dpout vdd
-column p
-skip 48
-units xacbddbcax 2 {a {pfet_01v8 xpfb1 12 2 pfbm gp vdd vdd} b {pfet_01v8 xpfb2 12 2 pfbm gp dpfb vdd} c {pfet_01v8 xpout1 12 2 poutm gp vdd vdd} d {pfet_01v8 xpout2 12 2 poutm gp dpout vdd}}
-column n
-skip 18
-block aux_p xauxp {inp dpfb inn dpout out auxp_out vbn vbnk vbp vbp vbpc vbpc vdd vdd vss vss}
-column p
-skip 52
-units xabx 1 {a {pfet_01v8 xip1 6 2 ipm rgp vdd vdd} b {pfet_01v8 xip2 6 2 ctl rgp ipm vdd}}
-units aaba 1 {a {pfet_01v8 xcor 6 2 gn ctl vdd vdd} b {pfet_01v8 xrcor 2 2 rgn ctl vdd vdd}}
-column n
-skip 48
-chain 0p69 52 {gn rg1 rg2 sn} vss
-column n
-chain 0p69 52 {rgn rrg1 rrg2 rrg3 rrg4 rrg5 rrg6 rrg7 rrg8 rsn} vss
 column n
 mos nfet_01v8 xknd 4 4 1 vbnk vbnk vss vss
 mos nfet_01v8 xkps 2 4 1 vbpks vbn vss vss
@@ -491,25 +525,10 @@ mos nfet_01v8 xvpcfk 2 4 1 vpcfk vbn vss vss
 mos nfet_01v8_lvt xvpcfkc 2 0.5 1 vpcf vbnc vpcfk vss
 mos nfet_01v8 xvncf 1 4 1 vncf vncf vss vss
 column n
-mos nfet_01v8_lvt xrnc 10 0.5 1 ra vncf rnd vss
-units xabx 1 {a {nfet_01v8 xrn1 2 2 rnm rgn vss vss} b {nfet_01v8 xrn2 2 2 rnd rgn rnm vss}}
-mos nfet_01v8_lvt xnfbc 10 0.5 2 in_force vncf dnfb vss
-mos nfet_01v8_lvt xnoutc 10 0.5 2 out casn_gate dnout vss
-units xacbddbcax 2 {a {nfet_01v8 xnfb1 4 2 nfbm gn vss vss} b {nfet_01v8 xnfb2 4 2 nfbm gn dnfb vss} c {nfet_01v8 xnout1 4 2 noutm gn vss vss} d {nfet_01v8 xnout2 4 2 noutm gn dnout vss}}
-column n
-block aux_n xauxn {inp dnfb inn dnout out auxn_out vbn vbn vbnc vbnc vbp vbpk vbpc vbpc vdd vdd vss vss}
-column n
-cap xcg1 35 35 gn sn
-cap xcg2 35 35 gn sn
-column n
-cap xcg3 35 35 gn sn
-cap xcg4 35 35 gn sn
-column n
 cap xic 20 20 ctl vdd
-cap xrac 10 10 ra vss
 cap xknc 10 10 vbnk vss
 cap xkpc 10 10 vbpk vdd
-set first {a gp gn sn bst_out m1_gate dpfb dpout dnfb dnout in_force out in_sense casp_gate casn_gate auxp_out auxn_out az}
+set first {a az gp sn gn in_sense m1_gate bst_out dpfb dpout dnfb dnout in_force out casp_gate casn_gate auxp_out auxn_out}
 finish {in_sense in_force out bst_out m1_gate auxp_out casp_gate auxn_out casn_gate vbn vbnc vbp vbpc vbus vdd vss}
 
 # one write a session: a second write loses the grown resistor implant
