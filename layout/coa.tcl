@@ -43,6 +43,7 @@ proc begin {name} {
     set ::stubs {}
     set ::tracks [dict create]
     set ::incolumn 0
+    set ::heights {}
     set ::first {}
     set ::order {}
 }
@@ -56,6 +57,7 @@ proc column {{well n} {order {}}} {
     set ::colright $::nextx
     set ::well $well
     set ::incolumn 1
+    if {[info exists ::lifts]} {skip [lindex $::lifts [llength $::heights]]}
 }
 
 # a short column starts higher, so its wires to the band stay short
@@ -74,6 +76,7 @@ proc grow {right top} {
 proc close_column {} {
     if {!$::incolumn} return
     set ::incolumn 0
+    lappend ::heights [expr {$::coly - $::colstart}]
     if {$::well eq "p"} {
         rect nwell [expr {$::colx - 0.4}] [expr {$::colstart - 0.4}] [expr {$::colright + 0.2}] [expr {$::coly - 0.6}]
     }
@@ -116,11 +119,12 @@ proc place {type name args} {
     lmap v $fb {expr {$v * 0.005}}
 }
 
-# one transistor: fingers joined by a gate bar on top (metal 1),
-# drains and sources by metal-2 bars across the diffusion, body from the ring
+# one transistor: fingers joined by a gate bar on top (metal 1), drains and sources by metal-2
+# bars across the diffusion, body from the ring; a strip has metal only under its bar, which
+# keeps the swinging drains apart from the gate and the other strips
 
 proc mos {type name w l nf d g s b} {
-    lassign [place $type $name w $w l $l nf $nf viagb 100] fl fb fr ft
+    lassign [place $type $name w $w l $l nf $nf viagb 100 viasrc 0 viadrn 0] fl fb fr ft
     set xc [expr {$::colx - $fl}]
     set yc [expr {$::coly - $fb}]
     set rr [expr {$xc + $fr}]
@@ -136,6 +140,8 @@ proc mos {type name w l nf d g s b} {
     foreach net [list $d $s] y [list [expr {$yc + $w / 4.0}] [expr {$yc - $w / 4.0}]] k0 {0 1} {
         for {set k $k0} {$k <= $nf} {incr k 2} {
             pad via1 [expr {$xc + ($k - $nf / 2.0) * $dx}] $y 0.26 0.32
+            pad m1 [expr {$xc + ($k - $nf / 2.0) * $dx}] $y 0.37 0.5
+            pad mcon [expr {$xc + ($k - $nf / 2.0) * $dx}] $y 0.17 0.17
         }
         stub $net [expr {$xc + ($k0 - $nf / 2.0) * $dx}] $y m2
     }
@@ -428,107 +434,118 @@ finish {bus vbus vbn vbnc vdd vss} 1
 
 # coa, in the order that the current flows: input, node a, driver, mirrors, then the bias
 
+# drawn twice: the first pass sizes each column, so that the second lifts it to the top of the row
+
+proc coa {} {
+    column n
+    block bus_clamp xclamp {bus in_sense vbus vbus vbn vbn vbnc vbnc vdd vdd vss vss}
+    column n
+    block booster xbst {in in_sense ref vbus out bst_out vbn vbn vbnc vbnc vbp vbpk vdd vdd vss vss}
+
+    # input and node a
+    column n
+    mos nfet_01v8 xcld 4.5 0.5 1 clr clr cl1 vss
+    mos nfet_01v8 xcmt 4 4 1 cmt vbnk vss vss
+    mos nfet_01v8_lvt xsinkc 9 0.5 6 in_sense vbnc sinkc vss
+    units xabx 1 {a {nfet_01v8 xcma 4 1 cmd a cmt vss} b {nfet_01v8 xcmr 4 1 cmx clr cmt vss}}
+    mos nfet_01v8 xm1 6 0.3 1 a m1_gate in_sense vss
+    column p
+    mos pfet_01v8_lvt xclsc 8 0.5 2 clr vbpc clsc vdd
+    units xabx 1 {a {pfet_01v8 xclp1 3 2 clpm cl1 vdd vdd} b {pfet_01v8 xclp2 3 2 cl1 cl1 clpm vdd}}
+    units xabx 1 {a {pfet_01v8 xcmd 2 1 cmd cmd vdd vdd} b {pfet_01v8 xcmo 2 1 cmx cmd vdd vdd}}
+    mos pfet_01v8 xacl 4 0.5 1 a cmx vdd vdd
+    mos pfet_01v8_lvt xtopc 12 0.5 8 a vbpc topc vdd
+    column n
+    cap xcc 12 12 az vss
+    res 0p69 xrz 36 a az vss
+
+    # class ab driver, the output mirrors, the gap and its replica
+    column n
+    units aaba 2 {a {nfet_01v8_lvt xfoln 24 0.5 vdd a sn vss} b {nfet_01v8_lvt xrfn 8 0.5 vdd ra rsn vss}}
+    units aaba 4 {a {nfet_01v8 xfolp 108 0.5 vdd a gp vss} b {nfet_01v8 xrfp 36 0.5 vdd ra rgp vss}}
+    column n
+    units aaba 4 {a {nfet_01v8 xfolns 48 4 vss vbnk sn vss} b {nfet_01v8 xrfns 16 4 vss vbnk rsn vss}}
+    units aaba 4 {a {nfet_01v8 xfolps 96 4 vss vbnk gp vss} b {nfet_01v8 xrfps 32 4 vss vbnk rgp vss}}
+    column p
+    mos pfet_01v8_lvt xpfbc 10 0.5 2 in_force vpcf dpfb vdd
+    mos pfet_01v8_lvt xpoutc 10 0.5 2 out casp_gate dpout vdd
+    units xacbddbcax 2 {a {pfet_01v8 xpfb1 12 2 pfbm gp vdd vdd} b {pfet_01v8 xpfb2 12 2 pfbm gp dpfb vdd} c {pfet_01v8 xpout1 12 2 poutm gp vdd vdd} d {pfet_01v8 xpout2 12 2 poutm gp dpout vdd}}
+    column n
+    block aux_p xauxp {inp dpfb inn dpout out auxp_out vbn vbnk vbp vbp vbpc vbpc vdd vdd vss vss}
+    column n
+    chain 0p69 26 {gn g1 g2 g3 g4 g5 sn} vss
+    chain 0p69 26 {rgn r1 r2 r3 r4 r5 r6 r7 r8 r9} vss
+    chain 0p69 26 {r9 s1 s2 s3 s4 s5 s6 s7 s8 rsn} vss
+    column n
+    cap xcg1 35 35 gn sn
+    cap xcg2 35 35 gn sn
+    column n
+    cap xcg3 35 35 gn sn
+    cap xcg4 35 35 gn sn
+
+    column n
+    units xabbax 1 {a {nfet_01v8 xblfb 5.4 12 dnfb nref vss vss} b {nfet_01v8 xblout 5.4 12 dnout nref vss vss}}
+    mos nfet_01v8_lvt xnfbc 10 0.5 2 in_force vncf dnfb vss
+    mos nfet_01v8_lvt xnoutc 10 0.5 2 out casn_gate dnout vss
+    units xacbddbcax 2 {a {nfet_01v8 xnfb1 4 2 nfbm gn vss vss} b {nfet_01v8 xnfb2 4 2 nfbm gn dnfb vss} c {nfet_01v8 xnout1 4 2 noutm gn vss vss} d {nfet_01v8 xnout2 4 2 noutm gn dnout vss}}
+    column n
+    block aux_n xauxn {inp dnfb inn dnout out auxn_out vbn vbn vbnc vbnc vbp vbpk vbpc vbpc vdd vdd vss vss}
+
+    column p
+    units aaba 1 {a {pfet_01v8 xcor 6 2 gn ctl vdd vdd} b {pfet_01v8 xrcor 2 2 rgn ctl vdd vdd}}
+    units xabx 1 {a {pfet_01v8 xip1 6 2 ipm rgp vdd vdd} b {pfet_01v8 xip2 6 2 ctl rgp ipm vdd}}
+    units xabx 1 {a {pfet_01v8 xrp1 6 2 rpm rgp vdd vdd} b {pfet_01v8 xrp2 6 2 ra rgp rpm vdd}}
+    column n
+    mos nfet_01v8_lvt xrnc 10 0.5 1 ra vncf rnd vss
+    units xabx 1 {a {nfet_01v8 xrn1 2 2 rnm rgn vss vss} b {nfet_01v8 xrn2 2 2 rnd rgn rnm vss}}
+    mos nfet_01v8_lvt xinc 4.8 0.5 2 ctl vbnc ctlc vss
+    cap xrac 10 10 ra vss
+
+    # bias: the local reference and the quiet copies
+    column n
+    units xabcdedcbax 4 {a {nfet_01v8 xnref 54 12 nrefc nref vss vss} b {nfet_01v8 xsink 54 12 sinkc nref vss vss} c {nfet_01v8 xnp 54 12 nptc nref vss vss} d {nfet_01v8 xclk 36 12 cl1 nref vss vss} e {nfet_01v8 xin 9.6 12 ctlc nref vss vss}}
+    column p
+    units xabcbax 8 {a {pfet_01v8 xpref 144 12 prefc pref vdd vdd} b {pfet_01v8 xtop 144 12 topc pref vdd vdd} c {pfet_01v8 xcls 24 12 clsc pref vdd vdd}}
+    column p
+    mos pfet_01v8_lvt xprefc 9 0.5 16 pref vbpc prefc vdd
+    mos pfet_01v8 xrefs 12 4 4 refsc vbp vdd vdd
+    mos pfet_01v8_lvt xrefsc 12 0.5 4 nref vbpc refsc vdd
+    mos pfet_01v8 xsts 12 12 1 st pref vdd vdd
+    mos pfet_01v8 xstu 1 4 1 st2 vbp vdd vdd
+    column n
+    mos nfet_01v8_lvt xnrefc 9 0.5 6 nref vbnc nrefc vss
+    mos nfet_01v8_lvt xnpc 9 0.5 6 pref vbnc nptc vss
+    mos nfet_01v8 xstk 1.2 12 1 st nref vss vss
+    mos nfet_01v8 xsti 1 1 1 st2 st vss vss
+    mos nfet_01v8 xstc 1 1 1 pref st2 vss vss
+    column p
+    mos pfet_01v8 xkns 8 4 1 vbnks vbp vdd vdd
+    mos pfet_01v8_lvt xknsc 8 0.5 1 vbnk vbpc vbnks vdd
+    mos pfet_01v8 xkpd 8 4 1 vbpk vbpk vdd vdd
+    mos pfet_01v8 xvpcf 8 4 1 vpcf vpcf vdd vdd
+    mos pfet_01v8 xvncfs 8 4 1 vncfs vbp vdd vdd
+    mos pfet_01v8_lvt xvncfsc 8 0.5 1 vncf vbpc vncfs vdd
+    column n
+    mos nfet_01v8 xknd 4 4 1 vbnk vbnk vss vss
+    mos nfet_01v8 xkps 2 4 1 vbpks vbn vss vss
+    mos nfet_01v8_lvt xkpsc 2 0.5 1 vbpk vbnc vbpks vss
+    mos nfet_01v8 xvpcfk 2 4 1 vpcfk vbn vss vss
+    mos nfet_01v8_lvt xvpcfkc 2 0.5 1 vpcf vbnc vpcfk vss
+    mos nfet_01v8 xvncf 1 4 1 vncf vncf vss vss
+    column n
+    cap xic 20 20 ctl vdd
+    cap xknc 10 10 vbnk vss
+    cap xkpc 10 10 vbpk vdd
+    set ::first {a az gp sn gn in_sense m1_gate bst_out dpfb dpout dnfb dnout in_force out casp_gate casn_gate auxp_out auxn_out}
+}
+
+begin coa_sizes
+coa
+close_column
+set tallest [tcl::mathfunc::max {*}$heights]
+set lifts [lmap h $heights {expr {$tallest - $h}}]
 begin coa
-column n
-block bus_clamp xclamp {bus in_sense vbus vbus vbn vbn vbnc vbnc vdd vdd vss vss}
-column n
-block booster xbst {in in_sense ref vbus out bst_out vbn vbn vbnc vbnc vbp vbpk vdd vdd vss vss}
-
-# input and node a
-column n
-mos nfet_01v8 xcld 4.5 0.5 1 clr clr cl1 vss
-mos nfet_01v8 xcmt 4 4 1 cmt vbnk vss vss
-mos nfet_01v8_lvt xsinkc 9 0.5 6 in_sense vbnc sinkc vss
-units xabx 1 {a {nfet_01v8 xcma 4 1 cmd a cmt vss} b {nfet_01v8 xcmr 4 1 cmx clr cmt vss}}
-mos nfet_01v8 xm1 6 0.3 1 a m1_gate in_sense vss
-column p
-mos pfet_01v8_lvt xclsc 8 0.5 2 clr vbpc clsc vdd
-units xabx 1 {a {pfet_01v8 xclp1 3 2 clpm cl1 vdd vdd} b {pfet_01v8 xclp2 3 2 cl1 cl1 clpm vdd}}
-units xabx 1 {a {pfet_01v8 xcmd 2 1 cmd cmd vdd vdd} b {pfet_01v8 xcmo 2 1 cmx cmd vdd vdd}}
-mos pfet_01v8 xacl 4 0.5 1 a cmx vdd vdd
-mos pfet_01v8_lvt xtopc 12 0.5 8 a vbpc topc vdd
-column n
-cap xcc 12 12 az vss
-res 0p69 xrz 36 a az vss
-
-# class ab driver, the output mirrors, the gap and its replica
-column n
-units aaba 4 {a {nfet_01v8 xfolns 48 4 vss vbnk sn vss} b {nfet_01v8 xrfns 16 4 vss vbnk rsn vss}}
-units aaba 2 {a {nfet_01v8_lvt xfoln 24 0.5 vdd a sn vss} b {nfet_01v8_lvt xrfn 8 0.5 vdd ra rsn vss}}
-units aaba 4 {a {nfet_01v8 xfolp 108 0.5 vdd a gp vss} b {nfet_01v8 xrfp 36 0.5 vdd ra rgp vss}}
-column n
-units aaba 4 {a {nfet_01v8 xfolps 96 4 vss vbnk gp vss} b {nfet_01v8 xrfps 32 4 vss vbnk rgp vss}}
-column p
-mos pfet_01v8_lvt xpfbc 10 0.5 2 in_force vpcf dpfb vdd
-mos pfet_01v8_lvt xpoutc 10 0.5 2 out casp_gate dpout vdd
-units xacbddbcax 2 {a {pfet_01v8 xpfb1 12 2 pfbm gp vdd vdd} b {pfet_01v8 xpfb2 12 2 pfbm gp dpfb vdd} c {pfet_01v8 xpout1 12 2 poutm gp vdd vdd} d {pfet_01v8 xpout2 12 2 poutm gp dpout vdd}}
-column n
-block aux_p xauxp {inp dpfb inn dpout out auxp_out vbn vbnk vbp vbp vbpc vbpc vdd vdd vss vss}
-column n
-chain 0p69 26 {gn g1 g2 g3 g4 g5 sn} vss
-chain 0p69 26 {rgn r1 r2 r3 r4 r5 r6 r7 r8 r9} vss
-chain 0p69 26 {r9 s1 s2 s3 s4 s5 s6 s7 s8 rsn} vss
-column n
-cap xcg1 35 35 gn sn
-cap xcg2 35 35 gn sn
-column n
-cap xcg3 35 35 gn sn
-cap xcg4 35 35 gn sn
-
-column n
-units xabbax 1 {a {nfet_01v8 xblfb 5.4 12 dnfb nref vss vss} b {nfet_01v8 xblout 5.4 12 dnout nref vss vss}}
-mos nfet_01v8_lvt xnfbc 10 0.5 2 in_force vncf dnfb vss
-mos nfet_01v8_lvt xnoutc 10 0.5 2 out casn_gate dnout vss
-units xacbddbcax 2 {a {nfet_01v8 xnfb1 4 2 nfbm gn vss vss} b {nfet_01v8 xnfb2 4 2 nfbm gn dnfb vss} c {nfet_01v8 xnout1 4 2 noutm gn vss vss} d {nfet_01v8 xnout2 4 2 noutm gn dnout vss}}
-column n
-block aux_n xauxn {inp dnfb inn dnout out auxn_out vbn vbn vbnc vbnc vbp vbpk vbpc vbpc vdd vdd vss vss}
-
-column p
-units aaba 1 {a {pfet_01v8 xcor 6 2 gn ctl vdd vdd} b {pfet_01v8 xrcor 2 2 rgn ctl vdd vdd}}
-units xabx 1 {a {pfet_01v8 xip1 6 2 ipm rgp vdd vdd} b {pfet_01v8 xip2 6 2 ctl rgp ipm vdd}}
-units xabx 1 {a {pfet_01v8 xrp1 6 2 rpm rgp vdd vdd} b {pfet_01v8 xrp2 6 2 ra rgp rpm vdd}}
-column n
-mos nfet_01v8_lvt xrnc 10 0.5 1 ra vncf rnd vss
-units xabx 1 {a {nfet_01v8 xrn1 2 2 rnm rgn vss vss} b {nfet_01v8 xrn2 2 2 rnd rgn rnm vss}}
-mos nfet_01v8_lvt xinc 4.8 0.5 2 ctl vbnc ctlc vss
-cap xrac 10 10 ra vss
-
-# bias: the local reference and the quiet copies
-column n
-units xabcdedcbax 4 {a {nfet_01v8 xnref 54 12 nrefc nref vss vss} b {nfet_01v8 xsink 54 12 sinkc nref vss vss} c {nfet_01v8 xnp 54 12 nptc nref vss vss} d {nfet_01v8 xclk 36 12 cl1 nref vss vss} e {nfet_01v8 xin 9.6 12 ctlc nref vss vss}}
-column p
-units xabcbax 8 {a {pfet_01v8 xpref 144 12 prefc pref vdd vdd} b {pfet_01v8 xtop 144 12 topc pref vdd vdd} c {pfet_01v8 xcls 24 12 clsc pref vdd vdd}}
-column p
-mos pfet_01v8_lvt xprefc 9 0.5 16 pref vbpc prefc vdd
-mos pfet_01v8 xrefs 12 4 4 refsc vbp vdd vdd
-mos pfet_01v8_lvt xrefsc 12 0.5 4 nref vbpc refsc vdd
-mos pfet_01v8 xsts 12 12 1 st pref vdd vdd
-mos pfet_01v8 xstu 1 4 1 st2 vbp vdd vdd
-column n
-mos nfet_01v8_lvt xnrefc 9 0.5 6 nref vbnc nrefc vss
-mos nfet_01v8_lvt xnpc 9 0.5 6 pref vbnc nptc vss
-mos nfet_01v8 xstk 1.2 12 1 st nref vss vss
-mos nfet_01v8 xsti 1 1 1 st2 st vss vss
-mos nfet_01v8 xstc 1 1 1 pref st2 vss vss
-column p
-mos pfet_01v8 xkns 8 4 1 vbnks vbp vdd vdd
-mos pfet_01v8_lvt xknsc 8 0.5 1 vbnk vbpc vbnks vdd
-mos pfet_01v8 xkpd 8 4 1 vbpk vbpk vdd vdd
-mos pfet_01v8 xvpcf 8 4 1 vpcf vpcf vdd vdd
-mos pfet_01v8 xvncfs 8 4 1 vncfs vbp vdd vdd
-mos pfet_01v8_lvt xvncfsc 8 0.5 1 vncf vbpc vncfs vdd
-column n
-mos nfet_01v8 xknd 4 4 1 vbnk vbnk vss vss
-mos nfet_01v8 xkps 2 4 1 vbpks vbn vss vss
-mos nfet_01v8_lvt xkpsc 2 0.5 1 vbpk vbnc vbpks vss
-mos nfet_01v8 xvpcfk 2 4 1 vpcfk vbn vss vss
-mos nfet_01v8_lvt xvpcfkc 2 0.5 1 vpcf vbnc vpcfk vss
-mos nfet_01v8 xvncf 1 4 1 vncf vncf vss vss
-column n
-cap xic 20 20 ctl vdd
-cap xknc 10 10 vbnk vss
-cap xkpc 10 10 vbpk vdd
-set first {a az gp sn gn in_sense m1_gate bst_out dpfb dpout dnfb dnout in_force out casp_gate casn_gate auxp_out auxn_out}
+coa
 finish {in_sense in_force out bst_out m1_gate auxp_out casp_gate auxn_out casn_gate vbn vbnc vbp vbpc vbus vdd vss}
 
 # one write a session: a second write loses the grown resistor implant

@@ -197,6 +197,9 @@ def main(argv=None):
         return 2
     shown = [r for r in rows if args.all or r[0] == "total" or r[2] >= 0.1]
     table(shown, sys.stdout)
+    for pair in sorted({tuple(sorted((top, bottom))) for top, bottom, _, _ in mims}):
+        if pair in caps:
+            sys.stdout.write(f"left out, across a capacitor: {pair[0]}/{pair[1]} {caps[pair] / FEMTO:.2f} fF\n")
     return 1 if any(value >= budget for _, _, value, budget in rows) else 0
 
 
