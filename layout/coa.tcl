@@ -124,7 +124,13 @@ proc place {type name args} {
 # keeps the swinging drains apart from the gate and the other strips
 
 proc mos {type name w l nf d g s b} {
-    lassign [place $type $name w $w l $l nf $nf viagb 100 viasrc 0 viadrn 0] fl fb fr ft
+    if {$w < 7 && $nf > 1} {
+        set total [expr {$w * $nf}]
+        set nf [expr {max(1, int($total / 7))}]
+        set w [q [expr {$total / $nf}]]
+    }
+    set cover [expr {min(100, int(ceil(120.0 / $w)))}]
+    lassign [place $type $name w $w l $l nf $nf viagb 100 viasrc 0 viadrn 0 diffcov $cover] fl fb fr ft
     set xc [expr {$::colx - $fl}]
     set yc [expr {$::coly - $fb}]
     set rr [expr {$xc + $fr}]
@@ -137,7 +143,8 @@ proc mos {type name w l nf d g s b} {
     rect m1 [expr {$x0 - 0.2}] [expr {$yb - 0.115}] [expr {2 * $xc - $x0 + 0.2}] [expr {$yb + 0.115}]
     pad via1 [expr {$rr + 0.6}] $yg 0.26 0.32
     stub $g [expr {$rr + 0.6}] $yg m2
-    foreach net [list $d $s] y [list [expr {$yc + $w / 4.0}] [expr {$yc - $w / 4.0}]] k0 {0 1} {
+    set bar [expr {min($w / 4.0, 0.3)}]
+    foreach net [list $d $s] y [list [expr {$yc + $bar}] [expr {$yc - $bar}]] k0 {0 1} {
         for {set k $k0} {$k <= $nf} {incr k 2} {
             pad via1 [expr {$xc + ($k - $nf / 2.0) * $dx}] $y 0.26 0.32
             pad m1 [expr {$xc + ($k - $nf / 2.0) * $dx}] $y 0.37 0.5
@@ -205,7 +212,7 @@ proc cap {name w l top bot} {
         for {set k 1} {$k <= $n} {incr k} {cap ${name}_$k $side $side $top $bot}
         return
     }
-    lassign [place cap_mim_m3_1 $name w $w l $l] fl fb fr ft
+    lassign [place cap_mim_m3_1 $name w $w l $l ccov 10] fl fb fr ft
     set xc [expr {$::colx - $fl}]
     set yc [expr {$::coly - $fb}]
     set mr [expr {$xc + $fr - 0.2}]
@@ -469,7 +476,7 @@ proc coa {} {
     column p
     mos pfet_01v8_lvt xpfbc 10 0.5 2 in_force vpcf dpfb vdd
     mos pfet_01v8_lvt xpoutc 10 0.5 2 out casp_gate dpout vdd
-    units xacbddbcax 2 {a {pfet_01v8 xpfb1 12 2 pfbm gp vdd vdd} b {pfet_01v8 xpfb2 12 2 pfbm gp dpfb vdd} c {pfet_01v8 xpout1 12 2 poutm gp vdd vdd} d {pfet_01v8 xpout2 12 2 poutm gp dpout vdd}}
+    units xacdbx 1 {a {pfet_01v8 xpfb1 12 2 pfbm gp vdd vdd} b {pfet_01v8 xpfb2 12 2 pfbm gp dpfb vdd} c {pfet_01v8 xpout1 12 2 poutm gp vdd vdd} d {pfet_01v8 xpout2 12 2 poutm gp dpout vdd}}
     column n
     block aux_p xauxp {inp dpfb inn dpout out auxp_out vbn vbnk vbp vbp vbpc vbpc vdd vdd vss vss}
     column n
@@ -484,10 +491,10 @@ proc coa {} {
     cap xcg4 35 35 gn sn
 
     column n
-    units xabbax 1 {a {nfet_01v8 xblfb 5.4 12 dnfb nref vss vss} b {nfet_01v8 xblout 5.4 12 dnout nref vss vss}}
+    units xabx 1 {a {nfet_01v8 xblfb 5.4 12 dnfb nref vss vss} b {nfet_01v8 xblout 5.4 12 dnout nref vss vss}}
     mos nfet_01v8_lvt xnfbc 10 0.5 2 in_force vncf dnfb vss
     mos nfet_01v8_lvt xnoutc 10 0.5 2 out casn_gate dnout vss
-    units xacbddbcax 2 {a {nfet_01v8 xnfb1 4 2 nfbm gn vss vss} b {nfet_01v8 xnfb2 4 2 nfbm gn dnfb vss} c {nfet_01v8 xnout1 4 2 noutm gn vss vss} d {nfet_01v8 xnout2 4 2 noutm gn dnout vss}}
+    units xacdbx 1 {a {nfet_01v8 xnfb1 4 2 nfbm gn vss vss} b {nfet_01v8 xnfb2 4 2 nfbm gn dnfb vss} c {nfet_01v8 xnout1 4 2 noutm gn vss vss} d {nfet_01v8 xnout2 4 2 noutm gn dnout vss}}
     column n
     block aux_n xauxn {inp dnfb inn dnout out auxn_out vbn vbn vbnc vbnc vbp vbpk vbpc vbpc vdd vdd vss vss}
 
@@ -498,7 +505,7 @@ proc coa {} {
     column n
     mos nfet_01v8_lvt xrnc 10 0.5 1 ra vncf rnd vss
     units xabx 1 {a {nfet_01v8 xrn1 2 2 rnm rgn vss vss} b {nfet_01v8 xrn2 2 2 rnd rgn rnm vss}}
-    mos nfet_01v8_lvt xinc 4.8 0.5 2 ctl vbnc ctlc vss
+    mos nfet_01v8_lvt xinc 9.6 0.5 1 ctl vbnc ctlc vss
     cap xrac 10 10 ra vss
 
     # bias: the local reference and the quiet copies
