@@ -394,7 +394,7 @@ units xabbax 1 {a {nfet_03v3_nvt xsa 4 0.9 sd rbus stail vss} b {nfet_03v3_nvt x
 units xabx 1 {a {nfet_03v3_nvt xrin 5 0.5 rout rbus rtail vss} b {nfet_03v3_nvt xrref 5 0.5 rside ref rtail vss}}
 column n {out vss tail ref side in}
 skip 40
-units xabbax 2 {a {nfet_03v3_nvt xin 20 0.5 tail in out vss} b {nfet_03v3_nvt xref 20 0.5 tail ref side vss}}
+units xabbaabbax 1 {a {nfet_03v3_nvt xin 20 0.5 tail in out vss} b {nfet_03v3_nvt xref 20 0.5 tail ref side vss}}
 column p
 skip 45
 units xabx 1 {a {pfet_01v8 xsd 4 2 sd sd vdd vdd} b {pfet_01v8 xsm 4 2 level sd vdd vdd}}
