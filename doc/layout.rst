@@ -4,7 +4,8 @@ Layout of the amplifier core
 The amplifier core (``coa``) is drawn by one Magic script, ``layout/coa.tcl``, from the kit's device
 generators. Every device of the schematic is drawn with its own kind and size. The booster, the two
 auxiliary amplifiers and the bus clamp are cells of their own, drawn by the same script and placed
-inside coa. Every wire is a straight rectangle that the script paints, and no router is used.
+inside coa. Every wire is a straight rectangle that the script paints for its own group of devices,
+and no router is used.
 
 .. image:: layout.png
 
@@ -13,33 +14,61 @@ The picture is rendered by ``make layout`` from the GDS that it writes (KLayout,
 Floorplan
 ---------
 
-Each cell is a row of device columns under a band of horizontal metal-4 lines.
+The core is one row of device columns under a band of horizontal metal-4 lines. The columns are
+placed in the order that the current flows, so that the signal nets run between neighbours.
+
+============================ =================================================================
+Group (left to right)        Devices
+============================ =================================================================
+bus clamp                    the bus_clamp cell, on in_sense
+booster                      the booster cell, beside M1
+input and node A             bus sink cascode, node A clamp comparator, M1 (nfet column); its
+                             level and pfet, node A source cascode (pfet column); compensation
+                             (xcc under xrz, node A at the top)
+class AB driver              followers and their replicas; follower sinks and theirs
+pfet output mirror           feedback and output stacks under their cascodes, then aux_p
+gap                          gap resistor and its replica chain, the four gap capacitors
+nfet output mirror           bleed pair, cascodes, feedback and output stacks, then aux_n
+gap servo                    gap current pfets, integrator and replica mirror pfets; replica
+                             nfets, the integrator's sink cascode and the replica capacitor
+bias                         local nfet and pfet reference units, their cascodes and start-up,
+                             the quiet bias copies and their capacitors
+============================ =================================================================
 
 - A column is a stack of generated devices, each in its own guard ring. The nfet and pfet columns
   are separate, and each pfet column lies in one n-well. The native devices of the booster and the
   bus clamp have columns of their own, so that the thick-oxide marker holds nothing else.
 - Each transistor brings its terminals out to the right on metal 2. The drains and the sources are
-  joined by two bars across the fingers, the gate by a metal-1 bar on the top row of gate contacts,
-  and the body comes from the bottom side of the guard ring.
+  joined by two bars across the fingers near the middle of the diffusion, the gate by a metal-1 bar
+  on the gate contacts, and the body comes from the bottom side of the guard ring. A source or drain
+  strip is contacted over about 1.2 um only, under its bar, so no metal runs along the fingers
+  beside the gates.
+- A finger is as wide as the schematic's device where the device is narrower than 7 um, and at
+  least 7 um wide where the device is wider, so that every drawn finger takes the same model bin as
+  the device that it draws. The units of the auxiliary amplifiers' pairs, loads and level shifts,
+  and of the bus clamp's servo pair and load, are half as wide as their schematic devices, since
+  each pair is interdigitated.
 - A channel to the right of each column holds one vertical metal-3 track for each net of the
-  column, and each bar ends on the track of its net.
+  column, and each bar ends on the track of its net. Signal nets take the tracks nearest the
+  column, then the rails, then the bias nets, so that the rails stand between the two.
 - A net that leaves its column has one metal-4 line in the band, with a via on each of its tracks.
-  Lines that do not overlap share a row of the band.
+  The signal nets take the lowest rows of the band, then the rails, then the bias lines. Lines of
+  one kind that do not overlap share a row.
+- coa is drawn twice in one session. The first pass sizes every column, and the second lifts each
+  column to the top of the row, so that its tracks to the band stay short. Within a column the
+  devices on the signal path are drawn last, nearest the band.
 - A port on a single track is labelled on that track. A block carries each port track up to its top
   edge, where coa joins it as one of its own tracks.
-- A short column starts higher, so that its tracks to the band stay short.
 
 Series poly resistors are drawn side by side as one chain joined by metal-1 bridges at alternate
-ends. The margin resistor of the bus clamp (107 um) is drawn as two series segments of 53.5 um, which
-LVS merges back into one. The generator draws a MIM capacitor of at most 30 um a side, so each
-35 by 35 um capacitor of the gap bypass is drawn as two parallel squares of 24.75 um with the same
-area within 0.01%.
-
-From left to right, coa holds the bus clamp, the mirror units of the local reference (nref and
-pref), their cascodes, the booster beside M1 and the node A clamp, the compensation network, the
-followers and their sinks, the pfet bias copies and output mirror, aux_p, the integrator and gap
-current pfets, the gap resistor and its replica, the nfet bias copies and output mirror, aux_n, and
-the capacitors.
+ends. The gap resistor (three segments of 52 um) and its replica (nine of 52 um) are drawn as
+segments of 26 um, and LVS merges each chain back into the schematic's total. The margin resistor
+of the bus clamp (107 um) is drawn as two series segments of 53.5 um. The generator draws a MIM
+capacitor of at most 30 um a side, so each 35 by 35 um capacitor of the gap bypass is drawn as two
+parallel squares of 24.75 um with the same area within 0.01%. No MIM capacitor lies over a device.
+Each capacitor's top plate is contacted by a metal-4 strip over a tenth of its width, because
+Magic counts metal 4 over the bottom plate as wiring (84 aF/um2, about 5% of the capacitor's value
+when the strip covers the whole plate, which is 17 fF beside the compensation capacitor).
 
 Matching
 --------
@@ -50,67 +79,135 @@ unit of the same size with every terminal on its rail, which LVS drops.
 ===================== =========================== ==============================================
 Group                 Order, bottom to top        Devices
 ===================== =========================== ==============================================
-pfet output mirror    D A C B D' D' B C A D       A, B feedback stack (xpfb1, xpfb2), C, D'
-                                                  output stack (xpout1, xpout2), one centroid
-nfet output mirror    D A C B D' D' B C A D       the same for xnfb1, xnfb2, xnout1, xnout2
+pfet output mirror    D A C D' B D                A, B feedback stack (xpfb1, xpfb2), C, D'
+                                                  output stack (xpout1, xpout2), one centroid,
+                                                  each device one full-width finger
+nfet output mirror    D A C D' B D                the same for xnfb1, xnfb2, xnout1, xnout2
+bleed pair            D A B D                     xblfb, xblout, each one full-width finger
 local nfet reference  D A B C K I K C B A D       xnref, xsink, xnp, xclk, and xin at the centre
 local pfet reference  D A B C B A D               xpref, xtop, and xcls at the centre
-booster input pair    D A B B A D                 xin, xref, fingers of the replica's width
+booster input pair    D A B B A A B B A D         xin, xref, units of the replica's width
 booster tails         A A R A A                   replica unit at the centre
 followers, sinks      A A R A                     replica unit beside the three main units
 other pairs           D A B B A D or D A B D      integrator, auxiliary amplifiers, clamps
 ===================== =========================== ==============================================
 
-Units of one device are in parallel, and LVS merges them into the schematic's device.
+Units of one device are in parallel, and LVS merges them into the schematic's device. The sizes of
+each group are on its one line of the script, so a resize is a change of that line.
 
 Building
 --------
 
 ``make layout`` runs the script in batch, writes ``build/layout/coa.gds`` and renders
-``doc/layout.png``. The script writes only coa's GDS, once a session (see Design failures). The
-configuration ``signoff/coa.toml`` takes that GDS as coa's layout, and ``signoff run
-signoff/coa.toml`` runs DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction, the
-loop row on the extracted core and the planted layout fault.
+``doc/layout.png``. The script writes only coa's GDS, once a session, because a second write loses
+the grown resistor implant. The configuration ``signoff/coa.toml`` takes that GDS as coa's layout,
+and ``signoff run signoff/coa.toml`` runs DRC (the kit's KLayout deck and Magic's full rules), LVS,
+extraction, the loop row on the extracted core and the planted layout fault.
+``python3 scripts/wiring.py build/extracted/coa.spice`` tables the extracted wiring against the
+budgets below, after ``signoff extract signoff/coa.toml``.
 
 Results
 -------
 
-The results are from ``signoff run signoff/coa.toml`` on the circuit with the 15 uA local reference
-and M1 at W 6 (Current amplifier core).
+Every figure in this section is from the extracted core of commit 499ccc1 (the script since then
+differs in comments only).
 
 =============== =====================================================================================
-Check           Result
+Check           Result (``signoff run signoff/coa.toml``)
 =============== =====================================================================================
 DRC             no errors, KLayout deck and Magic full rules
 LVS             match
-Extraction      6437 fF of wiring capacitance (coa.wiring_fF)
-loop_pm         67.0 degrees at ff_cold, the worst corner, extracted (at least 55)
+Extraction      5584 fF of wiring capacitance in all (coa.wiring_fF)
+loop_pm         62.0 degrees at ff_cold, the worst corner (at least 55)
 Layout fault    caught by LVS
-Area            152130 um2 (coa.area_um2)
+Area            155998 um2 (coa.area_um2), against a target of 40000 um2
 =============== =====================================================================================
 
-The loop's phase margin at each corner, worst and best over 0 to 20 uA, is from ``signoff sim
-signoff/coa.toml loop --corner CORNER``, on the extracted core and with ``--schematic``.
+The area misses its target by a factor of 3.9. The row is as tall as its tallest column (the
+booster's input pair and the local nfet reference), every column has a channel of one track a net,
+and the band runs over the whole width, so the drawing covers about five times the devices' own
+area. Meeting the target needs the devices of a group abutted in two dimensions with their nets
+drawn by hand, and the MIM capacitors over the devices whose rails are their bottom plates.
 
-======== ============ ============ ============== ==============
-Corner   pm_deg       pm_deg       ugf_mhz        ugf_mhz
-         extracted    schematic    extracted      schematic
-======== ============ ============ ============== ==============
-tt       71.1 to 75.6 70.1 to 74.8 20.0 to 22.2   25.2 to 27.4
-ss_hot   74.1 to 77.4 72.3 to 76.0 16.6 to 17.8   21.1 to 23.0
-ss_cold  75.0 to 79.6 71.8 to 79.1 20.2 to 22.3   25.6 to 31.1
-ff_cold  67.0 to 72.2 66.4 to 71.3 22.3 to 24.4   27.0 to 29.4
-======== ============ ============ ============== ==============
+Wiring
+~~~~~~
 
-The margin at ff_cold is most sensitive to the booster output (bst_out with m1_gate), which loses
-about 0.14 degrees for each femtofarad (80 fF added on the schematic), and to the feedback mirror
-drains dnfb and dpfb (about 0.05 degrees a femtofarad). Capacitance on node A lowers the crossing
-and so raises the margin. The layout therefore keeps the booster output short and apart from the
-booster's input and its other output, and puts the devices on these nodes next to the band. The
-tracks are 0.34 um wide on metal 3 and the lines 0.3 um on metal 4, both 1.2 um apart. Each multi-
-finger device on those nodes, and on gp and sn, has the node on its inner diffusion strips, which
-halves its junction area. bst_out carries 26.9 fF of wiring.
+Total wiring capacitance of each budgeted net, from ``scripts/wiring.py``. Capacitance between the
+two plates of a MIM capacitor is part of that capacitor and is left out (az to vss 6.4 fF beside
+the compensation capacitor, gn to sn 105 fF beside the 9.8 pF gap bypass). The budget of sn is its
+plates' own capacitance to the substrate, from their size, plus 40 fF.
 
-Each block was also checked on its own, as a cell of the same GDS, with ``signoff run --only
-drc,lvs`` on a configuration under ``build/``: booster (16075 um2), aux_p (5798 um2), aux_n
-(5889 um2) and bus clamp (7882 um2), each DRC clean and LVS matched.
+=========== ========== ========== =========
+Net         fF         Budget     Verdict
+=========== ========== ========== =========
+a and az    46.5       30         missed
+gp          53.6       40         missed
+gn          64.3       40         missed
+in_sense    61.0       40         missed
+sn          157.1      134.8      missed
+=========== ========== ========== =========
+
+Coupling from each swinging net to each slow bias node, where it reaches 0.1 fF. Every other pair
+of the two lists in ``scripts/wiring.py`` is below 0.1 fF.
+
+================ ======= ====== =========
+Pair             fF      Budget Verdict
+================ ======= ====== =========
+gp / vbnk        4.12    2      missed
+sn / vbnk        2.84    2      missed
+xauxp_sn / vbnk  1.31    2      within
+dnfb / nref      1.29    2      within
+xauxp_sp / vbnk  1.20    2      within
+gn / ctl         1.10    2      within
+xauxn_sn / vbpk  1.08    2      within
+xauxn_sp / vbpk  1.07    2      within
+dnout / nref     0.96    2      within
+in_force / vbnk  0.90    2      within
+bst_out / vbpk   0.78    2      within
+sn / nref        0.34    2      within
+in_sense / vbn   0.33    2      within
+auxp_out / vbnk  0.25    2      within
+auxn_out / vbpk  0.25    2      within
+xbst_tail / vbn  0.18    2      within
+dpout / vbnk     0.16    2      within
+================ ======= ====== =========
+
+The two pairs that miss are the follower sinks, whose drains (gp and sn) lie beside their gates
+(vbnk) along 96 um and 48 um of fingers.
+
+Loop
+~~~~
+
+Unity-gain frequency of the main loop in MHz at 0, 1, 10 and 20 uA, from ``signoff sim
+signoff/coolcolumn.toml loop --corner CORNER``, on the extracted core and with ``--schematic``
+(the schematic's cells at commit 1768d3e, unchanged since).
+
+=================== ======================= ======================= ====================
+Corner              Extracted               Schematic               Extracted against
+                                                                    schematic, %
+=================== ======================= ======================= ====================
+tt                  26.9 26.8 24.6 26.0     27.4 27.2 25.2 27.1     -2 -2 -2 -4
+ss_hot_rhigh_clow   24.0 24.0 22.6 22.2     24.3 24.4 23.1 23.0     -1 -1 -2 -3
+ss_hot_rlow_chigh   19.4 19.4 18.3 18.1     19.8 19.8 18.7 18.9     -2 -2 -2 -4
+ss_cold             32.3 32.1 27.7 25.7     31.0 30.8 27.2 26.0     +4 +4 +2 -1
+ff_cold             28.2 28.1 25.9 28.0     29.2 29.1 26.9 29.6     -4 -4 -4 -5
+=================== ======================= ======================= ====================
+
+The phase margin of the extracted loop is 62.0 to 76.7 degrees over the five corners and the four
+currents, 0.7 to 5.7 degrees below the schematic's at the same corner and current.
+
+Settling
+~~~~~~~~
+
+Settling to 0.1% of a 20 uA step at OUT and at the hold capacitor, both edges, from ``signoff sim
+signoff/coolcolumn.toml settle --corner CORNER``.
+
+=================== ============================ ============================
+Corner              Extracted, ns                Schematic, ns
+=================== ============================ ============================
+ss_hot_rhigh_clow   56.2 to 72.1                 49.5 to 52.8
+ss_hot_rlow_chigh   63.0 to 64.3                 44.9 to 61.2
+=================== ============================ ============================
+
+Both are within the 80 ns of the specification. The slowest edge is the step to dark at
+ss_hot_rhigh_clow, 72 ns against 50 ns on the schematic.

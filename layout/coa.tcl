@@ -124,6 +124,7 @@ proc place {type name args} {
 # keeps the swinging drains apart from the gate and the other strips
 
 proc mos {type name w l nf d g s b} {
+    # fingers of 7 um at least, or one finger: each takes its schematic device's model bin
     if {$w < 7 && $nf > 1} {
         set total [expr {$w * $nf}]
         set nf [expr {max(1, int($total / 7))}]
@@ -212,6 +213,7 @@ proc cap {name w l top bot} {
         for {set k 1} {$k <= $n} {incr k} {cap ${name}_$k $side $side $top $bot}
         return
     }
+    # a narrow top contact, since Magic counts metal 4 over the bottom plate as wiring
     lassign [place cap_mim_m3_1 $name w $w l $l ccov 10] fl fb fr ft
     set xc [expr {$::colx - $fl}]
     set yc [expr {$::coly - $fb}]
@@ -439,9 +441,8 @@ column n
 cap xcgate 22.2 22.2 gate vss
 finish {bus vbus vbn vbnc vdd vss} 1
 
-# coa, in the order that the current flows: input, node a, driver, mirrors, then the bias
-
-# drawn twice: the first pass sizes each column, so that the second lifts it to the top of the row
+# coa, in the order that the current flows: input, node a, driver, mirrors, then the bias;
+# drawn twice, the first pass sizing each column so that the second lifts it to the top of the row
 
 proc coa {} {
     column n
