@@ -147,6 +147,11 @@ in_sense    61.0       40         missed
 sn          157.1      134.8      missed
 =========== ========== ========== =========
 
+The other swinging nets, which have no budget of their own, carry in_force 51.0, out 50.1, dpfb
+28.7, dpout 28.7, dnfb 30.0, dnout 30.9, bst_out with m1_gate 33.4, auxp_out with casp_gate 24.8 and
+auxn_out with casn_gate 24.8 fF, and each stack's middle node (pfbm, poutm, nfbm, noutm) 6.5 to
+9.4 fF.
+
 Coupling from each swinging net to each slow bias node, where it reaches 0.1 fF. Every other pair
 of the two lists in ``scripts/wiring.py`` is below 0.1 fF.
 

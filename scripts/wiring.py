@@ -197,6 +197,10 @@ def main(argv=None):
         return 2
     shown = [r for r in rows if args.all or r[0] == "total" or r[2] >= 0.1]
     table(shown, sys.stdout)
+    budgeted = {n for group, _ in TOTALS for n in group} | {PLATE_NET}
+    for net in SWINGING:
+        if net in nets and net not in budgeted:
+            sys.stdout.write(f"no budget: {net} {total(caps, mims, (net,)):.2f} fF\n")
     for pair in sorted({tuple(sorted((top, bottom))) for top, bottom, _, _ in mims}):
         if pair in caps:
             sys.stdout.write(f"left out, across a capacitor: {pair[0]}/{pair[1]} {caps[pair] / FEMTO:.2f} fF\n")

@@ -103,3 +103,9 @@ def test_empty_input_fails(tmp_path):
     empty = tmp_path / "empty.spice"
     empty.write_text("")
     assert run(empty).returncode == 2
+
+
+def test_unbudgeted_signal_nets_are_listed():
+    result = run(CASE)
+    assert "no budget: out 0.25 fF" in result.stdout
+    assert "no budget: bst_out 2.50 fF" in result.stdout
