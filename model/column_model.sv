@@ -37,11 +37,11 @@ module column_model (
     real bus_current;
     real target;
     real current;  // output current, A
-    real charge;   // error charge on the bus, A s
+    real drive;    // integrator output, A
     real rate;     // rate of the output current, A/s
     real load;     // current through the load, A
     real bandwidth, resonance, quality;
-    real next_charge, next_rate;
+    real next_drive, next_rate;
     real load_share, hold_share;  // per time step
 
     task automatic read_parameters(input string file);
@@ -87,14 +87,16 @@ module column_model (
             $fatal(1, "column_model: %s: a time, rate or frequency is not positive", file);
     endtask
 
-    // linear between 0, 10 and 20 uA, flat beyond
-    function automatic real between(input real at_0, input real at_10, input real at_20, input real at);
+    // quadratic in the logarithm through 0, 10 and 20 uA, smooth in the current;
+    // held beyond -10 and 30 uA, outside any current that the column carries
+    function automatic real smooth(input real at_0, input real at_10, input real at_20, input real at);
         real share;
         share = at / 10e-6;
-        if (share <= 0.0) return at_0;
-        if (share <= 1.0) return at_0 + share * (at_10 - at_0);
-        if (share <= 2.0) return at_10 + (share - 1.0) * (at_20 - at_10);
-        return at_20;
+        if (share < -1.0) share = -1.0;
+        if (share > 3.0) share = 3.0;
+        return $exp($ln(at_0) * (share - 1.0) * (share - 2.0) / 2.0
+                    - $ln(at_10) * share * (share - 2.0)
+                    + $ln(at_20) * share * (share - 1.0) / 2.0);
     endfunction
 
     initial begin
@@ -104,7 +106,7 @@ module column_model (
         load_share = 1.0 - $exp(-time_step / tau_load);
         hold_share = 1.0 - $exp(-time_step / tau_hold);
         current = offset;
-        charge  = offset / bandwidth_0;
+        drive   = offset;
         rate    = 0.0;
         load    = offset;
         vrefl   = vrefl_level + r_vrefl * load;
@@ -119,22 +121,22 @@ module column_model (
             for (int row = 0; row < 4; row++)
                 if (row_sel[row] === 1'b1) bus_current += pixel[row];
 
-            // closed loop: the error charges the bus, and the charge drives the
-            // output current through the resonant pair
+            // closed loop: the error is integrated at the loop's bandwidth, and
+            // the integrator drives the output current through the resonant pair
             target = gain * bus_current + offset;
             if (target > clamp) target = clamp;
-            bandwidth = between(bandwidth_0, bandwidth_10, bandwidth_20, current);
-            resonance = between(resonance_0, resonance_10, resonance_20, current);
-            quality   = between(quality_0, quality_10, quality_20, current);
-            next_charge = charge + (target - current) * time_step;
-            next_rate = rate + (resonance * resonance * (bandwidth * next_charge - current)
+            bandwidth = smooth(bandwidth_0, bandwidth_10, bandwidth_20, current);
+            resonance = smooth(resonance_0, resonance_10, resonance_20, current);
+            quality   = smooth(quality_0, quality_10, quality_20, current);
+            next_drive = drive + bandwidth * (target - current) * time_step;
+            next_rate = rate + (resonance * resonance * (next_drive - current)
                                 - resonance / quality * rate) * time_step;
-            // at a slew limit the rate is held there and the charge stops
+            // at a slew limit the rate is held there and the integrator stops
             if (next_rate > slew_rise) rate = slew_rise;
             else if (next_rate < -slew_fall) rate = -slew_fall;
             else begin
                 rate = next_rate;
-                charge = next_charge;
+                drive = next_drive;
             end
             current += rate * time_step;
 

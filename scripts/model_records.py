@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError
 from measure.linearity import fit_line
+from measure.spectrum import thd_db
 from measure.waves import read_wrdata, real_column
 
 MODEL = ROOT / "model" / "column_model.sv"
@@ -18,6 +19,11 @@ PARAMS = ROOT / "build" / "signoff" / "coolcolumn.sim.model" / "spec" / "model" 
 FULL_SCALE = 20e-6
 # the specification's 0.1% of full scale
 LIMIT_PCT = 0.1
+# as the thd bench: 1 MHz, the last four periods of 5 us, ten harmonics
+SINE_FREQUENCY = 1e6
+SINE_STOP = 5e-6
+HARMONICS = 10
+PERIODS = 4
 
 
 def simulate(bench, arguments, folder):
@@ -92,9 +98,18 @@ def sequence(params, folder, periods, seed):
     return lines
 
 
+def distortion(params, folder):
+    data_file = folder / "model_sine.dat"
+    simulate("sine", [f"+params={params}", f"+frequency={SINE_FREQUENCY:.9g}", f"+t_stop={SINE_STOP:.9g}",
+                      f"+out={data_file}"], folder)
+    data = read_wrdata(data_file)
+    value = thd_db(real_column(data, "time"), real_column(data, "out"), SINE_FREQUENCY, HARMONICS, PERIODS)
+    return [f"10 uA plus 9 uA sine at {SINE_FREQUENCY / 1e6:g} MHz: THD of OUT {value:.2f} dB"]
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("record", choices=["transfer", "sequence"])
+    parser.add_argument("record", choices=["transfer", "sequence", "thd"])
     parser.add_argument("--params", type=Path, default=PARAMS)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "model")
     parser.add_argument("--step", type=float, default=0.05e-6)
@@ -109,6 +124,8 @@ def main():
     try:
         if options.record == "transfer":
             lines = transfer(options.params.resolve(), options.out, options.step)
+        elif options.record == "thd":
+            lines = distortion(options.params.resolve(), options.out)
         else:
             lines = sequence(options.params.resolve(), options.out, options.periods, options.seed)
     except (MeasureError, subprocess.CalledProcessError) as error:

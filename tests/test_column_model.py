@@ -101,3 +101,19 @@ def test_slew_rates_bound_both_edges(binary, tmp_path, rise, fall):
     rising, falling = (t[1:] > 400e-9) & (t[1:] < 450e-9), (t[1:] > 600e-9) & (t[1:] < 650e-9)
     assert np.max(rate[rising]) == pytest.approx(rise, rel=0.02)
     assert -np.min(rate[falling]) == pytest.approx(fall, rel=0.02)
+
+
+def test_bandwidth_follows_the_current_smoothly(binary):
+    # bandwidth 1e8, 2e8 and 1e8 rad/s at 0, 10 and 20 uA: near 8 uA the quadratic in the logarithm
+    # gives 1e8 * 2^0.96 = 1.945e8, where a line would give 1.8e8, and the approach decays at the
+    # slowest root of s^3 + s^2 resonance / quality + s resonance^2 + bandwidth resonance^2
+    done = run(binary, CASES / "model_varying.txt")
+    assert done.returncode == 0, done.stdout + done.stderr
+    data = read_wrdata(binary.parent / "model_step.dat")
+    t, current = data["time"], (data["out"] - 0.55) / 15.1e3
+    error = output_current(8e-6) - sample(t, current, [225e-9, 245e-9])
+    assert np.all(error > 0)
+    rate = np.log(error[0] / error[1]) / 20e-9
+    resonance, quality = 4e9, 0.5
+    roots = np.roots([1.0, resonance / quality, resonance ** 2, 1e8 * 2 ** 0.96 * resonance ** 2])
+    assert rate == pytest.approx(np.min(-roots.real), rel=0.02)

@@ -20,6 +20,7 @@ BENCH = ROOT / "benches" / "model"
 MODEL = ROOT / "model" / "column_model.sv"
 CURRENTS = ["0", "10", "20"]
 FULL_SCALE = 20e-6
+HALF_SCALE = 10e-6
 OVERLOAD = 40e-6
 DAC_CODE = 7
 TIME_STEP = 20e-12
@@ -85,17 +86,22 @@ def dc_parameters(folder):
 def step_parameters(folder, parameters):
     data = read_wrdata(folder / "step.dat")
     times = read_params(folder / "step_params.txt")
-    t_rise, t_fall = param(times, "t_rise"), param(times, "t_fall")
+    ups = [param(times, name) for name in ("t_up1", "t_up2")]
+    downs = [param(times, name) for name in ("t_down1", "t_down2")]
+    ends = dict(zip(ups + downs, ups[1:] + downs + [param(times, "t_stop")]))
     t = real_column(data, "time")
     output, out, hold, reference = (real_column(data, name) for name in ("output", "out", "hold", "reference"))
     load = reference + parameters["r_load"] * output
     # the lag of out behind r_load times the core's current, and of hold behind out
     lags = {"tau_load": (load, out), "tau_hold": (out, hold)}
     for name, (source, follower) in lags.items():
-        # both edges, the worse one
-        parameters[name] = max(lag_time_constant(t, source, follower, edge, edge + LAG_WINDOW) for edge in (t_rise, t_fall))
-    parameters["slew_rise"] = steepest(t, output, t_rise, t_fall, 1)
-    parameters["slew_fall"] = steepest(t, output, t_fall, t[-1], -1)
+        # every half-scale step, the worst one
+        parameters[name] = max(lag_time_constant(t, source, follower, edge, edge + LAG_WINDOW) for edge in ends)
+    # half-scale steps only, since the full-scale step is the one that the agreement judges.
+    # the column's steepest rate grows in proportion to its step, so the limit is scaled to full scale
+    scale = FULL_SCALE / HALF_SCALE
+    parameters["slew_rise"] = scale * max(steepest(t, output, edge, ends[edge], 1) for edge in ups)
+    parameters["slew_fall"] = scale * max(steepest(t, output, edge, ends[edge], -1) for edge in downs)
     return parameters
 
 

@@ -1,12 +1,15 @@
-coolcolumn model: 20 uA step of the bus current and back, for slew and the load and hold lags
+coolcolumn model: bus current in 10 uA steps up to 20 uA and back, for slew and the load and hold lags
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/models/bus_ladder.spice
 .include $ROOT/benches/models/tester.spice
 
-.param t_rise=300n t_fall=600n t_stop=900n
-.csparam t_rise={t_rise}
-.csparam t_fall={t_fall}
+* never the 0 to 20 uA step that the agreement judges
+.param t_up1=300n t_up2=450n t_down1=600n t_down2=750n t_stop=900n
+.csparam t_up1={t_up1}
+.csparam t_up2={t_up2}
+.csparam t_down1={t_down1}
+.csparam t_down2={t_down2}
 .csparam t_stop={t_stop}
 .option method=gear
 
@@ -25,7 +28,8 @@ cwvrefl vrefl 0 20f
 
 * pixel current at the far end, 0.2 ns edges
 xladder bus far 0 bus_ladder
-ipixel far 0 pwl(0 0 {t_rise} 0 {t_rise+0.2n} 20u {t_fall} 20u {t_fall+0.2n} 0)
+ipixel far 0 pwl(0 0 {t_up1} 0 {t_up1+0.2n} 10u {t_up2} 10u {t_up2+0.2n} 20u
++ {t_down1} 20u {t_down1+0.2n} 10u {t_down2} 10u {t_down2+0.2n} 0)
 rpixel far 0 10meg
 
 .control
@@ -38,7 +42,10 @@ let reference = v(vrefl)
 set wr_singlescale
 set wr_vecnames
 wrdata step.dat output out hold reference
-echo t_rise = $&t_rise > step_params.txt
-echo t_fall = $&t_fall >> step_params.txt
+echo t_up1 = $&t_up1 > step_params.txt
+echo t_up2 = $&t_up2 >> step_params.txt
+echo t_down1 = $&t_down1 >> step_params.txt
+echo t_down2 = $&t_down2 >> step_params.txt
+echo t_stop = $&t_stop >> step_params.txt
 .endc
 .end
