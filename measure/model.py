@@ -6,6 +6,10 @@ from measure.loopgain import phase_degrees
 from measure.waves import check_time, integral_at, sample
 
 RESAMPLE = 0.1e-9
+# the closed loop's step, by its sine integral: a log grid up to SPLIT, then a linear one
+SPLIT = 1e6
+LOG_POINTS = 2000
+LINEAR_STEP = 20e3
 
 
 def resonant_loop(f, loop_gain, low=1e6, start=0.3e6, stop=0.3, iterations=100):
@@ -75,6 +79,100 @@ def resonant_loop(f, loop_gain, low=1e6, start=0.3e6, stop=0.3, iterations=100):
     resonance, quality = np.exp(x)
     if not (np.isfinite(resonance) and np.isfinite(quality)):
         raise MeasureError("the fit of the resonant pair diverged")
+    return bandwidth, resonance, quality
+
+
+def closed_loop_step(f, loop_gain, times, lag=0.0):
+    # step of T / (1 + T) through a first-order lag, from its real part:
+    # s(t) = 2 / pi * integral of Re H(w) sin(w t) / w dw, H flat below the sweep and zero above it
+    f = np.asarray(f, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    times = np.asarray(times, dtype=float)
+    if f.ndim != 1 or f.shape != loop_gain.shape or len(f) < 10 or not np.all(np.diff(f) > 0) or f[0] <= 0:
+        raise MeasureError(f"need a rising sweep of ten or more frequencies, one loop gain each ({np.size(f)} and {np.size(loop_gain)})")
+    if not np.all(np.isfinite(loop_gain)) or np.any(loop_gain == -1):
+        raise MeasureError("the loop gain is not finite, or is -1 at some frequency")
+    if not f[0] < SPLIT < f[-1]:
+        raise MeasureError(f"the sweep ({f[0]:.4g} to {f[-1]:.4g} Hz) does not hold {SPLIT:.4g} Hz")
+    if lag < 0 or np.any(times <= 0):
+        raise MeasureError("times must be after the step and the lag not negative")
+    closed = loop_gain / (1 + loop_gain)
+    grid = np.concatenate([np.geomspace(f[0], SPLIT, LOG_POINTS), np.arange(SPLIT + LINEAR_STEP, f[-1], LINEAR_STEP)])
+    magnitude = np.exp(np.interp(np.log(grid), np.log(f), np.log(np.abs(closed))))
+    phase = np.interp(np.log(grid), np.log(f), np.unwrap(np.angle(closed)))
+    real = (magnitude * np.exp(1j * phase) / (1 + 2j * np.pi * grid * lag)).real
+    w = 2 * np.pi * grid
+    steps = []
+    for t in times:
+        integrand = real * np.sin(w * t) / w
+        below = real[0] * w[0] * t
+        steps.append(2 / np.pi * (below + np.sum((integrand[1:] + integrand[:-1]) * np.diff(w)) / 2))
+    return np.array(steps)
+
+
+def resonant_loop_step(bandwidth, resonance, quality, lag, times):
+    # step of the loop bandwidth / s * resonance^2 / (s^2 + s resonance / quality + resonance^2),
+    # closed, through a first-order lag
+    system = np.array([[0.0, 0.0, -bandwidth, 0.0],
+                       [resonance ** 2, -resonance / quality, -resonance ** 2, 0.0],
+                       [0.0, 1.0, 0.0, 0.0],
+                       [0.0, 0.0, 1 / lag, -1 / lag]])
+    drive = np.array([bandwidth, 0.0, 0.0, 0.0])
+    values, vectors = np.linalg.eig(system)
+    final = -np.linalg.solve(system, drive)
+    weights = np.linalg.solve(vectors, -final)
+    return final[3] + (vectors[3] * weights * np.exp(np.outer(times, values))).sum(axis=1).real
+
+
+def fit_resonant_step(times, step, lag, start, band_from=0.1, band_to=150e-9, final_from=225e-9, iterations=100):
+    # bandwidth, resonance and quality whose closed step through the lag follows the given step,
+    # by least squares from where the step last leaves band_from of its final value until band_to;
+    # the final value is the step's mean from final_from on, as the settling measure takes it
+    times, step = check_time(times, step)
+    if not times[-1] > final_from > band_to > times[0]:
+        raise MeasureError(f"the step ({times[0]:.4g} to {times[-1]:.4g} s) does not hold {band_to:.4g} and {final_from:.4g} s")
+    final = np.mean(step[times >= final_from])
+    if not final > 0:
+        raise MeasureError(f"the step does not rise (final value {final:.4g})")
+    step = step / final
+    outside = np.flatnonzero(np.abs(step - 1) > band_from)
+    if len(outside) == 0:
+        raise MeasureError(f"the step is within {band_from} of its final value from the start")
+    band = (np.arange(len(times)) > outside[-1]) & (times <= band_to)
+    if np.count_nonzero(band) < 10:
+        raise MeasureError(f"{np.count_nonzero(band)} points between {band_from} of the final value and {band_to:.4g} s, too few to fit")
+    x = np.log(np.asarray(start, dtype=float))
+
+    def misfit(x):
+        return resonant_loop_step(*np.exp(x), lag, times[band]) - step[band]
+
+    residual = misfit(x)
+    cost, damping = residual @ residual, 1e-3
+    for _ in range(iterations):
+        jacobian = np.empty((len(residual), 3))
+        for k in range(3):
+            nudge = np.zeros(3)
+            nudge[k] = 1e-6
+            jacobian[:, k] = (misfit(x + nudge) - residual) / 1e-6
+        normal = jacobian.T @ jacobian
+        change = -np.linalg.solve(normal + damping * np.diag(np.diag(normal)), jacobian.T @ residual)
+        trial = misfit(x + change)
+        trial_cost = trial @ trial
+        if trial_cost < cost:
+            x, residual = x + change, trial
+            done = cost - trial_cost < 1e-12 * cost
+            cost, damping = trial_cost, damping / 3
+            if done or np.max(np.abs(change)) < 1e-9:
+                break
+        else:
+            damping *= 10
+            if damping > 1e8:
+                break
+    else:
+        raise MeasureError(f"the fit of the closed step did not settle in {iterations} steps")
+    bandwidth, resonance, quality = np.exp(x)
+    if not all(np.isfinite([bandwidth, resonance, quality])):
+        raise MeasureError("the fit of the closed step diverged")
     return bandwidth, resonance, quality
 
 

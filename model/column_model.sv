@@ -11,7 +11,7 @@ module column_model (
     output real        vrefl
 );
 
-    // defaults: the model bench at tt, core extracted, commit 0f7840e
+    // defaults: the model bench at tt, core extracted
     real time_step    = 20e-12;     // s
     real dac_unit     = 2.49228e-6; // A
     real gain         = 0.998072;   // output over bus current
@@ -20,19 +20,19 @@ module column_model (
     real r_load       = 15008.2;    // ohm
     real vrefl_level  = 0.550139;   // V, dark
     real r_vrefl      = 96.811;     // ohm, vrefl buffer
-    real tau_load     = 3.3004e-9;  // s
-    real tau_hold     = 0.16453e-9; // s
-    real slew_rise    = 2791.6;     // A/s
-    real slew_fall    = 1973.4;     // A/s
-    real bandwidth_0  = 109.605e6;  // rad/s, w |T| at 1 MHz, dark
-    real bandwidth_10 = 109.290e6;  // rad/s at 10 uA
-    real bandwidth_20 = 119.562e6;  // rad/s at 20 uA
-    real resonance_0  = 384.117e6;  // rad/s, dark
-    real resonance_10 = 382.490e6;  // rad/s at 10 uA
-    real resonance_20 = 437.163e6;  // rad/s at 20 uA
-    real quality_0    = 1.39553;
-    real quality_10   = 1.25573;
-    real quality_20   = 1.34876;
+    real tau_load     = 3.3380e-9;  // s
+    real tau_hold     = 0.18752e-9; // s
+    real slew_rise    = 2629.6;     // A/s
+    real slew_fall    = 2230.8;     // A/s
+    real bandwidth_0  = 112.338e6;  // rad/s, dark
+    real bandwidth_10 = 108.315e6;  // rad/s at 10 uA
+    real bandwidth_20 = 103.896e6;  // rad/s at 20 uA
+    real resonance_0  = 361.830e6;  // rad/s, dark
+    real resonance_10 = 358.199e6;  // rad/s at 10 uA
+    real resonance_20 = 429.870e6;  // rad/s at 20 uA
+    real quality_0    = 1.22037;
+    real quality_10   = 1.13447;
+    real quality_20   = 1.09751;
 
     real bus_current;
     real target;

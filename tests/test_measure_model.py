@@ -7,7 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasureError
-from measure.model import lag_time_constant, resonant_loop, steepest, worst_error_pct
+from measure.model import (closed_loop_step, fit_resonant_step, lag_time_constant, resonant_loop,
+                           resonant_loop_step, steepest, worst_error_pct)
 from measure.settling import both_edges
 
 F = np.logspace(3, 9, 241)
@@ -167,3 +168,54 @@ def test_both_edges_need_both_steps():
         both_edges(t, edges(t, 5e-9, 9e-9), 500e-9, 200e-9)
     with pytest.raises(MeasureError):
         both_edges(t, edges(t, 5e-9, 9e-9)[:-1], 200e-9, 500e-9)
+
+
+STEP_TIMES = np.arange(0.25e-9, 300e-9, 0.25e-9)
+
+
+def test_closed_step_of_an_integrator():
+    # T = w / s closes to one pole: 1 - exp(-w t), and through a lag tau of its own value
+    # 1 - (w exp(-t / tau) tau - exp(-w t)) / (w tau - 1)
+    w, tau = 17 * MHZ, 4e-9
+    step = closed_loop_step(F, w / S, STEP_TIMES)
+    assert np.max(np.abs(step - (1 - np.exp(-w * STEP_TIMES)))) < 2e-4
+    lagged = closed_loop_step(F, w / S, STEP_TIMES, tau)
+    expected = 1 - (w * tau * np.exp(-STEP_TIMES / tau) - np.exp(-w * STEP_TIMES)) / (w * tau - 1)
+    assert np.max(np.abs(lagged - expected)) < 2e-4
+
+
+def test_closed_step_of_the_resonant_loop():
+    loop = resonant(17 * MHZ, 60 * MHZ, 1.3)
+    step = closed_loop_step(F, loop, STEP_TIMES, 3e-9)
+    assert np.max(np.abs(step - resonant_loop_step(17 * MHZ, 60 * MHZ, 1.3, 3e-9, STEP_TIMES))) < 5e-4
+    # half the bandwidth is another step
+    assert np.max(np.abs(step - resonant_loop_step(8.5 * MHZ, 60 * MHZ, 1.3, 3e-9, STEP_TIMES))) > 0.05
+
+
+def test_closed_step_refuses_a_bad_sweep():
+    with pytest.raises(MeasureError):
+        closed_loop_step(F[::-1], resonant(17 * MHZ, 60 * MHZ, 1.3)[::-1], STEP_TIMES)
+    with pytest.raises(MeasureError):
+        closed_loop_step(F[:100], resonant(17 * MHZ, 60 * MHZ, 1.3)[:100], STEP_TIMES)
+    with pytest.raises(MeasureError):
+        closed_loop_step(F, np.full(len(F), np.nan), STEP_TIMES)
+
+
+@pytest.mark.parametrize("bandwidth, resonance, quality", [(17 * MHZ, 60 * MHZ, 1.3), (25 * MHZ, 90 * MHZ, 0.8)])
+def test_fit_to_the_closed_step(bandwidth, resonance, quality):
+    # from a start about 20% off each way, as the fit to T gives one
+    step = closed_loop_step(F, resonant(bandwidth, resonance, quality), STEP_TIMES, 3e-9)
+    start = (1.2 * bandwidth, 0.8 * resonance, 1.25 * quality)
+    found = fit_resonant_step(STEP_TIMES, step, 3e-9, start)
+    assert found == pytest.approx((bandwidth, resonance, quality), rel=0.02)
+
+
+def test_fit_to_the_closed_step_needs_a_step():
+    flat = np.ones(len(STEP_TIMES))
+    with pytest.raises(MeasureError):
+        fit_resonant_step(STEP_TIMES, flat, 3e-9, (17 * MHZ, 60 * MHZ, 1.3))
+    with pytest.raises(MeasureError):
+        fit_resonant_step(STEP_TIMES[:400], flat[:400], 3e-9, (17 * MHZ, 60 * MHZ, 1.3))
+    with pytest.raises(MeasureError):
+        fit_resonant_step(STEP_TIMES, -resonant_loop_step(17 * MHZ, 60 * MHZ, 1.3, 3e-9, STEP_TIMES), 3e-9,
+                          (17 * MHZ, 60 * MHZ, 1.3))

@@ -4,6 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
@@ -11,7 +13,8 @@ from measure import MeasureError
 from measure.figures import main
 from measure.linearity import fit_line
 from measure.loopgain import middlebrook
-from measure.model import lag_time_constant, resonant_loop, steepest, worst_error_pct
+from measure.model import (closed_loop_step, fit_resonant_step, lag_time_constant, resonant_loop, steepest,
+                           worst_error_pct)
 from measure.settling import both_edges
 from measure.transfer import value_at
 from measure.waves import complex_column, param, read_params, read_wrdata, real_column
@@ -27,6 +30,8 @@ TIME_STEP = 20e-12
 BAND = 1e-3
 # lags are fitted while the step moves, from its start to this long after it
 LAG_WINDOW = 60e-9
+# the closed loop's step, as long as an edge of the settle run
+STEP_TIMES = np.arange(0.25e-9, 300e-9, 0.25e-9)
 
 
 def simulate(folder, deck):
@@ -46,15 +51,19 @@ def simulate(folder, deck):
         raise MeasureError(f"{deck}: ngspice exited with {done.returncode}: {(errors or ['no error line'])[0]}; see {log}")
 
 
-def loop_parameters(folder):
+def loop_parameters(folder, lag):
+    # the pair's fit to T starts the fit to the step of T / (1 + T), through the load's lag
     parameters = {}
     for current in CURRENTS:
         voltage = read_wrdata(folder / f"loop_v_{current}.dat")
         injected = read_wrdata(folder / f"loop_i_{current}.dat")
+        frequency = real_column(voltage, "frequency")
         gain = middlebrook(complex_column(voltage, "vreturn"), complex_column(voltage, "vforward"),
                            complex_column(injected, "ireturn"), complex_column(injected, "iforward"))
         try:
-            bandwidth, resonance, quality = resonant_loop(real_column(voltage, "frequency"), gain)
+            start = resonant_loop(frequency, gain)
+            step = closed_loop_step(frequency, gain, STEP_TIMES, lag)
+            bandwidth, resonance, quality = fit_resonant_step(STEP_TIMES, step, lag, start)
         except MeasureError as error:
             raise MeasureError(f"loop at {current} uA: {error}") from None
         parameters[f"bandwidth_{current}"] = bandwidth
@@ -131,9 +140,9 @@ def measure(folder, figures):
     for deck in ("loop.sp", "dc.sp", "step.sp", "settle.sp"):
         simulate(folder, deck)
     parameters = {"time_step": TIME_STEP}
-    parameters.update(loop_parameters(folder))
     parameters.update(dc_parameters(folder))
     step_parameters(folder, parameters)
+    parameters.update(loop_parameters(folder, parameters["tau_load"]))
 
     times = read_params(folder / "settle_params.txt")
     try:
