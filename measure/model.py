@@ -112,22 +112,34 @@ def closed_loop_step(f, loop_gain, times, lag=0.0):
 
 def resonant_loop_step(bandwidth, resonance, quality, lag, times):
     # step of the loop bandwidth / s * resonance^2 / (s^2 + s resonance / quality + resonance^2),
-    # closed, through a first-order lag
+    # closed, through a first-order lag where lag is not zero
     system = np.array([[0.0, 0.0, -bandwidth, 0.0],
                        [resonance ** 2, -resonance / quality, -resonance ** 2, 0.0],
                        [0.0, 1.0, 0.0, 0.0],
-                       [0.0, 0.0, 1 / lag, -1 / lag]])
-    drive = np.array([bandwidth, 0.0, 0.0, 0.0])
+                       [0.0, 0.0, 0.0, 0.0]])
+    if lag > 0:
+        system[3, 2:] = 1 / lag, -1 / lag
+        output = 3
+    else:
+        system = system[:3, :3]
+        output = 2
+    drive = np.zeros(len(system))
+    drive[0] = bandwidth
     values, vectors = np.linalg.eig(system)
+    if not np.all(values.real < 0):
+        raise MeasureError(f"bandwidth {bandwidth:.4g}, resonance {resonance:.4g} and quality {quality:.4g} close an unstable loop")
     final = -np.linalg.solve(system, drive)
     weights = np.linalg.solve(vectors, -final)
-    return final[3] + (vectors[3] * weights * np.exp(np.outer(times, values))).sum(axis=1).real
+    return final[output] + (vectors[output] * weights * np.exp(np.outer(times, values))).sum(axis=1).real
 
 
-def fit_resonant_step(times, step, lag, start, band_from=0.1, band_to=150e-9, final_from=225e-9, iterations=100):
+def fit_resonant_step(times, step, lag, start, band_from=0.1, band_to=150e-9, final_from=225e-9, iterations=100,
+                      reach=3.0):
     # bandwidth, resonance and quality whose closed step through the lag follows the given step,
     # by least squares from where the step last leaves band_from of its final value until band_to;
-    # the final value is the step's mean from final_from on, as the settling measure takes it
+    # the final value is the step's mean from final_from on, as the settling measure takes it.
+    # each stays within a factor of reach of its start, so that a step that hardly depends on
+    # one of them cannot carry it off
     times, step = check_time(times, step)
     if not times[-1] > final_from > band_to > times[0]:
         raise MeasureError(f"the step ({times[0]:.4g} to {times[-1]:.4g} s) does not hold {band_to:.4g} and {final_from:.4g} s")
@@ -142,9 +154,19 @@ def fit_resonant_step(times, step, lag, start, band_from=0.1, band_to=150e-9, fi
     if np.count_nonzero(band) < 10:
         raise MeasureError(f"{np.count_nonzero(band)} points between {band_from} of the final value and {band_to:.4g} s, too few to fit")
     x = np.log(np.asarray(start, dtype=float))
+    if not np.all(np.isfinite(x)) or len(x) != 3 or not reach > 1:
+        raise MeasureError(f"start {start!r} is not three positive numbers, or reach {reach!r} is not above 1")
+    low, high = x - np.log(reach), x + np.log(reach)
 
     def misfit(x):
         return resonant_loop_step(*np.exp(x), lag, times[band]) - step[band]
+
+    def trial_misfit(x):
+        # a trial that closes an unstable loop is refused like a worse one
+        try:
+            return misfit(x)
+        except (MeasureError, FloatingPointError):
+            return None
 
     residual = misfit(x)
     cost, damping = residual @ residual, 1e-3
@@ -156,13 +178,16 @@ def fit_resonant_step(times, step, lag, start, band_from=0.1, band_to=150e-9, fi
             jacobian[:, k] = (misfit(x + nudge) - residual) / 1e-6
         normal = jacobian.T @ jacobian
         change = -np.linalg.solve(normal + damping * np.diag(np.diag(normal)), jacobian.T @ residual)
-        trial = misfit(x + change)
-        trial_cost = trial @ trial
+        # at most a factor of e a step
+        change *= min(1.0, 1.0 / np.max(np.abs(change)))
+        change = np.clip(x + change, low, high) - x
+        trial = trial_misfit(x + change)
+        trial_cost = np.inf if trial is None else trial @ trial
         if trial_cost < cost:
             x, residual = x + change, trial
-            done = cost - trial_cost < 1e-12 * cost
+            done = cost - trial_cost < 1e-6 * cost
             cost, damping = trial_cost, damping / 3
-            if done or np.max(np.abs(change)) < 1e-9:
+            if done or np.max(np.abs(change)) < 1e-6:
                 break
         else:
             damping *= 10

@@ -11,7 +11,7 @@ module column_model (
     output real        vrefl
 );
 
-    // defaults: the model bench at tt, core extracted
+    // defaults: the model bench at tt, core extracted, commit 6d13cf5
     real time_step    = 20e-12;     // s
     real dac_unit     = 2.49228e-6; // A
     real gain         = 0.998072;   // output over bus current

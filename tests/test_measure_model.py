@@ -219,3 +219,10 @@ def test_fit_to_the_closed_step_needs_a_step():
     with pytest.raises(MeasureError):
         fit_resonant_step(STEP_TIMES, -resonant_loop_step(17 * MHZ, 60 * MHZ, 1.3, 3e-9, STEP_TIMES), 3e-9,
                           (17 * MHZ, 60 * MHZ, 1.3))
+
+
+def test_unstable_loop_is_refused():
+    # integrator and pair close unstable once the bandwidth passes resonance / quality
+    assert resonant_loop_step(17 * MHZ, 60 * MHZ, 1.3, 3e-9, STEP_TIMES)[-1] == pytest.approx(1, abs=1e-6)
+    with pytest.raises(MeasureError):
+        resonant_loop_step(60 * MHZ / 1.3 * 1.1, 60 * MHZ, 1.3, 3e-9, STEP_TIMES)
