@@ -3,11 +3,11 @@ Real-number model
 
 The column has a timed SystemVerilog real-number model, ``model/column_model.sv``, for the chip's
 simulations and for records too long for the transistors. The model closes the column's own loop:
-the error current charges the bus, and the charge drives the output current through the loop's
-integrator and a resonant pair, with the loop's bandwidth, resonance and quality following the
-output current. The load, the VREFL buffer and the hold capacitor follow the output current as
-first-order lags. Every parameter is taken at each corner from block simulations of the column,
-and the model bench compares the model's settling with the transistors' at the same corner.
+the error between the bus current and the output current is integrated, and the integrator drives
+the output current through a resonant pair, with the loop's bandwidth, resonance and quality
+following the output current. The load, the VREFL buffer and the hold capacitor follow the output
+current as first-order lags. Every parameter is taken at each corner from block simulations of the
+column, and the model bench compares the model's settling with the transistors' at the same corner.
 
 Ports
 -----
@@ -30,7 +30,7 @@ every parameter of the table below, and an unknown name, a line that is not a na
 missing parameter or a time, rate, frequency or quality that is not positive stops the simulation
 with ``$fatal``. Without the plusarg the model takes its defaults, the tt figures of the model bench
 run named in the model (``signoff sim signoff/coolcolumn.toml model --corner tt``, core extracted,
-on commit 0f7840e).
+on commit a3cd63f).
 
 Equations
 ---------
@@ -43,19 +43,24 @@ towards a target that the core's node A clamp bounds:
     I_bus    = sum of pixel[k] over the selected rows + dac_code * dac_unit
     I_target = min(gain * I_bus + offset, clamp)
 
-The error current charges the bus. The charge Q, times the loop's low-frequency bandwidth w_L,
-drives the output current through a resonant pair of frequency w_0 and quality q, and the rate of
-the output current is bounded by the slew rates:
+The error is integrated at the loop's low-frequency bandwidth w_L, and the integrator's output D
+drives the output current through a resonant pair of frequency w_0 and quality q. The rate of the
+output current is bounded by the slew limits:
 
 .. code-block:: text
 
-    dQ/dt = I_target - I
-    dR/dt = w_0(I)^2 * (w_L(I) * Q - I) - w_0(I) / q(I) * R
+    dD/dt = w_L(I) * (I_target - I)
+    dR/dt = w_0(I)^2 * (D - I) - w_0(I) / q(I) * R
     dI/dt = R,  within -slew_fall .. slew_rise
 
-w_L, w_0 and q are linear in I between their values at 0, 10 and 20 uA and flat outside. While the
-rate R is held at a slew rate, Q and R stop, so that the loop leaves the slew from where it stands.
-In small signal the loop gain is
+w_L, w_0 and q each follow the output current as a quadratic in their logarithm through their
+values at 0, 10 and 20 uA, so that they and their slopes are continuous at every current (a line
+between the three points put 0.04% steps into the held transfer at 10 and 20 uA). The quadratic is
+held at its values for -10 and 30 uA beyond those currents, which the column never carries. While
+the rate R is held at a slew limit, D and R stop, so that the loop leaves the slew from where it
+stands. D is the integrator's output in amperes, so a w_L that follows the current changes only the
+rate of integration and the loop gain at each current is exactly the one read there. In small
+signal the loop gain is
 
 .. code-block:: text
 
@@ -75,7 +80,7 @@ while it is low:
     OUT       = VREFL + r_load * I_L
     dHOLD/dt  = (OUT - HOLD) / tau_hold   while track
 
-The model integrates with a fixed step of ``time_step`` (20 ps): Q first, then R from the new Q,
+The model integrates with a fixed step of ``time_step`` (20 ps): D first, then R from the new D,
 then I, and each lag by its exact exponential over the step.
 
 Parameters
@@ -87,15 +92,15 @@ runs of the next section. The last column is the default, from the tt run named 
 ============ ====== =========================================================================== ==============
 Name         Unit   Taken from                                                                  tt
 ============ ====== =========================================================================== ==============
-bandwidth_0  rad/s  loop run at 0 uA: w abs(T) at 1 MHz                                         109.605e6
-bandwidth_10 rad/s  the same at 10 uA                                                           109.290e6
-bandwidth_20 rad/s  the same at 20 uA                                                           119.562e6
-resonance_0  rad/s  loop run at 0 uA: w_0 of the pair fitted to T (below)                       384.117e6
-resonance_10 rad/s  the same at 10 uA                                                           382.490e6
-resonance_20 rad/s  the same at 20 uA                                                           437.163e6
-quality_0           loop run at 0 uA: q of the same fit                                         1.39553
-quality_10          the same at 10 uA                                                           1.25573
-quality_20          the same at 20 uA                                                           1.34876
+bandwidth_0  rad/s  loop run at 0 uA: w_L of the loop fitted to the closed step (below)         112.337e6
+bandwidth_10 rad/s  the same at 10 uA                                                           108.315e6
+bandwidth_20 rad/s  the same at 20 uA                                                           103.896e6
+resonance_0  rad/s  loop run at 0 uA: w_0 of the same fit                                       361.829e6
+resonance_10 rad/s  the same at 10 uA                                                           358.199e6
+resonance_20 rad/s  the same at 20 uA                                                           429.870e6
+quality_0           loop run at 0 uA: q of the same fit                                         1.22037
+quality_10          the same at 10 uA                                                           1.13447
+quality_20          the same at 20 uA                                                           1.09751
 gain         A/A    transfer run: line through the output current from 0 to 20 uA of bus        0.998072
                     current
 offset       A      the same line at zero bus current                                           156.19e-9
@@ -105,18 +110,42 @@ vrefl        V      transfer run: line through VREFL against the output current,
 r_vrefl      ohm    the slope of that line                                                      96.811
 dac_unit     A      transfer run: output current at code 7 with no pixel, less offset, over 7   2.49228e-6
                     times gain
-tau_load     s      step run: area between VREFL plus r_load times the output current and OUT,  3.3004e-9
-                    over 60 ns from each edge, over OUT's move; the larger of the two edges
-tau_hold     s      step run: the same for HOLD behind OUT                                      0.16453e-9
-slew_rise    A/s    step run: steepest rise of the output current                               2791.6
-slew_fall    A/s    step run: steepest fall of the output current                               1973.4
+tau_load     s      step run: area between VREFL plus r_load times the output current and OUT,  3.3380e-9
+                    over 60 ns from each step, over OUT's move; the largest of the four steps
+tau_hold     s      step run: the same for HOLD behind OUT                                      0.18752e-9
+slew_rise    A/s    step run: steepest rise of the output current on the two rising 10 uA       2629.6
+                    steps, times 2
+slew_fall    A/s    step run: the same on the two falling 10 uA steps                           2230.8
 time_step    s      fixed                                                                       20e-12
 ============ ====== =========================================================================== ==============
 
-The pair is fitted by least squares to log T, magnitude and phase alike, from 300 kHz up to the
-first point past the 180 degree point where abs(T) falls below 0.3, with w_L held at its 1 MHz
-reading. The fit starts from the 180 degree point, where the pair alone lags 90 degrees, so w_0 is
-near that frequency and q near abs(T) there times w_0 over w_L.
+The loop parameters are fitted in two passes at each of the three currents. The pair is first
+fitted by least squares to log T, magnitude and phase alike, from 300 kHz up to the first point past
+the 180 degree point where abs(T) falls below 0.3, with w_L held at its 1 MHz reading. That fit
+starts the second: the measured loop is closed, T / (1 + T), and stepped through the load's lag by
+its sine integral,
+
+.. code-block:: text
+
+    s(t) = 2 / pi * integral from 0 to infinity of Re(H(w) / (1 + j w tau_load)) sin(w t) / w dw
+
+with H flat below the sweep's first point and zero above its last. Its final value is its mean from
+225 to 300 ns, as the settle measure takes a final value. w_L, w_0 and q are then fitted by least
+squares to that step from where it last leaves 10% of its final value until 150 ns, the part that
+settling to 0.1% depends on. The first fit alone matches T within a few percent but not the rate at
+which the closed loop approaches its final value. At ss_cold on the schematic it gave a last 1%
+that decays in about 6 ns where the transistors take about 10.6 ns, and the model was 25.5% off
+there, against 10.4% with the second fit (Agreement).
+
+The large-signal parameters are never read from the 0 to 20 uA step that the agreement judges, since
+a model fitted on that step agrees with it by construction. The step run moves the bus current in 10
+uA steps (0, 10, 20, 10 and 0 uA). The column's steepest rate grows in proportion to its step, 1.29
+and 1.32 uA/ns on the two rising 10 uA steps at tt against 2.79 uA/ns on a 20 uA step of the same
+source (model bench at tt on 1768d3e and on 3528dcf, core extracted), so it has no fixed slew rate
+below full scale. The limits are the half-scale rates scaled to a full-scale step. They bound a loop
+whose parameters would let a full-scale edge rise faster than the column can, and in the runs below
+no edge of the fitted model reaches them. The rising and falling limits differ, as the column's do,
+but every loop parameter is the same on both edges.
 
 Choice of the loop
 ------------------
@@ -135,18 +164,17 @@ whose bus charge added a zero. On the revised core it overshot a step by about 2
 transistors do not overshoot, and came within 10% only at tt (Design failures, Open: model
 agreement at ff_cold).
 
-A slow first-order tail, a pole-zero doublet, was the other candidate, and the runs do not support
-one that would matter. Scratch AC runs of the closed-loop transfer from a bus current to the output
-current at 0, 10 and 20 uA, on the bench's netlist at tt and ff_cold and outside the bench, are
-flat within 0.001% up to 100 kHz and show no pole-zero pair, and the loop gain shows none below 5
-MHz. The tail that the step run does show is 0.04 to 0.1% of the step, with a time constant of 30
-ns to several hundred ns. It has the same sign on both edges at one corner and changes sign between
-corners (short of the final value at tt and ff_cold, beyond it at ss_hot and ss_cold), so it comes
-from a large-signal state and not from the small-signal loop. The class AB servo's integrator node,
-which moves by about 2.8 mV with a bright pixel (Design failures, Open: readout at tt), is one such
-state. Added to the resonant loop, no tail of that size, of either sign, brings the rising edge at
-ff_cold within 10% of the transistors', and the longer ones hold the model outside the band well
-past 80 ns (Design failures, Open: model agreement at ff_cold).
+A slow first-order tail, a pole-zero doublet, was the other candidate. Scratch AC runs of the
+closed-loop transfer from a bus current to the output current at 0, 10 and 20 uA, on the bench's
+netlist at tt and ff_cold and outside the bench, are flat within 0.001% up to 100 kHz, and w abs(T)
+rises by no more than about 5% from 300 kHz to 3 MHz. The tail that the transistors' steps show is
+0.04 to 0.2% of the step, with a time constant of 30 ns to several hundred ns, short of the final
+value at some corners and beyond it at others. The 10 uA steps of the step run show the same tail
+in proportion to their step at each corner, so it is linear in the signal, but it is not the slow
+part that the closed loop of T gives (Agreement), which puts it outside the main loop, on the
+output copy, where the loop runs cannot see it. No tail of a size and time constant common to the
+corners brings every edge within 10% when added to the resonant loop, and the longer ones hold the
+model outside the band well past 80 ns (Design failures, Open: model agreement at ff_cold).
 
 Model bench
 -----------
@@ -162,8 +190,8 @@ loop.sp    the main loop broken between in_force and in_sense, double injection 
            40 points a decade from 1 kHz to 1 GHz, at 0, 10 and 20 uA of bus current
 dc.sp      the bus current from 0 to 20 uA in 2.5 uA steps, then 35 and 40 uA, with a meter between
            coa and the load; the test DAC at code 7 with no pixel
-step.sp    20 uA of bus current from 300 to 600 ns with 0.2 ns edges, track high, with the meter,
-           to 900 ns
+step.sp    the bus current in 10 uA steps, 0, 10, 20, 10 and 0 uA at 300, 450, 600 and 750 ns with
+           0.2 ns edges, track high, with the meter, to 900 ns
 settle.sp  the transistors' steps, as the settle bench: row 1 at 20 uA selected at 300 ns and
            deselected at 600 ns, track high, to 900 ns
 ========== =========================================================================================
@@ -174,7 +202,7 @@ model in Icarus on the same steps (``benches/model/steps.sv``) and measures both
 and transistors, to 0.1% of each step (the settle bench's measure). It prints ``settling_ns`` for
 the model's rising and falling edge and ``error_pct``, the worse of the two edges' differences from
 the transistors in percent of the transistors' figure, beside the transistors' figures and the
-parameters. Any failed simulation or measurement ends it with an error. One corner took about 60 s
+parameters. Any failed simulation or measurement ends it with an error. One corner took about 55 s
 on this machine.
 
 Each edge gets 300 ns, not the settle bench's 200 ns, so that a slower column (the planted fault
@@ -182,52 +210,83 @@ below) still settles inside its record. The settled level is the mean of the las
 edge's record, and the slow tail above is still moving there, so the transistors' figures here
 differ from the settle bench's by a few ns.
 
-Figures of ``signoff sim signoff/coolcolumn.toml model --corner C``, core extracted, on commit
-0f7840e (the bench writes every parameter, so the model's defaults do not enter these runs). Settling of OUT, model and transistors, is in
-ns, rising edge then falling edge:
+Agreement
+---------
 
-======== =========== =========== ========= ================= ================= ================ ===========
-Corner   Model       Transistors Error (%) w_L / 2 pi (MHz)  w_0 / 2 pi (MHz)  q                Slew (uA/ns)
-======== =========== =========== ========= ================= ================= ================ ===========
-tt       60.7, 64.5  58.9, 66.0  3.1       17.4, 17.4, 19.0  61.1, 60.9, 69.6  1.40, 1.26, 1.35 2.79, 1.97
-ss_hot   72.0, 77.2  75.2, 70.3  9.8       13.9, 14.3, 15.3  52.3, 52.1, 58.2  1.39, 1.26, 1.34 2.25, 1.56
-ss_cold  65.2, 75.5  72.2, 72.2  9.7       16.6, 16.4, 17.8  63.0, 62.5, 69.8  1.63, 1.46, 1.56 2.83, 1.99
-ff_cold  49.9, 59.0  44.9, 60.4  **11.0**  20.3, 20.0, 21.8  66.4, 65.0, 75.2  1.29, 1.15, 1.22 3.10, 2.24
-======== =========== =========== ========= ================= ================= ================ ===========
+Figures of ``signoff sim signoff/coolcolumn.toml model --corner C --out build/runs/NAME``, with and
+without ``--schematic``, on commit 3528dcf (the bench writes every parameter, so the model's
+defaults do not enter these runs). Settling of OUT, model and transistors, is in ns, rising edge
+then falling edge, and the error is each edge's in percent of the transistors' figure:
 
-The loop parameters are at 0, 10 and 20 uA, and the slew rates rising then falling. tau_load is
-3.30, 4.31, 4.05 and 2.51 ns and tau_hold 0.16, 0.34, 0.32 and 0.09 ns at tt, ss_hot, ss_cold and
-ff_cold.
+========================== ========== =========== ============ ============ ===========
+Corner                     Core       Model       Transistors  Error (%)    Slew (uA/ns)
+========================== ========== =========== ============ ============ ===========
+tt                         extracted  57.4, 68.3  58.9, 66.0   2.6, 3.5     2.63, 2.23
+ss_hot_rhigh_clow          extracted  59.1, 61.6  89.5, 83.3   33.9, 26.0   2.14, 1.88
+ss_hot_rlow_chigh          extracted  66.8, 68.2  66.4, 61.7   0.7, 10.6    1.93, 1.62
+ss_cold                    extracted  71.4, 69.7  72.2, 72.2   1.2, 3.4     2.67, 2.30
+ff_cold                    extracted  49.1, 53.7  44.9, 60.4   9.3, 11.2    2.91, 2.49
+tt                         schematic  47.1, 45.8  59.5, 51.4   20.8, 10.8   3.41, 2.91
+ss_hot_rhigh_clow          schematic  50.5, 51.0  53.1, 49.3   4.8, 3.4     2.79, 2.50
+ss_hot_rlow_chigh          schematic  55.7, 55.7  67.1, 45.6   17.0, 22.0   2.51, 2.13
+ss_cold                    schematic  61.8, 56.9  69.0, 62.8   10.4, 9.4    3.55, 3.23
+ff_cold                    schematic  38.7, 40.1  84.8, 63.0   54.4, 36.4   3.69, 3.10
+========================== ========== =========== ============ ============ ===========
 
-The specification's agreement of 10% (model_agreement) is met at tt, ss_hot and ss_cold and missed
-at ff_cold, where the model's rising edge is 5.0 ns slow (11.0%). There the transistors' rising
-edge approaches its final value without ringing after 40 ns, while the model's resonant pair, read
-at 20 uA with a quality of 1.22, still rings by 0.1% of the step at 55 ns. The column's falling edge
-rings at the same 60 to 65 MHz. The damping is not a large-signal effect: a 1 uA step at 20 uA has
-the same shape as the 20 uA step, a pause at 92% and a slow approach, and the closed loop of the
-measured loop gain, stepped by its sine integral, follows it. The loop gain holds the response and
-the resonant pair, fitted to it, loses it. A loop with a zero and two pairs keeps it and meets every
-rising edge, but then misses the fall at ss_hot, which ends dark on a slow closed-loop mode that
-a large step excites less than the linear model does (Design failures, Open: model agreement at
-ff_cold). At ss_hot and ss_cold the agreement is met by 0.2 and 0.3 percentage points. A 0.1% band
-is left on the last ring or on the slow tail, so a small change in the loop moves these figures by
-several ns (Design failures, Open: model agreement at ff_cold). The row stays in
-``signoff/pending``. The model's settling (model_settling, at most 88 ns) is met at every
-corner, 77.2 ns worst at ss_hot.
+The extracted core is the drawing of commit 1768d3e, which predates the bleed on the nfet
+cascodes, and the schematic has the bleed. The specification's agreement of 10% (model_agreement)
+is met at tt and ss_cold with the core extracted, and on the schematic at ss_hot_rhigh_clow. It is
+missed at the other corners, by 0.6 and 1.2 percentage points at ss_hot_rlow_chigh and ff_cold
+extracted and at ss_cold on the schematic; the row stays in ``signoff/pending``. The model's
+settling (model_settling, at most 88 ns) is met everywhere, 71.4 ns worst, at ss_cold extracted.
 
-The tests of the model (``tests/test_column_model.py``) check its settled levels, the clamp and the
-hold against its equations, a linear step against the closed form of its loop, and that every kind
-of bad parameter file stops it. The measurements of the bench are in ``measure/model.py`` and
-``measure/settling.py``, with tests in ``tests/test_measure_model.py``.
+The large misses come from the transistors' tails, which the model does not carry. At
+ss_hot_rhigh_clow extracted, the rising edge enters the 0.1% band at 58 ns, overshoots to +0.11%
+of the step from 68 to 84 ns and leaves the band for good at 89.5 ns, where the settle bench's
+row fails too (Design failures, on the layout). On the schematic at ff_cold the rising edge is
+within 0.12% of its final value from 46 ns on and stays there until 84.8 ns. A tail of 0.1 to
+0.2% of the step, with a time constant of 30 to 100 ns, sets the transistors' figure wherever it
+is near the band, and a change of a few hundredths of a percent in it moves that figure by tens
+of ns. The 10 uA steps of the step run show the same tails, in proportion to their step, so they
+are linear in the signal. The closed loop of the measured T holds slow parts of 0.1 to 0.3% too,
+but of other sizes and, at ff_cold on the schematic, of the other sign, so a model that followed
+T exactly would not agree either. At tt on the schematic the transistors' rising edge is 0.34% of
+the step short of its final value at 46 ns and 0.11% short at 58 ns, where the fitted model is
+0.14% and 0.03% short and the closed loop of T is 0.07% short and then 0.09% beyond. A slow mode
+outside the main loop, on the output copy, would do this, and the loop runs cannot see one.
+
+On these records, the forms below were run in a script outside the bench (the model's equations
+and the bench's parameters), each with its worst error over the ten runs above:
+
+- the previous model (bus charge as the state, parameters linear between 0, 10 and 20 uA, the pair
+  fitted to T, slew from the 0 to 20 uA step): 55.8% (ff_cold, schematic), and 11.1% at ff_cold
+  extracted
+- the previous model with the parameters smooth in the current: 60.9%, and 76.7 ns against 58.9 ns
+  on the rising edge at tt extracted, since the charge's bandwidth then changes the loop gain by 27%
+  near full scale
+- the form now in the model with the pair fitted to T alone: 56.5%, and 37.5%, 22.4% and 19.4% at
+  ss_hot_rhigh_clow, ss_hot_rlow_chigh and ff_cold extracted
+- the same with the bandwidth fitted with the pair, the band from 300 kHz or 100 kHz up to abs(T) of
+  0.3 or 0.5: 56.7 to 56.8%
+- the form now in the model without slew limits, or with the integrator winding up at a slew
+  limit: the same figures to 0.1 ns, since the fitted loop's steepest rate stays below the limits
+- the closed-step fit without the load's lag, on the loop's current alone: 56.3%, and 30.7% at tt on
+  the schematic and 23.0% at ff_cold extracted
+- a slow tail added to the output current, its size and time constant fitted by least squares to
+  the 10 uA steps of the step run after each step is within 2% of its final value: the fit takes a
+  tail of about -100% over 3 to 6 ns, a lag in disguise, and leaves 52.6% worst
+
+Each of these moves a corner by a few percent and leaves the worst one where it is.
 
 Long records
 ------------
 
-Two records run the model for longer than CI allows. Both take the parameters of one model bench
-run at tt, ``build/model/model_params.txt``, which ``make`` copies from
+Three records run the model for longer than CI allows. Each takes the parameters of one model
+bench run at tt, ``build/model/model_params.txt``, which ``make`` copies from
 ``signoff sim signoff/coolcolumn.toml model --corner tt`` when a cell, the layout, the model or the
-model bench has changed. The figures below are from the tt run that ``make`` made on commit
-0526904, whose parameters are the model's defaults.
+model bench has changed. The figures below are from the parameters of the tt run on commit
+3528dcf, core extracted, which are the model's defaults, run as ``python3
+scripts/model_records.py RECORD --params FILE``, the command that the make targets run.
 
 ``make model-transfer`` steps the bus current from 0 to 20 uA in 0.05 uA steps. At each current it
 reads OUT less VREFL after 1 us, settled, and the held value less VREFL after a dark period, at 10
@@ -239,9 +298,14 @@ The settled curve lies on its line within 0.0001% of full scale (14979.3 V/A, 2.
 since the model's transfer is a line by its equations. That is justified by the transfer run of
 the model bench, in which the transistors' output current lies within 0.91 nA (0.0046% of full
 scale) of its line at the nine currents from 0 to 20 uA. The held curve at 10 MHz lies within
-0.043% of its own line (worst at 20 uA) and its slope is 0.037% below the settled one: what is
-left of each step after 80 ns of track. The record took 6 min 6 s, of which about 1 min was the tt
-model bench run that ``make`` started first.
+0.012% of its own line, worst at 0 uA, and its slope is 0.015% below the settled one: what is
+left of each step after 80 ns of track. Its residual from the line moves by at most 0.00016% of
+full scale from one 0.05 uA point to the next, and by 0.00003% at 10 uA and 0.00005% at 20 uA,
+where parameters linear between 0, 10 and 20 uA put steps of 0.04%. The match bench's slope, the
+figure that this nonlinearity stands beside, spreads with a sigma of 0.447% over its 30 mismatch
+samples at tt (``signoff sim signoff/coolcolumn.toml match --corner tt``, core extracted, commit
+a3cd63f, whose cells are those of 3528dcf), thirty times the held curve's distance from its line.
+The record took 6 min 30 s.
 
 ``make model-sequence`` reads 3000 periods at 10 MHz, each from a row chosen at random with a current
 drawn at random from 0 to 20 uA in 1 nA steps (seed 1, Icarus's ``$random``). Each held value is
@@ -250,16 +314,28 @@ compared with the model's settled transfer line at the same current, in percent 
 ============================================ ======= =================== ==================
 Periods                                      Count   Worst error (%)     Beyond 0.1%
 ============================================ ======= =================== ==================
-all                                          3000    +0.051              0
-after a rise of more than half full scale    327     -0.048              0
-after a fall of more than half full scale    367     +0.051              0
-after a step of at most half full scale      2306    -0.038              0
+all                                          3000    -0.024              0
+after a rise of more than half full scale    327     +0.010              0
+after a fall of more than half full scale    367     -0.024              0
+after a step of at most half full scale      2306    -0.020              0
 ============================================ ======= =================== ==================
 
-Over all periods the error has a mean of +0.0012% and an rms of 0.0193% of full scale. No period is
+Over all periods the error has a mean of -0.0039% and an rms of 0.0089% of full scale. No period is
 beyond the specification's 0.1%. The transistors' readout row at tt misses by a little (0.111%),
 from the slow tail that the model does not carry (Choice of the loop), so this record bounds the
-loop's own settling and not that tail. The record took 3 min 20 s.
+loop's own settling and not that tail. The record took 4 min 20 s.
+
+``scripts/model_records.py thd`` runs the thd bench's signal on the model, 10 uA plus a 9 uA sine at
+1 MHz on one row with track high, for 5 us, and takes THD of OUT over the last four periods with ten
+harmonics, the thd bench's measure. The model gives -59.82 dB (HD2 -59.8 dB, HD3 -82.5 dB), where
+the thd bench at tt gives -62.53 dB (HD2 -70.4 dB, HD3 -63.5 dB; ``signoff sim
+signoff/coolcolumn.toml thd --corner tt``, core extracted, commit 1768d3e, whose cells are those of
+3528dcf). The model's distortion comes from its loop parameters following the output current, so its
+HD2 stands for the spread of the loop's time constant over the swing. With the previous form (the
+bus charge as the state, parameters linear between 0, 10 and 20 uA) the same parameters gave -53.11
+dB (HD2 -53.1 dB), the second harmonic that the charge's bandwidth put into the loop gain. Both are
+short of the transistors' -62.5 dB, so the model's spectra overstate the column's second harmonic by
+about 10 dB and bound it rather than estimate it.
 
 Planted fault
 -------------
@@ -269,19 +345,20 @@ Planted fault
 capacitor through the transmission gate, and the model bench measures tau_load at 11.4 to 19.4 ns.
 Its row is model_settling (at most 88 ns), which the clean column meets at every corner.
 
-A ``signoff run --only faults -j 2`` of this fault alone, through a scratch configuration with the
-model bench, its two rows and the fault (commit 0526904), reported it caught by model_settling: 7 of
-the 8 values are beyond 88 ns, the worst 148.9 ns at ss_hot. Settling in ns, rising edge then
-falling edge, from that run's model bench at each corner:
+The model bench of the patched column (``signoff sim signoff/coolcolumn.toml model --corner C`` in
+a copy of commit 3528dcf with the patch applied, core extracted) misses model_settling at both
+corners that were run. Settling in ns, rising edge then falling edge:
 
 ======== ============== ============== ================== ===========
 Corner   Model, clean   Model, fault   Transistors, fault tau_load (ns)
 ======== ============== ============== ================== ===========
-tt       60.7, 64.5     113.1, 115.8   130.7, 125.2       15.0
-ss_hot   72.0, 77.2     146.1, 148.9   165.2, 155.0       19.4
-ss_cold  65.2, 75.5     138.2, 140.3   158.4, 144.4       18.5
-ff_cold  49.9, 59.0     86.9, 89.1     122.4, 114.2       11.4
+tt       57.4, 68.3     115.1, 116.2   130.7, 125.2       15.0
+ff_cold  49.1, 53.7     88.2, 88.5     122.4, 114.2       11.4
 ======== ============== ============== ================== ===========
 
-At ff_cold the faulted model's rising edge stays within the row (86.9 ns). Each edge's record of 300
-ns holds the slowest of these, 165 ns. The faults check took 193 s with two simulations at a time.
+At ff_cold the faulted model is beyond the row by only 0.2 and 0.5 ns, and the fault is caught
+there by a narrow margin, but at tt it is beyond by 27 ns. The other three corners were not run on
+this commit. On commit 0526904 a ``signoff run --only faults -j 2`` of this fault alone, through a
+scratch configuration with the model bench, its two rows and the fault, reported it caught by
+model_settling with 7 of the 8 values beyond 88 ns, the worst 148.9 ns at ss_hot. Each edge's
+record of 300 ns holds the slowest of these.

@@ -11,7 +11,7 @@ module column_model (
     output real        vrefl
 );
 
-    // defaults: the model bench at tt, core extracted, commit 6d13cf5
+    // defaults: the model bench at tt, core extracted, commit 3528dcf
     real time_step    = 20e-12;     // s
     real dac_unit     = 2.49228e-6; // A
     real gain         = 0.998072;   // output over bus current
@@ -24,10 +24,10 @@ module column_model (
     real tau_hold     = 0.18752e-9; // s
     real slew_rise    = 2629.6;     // A/s
     real slew_fall    = 2230.8;     // A/s
-    real bandwidth_0  = 112.338e6;  // rad/s, dark
+    real bandwidth_0  = 112.337e6;  // rad/s, dark
     real bandwidth_10 = 108.315e6;  // rad/s at 10 uA
     real bandwidth_20 = 103.896e6;  // rad/s at 20 uA
-    real resonance_0  = 361.830e6;  // rad/s, dark
+    real resonance_0  = 361.829e6;  // rad/s, dark
     real resonance_10 = 358.199e6;  // rad/s at 10 uA
     real resonance_20 = 429.870e6;  // rad/s at 20 uA
     real quality_0    = 1.22037;
