@@ -4,6 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
@@ -11,7 +13,8 @@ from measure import MeasureError
 from measure.figures import main
 from measure.linearity import fit_line
 from measure.loopgain import middlebrook
-from measure.model import lag_time_constant, resonant_loop, steepest, worst_error_pct
+from measure.model import (closed_loop_step, fit_resonant_step, lag_time_constant, resonant_loop, steepest,
+                           worst_error_pct)
 from measure.settling import both_edges
 from measure.transfer import value_at
 from measure.waves import complex_column, param, read_params, read_wrdata, real_column
@@ -20,12 +23,15 @@ BENCH = ROOT / "benches" / "model"
 MODEL = ROOT / "model" / "column_model.sv"
 CURRENTS = ["0", "10", "20"]
 FULL_SCALE = 20e-6
+HALF_SCALE = 10e-6
 OVERLOAD = 40e-6
 DAC_CODE = 7
 TIME_STEP = 20e-12
 BAND = 1e-3
 # lags are fitted while the step moves, from its start to this long after it
 LAG_WINDOW = 60e-9
+# the closed loop's step, as long as an edge of the settle run
+STEP_TIMES = np.arange(0.25e-9, 300e-9, 0.25e-9)
 
 
 def simulate(folder, deck):
@@ -45,15 +51,19 @@ def simulate(folder, deck):
         raise MeasureError(f"{deck}: ngspice exited with {done.returncode}: {(errors or ['no error line'])[0]}; see {log}")
 
 
-def loop_parameters(folder):
+def loop_parameters(folder, lag):
+    # the pair's fit to T starts the fit to the step of T / (1 + T), through the load's lag
     parameters = {}
     for current in CURRENTS:
         voltage = read_wrdata(folder / f"loop_v_{current}.dat")
         injected = read_wrdata(folder / f"loop_i_{current}.dat")
+        frequency = real_column(voltage, "frequency")
         gain = middlebrook(complex_column(voltage, "vreturn"), complex_column(voltage, "vforward"),
                            complex_column(injected, "ireturn"), complex_column(injected, "iforward"))
         try:
-            bandwidth, resonance, quality = resonant_loop(real_column(voltage, "frequency"), gain)
+            start = resonant_loop(frequency, gain)
+            step = closed_loop_step(frequency, gain, STEP_TIMES, lag)
+            bandwidth, resonance, quality = fit_resonant_step(STEP_TIMES, step, lag, start)
         except MeasureError as error:
             raise MeasureError(f"loop at {current} uA: {error}") from None
         parameters[f"bandwidth_{current}"] = bandwidth
@@ -85,17 +95,22 @@ def dc_parameters(folder):
 def step_parameters(folder, parameters):
     data = read_wrdata(folder / "step.dat")
     times = read_params(folder / "step_params.txt")
-    t_rise, t_fall = param(times, "t_rise"), param(times, "t_fall")
+    ups = [param(times, name) for name in ("t_up1", "t_up2")]
+    downs = [param(times, name) for name in ("t_down1", "t_down2")]
+    ends = dict(zip(ups + downs, ups[1:] + downs + [param(times, "t_stop")]))
     t = real_column(data, "time")
     output, out, hold, reference = (real_column(data, name) for name in ("output", "out", "hold", "reference"))
     load = reference + parameters["r_load"] * output
     # the lag of out behind r_load times the core's current, and of hold behind out
     lags = {"tau_load": (load, out), "tau_hold": (out, hold)}
     for name, (source, follower) in lags.items():
-        # both edges, the worse one
-        parameters[name] = max(lag_time_constant(t, source, follower, edge, edge + LAG_WINDOW) for edge in (t_rise, t_fall))
-    parameters["slew_rise"] = steepest(t, output, t_rise, t_fall, 1)
-    parameters["slew_fall"] = steepest(t, output, t_fall, t[-1], -1)
+        # every half-scale step, the worst one
+        parameters[name] = max(lag_time_constant(t, source, follower, edge, edge + LAG_WINDOW) for edge in ends)
+    # half-scale steps only, since the full-scale step is the one that the agreement judges.
+    # the column's steepest rate grows in proportion to its step, so the limit is scaled to full scale
+    scale = FULL_SCALE / HALF_SCALE
+    parameters["slew_rise"] = scale * max(steepest(t, output, edge, ends[edge], 1) for edge in ups)
+    parameters["slew_fall"] = scale * max(steepest(t, output, edge, ends[edge], -1) for edge in downs)
     return parameters
 
 
@@ -125,9 +140,9 @@ def measure(folder, figures):
     for deck in ("loop.sp", "dc.sp", "step.sp", "settle.sp"):
         simulate(folder, deck)
     parameters = {"time_step": TIME_STEP}
-    parameters.update(loop_parameters(folder))
     parameters.update(dc_parameters(folder))
     step_parameters(folder, parameters)
+    parameters.update(loop_parameters(folder, parameters["tau_load"]))
 
     times = read_params(folder / "settle_params.txt")
     try:
