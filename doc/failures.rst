@@ -485,8 +485,8 @@ ff_cold, the main loop's crossing falls to 16.6 to 22.3 MHz, and the supply curr
 about 13 uA to 358.7 uA (supply bench). With the compensation capacitor at 10, 10.5, 11, 13 or 14 um a side instead of 12,
 settling at ss_hot was 88.0 to 102.7 ns (scratch copies of the extracted netlist), so 12 um stays.
 
-Open: readout at tt
--------------------
+Readout at tt
+-------------
 
 With the step to dark no longer slew-limited (previous entry), the readout row still misses at tt:
 0.111% against 0.1% (``signoff sim signoff/coolcolumn.toml readout --corner tt``, core extracted).
@@ -523,8 +523,18 @@ a copy of the model bench's step deck that saves the core's inner nodes (ff_cold
 node A and the mirror gates within 2 mV of their final values 50 ns after the step, while the nfet
 feedback stack's drain (dnfb) still rises by 4 mV and auxn_out falls by 3 mV up to 290 ns, and the
 core's output current moves by up to 0.1% of the step over that time. The fourth attempt above,
-which keeps that device on, meets the row at tt, the only corner it was run at. The row stays open
-until the stage's compensation is reworked for a larger quiescent current.
+which keeps that device on, meets the row at tt, the only corner it was run at.
+
+The bench's own settled reads were part of the miss. Each pixel of the reference run was selected
+for two periods only, so its read came 200 ns after a step and carried the same tail: the dark
+reference read 0.16 mV above the dark level of the operating point, and a bright one 0.2 mV below
+the level that the same current reaches after 400 ns. The readout bench now reads every pixel of
+the sequence in one record and takes each row's settled read after 400 ns at its own current (the
+dark one from the operating point). On the same core and layout it gives 0.063% at tt against the
+0.111% of the old reference (``signoff sim signoff/coolcolumn.toml readout --corner tt``, strip
+layout without the bleed, commit 4695d0c), and the judged sequence is unchanged. The bleed on the
+nfet cascodes (Current amplifier core) then removes the cause of the tail itself.
+
 
 aux_n margin with the core extracted
 ------------------------------------
@@ -542,8 +552,55 @@ bench on the extracted core then gives 54.6, 56.9, 50.9 and 53.5 degrees worst a
 ss_cold and ff_cold (``signoff sim signoff/coolcolumn.toml aux`` at each corner), and settling at tt
 is unchanged (80.4 ns). A 14 um capacitor gave 46.0 degrees at ff_cold.
 
-Open: model agreement at ff_cold
---------------------------------
+Open: model agreement at five corners
+-------------------------------------
+
+The model bench of the revised model (``signoff sim signoff/coolcolumn.toml model --corner C``, with
+and without ``--schematic``, commit 3528dcf, strip layout) met the 10% agreement at tt and ss_cold
+extracted and at ss_hot_rhigh_clow on the schematic, and missed elsewhere: 33.9% at
+ss_hot_rhigh_clow, 10.6% at ss_hot_rlow_chigh and 11.2% at ff_cold extracted, and 20.8, 22.0, 10.4
+and 54.4% at tt, ss_hot_rlow_chigh, ss_cold and ff_cold on the schematic.
+
+Cause: the transistors' edges carry slow tails of 0.1 to 0.2% of the step for 30 to 100 ns, which
+set their 0.1% settling time. The 10 uA steps show the same tails in proportion to their size, so
+they are linear in the signal, but the step computed from the measured loop gain carries slow parts
+of another size, and at ff_cold on the schematic of the other sign. A model that followed the loop
+gain exactly would not agree either. The slow mode is read as one on the output copy, outside the
+main loop, which the loop runs cannot see; that reading has not been checked by a run.
+
+Attempts, each against the same transistor steps (Model):
+
+- the integrator's output as the loop state and the parameters smooth in the output current
+  (quadratic in their logarithm through 0, 10 and 20 uA), slew limits from the 10 uA steps: 22 to 37%
+  at the three worst corners extracted
+- the loop's bandwidth, resonance and quality fitted to the step computed from the measured closed
+  loop: ss_hot_rlow_chigh extracted 22.4 to 10.6%, ff_cold extracted 19.4 to 11.2%, ss_cold on the
+  schematic 25.5 to 10.4%
+- run outside the bench on those records: no slew limit, integrator wind-up at the slew limit, the
+  loop bandwidth fitted with the pair, no load lag in the fit, an error-weighted fit, and a slow
+  output tail fitted on the 10 uA steps; none moved the worst corner
+
+The next form to try is a slow mode of the output copy read from the half-scale steps.
+
+Closed-step fit on the planted fault
+------------------------------------
+
+With the hold capacitor of the planted circuit fault the load lag is about 15 ns and the step hardly
+depends on the resonant pair, so the closed-step fit ran to a resonance near 3e13 rad/s and the
+model bench failed on a floating-point overflow. Fix: the fit stays within a factor of 3 of its
+starting point, moves by at most a factor of e a step and refuses trials that make the loop
+unstable (commit 3528dcf).
+
+Smooth parameters with the bus charge as state
+----------------------------------------------
+
+With the bus charge as the model's state, the slope of its bandwidth in the output current changed
+the loop gain by 27% near full scale, and the model rose in 76.7 ns at tt against the transistors'
+58.9 ns. Fix: the integrator's output is the state, so a bandwidth that follows the current changes
+only the rate of integration.
+
+Earlier: model agreement at ff_cold
+-----------------------------------
 
 The real-number model settles in 49.9 and 59.0 ns at ff_cold against the transistors' 44.9 and
 60.4 ns, 11.0% apart on the rising edge against the specification's 10% (``signoff sim
@@ -661,3 +718,28 @@ extracted, each edge 200 ns), outside the model bench:
 The miss stands in ``signoff/pending``. A slow mode taken from the step run would follow it, but
 that run is the transistors' step with an ideal source, so the agreement would no longer test the
 model.
+
+Extracted unity-gain frequency below the schematic's
+----------------------------------------------------
+
+The first compact floorplan of the core gave a unity-gain frequency 14 to 26% below the
+schematic's in the dark, and halving every wiring capacitance recovered only a quarter of that.
+
+Cause: its units and fingers were narrower than the schematic's devices (the nfet output mirror in
+1 um fingers against 4 um, the followers in 4 um against 8, the follower sinks in 4 against 16), so
+the extracted devices fell in other model size ranges and moved the class AB operating point. Magic
+also counts the metal 4 over each MIM's bottom plate as wiring, about 5% of the capacitor.
+
+Fix: fingers at the device's own width or at least 7 um, the output stacks one full-width unit
+each about one centre, and the MIM top plates contacted by a strip a tenth of their width. The
+extracted unity-gain frequency is then within -5 to +4% of the schematic's at every corner (loop
+bench with and without ``--schematic``, commit 499ccc1).
+
+Node A wiring on the first compact floorplan
+--------------------------------------------
+
+Node A and the compensation node carried 98 fF on the first cut of the column floorplan. Cause:
+short columns sat low under a tall row, so their tracks rose up to 70 um to the band, and metal ran
+along every source and drain strip. Fix: the core is drawn twice, so that the second pass lifts each
+column to the top of its row, and strips are contacted only under their bars. Node A and az then
+carry 46.5 fF, still above the 30 fF budget (Core layout).
