@@ -29,7 +29,7 @@ rpixel far 0 10meg
 .control
 set wr_singlescale
 set wr_vecnames
-foreach current 0 1 10 20
+foreach current 0 1 5 10 12 15 18 20
   alterparam ipixel = {$current}u
   alterparam acv = 1
   alterparam aci = 0

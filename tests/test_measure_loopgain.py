@@ -162,41 +162,61 @@ def write_runs(folder, prefix, tag, loop, frequency=F):
     write_wrdata(folder / f"{prefix}_i_{tag}.dat", {"frequency": frequency, "ireturn": i_return, "iforward": i_forward})
 
 
+LOOP_CURRENTS = ["0", "1", "5", "10", "12", "15", "18", "20"]
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_loop_post_every_current(tmp_path, order):
-    second_poles = [8e6, 20e6, 40e6, 80e6][::order]
-    gains = [5e3, 1e4, 2e4, 4e4][::order]
-    for tag, f2, a0 in zip(["0", "1", "10", "20"], second_poles, gains):
+    second_poles = [8e6, 12e6, 20e6, 30e6, 40e6, 55e6, 70e6, 80e6][::order]
+    gains = [5e3, 7e3, 1e4, 1.4e4, 2e4, 2.5e4, 3e4, 4e4][::order]
+    for tag, f2, a0 in zip(LOOP_CURRENTS, second_poles, gains):
         write_runs(tmp_path, "loop", tag, two_pole(a0=a0, f2=f2))
     done = post(tmp_path, "loop")
     assert done.returncode == 0, done.stderr
     expected = [analytic_two_pole(a0=a0, f2=f2) for f2, a0 in zip(second_poles, gains)]
     margins, unity = figures(done, "pm_deg"), figures(done, "ugf_mhz")
+    assert len(margins) == len(unity) == 8
     assert margins == pytest.approx([m for _, m in expected], abs=0.5)
     assert unity == pytest.approx([u / 1e6 for u, _ in expected], rel=0.01)
     assert figures(done, "pm_deg_worst") == [pytest.approx(min(margins))]
+    assert figures(done, "ugf_mhz_worst") == [pytest.approx(min(unity))]
     assert figures(done, "ugf_ratio") == [pytest.approx(min(unity) / max(unity), rel=1e-4)]
     assert min(unity) / max(unity) < 0.3
 
 
-def test_loop_post_missing_current(tmp_path):
-    for tag in ["0", "1", "20"]:
-        write_runs(tmp_path, "loop", tag, two_pole())
+@pytest.mark.parametrize("where", [2, 5])
+def test_loop_post_ratio_from_the_middle(tmp_path, where):
+    # the lowest crossing at an inner current, not at an end of the sweep
+    gains = [1e4] * 8
+    gains[where] = 0.6e4
+    for tag, a0 in zip(LOOP_CURRENTS, gains):
+        write_runs(tmp_path, "loop", tag, two_pole(a0=a0, f2=1e9))
     done = post(tmp_path, "loop")
-    assert done.returncode != 0 and done.stdout == "" and "loop_v_10.dat: missing file" in done.stderr
+    assert done.returncode == 0, done.stderr
+    unity = figures(done, "ugf_mhz")
+    assert min(unity) == pytest.approx(unity[where])
+    assert figures(done, "ugf_ratio") == [pytest.approx(0.6, rel=0.01)]
+
+
+def test_loop_post_missing_current(tmp_path):
+    for tag in LOOP_CURRENTS:
+        if tag != "12":
+            write_runs(tmp_path, "loop", tag, two_pole())
+    done = post(tmp_path, "loop")
+    assert done.returncode != 0 and done.stdout == "" and "loop_v_12.dat: missing file" in done.stderr
 
 
 def test_loop_post_positive_feedback_reads_negative(tmp_path):
-    for tag in ["0", "1", "10", "20"]:
+    for tag in LOOP_CURRENTS:
         write_runs(tmp_path, "loop", tag, two_pole(sign=-1 if tag == "10" else 1))
     done = post(tmp_path, "loop")
     assert done.returncode == 0, done.stderr
-    assert min(figures(done, "pm_deg")) < 0 and figures(done, "pm_deg")[2] < 0
+    assert min(figures(done, "pm_deg")) < 0 and figures(done, "pm_deg")[3] < 0
 
 
 @pytest.mark.parametrize("damage", ["no_column", "real", "frequencies", "garbled", "never"])
 def test_loop_post_bad_inputs(tmp_path, damage):
-    for tag in ["0", "1", "10", "20"]:
+    for tag in LOOP_CURRENTS:
         write_runs(tmp_path, "loop", tag, two_pole(a0=0.5 if damage == "never" and tag == "20" else 1e4))
     target = tmp_path / "loop_i_1.dat"
     if damage == "no_column":

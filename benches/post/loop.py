@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from measure.figures import main
 from measure.loopgain import loop_margin
 
-CURRENTS = ["0", "1", "10", "20"]
+CURRENTS = ["0", "1", "5", "10", "12", "15", "18", "20"]
 
 
 def measure(folder, figures):
