@@ -35,7 +35,8 @@ xtop topc pref vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=12 ad=41.76 as=41.76 pd=2
 xtopc a vbpc topc vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58
 
 * dominant pole, its zero on the pfet transit pole
-xcc az vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* r and c apart keep rc within 5%, so only the crossing moves with c
+xcc az vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xrz a az vss sky130_fd_pr__res_high_po_0p69 l=36
 
 * node a clamp: a comparator turns a pfet on once a falls below its 24 uA level
@@ -129,7 +130,8 @@ xnfbc in_force vncf dnfb vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.
 xnoutc out casn_gate dnout vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xauxn dnfb dnout auxn_out vbn vbnc vbpk vbpc vdd vss aux_n
 
-* bleed, a tenth of the reference unit: the nfet cascodes never carry less
+* bleed, a tenth of the reference unit (1.4 uA): the nfet cascodes never carry less
+* long and outside the loop, matched, so the output sees their difference only
 xblfb dnfb nref vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=12 ad=1.566 as=1.566 pd=11.38 ps=11.38
 xblout dnout nref vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=12 ad=1.566 as=1.566 pd=11.38 ps=11.38
 
