@@ -9,14 +9,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 KIT = "/opt/pdk/sky130A/libs.tech/combined"
 CORNERS = {
-    "tt": ("tt", 1.8, 27, "nom"),
-    "ss_cold": ("ss", 1.71, 0, "high"),
-    "ss_hot": ("ss", 1.71, 85, "high"),
-    "ff_cold": ("ff", 1.89, 0, "low"),
-    "ff_hot_low": ("ff", 1.71, 85, "low"),
-    "ss_cold_high": ("ss", 1.89, 0, "high"),
+    "tt": ("tt", 1.8, 27, "typical", "typical"),
+    "ss_hot_rhigh_clow": ("ss", 1.71, 85, "high", "low"),
+    "ss_hot_rlow_chigh": ("ss", 1.71, 85, "low", "high"),
+    "ss_cold": ("ss", 1.71, 0, "high", "high"),
+    "ff_cold": ("ff", 1.89, 0, "low", "low"),
+    "ff_hot_low": ("ff", 1.71, 85, "low", "low"),
+    "ss_cold_high": ("ss", 1.89, 0, "high", "high"),
 }
 QUIESCENT = ("xcolumn.xcoa.xpfb1", "xcolumn.xcoa.xnfb1")
+CASCODES = ("xcolumn.xcoa.xnfbc", "xcolumn.xcoa.xnoutc")
 GAP = ("xcolumn.xcoa.xcor1", "xcolumn.xcoa.xcor2", "xcolumn.xcoa.xcor3")
 # the source end of each two-segment stack works in triode, as that part of one long device does;
 # the clamp comparator's output and the start-up sensor and inverter sit at rails once started
@@ -27,9 +29,10 @@ FET = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]
 SUB = re.compile(r"^(x\S+)\s+(.*?)\s+(\w+)\s*$")
 
 
-def header(process, vdd, temp, rescap):
-    rc = {"high": "res_high__cap_high", "low": "res_low__cap_low", "nom": "res_typical__cap_typical"}[rescap]
-    parts = ["parameters_fet_" + process, "parameters_res_" + rescap, "parameters_cap_" + rescap]
+def header(process, vdd, temp, res, cap):
+    rc = f"res_{res}__cap_{cap}"
+    parts = ["parameters_fet_" + process] + [f"parameters_{kind}_" + ("nom" if level == "typical" else level)
+                                             for kind, level in (("res", res), ("cap", cap))]
     lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
     lines += [f".include {KIT}/continuous/{name}.spice" for name in parts]
     lines += [f".include {KIT}/continuous/models_{name}.spice" for name in
@@ -72,10 +75,10 @@ def devices(cells, cell, path):
 
 
 def deck(corner, current, names):
-    process, vdd, temp, rescap = CORNERS[corner]
+    process, vdd, temp, res, cap = CORNERS[corner]
     probes = "\n".join(f"print {n}[vds] {n}[vdsat] {n}[vgs] {n}[vth] {n}[id]".replace(f"{n}[", f"@{n}[") for n in names)
     return f"""* headroom at {corner}, {current} uA
-{header(process, vdd, temp, rescap)}
+{header(process, vdd, temp, res, cap)}
 .include {ROOT}/cells/column.spice
 {''.join(f'.include {p}{chr(10)}' for p in sorted(str(q) for q in (ROOT / 'cells').glob('*.spice')) if not p.endswith('column.spice'))}
 .include {ROOT}/benches/models/tester.spice
@@ -120,15 +123,21 @@ def main():
             for short, values in run(corner, current, entries).items():
                 rows.setdefault(short, {})[(corner, current)] = values
     columns = [(c, i) for c in CORNERS for i in CURRENTS]
-    summary = ["Quiescent current of the class AB stage (mean of the pfet and nfet feedback devices at 0 uA), the",
-               "gap current in the 75 kOhm resistor (sum of the three pfets), and the least VDS minus VDSAT of the",
+    summary = ["Currents of the pfet and nfet feedback devices at 0 uA (I_P, I_N), which differ by the bleed, and",
+               "the quiescent current of the class AB stage, I_Q = ((sqrt(I_P) + sqrt(I_N)) / 2) squared, which sets",
+               "the summed gm of the square-law pair, the gap current in the 75 kOhm resistor (sum of the three",
+               "pfets), the least current of the two nfet cascodes at 20 uA, and the least VDS minus VDSAT of the",
                "follower sinks of the driver and of its replica, at 0, 10 and 20 uA:", "",
                ".. list-table::", "   :header-rows: 1", "",
-               "   * - corner", "     - I_Q (uA)", "     - gap current (uA)", *[f"     - sinks, {i} uA (mV)" for i in CURRENTS]]
+               "   * - corner", "     - I_P (uA)", "     - I_N (uA)", "     - I_Q (uA)", "     - gap current (uA)",
+               "     - nfet cascodes, 20 uA (uA)", *[f"     - sinks, {i} uA (mV)" for i in CURRENTS]]
     for corner in CORNERS:
-        iq = sum(abs(rows[n][(corner, 0)][4]) for n in QUIESCENT) / len(QUIESCENT) * 1e6
+        pfet, nfet = (abs(rows[n][(corner, 0)][4]) * 1e6 for n in QUIESCENT)
+        iq = ((pfet ** 0.5 + nfet ** 0.5) / 2) ** 2
         gap = sum(abs(rows[n][(corner, 0)][4]) for n in GAP) * 1e6
-        summary += [f"   * - {corner}", f"     - {iq:.2f}", f"     - {gap:.2f}"]
+        floor = min(abs(rows[n][(corner, 20)][4]) for n in CASCODES) * 1e6
+        summary += [f"   * - {corner}", f"     - {pfet:.2f}", f"     - {nfet:.2f}", f"     - {iq:.2f}", f"     - {gap:.2f}",
+                    f"     - {floor:.2f}"]
         for current in CURRENTS:
             least = min((abs(v[0]) - abs(v[1])) * 1e3 for n, per in rows.items() for k, v in per.items()
                         if k == (corner, current) and n.startswith(SINKS))
@@ -137,8 +146,8 @@ def main():
            "Headroom", "========", "",
            "Each entry is VDS minus VDSAT in millivolts, from an operating point of the schematic column with the",
            "pixel current drawn from the bus by an ideal sink, at 0, 10 and 20 uA. A negative entry is a device out of",
-           "saturation. Corners: " + ", ".join(f"{c} ({p}, {v} V, {t} C, res and cap {r})"
-                                            for c, (p, v, t, r) in CORNERS.items()) + ".", "",
+           "saturation. Corners: " + ", ".join(f"{c} ({p}, {v} V, {t} C, res {r}, cap {k})"
+                                            for c, (p, v, t, r, k) in CORNERS.items()) + ".", "",
            *summary, "",
            ".. list-table::", "   :header-rows: 1", "",
            "   * - device", *[f"     - {c} {i} uA" for c, i in columns]]
