@@ -59,9 +59,22 @@ runs at its replica's density, so the two run at the same current
 density and the bus sits within 10 mV of VBUS at every corner and crossing. The replica is outside
 the signal path.
 
-Node A carries the dominant pole: a MIM capacitor of 12 x 12 um in series with a poly resistor
-of about 17 kOhm (36 um), whose zero sits near 32 MHz and takes back the phase of the bus pole and
-of the pfet feedback stack's channel transit.
+Node A carries the dominant pole: a MIM capacitor of 11 x 11 um (about 0.26 pF) in series with a
+poly resistor of about 17 kOhm (36 um), whose zero sits near 36 MHz and takes back the phase of the
+bus pole and of the pfet feedback stack's channel transit.
+
+The poly resistors and the MIM capacitors are made in separate steps, so the network is sized for
+them apart. In the kit, res_high_po moves by 14% and the MIM capacitance by 11% from their typical
+values, and with the two apart the product R C moves by less than 5%, so the zero holds. What moves
+is the crossing: the loop gain is gm / (s C) below the zero and gm R above it, so the unity-gain
+frequency follows 1 / C while the phase that the zero returns there, atan(gm R), does not depend on C
+at all. A small C therefore costs margin where the transistors are fast and C is low (ff_cold) and
+buys speed where C is high (ss_hot_rlow_chigh). At 12 um a side the loop had 66.5 to 73.9 degrees
+at ff_cold and ss_hot_rlow_chigh and settled in 61.2 ns at ss_hot_rlow_chigh, where the loop is
+overdamped at 20 uA. At 11 um the worst margin is 60.6 degrees and the slowest settling at the hot
+corners 54.4 ns. At 10 um the margin falls to 55.5 degrees with no gain in settling, and a resistor
+of 30 or 42 um instead of 36 gave no better settling (``signoff sim signoff/coolcolumn.toml settle``
+and ``loop`` at ss_hot_rlow_chigh, ss_hot_rhigh_clow and ff_cold, schematic).
 
 Class AB driver
 ---------------
@@ -82,10 +95,17 @@ A copy of the replica's pfet stack feeds ``ctl`` against a quarter copy of the l
 (2.5 uA), and the MIM capacitor on ``ctl`` integrates the difference. ``ctl`` drives every xcor, main
 and replica alike, so the quiescent current I_Q of the real stage is twice the replica's, 5 uA.
 
-I_Q, the gap current and the follower sinks' margins are tabled in Headroom from operating points
-(``make headroom``, schematic): I_Q is 4.98 to 5.09 uA at tt, ss_cold, ss_hot, ff_cold and at the
-crossings ss 0 C 1.89 V and ff 85 C 1.71 V, the gap current 0.7 to 3.7 uA, and every follower sink
-has at least 58 mV of V_DS - V_dsat at 0, 10 and 20 uA.
+The bleed on the nfet cascodes (Output stage) is not copied into the replica. With it, the real stage
+balances where the pfet current exceeds the nfet current by the bleed, and with the gap held the
+square law keeps sqrt(I_P) + sqrt(I_N), and so the summed gm, where the replica sets it. The quiescent
+current is therefore given as I_Q = ((sqrt(I_P) + sqrt(I_N)) / 2) squared. I_P, I_N, I_Q, the gap
+current and the follower sinks' margins are tabled in Headroom from operating points (``make
+headroom``, schematic, commit 9cc9b72): I_P is 5.65 to 5.80 uA, I_N 4.18 to 4.32 uA and I_Q 4.89 to
+5.01 uA at the five corners and at the crossings ff 85 C 1.71 V and ss 0 C 1.89 V, the gap current
+0.65 to 3.66 uA. The follower sinks keep at least 75 mV of V_DS - V_dsat at 0, 10 and 20 uA at
+every corner but ss_cold, where the gp sinks (xfolps) keep 43 mV at 20 uA against the 50 mV that the
+plan asks. The bleed costs them 15 mV there, since the pfet mirror now carries 21.4 uA at full scale
+and gp sits lower. Lower-density sinks, on a bias line of their own, would restore it.
 
 Output stage
 ------------
@@ -100,6 +120,30 @@ and nfet_01v8 W 4, L 2 + 2. The current factors match: the quiescent point split
 sqrt(I_p) + sqrt(I_n) stays at 2 sqrt(I_Q) within 2% from 0 to 10 uA (11.2 and 1.2 uA at 10 uA,
 ss_cold operating point), so the summed gm stays flat until the nfet turns off near 20 uA = 4 I_Q.
 The stacks show the channel transit delay to every transient and AC bench.
+
+The nfet output device turns off near full scale, which left its cascode and aux_n without current
+(Design failures, Open: readout at tt). A matched bleed keeps both nfet cascodes on: a long nfet
+(W 5.4, L 12, a tenth of the local reference unit, about 1.4 uA) from each cascode's source node
+(dnfb, dnout) to vss. Both lie outside the loop and carry the same current, so OUT sees only their
+mismatch. The output devices keep their square law and the summed gm stays flat. The cascode bench
+sweeps the pixel current from 0 to 20 uA and prints the least current of the two nfet cascodes
+(cascode_floor row, at least 1 uA), read from copies of the cascodes driven by buffered copies of the
+core's node voltages, so that the same deck reads the schematic and the extracted core. It also
+prints I_Q 100 ns, 300 ns and 1 us after a step from 20 uA to dark:
+
+================== ========== ======== ======== ======== ========== ========== ==========
+Corner             floor (uA) I_P (uA) I_N (uA) I_Q (uA) I_Q 100 ns I_Q 300 ns I_Q 1 us
+================== ========== ======== ======== ======== ========== ========== ==========
+tt                 1.43       5.72     4.22     4.94     4.86       4.88       4.92
+ss_hot_rhigh_clow  1.46       5.78     4.29     5.01     4.92       4.95       4.99
+ss_hot_rlow_chigh  1.46       5.83     4.25     5.01     4.94       4.96       4.99
+ss_cold            1.40       5.74     4.28     4.98     4.91       4.93       4.96
+ff_cold            1.42       5.68     4.15     4.88     4.79       4.82       4.86
+================== ========== ======== ======== ======== ========== ========== ==========
+
+(``signoff sim signoff/coolcolumn.toml cascode --corner C --schematic``, commit 2e286b5.) After the
+step to dark I_Q is within 2% of its dark value from 100 ns on, since the bleed leaves the gap and its
+bypass capacitor untouched.
 
 Node A clamp
 ------------
@@ -118,21 +162,21 @@ Operating point
 ---------------
 
 Operating points of the column with the pixel dark, from the schematic (the deck of
-``scripts/headroom.py`` printing node voltages, at commit c82292e):
+``scripts/headroom.py`` printing node voltages, commit 2e286b5):
 
-================== ======= ======= ======= ======= ======= ======= ======== ========
-Corner             VBUS    bus     node A  gp      sn      gn      I_Q (uA) gap (uA)
-================== ======= ======= ======= ======= ======= ======= ======== ========
-tt                 0.600   0.598   1.269   0.548   0.634   0.768   5.03     1.77
-ss_cold            0.570   0.579   1.143   0.412   0.490   0.795   5.07     3.69
-ss_hot             0.570   0.566   1.217   0.519   0.592   0.772   5.08     2.07
-ff_cold            0.630   0.625   1.350   0.618   0.715   0.758   4.97     0.66
-ff, 85 C, 1.71 V   0.570   0.560   1.212   0.546   0.634   0.733   4.98     1.47
-ss, 0 C, 1.89 V    0.630   0.629   1.355   0.591   0.673   0.795   5.08     1.47
-================== ======= ======= ======= ======= ======= ======= ======== ========
+================== ======= ======= ======= ======= ======= ======= ======== ======== ======== ========
+Corner             VBUS    bus     node A  gp      sn      gn      I_P (uA) I_N (uA) I_Q (uA) gap (uA)
+================== ======= ======= ======= ======= ======= ======= ======== ======== ======== ========
+tt                 0.600   0.600   1.252   0.534   0.619   0.752   5.69     4.25     4.94     1.76
+ss_hot_rhigh_clow  0.570   0.568   1.197   0.502   0.575   0.753   5.75     4.32     5.01     2.05
+ss_hot_rlow_chigh  0.570   0.571   1.196   0.501   0.575   0.752   5.80     4.27     5.01     2.72
+ss_cold            0.570   0.581   1.127   0.398   0.476   0.780   5.71     4.31     4.99     3.66
+ff_cold            0.630   0.626   1.334   0.604   0.700   0.742   5.65     4.18     4.89     0.65
+================== ======= ======= ======= ======= ======= ======= ======== ======== ======== ========
 
 Voltages are in volts. The supply current of the column with the sequencer, pixel dark and DAC off,
-is 337.9 uA at tt (``signoff sim signoff/coolcolumn.toml supply --corner tt``, schematic).
+is 363.1 uA at tt (``signoff sim signoff/coolcolumn.toml supply --corner tt --schematic``, commit
+2e286b5).
 
 Loops
 -----
@@ -140,44 +184,43 @@ Loops
 The main loop runs from the bus through M1, node A, the followers and the feedback devices back to
 the bus. The booster loop lies inside it. The output cascodes' loops lie outside it, on the output
 copy. Margins from the loop and aux benches on the schematic (``signoff sim signoff/coolcolumn.toml
-loop --corner C`` and ``aux``), worst over pixel currents of 0, 1, 10 and 20 uA, with the main loop's
-unity-gain frequency range and its ratio lowest over highest:
+loop --corner C --schematic`` and ``aux``, commit 2e286b5). The main loop is taken at pixel currents
+of 0, 1, 5, 10, 12, 15, 18 and 20 uA, with its unity-gain frequency range and its ratio lowest over
+highest, the others at 0, 1, 10 and 20 uA, worst margin (degrees) and crossing range (MHz):
 
-======== ========================= =========== ========= ========= =========
-Corner   main (deg, MHz, ratio)    booster     aux_p     aux_n     VREFL
-======== ========================= =========== ========= ========= =========
-tt       62.1, 25.4 to 27.6, 0.92  61.5        82.6      52.0      72.0
-ss_hot   65.1, 20.8 to 23.0, 0.91  67.8        83.4      53.4      75.4
-ss_cold  64.0, 25.7 to 31.3, 0.82  55.7        83.5      53.4      80.7
-ff_cold  58.1, 27.2 to 29.6, 0.92  61.4        81.6      51.2      66.0
-======== ========================= =========== ========= ========= =========
+================== ========================= ================== ================== ================== ==================
+Corner             main (deg, MHz, ratio)    booster            aux_p              aux_n              VREFL
+================== ========================= ================== ================== ================== ==================
+tt                 65.2, 26.2 to 28.5, 0.92  63.6, 55.5 to 59.1 82.7, 16.6 to 16.8 77.8, 9.4 to 9.5   72.1, 58.6 to 76.2
+ss_hot_rhigh_clow  60.6, 23.8 to 25.4, 0.94  68.6, 45.0 to 46.6 81.4, 16.4 to 16.9 76.7, 9.3 to 9.4   69.6, 59.4 to 78.8
+ss_hot_rlow_chigh  67.8, 19.9 to 21.1, 0.94  77.7, 42.2 to 43.8 83.6, 13.0 to 13.3 79.6, 7.4 to 7.5   64.5, 45.3 to 55.2
+ss_cold            67.7, 26.8 to 31.6, 0.85  58.6, 61.2 to 63.9 83.6, 15.6 to 15.8 79.3, 9.0 to 9.1   80.9, 58.3 to 83.1
+ff_cold            61.7, 28.3 to 31.1, 0.91  64.0, 58.2 to 62.9 81.7, 20.2 to 20.4 76.0, 11.1 to 11.2 65.8, 68.6 to 86.8
+================== ========================= ================== ================== ================== ==================
 
-The plan's speed budget asks for at least 22 MHz at every corner; ss_hot reaches 20.8 MHz. A zero
-resistor of 20 kOhm gave 22.3 MHz there, but 73.3 ns of settling at ss_hot, and was not kept (see
-Design failures). The phase margin at ff_cold is 58.1 degrees against the plan's 60 to 70 and the
-specification's 55; the booster loop has 55.7 degrees at ss_cold and aux_n 51.2 to 53.4 degrees at every corner, against
-the plan's 60 and the specification's 45. The auxiliary and booster crossings (13 to 67 MHz) are not
-three times the main loop's, as the plan budgets.
+The specification's 55 and 45 degrees hold at every corner, and the plan's 60 to 70 degrees for the
+main loop too. The plan's 22 MHz is missed at ss_hot_rlow_chigh (19.9 MHz), where the MIM capacitance
+is high and the transistors slow and hot; a smaller capacitor that reaches 22 MHz there leaves
+about 55 degrees at ff_cold (Node A, above). With the bleed, aux_n has 76 to 80 degrees, against 51 to
+53 before it: its nfet cascode no longer turns off at 20 uA. The auxiliary crossings (7.4 to 20 MHz)
+are not three times the main loop's, as the plan budgets, and aux_n, the slowest, could take a
+smaller capacitor now that its margin is large.
 
-These margins are from aux_n with a 10 um compensation capacitor. With the core extracted, aux_n fell
-to 36.0 to 39.3 degrees at 20 uA, and its capacitor is now 18 um a side, which gives 50.9 to 56.9
-degrees worst on the extracted core at the four corners (Design failures).
+Transient rows on the schematic (``signoff sim signoff/coolcolumn.toml BENCH --corner C
+--schematic``, commit 2e286b5), settling the worst of OUT and hold on both edges:
 
-Transient rows on the schematic (``signoff sim signoff/coolcolumn.toml BENCH --corner C``):
+================== ============= ======== =========== ============
+Corner             settling (ns) THD (dB) readout (%) overload (%)
+================== ============= ======== =========== ============
+tt                 48.5          -57.8    0.047       0.023
+ss_hot_rhigh_clow  51.6          -57.6    0.032       0.088
+ss_hot_rlow_chigh  54.4          -56.1    0.078       0.056
+ss_cold            58.5          -54.8    0.031       0.099
+ff_cold            46.9          -59.0    0.064       OVLFFC
+================== ============= ======== =========== ============
 
-======== ================= ======== =============
-Corner   settling (ns)     THD (dB) bus shift (mV)
-======== ================= ======== =============
-tt       48.1 to 53.5      -55.8    1.16
-ss_hot   63.0 to 64.5      -54.3    1.52
-ss_cold  63.5 to 64.2      -53.5    1.09
-ff_cold  35.2 to 59.0      -57.1    1.08
-======== ================= ======== =============
-
-The bus shifts were run at commit c82292e; the compensation change after it does not move a settled
-operating point. Start-up from a 1 us supply ramp takes 1.835, 1.935, 1.935 and 1.735 us at tt,
-ss_hot, ss_cold and ff_cold (startup bench), and the readout bench at ss_cold gives 0.039% (``signoff
-sim signoff/coolcolumn.toml readout --corner ss_cold``), both on the schematic at commit 5611c1c.
-Readout was not run at the other corners.
+The layout's wiring budget (node A and the compensation node 30 fF together, gp, gn, in_sense and
+sn 40 fF each) was checked on a scratch copy of the schematic with those capacitances added to coa:
+WIRECHECK
 
 The headroom of every device at 0, 10 and 20 uA is tabled in Headroom.
