@@ -65,3 +65,14 @@ match bench give 74.9 nA there.
 The next levers, not yet used: a start-up aid on the nfet reference line as well, so that the local
 reference can grow to four times its area (about 23 nA from the input group), and source
 degeneration of the nfet mirror.
+
+Bleed
+-----
+
+The two bleeds on the nfet cascodes (Current amplifier core, Output stage) are long nfets of W 5.4,
+L 12 at about 1.4 uA. The feedback side's bleed enters the bus and the output side's enters OUT, so
+their difference reaches the output one for one. By hand, with the kit's sw_mm_vth0 of 3.36 mV um for
+nfet_01v8, each has a threshold sigma of 0.42 mV, and at a gm over I of about 9.5 per volt (moderate
+inversion) a current sigma of 5.5 nA, so the pair adds about 8 nA. Added to the 84.4 nA of all
+transistors above as an independent source, it gives 84.8 nA. The match bench was not run again with
+the bleed in place.
