@@ -67,14 +67,15 @@ The poly resistors and the MIM capacitors are made in separate steps, so the net
 them apart. In the kit, res_high_po moves by 14% and the MIM capacitance by 11% from their typical
 values, and with the two apart the product R C moves by less than 5%, so the zero holds. What moves
 is the crossing: the loop gain is gm / (s C) below the zero and gm R above it, so the unity-gain
-frequency follows 1 / C while the phase that the zero returns there, atan(gm R), does not depend on C
-at all. A small C therefore costs margin where the transistors are fast and C is low (ff_cold) and
+frequency follows 1 / C while the phase that the zero returns there, about atan(gm R), does not
+depend on C. A small C therefore costs margin where the transistors are fast and C is low (ff_cold) and
 buys speed where C is high (ss_hot_rlow_chigh). At 12 um a side the loop had 66.5 to 73.9 degrees
 at ff_cold and ss_hot_rlow_chigh and settled in 61.2 ns at ss_hot_rlow_chigh, where the loop is
 overdamped at 20 uA. At 11 um the worst margin is 60.6 degrees and the slowest settling at the hot
 corners 54.4 ns. At 10 um the margin falls to 55.5 degrees with no gain in settling, and a resistor
 of 30 or 42 um instead of 36 gave no better settling (``signoff sim signoff/coolcolumn.toml settle``
-and ``loop`` at ss_hot_rlow_chigh, ss_hot_rhigh_clow and ff_cold, schematic).
+and ``loop`` at ss_hot_rlow_chigh, ss_hot_rhigh_clow and ff_cold, schematic, on copies of commit
+1768d3e with only the network changed).
 
 Class AB driver
 ---------------
@@ -216,11 +217,25 @@ tt                 48.5          -57.8    0.047       0.023
 ss_hot_rhigh_clow  51.6          -57.6    0.032       0.088
 ss_hot_rlow_chigh  54.4          -56.1    0.078       0.056
 ss_cold            58.5          -54.8    0.031       0.099
-ff_cold            46.9          -59.0    0.064       OVLFFC
+ff_cold            46.9          -59.0    0.064       0.069
 ================== ============= ======== =========== ============
 
 The layout's wiring budget (node A and the compensation node 30 fF together, gp, gn, in_sense and
-sn 40 fF each) was checked on a scratch copy of the schematic with those capacitances added to coa:
-WIRECHECK
+sn 40 fF each) was checked on a scratch copy of the schematic with those capacitances added to coa
+as plain capacitors to vss (settle and loop, each corner, commit 2e286b5). Settling is then 50.5,
+53.2, 56.1, 61.8 and 48.3 ns at tt, ss_hot_rhigh_clow, ss_hot_rlow_chigh, ss_cold and ff_cold, the
+main loop's margin at least 62.2 degrees, and its crossing 5 to 6% lower than the schematic's, inside
+the 10% that the plan allows between schematic and extraction. The extracted core of the compact
+floorplan was not run here.
+
+The overload row holds at every corner on the schematic, but at ss_cold with 0.099% against 0.1%.
+While the 40 uA pixel is read, the node A clamp and node A oscillate (a period of about 16 ns at
+ss_hot_rhigh_clow and ss_cold, the bus moving by 15 to 20 mV), and the pixel after it reads 0.3 mV
+low with an error that is still flat 20 ns before the hold, so a slow node is disturbed by the
+oscillation. The clamp loop has the comparator's gain times the clamp pfet's gm times the zero
+resistor (on the order of a hundred) above node A's own pole near 60 MHz.
+
+The settled bus shift from 0 to 20 uA is 1.22, 1.63, 1.82, 1.17 and 1.12 mV at the five corners (bus
+bench, schematic, commit 2e286b5). Start-up was not run with the bleed in place.
 
 The headroom of every device at 0, 10 and 20 uA is tabled in Headroom.
