@@ -37,8 +37,9 @@ def test_floor_either_cascode(tmp_path, floors):
     cascode_case(tmp_path, *floors)
     done = post(tmp_path, "cascode")
     assert done.returncode == 0, done.stderr
-    assert figures(done, "floor_ua") == pytest.approx([floors[0] * 1e6, floors[1] * 1e6], abs=1e-4)
-    assert figures(done, "floor_ua_worst") == [pytest.approx(1.4, abs=1e-4)]
+    assert figures(done, "floor_fb_ua") == [pytest.approx(floors[0] * 1e6, abs=1e-4)]
+    assert figures(done, "floor_out_ua") == [pytest.approx(floors[1] * 1e6, abs=1e-4)]
+    assert figures(done, "floor_ua") == [pytest.approx(1.4, abs=1e-4)]
 
 
 @pytest.mark.parametrize("where", [5, 30])
@@ -46,7 +47,7 @@ def test_floor_inside_the_sweep(tmp_path, where):
     cascode_case(tmp_path, dip_at=where)
     done = post(tmp_path, "cascode")
     assert done.returncode == 0, done.stderr
-    assert figures(done, "floor_ua_worst") == [pytest.approx(0.5, abs=1e-4)]
+    assert figures(done, "floor_ua") == [pytest.approx(0.5, abs=1e-4)]
 
 
 def test_quiescent_known_answer(tmp_path):

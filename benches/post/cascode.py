@@ -6,7 +6,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from measure import MeasureError
-from measure.figures import main
+from measure.figures import main, worst
 from measure.waves import check_time, param, read_params, read_wrdata, real_column, sample
 
 FULL_SCALE = 20e-6
@@ -31,8 +31,10 @@ def measure(folder, figures):
     if pixel[0] > REACH or pixel[-1] < FULL_SCALE - REACH:
         raise MeasureError(f"the sweep runs from {pixel[0]:.4g} to {pixel[-1]:.4g} A, not 0 to {FULL_SCALE:.3g} A")
     inside = pixel <= FULL_SCALE + REACH
-    floors = [real_column(sweep, name)[inside].min() for name in ("cascode_fb", "cascode_out")]
-    figures.add_all("floor_ua", [value * 1e6 for value in floors], "min")
+    floors = [real_column(sweep, name)[inside].min() * 1e6 for name in ("cascode_fb", "cascode_out")]
+    figures.add("floor_fb_ua", floors[0])
+    figures.add("floor_out_ua", floors[1])
+    figures.add("floor_ua", worst(floors, "min"))
 
     nfet, pfet = real_column(sweep, "nfet_quiescent"), real_column(sweep, "pfet_quiescent")
     figures.add("in_dark_ua", nfet[0] * 1e6)
