@@ -220,6 +220,11 @@ ss_cold            58.5          -54.8    0.031       0.099
 ff_cold            46.9          -59.0    0.064       0.069
 ================== ============= ======== =========== ============
 
+Readout with five mismatch samples, outside CI (``signoff sim signoff/coolcolumn.toml readout
+--corner C --schematic --samples 5 --seed 1 -j 1``, commit 2e286b5): 0.047, 0.043, 0.064, 0.036 and
+0.054% at tt (0.047% without mismatch) and 0.036, 0.030, 0.030, 0.026 and 0.030% at ss_cold (0.031%
+without mismatch).
+
 The layout's wiring budget (node A and the compensation node 30 fF together, gp, gn, in_sense and
 sn 40 fF each) was checked on a scratch copy of the schematic with those capacitances added to coa
 as plain capacitors to vss (settle and loop, each corner, commit 2e286b5). Settling is then 50.5,
