@@ -8,14 +8,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = "/opt/pdk/sky130A/libs.tech/combined"
+# res and cap: one level for both, or res/cap where they lie apart
 CORNERS = {
-    "tt": ("tt", 1.8, 27, "typical", "typical"),
-    "ss_hot_rhigh_clow": ("ss", 1.71, 85, "high", "low"),
-    "ss_hot_rlow_chigh": ("ss", 1.71, 85, "low", "high"),
-    "ss_cold": ("ss", 1.71, 0, "high", "high"),
-    "ff_cold": ("ff", 1.89, 0, "low", "low"),
-    "ff_hot_low": ("ff", 1.71, 85, "low", "low"),
-    "ss_cold_high": ("ss", 1.89, 0, "high", "high"),
+    "tt": ("tt", 1.8, 27, "nom"),
+    "ss_hot_rhigh_clow": ("ss", 1.71, 85, "high/low"),
+    "ss_hot_rlow_chigh": ("ss", 1.71, 85, "low/high"),
+    "ss_cold": ("ss", 1.71, 0, "high"),
+    "ff_cold": ("ff", 1.89, 0, "low"),
+    "ff_hot_low": ("ff", 1.71, 85, "low"),
+    "ss_cold_high": ("ss", 1.89, 0, "high"),
 }
 QUIESCENT = ("xcolumn.xcoa.xpfb1", "xcolumn.xcoa.xnfb1")
 CASCODES = ("xcolumn.xcoa.xnfbc", "xcolumn.xcoa.xnoutc")
@@ -29,10 +30,11 @@ FET = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]
 SUB = re.compile(r"^(x\S+)\s+(.*?)\s+(\w+)\s*$")
 
 
-def header(process, vdd, temp, res, cap):
-    rc = f"res_{res}__cap_{cap}"
-    parts = ["parameters_fet_" + process] + [f"parameters_{kind}_" + ("nom" if level == "typical" else level)
-                                             for kind, level in (("res", res), ("cap", cap))]
+def header(process, vdd, temp, rescap):
+    res, _, cap = rescap.partition("/")
+    cap = cap or res
+    rc = "res_{}__cap_{}".format(*("typical" if level == "nom" else level for level in (res, cap)))
+    parts = ["parameters_fet_" + process, "parameters_res_" + res, "parameters_cap_" + cap]
     lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
     lines += [f".include {KIT}/continuous/{name}.spice" for name in parts]
     lines += [f".include {KIT}/continuous/models_{name}.spice" for name in
@@ -75,10 +77,10 @@ def devices(cells, cell, path):
 
 
 def deck(corner, current, names):
-    process, vdd, temp, res, cap = CORNERS[corner]
+    process, vdd, temp, rescap = CORNERS[corner]
     probes = "\n".join(f"print {n}[vds] {n}[vdsat] {n}[vgs] {n}[vth] {n}[id]".replace(f"{n}[", f"@{n}[") for n in names)
     return f"""* headroom at {corner}, {current} uA
-{header(process, vdd, temp, res, cap)}
+{header(process, vdd, temp, rescap)}
 .include {ROOT}/cells/column.spice
 {''.join(f'.include {p}{chr(10)}' for p in sorted(str(q) for q in (ROOT / 'cells').glob('*.spice')) if not p.endswith('column.spice'))}
 .include {ROOT}/benches/models/tester.spice
@@ -146,8 +148,8 @@ def main():
            "Headroom", "========", "",
            "Each entry is VDS minus VDSAT in millivolts, from an operating point of the schematic column with the",
            "pixel current drawn from the bus by an ideal sink, at 0, 10 and 20 uA. A negative entry is a device out of",
-           "saturation. Corners: " + ", ".join(f"{c} ({p}, {v} V, {t} C, res {r}, cap {k})"
-                                            for c, (p, v, t, r, k) in CORNERS.items()) + ".", "",
+           "saturation. Corners: " + ", ".join(f"{c} ({p}, {v} V, {t} C, res and cap {r})"
+                                            for c, (p, v, t, r) in CORNERS.items()) + ".", "",
            *summary, "",
            ".. list-table::", "   :header-rows: 1", "",
            "   * - device", *[f"     - {c} {i} uA" for c, i in columns]]
