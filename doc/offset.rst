@@ -74,5 +74,12 @@ L 12 at about 1.4 uA. The feedback side's bleed enters the bus and the output si
 their difference reaches the output one for one. By hand, with the kit's sw_mm_vth0 of 3.36 mV um for
 nfet_01v8, each has a threshold sigma of 0.42 mV, and at a gm over I of about 9.5 per volt (moderate
 inversion) a current sigma of 5.5 nA, so the pair adds about 8 nA. Added to the 84.4 nA of all
-transistors above as an independent source, it gives 84.8 nA. The match bench was not run again with
-the bleed in place.
+transistors above as an independent source, it gives 84.8 nA.
+
+The match bench with 30 samples (``signoff sim signoff/coolcolumn.toml match --corner C --schematic
+--samples 30 -j 1``, commit 2e286b5) gives 100.6 nA at tt and 106.9 nA at ff_cold with the bleed,
+against the specification's 100 nA, and 109.0 nA at ff_cold on a copy without the two bleeds, with
+the same samples. The bleed does not raise the offset. These 30 samples read higher than the 100
+samples of the groups above (84.4 nA at ff_cold); a 30-sample sigma is uncertain by about 13%, and
+the samples that ``signoff sim`` draws need not be those of ``signoff run``. The offset row was not
+run with ``signoff run`` on this commit, so whether it holds in CI is open.
