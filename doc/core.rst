@@ -241,6 +241,8 @@ oscillation. The clamp loop has the comparator's gain times the clamp pfet's gm 
 resistor (on the order of a hundred) above node A's own pole near 60 MHz.
 
 The settled bus shift from 0 to 20 uA is 1.22, 1.63, 1.82, 1.17 and 1.12 mV at the five corners (bus
-bench, schematic, commit 2e286b5). Start-up was not run with the bleed in place.
+bench, schematic, commit 2e286b5). Start-up from a 1 us supply ramp with the
+bleed in place takes 1.835 us at tt and 1.935 us at ss_cold (startup bench, schematic, commit
+2e286b5); it was not run at the other corners.
 
 The headroom of every device at 0, 10 and 20 uA is tabled in Headroom.
