@@ -157,7 +157,7 @@ clamp pfet xacl, which feeds node A, so the pfet mirror stops at 23.5 to 25.6 uA
 excess into the bus. With a 40 uA pixel the bus stays within 15 to 26 mV of its dark level and OUT at
 0.90 to 0.96 V, inside the output's compliance (operating points at 20, 24, 26 and 40 uA, tt,
 ss_hot, ss_cold, ff_cold). At 20 uA the comparator output sits within 0.2 V of VDD and the clamp
-pfet is off at every corner. A transient overload bench was not run.
+pfet is off at every corner. The overload bench is under Operating point.
 
 Operating point
 ---------------
@@ -238,7 +238,9 @@ While the 40 uA pixel is read, the node A clamp and node A oscillate (a period o
 ss_hot_rhigh_clow and ss_cold, the bus moving by 15 to 20 mV), and the pixel after it reads 0.3 mV
 low with an error that is still flat 20 ns before the hold, so a slow node is disturbed by the
 oscillation. The clamp loop has the comparator's gain times the clamp pfet's gm times the zero
-resistor (on the order of a hundred) above node A's own pole near 60 MHz.
+resistor (on the order of a hundred) above node A's own pole near 60 MHz. A 100 fF MIM capacitor
+on the comparator's output (cmx) made it worse, 0.286% at ss_cold with the bus falling 89 mV, since
+the clamp then turns on late (overload bench on a copy, schematic).
 
 The settled bus shift from 0 to 20 uA is 1.22, 1.63, 1.82, 1.17 and 1.12 mV at the five corners (bus
 bench, schematic, commit 2e286b5). Start-up from a 1 us supply ramp with the
