@@ -157,7 +157,7 @@ clamp pfet xacl, which feeds node A, so the pfet mirror stops at 23.5 to 25.6 uA
 excess into the bus. With a 40 uA pixel the bus stays within 15 to 26 mV of its dark level and OUT at
 0.90 to 0.96 V, inside the output's compliance (operating points at 20, 24, 26 and 40 uA, tt,
 ss_hot, ss_cold, ff_cold). At 20 uA the comparator output sits within 0.2 V of VDD and the clamp
-pfet is off at every corner. The overload bench is under Operating point.
+pfet is off at every corner. The overload bench's figures are under Loops.
 
 Operating point
 ---------------
