@@ -5,15 +5,14 @@ coolcolumn loop: main loop broken between in_force and in_sense, double injectio
 .include benches/models/bus_ladder.spice
 .include benches/models/tester.spice
 
-.param acv=1 aci=0 ipixel=0
 vdd vdd 0 {vdd}
 vtester vtester 0 {vdd}
 xiref iref vtester tester_ref i=10u
 xitref itref vtester tester_ref i=2.5u
 
 * the break: return is in_force, forward is in_sense
-vinj forward return dc 0 ac {acv}
-iinj 0 forward dc 0 ac {aci}
+vinj forward return dc 0 ac 1
+iinj 0 forward dc 0 ac 0
 vsense forward sense dc 0
 
 xcoa sense return out bst bst auxp auxp auxn auxn vbn vbnc vbp vbpc vbus vdd 0 coa
@@ -23,24 +22,22 @@ xdac sense itref 0 0 0 vdd 0 test_dac
 
 * pixel current at the far end, with the source impedance of a pixel
 xladder sense far 0 bus_ladder
-ipixel far 0 {ipixel}
+ipixel far 0 dc 0
 rpixel far 0 10meg
 
 .control
 set wr_singlescale
 set wr_vecnames
 foreach current 0 1 5 10 12 15 18 20
-  alterparam ipixel = {$current}u
-  alterparam acv = 1
-  alterparam aci = 0
-  reset
+  alter ipixel dc = {$current}u
+  alter vinj acmag = 1
+  alter iinj acmag = 0
   ac dec 20 1 1g
   let vreturn = v(return)
   let vforward = v(forward)
   wrdata loop_v_{$current}.dat vreturn vforward
-  alterparam acv = 0
-  alterparam aci = 1
-  reset
+  alter vinj acmag = 0
+  alter iinj acmag = 1
   ac dec 20 1 1g
   let ireturn = i(vinj)
   let iforward = i(vsense)
