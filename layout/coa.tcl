@@ -58,6 +58,7 @@ proc column {{well n} {order {}}} {
     set ::well $well
     set ::incolumn 1
     if {[info exists ::lifts]} {skip [lindex $::lifts [llength $::heights]]}
+    set ::overy $::coly
 }
 
 # a short column starts higher, so its wires to the band stay short
@@ -224,6 +225,16 @@ proc cap {name w l top bot} {
     stub $top $xm $yt m4
     stub $bot [expr {$mr + 1.4}] $yc m4
     grow [expr {$mr + 1.66}] [expr {$yt + 1.6}]
+}
+
+# a capacitor whose bottom plate is a rail, over the devices of its column
+
+proc over {name w l top bot} {
+    set y $::coly
+    set ::coly $::overy
+    cap $name $w $l $top $bot
+    set ::overy $::coly
+    set ::coly $y
 }
 
 # matched units: order is a string of letters, one unit each, x a dummy;
@@ -395,29 +406,24 @@ column n
 units xabbax 1 {a {nfet_03v3_nvt xsa 4 0.9 sd rbus stail vss} b {nfet_03v3_nvt xsb 4 0.9 level ref stail vss}}
 units xabx 1 {a {nfet_03v3_nvt xrin 5 0.5 rout rbus rtail vss} b {nfet_03v3_nvt xrref 5 0.5 rside ref rtail vss}}
 column n {out vss tail ref side in}
-skip 40
 units xabbaabbax 1 {a {nfet_03v3_nvt xin 20 0.5 tail in out vss} b {nfet_03v3_nvt xref 20 0.5 tail ref side vss}}
 column p
-skip 45
 units xabx 1 {a {pfet_01v8 xsd 4 2 sd sd vdd vdd} b {pfet_01v8 xsm 4 2 level sd vdd vdd}}
 mos pfet_01v8 xrpside 1 3 1 rside vbp vdd vdd
 mos pfet_01v8 xrpout 1 1 1 rout vbp vdd vdd
 mos pfet_01v8 xpside 1 3 4 side vbp vdd vdd
 mos pfet_01v8 xpout 1 1 4 vdd vbp out vdd
 column n
-skip 30
 chain 0p69 42 {vdd outr out} vss
 mos nfet_01v8 xrsink 1 1 1 rout level vss vss
 mos nfet_01v8 xsink 1 1 4 vss level out vss
 column n
-skip 40
 chain 0p69 42 {vdd sider side} vss
+cap xcs 10 10 level vss
 column n
 chain 0p69 84 {vdd rout1 rout2 rout3 rout} vss
 column n
 chain 0p69 84 {vdd rside1 rside2 rside3 rside} vss
-column n
-cap xcs 10 10 level vss
 set first {out vss side}
 finish {in ref out vbn vbnc vbp vdd vss} 1
 
@@ -457,15 +463,14 @@ proc coa {} {
     mos nfet_01v8_lvt xsinkc 9 0.5 6 in_sense vbnc sinkc vss
     units xabx 1 {a {nfet_01v8 xcma 4 1 cmd a cmt vss} b {nfet_01v8 xcmr 4 1 cmx clr cmt vss}}
     mos nfet_01v8 xm1 6 0.3 1 a m1_gate in_sense vss
+    cap xcc 12 12 az vss
+    res 0p69 xrz 36 a az vss
     column p
     mos pfet_01v8_lvt xclsc 8 0.5 2 clr vbpc clsc vdd
     units xabx 1 {a {pfet_01v8 xclp1 3 2 clpm cl1 vdd vdd} b {pfet_01v8 xclp2 3 2 cl1 cl1 clpm vdd}}
     units xabx 1 {a {pfet_01v8 xcmd 2 1 cmd cmd vdd vdd} b {pfet_01v8 xcmo 2 1 cmx cmd vdd vdd}}
     mos pfet_01v8 xacl 4 0.5 1 a cmx vdd vdd
     mos pfet_01v8_lvt xtopc 12 0.5 8 a vbpc topc vdd
-    column n
-    cap xcc 12 12 az vss
-    res 0p69 xrz 36 a az vss
 
     # class ab driver, the output mirrors, the gap and its replica
     column n
@@ -508,11 +513,25 @@ proc coa {} {
     units xabx 1 {a {nfet_01v8 xrn1 2 2 rnm rgn vss vss} b {nfet_01v8 xrn2 2 2 rnd rgn rnm vss}}
     mos nfet_01v8_lvt xinc 9.6 0.5 1 ctl vbnc ctlc vss
     cap xrac 10 10 ra vss
+    mos nfet_01v8_lvt xnrefc 9 0.5 6 nref vbnc nrefc vss
+    mos nfet_01v8_lvt xnpc 9 0.5 6 pref vbnc nptc vss
+    mos nfet_01v8 xstk 1.2 12 1 st nref vss vss
+    mos nfet_01v8 xsti 1 1 1 st2 st vss vss
+    mos nfet_01v8 xstc 1 1 1 pref st2 vss vss
+    mos nfet_01v8 xknd 4 4 1 vbnk vbnk vss vss
+    mos nfet_01v8 xkps 2 4 1 vbpks vbn vss vss
+    mos nfet_01v8_lvt xkpsc 2 0.5 1 vbpk vbnc vbpks vss
+    mos nfet_01v8 xvpcfk 2 4 1 vpcfk vbn vss vss
+    mos nfet_01v8_lvt xvpcfkc 2 0.5 1 vpcf vbnc vpcfk vss
+    mos nfet_01v8 xvncf 1 4 1 vncf vncf vss vss
 
     # bias: the local reference and the quiet copies
     column n
     units xabcdedcbax 4 {a {nfet_01v8 xnref 54 12 nrefc nref vss vss} b {nfet_01v8 xsink 54 12 sinkc nref vss vss} c {nfet_01v8 xnp 54 12 nptc nref vss vss} d {nfet_01v8 xclk 36 12 cl1 nref vss vss} e {nfet_01v8 xin 9.6 12 ctlc nref vss vss}}
     column p
+    over xic 20 20 ctl vdd
+    over xknc 10 10 vbnk vss
+    over xkpc 10 10 vbpk vdd
     units xabcbax 8 {a {pfet_01v8 xpref 144 12 prefc pref vdd vdd} b {pfet_01v8 xtop 144 12 topc pref vdd vdd} c {pfet_01v8 xcls 24 12 clsc pref vdd vdd}}
     column p
     mos pfet_01v8_lvt xprefc 9 0.5 16 pref vbpc prefc vdd
@@ -520,30 +539,12 @@ proc coa {} {
     mos pfet_01v8_lvt xrefsc 12 0.5 4 nref vbpc refsc vdd
     mos pfet_01v8 xsts 12 12 1 st pref vdd vdd
     mos pfet_01v8 xstu 1 4 1 st2 vbp vdd vdd
-    column n
-    mos nfet_01v8_lvt xnrefc 9 0.5 6 nref vbnc nrefc vss
-    mos nfet_01v8_lvt xnpc 9 0.5 6 pref vbnc nptc vss
-    mos nfet_01v8 xstk 1.2 12 1 st nref vss vss
-    mos nfet_01v8 xsti 1 1 1 st2 st vss vss
-    mos nfet_01v8 xstc 1 1 1 pref st2 vss vss
-    column p
     mos pfet_01v8 xkns 8 4 1 vbnks vbp vdd vdd
     mos pfet_01v8_lvt xknsc 8 0.5 1 vbnk vbpc vbnks vdd
     mos pfet_01v8 xkpd 8 4 1 vbpk vbpk vdd vdd
     mos pfet_01v8 xvpcf 8 4 1 vpcf vpcf vdd vdd
     mos pfet_01v8 xvncfs 8 4 1 vncfs vbp vdd vdd
     mos pfet_01v8_lvt xvncfsc 8 0.5 1 vncf vbpc vncfs vdd
-    column n
-    mos nfet_01v8 xknd 4 4 1 vbnk vbnk vss vss
-    mos nfet_01v8 xkps 2 4 1 vbpks vbn vss vss
-    mos nfet_01v8_lvt xkpsc 2 0.5 1 vbpk vbnc vbpks vss
-    mos nfet_01v8 xvpcfk 2 4 1 vpcfk vbn vss vss
-    mos nfet_01v8_lvt xvpcfkc 2 0.5 1 vpcf vbnc vpcfk vss
-    mos nfet_01v8 xvncf 1 4 1 vncf vncf vss vss
-    column n
-    cap xic 20 20 ctl vdd
-    cap xknc 10 10 vbnk vss
-    cap xkpc 10 10 vbpk vdd
     set ::first {a az gp sn gn in_sense m1_gate bst_out dpfb dpout dnfb dnout in_force out casp_gate casn_gate auxp_out auxn_out}
 }
 
