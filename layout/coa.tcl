@@ -1,6 +1,6 @@
 set kit sky130::sky130_fd_pr__
-set pitch 1.2
-set linepitch 1.2
+set pitch 0.8
+set linepitch 0.8
 file mkdir build/layout
 
 # slow bias nets keep to their own side of every channel and band, behind the rails
@@ -104,7 +104,7 @@ proc close_column {} {
         }
         set ys [lsort -real $ys]
         foreach a [lrange $ys 0 end-1] b [lrange $ys 1 end] {
-            if {$b - $a < $::pitch} {rect m2 [expr {$xt - 0.17}] $a [expr {$xt + 0.17}] $b}
+            if {$b - $a < 1.2} {rect m2 [expr {$xt - 0.17}] $a [expr {$xt + 0.17}] $b}
         }
         dict lappend ::tracks $net [list $xt [lindex $ys 0] [lindex $ys end]]
     }
