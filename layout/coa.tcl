@@ -532,7 +532,7 @@ proc coa {} {
     over xic 20 20 ctl vdd
     over xknc 10 10 vbnk vss
     over xkpc 10 10 vbpk vdd
-    units xabcbax 8 {a {pfet_01v8 xpref 144 12 prefc pref vdd vdd} b {pfet_01v8 xtop 144 12 topc pref vdd vdd} c {pfet_01v8 xcls 24 12 clsc pref vdd vdd}}
+    units xabcbax 5 {a {pfet_01v8 xpref 144 12 prefc pref vdd vdd} b {pfet_01v8 xtop 144 12 topc pref vdd vdd} c {pfet_01v8 xcls 24 12 clsc pref vdd vdd}}
     column p
     mos pfet_01v8_lvt xprefc 9 0.5 16 pref vbpc prefc vdd
     mos pfet_01v8 xrefs 12 4 4 refsc vbp vdd vdd
