@@ -371,7 +371,6 @@ column p
 mos pfet_01v8 xtail 4 4 4 tailc vbp vdd vdd
 mos pfet_01v8_lvt xtailc 4 0.5 4 tail vbpc tailc vdd
 units xabbax 1 {a {pfet_01v8_lvt xpp 8 1 mir sp tail vdd} b {pfet_01v8_lvt xpn 8 1 out sn tail vdd}}
-column n
 cap xcc 10 10 out vss
 set first {inp inn}
 finish {inp inn out vbn vbp vbpc vdd vss} 1
@@ -387,7 +386,6 @@ column n
 mos nfet_01v8 xtail 4 4 1 tailc vbn vss vss
 mos nfet_01v8_lvt xtailc 4 0.5 1 tail vbnc tailc vss
 units xabbax 1 {a {nfet_01v8_lvt xnp 8 1 mir sp tail vss} b {nfet_01v8_lvt xnn 8 1 out sn tail vss}}
-column n
 cap xcc 18 18 out vss
 set first {inp inn}
 finish {inp inn out vbn vbnc vbp vbpc vdd vss} 1
@@ -413,13 +411,12 @@ mos pfet_01v8 xrpside 1 3 1 rside vbp vdd vdd
 mos pfet_01v8 xrpout 1 1 1 rout vbp vdd vdd
 mos pfet_01v8 xpside 1 3 4 side vbp vdd vdd
 mos pfet_01v8 xpout 1 1 4 vdd vbp out vdd
+cap xcs 10 10 level vss
 column n
+chain 0p69 42 {vdd sider side} vss
 chain 0p69 42 {vdd outr out} vss
 mos nfet_01v8 xrsink 1 1 1 rout level vss vss
 mos nfet_01v8 xsink 1 1 4 vss level out vss
-column n
-chain 0p69 42 {vdd sider side} vss
-cap xcs 10 10 level vss
 column n
 chain 0p69 84 {vdd rout1 rout2 rout3 rout} vss
 column n
@@ -436,14 +433,12 @@ units aa 1 {a {nfet_01v8 xsink 4 4 follow vbn vss vss}}
 mos nfet_01v8 xnbias 2 4 1 pbias vbn vss vss
 mos nfet_01v8 xtail 2 4 1 tailc vbn vss vss
 mos nfet_01v8_lvt xtailc 2 0.5 1 tail vbnc tailc vss
+chain 0p35 53.5 {shifted margin follow} vss
 column n
 units xabbax 1 {a {nfet_03v3_nvt xpaira 4 0.9 gate shifted tail vss} b {nfet_03v3_nvt xpairb 4 0.9 mirror vbus tail vss}}
 column p
 units xabx 1 {a {pfet_01v8 xpbias 8 4 pbias pbias vdd vdd} b {pfet_01v8 xpmargin 8 4 shifted pbias vdd vdd}}
 units xabbax 1 {a {pfet_01v8 xload 8 4 mirror mirror vdd vdd} b {pfet_01v8 xloadout 8 4 gate mirror vdd vdd}}
-column n
-chain 0p35 53.5 {shifted margin follow} vss
-column n
 cap xcgate 22.2 22.2 gate vss
 finish {bus vbus vbn vbnc vdd vss} 1
 
