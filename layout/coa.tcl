@@ -411,12 +411,13 @@ mos pfet_01v8 xrpside 1 3 1 rside vbp vdd vdd
 mos pfet_01v8 xrpout 1 1 1 rout vbp vdd vdd
 mos pfet_01v8 xpside 1 3 4 side vbp vdd vdd
 mos pfet_01v8 xpout 1 1 4 vdd vbp out vdd
-cap xcs 10 10 level vss
 column n
-chain 0p69 42 {vdd sider side} vss
 chain 0p69 42 {vdd outr out} vss
 mos nfet_01v8 xrsink 1 1 1 rout level vss vss
 mos nfet_01v8 xsink 1 1 4 vss level out vss
+column n
+chain 0p69 42 {vdd sider side} vss
+cap xcs 10 10 level vss
 column n
 chain 0p69 84 {vdd rout1 rout2 rout3 rout} vss
 column n
@@ -458,15 +459,14 @@ proc coa {} {
     mos nfet_01v8_lvt xsinkc 9 0.5 6 in_sense vbnc sinkc vss
     units xabx 1 {a {nfet_01v8 xcma 4 1 cmd a cmt vss} b {nfet_01v8 xcmr 4 1 cmx clr cmt vss}}
     mos nfet_01v8 xm1 6 0.3 1 a m1_gate in_sense vss
+    cap xcc 12 12 az vss
+    res 0p69 xrz 36 a az vss
     column p
     mos pfet_01v8_lvt xclsc 8 0.5 2 clr vbpc clsc vdd
     units xabx 1 {a {pfet_01v8 xclp1 3 2 clpm cl1 vdd vdd} b {pfet_01v8 xclp2 3 2 cl1 cl1 clpm vdd}}
     units xabx 1 {a {pfet_01v8 xcmd 2 1 cmd cmd vdd vdd} b {pfet_01v8 xcmo 2 1 cmx cmd vdd vdd}}
     mos pfet_01v8 xacl 4 0.5 1 a cmx vdd vdd
     mos pfet_01v8_lvt xtopc 12 0.5 8 a vbpc topc vdd
-    column n
-    cap xcc 12 12 az vss
-    res 0p69 xrz 36 a az vss
 
     # class ab driver, the output mirrors, the gap and its replica
     column n
