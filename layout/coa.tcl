@@ -1,6 +1,7 @@
 set kit sky130::sky130_fd_pr__
 set pitch 0.8
 set linepitch 0.8
+set gap 0.8
 file mkdir build/layout
 
 # slow bias nets keep to their own side of every channel and band, behind the rails
@@ -156,7 +157,7 @@ proc mos {type name w l nf d g s b} {
     }
     pad via1 [expr {$rr - 0.4}] $::coly 0.26 0.32
     stub $b [expr {$rr - 0.4}] $::coly m2
-    grow [expr {$rr + 0.75}] [expr {$yc + $ft + 1.2}]
+    grow [expr {$rr + 0.75}] [expr {$yc + $ft + $::gap}]
 }
 
 proc res {width name l a b body} {
@@ -170,7 +171,7 @@ proc res {width name l a b body} {
     }
     pad via1 [expr {$xc + 0.5}] $::coly 0.26 0.32
     stub $body [expr {$xc + 0.5}] $::coly m2
-    grow [expr {$xc + $fr + 0.5}] [expr {$yc + $ft + 1.2}]
+    grow [expr {$xc + $fr + 0.5}] [expr {$yc + $ft + $::gap}]
 }
 
 # series chain of poly resistors side by side, joined by metal-1 bridges
@@ -202,7 +203,7 @@ proc chain {width l nets body} {
     stub [lindex $nets end] $xp $yb m2
     pad via1 [expr {$xp + 0.5}] $::coly 0.26 0.32
     stub $body [expr {$xp + 0.5}] $::coly m2
-    grow [expr {$xp + $fr + 0.5}] [expr {$yc + $ft + 1.2}]
+    grow [expr {$xp + $fr + 0.5}] [expr {$yc + $ft + $::gap}]
 }
 
 # mim capacitor: top plate out upwards in metal 4, bottom plate from its strip
