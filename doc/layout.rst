@@ -15,29 +15,35 @@ Floorplan
 ---------
 
 The core is one row of device columns under a band of horizontal metal-4 lines. The columns are
-placed in the order that the current flows, so that the signal nets run between neighbours.
+placed in the order that the current flows, so that the signal nets run between neighbours. Short
+groups of one well share a column, stacked one above the other, so that the row is about as tall
+as its tallest column (the local nfet reference) along most of its width.
 
 ============================ =================================================================
 Group (left to right)        Devices
 ============================ =================================================================
 bus clamp                    the bus_clamp cell, on in_sense
 booster                      the booster cell, beside M1
-input and node A             bus sink cascode, node A clamp comparator, M1 (nfet column); its
-                             level and pfet, node A source cascode (pfet column); compensation
-                             (xcc under xrz, node A at the top)
+input and node A             bus sink cascode, node A clamp comparator, M1, then the
+                             compensation (xcc under xrz, node A at the top) (nfet column); the
+                             comparator's level and pfet, node A source cascode (pfet column)
 class AB driver              followers and their replicas; follower sinks and theirs
 pfet output mirror           feedback and output stacks under their cascodes, then aux_p
 gap                          gap resistor and its replica chain, the four gap capacitors
 nfet output mirror           bleed pair, cascodes, feedback and output stacks, then aux_n
-gap servo                    gap current pfets, integrator and replica mirror pfets; replica
-                             nfets, the integrator's sink cascode and the replica capacitor
-bias                         local nfet and pfet reference units, their cascodes and start-up,
-                             the quiet bias copies and their capacitors
+gap servo                    gap current pfets, integrator and replica mirror pfets (pfet
+                             column); replica nfets, the integrator's sink cascode and the
+                             replica capacitor, with the cascodes and start-up of the local
+                             reference and the nfet quiet copies above them (nfet column)
+bias                         local nfet reference units; local pfet reference units under the
+                             capacitors of ctl, vbnk and vbpk; the pfet cascodes and start-up
+                             of the reference and the pfet quiet copies
 ============================ =================================================================
 
-- A column is a stack of generated devices, each in its own guard ring. The nfet and pfet columns
-  are separate, and each pfet column lies in one n-well. The native devices of the booster and the
-  bus clamp have columns of their own, so that the thick-oxide marker holds nothing else.
+- A column is a stack of generated devices, each in its own guard ring, 0.8 um from the ring
+  below. The nfet and pfet columns are separate, and each pfet column lies in one n-well. The
+  native devices of the booster and the bus clamp have columns of their own, so that the
+  thick-oxide marker holds nothing else.
 - Each transistor brings its terminals out to the right on metal 2. The drains and the sources are
   joined by two bars across the fingers near the middle of the diffusion, the gate by a metal-1 bar
   on the gate contacts, and the body comes from the bottom side of the guard ring. A source or drain
@@ -45,28 +51,33 @@ bias                         local nfet and pfet reference units, their cascodes
   beside the gates.
 - A finger is as wide as the schematic's device where the device is narrower than 7 um, and at
   least 7 um wide where the device is wider, so that every drawn finger takes the same model bin as
-  the device that it draws. The units of the auxiliary amplifiers' pairs, loads and level shifts,
-  and of the bus clamp's servo pair and load, are half as wide as their schematic devices, since
-  each pair is interdigitated.
+  the device that it draws. The units of the local pfet reference have five fingers of 14.4 um, so
+  that its column is no taller than the row. The units of the auxiliary amplifiers' pairs, loads and
+  level shifts, and of the bus clamp's servo pair and load, are half as wide as their schematic
+  devices, since each pair is interdigitated.
 - A channel to the right of each column holds one vertical metal-3 track for each net of the
-  column, and each bar ends on the track of its net. Signal nets take the tracks nearest the
-  column, then the rails, then the bias nets, so that the rails stand between the two.
-- A net that leaves its column has one metal-4 line in the band, with a via on each of its tracks.
-  The signal nets take the lowest rows of the band, then the rails, then the bias lines. Lines of
-  one kind that do not overlap share a row.
+  column, at a pitch of 0.8 um, and each bar ends on the track of its net. Signal nets take the
+  tracks nearest the column, then the rails, then the bias nets, so that the rails stand between
+  the two.
+- A net that leaves its column has one metal-4 line in the band, at a pitch of 0.8 um, with a via
+  on each of its tracks. The signal nets take the lowest rows of the band, then the rails, then the
+  bias lines. Lines of one kind that do not overlap share a row.
 - coa is drawn twice in one session. The first pass sizes every column, and the second lifts each
   column to the top of the row, so that its tracks to the band stay short. Within a column the
   devices on the signal path are drawn last, nearest the band.
 - A port on a single track is labelled on that track. A block carries each port track up to its top
-  edge, where coa joins it as one of its own tracks.
+  edge, where coa joins it as one of its own tracks. Inside the blocks each capacitor and the bus
+  clamp's margin resistor are stacked into another column of the same block.
 
 Series poly resistors are drawn side by side as one chain joined by metal-1 bridges at alternate
 ends. The gap resistor (three segments of 52 um) and its replica (nine of 52 um) are drawn as
 segments of 26 um, and LVS merges each chain back into the schematic's total. The margin resistor
 of the bus clamp (107 um) is drawn as two series segments of 53.5 um. The generator draws a MIM
 capacitor of at most 30 um a side, so each 35 by 35 um capacitor of the gap bypass is drawn as two
-parallel squares of 24.75 um with the same area within 0.01%. No MIM capacitor lies over a device.
-Each capacitor's top plate is contacted by a metal-4 strip over a tenth of its width, because
+parallel squares of 24.75 um with the same area within 0.01%. The capacitors of ctl (xic) and
+vbpk (xkpc), whose bottom plates are vdd, and of vbnk (xknc), whose bottom plate is vss, lie over
+the local pfet reference, stacked at the foot of its column; no other MIM capacitor lies over a
+device, and the gap capacitors, whose bottom plate is sn, lie over no device. Each capacitor's top plate is contacted by a metal-4 strip over a tenth of its width, because
 Magic counts metal 4 over the bottom plate as wiring (84 aF/um2, about 5% of the capacitor's value
 when the strip covers the whole plate, which is 17 fF beside the compensation capacitor).
 
@@ -109,48 +120,56 @@ budgets below, after ``signoff extract signoff/coa.toml``.
 Results
 -------
 
-Every figure in this section is from the extracted core of commit 499ccc1 (the script since then
-differs in comments only).
+Every figure in this section is from the extracted core of commit e493f93 (the script is unchanged
+since), unless a row names
+another commit.
 
 =============== =====================================================================================
-Check           Result (``signoff run signoff/coa.toml``)
+Check           Result (``make layout; signoff run signoff/coa.toml --out build/coa``)
 =============== =====================================================================================
 DRC             no errors, KLayout deck and Magic full rules
 LVS             match
-Extraction      5584 fF of wiring capacitance in all (coa.wiring_fF)
+Extraction      5922 fF of wiring capacitance in all (coa.wiring_fF)
 loop_pm         62.0 degrees at ff_cold, the worst corner (at least 55)
 Layout fault    caught by LVS
-Area            155998 um2 (coa.area_um2), against a target of 40000 um2
+Area            97304 um2 (coa.area_um2), against a target of 40000 um2
 =============== =====================================================================================
 
-The area misses its target by a factor of 3.9. The row is as tall as its tallest column (the
-booster's input pair and the local nfet reference), every column has a channel of one track a net,
-and the band runs over the whole width, so the drawing covers about five times the devices' own
-area. Meeting the target needs the devices of a group abutted in two dimensions with their nets
-drawn by hand, and the MIM capacitors over the devices whose rails are their bottom plates.
+The area misses its target by a factor of 2.4; the first drawing, one column a group, covered
+155998 um2 (commit 499ccc1). The row is as tall as the local nfet reference (eleven units of one
+to three 9 um fingers at 12 um length, 126 um with their rings), every column keeps a channel of
+one track a net (about a fifth of the area), the band of lines runs over the whole width (about a
+seventh), and the four blocks are rows of their own columns with their own bands (more than a
+quarter). Meeting the
+target needs the devices of a group abutted in two dimensions with their nets drawn by hand, and
+the gap capacitors over the driver and mirror devices.
 
 Wiring
 ~~~~~~
 
-Total wiring capacitance of each budgeted net, from ``scripts/wiring.py``. Capacitance between the
-two plates of a MIM capacitor is part of that capacitor and is left out (az to vss 6.4 fF beside
-the compensation capacitor, gn to sn 105 fF beside the 9.8 pF gap bypass). The budget of sn is its
-plates' own capacitance to the substrate, from their size, plus 40 fF.
+Total wiring capacitance of each budgeted net, from ``signoff extract signoff/coa.toml`` and
+``python3 scripts/wiring.py build/extracted/coa.spice``. Capacitance between the two plates of a MIM
+capacitor is part of that capacitor and is left out (az to vss 7.5 fF beside the compensation
+capacitor, gn to sn 113 fF beside the 9.8 pF gap bypass). The budget of sn is its plates' own
+capacitance to the substrate, from their size, plus 40 fF.
 
 =========== ========== ========== =========
 Net         fF         Budget     Verdict
 =========== ========== ========== =========
-a and az    46.5       30         missed
-gp          53.6       40         missed
-gn          64.3       40         missed
-in_sense    61.0       40         missed
-sn          157.1      134.8      missed
+a and az    59.7       30         missed
+gp          57.5       40         missed
+gn          64.0       40         missed
+in_sense    81.1       40         missed
+sn          160.4      134.8      missed
 =========== ========== ========== =========
 
-The other swinging nets, which have no budget of their own, carry in_force 51.0, out 50.1, dpfb
-28.7, dpout 28.7, dnfb 30.0, dnout 30.9, bst_out with m1_gate 33.4, auxp_out with casp_gate 24.8 and
-auxn_out with casn_gate 24.8 fF, and each stack's middle node (pfbm, poutm, nfbm, noutm) 6.5 to
-9.4 fF.
+Every budget misses by more than in the first drawing (46.5, 53.6, 64.3, 61.0 and 157.1 fF at
+commit 499ccc1): the tracks and lines at 0.8 um lie closer to their neighbours, and the
+compensation is stacked above M1 in the input column, so that node A's track runs from the clamp
+comparator past M1 and the compensation to the band. The
+other swinging nets, which have no budget of their own, carry in_force 56.9, out 56.0, dpfb 32.0,
+dpout 32.0, dnfb 31.5, dnout 33.4, bst_out 41.5, auxp_out 30.3 and auxn_out 34.5 fF, and each
+stack's middle node (pfbm, poutm, nfbm, noutm) 6.5 to 10.4 fF.
 
 Coupling from each swinging net to each slow bias node, where it reaches 0.1 fF. Every other pair
 of the two lists in ``scripts/wiring.py`` is below 0.1 fF.
@@ -158,23 +177,23 @@ of the two lists in ``scripts/wiring.py`` is below 0.1 fF.
 ================ ======= ====== =========
 Pair             fF      Budget Verdict
 ================ ======= ====== =========
-gp / vbnk        4.12    2      missed
-sn / vbnk        2.84    2      missed
-xauxp_sn / vbnk  1.31    2      within
-dnfb / nref      1.29    2      within
-xauxp_sp / vbnk  1.20    2      within
+gp / vbnk        4.25    2      missed
+sn / vbnk        2.81    2      missed
+dnfb / nref      1.28    2      within
+xauxp_sn / vbnk  1.19    2      within
+xauxp_sp / vbnk  1.11    2      within
 gn / ctl         1.10    2      within
-xauxn_sn / vbpk  1.08    2      within
-xauxn_sp / vbpk  1.07    2      within
-dnout / nref     0.96    2      within
-in_force / vbnk  0.90    2      within
-bst_out / vbpk   0.78    2      within
-sn / nref        0.34    2      within
-in_sense / vbn   0.33    2      within
-auxp_out / vbnk  0.25    2      within
-auxn_out / vbpk  0.25    2      within
-xbst_tail / vbn  0.18    2      within
-dpout / vbnk     0.16    2      within
+xauxn_sp / vbpk  1.01    2      within
+xauxn_sn / vbpk  1.01    2      within
+dnout / nref     0.94    2      within
+in_force / vbnk  0.89    2      within
+bst_out / vbpk   0.74    2      within
+sn / nref        0.40    2      within
+in_sense / vbn   0.35    2      within
+auxp_out / vbnk  0.22    2      within
+auxn_out / vbpk  0.21    2      within
+dpout / vbnk     0.18    2      within
+xbst_tail / vbn  0.17    2      within
 ================ ======= ====== =========
 
 The two pairs that miss are the follower sinks, whose drains (gp and sn) lie beside their gates
@@ -184,22 +203,22 @@ Loop
 ~~~~
 
 Unity-gain frequency of the main loop in MHz at 0, 1, 10 and 20 uA, from ``signoff sim
-signoff/coolcolumn.toml loop --corner CORNER``, on the extracted core and with ``--schematic``
-(the schematic's cells at commit 1768d3e, unchanged since).
+signoff/coolcolumn.toml loop --corner CORNER``, on the extracted core of commit e493f93 and with
+``--schematic`` (the schematic's cells at commit 1768d3e, unchanged since).
 
 =================== ======================= ======================= ====================
 Corner              Extracted               Schematic               Extracted against
                                                                     schematic, %
 =================== ======================= ======================= ====================
-tt                  26.9 26.8 24.6 26.0     27.4 27.2 25.2 27.1     -2 -2 -2 -4
-ss_hot_rhigh_clow   24.0 24.0 22.6 22.2     24.3 24.4 23.1 23.0     -1 -1 -2 -3
-ss_hot_rlow_chigh   19.4 19.4 18.3 18.1     19.8 19.8 18.7 18.9     -2 -2 -2 -4
-ss_cold             32.3 32.1 27.7 25.7     31.0 30.8 27.2 26.0     +4 +4 +2 -1
-ff_cold             28.2 28.1 25.9 28.0     29.2 29.1 26.9 29.6     -4 -4 -4 -5
+tt                  27.1 27.0 24.6 26.0     27.4 27.2 25.2 27.1     -1 -1 -2 -4
+ss_hot_rhigh_clow   24.0 24.1 22.6 22.0     24.3 24.4 23.1 23.0     -1 -1 -2 -4
+ss_hot_rlow_chigh   19.3 19.3 18.2 17.9     19.8 19.8 18.7 18.9     -2 -2 -3 -5
+ss_cold             32.9 32.6 27.9 25.6     31.0 30.8 27.2 26.0     +6 +6 +3 -2
+ff_cold             28.3 28.2 25.9 27.9     29.2 29.1 26.9 29.6     -3 -3 -4 -6
 =================== ======================= ======================= ====================
 
-The phase margin of the extracted loop is 62.0 to 76.7 degrees over the five corners and the four
-currents, 0.7 to 5.7 degrees below the schematic's at the same corner and current.
+The phase margin of the extracted loop is 62.0 to 76.9 degrees over the five corners and the four
+currents, 0.3 to 7.0 degrees below the schematic's at the same corner and current.
 
 Settling
 ~~~~~~~~
@@ -210,9 +229,12 @@ signoff/coolcolumn.toml settle --corner CORNER``.
 =================== ============================ ============================
 Corner              Extracted, ns                Schematic, ns
 =================== ============================ ============================
-ss_hot_rhigh_clow   56.2 to 72.1                 49.5 to 52.8
-ss_hot_rlow_chigh   63.0 to 64.3                 44.9 to 61.2
+ss_hot_rhigh_clow   57.0 to 73.3                 49.5 to 52.8
+ss_hot_rlow_chigh   64.6 to 65.3                 44.9 to 61.2
 =================== ============================ ============================
 
 Both are within the 80 ns of the specification. The slowest edge is the step to dark at
-ss_hot_rhigh_clow, 72 ns against 50 ns on the schematic.
+ss_hot_rhigh_clow, 73 ns against 50 ns on the schematic. It sits near a step of about 8 ns: with
+the compensation in a column of its own (commit 39b22a9, a and az 49.0 fF of wiring) the same edge
+took 81.5 ns, and with it above M1 again it takes 73 ns, so small changes of the wiring around node
+A and the booster move it across the 80 ns limit.
