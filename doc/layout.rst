@@ -121,8 +121,7 @@ Results
 -------
 
 Every figure in this section is from the extracted core of commit e493f93 (the script is unchanged
-since), unless a row names
-another commit.
+since), unless a row names another commit.
 
 =============== =====================================================================================
 Check           Result (``make layout; signoff run signoff/coa.toml --out build/coa``)
