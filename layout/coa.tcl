@@ -1,6 +1,7 @@
 set kit sky130::sky130_fd_pr__
-set pitch 1.2
-set linepitch 1.2
+set pitch 0.8
+set linepitch 0.8
+set gap 0.8
 file mkdir build/layout
 
 # slow bias nets keep to their own side of every channel and band, behind the rails
@@ -58,6 +59,7 @@ proc column {{well n} {order {}}} {
     set ::well $well
     set ::incolumn 1
     if {[info exists ::lifts]} {skip [lindex $::lifts [llength $::heights]]}
+    set ::overy $::coly
 }
 
 # a short column starts higher, so its wires to the band stay short
@@ -103,7 +105,7 @@ proc close_column {} {
         }
         set ys [lsort -real $ys]
         foreach a [lrange $ys 0 end-1] b [lrange $ys 1 end] {
-            if {$b - $a < $::pitch} {rect m2 [expr {$xt - 0.17}] $a [expr {$xt + 0.17}] $b}
+            if {$b - $a < 1.2} {rect m2 [expr {$xt - 0.17}] $a [expr {$xt + 0.17}] $b}
         }
         dict lappend ::tracks $net [list $xt [lindex $ys 0] [lindex $ys end]]
     }
@@ -155,7 +157,7 @@ proc mos {type name w l nf d g s b} {
     }
     pad via1 [expr {$rr - 0.4}] $::coly 0.26 0.32
     stub $b [expr {$rr - 0.4}] $::coly m2
-    grow [expr {$rr + 0.75}] [expr {$yc + $ft + 1.2}]
+    grow [expr {$rr + 0.75}] [expr {$yc + $ft + $::gap}]
 }
 
 proc res {width name l a b body} {
@@ -169,7 +171,7 @@ proc res {width name l a b body} {
     }
     pad via1 [expr {$xc + 0.5}] $::coly 0.26 0.32
     stub $body [expr {$xc + 0.5}] $::coly m2
-    grow [expr {$xc + $fr + 0.5}] [expr {$yc + $ft + 1.2}]
+    grow [expr {$xc + $fr + 0.5}] [expr {$yc + $ft + $::gap}]
 }
 
 # series chain of poly resistors side by side, joined by metal-1 bridges
@@ -201,7 +203,7 @@ proc chain {width l nets body} {
     stub [lindex $nets end] $xp $yb m2
     pad via1 [expr {$xp + 0.5}] $::coly 0.26 0.32
     stub $body [expr {$xp + 0.5}] $::coly m2
-    grow [expr {$xp + $fr + 0.5}] [expr {$yc + $ft + 1.2}]
+    grow [expr {$xp + $fr + 0.5}] [expr {$yc + $ft + $::gap}]
 }
 
 # mim capacitor: top plate out upwards in metal 4, bottom plate from its strip
@@ -224,6 +226,16 @@ proc cap {name w l top bot} {
     stub $top $xm $yt m4
     stub $bot [expr {$mr + 1.4}] $yc m4
     grow [expr {$mr + 1.66}] [expr {$yt + 1.6}]
+}
+
+# a capacitor whose bottom plate is a rail, over the devices of its column
+
+proc over {name w l top bot} {
+    set y $::coly
+    set ::coly $::overy
+    cap $name $w $l $top $bot
+    set ::overy $::coly
+    set ::coly $y
 }
 
 # matched units: order is a string of letters, one unit each, x a dummy;
@@ -360,7 +372,6 @@ column p
 mos pfet_01v8 xtail 4 4 4 tailc vbp vdd vdd
 mos pfet_01v8_lvt xtailc 4 0.5 4 tail vbpc tailc vdd
 units xabbax 1 {a {pfet_01v8_lvt xpp 8 1 mir sp tail vdd} b {pfet_01v8_lvt xpn 8 1 out sn tail vdd}}
-column n
 cap xcc 10 10 out vss
 set first {inp inn}
 finish {inp inn out vbn vbp vbpc vdd vss} 1
@@ -376,7 +387,6 @@ column n
 mos nfet_01v8 xtail 4 4 1 tailc vbn vss vss
 mos nfet_01v8_lvt xtailc 4 0.5 1 tail vbnc tailc vss
 units xabbax 1 {a {nfet_01v8_lvt xnp 8 1 mir sp tail vss} b {nfet_01v8_lvt xnn 8 1 out sn tail vss}}
-column n
 cap xcc 18 18 out vss
 set first {inp inn}
 finish {inp inn out vbn vbnc vbp vbpc vdd vss} 1
@@ -395,29 +405,24 @@ column n
 units xabbax 1 {a {nfet_03v3_nvt xsa 4 0.9 sd rbus stail vss} b {nfet_03v3_nvt xsb 4 0.9 level ref stail vss}}
 units xabx 1 {a {nfet_03v3_nvt xrin 5 0.5 rout rbus rtail vss} b {nfet_03v3_nvt xrref 5 0.5 rside ref rtail vss}}
 column n {out vss tail ref side in}
-skip 40
 units xabbaabbax 1 {a {nfet_03v3_nvt xin 20 0.5 tail in out vss} b {nfet_03v3_nvt xref 20 0.5 tail ref side vss}}
 column p
-skip 45
 units xabx 1 {a {pfet_01v8 xsd 4 2 sd sd vdd vdd} b {pfet_01v8 xsm 4 2 level sd vdd vdd}}
 mos pfet_01v8 xrpside 1 3 1 rside vbp vdd vdd
 mos pfet_01v8 xrpout 1 1 1 rout vbp vdd vdd
 mos pfet_01v8 xpside 1 3 4 side vbp vdd vdd
 mos pfet_01v8 xpout 1 1 4 vdd vbp out vdd
 column n
-skip 30
 chain 0p69 42 {vdd outr out} vss
 mos nfet_01v8 xrsink 1 1 1 rout level vss vss
 mos nfet_01v8 xsink 1 1 4 vss level out vss
 column n
-skip 40
 chain 0p69 42 {vdd sider side} vss
+cap xcs 10 10 level vss
 column n
 chain 0p69 84 {vdd rout1 rout2 rout3 rout} vss
 column n
 chain 0p69 84 {vdd rside1 rside2 rside3 rside} vss
-column n
-cap xcs 10 10 level vss
 set first {out vss side}
 finish {in ref out vbn vbnc vbp vdd vss} 1
 
@@ -430,14 +435,12 @@ units aa 1 {a {nfet_01v8 xsink 4 4 follow vbn vss vss}}
 mos nfet_01v8 xnbias 2 4 1 pbias vbn vss vss
 mos nfet_01v8 xtail 2 4 1 tailc vbn vss vss
 mos nfet_01v8_lvt xtailc 2 0.5 1 tail vbnc tailc vss
+chain 0p35 53.5 {shifted margin follow} vss
 column n
 units xabbax 1 {a {nfet_03v3_nvt xpaira 4 0.9 gate shifted tail vss} b {nfet_03v3_nvt xpairb 4 0.9 mirror vbus tail vss}}
 column p
 units xabx 1 {a {pfet_01v8 xpbias 8 4 pbias pbias vdd vdd} b {pfet_01v8 xpmargin 8 4 shifted pbias vdd vdd}}
 units xabbax 1 {a {pfet_01v8 xload 8 4 mirror mirror vdd vdd} b {pfet_01v8 xloadout 8 4 gate mirror vdd vdd}}
-column n
-chain 0p35 53.5 {shifted margin follow} vss
-column n
 cap xcgate 22.2 22.2 gate vss
 finish {bus vbus vbn vbnc vdd vss} 1
 
@@ -457,15 +460,14 @@ proc coa {} {
     mos nfet_01v8_lvt xsinkc 9 0.5 6 in_sense vbnc sinkc vss
     units xabx 1 {a {nfet_01v8 xcma 4 1 cmd a cmt vss} b {nfet_01v8 xcmr 4 1 cmx clr cmt vss}}
     mos nfet_01v8 xm1 6 0.3 1 a m1_gate in_sense vss
+    cap xcc 12 12 az vss
+    res 0p69 xrz 36 a az vss
     column p
     mos pfet_01v8_lvt xclsc 8 0.5 2 clr vbpc clsc vdd
     units xabx 1 {a {pfet_01v8 xclp1 3 2 clpm cl1 vdd vdd} b {pfet_01v8 xclp2 3 2 cl1 cl1 clpm vdd}}
     units xabx 1 {a {pfet_01v8 xcmd 2 1 cmd cmd vdd vdd} b {pfet_01v8 xcmo 2 1 cmx cmd vdd vdd}}
     mos pfet_01v8 xacl 4 0.5 1 a cmx vdd vdd
     mos pfet_01v8_lvt xtopc 12 0.5 8 a vbpc topc vdd
-    column n
-    cap xcc 12 12 az vss
-    res 0p69 xrz 36 a az vss
 
     # class ab driver, the output mirrors, the gap and its replica
     column n
@@ -508,42 +510,38 @@ proc coa {} {
     units xabx 1 {a {nfet_01v8 xrn1 2 2 rnm rgn vss vss} b {nfet_01v8 xrn2 2 2 rnd rgn rnm vss}}
     mos nfet_01v8_lvt xinc 9.6 0.5 1 ctl vbnc ctlc vss
     cap xrac 10 10 ra vss
-
-    # bias: the local reference and the quiet copies
-    column n
-    units xabcdedcbax 4 {a {nfet_01v8 xnref 54 12 nrefc nref vss vss} b {nfet_01v8 xsink 54 12 sinkc nref vss vss} c {nfet_01v8 xnp 54 12 nptc nref vss vss} d {nfet_01v8 xclk 36 12 cl1 nref vss vss} e {nfet_01v8 xin 9.6 12 ctlc nref vss vss}}
-    column p
-    units xabcbax 8 {a {pfet_01v8 xpref 144 12 prefc pref vdd vdd} b {pfet_01v8 xtop 144 12 topc pref vdd vdd} c {pfet_01v8 xcls 24 12 clsc pref vdd vdd}}
-    column p
-    mos pfet_01v8_lvt xprefc 9 0.5 16 pref vbpc prefc vdd
-    mos pfet_01v8 xrefs 12 4 4 refsc vbp vdd vdd
-    mos pfet_01v8_lvt xrefsc 12 0.5 4 nref vbpc refsc vdd
-    mos pfet_01v8 xsts 12 12 1 st pref vdd vdd
-    mos pfet_01v8 xstu 1 4 1 st2 vbp vdd vdd
-    column n
     mos nfet_01v8_lvt xnrefc 9 0.5 6 nref vbnc nrefc vss
     mos nfet_01v8_lvt xnpc 9 0.5 6 pref vbnc nptc vss
     mos nfet_01v8 xstk 1.2 12 1 st nref vss vss
     mos nfet_01v8 xsti 1 1 1 st2 st vss vss
     mos nfet_01v8 xstc 1 1 1 pref st2 vss vss
-    column p
-    mos pfet_01v8 xkns 8 4 1 vbnks vbp vdd vdd
-    mos pfet_01v8_lvt xknsc 8 0.5 1 vbnk vbpc vbnks vdd
-    mos pfet_01v8 xkpd 8 4 1 vbpk vbpk vdd vdd
-    mos pfet_01v8 xvpcf 8 4 1 vpcf vpcf vdd vdd
-    mos pfet_01v8 xvncfs 8 4 1 vncfs vbp vdd vdd
-    mos pfet_01v8_lvt xvncfsc 8 0.5 1 vncf vbpc vncfs vdd
-    column n
     mos nfet_01v8 xknd 4 4 1 vbnk vbnk vss vss
     mos nfet_01v8 xkps 2 4 1 vbpks vbn vss vss
     mos nfet_01v8_lvt xkpsc 2 0.5 1 vbpk vbnc vbpks vss
     mos nfet_01v8 xvpcfk 2 4 1 vpcfk vbn vss vss
     mos nfet_01v8_lvt xvpcfkc 2 0.5 1 vpcf vbnc vpcfk vss
     mos nfet_01v8 xvncf 1 4 1 vncf vncf vss vss
+
+    # bias: the local reference and the quiet copies
     column n
-    cap xic 20 20 ctl vdd
-    cap xknc 10 10 vbnk vss
-    cap xkpc 10 10 vbpk vdd
+    units xabcdedcbax 4 {a {nfet_01v8 xnref 54 12 nrefc nref vss vss} b {nfet_01v8 xsink 54 12 sinkc nref vss vss} c {nfet_01v8 xnp 54 12 nptc nref vss vss} d {nfet_01v8 xclk 36 12 cl1 nref vss vss} e {nfet_01v8 xin 9.6 12 ctlc nref vss vss}}
+    column p
+    over xic 20 20 ctl vdd
+    over xknc 10 10 vbnk vss
+    over xkpc 10 10 vbpk vdd
+    units xabcbax 5 {a {pfet_01v8 xpref 144 12 prefc pref vdd vdd} b {pfet_01v8 xtop 144 12 topc pref vdd vdd} c {pfet_01v8 xcls 24 12 clsc pref vdd vdd}}
+    column p
+    mos pfet_01v8_lvt xprefc 9 0.5 16 pref vbpc prefc vdd
+    mos pfet_01v8 xrefs 12 4 4 refsc vbp vdd vdd
+    mos pfet_01v8_lvt xrefsc 12 0.5 4 nref vbpc refsc vdd
+    mos pfet_01v8 xsts 12 12 1 st pref vdd vdd
+    mos pfet_01v8 xstu 1 4 1 st2 vbp vdd vdd
+    mos pfet_01v8 xkns 8 4 1 vbnks vbp vdd vdd
+    mos pfet_01v8_lvt xknsc 8 0.5 1 vbnk vbpc vbnks vdd
+    mos pfet_01v8 xkpd 8 4 1 vbpk vbpk vdd vdd
+    mos pfet_01v8 xvpcf 8 4 1 vpcf vpcf vdd vdd
+    mos pfet_01v8 xvncfs 8 4 1 vncfs vbp vdd vdd
+    mos pfet_01v8_lvt xvncfsc 8 0.5 1 vncf vbpc vncfs vdd
     set ::first {a az gp sn gn in_sense m1_gate bst_out dpfb dpout dnfb dnout in_force out casp_gate casn_gate auxp_out auxn_out}
 }
 
