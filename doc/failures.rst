@@ -743,3 +743,21 @@ short columns sat low under a tall row, so their tracks rose up to 70 um to the 
 along every source and drain strip. Fix: the core is drawn twice, so that the second pass lifts each
 column to the top of its row, and strips are contacted only under their bars. Node A and az then
 carry 46.5 fF, still above the 30 fF budget (Core layout).
+
+Slow edge at ss_hot_rhigh_clow on a repacked floorplan
+------------------------------------------------------
+
+Moving the compensation network into a column of its own, away from M1, made the step to dark at
+ss_hot_rhigh_clow settle in 81.5 ns with the core extracted (commit 39b22a9, a and az 49.0 fF),
+against 73.3 ns before. Variants that were not kept gave 79.5 to 82.2 ns. The jumps of about 8 ns,
+which do not add up, suggest that the edge's last excursion sits at the 0.1% band, so that a few fF
+on node A or between the booster's output and side chains move the settling time by a whole ring;
+the waveforms were not read to confirm it. Fix: the compensation stays above M1 and the booster's
+output and side chains keep separate columns (commit 9573291, 73.3 ns). The margin is small and is
+the circuit's to widen.
+
+Guard rings 0.5 um apart
+------------------------
+
+With 0.5 um between guard rings a device's diffusion came within 0.27 um of the next ring's tap
+(difftap.3 and tap.3, 23 errors in the KLayout deck and 47 in Magic). Fix: 0.8 um between rings.

@@ -260,6 +260,14 @@ proc units {order nf devices} {
     }
 }
 
+# inner nets that the cascode bench reads keep their names in the extracted core
+set probed {vncf dnfb dnout gn gp dpout}
+proc probe {net x y layer} {
+    if {$::cell ne "coa" || $net ni $::probed} return
+    box [q [expr {$x - 0.1}]]um [q [expr {$y - 0.1}]]um [q [expr {$x + 0.1}]]um [q [expr {$y + 0.1}]]um
+    label $net c $layer
+}
+
 # band of metal-4 lines, and ports as metal-3 pins at the top edge
 
 proc finish {ports {pins 0}} {
@@ -313,7 +321,10 @@ proc finish {ports {pins 0}} {
             pad via3 $x $y 0.34 0.4
         }
         rect m4 [expr {$x0 - 0.8}] [expr {$y - 0.15}] [expr {$xp + 0.2}] [expr {$y + 0.15}]
-        if {$net ni $ports} continue
+        if {$net ni $ports} {
+            probe $net [expr {$x0 + 0.2}] $y metal4
+            continue
+        }
         if {$pins} {
             rect m3 [expr {$xp - 0.17}] [expr {$y - 0.2}] [expr {$xp + 0.17}] $ytop
             dict set ::pins($::cell) $net $xp
@@ -332,6 +343,7 @@ proc finish {ports {pins 0}} {
             dict set ::pins($::cell) $net $x
         }
         rect m3 [expr {$x - 0.17}] [expr {$ymin - 0.2}] [expr {$x + 0.17}] [expr {$ymax + 0.2}]
+        if {$net ni $ports} {probe $net $x $ymax metal3}
         if {$net in $ports} {
             box [q [expr {$x - 0.2}]]um [q [expr {$ymax - 0.2}]]um [q [expr {$x + 0.2}]]um [q [expr {$ymax + 0.2}]]um
             label $net c metal3
@@ -460,7 +472,7 @@ proc coa {} {
     mos nfet_01v8_lvt xsinkc 9 0.5 6 in_sense vbnc sinkc vss
     units xabx 1 {a {nfet_01v8 xcma 4 1 cmd a cmt vss} b {nfet_01v8 xcmr 4 1 cmx clr cmt vss}}
     mos nfet_01v8 xm1 6 0.3 1 a m1_gate in_sense vss
-    cap xcc 12 12 az vss
+    cap xcc 11 11 az vss
     res 0p69 xrz 36 a az vss
     column p
     mos pfet_01v8_lvt xclsc 8 0.5 2 clr vbpc clsc vdd
