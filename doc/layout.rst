@@ -68,6 +68,8 @@ bias                         local nfet reference units; local pfet reference un
 - A port on a single track is labelled on that track. A block carries each port track up to its top
   edge, where coa joins it as one of its own tracks. Inside the blocks each capacitor and the bus
   clamp's margin resistor are stacked into another column of the same block.
+- The inner nets that the cascode bench reads (vncf, dnfb, dnout, gn, gp and dpout) carry labels
+  without ports, so that they keep their names in the extracted core.
 
 Series poly resistors are drawn side by side as one chain joined by metal-1 bridges at alternate
 ends. The gap resistor (three segments of 52 um) and its replica (nine of 52 um) are drawn as
