@@ -5,7 +5,7 @@ coolcolumn settle: dark to 20 uA and back by the row selects, track held
 .include benches/models/tester.spice
 .include benches/models/column_load.spice
 
-.param t_rise=300n t_fall=500n t_stop=700n
+.param t_rise=300n t_fall=900n t_stop=1500n
 .csparam t_rise={t_rise}
 .csparam t_fall={t_fall}
 .csparam t_stop={t_stop}

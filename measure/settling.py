@@ -4,6 +4,8 @@ from measure import MeasureError
 from measure.waves import check_time, mean_over, window
 
 FINAL_FRACTION = 0.25
+# a final value is trusted where its window stays within this share of the band
+FINAL_SPREAD = 0.1
 
 
 def settled_value(t, y, start, stop, band=None):
@@ -64,6 +66,9 @@ def both_edges(t, y, t_rise, t_fall, band=1e-3):
     _, _, fall = step_size(t, y, t_rise, t_fall, end)
     if not fall < 0:
         raise MeasureError(f"does not fall at t_fall ({fall:.6g})")
+    # a slow tail left in either final window would bias the final value
+    for before, after in ((t_rise, t_fall), (t_fall, end)):
+        settled_value(t, y, after - FINAL_FRACTION * (after - before), after, band=FINAL_SPREAD * band * rise)
     rising = settling_time(t, y, t_rise, band * rise, t_end=t_fall)
     falling = settling_time(t, y, t_fall, band * -fall, t_end=end)
     return rising, falling

@@ -227,3 +227,30 @@ def test_settle_post_bad_inputs(tmp_path, damage):
         (tmp_path / "params.txt").write_text("t_rise = 300n\n")
     done = post(tmp_path / "absent" if damage == "no_folder" else tmp_path, "settle")
     assert done.returncode != 0 and done.stdout == "" and done.stderr.startswith("error: settle")
+
+
+def tail_case(folder, t_fall, t_stop, share=0.0015, tau=110e-9):
+    # a fast edge and a slow doublet of 0.15% of the step after each edge, as a bias recovering
+    t = uneven_time(t_stop, np.random.default_rng(5))
+    y = edges(t, 300e-9, t_fall, 2e-9, 2e-9)
+    rising = (t > 300e-9) & (t <= t_fall)
+    y[rising] -= share * 0.3 * np.exp(-(t[rising] - 300e-9) / tau)
+    falling = t > t_fall
+    y[falling] += share * 0.3 * np.exp(-(t[falling] - t_fall) / tau)
+    write_wrdata(folder / "settle.dat", {"time": t, "out": y, "hold": y - 0.01})
+    (folder / "params.txt").write_text(f"t_rise = 300n\nt_fall = {t_fall:.9g}\n")
+
+
+def test_settle_post_slow_tail_in_a_short_window_fails(tmp_path):
+    tail_case(tmp_path, 500e-9, 700e-9)
+    done = post(tmp_path, "settle")
+    assert done.returncode != 0 and done.stdout == "" and "not settled" in done.stderr
+
+
+def test_settle_post_slow_tail_in_a_long_window(tmp_path):
+    # the tail leaves the 0.1% band at 110 ns times ln(1.5)
+    tail_case(tmp_path, 900e-9, 1.5e-6)
+    done = post(tmp_path, "settle")
+    assert done.returncode == 0, done.stderr
+    # the final windows keep a little of the tail, so the figure comes about a nanosecond early
+    assert figures(done, "settling_ns_worst") == [pytest.approx(110 * np.log(1.5), abs=2.0)]
