@@ -3,7 +3,7 @@ import numpy as np
 from measure import MeasureError
 from measure.figures import worst
 from measure.loopgain import phase_degrees
-from measure.waves import check_time, integral_at, sample
+from measure.waves import check_time, integral_at, mean_over, sample
 
 RESAMPLE = 0.1e-9
 # the closed loop's step, by its sine integral: a log grid up to SPLIT, then a linear one
@@ -241,3 +241,84 @@ def worst_error_pct(model, reference):
     if not np.all(reference > 0):
         raise MeasureError("a reference value is not positive")
     return worst(np.abs(model - reference) / reference * 100, "max")
+
+
+def step_errors(t, y, edges, stop, final_fraction=0.25):
+    # each step's error from its own final value, over its size: the final value is the mean of
+    # the last final_fraction of its window, as the settling measure takes it; a step's window runs
+    # to the next edge, and the last one to stop. returns one function of the time after its edge a step
+    t, y = check_time(t, y)
+    edges = [float(edge) for edge in edges]
+    ends = edges[1:] + [float(stop)]
+    if len(edges) < 1 or not all(b > a for a, b in zip(edges, ends)) or not t[0] < edges[0] or ends[-1] > t[-1]:
+        raise MeasureError(f"edges {edges!r} and stop {stop!r} do not fit the record ({t[0]:.6g} to {t[-1]:.6g} s)")
+    finals = [mean_over(t, y, end - final_fraction * (end - edge), end) for edge, end in zip(edges, ends)]
+    befores = [mean_over(t, y, edges[0] - final_fraction * (edges[0] - t[0]), edges[0])] + finals[:-1]
+    errors = []
+    for edge, end, before, final in zip(edges, ends, befores, finals):
+        if final == before:
+            raise MeasureError(f"no step at {edge:.6g} s")
+        errors.append((edge, end, before, final))
+    return errors
+
+
+def slow_mode(t, transistors, model, edges, stop, starts, rises=None, falls=None, length=None, shortest=0.0):
+    # a slow part of the output copy, copy = I - share (I_rise - I_fall), where I_rise and I_fall lag
+    # the loop's current I by the time constants rise and fall (rise 0: I_rise is I). its share and
+    # time constants are fitted by least squares to the transistors' step errors less the model's own
+    # (without the slow part), each step from its start (absolute time) to its end. the slow part is
+    # driven by the steps of the transistors' own levels at the edges, and its error is taken from
+    # its final values as the steps' errors are. each step's window ends length after its start
+    # where given, and the fall is longer than shortest. returns share, rise and fall
+    t, transistors = check_time(t, transistors)
+    _, model = check_time(t, model)
+    steps = step_errors(t, transistors, edges, stop)
+    own = step_errors(t, model, edges, stop)
+    if len(starts) != len(steps):
+        raise MeasureError(f"{len(starts)} starts for {len(steps)} steps")
+    rises = np.concatenate([[0.0], np.geomspace(2e-9, 200e-9, 40)]) if rises is None else np.asarray(rises, dtype=float)
+    falls = np.geomspace(10e-9, 1e-6, 80) if falls is None else np.asarray(falls, dtype=float)
+    levels = [steps[0][2]] + [final for _, _, _, final in steps]
+    moves = np.diff(levels)
+    picks, difference = [], []
+    for (edge, end, before, final), (_, _, own_before, own_final), start in zip(steps, own, starts):
+        if not edge <= start < end:
+            raise MeasureError(f"start {start:.6g} s is outside the step from {edge:.6g} to {end:.6g} s")
+        pick = (t >= start) & (t <= (end if length is None else min(end, start + length)))
+        if np.count_nonzero(pick) < 10:
+            raise MeasureError(f"fewer than ten points from {start:.6g} to {end:.6g} s")
+        picks.append(pick)
+        difference.append((transistors[pick] - final) / (final - before) - (model[pick] - own_final) / (own_final - own_before))
+    difference = np.concatenate(difference)
+
+    def remainder(time):
+        # what is left of each move after a lag of this time constant
+        left = np.zeros_like(t)
+        if time > 0:
+            for edge, move in zip(edges, moves):
+                after = t >= edge
+                left[after] += move * np.exp(-(t[after] - edge) / time)
+        return left
+
+    lefts = {time: remainder(time) for time in np.concatenate([rises, falls])}
+    best = None
+    for rise in rises:
+        for fall in falls:
+            if not fall > max(rise, shortest):
+                continue
+            # I_rise - I_fall for a share of one is the fall's remainder less the rise's
+            part = -(lefts[fall] - lefts[rise])
+            basis = []
+            for (edge, end, _, _), pick, move in zip(steps, picks, moves):
+                final = mean_over(t, part, end - 0.25 * (end - edge), end)
+                basis.append((part[pick] - final) / move)
+            basis = np.concatenate(basis)
+            share = basis @ difference / (basis @ basis)
+            residual = difference - share * basis
+            cost = residual @ residual
+            if best is None or cost < best[0]:
+                best = (cost, share, rise, fall)
+    _, share, rise, fall = best
+    if not -1 < share < 1:
+        raise MeasureError(f"slow part of {share:.3g} of the step is not between -1 and 1")
+    return share, rise, fall

@@ -117,3 +117,32 @@ def test_bandwidth_follows_the_current_smoothly(binary):
     resonance, quality = 4e9, 0.5
     roots = np.roots([1.0, resonance / quality, resonance ** 2, 1e8 * 2 ** 0.96 * resonance ** 2])
     assert rate == pytest.approx(np.min(-roots.real), rel=0.02)
+
+
+def test_slow_part_of_the_output_copy(binary, record, tmp_path):
+    # share 0.01, rise 20 ns, fall 100 ns: 5 to 8 uA at 200 ns, so that once the loop has settled the
+    # output is short of the run without the slow part by 0.01 (e^(-t / 100 ns) - e^(-t / 20 ns)) of
+    # the 3 uA step, and of the step from the offset to 5 uA at 0 ns; within 15%, since the loop's
+    # current reaches each level some 10 ns after the bus
+    lines = [line for line in PARAMS.read_text().splitlines() if not line.startswith("slow_")]
+    params = tmp_path / "slow.txt"
+    params.write_text("\n".join(lines + ["slow_share 0.01", "slow_rise 20e-9", "slow_fall 100e-9"]) + "\n")
+    done = subprocess.run(["vvp", "-n", str(binary), f"+params={params}"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    data = read_wrdata(tmp_path / "model_step.dat")
+    t, plain = record
+    times = np.array([100e-9, 150e-9, 190e-9])
+    short = (sample(t, plain["out"], 200e-9 + times) - sample(data["time"], data["out"], 200e-9 + times)) / 15.1e3
+    before, after = output_current(5e-6), output_current(8e-6)
+    first = times + 200e-9
+    expected = 0.01 * (after - before) * (np.exp(-times / 100e-9) - np.exp(-times / 20e-9))
+    expected += 0.01 * (before - 0.2e-6) * (np.exp(-first / 100e-9) - np.exp(-first / 20e-9))
+    assert short == pytest.approx(expected, rel=0.15)
+
+
+@pytest.mark.parametrize("line", ["slow_share 1.5", "slow_rise 200e-9", "slow_fall 0"])
+def test_slow_part_out_of_range_fails(binary, tmp_path, line):
+    lines = [item for item in PARAMS.read_text().splitlines() if not item.startswith(line.split()[0])]
+    params = tmp_path / "bad.txt"
+    params.write_text("\n".join(lines + [line]) + "\n")
+    assert run(binary, params).returncode != 0

@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasureError
 from measure.model import (closed_loop_step, fit_resonant_step, lag_time_constant, resonant_loop,
-                           resonant_loop_step, steepest, worst_error_pct)
+                           resonant_loop_step, slow_mode, steepest, worst_error_pct)
 from measure.settling import both_edges
 
 F = np.logspace(3, 9, 241)
@@ -226,3 +226,54 @@ def test_unstable_loop_is_refused():
     assert resonant_loop_step(17 * MHZ, 60 * MHZ, 1.3, 3e-9, STEP_TIMES)[-1] == pytest.approx(1, abs=1e-6)
     with pytest.raises(MeasureError):
         resonant_loop_step(60 * MHZ / 1.3 * 1.1, 60 * MHZ, 1.3, 3e-9, STEP_TIMES)
+
+
+STEP_EDGES = [300e-9, 600e-9, 900e-9, 1200e-9]
+STEP_LEVELS = [0.0, 10e-6, 20e-6, 10e-6, 0.0]
+
+
+def half_steps(share, rise, fall, t, lag=3e-9):
+    # the bus in 10 uA steps through a lag, and the same less a slow part
+    loop = np.zeros_like(t)
+    rising, falling = np.zeros_like(t), np.zeros_like(t)
+    for edge, move in zip(STEP_EDGES, np.diff(STEP_LEVELS)):
+        after = t >= edge
+        loop[after] += move * (1 - np.exp(-(t[after] - edge) / lag))
+        rising[after] += move * np.exp(-(t[after] - edge) / rise)
+        falling[after] += move * np.exp(-(t[after] - edge) / fall)
+    return loop, loop - share * (falling - rising)
+
+
+@pytest.mark.parametrize("share, rise, fall", [(0.002, 20e-9, 150e-9), (-0.004, 50e-9, 80e-9)])
+def test_slow_mode_found_again(share, rise, fall):
+    t = np.arange(0, 1.5e-6, 0.1e-9)
+    model, transistors = half_steps(share, rise, fall, t)
+    starts = [edge + 40e-9 for edge in STEP_EDGES]
+    rises = np.array([0.0, 10e-9, 20e-9, 50e-9, 100e-9])
+    falls = np.array([40e-9, 80e-9, 150e-9, 300e-9])
+    found = slow_mode(t, transistors, model, STEP_EDGES, t[-1], starts, rises, falls)
+    assert found[0] == pytest.approx(share, rel=0.01)
+    assert found[1:] == pytest.approx((rise, fall), rel=1e-9)
+
+
+def test_slow_mode_of_a_plain_lag_is_none():
+    t = np.arange(0, 1.5e-6, 0.1e-9)
+    model, _ = half_steps(0.0, 20e-9, 150e-9, t)
+    share, _, _ = slow_mode(t, model, model, STEP_EDGES, t[-1], [edge + 40e-9 for edge in STEP_EDGES])
+    assert abs(share) < 1e-9
+
+
+def test_slow_mode_bad_input_fails():
+    t = np.arange(0, 1.5e-6, 0.1e-9)
+    model, transistors = half_steps(0.002, 20e-9, 150e-9, t)
+    starts = [edge + 40e-9 for edge in STEP_EDGES]
+    with pytest.raises(MeasureError):
+        slow_mode(t, transistors, model, STEP_EDGES, t[-1], starts[:3])
+    with pytest.raises(MeasureError):
+        slow_mode(t, transistors, model, STEP_EDGES, t[-1], [edge - 1e-9 for edge in STEP_EDGES])
+    with pytest.raises(MeasureError):
+        slow_mode(t, transistors, np.zeros_like(t), STEP_EDGES, t[-1], starts)
+    with pytest.raises(MeasureError):
+        slow_mode(t, transistors[:-5], model, STEP_EDGES, t[-1], starts)
+    with pytest.raises(MeasureError):
+        slow_mode(t, transistors, model, STEP_EDGES, 2e-6, starts)

@@ -13,11 +13,11 @@ from measure import MeasureError
 from measure.figures import main
 from measure.linearity import fit_line
 from measure.loopgain import middlebrook
-from measure.model import (closed_loop_step, fit_resonant_step, lag_time_constant, resonant_loop, steepest,
-                           worst_error_pct)
-from measure.settling import both_edges
+from measure.model import (closed_loop_step, fit_resonant_step, lag_time_constant, resonant_loop, slow_mode,
+                           steepest, step_errors, worst_error_pct)
+from measure.settling import both_edges, settling_time
 from measure.transfer import value_at
-from measure.waves import complex_column, param, read_params, read_wrdata, real_column
+from measure.waves import complex_column, param, read_params, read_wrdata, real_column, sample
 
 BENCH = ROOT / "benches" / "model"
 MODEL = ROOT / "model" / "column_model.sv"
@@ -32,6 +32,11 @@ BAND = 1e-3
 LAG_WINDOW = 60e-9
 # the closed loop's step, as long as an edge of the settle run
 STEP_TIMES = np.arange(0.25e-9, 300e-9, 0.25e-9)
+HALF_STEPS = ("t_up1", "t_up2", "t_down1", "t_down2")
+RECORD_STEP = 0.1e-9
+# the slow part falls at least this many of the loop's slowest time constant, so that it
+# cannot stand in for the loop
+SLOW_LOOPS = 5
 
 
 def simulate(folder, deck):
@@ -114,21 +119,45 @@ def step_parameters(folder, parameters):
     return parameters
 
 
-def run_model(folder, parameters, times):
-    file = folder / "model_params.txt"
-    file.write_text("".join(f"{name} {value:.9g}\n" for name, value in parameters.items()))
-    binary = folder / "model_steps.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(MODEL), str(BENCH / "steps.sv")],
+def run_model(folder, parameters, bench, name, times, params_file):
+    # the model on one of its benches, with these parameters and the bench's times
+    file = folder / params_file
+    file.write_text("".join(f"{key} {value:.9g}\n" for key, value in parameters.items()))
+    binary = folder / f"{name}.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(MODEL), str(BENCH / bench)],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise MeasureError(f"iverilog: {compiled.stderr.strip()[:300]}")
-    arguments = [f"+params={file}", f"+out={folder / 'model_steps.dat'}"]
-    arguments += [f"+{name}={param(times, name):.9g}" for name in ("t_rise", "t_fall", "t_stop")]
+    arguments = [f"+params={file}", f"+out={folder / (name + '.dat')}"]
+    arguments += [f"+{key}={value:.9g}" for key, value in times.items()]
     done = subprocess.run(["vvp", "-n", str(binary)] + arguments, capture_output=True, text=True)
-    (folder / "model_steps.log").write_text(done.stdout + done.stderr)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
         raise MeasureError(f"vvp exited with {done.returncode}: {(done.stdout + done.stderr).strip()[-300:]}")
-    return read_wrdata(folder / "model_steps.dat")
+    return read_wrdata(folder / f"{name}.dat")
+
+
+def slow_parameters(folder, parameters):
+    # the slow part of the output copy, from the half-scale steps: OUT of the transistors less the
+    # model's own OUT on the same steps, each step from where the model's own is within the band
+    times = read_params(folder / "step_params.txt")
+    edges = [param(times, name) for name in HALF_STEPS]
+    stop = param(times, "t_stop")
+    loop_only = dict(parameters, slow_share=0.0, slow_rise=0.0, slow_fall=100e-9)
+    arguments = {name: param(times, name) for name in HALF_STEPS}
+    arguments["t_stop"] = stop + 2 * RECORD_STEP
+    model = run_model(folder, loop_only, "halfsteps.sv", "model_halfsteps", arguments, "loop_params.txt")
+    t = np.arange(RECORD_STEP, stop, RECORD_STEP)
+    own = sample(real_column(model, "time"), real_column(model, "out"), t)
+    data = read_wrdata(folder / "step.dat")
+    transistors = sample(real_column(data, "time"), real_column(data, "out"), t)
+    starts = []
+    for edge, end, before, final in step_errors(t, own, edges, t[-1]):
+        starts.append(edge + settling_time(t, own, edge, BAND * abs(final - before), final=final, t_end=end))
+    shortest = SLOW_LOOPS / min(parameters[f"bandwidth_{current}"] for current in CURRENTS)
+    share, rise, fall = slow_mode(t, transistors, own, edges, t[-1], starts, shortest=shortest)
+    parameters.update(slow_share=share, slow_rise=rise, slow_fall=fall)
+    return parameters
 
 
 def edges(data, times):
@@ -143,10 +172,15 @@ def measure(folder, figures):
     parameters.update(dc_parameters(folder))
     step_parameters(folder, parameters)
     parameters.update(loop_parameters(folder, parameters["tau_load"]))
+    try:
+        slow_parameters(folder, parameters)
+    except MeasureError as error:
+        raise MeasureError(f"slow part: {error}") from None
 
     times = read_params(folder / "settle_params.txt")
     try:
-        model = edges(run_model(folder, parameters, times), times)
+        arguments = {name: param(times, name) for name in ("t_rise", "t_fall", "t_stop")}
+        model = edges(run_model(folder, parameters, "steps.sv", "model_steps", arguments, "model_params.txt"), times)
     except MeasureError as error:
         raise MeasureError(f"model: {error}") from None
     try:
@@ -168,6 +202,9 @@ def measure(folder, figures):
     figures.add("slew_fall_ua_per_ns", parameters["slew_fall"] * 1e-3)
     figures.add("tau_load_ns", parameters["tau_load"] * 1e9)
     figures.add("tau_hold_ns", parameters["tau_hold"] * 1e9)
+    figures.add("slow_share_pct", parameters["slow_share"] * 100)
+    figures.add("slow_rise_ns", parameters["slow_rise"] * 1e9)
+    figures.add("slow_fall_ns", parameters["slow_fall"] * 1e9)
 
 
 if __name__ == "__main__":

@@ -4,13 +4,15 @@ coolcolumn model: bus current in 10 uA steps up to 20 uA and back, for slew and 
 .include $ROOT/benches/models/bus_ladder.spice
 .include $ROOT/benches/models/tester.spice
 
-* never the 0 to 20 uA step that the agreement judges
-.param t_up1=300n t_up2=450n t_down1=600n t_down2=750n t_stop=900n
+* never the 0 to 20 uA step that the agreement judges; 300 ns a step, as an edge of settle.sp
+.param t_up1=300n t_up2=600n t_down1=900n t_down2=1200n t_stop=1500n
 .csparam t_up1={t_up1}
 .csparam t_up2={t_up2}
 .csparam t_down1={t_down1}
 .csparam t_down2={t_down2}
 .csparam t_stop={t_stop}
+* a little past the last window, so that every window lies inside the record
+.csparam t_end={t_stop+2n}
 .option method=gear
 
 vdd vdd 0 {vdd}
@@ -34,7 +36,7 @@ rpixel far 0 10meg
 
 .control
 save v(out) v(hold) v(vrefl) i(vmeter)
-tran 0.2n $&t_stop 0 0.5n
+tran 0.2n $&t_end 0 0.5n
 let output = i(vmeter)
 let out = v(out)
 let hold = v(hold)
