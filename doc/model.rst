@@ -5,8 +5,9 @@ The column has a timed SystemVerilog real-number model, ``model/column_model.sv`
 simulations and for records too long for the transistors. The model closes the column's own loop:
 the error between the bus current and the output current is integrated, and the integrator drives
 the output current through a resonant pair, with the loop's bandwidth, resonance and quality
-following the output current. The load, the VREFL buffer and the hold capacitor follow the output
-current as first-order lags. Every parameter is taken at each corner from block simulations of the
+following the output current. The output copy follows the loop's current less a slow part, which
+the loop runs cannot see and the half-scale steps of the core show. The load, the VREFL buffer and
+the hold capacitor follow the output current as first-order lags. Every parameter is taken at each corner from block simulations of the
 column, and the model bench compares the model's settling with the transistors' at the same corner.
 
 Ports
@@ -30,7 +31,7 @@ every parameter of the table below, and an unknown name, a line that is not a na
 missing parameter or a time, rate, frequency or quality that is not positive stops the simulation
 with ``$fatal``. Without the plusarg the model takes its defaults, the tt figures of the model bench
 run named in the model (``signoff sim signoff/coolcolumn.toml model --corner tt``, core extracted,
-on commit a3cd63f).
+on commit 44c2a13).
 
 Equations
 ---------
@@ -69,19 +70,33 @@ signal the loop gain is
 and the output current answers its target with T / (1 + T), one real pole near w_L and a complex
 pair near w_0.
 
-The load current I_L lags I, VREFL rises with it through the buffer's output resistance, and OUT
+The output copy I_C, the current that the core delivers to the load, is the loop's current less a
+slow part: a share of I that rises through a lag of slow_rise and falls through a lag of slow_fall.
+
+.. code-block:: text
+
+    dI_R/dt   = (I - I_R) / slow_rise      (I_R = I where slow_rise is 0)
+    dI_F/dt   = (I - I_F) / slow_fall
+    I_C       = I - slow_share * (I_R - I_F)
+
+A step dI of the loop's current leaves the copy short by slow_share dI (e^(-t / slow_fall) -
+e^(-t / slow_rise)), a part that builds up over slow_rise and dies away over slow_fall; with
+slow_rise 0 it is a pole-zero doublet. The settled copy is I, so the gain and the transfer are the
+loop's. The slow part is linear in the signal, as the transistors' tails are (Choice of the loop).
+
+The load current I_L lags I_C, VREFL rises with it through the buffer's output resistance, and OUT
 sits R_load above VREFL. The hold capacitor follows OUT while ``track`` is high and keeps its value
 while it is low:
 
 .. code-block:: text
 
-    dI_L/dt   = (I - I_L) / tau_load
+    dI_L/dt   = (I_C - I_L) / tau_load
     VREFL     = vrefl + r_vrefl * I_L
     OUT       = VREFL + r_load * I_L
     dHOLD/dt  = (OUT - HOLD) / tau_hold   while track
 
 The model integrates with a fixed step of ``time_step`` (20 ps): D first, then R from the new D,
-then I, and each lag by its exact exponential over the step.
+then I, and each lag (I_R, I_F, I_L, HOLD) by its exact exponential over the step.
 
 Parameters
 ----------
@@ -92,30 +107,35 @@ runs of the next section. The last column is the default, from the tt run named 
 ============ ====== =========================================================================== ==============
 Name         Unit   Taken from                                                                  tt
 ============ ====== =========================================================================== ==============
-bandwidth_0  rad/s  loop run at 0 uA: w_L of the loop fitted to the closed step (below)         112.337e6
-bandwidth_10 rad/s  the same at 10 uA                                                           108.315e6
-bandwidth_20 rad/s  the same at 20 uA                                                           103.896e6
-resonance_0  rad/s  loop run at 0 uA: w_0 of the same fit                                       361.829e6
-resonance_10 rad/s  the same at 10 uA                                                           358.199e6
-resonance_20 rad/s  the same at 20 uA                                                           429.870e6
-quality_0           loop run at 0 uA: q of the same fit                                         1.22037
-quality_10          the same at 10 uA                                                           1.13447
-quality_20          the same at 20 uA                                                           1.09751
-gain         A/A    transfer run: line through the output current from 0 to 20 uA of bus        0.998072
+bandwidth_0  rad/s  loop run at 0 uA: w_L of the loop fitted to the closed step (below)         117.422e6
+bandwidth_10 rad/s  the same at 10 uA                                                           127.865e6
+bandwidth_20 rad/s  the same at 20 uA                                                           115.558e6
+resonance_0  rad/s  loop run at 0 uA: w_0 of the same fit                                       387.588e6
+resonance_10 rad/s  the same at 10 uA                                                           377.335e6
+resonance_20 rad/s  the same at 20 uA                                                           421.046e6
+quality_0           loop run at 0 uA: q of the same fit                                         1.32551
+quality_10          the same at 10 uA                                                           1.26127
+quality_20          the same at 20 uA                                                           1.22173
+gain         A/A    transfer run: line through the output current from 0 to 20 uA of bus        0.998363
                     current
-offset       A      the same line at zero bus current                                           156.19e-9
-clamp        A      transfer run: output current with 40 uA on the bus                          25.369e-6
+offset       A      the same line at zero bus current                                           140.31e-9
+clamp        A      transfer run: output current with 40 uA on the bus                          24.901e-6
 r_load       ohm    transfer run: slope of OUT less VREFL against the output current            15008.2
-vrefl        V      transfer run: line through VREFL against the output current, at zero        0.550139
-r_vrefl      ohm    the slope of that line                                                      96.811
-dac_unit     A      transfer run: output current at code 7 with no pixel, less offset, over 7   2.49228e-6
+vrefl        V      transfer run: line through VREFL against the output current, at zero        0.550138
+r_vrefl      ohm    the slope of that line                                                      96.857
+dac_unit     A      transfer run: output current at code 7 with no pixel, less offset, over 7   2.48478e-6
                     times gain
 tau_load     s      step run: area between VREFL plus r_load times the output current and OUT,  3.3380e-9
                     over 60 ns from each step, over OUT's move; the largest of the four steps
-tau_hold     s      step run: the same for HOLD behind OUT                                      0.18752e-9
-slew_rise    A/s    step run: steepest rise of the output current on the two rising 10 uA       2629.6
+tau_hold     s      step run: the same for HOLD behind OUT                                      0.18749e-9
+slew_rise    A/s    step run: steepest rise of the output current on the two rising 10 uA       3017.1
                     steps, times 2
-slew_fall    A/s    step run: the same on the two falling 10 uA steps                           2230.8
+slew_fall    A/s    step run: the same on the two falling 10 uA steps                           2541.4
+slow_share          step run: share of the slow part, fitted to OUT of the four 10 uA steps     4.7636e-3
+                    less the model's own OUT on the same steps (below)
+slow_rise    s      the same fit: the lag over which the slow part builds up (0 or 2 to 200 ns) 69.102e-9
+slow_fall    s      the same fit: the lag over which it dies away (10 ns to 1 us, and at least  115.689e-9
+                    five times the loop's slowest time constant, 1 / w_L)
 time_step    s      fixed                                                                       20e-12
 ============ ====== =========================================================================== ==============
 
@@ -147,6 +167,25 @@ whose parameters would let a full-scale edge rise faster than the column can, an
 no edge of the fitted model reaches them. The rising and falling limits differ, as the column's do,
 but every loop parameter is the same on both edges.
 
+The slow part is fitted last, from the same step run, once every other parameter is known. The
+model runs on the step run's bus current (``benches/model/halfsteps.sv``: 0, 10, 20, 10 and 0 uA
+at the same times) without its slow part, and each of the four steps of OUT, the transistors' and
+the model's, is taken as its error from its own final value (the mean of the last quarter of its
+300 ns, as the settle measure takes it) over its size. The transistors' error less the model's is
+fitted by least squares with the slow part's error on the same steps, each step from where the
+model's own step last leaves 0.1% of its size, where the loop has done its part and what is left is
+the slow part and what the loop does not carry. The slow part is driven by the transistors' own
+levels at the four edges, each step's remainder running on into the next steps, and its error is
+taken from its final values in the same way, so that a part still moving at the end of a step is
+measured as the settle measure sees it. The share is linear in the fit and solved for each pair of
+lags on a grid (slow_rise 0 and 40 values from 2 to 200 ns, slow_fall 80 values from 10 ns to 1
+us); the pair of the least residual is kept. The fall is held to at least five times the loop's
+slowest time constant, 1 / w_L (about 40 to 60 ns), so that the slow part cannot stand in for the
+loop's own approach: with three times (about 25 to 35 ns), the fit at ss_cold took a share of
+0.27% over 30 ns and put the model's falling edge at 88.5 ns against the transistors' 79.9 ns, and
+with no bound it took 82% over 7 to 10 ns there, a lag in disguise (Agreement). The judged 0 to 20
+uA step never enters the fit, and both edges get the same slow part.
+
 Choice of the loop
 ------------------
 
@@ -174,7 +213,17 @@ in proportion to their step at each corner, so it is linear in the signal, but i
 part that the closed loop of T gives (Agreement), which puts it outside the main loop, on the
 output copy, where the loop runs cannot see it. No tail of a size and time constant common to the
 corners brings every edge within 10% when added to the resonant loop, and the longer ones hold the
-model outside the band well past 80 ns (Design failures, Open: model agreement at ff_cold).
+model outside the band well past 80 ns (Design failures, Open: model agreement at ff_cold). The
+model therefore carries a slow part whose share and lags are read at each corner from the
+half-scale steps (Equations, Parameters). With 300 ns a step, the step run shows the tail as the
+judged steps do: at ff_cold OUT is 0.124, 0.110, 0.093 and 0.152% of the step short of its final
+value 80 ns after the four 10 uA steps, against 0.104 and 0.111% on the judged 20 uA edges, and at
+tt 0.063, 0.049, 0.026 and 0.077% against 0.045 and 0.011%. The tail builds up over the first 60
+to 100 ns and then dies away over 100 to 300 ns, which a single lag cannot follow, hence the rise
+and the fall of the slow part. It is not exactly linear: at ss_hot_rlow_chigh the four steps show
+0.082, 0.057, 0.017 and 0.097% at 100 ns, the 20 to 10 uA step far less than the others, and the
+judged edges 0.060 and 0.044%, so a part fitted to the four steps is about 10 to 20% larger than
+the judged edges' (Agreement).
 
 Model bench
 -----------
@@ -190,20 +239,25 @@ loop.sp    the main loop broken between in_force and in_sense, double injection 
            40 points a decade from 1 kHz to 1 GHz, at 0, 10 and 20 uA of bus current
 dc.sp      the bus current from 0 to 20 uA in 2.5 uA steps, then 35 and 40 uA, with a meter between
            coa and the load; the test DAC at code 7 with no pixel
-step.sp    the bus current in 10 uA steps, 0, 10, 20, 10 and 0 uA at 300, 450, 600 and 750 ns with
-           0.2 ns edges, track high, with the meter, to 900 ns
+step.sp    the bus current in 10 uA steps, 0, 10, 20, 10 and 0 uA at 300, 600, 900 and 1200 ns with
+           0.2 ns edges, track high, with the meter, to 1500 ns: 300 ns a step, as an edge of
+           settle.sp, so that the slow part is measured over the record that the settle measure uses
 settle.sp  the transistors' steps, as the settle bench: row 1 at 20 uA selected at 300 ns and
            deselected at 600 ns, track high, to 900 ns
 ========== =========================================================================================
 
 The current sources of loop.sp, dc.sp and step.sp are bench sources at the far end of the bus
-ladder, behind 10 MOhm. The bench then writes ``model_params.txt`` into the run's folder, runs the
-model in Icarus on the same steps (``benches/model/steps.sv``) and measures both edges of OUT, model
+ladder, behind 10 MOhm. The bench runs the model in Icarus on the step run's bus current without
+its slow part (``benches/model/halfsteps.sv``, parameters in ``loop_params.txt``) and fits the slow
+part, then writes ``model_params.txt`` into the run's folder, runs the
+model in Icarus on the judged steps (``benches/model/steps.sv``) and measures both edges of OUT, model
 and transistors, to 0.1% of each step (the settle bench's measure). It prints ``settling_ns`` for
 the model's rising and falling edge and ``error_pct``, the worse of the two edges' differences from
 the transistors in percent of the transistors' figure, beside the transistors' figures and the
-parameters. Any failed simulation or measurement ends it with an error. One corner took about 55 s
-on this machine.
+parameters, the slow part's among them (``slow_share_pct``, ``slow_rise_ns``, ``slow_fall_ns``). Any
+failed simulation or measurement ends it with an error. One corner took 55 to 66 s of CPU on this
+machine (runs of the table below), of which about 11 s is the slow part's fit and 8 s the longer
+step run.
 
 Each edge gets 300 ns, not the settle bench's 200 ns, so that a slower column (the planted fault
 below) still settles inside its record. The settled level is the mean of the last quarter of each
@@ -213,10 +267,83 @@ differ from the settle bench's by a few ns.
 Agreement
 ---------
 
-Figures of ``signoff sim signoff/coolcolumn.toml model --corner C --out build/runs/NAME``, with and
-without ``--schematic``, on commit 3528dcf (the bench writes every parameter, so the model's
+Figures of ``signoff sim signoff/coolcolumn.toml model --corner C --out build/runs/c1.C`` on commit
+44c2a13, core extracted (the compact floorplan; the bench writes every parameter, so the model's
 defaults do not enter these runs). Settling of OUT, model and transistors, is in ns, rising edge
-then falling edge, and the error is each edge's in percent of the transistors' figure:
+then falling edge, and the error is each edge's in percent of the transistors' figure. The slow
+part's share is in percent of the step, its lags in ns:
+
+================== =========== ============ ============ ======================
+Corner             Model       Transistors  Error (%)    Slow part
+================== =========== ============ ============ ======================
+tt                 61.8, 65.3  62.0, 71.9   0.3, 9.2     0.476, 69.1, 115.7
+ss_hot_rhigh_clow  71.3, 73.0  56.3, 71.8   26.7, 1.7    0.072, 48.5, 294.0
+ss_hot_rlow_chigh  76.3, 74.8  67.7, 64.3   12.7, 16.4   0.208, 2.0, 261.7
+ss_cold            72.0, 80.5  73.4, 79.9   2.0, 0.7     0.063, 2.0, 1000
+ff_cold            100.0, 81.1 95.2, 99.7   5.0, 18.7    0.360, 34.0, 122.6
+================== =========== ============ ============ ======================
+
+model_agreement (10%) is met at tt and ss_cold and missed at ss_hot_rhigh_clow (26.7%),
+ss_hot_rlow_chigh (16.4%) and ff_cold (18.7%); the row stays in ``signoff/pending``. The
+model's settling (model_settling, at most 88 ns) is met at four corners and missed at ff_cold,
+100.0 ns, where the transistors take 95.2 and 99.7 ns in the same run: the model now carries the
+column's tail, and at ff_cold the column itself is outside 88 ns on this bench.
+
+The same runs with the slow part left out (the model on each run's ``loop_params.txt``, in a script
+outside the bench), which is the model of commit 53d612e on today's core: tt 60.5 and 71.4 ns (2.4%),
+ss_hot_rhigh_clow 70.9 and 73.1 (26.0%), ss_hot_rlow_chigh 57.6 and 57.0 (15.0%), ss_cold 71.4
+and 80.6 (2.8%), ff_cold 57.5 and 61.1 (39.6%). The model bench of 53d612e itself (900 ns step
+run) gave the same loop parameters and figures within 0.1 ns at tt, ss_hot_rhigh_clow,
+ss_hot_rlow_chigh and ff_cold (``signoff sim ... model --corner C --out build/runs/base.C``).
+The slow part brings ff_cold from 39.6% to 18.7%, its transistors' 95 to 100 ns now
+followed on the rising edge within 5%, and moves the others by a few percent either way.
+
+What is left:
+
+- ss_hot_rhigh_clow, rising edge: the transistors' edge arrives some 3 ns later than the model's
+  and then approaches without ringing, 0.47% short at 50 ns and inside the band from 56 ns on,
+  while the model rings at the loop's 55 MHz, +1.09% at 40 ns and -0.68% at 50 ns, and leaves the
+  band for good at 71 ns. The falling edge of the same run rings as the model does (within 1.7%).
+  The half-scale steps show the same difference, rising and falling alike. It is the loop, not
+  the slow part (0.07% of the step there), and a large-signal difference that the loop runs at
+  0, 10 and 20 uA do not show.
+- ss_hot_rlow_chigh: the slow part fitted to the four half-scale steps is 0.066% of the step at
+  100 ns, the judged edges' tails 0.060 and 0.044% (Choice of the loop), and with the loop's own
+  last ring at 0.03 to 0.06% it holds the model outside the band until 75 ns against the
+  transistors' 64 to 68 ns. Without the slow part the model is 15% fast.
+- ff_cold, falling edge: the transistors' tail is 0.111, 0.108 and 0.100% of the step at 80, 90
+  and 100 ns, on the band's edge, so their figure is set by a few thousandths of a percent; the
+  model's is 0.109, 0.093 and 0.088% there, and its falling edge enters the band at 81 ns.
+
+The figures that the row judges are the last exit from a band that these tails graze for tens of
+ns, so a tail right to 10% of itself moves a figure by 10 to 20 ns.
+
+Attempts on these runs, each with the worst error at tt, ss_hot_rhigh_clow, ss_hot_rlow_chigh,
+ss_cold and ff_cold, from the bench's records in a script outside the bench with the model in
+Icarus, unless named as a bench run:
+
+- no slow part (above): 2.4, 26.0, 15.0, 2.8 and 39.6%
+- a single lag (slow_rise 0), the fall at least 30 ns: 12.3, 27.6, 16.4, 2.0 and 18.0%
+- the same, each step's fit window 100 ns long: 12.5, 27.7, 16.6, 1.8 and 18.1%
+- rise and fall, no bound on the fall: 9.2, 26.7, 16.4, 20.1 and 18.7%; at ss_cold the fit took
+  82.5% of the step over 7 and 10 ns, a lag in disguise
+- rise and fall, each step's fit window 100 ns long: 9.2, 26.4, 16.3, 20.1 and 18.7%
+- rise and fall, the fall at least three loop time constants: 9.2, 26.7, 16.4, 10.8 and 18.7%
+- rise and fall, the fall at least five loop time constants, the form in the bench: 9.2, 26.7,
+  16.4, 2.0 and 18.7% (the bench runs above)
+- the loop's quality at every current scaled by a factor fitted to the half-scale steps (OUT of
+  the four steps from 15 to 120 ns), without the slow part, at ss_hot_rhigh_clow: of 0.6 to 1.0
+  the fit picks 0.9 (10.8%, rising edge 62.3 ns), but with the resonance scaled too (0.85 to 1.16)
+  it picks 0.8 and 1.16, 48.0%; at tt a quality of 0.9 gives 20.0% and at ff_cold 15.8%; not taken
+- on the runs of 53d612e with the step run lengthened to 300 ns a step outside the bench, at tt,
+  ss_hot_rhigh_clow, ss_hot_rlow_chigh and ff_cold: a single lag with no bound, 12.4, 27.4, 15.9
+  and 17.7%; the two lags with each step's window from 0.7 times the model's own settling time,
+  26.2, 31.8, 19.4 and 8.0% (the fit takes 26 to 54% of the step over about 10 ns at the first
+  three), and from 1.3 times, 9.0, 27.6, 14.2 and 11.5%
+
+Earlier figures, on commit 3528dcf with the model of that commit (no slow part), with the core of
+commit 1768d3e drawn as a strip (extracted)
+and the schematic, with and without ``--schematic``:
 
 ========================== ========== =========== ============ ============ ===========
 Corner                     Core       Model       Transistors  Error (%)    Slew (uA/ns)
@@ -285,7 +412,7 @@ Three records run the model for longer than CI allows. Each takes the parameters
 bench run at tt, ``build/model/model_params.txt``, which ``make`` copies from
 ``signoff sim signoff/coolcolumn.toml model --corner tt`` when a cell, the layout, the model or the
 model bench has changed. The figures below are from the parameters of the tt run on commit
-3528dcf, core extracted, which are the model's defaults, run as ``python3
+44c2a13 (``build/runs/c1.tt``, core extracted), which are the model's defaults, run as ``python3
 scripts/model_records.py RECORD --params FILE``, the command that the make targets run.
 
 ``make model-transfer`` steps the bus current from 0 to 20 uA in 0.05 uA steps. At each current it
@@ -294,18 +421,19 @@ MHz timing (80 ns of track, read 10 ns into the hold). It writes ``build/model/t
 plain text file whose three columns are the bus current in uA, the settled output and the held
 output in mV, both against VREFL, after three comment lines that start with ``#``.
 
-The settled curve lies on its line within 0.0001% of full scale (14979.3 V/A, 2.344 mV at zero),
+The settled curve lies on its line within 0.0001% of full scale (14983.6 V/A, 2.106 mV at zero),
 since the model's transfer is a line by its equations. That is justified by the transfer run of
-the model bench, in which the transistors' output current lies within 0.91 nA (0.0046% of full
-scale) of its line at the nine currents from 0 to 20 uA. The held curve at 10 MHz lies within
-0.012% of its own line, worst at 0 uA, and its slope is 0.015% below the settled one: what is
-left of each step after 80 ns of track. Its residual from the line moves by at most 0.00016% of
-full scale from one 0.05 uA point to the next, and by 0.00003% at 10 uA and 0.00005% at 20 uA,
-where parameters linear between 0, 10 and 20 uA put steps of 0.04%. The match bench's slope, the
-figure that this nonlinearity stands beside, spreads with a sigma of 0.447% over its 30 mismatch
-samples at tt (``signoff sim signoff/coolcolumn.toml match --corner tt``, core extracted, commit
-a3cd63f, whose cells are those of 3528dcf), thirty times the held curve's distance from its line.
-The record took 6 min 30 s.
+the model bench, in which the transistors' output current lies within 0.33 nA (0.0017% of full
+scale) of its line at the nine currents from 0 to 20 uA (``build/runs/c1.tt``). The held curve at
+10 MHz lies within 0.023% of its own line, worst at 20 uA, and its slope is 0.028% below the
+settled one: what is left of each step after 80 ns of track, the slow part's remainder among it
+(0.012% and 0.015% with the parameters of 3528dcf, which had no slow part). Its residual from the
+line moves by at most 0.00033% of full scale from one 0.05 uA point to the next, and by 0.00007%
+at 10 uA and 0.00022% at 20 uA, where parameters linear between 0, 10 and 20 uA put steps of
+0.04%. The match bench's slope, the figure that this nonlinearity stands beside, spreads with a
+sigma of 0.447% over its 30 mismatch samples at tt (``signoff sim signoff/coolcolumn.toml match
+--corner tt``, core extracted, commit a3cd63f, whose cells are those of 3528dcf), about twenty
+times the held curve's distance from its line. The record took 7 min 41 s.
 
 ``make model-sequence`` reads 3000 periods at 10 MHz, each from a row chosen at random with a current
 drawn at random from 0 to 20 uA in 1 nA steps (seed 1, Icarus's ``$random``). Each held value is
@@ -314,28 +442,33 @@ compared with the model's settled transfer line at the same current, in percent 
 ============================================ ======= =================== ==================
 Periods                                      Count   Worst error (%)     Beyond 0.1%
 ============================================ ======= =================== ==================
-all                                          3000    -0.024              0
-after a rise of more than half full scale    327     +0.010              0
-after a fall of more than half full scale    367     -0.024              0
-after a step of at most half full scale      2306    -0.020              0
+all                                          3000    +0.131              89
+after a rise of more than half full scale    327     -0.090              0
+after a fall of more than half full scale    367     +0.131              89
+after a step of at most half full scale      2306    +0.099              0
 ============================================ ======= =================== ==================
 
-Over all periods the error has a mean of -0.0039% and an rms of 0.0089% of full scale. No period is
-beyond the specification's 0.1%. The transistors' readout row at tt misses by a little (0.111%),
-from the slow tail that the model does not carry (Choice of the loop), so this record bounds the
-loop's own settling and not that tail. The record took 4 min 20 s.
+Over all periods the error has a mean of +0.0055% and an rms of 0.0466% of full scale. 89 periods,
+all after a fall of more than half full scale, are beyond the specification's 0.1%: the slow part
+leaves the held value high after a large fall, by up to 0.131% of full scale. With the parameters of
+3528dcf, which had no slow part, no period was beyond 0.1% (worst -0.024%, rms 0.0089%), a bound on
+the loop's own settling and not on the tail. The transistors' readout row at tt misses by a little
+(0.111%, on the core of 3528dcf), which the model with its slow part now shows too. The record took
+4 min 56 s.
 
 ``scripts/model_records.py thd`` runs the thd bench's signal on the model, 10 uA plus a 9 uA sine at
 1 MHz on one row with track high, for 5 us, and takes THD of OUT over the last four periods with ten
-harmonics, the thd bench's measure. The model gives -59.82 dB (HD2 -59.8 dB, HD3 -82.5 dB), where
-the thd bench at tt gives -62.53 dB (HD2 -70.4 dB, HD3 -63.5 dB; ``signoff sim
-signoff/coolcolumn.toml thd --corner tt``, core extracted, commit 1768d3e, whose cells are those of
-3528dcf). The model's distortion comes from its loop parameters following the output current, so its
-HD2 stands for the spread of the loop's time constant over the swing. With the previous form (the
-bus charge as the state, parameters linear between 0, 10 and 20 uA) the same parameters gave -53.11
-dB (HD2 -53.1 dB), the second harmonic that the charge's bandwidth put into the loop gain. Both are
-short of the transistors' -62.5 dB, so the model's spectra overstate the column's second harmonic by
-about 10 dB and bound it rather than estimate it.
+harmonics, the thd bench's measure. The model gives -60.23 dB (HD2 -72.5 dB, HD3 -60.5 dB), the
+same with the slow part left out, since that part is linear. The thd bench at tt gives -56.89 dB
+(HD2 -58.3 dB, HD3 -62.5 dB; ``signoff sim signoff/coolcolumn.toml thd --corner tt --out
+build/runs/thd.tt``, core extracted, commit 44c2a13). The model's distortion comes from its loop
+parameters following the output current. On today's core the bandwidth peaks at 10 uA (117, 128
+and 116 Mrad/s at 0, 10 and 20 uA), an even spread over the swing, so the model's third harmonic
+now leads, where with the parameters of 3528dcf (bandwidth falling from 112 to 104 Mrad/s) it gave
+-59.82 dB with HD2 -59.8 dB. The column's second harmonic, -58.3 dB, is 14 dB above the model's,
+so the model's spectra understate the column's distortion by about 3 dB and its second harmonic by
+far more; they stand for the spread of the loop's time constant, not for the column's whole
+nonlinearity, and the thd bench stays the figure.
 
 Planted fault
 -------------
@@ -343,22 +476,26 @@ Planted fault
 ``fault_circuit_model`` draws the hold capacitor 22 um a side, about 1 pF instead of 200 fF
 (``tests/faults/hold_capacitor_size.patch``, in sample_hold, no build). OUT then carries the larger
 capacitor through the transmission gate, and the model bench measures tau_load at 11.4 to 19.4 ns.
-Its row is model_settling (at most 88 ns), which the clean column meets at every corner.
+Its row is model_settling (at most 88 ns), which the clean column meets at four corners and misses
+at ff_cold (Agreement).
 
 The model bench of the patched column (``signoff sim signoff/coolcolumn.toml model --corner C`` in
-a copy of commit 3528dcf with the patch applied, core extracted) misses model_settling at both
+a copy of commit 44c2a13 with the patch applied, core extracted) misses model_settling at both
 corners that were run. Settling in ns, rising edge then falling edge:
 
-======== ============== ============== ================== ===========
-Corner   Model, clean   Model, fault   Transistors, fault tau_load (ns)
-======== ============== ============== ================== ===========
-tt       57.4, 68.3     115.1, 116.2   130.7, 125.2       15.0
-ff_cold  49.1, 53.7     88.2, 88.5     122.4, 114.2       11.4
-======== ============== ============== ================== ===========
+======== ============== ============== ================== =========== ==================
+Corner   Model, clean   Model, fault   Transistors, fault tau_load (ns) Slow part, fault
+======== ============== ============== ================== =========== ==================
+tt       61.8, 65.3     150.0, 149.8   135.7, 129.5       15.0        1.157, 2.3, 51.2
+ff_cold  100.0, 81.1    132.4, 128.0   117.5, 115.0       11.4        0.400, 2.3, 109.1
+======== ============== ============== ================== =========== ==================
 
-At ff_cold the faulted model is beyond the row by only 0.2 and 0.5 ns, and the fault is caught
-there by a narrow margin, but at tt it is beyond by 27 ns. The other three corners were not run on
-this commit. On commit 0526904 a ``signoff run --only faults -j 2`` of this fault alone, through a
-scratch configuration with the model bench, its two rows and the fault, reported it caught by
-model_settling with 7 of the 8 values beyond 88 ns, the worst 148.9 ns at ss_hot. Each edge's
-record of 300 ns holds the slowest of these.
+The faulted model is beyond the row by 44 ns at ff_cold and by 62 ns at tt. With the model of
+commit 3528dcf, which had no slow part, the same fault gave 88.2 and 88.5 ns at ff_cold (tau_load
+11.4 ns), beyond the row by only 0.2 and 0.5 ns, and 115.1 and 116.2 ns at tt. The slow part that
+the patched column's half-scale steps give adds the tail of OUT behind the larger capacitor to the
+lag, so the model follows the faulted transistors more closely and the margin grows. The other
+three corners were not run on this commit. On commit 0526904 a ``signoff run --only faults -j 2``
+of this fault alone, through a scratch configuration with the model bench, its two rows and the
+fault, reported it caught by model_settling with 7 of the 8 values beyond 88 ns, the worst 148.9
+ns at ss_hot. Each edge's record of 300 ns holds the slowest of these.

@@ -11,31 +11,31 @@ module column_model (
     output real        vrefl
 );
 
-    // defaults: the model bench at tt, core extracted, commit 3528dcf
-    real time_step    = 20e-12;     // s
-    real dac_unit     = 2.49228e-6; // A
-    real gain         = 0.998072;   // output over bus current
-    real offset       = 156.19e-9;  // A, output current when dark
-    real clamp        = 25.369e-6;  // A, output at a 40 uA pixel
-    real r_load       = 15008.2;    // ohm
-    real vrefl_level  = 0.550139;   // V, dark
-    real r_vrefl      = 96.811;     // ohm, vrefl buffer
-    real tau_load     = 3.3380e-9;  // s
-    real tau_hold     = 0.18752e-9; // s
-    real slew_rise    = 2629.6;     // A/s
-    real slew_fall    = 2230.8;     // A/s
-    real bandwidth_0  = 112.337e6;  // rad/s, dark
-    real bandwidth_10 = 108.315e6;  // rad/s at 10 uA
-    real bandwidth_20 = 103.896e6;  // rad/s at 20 uA
-    real resonance_0  = 361.829e6;  // rad/s, dark
-    real resonance_10 = 358.199e6;  // rad/s at 10 uA
-    real resonance_20 = 429.870e6;  // rad/s at 20 uA
-    real quality_0    = 1.22037;
-    real quality_10   = 1.13447;
-    real quality_20   = 1.09751;
-    real slow_share   = 0.0;        // slow part of the output copy, of its step
-    real slow_rise    = 0.0;        // s, its rise, 0 for none
-    real slow_fall    = 100e-9;     // s, its fall
+    // defaults: the model bench at tt, core extracted, commit 44c2a13
+    real time_step    = 20e-12;   // s
+    real dac_unit     = 2.48478e-6; // A
+    real gain         = 0.998363; // output over bus current
+    real offset       = 140.31e-9; // A, output current when dark
+    real clamp        = 24.901e-6; // A, output at a 40 uA pixel
+    real r_load       = 15008.2;  // ohm
+    real vrefl_level  = 0.550138; // V, dark
+    real r_vrefl      = 96.857;   // ohm, vrefl buffer
+    real tau_load     = 3.3380e-9; // s
+    real tau_hold     = 0.18749e-9; // s
+    real slew_rise    = 3017.1;   // A/s
+    real slew_fall    = 2541.4;   // A/s
+    real bandwidth_0  = 117.422e6; // rad/s, dark
+    real bandwidth_10 = 127.865e6; // rad/s at 10 uA
+    real bandwidth_20 = 115.558e6; // rad/s at 20 uA
+    real resonance_0  = 387.588e6; // rad/s, dark
+    real resonance_10 = 377.335e6; // rad/s at 10 uA
+    real resonance_20 = 421.046e6; // rad/s at 20 uA
+    real quality_0    = 1.32551;
+    real quality_10   = 1.26127;
+    real quality_20   = 1.22173;
+    real slow_share   = 4.7636e-3; // slow part of the output copy, of its step
+    real slow_rise    = 69.102e-9; // s, its rise, 0 for none
+    real slow_fall    = 115.689e-9; // s, its fall
 
     real bus_current;
     real target;
