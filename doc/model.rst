@@ -262,7 +262,12 @@ step run.
 Each edge gets 300 ns, not the settle bench's 200 ns, so that a slower column (the planted fault
 below) still settles inside its record. The settled level is the mean of the last quarter of each
 edge's record, and the slow tail above is still moving there, so the transistors' figures here
-differ from the settle bench's by a few ns.
+differ from the settle bench's, by up to 50 ns where the tail grazes the band: at ff_cold the
+settle bench gives 44.7 and 69.4 ns for row 1 (``signoff sim signoff/coolcolumn.toml settle
+--corner ff_cold --out build/runs/settle.ff_cold``, core extracted, commit be04ded) where this
+bench's transistors take 95.2 and 99.7 ns (``build/runs/c1.ff_cold``). The 0.1% band is taken
+about a final value that the tail has not reached, closer to it here than in the settle bench's
+200 ns.
 
 Agreement
 ---------
@@ -477,18 +482,18 @@ Planted fault
 (``tests/faults/hold_capacitor_size.patch``, in sample_hold, no build). OUT then carries the larger
 capacitor through the transmission gate, and the model bench measures tau_load at 11.4 to 19.4 ns.
 Its row is model_settling (at most 88 ns), which the clean column meets at four corners and misses
-at ff_cold (Agreement).
+at ff_cold (Agreement). The share of the slow part is in percent of the step, its lags in ns.
 
 The model bench of the patched column (``signoff sim signoff/coolcolumn.toml model --corner C`` in
 a copy of commit 44c2a13 with the patch applied, core extracted) misses model_settling at both
 corners that were run. Settling in ns, rising edge then falling edge:
 
-======== ============== ============== ================== =========== ==================
-Corner   Model, clean   Model, fault   Transistors, fault tau_load (ns) Slow part, fault
-======== ============== ============== ================== =========== ==================
-tt       61.8, 65.3     150.0, 149.8   135.7, 129.5       15.0        1.157, 2.3, 51.2
-ff_cold  100.0, 81.1    132.4, 128.0   117.5, 115.0       11.4        0.400, 2.3, 109.1
-======== ============== ============== ================== =========== ==================
+======== ============== ============== ================== ============= ==================
+Corner   Model, clean   Model, fault   Transistors, fault tau_load (ns)  Slow part, fault
+======== ============== ============== ================== ============= ==================
+tt       61.8, 65.3     150.0, 149.8   135.7, 129.5       15.0          1.157, 2.3, 51.2
+ff_cold  100.0, 81.1    132.4, 128.0   117.5, 115.0       11.4          0.400, 2.3, 109.1
+======== ============== ============== ================== ============= ==================
 
 The faulted model is beyond the row by 44 ns at ff_cold and by 62 ns at tt. With the model of
 commit 3528dcf, which had no slow part, the same fault gave 88.2 and 88.5 ns at ff_cold (tau_load
