@@ -244,9 +244,9 @@ def worst_error_pct(model, reference):
 
 
 def step_errors(t, y, edges, stop, final_fraction=0.25):
-    # each step's error from its own final value, over its size: the final value is the mean of
-    # the last final_fraction of its window, as the settling measure takes it; a step's window runs
-    # to the next edge, and the last one to stop. returns one function of the time after its edge a step
+    # each step's levels: before it and its final value, the mean of the last final_fraction of its
+    # window, as the settling measure takes it; a step's window runs to the next edge, and the last
+    # one to stop. returns (edge, end, before, final) a step
     t, y = check_time(t, y)
     edges = [float(edge) for edge in edges]
     ends = edges[1:] + [float(stop)]
@@ -262,14 +262,14 @@ def step_errors(t, y, edges, stop, final_fraction=0.25):
     return errors
 
 
-def slow_mode(t, transistors, model, edges, stop, starts, rises=None, falls=None, length=None, shortest=0.0):
+def slow_mode(t, transistors, model, edges, stop, starts, rises=None, falls=None, shortest=0.0):
     # a slow part of the output copy, copy = I - share (I_rise - I_fall), where I_rise and I_fall lag
     # the loop's current I by the time constants rise and fall (rise 0: I_rise is I). its share and
     # time constants are fitted by least squares to the transistors' step errors less the model's own
     # (without the slow part), each step from its start (absolute time) to its end. the slow part is
     # driven by the steps of the transistors' own levels at the edges, and its error is taken from
-    # its final values as the steps' errors are. each step's window ends length after its start
-    # where given, and the fall is longer than shortest. returns share, rise and fall
+    # its final values as the steps' errors are. the fall is longer than shortest. returns share,
+    # rise and fall
     t, transistors = check_time(t, transistors)
     _, model = check_time(t, model)
     steps = step_errors(t, transistors, edges, stop)
@@ -284,7 +284,7 @@ def slow_mode(t, transistors, model, edges, stop, starts, rises=None, falls=None
     for (edge, end, before, final), (_, _, own_before, own_final), start in zip(steps, own, starts):
         if not edge <= start < end:
             raise MeasureError(f"start {start:.6g} s is outside the step from {edge:.6g} to {end:.6g} s")
-        pick = (t >= start) & (t <= (end if length is None else min(end, start + length)))
+        pick = (t >= start) & (t <= end)
         if np.count_nonzero(pick) < 10:
             raise MeasureError(f"fewer than ten points from {start:.6g} to {end:.6g} s")
         picks.append(pick)

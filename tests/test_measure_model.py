@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasureError
 from measure.model import (closed_loop_step, fit_resonant_step, lag_time_constant, resonant_loop,
-                           resonant_loop_step, slow_mode, steepest, worst_error_pct)
+                           resonant_loop_step, slow_mode, steepest, step_errors, worst_error_pct)
 from measure.settling import both_edges
 
 F = np.logspace(3, 9, 241)
@@ -239,7 +239,8 @@ def half_steps(share, rise, fall, t, lag=3e-9):
     for edge, move in zip(STEP_EDGES, np.diff(STEP_LEVELS)):
         after = t >= edge
         loop[after] += move * (1 - np.exp(-(t[after] - edge) / lag))
-        rising[after] += move * np.exp(-(t[after] - edge) / rise)
+        if rise > 0:
+            rising[after] += move * np.exp(-(t[after] - edge) / rise)
         falling[after] += move * np.exp(-(t[after] - edge) / fall)
     return loop, loop - share * (falling - rising)
 
@@ -259,7 +260,8 @@ def test_slow_mode_found_again(share, rise, fall):
 def test_slow_mode_of_a_plain_lag_is_none():
     t = np.arange(0, 1.5e-6, 0.1e-9)
     model, _ = half_steps(0.0, 20e-9, 150e-9, t)
-    share, _, _ = slow_mode(t, model, model, STEP_EDGES, t[-1], [edge + 40e-9 for edge in STEP_EDGES])
+    share, _, _ = slow_mode(t, model, model, STEP_EDGES, t[-1], [edge + 40e-9 for edge in STEP_EDGES],
+                            np.array([0.0, 20e-9]), np.array([40e-9, 150e-9]))
     assert abs(share) < 1e-9
 
 
@@ -277,3 +279,29 @@ def test_slow_mode_bad_input_fails():
         slow_mode(t, transistors[:-5], model, STEP_EDGES, t[-1], starts)
     with pytest.raises(MeasureError):
         slow_mode(t, transistors, model, STEP_EDGES, 2e-6, starts)
+
+
+def test_step_levels_from_the_last_quarter():
+    # 1 V, then 3 V at 1 us and 2 V at 2 us, each with a ramp that is over before its last quarter
+    t = np.linspace(0, 3e-6, 3001)
+    y = 1 + np.clip((t - 1e-6) / 0.5e-6, 0, 1) * 2 - np.clip((t - 2e-6) / 0.5e-6, 0, 1)
+    steps = step_errors(t, y, [1e-6, 2e-6], 3e-6)
+    assert [step[2:] for step in steps] == [pytest.approx((1.0, 3.0)), pytest.approx((3.0, 2.0))]
+    assert [step[:2] for step in steps] == [(1e-6, 2e-6), (2e-6, 3e-6)]
+    with pytest.raises(MeasureError):
+        step_errors(t, y, [1e-6, 2e-6], 4e-6)
+    with pytest.raises(MeasureError):
+        step_errors(t, y, [2e-6, 1e-6], 3e-6)
+    with pytest.raises(MeasureError):
+        step_errors(t, np.ones_like(t), [1e-6, 2e-6], 3e-6)
+
+
+def test_slow_mode_keeps_its_fall_above_the_bound():
+    t = np.arange(0, 1.5e-6, 0.1e-9)
+    model, transistors = half_steps(0.002, 0.0, 20e-9, t)
+    starts = [edge + 40e-9 for edge in STEP_EDGES]
+    rises, falls = np.array([0.0, 10e-9]), np.array([15e-9, 20e-9, 30e-9, 50e-9, 100e-9])
+    _, _, fall = slow_mode(t, transistors, model, STEP_EDGES, t[-1], starts, rises, falls)
+    assert fall == pytest.approx(20e-9)
+    _, _, fall = slow_mode(t, transistors, model, STEP_EDGES, t[-1], starts, rises, falls, shortest=40e-9)
+    assert fall == pytest.approx(50e-9)
