@@ -180,8 +180,8 @@ taken from its final values in the same way, so that a part still moving at the 
 measured as the settle measure sees it. The share is linear in the fit and solved for each pair of
 lags on a grid (slow_rise 0 and 40 values from 2 to 200 ns, slow_fall 80 values from 10 ns to 1
 us); the pair of the least residual is kept. The fall is held to at least five times the loop's
-slowest time constant, 1 / w_L (about 40 to 60 ns), so that the slow part cannot stand in for the
-loop's own approach: with three times (about 25 to 35 ns), the fit at ss_cold took a share of
+slowest time constant, 1 / w_L (33 to 50 ns at the five corners), so that the slow part cannot stand in for the
+loop's own approach: with three times (20 to 30 ns), the fit at ss_cold took a share of
 0.27% over 30 ns and put the model's falling edge at 88.5 ns against the transistors' 79.9 ns, and
 with no bound it took 82% over 7 to 10 ns there, a lag in disguise (Agreement). The judged 0 to 20
 uA step never enters the fit, and both edges get the same slow part.
@@ -222,8 +222,8 @@ tt 0.063, 0.049, 0.026 and 0.077% against 0.045 and 0.011%. The tail builds up o
 to 100 ns and then dies away over 100 to 300 ns, which a single lag cannot follow, hence the rise
 and the fall of the slow part. It is not exactly linear: at ss_hot_rlow_chigh the four steps show
 0.082, 0.057, 0.017 and 0.097% at 100 ns, the 20 to 10 uA step far less than the others, and the
-judged edges 0.060 and 0.044%, so a part fitted to the four steps is about 10 to 20% larger than
-the judged edges' (Agreement).
+judged edges 0.060 and 0.044%, so a part fitted to the four steps is 10 to 50% larger than the
+judged edges' (Agreement).
 
 Model bench
 -----------
@@ -287,6 +287,9 @@ ss_hot_rlow_chigh  76.3, 74.8  67.7, 64.3   12.7, 16.4   0.208, 2.0, 261.7
 ss_cold            72.0, 80.5  73.4, 79.9   2.0, 0.7     0.063, 2.0, 1000
 ff_cold            100.0, 81.1 95.2, 99.7   5.0, 18.7    0.360, 34.0, 122.6
 ================== =========== ============ ============ ======================
+
+The tt and ff_cold runs were repeated on commit 983ea85 (``build/runs/f1.C``), whose bench and
+model differ only in an unused option and in tests, with the same figures to the last digit.
 
 model_agreement (10%) is met at tt and ss_cold and missed at ss_hot_rhigh_clow (26.7%),
 ss_hot_rlow_chigh (16.4%) and ff_cold (18.7%); the row stays in ``signoff/pending``. The
