@@ -11,44 +11,49 @@ module column_model (
     output real        vrefl
 );
 
-    // defaults: the model bench at tt, core extracted, commit 3528dcf
-    real time_step    = 20e-12;     // s
-    real dac_unit     = 2.49228e-6; // A
-    real gain         = 0.998072;   // output over bus current
-    real offset       = 156.19e-9;  // A, output current when dark
-    real clamp        = 25.369e-6;  // A, output at a 40 uA pixel
-    real r_load       = 15008.2;    // ohm
-    real vrefl_level  = 0.550139;   // V, dark
-    real r_vrefl      = 96.811;     // ohm, vrefl buffer
-    real tau_load     = 3.3380e-9;  // s
-    real tau_hold     = 0.18752e-9; // s
-    real slew_rise    = 2629.6;     // A/s
-    real slew_fall    = 2230.8;     // A/s
-    real bandwidth_0  = 112.337e6;  // rad/s, dark
-    real bandwidth_10 = 108.315e6;  // rad/s at 10 uA
-    real bandwidth_20 = 103.896e6;  // rad/s at 20 uA
-    real resonance_0  = 361.829e6;  // rad/s, dark
-    real resonance_10 = 358.199e6;  // rad/s at 10 uA
-    real resonance_20 = 429.870e6;  // rad/s at 20 uA
-    real quality_0    = 1.22037;
-    real quality_10   = 1.13447;
-    real quality_20   = 1.09751;
+    // defaults: the model bench at tt, core extracted, commit 44c2a13
+    real time_step    = 20e-12;   // s
+    real dac_unit     = 2.48478e-6; // A
+    real gain         = 0.998363; // output over bus current
+    real offset       = 140.31e-9; // A, output current when dark
+    real clamp        = 24.901e-6; // A, output at a 40 uA pixel
+    real r_load       = 15008.2;  // ohm
+    real vrefl_level  = 0.550138; // V, dark
+    real r_vrefl      = 96.857;   // ohm, vrefl buffer
+    real tau_load     = 3.3380e-9; // s
+    real tau_hold     = 0.18749e-9; // s
+    real slew_rise    = 3017.1;   // A/s
+    real slew_fall    = 2541.4;   // A/s
+    real bandwidth_0  = 117.422e6; // rad/s, dark
+    real bandwidth_10 = 127.865e6; // rad/s at 10 uA
+    real bandwidth_20 = 115.558e6; // rad/s at 20 uA
+    real resonance_0  = 387.588e6; // rad/s, dark
+    real resonance_10 = 377.335e6; // rad/s at 10 uA
+    real resonance_20 = 421.046e6; // rad/s at 20 uA
+    real quality_0    = 1.32551;
+    real quality_10   = 1.26127;
+    real quality_20   = 1.22173;
+    real slow_share   = 4.7636e-3; // slow part of the output copy, of its step
+    real slow_rise    = 69.102e-9; // s, its rise, 0 for none
+    real slow_fall    = 115.689e-9; // s, its fall
 
     real bus_current;
     real target;
-    real current;  // output current, A
+    real current;  // loop's current, A
+    real lag_rise, lag_fall;  // the loop's current behind the slow part's two lags, A
+    real copy;     // output current, A
     real drive;    // integrator output, A
     real rate;     // rate of the output current, A/s
     real load;     // current through the load, A
     real bandwidth, resonance, quality;
     real next_drive, next_rate;
-    real load_share, hold_share;  // per time step
+    real load_share, hold_share, rise_share, fall_share;  // per time step
 
     task automatic read_parameters(input string file);
         int    fd, found;
         string name;
         real   value;
-        logic [20:0] seen = '0;
+        logic [23:0] seen = '0;
         fd = $fopen(file, "r");
         if (fd == 0) $fatal(1, "column_model: cannot open %s", file);
         while (!$feof(fd)) begin
@@ -76,6 +81,9 @@ module column_model (
             else if (name == "quality_0") begin quality_0 = value; seen[18] = 1'b1; end
             else if (name == "quality_10") begin quality_10 = value; seen[19] = 1'b1; end
             else if (name == "quality_20") begin quality_20 = value; seen[20] = 1'b1; end
+            else if (name == "slow_share") begin slow_share = value; seen[21] = 1'b1; end
+            else if (name == "slow_rise") begin slow_rise = value; seen[22] = 1'b1; end
+            else if (name == "slow_fall") begin slow_fall = value; seen[23] = 1'b1; end
             else $fatal(1, "column_model: %s: unknown parameter %s", file, name);
         end
         $fclose(fd);
@@ -83,8 +91,10 @@ module column_model (
         if (!(time_step > 0 && r_load > 0 && tau_load > 0 && tau_hold > 0 && slew_rise > 0 && slew_fall > 0
               && bandwidth_0 > 0 && bandwidth_10 > 0 && bandwidth_20 > 0
               && resonance_0 > 0 && resonance_10 > 0 && resonance_20 > 0
-              && quality_0 > 0 && quality_10 > 0 && quality_20 > 0))
+              && quality_0 > 0 && quality_10 > 0 && quality_20 > 0 && slow_fall > 0))
             $fatal(1, "column_model: %s: a time, rate or frequency is not positive", file);
+        if (!(slow_share > -1.0 && slow_share < 1.0 && slow_rise >= 0 && slow_rise < slow_fall))
+            $fatal(1, "column_model: %s: slow_share %g is not between -1 and 1, or slow_rise %g not from 0 to slow_fall", file, slow_share, slow_rise);
     endtask
 
     // quadratic in the logarithm through 0, 10 and 20 uA, smooth in the current;
@@ -105,7 +115,12 @@ module column_model (
 
         load_share = 1.0 - $exp(-time_step / tau_load);
         hold_share = 1.0 - $exp(-time_step / tau_hold);
+        rise_share = slow_rise > 0 ? 1.0 - $exp(-time_step / slow_rise) : 1.0;
+        fall_share = 1.0 - $exp(-time_step / slow_fall);
         current = offset;
+        lag_rise = offset;
+        lag_fall = offset;
+        copy    = offset;
         drive   = offset;
         rate    = 0.0;
         load    = offset;
@@ -140,8 +155,14 @@ module column_model (
             end
             current += rate * time_step;
 
+            // the output copy follows the loop's current, less a share of it
+            // that rises and falls slowly
+            lag_rise += (current - lag_rise) * rise_share;
+            lag_fall += (current - lag_fall) * fall_share;
+            copy = current - slow_share * (lag_rise - lag_fall);
+
             // load, then the hold capacitor while tracking
-            load += (current - load) * load_share;
+            load += (copy - load) * load_share;
             vrefl = vrefl_level + r_vrefl * load;
             out = vrefl + r_load * load;
             if (track) hold += (out - hold) * hold_share;
