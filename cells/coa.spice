@@ -22,6 +22,11 @@ xnp nptc nref vss vss sky130_fd_pr__nfet_01v8 w=54 l=12 ad=15.66 as=15.66 pd=108
 xnpc pref vbnc nptc vss sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 ad=15.66 as=15.66 pd=108.58 ps=108.58
 xpref prefc pref vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=12 ad=41.76 as=41.76 pd=288.58 ps=288.58
 xprefc pref vbpc prefc vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=0.5 ad=41.76 as=41.76 pd=288.58 ps=288.58
+* 10 pf to vdd: without it a slow 0.15% tail follows each step, as pref recovers
+xcpref1 pref vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcpref2 pref vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcpref3 pref vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+xcpref4 pref vdd sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 * start-up: pulls pref down while its copy is off, since 15 uA slews its 30 pF slowly
 xsts st pref vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58

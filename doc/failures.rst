@@ -761,3 +761,27 @@ Guard rings 0.5 um apart
 
 With 0.5 um between guard rings a device's diffusion came within 0.27 um of the next ring's tap
 (difftap.3 and tap.3, 23 errors in the KLayout deck and 47 in Magic). Fix: 0.8 um between rings.
+
+Slow tail after each step
+-------------------------
+
+The real-number model's half-scale steps showed a tail of 0.1 to 0.2% of the step lasting some
+hundred nanoseconds, which the settle bench did not: its final value was the mean of the last 50 ns
+of a 200 ns segment, inside the tail. With 600 ns after each edge the extracted core settled in
+92.3 ns at tt, 82.9 ns at ss_hot_rhigh_clow and 140.5 ns at ff_cold (``signoff sim
+signoff/coolcolumn.toml settle --at t_fall=900n --at t_stop=1500n``, commit 5e57e88). At ff_cold
+OUT sat 0.13% short of its final value at 80 to 100 ns and approached it with a time constant of
+about 110 ns.
+
+Cause: the local pfet reference line pref (the gate of the node A source, about 30 pF of gate) is
+disturbed by each step and recovers through its diode; the node A source turns that into output
+current one for one. On the schematic at ff_cold with 600 ns edges, 100 pF on pref gave 57.7 ns,
+100 pF on nref 124.8 ns, and 100 pF on vbnk, vbpk, ctl, the feedback cascode gates, vbn and vbnc,
+or vbp and vbpc, and a quarter-size or an eight-fold quiet copy of vbnk, left 142 to 161 ns;
+smaller compensation capacitors in aux_p and aux_n left 144 ns. What kicks pref was not traced.
+
+Fix: 10 pF of MIM from pref to vdd (xcpref1 to xcpref4, bottom plate vdd, drawn over the local
+reference devices). On the schematic with 600 ns edges the column then settles in 46.9 to 56.2 ns
+at the five corners, and the same capacitor cut the held shift after a 30 mV VDD pulse at tt from
+2.24 to 0.35 mV, since the pfet source's gate now follows VDD. The settle bench now runs 600 ns after
+each edge and refuses a final value whose window moves by more than a tenth of the band.

@@ -536,13 +536,17 @@ proc coa {} {
 
     # bias: the local reference and the quiet copies
     column n
+    over xcpref1 35 35 pref vdd
+    over xcpref2 35 35 pref vdd
     units xabcdedcbax 4 {a {nfet_01v8 xnref 54 12 nrefc nref vss vss} b {nfet_01v8 xsink 54 12 sinkc nref vss vss} c {nfet_01v8 xnp 54 12 nptc nref vss vss} d {nfet_01v8 xclk 36 12 cl1 nref vss vss} e {nfet_01v8 xin 9.6 12 ctlc nref vss vss}}
     column p
     over xic 20 20 ctl vdd
     over xknc 10 10 vbnk vss
     over xkpc 10 10 vbpk vdd
+    over xcpref3 35 35 pref vdd
     units xabcbax 5 {a {pfet_01v8 xpref 144 12 prefc pref vdd vdd} b {pfet_01v8 xtop 144 12 topc pref vdd vdd} c {pfet_01v8 xcls 24 12 clsc pref vdd vdd}}
     column p
+    over xcpref4 35 35 pref vdd
     mos pfet_01v8_lvt xprefc 9 0.5 16 pref vbpc prefc vdd
     mos pfet_01v8 xrefs 12 4 4 refsc vbp vdd vdd
     mos pfet_01v8_lvt xrefsc 12 0.5 4 nref vbpc refsc vdd
