@@ -48,6 +48,12 @@ circuit pulls it down while its sensor copy (xsts) is off: a weak sink (xstk) th
 an inverter (xsti, xstu) lifts ``st2``, and xstc discharges the line. Once the sensor carries more
 than the sink, ``st2`` falls to within 3 mV of ground and xstc is off.
 
+The line is bypassed to vdd by 10 pF of MIM (four capacitors of 35 x 35 um, drawn over the local
+reference). Without it, each step disturbed the line, which recovered through its diode with a time
+constant of about 110 ns, and the node A source turned that into a tail of 0.1 to 0.2% of the step at
+OUT (Design failures, Slow tail after each step). The capacitor also holds the node A source's gate
+to vdd under a fast supply disturbance.
+
 The booster compares the bus with VBUS and drives M1's gate. It is a native nfet pair (four units of
 W 5, L 0.5 a side, 20 uA tail) with 40 kOhm poly loads beside pfet sources of about 10 uA a side, for
 a gain of about 12 by hand calculation (0.3 mS times 40 kOhm). The plan's gain of 16 left the booster
@@ -208,7 +214,8 @@ are not three times the main loop's, as the plan budgets, and aux_n, the slowest
 smaller capacitor now that its margin is large.
 
 Transient rows on the schematic (``signoff sim signoff/coolcolumn.toml BENCH --corner C
---schematic``, commit 2e286b5), settling the worst of OUT and hold on both edges:
+--schematic``, commit 2e286b5, before the pref capacitor, with the settle bench's earlier 200 ns
+segments), settling the worst of OUT and hold on both edges:
 
 ================== ============= ======== =========== ============
 Corner             settling (ns) THD (dB) readout (%) overload (%)
