@@ -52,7 +52,7 @@ def settling_time(t, y, t_step, band, final=None, final_window=None, t_end=None)
     return crossing - t_step
 
 
-def both_edges(t, y, t_rise, t_fall, band=1e-3):
+def both_edges(t, y, t_rise, t_fall, band=1e-3, final_spread=None):
     # settling of a step up at t_rise and back down at t_fall, each to band times its own size
     t, y = check_time(t, y)
     start, end = t[0], t[-1]
@@ -67,8 +67,9 @@ def both_edges(t, y, t_rise, t_fall, band=1e-3):
     if not fall < 0:
         raise MeasureError(f"does not fall at t_fall ({fall:.6g})")
     # a slow tail left in either final window would bias the final value
-    for before, after in ((t_rise, t_fall), (t_fall, end)):
-        settled_value(t, y, after - FINAL_FRACTION * (after - before), after, band=FINAL_SPREAD * band * rise)
+    if final_spread is not None:
+        for before, after in ((t_rise, t_fall), (t_fall, end)):
+            settled_value(t, y, after - FINAL_FRACTION * (after - before), after, band=final_spread * band * rise)
     rising = settling_time(t, y, t_rise, band * rise, t_end=t_fall)
     falling = settling_time(t, y, t_fall, band * -fall, t_end=end)
     return rising, falling

@@ -5,7 +5,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from measure import MeasureError
 from measure.figures import main
-from measure.settling import both_edges
+from measure.settling import FINAL_SPREAD, both_edges
 from measure.waves import param, read_params, read_wrdata, real_column
 
 BAND = 1e-3
@@ -20,7 +20,7 @@ def measure(folder, figures):
     values = []
     for name in ("out", "hold"):
         try:
-            values += [edge * 1e9 for edge in both_edges(t, real_column(data, name), t_rise, t_fall, BAND)]
+            values += [edge * 1e9 for edge in both_edges(t, real_column(data, name), t_rise, t_fall, BAND, FINAL_SPREAD)]
         except MeasureError as error:
             raise MeasureError(f"{name}: {error}") from None
     figures.add_all("settling_ns", values, "max")
