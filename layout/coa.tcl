@@ -403,38 +403,51 @@ cap xcc 18 18 out vss
 set first {inp inn}
 finish {inp inn out vbn vbnc vbp vbpc vdd vss} 1
 
-# booster
+# booster, drawn twice: the columns on out, at its port side, lifted to the band
 
+proc booster {} {
+    column n
+    units aabaa 1 {a {nfet_01v8 xtail 16 4 tailc vbn vss vss} b {nfet_01v8 xrtail 4 4 rtailc vbn vss vss}}
+    units aabaa 1 {a {nfet_01v8_lvt xtailc 16 0.5 tail vbnc tailc vss} b {nfet_01v8_lvt xrtailc 4 0.5 rtail vbnc rtailc vss}}
+    mos nfet_01v8 xstail 1 8 1 stail vbn vss vss
+    mos nfet_01v8 xrbus 2 4 1 rbusc vbn vss vss
+    mos nfet_01v8_lvt xrbusc 2 0.5 1 rbus vbnc rbusc vss
+    mos nfet_01v8 xm1r 1 0.3 1 vdd rout rbus vss
+    column n
+    units xabbax 1 {a {nfet_03v3_nvt xsa 4 0.9 sd rbus stail vss} b {nfet_03v3_nvt xsb 4 0.9 level ref stail vss}}
+    units xabx 1 {a {nfet_03v3_nvt xrin 5 0.5 rout rbus rtail vss} b {nfet_03v3_nvt xrref 5 0.5 rside ref rtail vss}}
+    column p
+    units xabx 1 {a {pfet_01v8 xsd 4 2 sd sd vdd vdd} b {pfet_01v8 xsm 4 2 level sd vdd vdd}}
+    mos pfet_01v8 xrpside 1 3 1 rside vbp vdd vdd
+    mos pfet_01v8 xrpout 1 1 1 rout vbp vdd vdd
+    mos pfet_01v8 xpside 1 3 4 side vbp vdd vdd
+    column n
+    chain 0p69 42 {vdd sider side} vss
+    cap xcs 10 10 level vss
+    mos nfet_01v8 xrsink 1 1 1 rout level vss vss
+    column n
+    chain 0p69 84 {vdd rout1 rout2 rout3 rout} vss
+    column n
+    chain 0p69 84 {vdd rside1 rside2 rside3 rside} vss
+    # out
+    column n {out}
+    chain 0p69 42 {vdd outr out} vss
+    mos nfet_01v8 xsink 1 1 4 vss level out vss
+    column p {out}
+    mos pfet_01v8 xpout 1 1 4 vdd vbp out vdd
+    column n {out vss tail ref side in}
+    units xbaabbaabx 1 {a {nfet_03v3_nvt xin 20 0.5 tail in out vss} b {nfet_03v3_nvt xref 20 0.5 tail ref side vss}}
+}
+
+begin booster_sizes
+booster
+close_column
+set tallest [tcl::mathfunc::max {*}$heights]
+set lifts [lrepeat [expr {[llength $heights] - 3}] 0]
+foreach h [lrange $heights end-2 end] {lappend lifts [expr {$tallest - $h}]}
 begin booster
-column n
-units aabaa 1 {a {nfet_01v8 xtail 16 4 tailc vbn vss vss} b {nfet_01v8 xrtail 4 4 rtailc vbn vss vss}}
-units aabaa 1 {a {nfet_01v8_lvt xtailc 16 0.5 tail vbnc tailc vss} b {nfet_01v8_lvt xrtailc 4 0.5 rtail vbnc rtailc vss}}
-mos nfet_01v8 xstail 1 8 1 stail vbn vss vss
-mos nfet_01v8 xrbus 2 4 1 rbusc vbn vss vss
-mos nfet_01v8_lvt xrbusc 2 0.5 1 rbus vbnc rbusc vss
-mos nfet_01v8 xm1r 1 0.3 1 vdd rout rbus vss
-column n
-units xabbax 1 {a {nfet_03v3_nvt xsa 4 0.9 sd rbus stail vss} b {nfet_03v3_nvt xsb 4 0.9 level ref stail vss}}
-units xabx 1 {a {nfet_03v3_nvt xrin 5 0.5 rout rbus rtail vss} b {nfet_03v3_nvt xrref 5 0.5 rside ref rtail vss}}
-column n {out vss tail ref side in}
-units xabbaabbax 1 {a {nfet_03v3_nvt xin 20 0.5 tail in out vss} b {nfet_03v3_nvt xref 20 0.5 tail ref side vss}}
-column p
-units xabx 1 {a {pfet_01v8 xsd 4 2 sd sd vdd vdd} b {pfet_01v8 xsm 4 2 level sd vdd vdd}}
-mos pfet_01v8 xrpside 1 3 1 rside vbp vdd vdd
-mos pfet_01v8 xrpout 1 1 1 rout vbp vdd vdd
-mos pfet_01v8 xpside 1 3 4 side vbp vdd vdd
-mos pfet_01v8 xpout 1 1 4 vdd vbp out vdd
-column n
-chain 0p69 42 {vdd outr out} vss
-mos nfet_01v8 xrsink 1 1 1 rout level vss vss
-mos nfet_01v8 xsink 1 1 4 vss level out vss
-column n
-chain 0p69 42 {vdd sider side} vss
-cap xcs 10 10 level vss
-column n
-chain 0p69 84 {vdd rout1 rout2 rout3 rout} vss
-column n
-chain 0p69 84 {vdd rside1 rside2 rside3 rside} vss
+booster
+unset lifts
 set first {out vss side}
 finish {in ref out vbn vbnc vbp vdd vss} 1
 
