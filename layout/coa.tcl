@@ -33,7 +33,7 @@ proc pad {layer x y s {t ""}} {
     rect $layer [expr {$x - $h}] [expr {$y - $v}] [expr {$x + $h}] [expr {$y + $v}]
 }
 
-# cell state: columns with a channel of metal-3 tracks on their right,
+# cell state: columns with a channel of metal-3 tracks on their right, - an empty one,
 # one metal-4 line per net in a band above them
 
 proc begin {name} {
@@ -89,6 +89,7 @@ proc close_column {} {
     }
     set nets [shielded $nets]
     foreach net $nets {
+        if {$net eq "-"} continue
         set xt [expr {$x0 + [lsearch $nets $net] * $::pitch}]
         set ys {}
         foreach s $::stubs {
@@ -435,7 +436,7 @@ proc booster {} {
     mos nfet_01v8 xsink 1 1 4 vss level out vss
     column p {out}
     mos pfet_01v8 xpout 1 1 4 vdd vbp out vdd
-    column n {out vss tail ref side in}
+    column n {out - vss tail ref side in}
     units xbaabbaabx 1 {a {nfet_03v3_nvt xin 20 0.5 tail in out vss} b {nfet_03v3_nvt xref 20 0.5 tail ref side vss}}
 }
 
