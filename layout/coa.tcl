@@ -34,6 +34,7 @@ proc pad {layer x y s {t ""}} {
 }
 
 # cell state: columns with a channel of metal-3 tracks on their right, - an empty one,
+# a high net drawn in metal 4,
 # one metal-4 line per net in a band above them
 
 proc begin {name} {
@@ -47,11 +48,13 @@ proc begin {name} {
     set ::heights {}
     set ::first {}
     set ::order {}
+    set ::high {}
 }
 
-proc column {{well n} {order {}}} {
+proc column {{well n} {order {}} {high {}}} {
     close_column
     set ::order $order
+    set ::high $high
     set ::colx $::nextx
     set ::coly 0
     set ::colstart 0
@@ -99,6 +102,10 @@ proc close_column {} {
             if {$layer eq "m2"} {
                 rect m2 $x [expr {$y - 0.1}] $xt [expr {$y + 0.1}]
                 pad via2 $xt $y 0.34 0.4
+                if {$net in $::high} {
+                    rect m3 [expr {$xt - 0.2}] [expr {$y - 0.25}] [expr {$xt + 0.2}] [expr {$y + 0.8}]
+                    pad via3 $xt [expr {$y + 0.55}] 0.34 0.4
+                }
             } else {
                 rect m4 $x [expr {$y - 0.15}] $xt [expr {$y + 0.15}]
                 pad via3 $xt $y 0.34 0.4
@@ -108,7 +115,7 @@ proc close_column {} {
         foreach a [lrange $ys 0 end-1] b [lrange $ys 1 end] {
             if {$b - $a < 1.2} {rect m2 [expr {$xt - 0.17}] $a [expr {$xt + 0.17}] $b}
         }
-        dict lappend ::tracks $net [list $xt [lindex $ys 0] [lindex $ys end]]
+        dict lappend ::tracks $net [list $xt [lindex $ys 0] [lindex $ys end] [expr {$net in $::high ? "m4" : "m3"}]]
     }
     set ::stubs {}
     set ::nextx [expr {$x0 + [llength $nets] * $::pitch + 1.2}]
@@ -317,7 +324,12 @@ proc finish {ports {pins 0}} {
         set y [expr {$y0 + ([dict get $::row $net] + 1) * $::linepitch}]
         lassign [dict get $span $net] x0 xp
         foreach t [dict get $::tracks $net] {
-            lassign $t x ymin
+            lassign $t x ymin ymax layer
+            if {$layer eq "m4"} {
+                rect m4 [expr {$x - 0.15}] [expr {$ymin + 0.35}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+                if {$pins && $net in $ports && $x == $xp} {pad via3 $x $y 0.34 0.4}
+                continue
+            }
             rect m3 [expr {$x - 0.17}] [expr {$ymin - 0.2}] [expr {$x + 0.17}] [expr {$y + 0.2}]
             pad via3 $x $y 0.34 0.4
         }
@@ -436,8 +448,8 @@ proc booster {} {
     mos nfet_01v8 xsink 1 1 4 vss level out vss
     column p {out}
     mos pfet_01v8 xpout 1 1 4 vdd vbp out vdd
-    column n {out - vss tail ref side in}
-    units xbaabbaabx 1 {a {nfet_03v3_nvt xin 20 0.5 tail in out vss} b {nfet_03v3_nvt xref 20 0.5 tail ref side vss}}
+    column n {out - vss tail ref side in} {out}
+    units xbbaaaabbx 1 {a {nfet_03v3_nvt xin 20 0.5 tail in out vss} b {nfet_03v3_nvt xref 20 0.5 tail ref side vss}}
 }
 
 begin booster_sizes
