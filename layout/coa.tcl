@@ -443,10 +443,10 @@ proc booster {} {
     column n
     chain 0p69 84 {vdd rside1 rside2 rside3 rside} vss
     # out
-    column n {out}
+    column n {out} {out}
     chain 0p69 42 {vdd outr out} vss
     mos nfet_01v8 xsink 1 1 4 vss level out vss
-    column p {out}
+    column p {out} {out}
     mos pfet_01v8 xpout 1 1 4 vdd vbp out vdd
     column n {out - vss tail ref side in} {out}
     units xbbaaaabbx 1 {a {nfet_03v3_nvt xin 20 0.5 tail in out vss} b {nfet_03v3_nvt xref 20 0.5 tail ref side vss}}
