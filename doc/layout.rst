@@ -23,7 +23,8 @@ as its tallest column (the local nfet reference) along most of its width.
 Group (left to right)        Devices
 ============================ =================================================================
 bus clamp                    the bus_clamp cell, on in_sense
-booster                      the booster cell, beside M1
+booster                      the booster cell, beside M1, with the devices on its output at
+                             its M1 side
 input and node A             bus sink cascode, node A clamp comparator, M1, then the
                              compensation (xcc under xrz, node A at the top) (nfet column); the
                              comparator's level and pfet, node A source cascode (pfet column)
@@ -65,6 +66,11 @@ bias                         local nfet reference units; local pfet reference un
 - coa is drawn twice in one session. The first pass sizes every column, and the second lifts each
   column to the top of the row, so that its tracks to the band stay short. Within a column the
   devices on the signal path are drawn last, nearest the band.
+- The booster is drawn twice in the same way, and its last three columns, which hold every device
+  on its output (the load chain with the sink, the pfet source xpout, the input pair), are lifted
+  to its band at its M1 side; its other columns stand at its foot. The output's tracks are metal 4,
+  and the input pair's channel keeps an empty slot beside it, so that the bars of the pair's other
+  nets pass under the output two levels down and no track runs beside it.
 - A port on a single track is labelled on that track. A block carries each port track up to its top
   edge, where coa joins it as one of its own tracks. Inside the blocks each capacitor and the bus
   clamp's margin resistor are stacked into another column of the same block.
@@ -99,7 +105,8 @@ nfet output mirror    D A C D' B D                the same for xnfb1, xnfb2, xno
 bleed pair            D A B D                     xblfb, xblout, each one full-width finger
 local nfet reference  D A B C K I K C B A D       xnref, xsink, xnp, xclk, and xin at the centre
 local pfet reference  D A B C B A D               xpref, xtop, and xcls at the centre
-booster input pair    D A B B A A B B A D         xin, xref, units of the replica's width
+booster input pair    D B B A A A A B B D         xin, xref, units of the replica's width, xin
+                                                  at the centre so that its output track is short
 booster tails         A A R A A                   replica unit at the centre
 followers, sinks      A A R A                     replica unit beside the three main units
 other pairs           D A B B A D or D A B D      integrator, auxiliary amplifiers, clamps
@@ -122,21 +129,22 @@ budgets below, after ``signoff extract signoff/coa.toml``.
 Results
 -------
 
-Every figure in this section is from the extracted core of commit e493f93 (the script is unchanged
-since), unless a row names another commit.
+Every figure in this section is from the extracted core of commit e493f93, unless a row names
+another commit; the drawn layout of commit 37628e5 is unchanged since.
 
 =============== =====================================================================================
 Check           Result (``make layout; signoff run signoff/coa.toml --out build/coa``)
 =============== =====================================================================================
 DRC             no errors, KLayout deck and Magic full rules
 LVS             match
-Extraction      5922 fF of wiring capacitance in all (coa.wiring_fF)
-loop_pm         62.0 degrees at ff_cold, the worst corner (at least 55)
+Extraction      5920 fF of wiring capacitance in all (coa.wiring_fF), commit 37628e5
+loop_pm         59.6 degrees at ff_cold, the worst corner (at least 55), commit 37628e5 (56.9 at
+                commit a7dac6f with the same loop bench)
 Layout fault    caught by LVS
-Area            97304 um2 (coa.area_um2), against a target of 40000 um2
+Area            98268 um2 (coa.area_um2), commit 37628e5, against a target of 40000 um2
 =============== =====================================================================================
 
-The area misses its target by a factor of 2.4; the first drawing, one column a group, covered
+The area misses its target by a factor of 2.5; the first drawing, one column a group, covered
 155998 um2 (commit 499ccc1). The row is as tall as the local nfet reference (eleven units of one
 to three 9 um fingers at 12 um length, 126 um with their rings), every column keeps a channel of
 one track a net (about a fifth of the area), the band of lines runs over the whole width (about a
@@ -169,8 +177,12 @@ commit 499ccc1): the tracks and lines at 0.8 um lie closer to their neighbours, 
 compensation is stacked above M1 in the input column, so that node A's track runs from the clamp
 comparator past M1 and the compensation to the band. The
 other swinging nets, which have no budget of their own, carry in_force 56.9, out 56.0, dpfb 32.0,
-dpout 32.0, dnfb 31.5, dnout 33.4, bst_out 41.5, auxp_out 30.3 and auxn_out 34.5 fF, and each
-stack's middle node (pfbm, poutm, nfbm, noutm) 6.5 to 10.4 fF.
+dpout 32.0, dnfb 31.5, dnout 33.4, auxp_out 30.3 and auxn_out 34.5 fF, and each stack's middle
+node (pfbm, poutm, nfbm, noutm) 6.5 to 10.4 fF. The booster's output bst_out, with m1_gate, carries
+18.1 fF at commit 37628e5, against 41.4 fF at commit a7dac6f, where its devices were spread over
+three columns in the middle of the booster and its metal-3 tracks climbed up to 80 um to the band;
+at commit 37628e5 in_sense carries 76.1 fF, and the other rows of the table lie within 0.5 fF of
+their figures.
 
 Coupling from each swinging net to each slow bias node, where it reaches 0.1 fF. Every other pair
 of the two lists in ``scripts/wiring.py`` is below 0.1 fF.
@@ -188,9 +200,9 @@ xauxn_sp / vbpk  1.01    2      within
 xauxn_sn / vbpk  1.01    2      within
 dnout / nref     0.94    2      within
 in_force / vbnk  0.89    2      within
-bst_out / vbpk   0.74    2      within
 sn / nref        0.40    2      within
 in_sense / vbn   0.35    2      within
+bst_out / vbpk   0.35    2      within (commit 37628e5)
 auxp_out / vbnk  0.22    2      within
 auxn_out / vbpk  0.21    2      within
 dpout / vbnk     0.18    2      within
@@ -221,6 +233,24 @@ ff_cold             28.3 28.2 25.9 27.9     29.2 29.1 26.9 29.6     -3 -3 -4 -6
 The phase margin of the extracted loop is 62.0 to 76.9 degrees over the five corners and the four
 currents, 0.3 to 7.0 degrees below the schematic's at the same corner and current.
 
+Booster loop
+~~~~~~~~~~~~
+
+Phase margin of the booster's loop in degrees at 0, 1, 10 and 20 uA, the first four pm_deg values
+of ``signoff sim signoff/coolcolumn.toml aux --corner CORNER`` (at least 45), the schematic's with
+``--schematic``.
+
+=========== ========================= ========================= =========================
+Corner      Extracted, commit 37628e5 Extracted, commit a7dac6f Schematic
+=========== ========================= ========================= =========================
+ss_cold     45.2 45.3 50.9 55.0       37.7 37.8 43.4 48.0       58.7 58.6 63.1 66.4
+ff_cold     54.6 54.7 59.0 59.1       49.7 49.8 54.3 54.7       64.1 64.0 67.3 66.3
+=========== ========================= ========================= =========================
+
+The margin falls with the wiring of bst_out: at ss_cold the lowest of the four is 43.9, 44.4,
+45.1 and 45.2 degrees with 23.0, 20.8, 18.6 and 18.1 fF on bst_out (commits a339a88, 2f748ce,
+26ae76e and 37628e5), about a quarter of a degree a femtofarad.
+
 Settling
 ~~~~~~~~
 
@@ -230,12 +260,12 @@ signoff/coolcolumn.toml settle --corner CORNER``.
 =================== ============================ ============================
 Corner              Extracted, ns                Schematic, ns
 =================== ============================ ============================
-ss_hot_rhigh_clow   57.0 to 73.3                 49.5 to 52.8
-ss_hot_rlow_chigh   64.6 to 65.3                 44.9 to 61.2
+ss_hot_rhigh_clow   53.7 to 70.9, commit 37628e5 49.5 to 52.8
+ss_hot_rlow_chigh   57.2 to 61.7, commit 37628e5 44.9 to 61.2
 =================== ============================ ============================
 
 Both are within the 80 ns of the specification. The slowest edge is the step to dark at
-ss_hot_rhigh_clow, 73 ns against 50 ns on the schematic. It sits near a step of about 8 ns: with
-the compensation in a column of its own (commit 39b22a9, a and az 49.0 fF of wiring) the same edge
-took 81.5 ns, and with it above M1 again it takes 73 ns, so small changes of the wiring around node
-A and the booster move it across the 80 ns limit.
+ss_hot_rhigh_clow, 73 ns against 50 ns on the schematic (71 ns at commit 37628e5). It sits near a
+step of about 8 ns: with the compensation in a column of its own (commit 39b22a9, a and az 49.0 fF
+of wiring) the same edge took 81.5 ns, and with it above M1 again it takes 73 ns, so small changes
+of the wiring around node A and the booster move it across the 80 ns limit.

@@ -33,9 +33,8 @@ proc pad {layer x y s {t ""}} {
     rect $layer [expr {$x - $h}] [expr {$y - $v}] [expr {$x + $h}] [expr {$y + $v}]
 }
 
-# cell state: columns with a channel of metal-3 tracks on their right, - an empty one,
-# a high net drawn in metal 4,
-# one metal-4 line per net in a band above them
+# cell state: columns with a channel of metal-3 tracks on their right (a high
+# net's in metal 4, - an empty slot), one metal-4 line per net in a band above them
 
 proc begin {name} {
     load $name
@@ -442,7 +441,7 @@ proc booster {} {
     chain 0p69 84 {vdd rout1 rout2 rout3 rout} vss
     column n
     chain 0p69 84 {vdd rside1 rside2 rside3 rside} vss
-    # out
+    # on out, nearest m1
     column n {out} {out}
     chain 0p69 42 {vdd outr out} vss
     mos nfet_01v8 xsink 1 1 4 vss level out vss
