@@ -238,13 +238,16 @@ Booster loop
 
 Phase margin of the booster's loop in degrees at 0, 1, 10 and 20 uA, the first four pm_deg values
 of ``signoff sim signoff/coolcolumn.toml aux --corner CORNER`` (at least 45), the schematic's with
-``--schematic``.
+``--schematic``; ss_hot_rh and ss_hot_rl are ss_hot_rhigh_clow and ss_hot_rlow_chigh.
 
 =========== ========================= ========================= =========================
 Corner      Extracted, commit 37628e5 Extracted, commit a7dac6f Schematic
 =========== ========================= ========================= =========================
 ss_cold     45.2 45.3 50.9 55.0       37.7 37.8 43.4 48.0       58.7 58.6 63.1 66.4
 ff_cold     54.6 54.7 59.0 59.1       49.7 49.8 54.3 54.7       64.1 64.0 67.3 66.3
+tt          53.2 53.2 57.4 58.3       not run                   not run
+ss_hot_rh   58.2 58.1 61.5 64.7       not run                   not run
+ss_hot_rl   68.9 68.9 71.9 74.5       not run                   not run
 =========== ========================= ========================= =========================
 
 The margin falls with the wiring of bst_out: at ss_cold the lowest of the four is 43.9, 44.4,
