@@ -33,8 +33,8 @@ proc pad {layer x y s {t ""}} {
     rect $layer [expr {$x - $h}] [expr {$y - $v}] [expr {$x + $h}] [expr {$y + $v}]
 }
 
-# cell state: columns with a channel of metal-3 tracks on their right,
-# one metal-4 line per net in a band above them
+# cell state: columns with a channel of metal-3 tracks on their right (a high
+# net's in metal 4, - an empty slot), one metal-4 line per net in a band above them
 
 proc begin {name} {
     load $name
@@ -47,11 +47,13 @@ proc begin {name} {
     set ::heights {}
     set ::first {}
     set ::order {}
+    set ::high {}
 }
 
-proc column {{well n} {order {}}} {
+proc column {{well n} {order {}} {high {}}} {
     close_column
     set ::order $order
+    set ::high $high
     set ::colx $::nextx
     set ::coly 0
     set ::colstart 0
@@ -89,6 +91,7 @@ proc close_column {} {
     }
     set nets [shielded $nets]
     foreach net $nets {
+        if {$net eq "-"} continue
         set xt [expr {$x0 + [lsearch $nets $net] * $::pitch}]
         set ys {}
         foreach s $::stubs {
@@ -98,6 +101,10 @@ proc close_column {} {
             if {$layer eq "m2"} {
                 rect m2 $x [expr {$y - 0.1}] $xt [expr {$y + 0.1}]
                 pad via2 $xt $y 0.34 0.4
+                if {$net in $::high} {
+                    rect m3 [expr {$xt - 0.2}] [expr {$y - 0.25}] [expr {$xt + 0.2}] [expr {$y + 0.8}]
+                    pad via3 $xt [expr {$y + 0.55}] 0.34 0.4
+                }
             } else {
                 rect m4 $x [expr {$y - 0.15}] $xt [expr {$y + 0.15}]
                 pad via3 $xt $y 0.34 0.4
@@ -107,7 +114,7 @@ proc close_column {} {
         foreach a [lrange $ys 0 end-1] b [lrange $ys 1 end] {
             if {$b - $a < 1.2} {rect m2 [expr {$xt - 0.17}] $a [expr {$xt + 0.17}] $b}
         }
-        dict lappend ::tracks $net [list $xt [lindex $ys 0] [lindex $ys end]]
+        dict lappend ::tracks $net [list $xt [lindex $ys 0] [lindex $ys end] [expr {$net in $::high ? "m4" : "m3"}]]
     }
     set ::stubs {}
     set ::nextx [expr {$x0 + [llength $nets] * $::pitch + 1.2}]
@@ -316,7 +323,12 @@ proc finish {ports {pins 0}} {
         set y [expr {$y0 + ([dict get $::row $net] + 1) * $::linepitch}]
         lassign [dict get $span $net] x0 xp
         foreach t [dict get $::tracks $net] {
-            lassign $t x ymin
+            lassign $t x ymin ymax layer
+            if {$layer eq "m4"} {
+                rect m4 [expr {$x - 0.15}] [expr {$ymin + 0.35}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+                if {$pins && $net in $ports && $x == $xp} {pad via3 $x $y 0.34 0.4}
+                continue
+            }
             rect m3 [expr {$x - 0.17}] [expr {$ymin - 0.2}] [expr {$x + 0.17}] [expr {$y + 0.2}]
             pad via3 $x $y 0.34 0.4
         }
@@ -403,38 +415,51 @@ cap xcc 18 18 out vss
 set first {inp inn}
 finish {inp inn out vbn vbnc vbp vbpc vdd vss} 1
 
-# booster
+# booster, drawn twice: the columns on out, at its port side, lifted to the band
 
+proc booster {} {
+    column n
+    units aabaa 1 {a {nfet_01v8 xtail 16 4 tailc vbn vss vss} b {nfet_01v8 xrtail 4 4 rtailc vbn vss vss}}
+    units aabaa 1 {a {nfet_01v8_lvt xtailc 16 0.5 tail vbnc tailc vss} b {nfet_01v8_lvt xrtailc 4 0.5 rtail vbnc rtailc vss}}
+    mos nfet_01v8 xstail 1 8 1 stail vbn vss vss
+    mos nfet_01v8 xrbus 2 4 1 rbusc vbn vss vss
+    mos nfet_01v8_lvt xrbusc 2 0.5 1 rbus vbnc rbusc vss
+    mos nfet_01v8 xm1r 1 0.3 1 vdd rout rbus vss
+    column n
+    units xabbax 1 {a {nfet_03v3_nvt xsa 4 0.9 sd rbus stail vss} b {nfet_03v3_nvt xsb 4 0.9 level ref stail vss}}
+    units xabx 1 {a {nfet_03v3_nvt xrin 5 0.5 rout rbus rtail vss} b {nfet_03v3_nvt xrref 5 0.5 rside ref rtail vss}}
+    column p
+    units xabx 1 {a {pfet_01v8 xsd 4 2 sd sd vdd vdd} b {pfet_01v8 xsm 4 2 level sd vdd vdd}}
+    mos pfet_01v8 xrpside 1 3 1 rside vbp vdd vdd
+    mos pfet_01v8 xrpout 1 1 1 rout vbp vdd vdd
+    mos pfet_01v8 xpside 1 3 4 side vbp vdd vdd
+    column n
+    chain 0p69 42 {vdd sider side} vss
+    cap xcs 10 10 level vss
+    mos nfet_01v8 xrsink 1 1 1 rout level vss vss
+    column n
+    chain 0p69 84 {vdd rout1 rout2 rout3 rout} vss
+    column n
+    chain 0p69 84 {vdd rside1 rside2 rside3 rside} vss
+    # on out, nearest m1
+    column n {out} {out}
+    chain 0p69 42 {vdd outr out} vss
+    mos nfet_01v8 xsink 1 1 4 vss level out vss
+    column p {out} {out}
+    mos pfet_01v8 xpout 1 1 4 vdd vbp out vdd
+    column n {out - vss tail ref side in} {out}
+    units xbbaaaabbx 1 {a {nfet_03v3_nvt xin 20 0.5 tail in out vss} b {nfet_03v3_nvt xref 20 0.5 tail ref side vss}}
+}
+
+begin booster_sizes
+booster
+close_column
+set tallest [tcl::mathfunc::max {*}$heights]
+set lifts [lrepeat [expr {[llength $heights] - 3}] 0]
+foreach h [lrange $heights end-2 end] {lappend lifts [expr {$tallest - $h}]}
 begin booster
-column n
-units aabaa 1 {a {nfet_01v8 xtail 16 4 tailc vbn vss vss} b {nfet_01v8 xrtail 4 4 rtailc vbn vss vss}}
-units aabaa 1 {a {nfet_01v8_lvt xtailc 16 0.5 tail vbnc tailc vss} b {nfet_01v8_lvt xrtailc 4 0.5 rtail vbnc rtailc vss}}
-mos nfet_01v8 xstail 1 8 1 stail vbn vss vss
-mos nfet_01v8 xrbus 2 4 1 rbusc vbn vss vss
-mos nfet_01v8_lvt xrbusc 2 0.5 1 rbus vbnc rbusc vss
-mos nfet_01v8 xm1r 1 0.3 1 vdd rout rbus vss
-column n
-units xabbax 1 {a {nfet_03v3_nvt xsa 4 0.9 sd rbus stail vss} b {nfet_03v3_nvt xsb 4 0.9 level ref stail vss}}
-units xabx 1 {a {nfet_03v3_nvt xrin 5 0.5 rout rbus rtail vss} b {nfet_03v3_nvt xrref 5 0.5 rside ref rtail vss}}
-column n {out vss tail ref side in}
-units xabbaabbax 1 {a {nfet_03v3_nvt xin 20 0.5 tail in out vss} b {nfet_03v3_nvt xref 20 0.5 tail ref side vss}}
-column p
-units xabx 1 {a {pfet_01v8 xsd 4 2 sd sd vdd vdd} b {pfet_01v8 xsm 4 2 level sd vdd vdd}}
-mos pfet_01v8 xrpside 1 3 1 rside vbp vdd vdd
-mos pfet_01v8 xrpout 1 1 1 rout vbp vdd vdd
-mos pfet_01v8 xpside 1 3 4 side vbp vdd vdd
-mos pfet_01v8 xpout 1 1 4 vdd vbp out vdd
-column n
-chain 0p69 42 {vdd outr out} vss
-mos nfet_01v8 xrsink 1 1 1 rout level vss vss
-mos nfet_01v8 xsink 1 1 4 vss level out vss
-column n
-chain 0p69 42 {vdd sider side} vss
-cap xcs 10 10 level vss
-column n
-chain 0p69 84 {vdd rout1 rout2 rout3 rout} vss
-column n
-chain 0p69 84 {vdd rside1 rside2 rside3 rside} vss
+booster
+unset lifts
 set first {out vss side}
 finish {in ref out vbn vbnc vbp vdd vss} 1
 
