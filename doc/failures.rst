@@ -785,3 +785,14 @@ reference devices). On the schematic with 600 ns edges the column then settles i
 at the five corners, and the same capacitor cut the held shift after a 30 mV VDD pulse at tt from
 2.24 to 0.35 mV, since the pfet source's gate now follows VDD. The settle bench now runs 600 ns after
 each edge and refuses a final value whose window moves by more than a tenth of the band.
+
+Booster margin on the extracted core
+------------------------------------
+
+The booster's output (bst_out) spread over three columns in the middle of the booster cell, with
+metal-3 tracks of up to 80 um to its band and a line across them, and carried 41.4 fF of wiring.
+The booster loop's phase margin at ss_cold fell to 37.7 degrees with the core extracted, against
+58.7 on the schematic; 41 fF added to bst_out on the schematic alone gave 43.8 degrees. Fix: every
+device on the output in the three columns at the booster's M1 side, lifted to its band, the output's
+tracks in metal 4 with an empty slot beside them: 18.1 fF and 45.2 degrees at ss_cold (``signoff sim
+signoff/coolcolumn.toml aux --corner ss_cold``, commit 37628e5), about 0.25 degrees a femtofarad.
