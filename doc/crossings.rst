@@ -3,7 +3,7 @@ Crossings
 
 The specification's corner table covers slow and hot, slow and cold, and fast and cold, with the
 resistor and capacitor corners following the devices. Its ranges (1.71 to 1.89 V, 0 to 85 C) also
-allow the four crossings below, which the column is run at outside CI. Each block's shortest bench
+allow the crossings below, which the column is run at outside CI. Each block's shortest bench
 runs once at each crossing, and every row of that bench is judged there as at the corners.
 
 ==================== ======= ======== ====== ============ ==================================================
@@ -14,6 +14,10 @@ ff_hot_low           ff      1.71 V   85 C   low          fast and hot at the lo
 ss_passives_low      ss      1.71 V   85 C   low          slow devices against fast passives (the shortest
                                                           filter, the highest clamp leak)
 ff_passives_high     ff      1.89 V   0 C    high         fast devices against slow passives
+tt_hot_rhigh_clow    tt      1.71 V   85 C   high, low    typical and hot with the passives apart
+tt_hot_rlow_chigh    tt      1.71 V   85 C   low, high    the other way round
+ff_hot_rhigh_clow    ff      1.71 V   85 C   high, low    fast and hot with the passives apart
+ff_hot_rlow_chigh    ff      1.71 V   85 C   low, high    the other way round
 ==================== ======= ======== ====== ============ ==================================================
 
 The crossings live in ``crossings/crossings.toml``, which includes the sign-off configuration and
@@ -36,34 +40,32 @@ testmode   test_dac, sequencer            testmode
 Results
 -------
 
-Every figure below is from ``make crossings`` with the core extracted from its layout (the
-crossings configuration includes the column's, whose coa has its layout key) and every other block
-as its schematic, on the circuit of commit 80df0dc (the 15 uA input stage). Each entry is the worst
-value that the bench prints. All 28 runs finished. Settling misses its 80 ns at two crossings,
-marked in bold; every other judged row is met.
+Every figure below is from the benches of ``make crossings`` (each run as ``signoff sim
+crossings/crossings.toml BENCH --corner CROSSING``) on commit ad9d945, with the core extracted from
+its layout and every other block as its schematic. Each entry is the worst value that the bench
+prints; the settle bench runs 600 ns after each edge. All 56 runs finished. The booster loop misses
+the specification's 45 degrees at the two cold crossings at 1.89 V with the passives high, marked in
+bold; every other judged row is met.
 
-============================= ======== ============ ========== =============== ================
-Figure                        Limit    ss_cold_high ff_hot_low ss_passives_low ff_passives_high
-============================= ======== ============ ========== =============== ================
-filter_us                     >= 1     1.780        1.180      1.104           1.902
-clamp leak_na                 <= 20    0.153        5.08       7.82            0.071
-clamp full_depth_mv                    368          339        324             388
-loop pm_deg                   >= 55    75.5         64.6       66.9            69.7
-loop ugf_mhz                           21.3         17.9       16.1            25.0
-loop ugf_ratio                         0.832        0.956      0.938           0.885
-aux pm_deg                    >= 45    51.1         52.9       48.9            48.5
-bus shift_mv                  <= 10    0.913        1.886      1.869           0.980
-settle settling_ns            <= 80    72.3         **80.5**   **87.8**        69.9
-testmode min_step_lsb         >= 0.5   0.979        0.980      0.977           0.978
-testmode wrap_residual_lsb             0.032        0.028      0.030           0.024
-============================= ======== ============ ========== =============== ================
+================ ======= ========= ========= ========= ========= ========= ========= ========= =========
+Figure           Limit   ss_cold   ff_hot    ss_pas    ff_pas    tt_hot    tt_hot    ff_hot    ff_hot
+                         _high     _low      sives     sives     _rhigh    _rlow     _rhigh    _rlow
+                                             _low      _high     _clow     _chigh    _clow     _chigh
+================ ======= ========= ========= ========= ========= ========= ========= ========= =========
+filter_us        >= 1    1.782     1.182     1.106     1.904     1.524     1.443     1.576     1.492
+clamp leak_na    <= 20   0.153     5.08      7.82      0.071     0.785     6.38      0.570     5.08
+loop pm_deg      >= 55   63.0      59.5      60.9      60.5      60.0      66.7      59.4      65.9
+loop ugf_mhz             28.9      21.0      20.6      29.7      23.0      19.2      23.1      19.3
+loop ugf_ratio           0.868     0.951     0.937     0.876     0.939     0.942     0.947     0.946
+aux pm_deg       >= 45   **42.2**  62.7      60.0      **43.6**  60.2      66.9      62.7      68.3
+bus shift_mv     <= 10   0.919     1.94      1.74      1.08      1.64      1.83      1.76      1.94
+settling_ns      <= 80   72.0      57.1      61.5      74.0      73.5      56.3      75.3      57.5
+testmode lsb     >= 0.5  0.980     0.980     0.977     0.978     0.974     0.977     0.977     0.980
+================ ======= ========= ========= ========= ========= ========= ========= ========= =========
 
-The two settling misses are the hot crossings with the passives low, where the main loop crosses
-unity at 16.1 to 17.9 MHz. They are not mended yet and stand in the pending list
-(crossings_settling). On the schematic, before the core was drawn (commit b3c31e0), the same crossings
-settled in 67.5 and 68.6 ns. Neither thd nor the overload, supply disturbance and readout benches
-were run at the crossings.
-
-An earlier run of the same benches, before the core had its node A clamp and replica-held driver,
-found the bus clamp leaking 19.2 nA at ff_hot_low and 27.6 nA at ss_passives_low with a 200 mV
-margin. The margin is now 250 mV (see Design failures).
+The two misses are the booster loop, whose output node carries 18.1 fF of wiring on the extracted
+core (Layout of the amplifier core) and whose gain rises with the supply and the load resistors.
+They stand in the pending list (crossings_aux). On the earlier core (commit 80df0dc) the same
+benches missed settling at ff_hot_low and ss_passives_low (80.5 and 87.8 ns); both now settle in 57
+to 62 ns. Neither thd nor the overload, supply disturbance and readout benches were run at the
+crossings.
