@@ -297,6 +297,25 @@ model's settling (model_settling, at most 88 ns) is met at four corners and miss
 100.0 ns, where the transistors take 95.2 and 99.7 ns in the same run: the model now carries the
 column's tail, and at ff_cold the column itself is outside 88 ns on this bench.
 
+On the final core (commit ad9d945: the 10 pF bypass on pref, which removed most of the column's
+tail, and the booster's output columns), the same bench gives the following, core extracted
+(``signoff sim signoff/coolcolumn.toml model --corner C``):
+
+================== =========== ============ ========= ================================
+Corner             Model       Transistors  Error (%) Slow part (share %, rise, fall)
+================== =========== ============ ========= ================================
+tt                 59.1, 72.0  47.5, 63.4   24.4      0.153, 61.4, 943.4
+ss_hot_rhigh_clow  80.1, 83.4  66.7, 73.0   20.1      -0.467, 4.6, 40.5
+ss_hot_rlow_chigh  52.1, 65.5  52.2, 77.4   15.4      1.141, 200, 261.7
+ss_cold            56.9, 65.8  60.6, 72.7   9.4       0.195, 200, 627.3
+ff_cold            49.8, 54.1  51.3, 60.7   10.9      7.422, 140.3, 146.1
+================== =========== ============ ========= ================================
+
+model_settling is met at every corner there, and model_agreement only at ss_cold. With the column's
+tail gone, the slow part fitted on the half-scale steps takes shares and lags (7.4% at ff_cold, a
+negative share at ss_hot_rhigh_clow) that describe no tail of the judged edges; the fit and its bounds
+were chosen on the earlier core and were not revisited.
+
 The same runs with the slow part left out (the model on each run's ``loop_params.txt``, in a script
 outside the bench), which is the model of commit 53d612e on today's core: tt 60.5 and 71.4 ns (2.4%),
 ss_hot_rhigh_clow 70.9 and 73.1 (26.0%), ss_hot_rlow_chigh 57.6 and 57.0 (15.0%), ss_cold 71.4
