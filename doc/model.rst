@@ -299,7 +299,8 @@ column's tail, and at ff_cold the column itself is outside 88 ns on this bench.
 
 On the final core (commit ad9d945: the 10 pF bypass on pref, which removed most of the column's
 tail, and the booster's output columns), the same bench gives the following, core extracted
-(``signoff sim signoff/coolcolumn.toml model --corner C``):
+(``signoff sim signoff/coolcolumn.toml model --corner C``; settling in ns, the shorter and the longer
+of the two edges, not in edge order):
 
 ================== =========== ============ ========= ================================
 Corner             Model       Transistors  Error (%) Slow part (share %, rise, fall)
