@@ -25,6 +25,19 @@ def cpu_seconds(pid):
     return (int(fields[11]) + int(fields[12])) / TICK
 
 
+def record(seen, pid, program, folder, seconds):
+    # a process that has exited reads with no command line: keep the name it had
+    named = [key for key in seen if key[0] == pid and key[2] == folder]
+    if named:
+        key = named[0]
+        if key[1] == "?" and program != "?":
+            seen[(pid, program, folder)] = seen.pop(key)
+            key = (pid, program, folder)
+    else:
+        key = (pid, program, folder)
+    seen[key] = max(seen.get(key, 0.0), seconds)
+
+
 def watch(root, out, interval):
     root = str(Path(root).resolve())
     seen = {}
@@ -57,8 +70,7 @@ def watch(root, out, interval):
                 seconds = cpu_seconds(entry)
             except (OSError, ValueError, IndexError):
                 continue
-            key = (int(entry), program or "?", os.path.relpath(folder, root))
-            seen[key] = max(seen.get(key, 0.0), seconds)
+            record(seen, int(entry), program or "?", os.path.relpath(folder, root), seconds)
         if time.monotonic() - last > 10:
             write()
             last = time.monotonic()

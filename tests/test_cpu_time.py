@@ -46,3 +46,13 @@ def test_missing_table_fails_from_the_command_line(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "scripts" / "cpu_time.py"), "table", str(tmp_path / "none.csv")],
                           capture_output=True, text=True)
     assert done.returncode != 0 and done.stdout == "" and "missing file" in done.stderr
+
+
+def test_an_exited_process_is_counted_once():
+    from cpu_time import record
+    seen = {}
+    record(seen, 7, "ngspice", "spec/readout/tt", 100.0)
+    record(seen, 7, "?", "spec/readout/tt", 101.5)
+    record(seen, 8, "?", "spec/match/tt_sample_1", 3.0)
+    record(seen, 8, "ngspice", "spec/match/tt_sample_1", 4.0)
+    assert seen == {(7, "ngspice", "spec/readout/tt"): 101.5, (8, "ngspice", "spec/match/tt_sample_1"): 4.0}

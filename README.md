@@ -115,11 +115,13 @@ configuration's verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`.
 - The booster's gain is about 12, not 16, since 16 left the booster loop at 40 degrees at ss_cold.
   Its output level is set by a sink whose gate comes from a replica, not by diode loads.
 - The input stage carries 15 uA, not 10 uA, so that node A is not slew-limited on the step to dark.
-  Its local reference is 3.4 times the first column's area, not four times, since the larger pfet
-  line took about 4 us to start.
-- The main loop crosses unity at 16.6 to 22.3 MHz on the extracted core (21.1 to 31.1 on the
-  schematic), below the plan's 22 MHz at three corners, with 67 to 80 degrees of margin.
+  Its local pfet reference line is bypassed to vdd by 10 pF of MIM, which removed a slow tail of 0.1
+  to 0.2% of the step after each edge (Design failures, Slow tail after each step).
+- The auxiliary amplifiers cross unity at 7 to 20 MHz, not three times the main loop's crossing as
+  the plan budgets; their margins are 58 to 84 degrees on the schematic, and smaller compensation
+  capacitors did not change the settling.
 - The bus clamp never conducts in the overload row: the core's node A clamp lets M1 supply the
-  excess, so the bus falls only 28 to 32 mV.
-- The core is drawn with a channel of metal-3 tracks beside each device column and metal-4 lines
-  above, which costs area (152,130 um2) and 6.4 pF of wiring.
+  excess, so the bus falls only about 30 mV.
+- The core is drawn as one row of device columns under a band of metal-4 lines, repacked, at 99,608
+  um2 against the plan's 40,000, and its signal nets miss the plan's wiring budget (Layout of the
+  amplifier core); the two-dimensional floorplan that the plan asks for is not drawn.
