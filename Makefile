@@ -94,9 +94,10 @@ build/plots/%/sim.log: build/sequencer.spice build/layout/coa.gds
 	cp -r build/signoff/coolcolumn.sim.$(basename $*)/spec/$(basename $*)/$(subst .,,$(suffix $*))/. $(@D)/
 	mv $(@D)/sim.part $@
 
-# not in CI: long records with the real-number model, parameters from one model bench run at tt
+# not in CI: long records with the real-number model, parameters from one model bench run at tt;
+# signoff sim exits 1 on a missed row too, so the parameter file alone must exist
 build/model/model_params.txt: build/layout/coa.gds $(wildcard cells/*.spice) model/column_model.sv $(wildcard benches/model/*)
-	signoff sim $(CONFIG) model --corner tt
+	signoff sim $(CONFIG) model --corner tt || true
 	mkdir -p build/model
 	cp build/signoff/coolcolumn.sim.model/spec/model/tt/model_params.txt $@
 

@@ -76,39 +76,44 @@ clock                                 100 MHz               pixel rate 10 MHz
 Electrical characteristics
 --------------------------
 
-Each entry is the worst value at that corner over both edges, the four pixel currents or every
-loop, as the row asks. The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, resistors and
-capacitors high), ss_cold (1.71 V, 0 C, high) and ff_cold (1.89 V, 0 C, low). Unless a row says
-otherwise, the amplifier core (coa) is extracted from its layout (capacitance only) and every other
-block is its schematic. Mismatch rows are the sigma of 30 fixed-seed samples. A figure in bold
-misses its limit and stands on the pending list (Known limits).
+Each entry is the worst value at that corner over both edges, the pixel currents or every loop, as
+the row asks. The corners are tt (1.8 V, 27 C), ss at 1.71 V and 85 C twice, with the poly resistors
+high and the MIM capacitors low (ss_hot_rhigh_clow) and the other way round (ss_hot_rlow_chigh), ss
+at 1.71 V and 0 C with both high (ss_cold) and ff at 1.89 V and 0 C with both low (ff_cold). Unless a
+row says otherwise, the amplifier core (coa) is extracted from its layout (capacitance only) and
+every other block is its schematic. Mismatch rows are the sigma of 30 fixed-seed samples at four
+corners. A figure in bold misses its limit and stands on the pending list (Known limits).
 
-=================================================== ============= ========== ========== ========== ========== ==========
-Row                                                 Limit         tt         ss_hot     ss_cold    ff_cold    Source
-=================================================== ============= ========== ========== ========== ========== ==========
-settling to 0.1%, 20 uA step, both edges (ns)       at most 80    68.9       75.5       72.8       62.9       extracted
-main loop phase margin, 0 to 20 uA (deg)            at least 55   71.1       74.1       75.0       67.0       extracted
-auxiliary and booster loop margins (deg)            at least 45   51.5       52.5       51.2       51.1       extracted
-start-up from a 1 us supply ramp (us)               at most 10    1.835      1.935      2.035      1.735      extracted
-bus shift, 0 to 20 uA (mV)                          at most 10    1.23       1.66       1.18       1.11       extracted
-THD, 1 to 19 uA at 1 MHz (dB)                       at most -50   -62.5      -64.6      -63.9      -62.2      extracted
-offset sigma, 30 samples (nA)                       at most 100   71.3       63.2       73.1       77.3       extracted
-gain error sigma, 30 samples (%), stretch           at most 0.5   0.447      0.406      0.463      0.474      extracted
-supply current, dark, DAC off (uA)                  at most 400   358.7                                       extracted
-readout error at 10 MHz (% of full scale)           at most 0.1   **0.111**  0.065      0.029      0.070      extracted
-smallest test-mode step (LSB)                       at least 0.5  0.978      0.977      0.979      0.977      extracted
-model settling against the transistors (%)          at most 10    3.1        9.8        9.7        **11.0**   model
-model settling (ns)                                 at most 88    64.5       77.2       75.5       59.0       model
-reference filter time constant (us), own row        at least 1    1.46       1.86       1.78       1.13       schematic
-bus clamp leak, bus 10 mV down (nA), own row        at most 20    0.73       1.05       0.11       1.13       schematic
-pixel after a 40 uA pixel (% FS), own row           at most 0.1   0.082      0.065      **0.107**  0.034      extracted
-held shift, 30 mV 10 ns VDD pulse (mV), own row     at most 0.3   **2.90**   **3.21**   **4.16**   0.13       extracted
-=================================================== ============= ========== ========== ========== ========== ==========
+=================================================== ============= ========= ========= ========= ========= ========= ==========
+Row                                                 Limit         tt        ss_hot    ss_hot    ss_cold   ff_cold   Source
+                                                                            _rhigh    _rlow
+                                                                            _clow     _chigh
+=================================================== ============= ========= ========= ========= ========= ========= ==========
+settling to 0.1%, 20 uA step, both edges (ns)       at most 80    62.8      72.3      55.4      72.4      59.9      extracted
+main loop phase margin, 0 to 20 uA (deg)            at least 55   63.7      60.6      67.3      65.2      59.9      extracted
+auxiliary and booster loop margins (deg)            at least 45   53.4      58.3      65.6      45.4      54.8      extracted
+start-up from a 1 us supply ramp (us)               at most 10    1.835     1.935     1.935     1.935     1.735     extracted
+bus shift, 0 to 20 uA (mV)                          at most 10    1.24      1.53      1.74      1.05      1.23      extracted
+THD, 1 to 19 uA at 1 MHz (dB)                       at most -50   -57.0     -56.5     -55.1     -53.7     -58.3     extracted
+offset sigma, 30 samples (nA)                       at most 100   81.4      72.7                85.1      87.3      extracted
+gain error sigma, 30 samples (%), stretch           at most 0.5   0.457     0.418               0.478     0.485     extracted
+supply current, dark, DAC off (uA)                  at most 400   365.5                                             extracted
+readout error at 10 MHz (% of full scale)           at most 0.1   0.074     0.064     0.059     0.051     0.060     extracted
+smallest test-mode step (LSB)                       at least 0.5  0.978     0.976     0.977     0.974     0.977     extracted
+model settling against the transistors (%)          at most 10    **24.4**  **20.1**  **15.4**  9.4       **10.9**  model
+model settling (ns)                                 at most 88    72.0      83.4      65.5      65.8      54.1      model
+nfet cascodes' least current, 0 to 20 uA (uA)       at least 1    1.52      1.56      1.56      1.51      1.49      extracted
+reference filter time constant (us), own row        at least 1    1.46      1.48      1.40      1.78      1.13      schematic
+bus clamp leak, bus 10 mV down (nA), own row        at most 20    0.73      1.05      7.82      0.11      1.13      schematic
+pixel after a 40 uA pixel (% FS), own row           at most 0.1   0.016     0.059     0.097     **0.137** 0.032     extracted
+held shift, 30 mV 10 ns VDD pulse (mV), own row     at most 0.3   **0.685** 0.026     0.027     **2.33**  **1.81**  extracted
+=================================================== ============= ========= ========= ========= ========= ========= ==========
 
 Every figure is from ``signoff run signoff/coolcolumn.toml`` inside ``.ci/run`` on a clean clone of
-commit e03d29c (verdict SIGNOFF OPEN, the misses on the pending list). "Extracted" means the core extracted and the other
-blocks as schematics. The reference filter is in the bias block and the clamp leak comes from the
-bus clamp's own bench, both on schematics. The sequencer's rows are in Sequencer timing.
+commit b011ca6 (verdict SIGNOFF OPEN, the misses on the pending list). The settle bench judges each
+edge against the level that OUT reaches 450 to 600 ns after it. The reference filter is in the bias
+block and the clamp leak comes from the bus clamp's own bench, both on schematics. The sequencer's
+rows are in Sequencer timing.
 
 Sequencer timing
 ----------------
@@ -134,10 +139,20 @@ synthesised gate netlist.
 Supply current and area
 -----------------------
 
-The column draws 358.7 uA from vdd and vddd at tt with the pixel dark and the test DAC off,
+The column draws 365.5 uA from vdd and vddd at tt with the pixel dark and the test DAC off,
 sequencer included. The drawn core (coa, with its booster, auxiliary amplifiers and bus clamp)
-covers 152,130 um2 and carries 6.4 pF of extracted wiring (``signoff run signoff/coa.toml``,
-DRC clean, LVS matched). The routed sequencer takes 848 um2.
+covers 99,608 um2 (``signoff run signoff/coa.toml``, DRC clean, LVS matched). The routed sequencer
+takes 848 um2.
+
+Supply rejection
+----------------
+
+The output current into the load moves by 0.04 to 0.3 nA per mV of VDD below 300 kHz, 1.8 to 5.0
+nA/mV at 1 MHz and 34 to 61 nA/mV at 10 MHz, with a peak of 165 to 228 nA/mV near 50 MHz, over the
+pixel dark and at 20 uA at tt and ss_hot_rhigh_clow (rejection bench, ``make plots``, core
+extracted, commit b011ca6). A 30 mV, 10 ns pulse on VDD 40 ns into track at 20 uA moves the held
+value by 0.685 mV at tt and 0.026 mV at ss_hot_rhigh_clow (disturb bench, same runs), against the
+0.3 mV that the project holds itself to.
 
 Typical curves
 --------------
@@ -148,12 +163,17 @@ the figures of its runs.
 
 .. figure:: plots/settle.png
 
-   OUT at the 20 uA step, both edges, at tt and at ss_hot, the slowest corner (settle bench). The
+   OUT at the 20 uA step, both edges, at tt and at the two slow hot corners (settle bench). The
    lower plots show the error in percent of the step against the 0.1% band and the 80 ns limit.
 
 .. figure:: plots/loop.png
 
    Gain and phase of the main loop, broken at the bus, at 0 and 20 uA, tt (loop bench).
+
+.. figure:: plots/rejection.png
+
+   Output current per volt on VDD from 10 kHz to 100 MHz, pixel dark and at 20 uA, at tt and
+   ss_hot_rhigh_clow (rejection bench).
 
 .. figure:: plots/spectrum.png
 
@@ -172,22 +192,22 @@ the figures of its runs.
 Known limits
 ------------
 
-Five figures of the specification and one record outside CI are not met. Each stands in
-``signoff/pending`` with its reason, and the Design failures document records the attempts.
+Three rows of the specification and the project's own are not met, and two targets of the plan
+outside CI. Each stands in ``signoff/pending`` with its reason, and the Design failures document
+records the attempts.
 
-* Readout at tt, 0.111% of full scale against 0.1%. OUT is within 0.19 mV of its final value 80 ns
-  into track, but a pixel that follows two steps reads up to 0.15 mV further off, from a slow tail
-  of the loop. The other corners meet the row.
-* Overload at ss_cold, 0.107% against 0.1%. The core supplies the excess of a 40 uA pixel through
-  M1 and its node A clamp, and the pixel that follows recovers just too slowly.
-* Supply disturbance at tt, ss_hot and ss_cold, 2.90 to 4.16 mV against 0.3 mV. A 30 mV pulse on
-  VDD during track changes the output mirrors' source-gate voltage, and the loop has not removed the
-  error by the end of track. Only ff_cold meets the row.
-* Model agreement at ff_cold, 11.0% against 10%. The transistors' rising edge pauses at 92% and
-  approaches slowly, a small-signal response of the loop gain that the model's fitted resonant pair
-  does not keep.
-* Settling at two crossings outside the specification's corner table (ff and ss at 1.71 V, 85 C,
-  passives low): 80.5 and 87.8 ns (``make crossings``).
+* Model agreement at tt, both slow hot corners and ff_cold, 10.9 to 24.4% against 10%. The model's
+  slow part, fitted on half-scale steps, was chosen while the column still had a slow tail, which
+  the pref capacitor has since removed.
+* Overload at ss_cold, 0.137% against 0.1%. While a 40 uA pixel is read, the node A clamp loop
+  oscillates, and the next pixel reads low.
+* Supply disturbance at tt, ss_cold and ff_cold, 0.685 to 2.33 mV against 0.3 mV. Both slow hot
+  corners meet it.
+* The booster loop at the two cold crossings at 1.89 V with the passives high, 42.2 and 43.6 degrees
+  against 45 (``make crossings``). Every other crossing row is met.
+* The drawn core is 99,608 um2, against the plan's 40,000, and its signal nets miss the plan's
+  wiring budget (Layout of the amplifier core).
 
-The main loop crosses unity at 16.6 to 22.3 MHz on the extracted core, below the 22 MHz that the
-plan budgets, with 67 to 80 degrees of margin. The noise of the column was not simulated.
+The main loop crosses unity at 18.9 to 26.7 MHz on the extracted core, below the 22 MHz that the
+plan budgets at ss_hot_rlow_chigh, with 59.9 to 67.3 degrees of margin. The noise of the column was
+not simulated.

@@ -243,6 +243,14 @@ Attempts:
 - the same, with the clamp level's sink (xclk) 10% wider, which raises the node A clamp's level: 0.118%
   at ss_hot and 0.120% at ss_cold (scratch copy of the extracted netlist), so the level stays
 
+On the core with the bleed and the compensation capacitor at 11 um (schematic, commit 2e286b5), the
+row held at every corner but ss_cold (0.099%). While the 40 uA pixel is read, the node A clamp and
+node A oscillate with a period of about 16 ns at ss_cold and ss_hot_rhigh_clow: the clamp loop's gain
+of about 100 sits above node A's own pole near 60 MHz, and the next pixel then reads 0.3 mV low. A
+100 fF capacitor on the comparator's output (cmx) made it 0.286%. With the pref capacitor and the
+final layout the row reads 0.137% at ss_cold (CI run of commit b011ca6); a clamp loop of lower gain
+and a faster pole is the next step.
+
 Open: supply disturbance
 ------------------------
 
@@ -330,6 +338,12 @@ bench, the transfer no longer a line). Cause: the level's replica chain lands lo
 at the slow corner, and a sample's mismatch moves it by about 1 uA. Fix: the level's sink at 10 uA in
 place of 9, so the mirror stops at 23.5 to 25.6 uA at the four corners; the 30 samples at ss_cold
 then pass.
+
+The 10 pF bypass from pref to vdd (Slow tail after each step) holds the node A source's gate to
+the supply, and cut the held shift at tt from 2.24 to 0.685 mV with the core extracted; the slow hot
+corners read 0.026 mV, ss_cold 2.33 and ff_cold 1.81 mV (CI run of commit b011ca6). An extra 10 pF on
+nref, or on vbp, vbpc and vbpk, did not help at tt (0.340 and 0.386 mV against 0.347 mV on the
+schematic).
 
 Open: unity-gain frequency at ss_hot
 ------------------------------------

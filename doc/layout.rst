@@ -84,7 +84,9 @@ of the bus clamp (107 um) is drawn as two series segments of 53.5 um. The genera
 capacitor of at most 30 um a side, so each 35 by 35 um capacitor of the gap bypass is drawn as two
 parallel squares of 24.75 um with the same area within 0.01%. The capacitors of ctl (xic) and
 vbpk (xkpc), whose bottom plates are vdd, and of vbnk (xknc), whose bottom plate is vss, lie over
-the local pfet reference, stacked at the foot of its column; no other MIM capacitor lies over a
+the local pfet reference, stacked at the foot of its column. The four capacitors of pref
+(xcpref1 to xcpref4, 35 by 35 um, bottom plate vdd) lie over the local nfet reference (two), the
+local pfet reference (one) and the column of its cascodes (one). No other MIM capacitor lies over a
 device, and the gap capacitors, whose bottom plate is sn, lie over no device. Each capacitor's top plate is contacted by a metal-4 strip over a tenth of its width, because
 Magic counts metal 4 over the bottom plate as wiring (84 aF/um2, about 5% of the capacitor's value
 when the strip covers the whole plate, which is 17 fF beside the compensation capacitor).
@@ -141,7 +143,8 @@ Extraction      5920 fF of wiring capacitance in all (coa.wiring_fF), commit 376
 loop_pm         59.6 degrees at ff_cold, the worst corner (at least 55), commit 37628e5 (56.9 at
                 commit a7dac6f with the same loop bench)
 Layout fault    caught by LVS
-Area            98268 um2 (coa.area_um2), commit 37628e5, against a target of 40000 um2
+Area            98268 um2 (coa.area_um2), commit 37628e5, against a target of 40000 um2;
+                99608 um2 with the capacitors of pref (CI run of commit b011ca6)
 =============== =====================================================================================
 
 The area misses its target by a factor of 2.5; the first drawing, one column a group, covered

@@ -21,51 +21,78 @@ amplifiers.
 The datasheet (Datasheet, `doc/datasheet.rst`) gives the pins, operating conditions, curves and
 known limits. Every figure below is from the column with the amplifier core (coa) extracted from its
 layout (capacitance only) and every other block as its schematic, made by `signoff run
-signoff/coolcolumn.toml` inside `.ci/run` on a clean clone of commit e03d29c, whose verdicts were
-`SIGNOFF PASS` for coa and `SIGNOFF OPEN` for the column; all three planted faults of the column
-and the layout fault of coa were caught. Each
-entry is the worst value at that corner, over both edges, the four pixel currents or every loop, as
-the row asks. Mismatch rows are the sigma of 30 samples. A figure in bold misses and stands in
-`signoff/pending`.
+signoff/coolcolumn.toml` inside `.ci/run` on a clean clone of commit b011ca6 with the shared
+documents beside it, whose verdicts were `SIGNOFF PASS` for coa and `SIGNOFF OPEN` for the column;
+all three planted faults of the column and the layout fault of coa were caught. Each entry is the
+worst value at that corner, over both edges, the pixel currents or every loop, as the row asks
+(`scripts/results.py` on that run's values). Mismatch rows are the sigma of 30 samples and run at
+four corners. A figure in bold misses and stands in `signoff/pending`.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| settling to 0.1%, 20 uA step (ns) | at most 80 | 68.9 | 75.5 | 72.8 | 62.9 |
-| main loop phase margin (deg) | at least 55 | 71.1 | 74.1 | 75.0 | 67.0 |
-| auxiliary and booster loop margins (deg) | at least 45 | 51.5 | 52.5 | 51.2 | 51.1 |
-| start-up from a 1 us ramp (us) | at most 10 | 1.835 | 1.935 | 2.035 | 1.735 |
-| bus shift, 0 to 20 uA (mV) | at most 10 | 1.23 | 1.66 | 1.18 | 1.11 |
-| THD, 1 to 19 uA at 1 MHz (dB) | at most -50 | -62.5 | -64.6 | -63.9 | -62.2 |
-| offset sigma (nA) | at most 100 | 71.3 | 63.2 | 73.1 | 77.3 |
-| gain error sigma (%), stretch | at most 0.5 | 0.447 | 0.406 | 0.463 | 0.474 |
-| supply current, dark, DAC off (uA) | at most 400 | 358.7 | | | |
-| readout error at 10 MHz (% of full scale) | at most 0.1 | **0.111** | 0.065 | 0.029 | 0.070 |
-| smallest test-mode step (LSB) | at least 0.5 | 0.978 | 0.977 | 0.979 | 0.977 |
-| model settling against the transistors (%), model | at most 10 | 3.1 | 9.8 | 9.7 | **11.0** |
-| model settling (ns), model | at most 88 | 64.5 | 77.2 | 75.5 | 59.0 |
-| sequencer bench failures and unknown outputs after reset | 0 and 0 | 0, 0 | | | |
-| routed sequencer: setup and hold slack (ns), violations | at least 0, 0 | 0.0985, 0.0951, 0 | | | |
-| reference filter time constant (us), own row | at least 1 | 1.46 | 1.86 | 1.78 | 1.13 |
-| bus clamp leak, bus 10 mV down (nA), own row | at most 20 | 0.73 | 1.05 | 0.11 | 1.13 |
-| pixel after a 40 uA pixel (% of full scale), own row | at most 0.1 | 0.082 | 0.065 | **0.107** | 0.034 |
-| held value after a 30 mV, 10 ns VDD pulse (mV), own row | at most 0.3 | **2.90** | **3.21** | **4.16** | 0.13 |
+| Row | Limit | tt | ss_hot_rhigh_clow | ss_hot_rlow_chigh | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| settling to 0.1%, 20 uA step, 600 ns after each edge (ns) | at most 80 | 62.8 | 72.3 | 55.4 | 72.4 | 59.9 |
+| main loop phase margin (deg) | at least 55 | 63.7 | 60.6 | 67.3 | 65.2 | 59.9 |
+| main loop crossing, least (MHz), and least over most | | 25.0, 0.91 | 22.7, 0.93 | 18.9, 0.93 | 25.8, 0.81 | 26.7, 0.91 |
+| auxiliary and booster loop margins (deg) | at least 45 | 53.4 | 58.3 | 65.6 | 45.4 | 54.8 |
+| start-up from a 1 us ramp (us) | at most 10 | 1.835 | 1.935 | 1.935 | 1.935 | 1.735 |
+| bus shift, 0 to 20 uA (mV) | at most 10 | 1.24 | 1.53 | 1.74 | 1.05 | 1.23 |
+| THD, 1 to 19 uA at 1 MHz (dB) | at most -50 | -57.0 | -56.5 | -55.1 | -53.7 | -58.3 |
+| offset sigma (nA) | at most 100 | 81.4 | 72.7 | | 85.1 | 87.3 |
+| gain error sigma (%), stretch | at most 0.5 | 0.457 | 0.418 | | 0.478 | 0.485 |
+| supply current, dark, DAC off (uA) | at most 400 | 365.5 | | | | |
+| readout error at 10 MHz (% of full scale) | at most 0.1 | 0.074 | 0.064 | 0.059 | 0.051 | 0.060 |
+| smallest test-mode step (LSB) | at least 0.5 | 0.978 | 0.976 | 0.977 | 0.974 | 0.977 |
+| model settling against the transistors (%), model | at most 10 | **24.4** | **20.1** | **15.4** | 9.4 | **10.9** |
+| model settling (ns), model | at most 88 | 72.0 | 83.4 | 65.5 | 65.8 | 54.1 |
+| sequencer bench failures and unknown outputs after reset | 0 and 0 | 0, 0 | | | | |
+| routed sequencer: setup and hold slack (ns), violations | at least 0, 0 | 0.0985, 0.0951, 0 | | | | |
+| least current of the nfet cascodes, 0 to 20 uA (uA), own row | at least 1 | 1.52 | 1.56 | 1.56 | 1.51 | 1.49 |
+| reference filter time constant (us), own row | at least 1 | 1.46 | 1.48 | 1.40 | 1.78 | 1.13 |
+| bus clamp leak, bus 10 mV down (nA), own row | at most 20 | 0.73 | 1.05 | 7.82 | 0.11 | 1.13 |
+| pixel after a 40 uA pixel (% of full scale), own row | at most 0.1 | 0.016 | 0.059 | 0.097 | **0.137** | 0.032 |
+| held value after a 30 mV, 10 ns VDD pulse (mV), own row | at most 0.3 | **0.685** | 0.026 | 0.027 | **2.33** | **1.81** |
 
 The reference filter is in the bias block and the clamp leak comes from the bench of the bus clamp
 alone, both schematics. The sequencer's rows have no corner: its bench runs in Icarus and its flow
 times the kit's slow and fast Liberty with a 5% derate. The core alone (`signoff run
-signoff/coa.toml`): DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched, 6.4 pF
-of extracted wiring, 152,130 um2, loop_pm 67.0 degrees at ff_cold. Figures of the schematic alone
-are in Current amplifier core, Offset budget, Headroom and Crossings.
+signoff/coa.toml`, same run): DRC clean in the kit's KLayout deck and Magic's full rules, LVS
+matched, 99,608 um2, loop_pm 59.6 degrees worst at ff_cold. The quiescent current of the class AB
+stage is 5.10 to 5.25 uA dark and 4.95 to 5.12 uA 100 ns after a 20 uA to dark step (cascode bench).
+Outside CI, the crossings (Crossings) meet every judged row but the booster loop at the two cold
+crossings at 1.89 V with the passives high (42.2 and 43.6 degrees), and the core's area and wiring
+miss the plan's layout targets; both stand in the pending list.
 
-Readout at tt, overload at ss_cold, the supply-disturbance row at three corners and the model's
-agreement at ff_cold miss, and stand in `signoff/pending` with their attempts in Design failures.
-The pending list also holds settling at two crossings outside CI (Crossings).
+### CI time
 
-On this machine (8 cores) that `.ci/run`, package installation included, took 4052 s, while a
-second `.ci/run` of the same commit in a clone with nothing beside it ran at the same time (4007 s,
-the same verdicts). The last run alone on the machine, on commit 74cba16 before the model, the
-sequencer's bench and its flow, took 1824 s, already above the 30 minutes that CI aims at. The
-longest benches are readout, overload, disturb, startup and testmode, 4 to 8 minutes a corner each.
+That `.ci/run` took 1109 s of wall time (18.5 minutes) on this machine's 8 cores, and 119.9
+CPU-minutes of user and system time (`/usr/bin/time -v` around it, package installation included;
+`times` in the script gave the same). The script samples the CPU time of every process under the
+clone (`scripts/cpu_time.py`); summed per bench and corner from that run's record, with a process
+that had exited counted once (a fix made after the run), it comes to 114.2 CPU-minutes:
+
+| Bench | tt | ss_hot_rhigh_clow | ss_hot_rlow_chigh | ss_cold | ff_cold | all |
+|---|---|---|---|---|---|---|
+| readout | 7.94 | 7.99 | 7.45 | 8.32 | 7.57 | 39.27 |
+| startup | 5.40 | 4.46 | 4.57 | 5.50 | 5.61 | 25.54 |
+| testmode | 2.22 | 1.98 | 1.97 | 2.35 | 2.29 | 10.82 |
+| match, 30 samples | 1.98 | 1.68 | | 1.91 | 2.04 | 7.60 |
+| model | 0.59 | 0.62 | 0.62 | 0.63 | 0.63 | 3.08 |
+| loop | 0.52 | 0.53 | 0.50 | 0.61 | 0.53 | 2.69 |
+| aux | 0.55 | 0.55 | 0.52 | 0.53 | 0.57 | 2.72 |
+| cascode | 0.58 | 0.48 | 0.50 | 0.57 | 0.56 | 2.70 |
+| overload | 0.48 | 0.51 | 0.39 | 0.40 | 0.41 | 2.18 |
+| settle | 0.25 | 0.40 | 0.25 | 0.22 | 0.34 | 1.45 |
+| disturb | 0.27 | 0.27 | 0.22 | 0.25 | 0.25 | 1.26 |
+| bus, clamp, thd, references | 0.60 | 0.52 | 0.49 | 0.65 | 0.61 | 2.86 |
+| supply | 2.61 | | | | | 2.61 |
+| seq_flow | 0.90 | | | | | 0.90 |
+| aux under fault_circuit | 0.52 | 0.55 | 0.43 | 0.53 | 0.50 | 2.52 |
+| model under fault_circuit_model | 0.65 | 0.70 | 0.56 | 0.60 | 0.61 | 3.12 |
+| other (Magic, KLayout, Yosys, Icarus, Python) | | | | | | 2.87 |
+| all | 26.07 | 21.24 | 18.46 | 23.06 | 22.49 | 114.19 |
+
+The coa configuration's loop runs are under loop. The longest single run is readout, about 8
+minutes at each corner, so a two-core machine would take about an hour.
 
 ## Use
 
