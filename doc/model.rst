@@ -462,6 +462,10 @@ at 10 uA and 0.00022% at 20 uA, where parameters linear between 0, 10 and 20 uA 
 sigma of 0.447% over its 30 mismatch samples at tt (``signoff sim signoff/coolcolumn.toml match
 --corner tt``, core extracted, commit a3cd63f, whose cells are those of 3528dcf), about twenty
 times the held curve's distance from its line. The record took 7 min 41 s.
+On the final core, with the model bench's parameters at tt (``make model-transfer``, commit
+cfe9eef, the curve in the datasheet), the settled curve lies within 0.0002% of its line and the held
+curve within 0.0192%, worst at 20 uA; the match bench's gain sigma there is 0.457% (CI run of commit
+b011ca6).
 
 ``make model-sequence`` reads 3000 periods at 10 MHz, each from a row chosen at random with a current
 drawn at random from 0 to 20 uA in 1 nA steps (seed 1, Icarus's ``$random``). Each held value is
