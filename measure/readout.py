@@ -16,9 +16,7 @@ def worst_error_pct(held, reference, full_scale):
 
 
 def held_values(data, first, period, count):
-    if not period > 0:
-        raise MeasureError(f"period {period!r} is not positive")
-    return sample(real_column(data, "time"), real_column(data, "hold"), first + period * np.arange(count))
+    return held_at_periods(data, first, period, np.arange(count))
 
 
 def held_at_periods(data, first, period, indices):
@@ -26,7 +24,7 @@ def held_at_periods(data, first, period, indices):
     if not period > 0:
         raise MeasureError(f"period {period!r} is not positive")
     if indices.ndim != 1 or len(indices) == 0 or np.any(indices != np.round(indices)):
-        raise MeasureError(f"periods {list(indices)} are not whole numbers")
+        raise MeasureError(f"periods {list(indices)} are none or not whole numbers")
     if len(set(indices)) != len(indices):
         raise MeasureError(f"periods {list(indices)} name one period twice")
     return sample(real_column(data, "time"), real_column(data, "hold"), first + period * indices)

@@ -14,6 +14,7 @@ import matplotlib.pyplot as plt
 
 from measure import MeasureError
 from measure.loopgain import loop_gain, phase_degrees, phase_margin
+from measure.rejection import rejection_curve
 from measure.settling import FINAL_FRACTION, settling_time, step_size
 from measure.spectrum import line_spectrum, thd_db
 from measure.waves import param, read_params, read_wrdata, real_column
@@ -125,9 +126,8 @@ def rejection_plot(runs, disturbed, out):
     figure, axis = plt.subplots(figsize=SIZE)
     for run in runs:
         for current in ("0", "20"):
-            data = read_wrdata(run.folder / f"rejection_{current}.dat")
-            f, current_out = real_column(data, "frequency"), np.abs(data["iout"])
-            axis.loglog(f, current_out * 1e6, label=f"{run.corner}, {current} uA")
+            f, magnitude = rejection_curve(run.folder / f"rejection_{current}.dat")
+            axis.loglog(f, magnitude, label=f"{run.corner}, {current} uA")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("output current over VDD (nA/mV)")
     axis.grid(True, which="both", linewidth=0.3)

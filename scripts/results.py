@@ -5,6 +5,11 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure import MeasureError
+from measure.figures import worst
+
 CORNERS = ["tt", "ss_hot_rhigh_clow", "ss_hot_rlow_chigh", "ss_cold", "ff_cold"]
 
 
@@ -61,10 +66,7 @@ def worst_per_corner(values, rows):
             raise ResultsError(f"row {name} has no limit in the configuration")
         direction, _ = rows[name]
         key = (name, corner)
-        if key not in table:
-            table[key] = value
-        else:
-            table[key] = min(table[key], value) if direction == "min" else max(table[key], value)
+        table[key] = worst([table[key], value] if key in table else [value], direction)
     return table
 
 
@@ -95,7 +97,7 @@ def main():
     try:
         rows = limits(options.config)
         print(markdown(worst_per_corner(read_values(options.values), rows), rows, options.corners.split(",")))
-    except (ResultsError, tomllib.TOMLDecodeError, KeyError) as error:
+    except (ResultsError, MeasureError, tomllib.TOMLDecodeError, KeyError) as error:
         print(f"error: results: {error}", file=sys.stderr)
         return 1
     return 0
