@@ -1,4 +1,4 @@
-* coa, extracted by Magic
+* coa in the form that Magic's extraction writes, a short case written by hand for the wiring table's tests
 .subckt coa in_sense in_force out bst_out m1_gate auxp_out casp_gate auxn_out casn_gate vbn vbnc vbp vbpc vbus vdd vss
 X0 a m1_gate in_sense vss sky130_fd_pr__nfet_01v8 ad=1.74 pd=12.58 as=1.74 ps=12.58 w=6 l=0.3
 X1 gn sn sky130_fd_pr__cap_mim_m3_1 l=10 w=10
