@@ -94,6 +94,12 @@ that had exited counted once (a fix made after the run), it comes to 114.2 CPU-m
 The coa configuration's loop runs are under loop. The longest single run is readout, about 8
 minutes at each corner, so a two-core machine would take about an hour.
 
+Two later clean-clone runs of the same benches gave other figures. Commit cfe9eef, with nothing
+beside the clone, took 1335 s and 141.6 CPU-minutes while one other simulation ran on the machine.
+Commit 40bd7e5, whose benches are those of b011ca6, took 1596 s and 173.1 CPU-minutes alone, with
+every bench at about 1.5 times its CPU time in the first run (readout 11.7 minutes at tt). The
+machine's speed varies by that much, so the budget of 150 CPU-minutes is met only on a fast run.
+
 ## Use
 
 The project needs the kit at `$PDK_ROOT` (sky130A), ngspice 45, Yosys with the sky130_fd_sc_hd
