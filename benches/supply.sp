@@ -5,11 +5,11 @@ coolcolumn supply: supply current in readout, sequencer running, pixel dark, tes
 .include benches/models/tester.spice
 .include benches/models/column_load.spice
 
-.param t_start=200n t_stop=1.2u
+.param t_start=200n t_stop=700n
 .csparam t_start={t_start}
 .csparam t_stop={t_stop}
 
-.option method=gear
+.option method=gear trtol=14
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}

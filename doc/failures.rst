@@ -544,7 +544,8 @@ for two periods only, so its read came 200 ns after a step and carried the same 
 reference read 0.16 mV above the dark level of the operating point, and a bright one 0.2 mV below
 the level that the same current reaches after 400 ns. The readout bench now reads every pixel of
 the sequence in one record and takes each row's settled read after 400 ns at its own current (the
-dark one from the operating point). On the same core and layout it gives 0.063% at tt against the
+dark one from the operating point), later shortened to the row's third period (Measurements,
+Readout). On the same core and layout it gives 0.063% at tt against the
 0.111% of the old reference (``signoff sim signoff/coolcolumn.toml readout --corner tt``, strip
 layout without the bleed, commit 4695d0c), and the judged sequence is unchanged. The bleed on the
 nfet cascodes (Current amplifier core) then removes the cause of the tail itself.

@@ -236,7 +236,11 @@ of the same circuit that starts with the supplies at their full value, from its 
 the start-up run starts from the operating point with both supplies at 0 V. After the dark
 periods a 20 uA pixel is selected, and the script fails unless OUT at ``t_check`` is within 3 mV
 (1% of full scale) of ``out_ref``, so a latched output stage that still draws a steady current
-is caught.
+is caught. The deck keeps 15 dark periods after reset although the row is met after 9 to 10 of
+them: with 12, OUT read 4.7 mV below ``out_ref`` at ss_cold (startup bench with ``dark=12``,
+commit f63b61a, extracted core), so something in the column still settles after the supply
+current and the bus have (not traced). The deck runs with ``trtol=14``, which saved 17% of its CPU time at tt
+with the same ``startup_us``.
 
 Test sequence
 -------------
@@ -249,15 +253,22 @@ code 0 after the wrap. With ``LSB = (h_7 - h_0) / 7``,
 Readout
 -------
 
-readout.py samples ``readout.dat`` at ``t_sample + k period`` for each entry of ``rows`` and
-``readout_ref.dat`` at ``ref_t_sample + k ref_period`` for each entry of ``ref_rows``. Each pixel is
-compared with the last settled read of its own row (for a dark pixel, the one after a bright pixel,
-as in a sequence), and a row that is read but never settled fails. The reference run stops once every
-row has settled (five pixels of 200 ns), which took the deck from 314 s to 241 s at tt. Full scale is the spread of the reference values, so the sequence holds a dark
-and a 20 uA pixel.
+readout.py samples ``readout.dat`` at ``t_sample + k period`` for each entry of ``rows``, and at
+the periods ``ref_periods`` for the settled reads of the rows ``ref_rows`` in the same record
+(period -1 is the dark period settled from the operating point). A settled period that overlaps a
+judged one fails, and so does a row that is read but never settled. Each pixel is compared with
+the settled read of its own row. Full scale is the spread of the settled reads, so the sequence
+holds a dark and a 20 uA pixel.
 ``worst_error_pct(held, reference, full_scale)`` is ``max |held - reference| / full_scale 100``.
+
 The readout deck runs with ``reltol=1e-4``: at the default, the charge that the switch injects at
-each hold varied by 0.6 mV with the time steps near the edge (see Design failures).
+each hold varied by 0.6 mV with the time steps near the edge (see Design failures). It also runs
+with ``trtol=14``, which saves about 28% of its CPU time. At tt the held values of that run lie
+within 0.026 mV of a run at ``reltol=3e-5``, and those of a run at the default ``trtol`` within
+0.011 mV. The figure is 0.0653% with ``trtol=14``, 0.0743% at the default ``trtol`` and 0.0688%
+at ``reltol=3e-5`` (the 1740 ns record of commit f63b61a, extracted core, ngspice on the deck that
+``signoff sim`` writes). The rows read again settle to within 0.008% of full scale over the
+last period before their read.
 
 Tests
 -----
