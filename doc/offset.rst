@@ -83,3 +83,24 @@ the same samples. The bleed does not raise the offset. These 30 samples read hig
 samples of the groups above (84.4 nA at ff_cold); a 30-sample sigma is uncertain by about 13%, and
 the samples that ``signoff sim`` draws need not be those of ``signoff run``. The offset row was not
 run with ``signoff run`` on this commit, so whether it holds in CI is open.
+
+Wider samples
+-------------
+
+The row's 30 samples at its fixed seed give 72.7 to 87.3 nA with the core extracted (CI run of
+commit b011ca6). Two more sets of 50 samples each, at seeds 1007 and 2007, were run on the extracted
+core of commit f63b61a (``signoff sim signoff/coolcolumn.toml match --corner C --samples 50
+--seed S -j 1``):
+
+======== ============ ============ ============================ =====================
+Corner   seed 1007    seed 2007    100 samples, sigma (nA)      100 samples, mean (nA)
+======== ============ ============ ============================ =====================
+tt       91.1         105.2        98.0                         68.3
+ff_cold  97.3         111.1        103.9                        90.5
+======== ============ ============ ============================ =====================
+
+A sigma from 100 samples is uncertain by about 7%, so the offset sigma sits at the specification's
+100 nA at tt and ff_cold, and the margin that the row's own samples show is the luck of its seed.
+The offset has grown since the group runs above (84.4 nA at ff_cold, 100 samples, schematic, 10 uA
+input stage); the groups were not run again on today's core, so which group grew is not known. The
+levers listed above still apply. This figure stands in the pending list.
