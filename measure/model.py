@@ -3,7 +3,8 @@ import numpy as np
 from measure import MeasureError
 from measure.figures import worst
 from measure.loopgain import phase_degrees
-from measure.waves import check_time, integral_at, mean_over, sample
+from measure.settling import settling_time
+from measure.waves import check_time, integral_at, sample
 
 RESAMPLE = 0.1e-9
 # the closed loop's step, by its sine integral: a log grid up to SPLIT, then a linear one
@@ -201,6 +202,78 @@ def fit_resonant_step(times, step, lag, start, band_from=0.1, band_to=150e-9, fi
     return bandwidth, resonance, quality
 
 
+def step_settling(times, step, band=1e-3, final_from=225e-9):
+    # last exit of a closed step from band of its final value, the mean from final_from on
+    times, step = check_time(times, step)
+    if not times[0] < final_from < times[-1]:
+        raise MeasureError(f"the step ({times[0]:.4g} to {times[-1]:.4g} s) does not hold {final_from:.4g} s")
+    final = np.mean(step[times >= final_from])
+    if not final > 0:
+        raise MeasureError(f"the step does not rise (final value {final:.4g})")
+    return times[0] + settling_time(times, step / final, times[0], band, final=1.0)
+
+
+def match_settling(times, step, lag, fitted, span=0.2, points=9, tolerance=0.02, band_from=0.1, band_to=150e-9,
+                   final_from=225e-9):
+    # the loop whose closed step settles as the given step does: on a grid of factors from
+    # exp(-span) to exp(span) on bandwidth, resonance and quality about the fitted loop, the least
+    # squares of the step from where it last leaves band_from until band_to, among the loops whose
+    # settling to 0.1% is within tolerance of the step's; where none is, the nearest settling
+    times, step = check_time(times, step)
+    fitted = np.asarray(fitted, dtype=float)
+    if fitted.shape != (3,) or not np.all(fitted > 0) or not (span > 0 and points >= 3 and points % 2 == 1):
+        raise MeasureError(f"fitted loop {fitted!r} is not three positive numbers, or the grid ({span!r}, {points!r}) is empty")
+    target = step_settling(times, step, final_from=final_from)
+    final = np.mean(step[times >= final_from])
+    outside = np.flatnonzero(np.abs(step / final - 1) > band_from)
+    band = (np.arange(len(times)) > outside[-1]) & (times <= band_to)
+    if np.count_nonzero(band) < 10:
+        raise MeasureError(f"{np.count_nonzero(band)} points between {band_from} of the final value and {band_to:.4g} s, too few to fit")
+    factors = np.exp(np.linspace(-span, span, points))
+    best = None
+    for a in factors:
+        for b in factors:
+            for c in factors:
+                loop = fitted * (a, b, c)
+                try:
+                    model = resonant_loop_step(*loop, lag, times)
+                    settling = step_settling(times, model, final_from=final_from)
+                except MeasureError:
+                    continue
+                cost = np.sum((model[band] - step[band] / final) ** 2)
+                key = (max(abs(settling - target) / target, tolerance), cost)
+                if best is None or key < best[0]:
+                    best = (key, loop)
+    if best is None:
+        raise MeasureError("no loop on the grid settles")
+    return tuple(best[1])
+
+
+def input_device(netlist, cell="coa", instance="xcoa", drain="a", gate="m1_gate", source="in_sense"):
+    # the vectors of the drain current of each device of cell between drain and source under gate,
+    # the input device, named as ngspice names a kit device inside the instance
+    lines, inside, found = [], False, []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX" and len(words) >= 6:
+            if words[2] == gate and {words[1], words[3]} == {drain, source}:
+                found.append(f"@m.{instance}.{words[0].lower()}.m{words[5].lower()}[id]")
+    if not found:
+        raise MeasureError(f"no device of {cell} between {drain} and {source} under {gate}")
+    return found
+
+
 def lag_time_constant(t, source, follower, start, stop):
     # follower' = (source - follower) / tau, so the area between them over a window
     # in which the follower moves from rest to rest is tau times its move
@@ -241,84 +314,3 @@ def worst_error_pct(model, reference):
     if not np.all(reference > 0):
         raise MeasureError("a reference value is not positive")
     return worst(np.abs(model - reference) / reference * 100, "max")
-
-
-def step_errors(t, y, edges, stop, final_fraction=0.25):
-    # each step's levels: before it and its final value, the mean of the last final_fraction of its
-    # window, as the settling measure takes it; a step's window runs to the next edge, and the last
-    # one to stop. returns (edge, end, before, final) a step
-    t, y = check_time(t, y)
-    edges = [float(edge) for edge in edges]
-    ends = edges[1:] + [float(stop)]
-    if len(edges) < 1 or not all(b > a for a, b in zip(edges, ends)) or not t[0] < edges[0] or ends[-1] > t[-1]:
-        raise MeasureError(f"edges {edges!r} and stop {stop!r} do not fit the record ({t[0]:.6g} to {t[-1]:.6g} s)")
-    finals = [mean_over(t, y, end - final_fraction * (end - edge), end) for edge, end in zip(edges, ends)]
-    befores = [mean_over(t, y, edges[0] - final_fraction * (edges[0] - t[0]), edges[0])] + finals[:-1]
-    errors = []
-    for edge, end, before, final in zip(edges, ends, befores, finals):
-        if final == before:
-            raise MeasureError(f"no step at {edge:.6g} s")
-        errors.append((edge, end, before, final))
-    return errors
-
-
-def slow_mode(t, transistors, model, edges, stop, starts, rises=None, falls=None, shortest=0.0):
-    # a slow part of the output copy, copy = I - share (I_rise - I_fall), where I_rise and I_fall lag
-    # the loop's current I by the time constants rise and fall (rise 0: I_rise is I). its share and
-    # time constants are fitted by least squares to the transistors' step errors less the model's own
-    # (without the slow part), each step from its start (absolute time) to its end. the slow part is
-    # driven by the steps of the transistors' own levels at the edges, and its error is taken from
-    # its final values as the steps' errors are. the fall is longer than shortest. returns share,
-    # rise and fall
-    t, transistors = check_time(t, transistors)
-    _, model = check_time(t, model)
-    steps = step_errors(t, transistors, edges, stop)
-    own = step_errors(t, model, edges, stop)
-    if len(starts) != len(steps):
-        raise MeasureError(f"{len(starts)} starts for {len(steps)} steps")
-    rises = np.concatenate([[0.0], np.geomspace(2e-9, 200e-9, 40)]) if rises is None else np.asarray(rises, dtype=float)
-    falls = np.geomspace(10e-9, 1e-6, 80) if falls is None else np.asarray(falls, dtype=float)
-    levels = [steps[0][2]] + [final for _, _, _, final in steps]
-    moves = np.diff(levels)
-    picks, difference = [], []
-    for (edge, end, before, final), (_, _, own_before, own_final), start in zip(steps, own, starts):
-        if not edge <= start < end:
-            raise MeasureError(f"start {start:.6g} s is outside the step from {edge:.6g} to {end:.6g} s")
-        pick = (t >= start) & (t <= end)
-        if np.count_nonzero(pick) < 10:
-            raise MeasureError(f"fewer than ten points from {start:.6g} to {end:.6g} s")
-        picks.append(pick)
-        difference.append((transistors[pick] - final) / (final - before) - (model[pick] - own_final) / (own_final - own_before))
-    difference = np.concatenate(difference)
-
-    def remainder(time):
-        # what is left of each move after a lag of this time constant
-        left = np.zeros_like(t)
-        if time > 0:
-            for edge, move in zip(edges, moves):
-                after = t >= edge
-                left[after] += move * np.exp(-(t[after] - edge) / time)
-        return left
-
-    lefts = {time: remainder(time) for time in np.concatenate([rises, falls])}
-    best = None
-    for rise in rises:
-        for fall in falls:
-            if not fall > max(rise, shortest):
-                continue
-            # I_rise - I_fall for a share of one is the fall's remainder less the rise's
-            part = -(lefts[fall] - lefts[rise])
-            basis = []
-            for (edge, end, _, _), pick, move in zip(steps, picks, moves):
-                final = mean_over(t, part, end - 0.25 * (end - edge), end)
-                basis.append((part[pick] - final) / move)
-            basis = np.concatenate(basis)
-            share = basis @ difference / (basis @ basis)
-            residual = difference - share * basis
-            cost = residual @ residual
-            if best is None or cost < best[0]:
-                best = (cost, share, rise, fall)
-    _, share, rise, fall = best
-    if not -1 < share < 1:
-        raise MeasureError(f"slow part of {share:.3g} of the step is not between -1 and 1")
-    return share, rise, fall

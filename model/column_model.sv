@@ -14,6 +14,7 @@ module column_model (
     // defaults: the model bench at tt, core extracted, commit 44c2a13
     real time_step    = 20e-12;   // s
     real dac_unit     = 2.48478e-6; // A
+    real sense_current = 14.583e-6; // A, the input device's standing current
     real gain         = 0.998363; // output over bus current
     real offset       = 140.31e-9; // A, output current when dark
     real clamp        = 24.901e-6; // A, output at a 40 uA pixel
@@ -33,27 +34,24 @@ module column_model (
     real quality_0    = 1.32551;
     real quality_10   = 1.26127;
     real quality_20   = 1.22173;
-    real slow_share   = 4.7636e-3; // slow part of the output copy, of its step
-    real slow_rise    = 69.102e-9; // s, its rise, 0 for none
-    real slow_fall    = 115.689e-9; // s, its fall
 
     real bus_current;
     real target;
     real current;  // loop's current, A
-    real lag_rise, lag_fall;  // the loop's current behind the slow part's two lags, A
-    real copy;     // output current, A
     real drive;    // integrator output, A
+    real error;    // error that reaches the integrator, A
+    real bus_charge; // charge that the bus holds while the input device is off, A s
     real rate;     // rate of the output current, A/s
     real load;     // current through the load, A
     real bandwidth, resonance, quality;
     real next_drive, next_rate;
-    real load_share, hold_share, rise_share, fall_share;  // per time step
+    real load_share, hold_share;  // per time step
 
     task automatic read_parameters(input string file);
         int    fd, found;
         string name;
         real   value;
-        logic [23:0] seen = '0;
+        logic [21:0] seen = '0;
         fd = $fopen(file, "r");
         if (fd == 0) $fatal(1, "column_model: cannot open %s", file);
         while (!$feof(fd)) begin
@@ -81,9 +79,7 @@ module column_model (
             else if (name == "quality_0") begin quality_0 = value; seen[18] = 1'b1; end
             else if (name == "quality_10") begin quality_10 = value; seen[19] = 1'b1; end
             else if (name == "quality_20") begin quality_20 = value; seen[20] = 1'b1; end
-            else if (name == "slow_share") begin slow_share = value; seen[21] = 1'b1; end
-            else if (name == "slow_rise") begin slow_rise = value; seen[22] = 1'b1; end
-            else if (name == "slow_fall") begin slow_fall = value; seen[23] = 1'b1; end
+            else if (name == "sense_current") begin sense_current = value; seen[21] = 1'b1; end
             else $fatal(1, "column_model: %s: unknown parameter %s", file, name);
         end
         $fclose(fd);
@@ -91,10 +87,8 @@ module column_model (
         if (!(time_step > 0 && r_load > 0 && tau_load > 0 && tau_hold > 0 && slew_rise > 0 && slew_fall > 0
               && bandwidth_0 > 0 && bandwidth_10 > 0 && bandwidth_20 > 0
               && resonance_0 > 0 && resonance_10 > 0 && resonance_20 > 0
-              && quality_0 > 0 && quality_10 > 0 && quality_20 > 0 && slow_fall > 0))
-            $fatal(1, "column_model: %s: a time, rate or frequency is not positive", file);
-        if (!(slow_share > -1.0 && slow_share < 1.0 && slow_rise >= 0 && slow_rise < slow_fall))
-            $fatal(1, "column_model: %s: slow_share %g is not between -1 and 1, or slow_rise %g not from 0 to slow_fall", file, slow_share, slow_rise);
+              && quality_0 > 0 && quality_10 > 0 && quality_20 > 0 && sense_current > 0))
+            $fatal(1, "column_model: %s: a time, rate, frequency or current is not positive", file);
     endtask
 
     // quadratic in the logarithm through 0, 10 and 20 uA, smooth in the current;
@@ -115,13 +109,9 @@ module column_model (
 
         load_share = 1.0 - $exp(-time_step / tau_load);
         hold_share = 1.0 - $exp(-time_step / tau_hold);
-        rise_share = slow_rise > 0 ? 1.0 - $exp(-time_step / slow_rise) : 1.0;
-        fall_share = 1.0 - $exp(-time_step / slow_fall);
         current = offset;
-        lag_rise = offset;
-        lag_fall = offset;
-        copy    = offset;
         drive   = offset;
+        bus_charge = 0.0;
         rate    = 0.0;
         load    = offset;
         vrefl   = vrefl_level + r_vrefl * load;
@@ -143,7 +133,18 @@ module column_model (
             bandwidth = smooth(bandwidth_0, bandwidth_10, bandwidth_20, current);
             resonance = smooth(resonance_0, resonance_10, resonance_20, current);
             quality   = smooth(quality_0, quality_10, quality_20, current);
-            next_drive = drive + bandwidth * (target - current) * time_step;
+            // the input device carries its standing current less the error and no less than
+            // nothing: an error beyond it charges the bus, and node a slews until the bus is back
+            error = target - current;
+            if (bus_charge < 0.0 || error < -sense_current) begin
+                bus_charge += (error + sense_current) * time_step;
+                error = -sense_current;
+                if (bus_charge > 0.0) begin
+                    error += bus_charge / time_step;
+                    bus_charge = 0.0;
+                end
+            end
+            next_drive = drive + bandwidth * error * time_step;
             next_rate = rate + (resonance * resonance * (next_drive - current)
                                 - resonance / quality * rate) * time_step;
             // at a slew limit the rate is held there and the integrator stops
@@ -155,14 +156,8 @@ module column_model (
             end
             current += rate * time_step;
 
-            // the output copy follows the loop's current, less a share of it
-            // that rises and falls slowly
-            lag_rise += (current - lag_rise) * rise_share;
-            lag_fall += (current - lag_fall) * fall_share;
-            copy = current - slow_share * (lag_rise - lag_fall);
-
             // load, then the hold capacitor while tracking
-            load += (copy - load) * load_share;
+            load += (current - load) * load_share;
             vrefl = vrefl_level + r_vrefl * load;
             out = vrefl + r_load * load;
             if (track) hold += (out - hold) * hold_share;

@@ -119,30 +119,29 @@ def test_bandwidth_follows_the_current_smoothly(binary):
     assert rate == pytest.approx(np.min(-roots.real), rel=0.02)
 
 
-def test_slow_part_of_the_output_copy(binary, record, tmp_path):
-    # share 0.01, rise 20 ns, fall 100 ns: 5 to 8 uA at 200 ns, so that once the loop has settled the
-    # output is short of the run without the slow part by 0.01 (e^(-t / 100 ns) - e^(-t / 20 ns)) of
-    # the 3 uA step, and of the step from the offset to 5 uA at 0 ns; within 15%, since the loop's
-    # current reaches each level some 10 ns after the bus
-    lines = [line for line in PARAMS.read_text().splitlines() if not line.startswith("slow_")]
-    params = tmp_path / "slow.txt"
-    params.write_text("\n".join(lines + ["slow_share 0.01", "slow_rise 20e-9", "slow_fall 100e-9"]) + "\n")
+@pytest.mark.parametrize("sense", [2e-6, 4e-6])
+def test_input_device_cuts_off_on_a_large_fall(binary, record, tmp_path, sense):
+    # 20 uA (clamped) to dark at 600 ns: the integrator takes no more than the input device's standing
+    # current, so the output falls at bandwidth * sense_current (1e8 rad/s: 200 and 400 A/s) and
+    # overshoots while the bus gives its charge back; the 8 to 20 uA rise at 400 ns is not bounded
+    lines = [line for line in PARAMS.read_text().splitlines() if not line.startswith("sense_current")]
+    params = tmp_path / "sense.txt"
+    params.write_text("\n".join(lines + [f"sense_current {sense}"]) + "\n")
     done = subprocess.run(["vvp", "-n", str(binary), f"+params={params}"], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     data = read_wrdata(tmp_path / "model_step.dat")
-    t, plain = record
-    times = np.array([100e-9, 150e-9, 190e-9])
-    short = (sample(t, plain["out"], 200e-9 + times) - sample(data["time"], data["out"], 200e-9 + times)) / 15.1e3
-    before, after = output_current(5e-6), output_current(8e-6)
-    first = times + 200e-9
-    expected = 0.01 * (after - before) * (np.exp(-times / 100e-9) - np.exp(-times / 20e-9))
-    expected += 0.01 * (before - 0.2e-6) * (np.exp(-first / 100e-9) - np.exp(-first / 20e-9))
-    assert short == pytest.approx(expected, rel=0.15)
+    t, current = data["time"], (data["out"] - 0.55) / 15.1e3
+    rate = np.diff(current) / np.diff(t)
+    falling = (t[1:] > 620e-9) & (t[1:] < 640e-9)
+    assert np.median(rate[falling]) == pytest.approx(-1e8 * sense, rel=0.03)
+    assert np.min(current[t > 600e-9]) < output_current(0.0) - 0.05e-6
+    plain_t, plain = record
+    rising = np.linspace(400e-9, 450e-9, 51)
+    assert sample(t, current, rising) == pytest.approx((sample(plain_t, plain["out"], rising) - 0.55) / 15.1e3, abs=1e-9)
 
 
-@pytest.mark.parametrize("line", ["slow_share 1.5", "slow_rise 200e-9", "slow_fall 0"])
-def test_slow_part_out_of_range_fails(binary, tmp_path, line):
-    lines = [item for item in PARAMS.read_text().splitlines() if not item.startswith(line.split()[0])]
+def test_sense_current_not_positive_fails(binary, tmp_path):
+    lines = [line for line in PARAMS.read_text().splitlines() if not line.startswith("sense_current")]
     params = tmp_path / "bad.txt"
-    params.write_text("\n".join(lines + [line]) + "\n")
+    params.write_text("\n".join(lines + ["sense_current 0"]) + "\n")
     assert run(binary, params).returncode != 0

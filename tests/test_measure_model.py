@@ -7,8 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasureError
-from measure.model import (closed_loop_step, fit_resonant_step, lag_time_constant, resonant_loop,
-                           resonant_loop_step, slow_mode, steepest, step_errors, worst_error_pct)
+from measure.model import (closed_loop_step, fit_resonant_step, input_device, lag_time_constant, match_settling,
+                           resonant_loop, resonant_loop_step, steepest, step_settling, worst_error_pct)
 from measure.settling import both_edges
 
 F = np.logspace(3, 9, 241)
@@ -228,80 +228,77 @@ def test_unstable_loop_is_refused():
         resonant_loop_step(60 * MHZ / 1.3 * 1.1, 60 * MHZ, 1.3, 3e-9, STEP_TIMES)
 
 
-STEP_EDGES = [300e-9, 600e-9, 900e-9, 1200e-9]
-STEP_LEVELS = [0.0, 10e-6, 20e-6, 10e-6, 0.0]
+def test_step_settling_of_one_pole():
+    # 1 - exp(-t / tau) is within 0.1% of its final value from tau ln 1000 on
+    for tau in (5e-9, 10e-9):
+        step = 1 - np.exp(-STEP_TIMES / tau)
+        assert step_settling(STEP_TIMES, step) == pytest.approx(tau * np.log(1000), abs=0.3e-9)
 
 
-def half_steps(share, rise, fall, t, lag=3e-9):
-    # the bus in 10 uA steps through a lag, and the same less a slow part
-    loop = np.zeros_like(t)
-    rising, falling = np.zeros_like(t), np.zeros_like(t)
-    for edge, move in zip(STEP_EDGES, np.diff(STEP_LEVELS)):
-        after = t >= edge
-        loop[after] += move * (1 - np.exp(-(t[after] - edge) / lag))
-        if rise > 0:
-            rising[after] += move * np.exp(-(t[after] - edge) / rise)
-        falling[after] += move * np.exp(-(t[after] - edge) / fall)
-    return loop, loop - share * (falling - rising)
-
-
-@pytest.mark.parametrize("share, rise, fall", [(0.002, 20e-9, 150e-9), (-0.004, 50e-9, 80e-9)])
-def test_slow_mode_found_again(share, rise, fall):
-    t = np.arange(0, 1.5e-6, 0.1e-9)
-    model, transistors = half_steps(share, rise, fall, t)
-    starts = [edge + 40e-9 for edge in STEP_EDGES]
-    rises = np.array([0.0, 10e-9, 20e-9, 50e-9, 100e-9])
-    falls = np.array([40e-9, 80e-9, 150e-9, 300e-9])
-    found = slow_mode(t, transistors, model, STEP_EDGES, t[-1], starts, rises, falls)
-    assert found[0] == pytest.approx(share, rel=0.01)
-    assert found[1:] == pytest.approx((rise, fall), rel=1e-9)
-
-
-def test_slow_mode_of_a_plain_lag_is_none():
-    t = np.arange(0, 1.5e-6, 0.1e-9)
-    model, _ = half_steps(0.0, 20e-9, 150e-9, t)
-    share, _, _ = slow_mode(t, model, model, STEP_EDGES, t[-1], [edge + 40e-9 for edge in STEP_EDGES],
-                            np.array([0.0, 20e-9]), np.array([40e-9, 150e-9]))
-    assert abs(share) < 1e-9
-
-
-def test_slow_mode_bad_input_fails():
-    t = np.arange(0, 1.5e-6, 0.1e-9)
-    model, transistors = half_steps(0.002, 20e-9, 150e-9, t)
-    starts = [edge + 40e-9 for edge in STEP_EDGES]
+def test_step_settling_bad_input_fails():
     with pytest.raises(MeasureError):
-        slow_mode(t, transistors, model, STEP_EDGES, t[-1], starts[:3])
+        step_settling(STEP_TIMES, -(1 - np.exp(-STEP_TIMES / 10e-9)))
     with pytest.raises(MeasureError):
-        slow_mode(t, transistors, model, STEP_EDGES, t[-1], [edge - 1e-9 for edge in STEP_EDGES])
+        step_settling(STEP_TIMES[:100], 1 - np.exp(-STEP_TIMES[:100] / 10e-9))
     with pytest.raises(MeasureError):
-        slow_mode(t, transistors, np.zeros_like(t), STEP_EDGES, t[-1], starts)
-    with pytest.raises(MeasureError):
-        slow_mode(t, transistors[:-5], model, STEP_EDGES, t[-1], starts)
-    with pytest.raises(MeasureError):
-        slow_mode(t, transistors, model, STEP_EDGES, 2e-6, starts)
+        step_settling(STEP_TIMES, np.full(len(STEP_TIMES), np.nan))
 
 
-def test_step_levels_from_the_last_quarter():
-    # 1 V, then 3 V at 1 us and 2 V at 2 us, each with a ramp that is over before its last quarter
-    t = np.linspace(0, 3e-6, 3001)
-    y = 1 + np.clip((t - 1e-6) / 0.5e-6, 0, 1) * 2 - np.clip((t - 2e-6) / 0.5e-6, 0, 1)
-    steps = step_errors(t, y, [1e-6, 2e-6], 3e-6)
-    assert [step[2:] for step in steps] == [pytest.approx((1.0, 3.0)), pytest.approx((3.0, 2.0))]
-    assert [step[:2] for step in steps] == [(1e-6, 2e-6), (2e-6, 3e-6)]
-    with pytest.raises(MeasureError):
-        step_errors(t, y, [1e-6, 2e-6], 4e-6)
-    with pytest.raises(MeasureError):
-        step_errors(t, y, [2e-6, 1e-6], 3e-6)
-    with pytest.raises(MeasureError):
-        step_errors(t, np.ones_like(t), [1e-6, 2e-6], 3e-6)
+@pytest.mark.parametrize("factors", [(1.1, 0.9, 1.1), (0.9, 1.1, 0.9)])
+def test_match_settling_finds_the_loop_again(factors):
+    # the loop lies on the grid about a fit that is 0.1 off in the logarithm each way
+    loop = np.array((17 * MHZ, 60 * MHZ, 1.3))
+    step = resonant_loop_step(*loop, 3e-9, STEP_TIMES)
+    fitted = loop * np.exp(np.log(factors) / abs(np.log(factors)) * 0.1)
+    found = match_settling(STEP_TIMES, step, 3e-9, fitted)
+    assert found == pytest.approx(tuple(loop), rel=1e-6)
 
 
-def test_slow_mode_keeps_its_fall_above_the_bound():
-    t = np.arange(0, 1.5e-6, 0.1e-9)
-    model, transistors = half_steps(0.002, 0.0, 20e-9, t)
-    starts = [edge + 40e-9 for edge in STEP_EDGES]
-    rises, falls = np.array([0.0, 10e-9]), np.array([15e-9, 20e-9, 30e-9, 50e-9, 100e-9])
-    _, _, fall = slow_mode(t, transistors, model, STEP_EDGES, t[-1], starts, rises, falls)
-    assert fall == pytest.approx(20e-9)
-    _, _, fall = slow_mode(t, transistors, model, STEP_EDGES, t[-1], starts, rises, falls, shortest=40e-9)
-    assert fall == pytest.approx(50e-9)
+def test_match_settling_keeps_the_settling():
+    # a fit that settles 30% early is moved to a loop that settles within 2% of the step
+    loop = (17 * MHZ, 60 * MHZ, 1.3)
+    step = resonant_loop_step(*loop, 3e-9, STEP_TIMES)
+    target = step_settling(STEP_TIMES, step)
+    fitted = (17 * MHZ, 60 * MHZ, 0.9)
+    assert abs(step_settling(STEP_TIMES, resonant_loop_step(*fitted, 3e-9, STEP_TIMES)) - target) > 0.1 * target
+    found = match_settling(STEP_TIMES, step, 3e-9, fitted)
+    assert step_settling(STEP_TIMES, resonant_loop_step(*found, 3e-9, STEP_TIMES)) == pytest.approx(target, rel=0.02)
+
+
+def test_match_settling_bad_input_fails():
+    step = resonant_loop_step(17 * MHZ, 60 * MHZ, 1.3, 3e-9, STEP_TIMES)
+    with pytest.raises(MeasureError):
+        match_settling(STEP_TIMES, step, 3e-9, (17 * MHZ, -60 * MHZ, 1.3))
+    with pytest.raises(MeasureError):
+        match_settling(STEP_TIMES, step, 3e-9, (17 * MHZ, 60 * MHZ))
+    with pytest.raises(MeasureError):
+        match_settling(STEP_TIMES, -step, 3e-9, (17 * MHZ, 60 * MHZ, 1.3))
+
+
+NETLIST = """* two cells
+.subckt other a m1_gate in_sense vss
+X1 a m1_gate in_sense vss sky130_fd_pr__nfet_01v8 w=6 l=0.3
+.ends
+.subckt coa in_sense in_force out m1_gate vss
+X7 in_sense m1_gate a vss sky130_fd_pr__nfet_01v8 w=3 l=0.3
+X8 a m1_gate
++ in_sense vss sky130_fd_pr__nfet_01v8 w=3 l=0.3
+X9 a m1_gate out vss sky130_fd_pr__nfet_01v8 w=3 l=0.3
+X10 a vbn in_sense vss sky130_fd_pr__nfet_01v8 w=3 l=0.3
+.ends
+"""
+
+
+def test_input_device_in_either_orientation():
+    # both fingers of the coa subcircuit, drain and source either way; not the other cell's,
+    # nor a device on another net
+    assert input_device(NETLIST) == ["@m.xcoa.x7.msky130_fd_pr__nfet_01v8[id]", "@m.xcoa.x8.msky130_fd_pr__nfet_01v8[id]"]
+
+
+def test_input_device_missing_fails():
+    with pytest.raises(MeasureError):
+        input_device(NETLIST.replace("m1_gate", "bst"))
+    with pytest.raises(MeasureError):
+        input_device("")
+    with pytest.raises(MeasureError):
+        input_device(NETLIST, cell="nokit")

@@ -1,4 +1,4 @@
-coolcolumn model: output current and load voltage against the bus current, and the test dac
+coolcolumn model: output current and load voltage against the bus current, the test dac, and the input device
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/models/bus_ladder.spice
@@ -28,6 +28,10 @@ rpixel far 0 10meg
 .control
 set wr_singlescale
 set wr_vecnames
+* the input device's standing current, dark
+op
+let sense = $INPUT_CURRENT
+echo input_current = $&sense > input_params.txt
 dc ipixel 0 20u 2.5u
 let output = i(vmeter)
 let load = v(out) - v(vrefl)

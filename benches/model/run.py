@@ -13,11 +13,11 @@ from measure import MeasureError
 from measure.figures import main
 from measure.linearity import fit_line
 from measure.loopgain import middlebrook
-from measure.model import (closed_loop_step, fit_resonant_step, lag_time_constant, resonant_loop, slow_mode,
-                           steepest, step_errors, worst_error_pct)
-from measure.settling import both_edges, settling_time
+from measure.model import (closed_loop_step, fit_resonant_step, input_device, lag_time_constant, match_settling,
+                           resonant_loop, steepest, worst_error_pct)
+from measure.settling import both_edges
 from measure.transfer import value_at
-from measure.waves import complex_column, param, read_params, read_wrdata, real_column, sample
+from measure.waves import complex_column, param, read_params, read_wrdata, real_column
 
 BENCH = ROOT / "benches" / "model"
 MODEL = ROOT / "model" / "column_model.sv"
@@ -32,18 +32,13 @@ BAND = 1e-3
 LAG_WINDOW = 60e-9
 # the closed loop's step, as long as an edge of the settle run
 STEP_TIMES = np.arange(0.25e-9, 300e-9, 0.25e-9)
-HALF_STEPS = ("t_up1", "t_up2", "t_down1", "t_down2")
-RECORD_STEP = 0.1e-9
-# the slow part falls at least this many of the loop's slowest time constant, so that it
-# cannot stand in for the loop
-SLOW_LOOPS = 5
 
 
-def simulate(folder, deck):
+def simulate(folder, deck, extra=()):
     # the deck with this run's models and netlist, run where signoff asked
     text = (BENCH / deck).read_text()
     for name, value in (("$SIGNOFF_HEADER", os.environ.get("SIGNOFF_HEADER")),
-                        ("$SIGNOFF_NETLIST", os.environ.get("SIGNOFF_NETLIST")), ("$ROOT", str(ROOT))):
+                        ("$SIGNOFF_NETLIST", os.environ.get("SIGNOFF_NETLIST")), ("$ROOT", str(ROOT))) + tuple(extra):
         if not value:
             raise MeasureError(f"{name[1:]} is not set")
         text = text.replace(name, value)
@@ -68,7 +63,8 @@ def loop_parameters(folder, lag):
         try:
             start = resonant_loop(frequency, gain)
             step = closed_loop_step(frequency, gain, STEP_TIMES, lag)
-            bandwidth, resonance, quality = fit_resonant_step(STEP_TIMES, step, lag, start)
+            fitted = fit_resonant_step(STEP_TIMES, step, lag, start)
+            bandwidth, resonance, quality = match_settling(STEP_TIMES, step, lag, fitted)
         except MeasureError as error:
             raise MeasureError(f"loop at {current} uA: {error}") from None
         parameters[f"bandwidth_{current}"] = bandwidth
@@ -94,6 +90,7 @@ def dc_parameters(folder):
         "vrefl": vrefl,
         "r_vrefl": r_vrefl,
         "dac_unit": (dac[0] - offset) / (gain * DAC_CODE),
+        "sense_current": param(read_params(folder / "input_params.txt"), "input_current"),
     }
 
 
@@ -137,45 +134,22 @@ def run_model(folder, parameters, bench, name, times, params_file):
     return read_wrdata(folder / f"{name}.dat")
 
 
-def slow_parameters(folder, parameters):
-    # the slow part of the output copy, from the half-scale steps: OUT of the transistors less the
-    # model's own OUT on the same steps, each step from where the model's own is within the band
-    times = read_params(folder / "step_params.txt")
-    edges = [param(times, name) for name in HALF_STEPS]
-    stop = param(times, "t_stop")
-    loop_only = dict(parameters, slow_share=0.0, slow_rise=0.0, slow_fall=100e-9)
-    arguments = {name: param(times, name) for name in HALF_STEPS}
-    arguments["t_stop"] = stop + 2 * RECORD_STEP
-    model = run_model(folder, loop_only, "halfsteps.sv", "model_halfsteps", arguments, "loop_params.txt")
-    t = np.arange(RECORD_STEP, stop, RECORD_STEP)
-    own = sample(real_column(model, "time"), real_column(model, "out"), t)
-    data = read_wrdata(folder / "step.dat")
-    transistors = sample(real_column(data, "time"), real_column(data, "out"), t)
-    starts = []
-    for edge, end, before, final in step_errors(t, own, edges, t[-1]):
-        starts.append(edge + settling_time(t, own, edge, BAND * abs(final - before), final=final, t_end=end))
-    shortest = SLOW_LOOPS / min(parameters[f"bandwidth_{current}"] for current in CURRENTS)
-    share, rise, fall = slow_mode(t, transistors, own, edges, t[-1], starts, shortest=shortest)
-    parameters.update(slow_share=share, slow_rise=rise, slow_fall=fall)
-    return parameters
-
-
 def edges(data, times):
     t_rise, t_fall = param(times, "t_rise"), param(times, "t_fall")
     return [edge * 1e9 for edge in both_edges(real_column(data, "time"), real_column(data, "out"), t_rise, t_fall, BAND)]
 
 
 def measure(folder, figures):
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise MeasureError("SIGNOFF_NETLIST is not set")
+    sense = " + ".join(f"abs({vector})" for vector in input_device(Path(netlist).read_text()))
     for deck in ("loop.sp", "dc.sp", "step.sp", "settle.sp"):
-        simulate(folder, deck)
+        simulate(folder, deck, (("$INPUT_CURRENT", sense),))
     parameters = {"time_step": TIME_STEP}
     parameters.update(dc_parameters(folder))
     step_parameters(folder, parameters)
     parameters.update(loop_parameters(folder, parameters["tau_load"]))
-    try:
-        slow_parameters(folder, parameters)
-    except MeasureError as error:
-        raise MeasureError(f"slow part: {error}") from None
 
     times = read_params(folder / "settle_params.txt")
     try:
@@ -202,9 +176,7 @@ def measure(folder, figures):
     figures.add("slew_fall_ua_per_ns", parameters["slew_fall"] * 1e-3)
     figures.add("tau_load_ns", parameters["tau_load"] * 1e9)
     figures.add("tau_hold_ns", parameters["tau_hold"] * 1e9)
-    figures.add("slow_share_pct", parameters["slow_share"] * 100)
-    figures.add("slow_rise_ns", parameters["slow_rise"] * 1e9)
-    figures.add("slow_fall_ns", parameters["slow_fall"] * 1e9)
+    figures.add("sense_current_ua", parameters["sense_current"] * 1e6)
 
 
 if __name__ == "__main__":

@@ -4,8 +4,8 @@ coolcolumn model: bus current in 10 uA steps up to 20 uA and back, for slew and 
 .include $ROOT/benches/models/bus_ladder.spice
 .include $ROOT/benches/models/tester.spice
 
-* never the 0 to 20 uA step that the agreement judges; 300 ns a step, as an edge of settle.sp
-.param t_up1=300n t_up2=600n t_down1=900n t_down2=1200n t_stop=1500n
+* never the 0 to 20 uA step that the agreement judges; 150 ns a step
+.param t_up1=150n t_up2=300n t_down1=450n t_down2=600n t_stop=750n
 .csparam t_up1={t_up1}
 .csparam t_up2={t_up2}
 .csparam t_down1={t_down1}
