@@ -11,29 +11,29 @@ module column_model (
     output real        vrefl
 );
 
-    // defaults: the model bench at tt, core extracted, commit 44c2a13
+    // defaults: the model bench at tt, core extracted, commit f941a90
     real time_step    = 20e-12;   // s
     real dac_unit     = 2.48478e-6; // A
     real sense_current = 14.583e-6; // A, the input device's standing current
-    real gain         = 0.998363; // output over bus current
-    real offset       = 140.31e-9; // A, output current when dark
-    real clamp        = 24.901e-6; // A, output at a 40 uA pixel
+    real gain         = 0.998364; // output over bus current
+    real offset       = 140.404e-9; // A, output current when dark
+    real clamp        = 24.6277e-6; // A, output at a 40 uA pixel
     real r_load       = 15008.2;  // ohm
     real vrefl_level  = 0.550138; // V, dark
-    real r_vrefl      = 96.857;   // ohm, vrefl buffer
-    real tau_load     = 3.3380e-9; // s
-    real tau_hold     = 0.18749e-9; // s
-    real slew_rise    = 3017.1;   // A/s
-    real slew_fall    = 2541.4;   // A/s
-    real bandwidth_0  = 117.422e6; // rad/s, dark
-    real bandwidth_10 = 127.865e6; // rad/s at 10 uA
-    real bandwidth_20 = 115.558e6; // rad/s at 20 uA
-    real resonance_0  = 387.588e6; // rad/s, dark
-    real resonance_10 = 377.335e6; // rad/s at 10 uA
-    real resonance_20 = 421.046e6; // rad/s at 20 uA
-    real quality_0    = 1.32551;
-    real quality_10   = 1.26127;
-    real quality_20   = 1.22173;
+    real r_vrefl      = 96.8569;   // ohm, vrefl buffer
+    real tau_load     = 3.33786e-9; // s
+    real tau_hold     = 187.524e-12; // s
+    real slew_rise    = 3035.1;   // A/s
+    real slew_fall    = 2598.66;   // A/s
+    real bandwidth_0  = 150.983e6; // rad/s, dark
+    real bandwidth_10 = 146.435e6; // rad/s at 10 uA
+    real bandwidth_20 = 133.506e6; // rad/s at 20 uA
+    real resonance_0  = 419.491e6; // rad/s, dark
+    real resonance_10 = 433.902e6; // rad/s at 10 uA
+    real resonance_20 = 423.08e6; // rad/s at 20 uA
+    real quality_0    = 1.05988;
+    real quality_10   = 1.03388;
+    real quality_20   = 1.06316;
 
     real bus_current;
     real target;
