@@ -5,10 +5,11 @@ The column has a timed SystemVerilog real-number model, ``model/column_model.sv`
 simulations and for records too long for the transistors. The model closes the column's own loop:
 the error between the bus current and the output current is integrated, and the integrator drives
 the output current through a resonant pair, with the loop's bandwidth, resonance and quality
-following the output current. The output copy follows the loop's current less a slow part, which
-the loop runs cannot see and the half-scale steps of the core show. The load, the VREFL buffer and
-the hold capacitor follow the output current as first-order lags. Every parameter is taken at each corner from block simulations of the
-column, and the model bench compares the model's settling with the transistors' at the same corner.
+following the output current. On a large fall the input device cuts off: the integrator then takes
+no more than that device's standing current, and the bus holds the rest of the error until the
+device conducts again. The load, the VREFL buffer and the hold capacitor follow the output current
+as first-order lags. Every parameter is taken at each corner from block simulations of the column,
+and the model bench compares the model's settling with the transistors' at the same corner.
 
 Ports
 -----
@@ -28,10 +29,10 @@ vrefl        real out  VREFL, V
 The model runs in Icarus (``iverilog -g2012``), with ``timeunit 1ns`` and ``timeprecision 1ps``.
 The plusarg ``+params=FILE`` names a file of ``name value`` lines in SI units. A file must give
 every parameter of the table below, and an unknown name, a line that is not a name and a number, a
-missing parameter or a time, rate, frequency or quality that is not positive stops the simulation
-with ``$fatal``. Without the plusarg the model takes its defaults, the tt figures of the model bench
-run named in the model (``signoff sim signoff/coolcolumn.toml model --corner tt``, core extracted,
-on commit 44c2a13).
+missing parameter or a time, rate, frequency, quality or current that is not positive stops the
+simulation with ``$fatal``. Without the plusarg the model takes its defaults, the tt figures of the
+model bench run named in the model (``signoff sim signoff/coolcolumn.toml model --corner tt``, core
+extracted, on commit f941a90).
 
 Equations
 ---------
@@ -50,7 +51,7 @@ output current is bounded by the slew limits:
 
 .. code-block:: text
 
-    dD/dt = w_L(I) * (I_target - I)
+    dD/dt = w_L(I) * E
     dR/dt = w_0(I)^2 * (D - I) - w_0(I) / q(I) * R
     dI/dt = R,  within -slew_fall .. slew_rise
 
@@ -70,33 +71,35 @@ signal the loop gain is
 and the output current answers its target with T / (1 + T), one real pole near w_L and a complex
 pair near w_0.
 
-The output copy I_C, the current that the core delivers to the load, is the loop's current less a
-slow part: a share of I that rises through a lag of slow_rise and falls through a lag of slow_fall.
+E is the error that reaches the integrator. The error current reaches node A through the input
+device, a common gate that carries its standing current I_S (sense_current) less the error, and
+that can carry no less than nothing. While the error is above -I_S, E is the error. On a fall
+larger than I_S the device cuts off: node A then slews on I_S alone, and the rest of the error
+charges the bus. The device conducts again only once the bus has given that charge Q back, so node
+A slews on past the point where the error has shrunk below I_S, and the output overshoots:
 
 .. code-block:: text
 
-    dI_R/dt   = (I - I_R) / slow_rise      (I_R = I where slow_rise is 0)
-    dI_F/dt   = (I - I_F) / slow_fall
-    I_C       = I - slow_share * (I_R - I_F)
+    E = I_target - I                     while Q = 0 and I_target - I >= -I_S
+    E = -I_S,  dQ/dt = I_target - I + I_S   otherwise, until Q is back to 0
 
-A step dI of the loop's current leaves the copy short by slow_share dI (e^(-t / slow_fall) -
-e^(-t / slow_rise)), a part that builds up over slow_rise and dies away over slow_fall; with
-slow_rise 0 it is a pole-zero doublet. The settled copy is I, so the gain and the transfer are the
-loop's. The slow part is linear in the signal, as the transistors' tails are (Choice of the loop).
+Q is the bus's charge in ampere-seconds, negative while it is held. A rise, and a fall smaller than
+I_S, never reach the limit, so a small signal (the thd bench's sine, the transfer) sees the loop
+alone.
 
-The load current I_L lags I_C, VREFL rises with it through the buffer's output resistance, and OUT
+The load current I_L lags I, VREFL rises with it through the buffer's output resistance, and OUT
 sits R_load above VREFL. The hold capacitor follows OUT while ``track`` is high and keeps its value
 while it is low:
 
 .. code-block:: text
 
-    dI_L/dt   = (I_C - I_L) / tau_load
+    dI_L/dt   = (I - I_L) / tau_load
     VREFL     = vrefl + r_vrefl * I_L
     OUT       = VREFL + r_load * I_L
     dHOLD/dt  = (OUT - HOLD) / tau_hold   while track
 
-The model integrates with a fixed step of ``time_step`` (20 ps): D first, then R from the new D,
-then I, and each lag (I_R, I_F, I_L, HOLD) by its exact exponential over the step.
+The model integrates with a fixed step of ``time_step`` (20 ps): E and Q first, then D, then R
+from the new D, then I, and each lag (I_L, HOLD) by its exact exponential over the step.
 
 Parameters
 ----------
@@ -104,40 +107,37 @@ Parameters
 Every parameter is measured by the model bench (``benches/model/run.py``) at its corner from the
 runs of the next section. The last column is the default, from the tt run named above.
 
-============ ====== =========================================================================== ==============
-Name         Unit   Taken from                                                                  tt
-============ ====== =========================================================================== ==============
-bandwidth_0  rad/s  loop run at 0 uA: w_L of the loop fitted to the closed step (below)         117.422e6
-bandwidth_10 rad/s  the same at 10 uA                                                           127.865e6
-bandwidth_20 rad/s  the same at 20 uA                                                           115.558e6
-resonance_0  rad/s  loop run at 0 uA: w_0 of the same fit                                       387.588e6
-resonance_10 rad/s  the same at 10 uA                                                           377.335e6
-resonance_20 rad/s  the same at 20 uA                                                           421.046e6
-quality_0           loop run at 0 uA: q of the same fit                                         1.32551
-quality_10          the same at 10 uA                                                           1.26127
-quality_20          the same at 20 uA                                                           1.22173
-gain         A/A    transfer run: line through the output current from 0 to 20 uA of bus        0.998363
-                    current
-offset       A      the same line at zero bus current                                           140.31e-9
-clamp        A      transfer run: output current with 40 uA on the bus                          24.901e-6
-r_load       ohm    transfer run: slope of OUT less VREFL against the output current            15008.2
-vrefl        V      transfer run: line through VREFL against the output current, at zero        0.550138
-r_vrefl      ohm    the slope of that line                                                      96.857
-dac_unit     A      transfer run: output current at code 7 with no pixel, less offset, over 7   2.48478e-6
-                    times gain
-tau_load     s      step run: area between VREFL plus r_load times the output current and OUT,  3.3380e-9
-                    over 60 ns from each step, over OUT's move; the largest of the four steps
-tau_hold     s      step run: the same for HOLD behind OUT                                      0.18749e-9
-slew_rise    A/s    step run: steepest rise of the output current on the two rising 10 uA       3017.1
-                    steps, times 2
-slew_fall    A/s    step run: the same on the two falling 10 uA steps                           2541.4
-slow_share          step run: share of the slow part, fitted to OUT of the four 10 uA steps     4.7636e-3
-                    less the model's own OUT on the same steps (below)
-slow_rise    s      the same fit: the lag over which the slow part builds up (0 or 2 to 200 ns) 69.102e-9
-slow_fall    s      the same fit: the lag over which it dies away (10 ns to 1 us, and at least  115.689e-9
-                    five times the loop's slowest time constant, 1 / w_L)
-time_step    s      fixed                                                                       20e-12
-============ ====== =========================================================================== ==============
+============= ====== =========================================================================== ==============
+Name          Unit   Taken from                                                                  tt
+============= ====== =========================================================================== ==============
+bandwidth_0   rad/s  loop run at 0 uA: w_L of the loop fitted to the closed step (below)         150.983e6
+bandwidth_10  rad/s  the same at 10 uA                                                           146.435e6
+bandwidth_20  rad/s  the same at 20 uA                                                           133.506e6
+resonance_0   rad/s  loop run at 0 uA: w_0 of the same fit                                       419.491e6
+resonance_10  rad/s  the same at 10 uA                                                           433.902e6
+resonance_20  rad/s  the same at 20 uA                                                           423.080e6
+quality_0            loop run at 0 uA: q of the same fit                                         1.05988
+quality_10           the same at 10 uA                                                           1.03388
+quality_20           the same at 20 uA                                                           1.06316
+gain          A/A    transfer run: line through the output current from 0 to 20 uA of bus        0.998364
+                     current
+offset        A      the same line at zero bus current                                           140.404e-9
+clamp         A      transfer run: output current with 40 uA on the bus                          24.6277e-6
+r_load        ohm    transfer run: slope of OUT less VREFL against the output current            15008.2
+vrefl         V      transfer run: line through VREFL against the output current, at zero        0.550138
+r_vrefl       ohm    the slope of that line                                                      96.8569
+dac_unit      A      transfer run: output current at code 7 with no pixel, less offset, over 7   2.48478e-6
+                     times gain
+sense_current A      transfer run, dark operating point: drain current of the input device       14.583e-6
+                     (coa's device from node A to in_sense under m1_gate), every finger
+tau_load      s      step run: area between VREFL plus r_load times the output current and OUT,  3.33786e-9
+                     over 60 ns from each step, over OUT's move; the largest of the four steps
+tau_hold      s      step run: the same for HOLD behind OUT                                      187.524e-12
+slew_rise     A/s    step run: steepest rise of the output current on the two rising 10 uA       3035.1
+                     steps, times 2
+slew_fall     A/s    step run: the same on the two falling 10 uA steps                           2598.66
+time_step     s      fixed                                                                       20e-12
+============= ====== =========================================================================== ==============
 
 The loop parameters are fitted in two passes at each of the three currents. The pair is first
 fitted by least squares to log T, magnitude and phase alike, from 300 kHz up to the first point past
@@ -157,6 +157,19 @@ which the closed loop approaches its final value. At ss_cold on the schematic it
 that decays in about 6 ns where the transistors take about 10.6 ns, and the model was 25.5% off
 there, against 10.4% with the second fit (Agreement).
 
+A least-squares fit of three parameters still leaves the last 0.1% to chance: the closed step of T
+keeps rings and tails of a few hundredths of a percent that the pair follows only roughly, and the
+0.1% settling is the last exit from a band that these graze. At tt the second fit settles at 60.0
+ns at 20 uA where the closed step of T settles at 47.0 ns, and the transistors' rising edge, which
+ends at 20 uA, at 47.5 ns. A third pass therefore holds the settling: on a grid of nine factors
+from exp(-0.2) to exp(0.2) on each of w_L, w_0 and q about the second fit, it keeps the least
+squares of the same window among the loops whose closed step settles to 0.1% within 2% of the
+closed step of T, and the loop of the nearest settling where none does (``match_settling`` in
+``measure/model.py``). The closed step of T at the final current follows the transistors' rising
+edges closely: 47.0, 63.5, 50.8, 58.5 and 49.5 ns at 20 uA against 47.5, 66.7, 52.2, 60.6 and 51.3
+ns at tt, ss_hot_rhigh_clow, ss_hot_rlow_chigh, ss_cold and ff_cold (model bench on f63b61a, core
+extracted, ``build/runs/m_C``).
+
 The large-signal parameters are never read from the 0 to 20 uA step that the agreement judges, since
 a model fitted on that step agrees with it by construction. The step run moves the bus current in 10
 uA steps (0, 10, 20, 10 and 0 uA). The column's steepest rate grows in proportion to its step, 1.29
@@ -167,24 +180,11 @@ whose parameters would let a full-scale edge rise faster than the column can, an
 no edge of the fitted model reaches them. The rising and falling limits differ, as the column's do,
 but every loop parameter is the same on both edges.
 
-The slow part is fitted last, from the same step run, once every other parameter is known. The
-model runs on the step run's bus current (``benches/model/halfsteps.sv``: 0, 10, 20, 10 and 0 uA
-at the same times) without its slow part, and each of the four steps of OUT, the transistors' and
-the model's, is taken as its error from its own final value (the mean of the last quarter of its
-300 ns, as the settle measure takes it) over its size. The transistors' error less the model's is
-fitted by least squares with the slow part's error on the same steps, each step from where the
-model's own step last leaves 0.1% of its size, where the loop has done its part and what is left is
-the slow part and what the loop does not carry. The slow part is driven by the transistors' own
-levels at the four edges, each step's remainder running on into the next steps, and its error is
-taken from its final values in the same way, so that a part still moving at the end of a step is
-measured as the settle measure sees it. The share is linear in the fit and solved for each pair of
-lags on a grid (slow_rise 0 and 40 values from 2 to 200 ns, slow_fall 80 values from 10 ns to 1
-us); the pair of the least residual is kept. The fall is held to at least five times the loop's
-slowest time constant, 1 / w_L (33 to 50 ns at the five corners), so that the slow part cannot stand in for the
-loop's own approach: with three times (20 to 30 ns), the fit at ss_cold took a share of
-0.27% over 30 ns and put the model's falling edge at 88.5 ns against the transistors' 79.9 ns, and
-with no bound it took 82% over 7 to 10 ns there, a lag in disguise (Agreement). The judged 0 to 20
-uA step never enters the fit, and both edges get the same slow part.
+The input device's standing current is read, not fitted: the dc run takes the dark operating
+point and sums the drain current of every device of coa between node A and in_sense under
+m1_gate, found by its nets in the run's netlist, so that the schematic and the extracted layout
+both give it (14.51 to 14.67 uA at the five corners on f941a90). The judged 0 to 20 uA step never
+enters a fit, and both edges get the same loop.
 
 Choice of the loop
 ------------------
@@ -203,27 +203,17 @@ whose bus charge added a zero. On the revised core it overshot a step by about 2
 transistors do not overshoot, and came within 10% only at tt (Design failures, Open: model
 agreement at ff_cold).
 
-A slow first-order tail, a pole-zero doublet, was the other candidate. Scratch AC runs of the
-closed-loop transfer from a bus current to the output current at 0, 10 and 20 uA, on the bench's
-netlist at tt and ff_cold and outside the bench, are flat within 0.001% up to 100 kHz, and w abs(T)
-rises by no more than about 5% from 300 kHz to 3 MHz. The tail that the transistors' steps show is
-0.04 to 0.2% of the step, with a time constant of 30 ns to several hundred ns, short of the final
-value at some corners and beyond it at others. The 10 uA steps of the step run show the same tail
-in proportion to their step at each corner, so it is linear in the signal, but it is not the slow
-part that the closed loop of T gives (Agreement), which puts it outside the main loop, on the
-output copy, where the loop runs cannot see it. No tail of a size and time constant common to the
-corners brings every edge within 10% when added to the resonant loop, and the longer ones hold the
-model outside the band well past 80 ns (Design failures, Open: model agreement at ff_cold). The
-model therefore carries a slow part whose share and lags are read at each corner from the
-half-scale steps (Equations, Parameters). With 300 ns a step, the step run shows the tail as the
-judged steps do: at ff_cold OUT is 0.124, 0.110, 0.093 and 0.152% of the step short of its final
-value 80 ns after the four 10 uA steps, against 0.104 and 0.111% on the judged 20 uA edges, and at
-tt 0.063, 0.049, 0.026 and 0.077% against 0.045 and 0.011%. The tail builds up over the first 60
-to 100 ns and then dies away over 100 to 300 ns, which a single lag cannot follow, hence the rise
-and the fall of the slow part. It is not exactly linear: at ss_hot_rlow_chigh the four steps show
-0.082, 0.057, 0.017 and 0.097% at 100 ns, the 20 to 10 uA step far less than the others, and the
-judged edges 0.060 and 0.044%, so a part fitted to the four steps is 10 to 50% larger than the
-judged edges' (Agreement).
+A slow first-order tail, a pole-zero doublet, was the other candidate, and earlier models carried
+one on the output copy, fitted to the half-scale steps (Agreement). On the core with the 10 pF
+bypass on pref the column's tail is gone from the rising edges, whose 0.1% settling the closed
+step of T at 20 uA gives within 5% at every corner (Parameters), and a slow part fitted to the
+half-scale steps moved the rising edge at tt from 46.6 to 52.9 ns against the transistors' 47.5 ns,
+so the model has none. What the falling edges carry beyond the loop is large-signal: after a fall of
+20 uA the transistors overshoot by 7 to 18% of the step at 20 to 28 ns, where the closed step of T
+at 0 uA does not overshoot, and their last exit from the band comes 6 to 22 ns after that step's
+(Agreement). The input device's cut-off with the bus's charge is the part of it that the circuit
+states: on a fall of more than its standing current node A slews on that current alone
+(the comment on node A's source in coa) and keeps slewing while the bus gives its charge back.
 
 Model bench
 -----------
@@ -237,32 +227,31 @@ Deck       Run
 ========== =========================================================================================
 loop.sp    the main loop broken between in_force and in_sense, double injection as in the loop bench,
            40 points a decade from 1 kHz to 1 GHz, at 0, 10 and 20 uA of bus current
-dc.sp      the bus current from 0 to 20 uA in 2.5 uA steps, then 35 and 40 uA, with a meter between
-           coa and the load; the test DAC at code 7 with no pixel
-step.sp    the bus current in 10 uA steps, 0, 10, 20, 10 and 0 uA at 300, 600, 900 and 1200 ns with
-           0.2 ns edges, track high, with the meter, to 1500 ns: 300 ns a step, as an edge of
-           settle.sp, so that the slow part is measured over the record that the settle measure uses
+dc.sp      the dark operating point with the input device's drain current; the bus current from 0
+           to 20 uA in 2.5 uA steps, then 35 and 40 uA, with a meter between coa and the load; the
+           test DAC at code 7 with no pixel
+step.sp    the bus current in 10 uA steps, 0, 10, 20, 10 and 0 uA at 150, 300, 450 and 600 ns with
+           0.2 ns edges, track high, with the meter, to 750 ns
 settle.sp  the transistors' steps, as the settle bench: row 1 at 20 uA selected at 300 ns and
            deselected at 600 ns, track high, to 900 ns
 ========== =========================================================================================
 
 The current sources of loop.sp, dc.sp and step.sp are bench sources at the far end of the bus
-ladder, behind 10 MOhm. The bench runs the model in Icarus on the step run's bus current without
-its slow part (``benches/model/halfsteps.sv``, parameters in ``loop_params.txt``) and fits the slow
-part, then writes ``model_params.txt`` into the run's folder, runs the
-model in Icarus on the judged steps (``benches/model/steps.sv``) and measures both edges of OUT, model
+ladder, behind 10 MOhm. The bench names the input device for dc.sp from the run's netlist (every
+device of coa from node A to in_sense under m1_gate), writes ``model_params.txt`` into the run's
+folder, runs the model in Icarus on the judged steps (``benches/model/steps.sv``) and measures both edges of OUT, model
 and transistors, to 0.1% of each step (the settle bench's measure). It prints ``settling_ns`` for
 the model's rising and falling edge and ``error_pct``, the worse of the two edges' differences from
 the transistors in percent of the transistors' figure, beside the transistors' figures and the
-parameters, the slow part's among them (``slow_share_pct``, ``slow_rise_ns``, ``slow_fall_ns``). Any
-failed simulation or measurement ends it with an error. One corner took 55 to 66 s of CPU on this
-machine (runs of the table below), of which about 11 s is the slow part's fit and 8 s the longer
-step run.
+parameters (``sense_current_ua`` among them). Any failed simulation or measurement, and an input
+device that the netlist does not hold, ends it with an error. One corner took 50 to 52 s of CPU on
+this machine on f941a90 (``/usr/bin/time`` of ``signoff sim``), the grid of the loop's third pass
+a few seconds of it.
 
 Each edge gets 300 ns, not the settle bench's 200 ns, so that a slower column (the planted fault
 below) still settles inside its record. The settled level is the mean of the last quarter of each
-edge's record, and the slow tail above is still moving there, so the transistors' figures here
-differ from the settle bench's, by up to 50 ns where the tail grazes the band: at ff_cold the
+edge's record, and on the core of 44c2a13 a slow tail was still moving there, so the transistors'
+figures here differed from the settle bench's, by up to 50 ns where the tail grazed the band: at ff_cold the
 settle bench gives 44.7 and 69.4 ns for row 1 (``signoff sim signoff/coolcolumn.toml settle
 --corner ff_cold --out build/runs/settle.ff_cold``, core extracted, commit be04ded) where this
 bench's transistors take 95.2 and 99.7 ns (``build/runs/c1.ff_cold``). The 0.1% band is taken
@@ -272,7 +261,84 @@ about a final value that the tail has not reached, closer to it here than in the
 Agreement
 ---------
 
-Figures of ``signoff sim signoff/coolcolumn.toml model --corner C --out build/runs/c1.C`` on commit
+Figures of ``signoff sim signoff/coolcolumn.toml model --corner C --out build/runs/n2_C`` on commit
+f941a90, the model of this document, with the core extracted and, where named, its schematic
+(``--schematic``). Settling of OUT in ns, rising edge then falling edge, and each edge's error in
+percent of the transistors' figure:
+
+========================== =========== =========== ============ ============
+Corner                     Core        Model       Transistors  Error (%)
+========================== =========== =========== ============ ============
+tt                         extracted   46.6, 63.3  47.5, 63.4   1.8, 0.1
+ss_hot_rhigh_clow          extracted   63.9, 67.6  66.7, 73.0   4.2, 7.4
+ss_hot_rlow_chigh          extracted   50.5, 57.7  52.2, 77.4   3.1, 25.5
+ss_cold                    extracted   58.3, 62.2  60.6, 72.7   3.8, 14.4
+ff_cold                    extracted   49.3, 54.6  51.3, 60.7   3.9, 10.1
+tt                         schematic   42.4, 46.6  42.7, 42.8   0.8, 8.9
+ss_hot_rlow_chigh          schematic   53.2, 40.9  42.4, 67.9   25.5, 39.7
+========================== =========== =========== ============ ============
+
+model_agreement (10%) is met at tt and ss_hot_rhigh_clow extracted and at tt on the schematic, and
+missed at ss_hot_rlow_chigh (25.5%), ss_cold (14.4%) and ff_cold (10.05%) extracted and at
+ss_hot_rlow_chigh on the schematic (39.7%); the row stays in ``signoff/pending``. Every rising edge
+with the core extracted is within 4.2%, where the bench of f63b61a was 24.4% off at tt. The input
+device carries 14.58, 14.67, 14.53, 14.60 and 14.51 uA at the five corners. model_settling (88 ns)
+is met everywhere, 67.6 ns worst, at ss_hot_rhigh_clow.
+
+What is left is the falling edge:
+
+- ss_hot_rlow_chigh extracted: the transistors fall later (87.6% of the step short at 8 ns against
+  the model's 80.0%), overshoot by 10.5% of the step at 28 ns against the model's 2.6%, and keep a
+  tail of 0.14, 0.12 and 0.09% at 70, 75 and 80 ns, which sets their 77.4 ns; the model is inside
+  the band from 57.7 ns on.
+- ss_cold extracted: the transistors' fall rings back to 9.1% short at 28 ns, and a tail of 0.14%
+  at 70 ns sets 72.7 ns; the model's last ring leaves the band at 62.2 ns.
+- ff_cold extracted: the transistors' fall overshoots by 17.8% at 20 ns against the model's 9.5% at
+  16 ns; 60.7 against 54.6 ns.
+- The half-scale falls of the step run show the same: the transistors' 20 to 10 and 10 to 0 uA
+  steps settle at 60.5 and 59.5 ns at tt against the model's 46.1 and 53.6 ns, at 84.6 and 49.4 ns
+  at ss_hot_rlow_chigh against 55.4 and 55.4 ns, and at 58.9 and 57.3 ns at ff_cold against 50.3 and
+  52.2 ns. A fall of 10 uA stays inside the input device's standing current, so the cut-off does not
+  act there: the falls carry a large-signal slowing that sets in below the cut-off and that the
+  model does not have.
+- ss_hot_rlow_chigh on the schematic, rising edge: the closed step of T at 20 uA settles at 75.3 ns
+  there, with a tail that the transistors' rise (42.4 ns) does not show, and the third pass holds the
+  loop to the closed step's settling.
+
+Attempts on the runs of f63b61a (``build/runs/m_C``, core extracted, the same transistors' figures
+as above), each with the worst error at tt, ss_hot_rhigh_clow, ss_hot_rlow_chigh, ss_cold and
+ff_cold, in a script outside the bench with the model in Icarus unless named as a bench run:
+
+- the bench of f63b61a, slow part fitted on the half-scale steps (bench runs): 24.4, 20.1, 15.4, 9.4
+  and 10.9%, the CI figures of b011ca6 to the digit
+- the same without the slow part: 26.8, 13.4, 28.7, 11.8 and 12.8%
+- the third pass of the loop fit, no cut-off, no slow part: 16.9, 13.3, 29.3, 18.0 and 26.2%
+- the third pass and the cut-off, with the slow part refitted on the half-scale steps (bench runs of
+  the working tree before f941a90, ``build/runs/n1_C``): 11.4, 26.7, 11.3, 6.0 and 8.0%; the fit
+  took 0.09% over 69 and 1000 ns at tt, which moves the rising edge from 46.6 to 52.9 ns, and -0.51%
+  over 2.3 and 40.5 ns at ss_hot_rhigh_clow, a lag in disguise
+- the same with a single lag, or with the rise at most 20 ns, at tt, ss_hot_rlow_chigh and ss_cold:
+  11.9, 24.1 and 6.3%, and 11.9, 12.7 and 6.0%
+- the third pass and the cut-off, no slow part (the bench of f941a90): 1.8, 7.4, 25.5, 14.4 and
+  10.05%
+- the cut-off at a fixed 12 uA instead of the input device's standing current (the third-pass loop
+  computed outside the bench): 7.0, 8.7, 9.4, 8.5
+  and 4.7%, within 10% at every corner; 12 uA is no current of the circuit, which holds 14.5 to
+  14.7 uA in that device, so it is not taken; 14 uA gives 1.3, 6.2, 16.4, 13.4 and 9.1%
+- the cut-off as a soft limit, the bus holding Q0 ln(I_S / (I_S + E)) as the device's conductance
+  follows its current, Q0 from 0.05 to 2 ns times I_S, at tt and ss_hot_rlow_chigh: the rising edge
+  at tt moves to 51.7 to 58.6 ns (8.9 to 23.4%), since the extra input pole enters the small signal
+  that T already holds; not taken
+- a falling slew limit with the integrator running on at the limit, 1.1 to 2.5 uA/ns, on the loop
+  of f63b61a without its slow part: at ss_hot_rlow_chigh 28.6% at 2.5 uA/ns down to 3.3% at 1.1 uA/ns, at tt 11.6% up to 47.3%;
+  no limit suits both, and none is read from anything but the judged step
+- other loops fitted to the closed step of T at 0, 10 and 20 uA: the pair with a pole-zero doublet or
+  with a zero, by least squares with and without weights that follow the error's size, or fitted to
+  log T itself from 300 kHz; each missed the closed step's 0.1% settling by 6 to 30 ns at some corner
+  and current
+
+Earlier figures, with a slow part on the output copy: ``signoff sim signoff/coolcolumn.toml model
+--corner C --out build/runs/c1.C`` on commit
 44c2a13, core extracted (the compact floorplan; the bench writes every parameter, so the model's
 defaults do not enter these runs). Settling of OUT, model and transistors, is in ns, rising edge
 then falling edge, and the error is each edge's in percent of the transistors' figure. The slow
@@ -440,8 +506,9 @@ Three records run the model for longer than CI allows. Each takes the parameters
 bench run at tt, ``build/model/model_params.txt``, which ``make`` copies from
 ``signoff sim signoff/coolcolumn.toml model --corner tt`` when a cell, the layout, the model or the
 model bench has changed. The figures below are from the parameters of the tt run on commit
-44c2a13 (``build/runs/c1.tt``, core extracted), which are the model's defaults, run as ``python3
-scripts/model_records.py RECORD --params FILE``, the command that the make targets run.
+f941a90 (``build/runs/n2_tt``, core extracted), which are the model's defaults, run as ``python3
+scripts/model_records.py RECORD --params FILE``, the command that the make targets run; the
+figures of earlier models follow each.
 
 ``make model-transfer`` steps the bus current from 0 to 20 uA in 0.05 uA steps. At each current it
 reads OUT less VREFL after 1 us, settled, and the held value less VREFL after a dark period, at 10
@@ -449,7 +516,15 @@ MHz timing (80 ns of track, read 10 ns into the hold). It writes ``build/model/t
 plain text file whose three columns are the bus current in uA, the settled output and the held
 output in mV, both against VREFL, after three comment lines that start with ``#``.
 
-The settled curve lies on its line within 0.0001% of full scale (14983.6 V/A, 2.106 mV at zero),
+On f941a90 the settled curve lies on its line within 0.0000002% of full scale (14983.6 V/A, 2.107
+mV at zero), and the held curve at 10 MHz within 0.0013% of its own line, worst at 20 uA, with a
+slope 0.0026% below the settled one: the loop alone, now that no slow part leaves a remainder after
+80 ns of track. Its residual moves by at most 0.00003% of full scale from one 0.05 uA point to the
+next, the largest at 20 uA, and by 0.000004% at 10 uA; the match bench's gain sigma of 0.457% (CI run
+of b011ca6) is some 350 times the held curve's distance from its line. The record took 381 s.
+
+With the parameters of 44c2a13 (slow part on the output copy):
+the settled curve lies on its line within 0.0001% of full scale (14983.6 V/A, 2.106 mV at zero),
 since the model's transfer is a line by its equations. That is justified by the transfer run of
 the model bench, in which the transistors' output current lies within 0.33 nA (0.0017% of full
 scale) of its line at the nine currents from 0 to 20 uA (``build/runs/c1.tt``). The held curve at
@@ -490,7 +565,16 @@ the loop's own settling and not on the tail. The transistors' readout row at tt 
 
 ``scripts/model_records.py thd`` runs the thd bench's signal on the model, 10 uA plus a 9 uA sine at
 1 MHz on one row with track high, for 5 us, and takes THD of OUT over the last four periods with ten
-harmonics, the thd bench's measure. The model gives -60.23 dB (HD2 -72.5 dB, HD3 -60.5 dB), the
+harmonics, the thd bench's measure. On f941a90 the model gives -58.08 dB (HD2 -58.3 dB, HD3 -70.9
+dB, from the record's ``build/model/model_sine.dat``), and the thd bench at tt -57.00 dB (HD2 -58.2
+dB, HD3 -63.3 dB; ``signoff sim signoff/coolcolumn.toml thd --corner tt --out
+build/runs/thd_n2.tt``, core extracted, commit f941a90, 21 s). The sine's error stays far inside the
+input device's standing current, so the cut-off does not act; the model's distortion comes from the
+loop parameters following the output current, and the third pass now spreads the bandwidth
+evenly downward over the swing (151, 146 and 134 Mrad/s at 0, 10 and 20 uA), an even-order spread:
+the model's second harmonic is now the column's to 0.1 dB and its third is 7.6 dB below.
+
+With the parameters of 44c2a13 the model gave -60.23 dB (HD2 -72.5 dB, HD3 -60.5 dB), the
 same with the slow part left out, since that part is linear. The thd bench at tt gives -56.89 dB
 (HD2 -58.3 dB, HD3 -62.5 dB; ``signoff sim signoff/coolcolumn.toml thd --corner tt --out
 build/runs/thd.tt``, core extracted, commit 44c2a13). The model's distortion comes from its loop
@@ -508,26 +592,23 @@ Planted fault
 ``fault_circuit_model`` draws the hold capacitor 22 um a side, about 1 pF instead of 200 fF
 (``tests/faults/hold_capacitor_size.patch``, in sample_hold, no build). OUT then carries the larger
 capacitor through the transmission gate, and the model bench measures tau_load at 11.4 to 19.4 ns.
-Its row is model_settling (at most 88 ns), which the clean column meets at four corners and misses
-at ff_cold (Agreement). The share of the slow part is in percent of the step, its lags in ns.
+Its row is model_settling (at most 88 ns), which the clean column meets at every corner
+(Agreement).
 
 The model bench of the patched column (``signoff sim signoff/coolcolumn.toml model --corner C`` in
-a copy of commit 44c2a13 with the patch applied, core extracted) misses model_settling at both
-corners that were run. Settling in ns, rising edge then falling edge:
+a copy of the working tree of f941a90 with the patch applied, core extracted) misses model_settling
+at both corners that were run. Settling in ns, rising edge then falling edge:
 
-======== ============== ============== ================== ============= ==================
-Corner   Model, clean   Model, fault   Transistors, fault tau_load (ns)  Slow part, fault
-======== ============== ============== ================== ============= ==================
-tt       61.8, 65.3     150.0, 149.8   135.7, 129.5       15.0          1.157, 2.3, 51.2
-ff_cold  100.0, 81.1    132.4, 128.0   117.5, 115.0       11.4          0.400, 2.3, 109.1
-======== ============== ============== ================== ============= ==================
+======== ============== ============== ================== =============
+Corner   Model, clean   Model, fault   Transistors, fault tau_load (ns)
+======== ============== ============== ================== =============
+tt       46.6, 63.3     112.8, 113.0   116.8, 125.3       15.0
+ff_cold  49.3, 54.6     86.6, 92.3     88.5, 96.8         11.4
+======== ============== ============== ================== =============
 
-The faulted model is beyond the row by 44 ns at ff_cold and by 62 ns at tt. With the model of
-commit 3528dcf, which had no slow part, the same fault gave 88.2 and 88.5 ns at ff_cold (tau_load
-11.4 ns), beyond the row by only 0.2 and 0.5 ns, and 115.1 and 116.2 ns at tt. The slow part that
-the patched column's half-scale steps give adds the tail of OUT behind the larger capacitor to the
-lag, so the model follows the faulted transistors more closely and the margin grows. The other
-three corners were not run on this commit. On commit 0526904 a ``signoff run --only faults -j 2``
-of this fault alone, through a scratch configuration with the model bench, its two rows and the
-fault, reported it caught by model_settling with 7 of the 8 values beyond 88 ns, the worst 148.9
-ns at ss_hot. Each edge's record of 300 ns holds the slowest of these.
+The faulted model is beyond the row by 4.3 ns at ff_cold, on its falling edge, and by 25 ns at tt;
+it follows the faulted transistors within 10.5%, since the third pass holds the loop to the
+settling of the closed step of T through the larger lag. The model of 44c2a13, with its slow part,
+gave 150.0 and 149.8 ns at tt and 132.4 and 128.0 ns at ff_cold on 44c2a13, and the model of
+3528dcf, with neither the slow part nor the third pass, 88.2 and 88.5 ns at ff_cold. The other three
+corners were not run on f941a90. Each edge's record of 300 ns holds the slowest of these.
