@@ -4,7 +4,7 @@ from measure import MeasureError
 from measure.figures import worst
 from measure.loopgain import phase_degrees
 from measure.settling import settling_time
-from measure.waves import check_time, integral_at, sample
+from measure.waves import check_time, integral_at, mean_over, sample
 
 RESAMPLE = 0.1e-9
 # the closed loop's step, by its sine integral: a log grid up to SPLIT, then a linear one
@@ -272,6 +272,37 @@ def input_device(netlist, cell="coa", instance="xcoa", drain="a", gate="m1_gate"
     if not found:
         raise MeasureError(f"no device of {cell} between {drain} and {source} under {gate}")
     return found
+
+
+def step_misfit(t, reference, model, edges, stop, band_from=0.1, final_fraction=0.25):
+    # squared difference of two records' steps, each step taken as its error from its own final
+    # value (the mean of the last final_fraction up to the next edge, the last to stop) over its
+    # size, from where the reference's step last leaves band_from of its size until the next edge;
+    # summed over the steps
+    t, reference = check_time(t, reference)
+    _, model = check_time(t, model)
+    edges = [float(edge) for edge in edges]
+    ends = edges[1:] + [float(stop)]
+    if not edges or not all(b > a for a, b in zip(edges, ends)) or not t[0] < edges[0] or ends[-1] > t[-1]:
+        raise MeasureError(f"edges {edges!r} and stop {stop!r} do not fit the record ({t[0]:.6g} to {t[-1]:.6g} s)")
+    total = 0.0
+    for before_edge, edge, end in zip([t[0]] + edges[:-1], edges, ends):
+        errors = []
+        for y in (reference, model):
+            before = mean_over(t, y, edge - final_fraction * (edge - before_edge), edge)
+            final = mean_over(t, y, end - final_fraction * (end - edge), end)
+            if final == before:
+                raise MeasureError(f"no step at {edge:.6g} s")
+            errors.append((y - final) / (final - before))
+        inside = (t > edge) & (t <= end)
+        outside = np.flatnonzero(inside & (np.abs(errors[0]) > band_from))
+        if len(outside) == 0:
+            raise MeasureError(f"the step at {edge:.6g} s never leaves {band_from} of its size")
+        window = inside & (t > t[outside[-1]])
+        if np.count_nonzero(window) < 10:
+            raise MeasureError(f"fewer than ten points after the step at {edge:.6g} s")
+        total += np.sum((errors[1][window] - errors[0][window]) ** 2)
+    return total
 
 
 def lag_time_constant(t, source, follower, start, stop):

@@ -15,6 +15,7 @@ module column_model (
     real time_step    = 20e-12;   // s
     real dac_unit     = 2.48478e-6; // A
     real sense_current = 14.583e-6; // A, the input device's standing current
+    real input_lag    = 0.0;      // s, its lag at half that current, beyond its dark one
     real gain         = 0.998364; // output over bus current
     real offset       = 140.404e-9; // A, output current when dark
     real clamp        = 24.6277e-6; // A, output at a 40 uA pixel
@@ -40,6 +41,9 @@ module column_model (
     real current;  // loop's current, A
     real drive;    // integrator output, A
     real error;    // error that reaches the integrator, A
+    real passed;   // error that the input device passes on a fall, A
+    real starved;  // its mean over the step, A
+    real lag;      // the input device's lag over the step, s
     real bus_charge; // charge that the bus holds while the input device is off, A s
     real rate;     // rate of the output current, A/s
     real load;     // current through the load, A
@@ -51,7 +55,7 @@ module column_model (
         int    fd, found;
         string name;
         real   value;
-        logic [21:0] seen = '0;
+        logic [22:0] seen = '0;
         fd = $fopen(file, "r");
         if (fd == 0) $fatal(1, "column_model: cannot open %s", file);
         while (!$feof(fd)) begin
@@ -80,6 +84,7 @@ module column_model (
             else if (name == "quality_10") begin quality_10 = value; seen[19] = 1'b1; end
             else if (name == "quality_20") begin quality_20 = value; seen[20] = 1'b1; end
             else if (name == "sense_current") begin sense_current = value; seen[21] = 1'b1; end
+            else if (name == "input_lag") begin input_lag = value; seen[22] = 1'b1; end
             else $fatal(1, "column_model: %s: unknown parameter %s", file, name);
         end
         $fclose(fd);
@@ -87,7 +92,7 @@ module column_model (
         if (!(time_step > 0 && r_load > 0 && tau_load > 0 && tau_hold > 0 && slew_rise > 0 && slew_fall > 0
               && bandwidth_0 > 0 && bandwidth_10 > 0 && bandwidth_20 > 0
               && resonance_0 > 0 && resonance_10 > 0 && resonance_20 > 0
-              && quality_0 > 0 && quality_10 > 0 && quality_20 > 0 && sense_current > 0))
+              && quality_0 > 0 && quality_10 > 0 && quality_20 > 0 && sense_current > 0 && input_lag >= 0))
             $fatal(1, "column_model: %s: a time, rate, frequency or current is not positive", file);
     endtask
 
@@ -112,6 +117,7 @@ module column_model (
         current = offset;
         drive   = offset;
         bus_charge = 0.0;
+        passed  = 0.0;
         rate    = 0.0;
         load    = offset;
         vrefl   = vrefl_level + r_vrefl * load;
@@ -133,15 +139,28 @@ module column_model (
             bandwidth = smooth(bandwidth_0, bandwidth_10, bandwidth_20, current);
             resonance = smooth(resonance_0, resonance_10, resonance_20, current);
             quality   = smooth(quality_0, quality_10, quality_20, current);
-            // the input device carries its standing current less the error and no less than
-            // nothing: an error beyond it charges the bus, and node a slews until the bus is back
+            // the input device carries its standing current less the error; its conductance
+            // follows that current, so on a fall the bus takes the error first and hands it on
+            // over a lag that grows as the device starves
             error = target - current;
+            if (error < 0.0 || passed < 0.0) begin
+                starved = 0.5 * (passed + (error > -sense_current ? error : -sense_current));
+                if (starved > 0.0) starved = 0.0;
+                lag = input_lag * -starved / (sense_current + starved);
+                if (lag > 0.0) passed += (error - passed) * (1.0 - $exp(-time_step / lag));
+                else passed = error;
+                if (passed > 0.0) passed = 0.0;
+                error = passed;
+            end
+            // and it carries no less than nothing: an error beyond its standing current charges
+            // the bus, and node a slews until the bus is back
             if (bus_charge < 0.0 || error < -sense_current) begin
                 bus_charge += (error + sense_current) * time_step;
                 error = -sense_current;
                 if (bus_charge > 0.0) begin
                     error += bus_charge / time_step;
                     bus_charge = 0.0;
+        passed  = 0.0;
                 end
             end
             next_drive = drive + bandwidth * error * time_step;

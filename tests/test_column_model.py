@@ -145,3 +145,38 @@ def test_sense_current_not_positive_fails(binary, tmp_path):
     params = tmp_path / "bad.txt"
     params.write_text("\n".join(lines + ["sense_current 0"]) + "\n")
     assert run(binary, params).returncode != 0
+
+
+def run_with(binary, tmp_path, name, lines):
+    kept = [line for line in PARAMS.read_text().splitlines() if line.split()[0] not in {item.split()[0] for item in lines}]
+    params = tmp_path / f"{name}.txt"
+    params.write_text("\n".join(kept + lines) + "\n")
+    folder = tmp_path / name
+    folder.mkdir()
+    done = subprocess.run(["vvp", "-n", str(binary), f"+params={params}"], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    data = read_wrdata(folder / "model_step.dat")
+    return data["time"], (data["out"] - 0.55) / 15.1e3
+
+
+def test_input_lag_slows_the_fall_only(binary, tmp_path):
+    # 20 uA to dark at 600 ns with the device's standing current at 30 uA, so that it never cuts off:
+    # the lag of the starving device holds the fall back, the longer the lag the more, and leaves
+    # the rises at 200 and 400 ns as they are
+    falls = {}
+    for lag in (0.0, 2e-9, 4e-9):
+        t, current = run_with(binary, tmp_path, f"lag{lag:g}", ["sense_current 30e-6", f"input_lag {lag}"])
+        falls[lag] = sample(t, current, [605e-9, 610e-9, 615e-9])
+        rises = sample(t, current, np.linspace(200e-9, 590e-9, 80))
+        if lag == 0.0:
+            plain = rises
+        assert rises == pytest.approx(plain, abs=1e-12)
+    assert np.all(falls[2e-9] > falls[0.0] + 0.05e-6)
+    assert np.all(falls[4e-9] > falls[2e-9] + 0.05e-6)
+
+
+def test_input_lag_negative_fails(binary, tmp_path):
+    lines = [line for line in PARAMS.read_text().splitlines() if not line.startswith("input_lag")]
+    params = tmp_path / "bad.txt"
+    params.write_text("\n".join(lines + ["input_lag -1e-9"]) + "\n")
+    assert run(binary, params).returncode != 0

@@ -8,7 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasureError
 from measure.model import (closed_loop_step, fit_resonant_step, input_device, lag_time_constant, match_settling,
-                           resonant_loop, resonant_loop_step, steepest, step_settling, worst_error_pct)
+                           resonant_loop, resonant_loop_step, steepest, step_misfit, step_settling,
+                           worst_error_pct)
 from measure.settling import both_edges
 
 F = np.logspace(3, 9, 241)
@@ -302,3 +303,51 @@ def test_input_device_missing_fails():
         input_device("")
     with pytest.raises(MeasureError):
         input_device(NETLIST, cell="nokit")
+
+
+def settling_steps(t, tau, edges=(1e-6, 2e-6), levels=(0.0, 10e-6, 0.0)):
+    # steps between the levels at the edges, each approaching its level as exp(-t / tau)
+    y = np.full_like(t, levels[0])
+    for edge, before, after in zip(edges, levels[:-1], levels[1:]):
+        after_edge = t >= edge
+        y[after_edge] = after + (before - after) * np.exp(-(t[after_edge] - edge) / tau)
+    return y
+
+
+def test_step_misfit_known_answer():
+    # exp(-x / 20 ns) against exp(-x / 10 ns) from where the second leaves 10%, x = 10 ns ln 10:
+    # the integral of their squared difference over the sample step, for each of the two steps
+    t = np.arange(0.0, 3e-6, 0.1e-9)
+    reference, model = settling_steps(t, 10e-9), settling_steps(t, 20e-9)
+    a, t1, t2 = 10e-9 * np.log(10), 10e-9, 20e-9
+    integral = (t2 / 2 * np.exp(-2 * a / t2) - 2 * t1 * t2 / (t1 + t2) * np.exp(-a * (1 / t1 + 1 / t2))
+                + t1 / 2 * np.exp(-2 * a / t1))
+    expected = 2 * integral / 0.1e-9
+    assert step_misfit(t, reference, model, [1e-6, 2e-6], 3e-6 - 1e-9) == pytest.approx(expected, rel=0.03)
+    assert step_misfit(t, reference, reference, [1e-6, 2e-6], 3e-6 - 1e-9) == pytest.approx(0, abs=1e-12)
+
+
+def test_step_misfit_in_both_orders():
+    # the window starts where the reference leaves 10%: later for the slower reference, which
+    # leaves out more of the difference
+    t = np.arange(0.0, 3e-6, 0.1e-9)
+    fast, slow = settling_steps(t, 10e-9), settling_steps(t, 20e-9)
+    one, other = (step_misfit(t, a, b, [1e-6, 2e-6], 3e-6 - 1e-9) for a, b in ((fast, slow), (slow, fast)))
+    a, t1, t2 = 20e-9 * np.log(10), 10e-9, 20e-9
+    integral = (t2 / 2 * np.exp(-2 * a / t2) - 2 * t1 * t2 / (t1 + t2) * np.exp(-a * (1 / t1 + 1 / t2))
+                + t1 / 2 * np.exp(-2 * a / t1))
+    assert other == pytest.approx(2 * integral / 0.1e-9, rel=0.03)
+    assert one > 3 * other
+
+
+def test_step_misfit_bad_input_fails():
+    t = np.arange(0.0, 3e-6, 0.1e-9)
+    steps = settling_steps(t, 10e-9)
+    with pytest.raises(MeasureError):
+        step_misfit(t, np.zeros_like(t), steps, [1e-6, 2e-6], 3e-6 - 1e-9)
+    with pytest.raises(MeasureError):
+        step_misfit(t, steps, steps, [2e-6, 1e-6], 3e-6 - 1e-9)
+    with pytest.raises(MeasureError):
+        step_misfit(t, steps, steps, [1e-6, 2e-6], 4e-6)
+    with pytest.raises(MeasureError):
+        step_misfit(t, steps, steps[:-10], [1e-6, 2e-6], 3e-6 - 1e-9)

@@ -14,10 +14,10 @@ from measure.figures import main
 from measure.linearity import fit_line
 from measure.loopgain import middlebrook
 from measure.model import (closed_loop_step, fit_resonant_step, input_device, lag_time_constant, match_settling,
-                           resonant_loop, steepest, worst_error_pct)
+                           resonant_loop, steepest, step_misfit, worst_error_pct)
 from measure.settling import both_edges
 from measure.transfer import value_at
-from measure.waves import complex_column, param, read_params, read_wrdata, real_column
+from measure.waves import complex_column, param, read_params, read_wrdata, real_column, sample
 
 BENCH = ROOT / "benches" / "model"
 MODEL = ROOT / "model" / "column_model.sv"
@@ -32,6 +32,10 @@ BAND = 1e-3
 LAG_WINDOW = 60e-9
 # the closed loop's step, as long as an edge of the settle run
 STEP_TIMES = np.arange(0.25e-9, 300e-9, 0.25e-9)
+HALF_STEPS = ("t_up1", "t_up2", "t_down1", "t_down2")
+RECORD_STEP = 0.1e-9
+# the input device's lag at half its standing current: none, then 0.25 to 8 ns
+INPUT_LAGS = [0.0] + [0.25e-9 * 2 ** (k / 2) for k in range(11)]
 
 
 def simulate(folder, deck, extra=()):
@@ -134,6 +138,29 @@ def run_model(folder, parameters, bench, name, times, params_file):
     return read_wrdata(folder / f"{name}.dat")
 
 
+def input_lag_parameter(folder, parameters):
+    # the input device's lag, from the half-scale steps: the model on the step run's bus current at
+    # each lag of the grid, and the lag whose steps of OUT follow the transistors' most closely
+    times = read_params(folder / "step_params.txt")
+    edges = [param(times, name) for name in HALF_STEPS]
+    stop = param(times, "t_stop")
+    arguments = {name: param(times, name) for name in HALF_STEPS}
+    arguments["t_stop"] = stop + 2 * RECORD_STEP
+    t = np.arange(RECORD_STEP, stop + RECORD_STEP / 2, RECORD_STEP)
+    data = read_wrdata(folder / "step.dat")
+    transistors = sample(real_column(data, "time"), real_column(data, "out"), t)
+    best = None
+    for lag in INPUT_LAGS:
+        model = run_model(folder, dict(parameters, input_lag=lag), "halfsteps.sv", "model_halfsteps", arguments,
+                          "halfstep_params.txt")
+        misfit = step_misfit(t, transistors, sample(real_column(model, "time"), real_column(model, "out"), t),
+                             edges, stop)
+        if best is None or misfit < best[0]:
+            best = (misfit, lag)
+    parameters["input_lag"] = best[1]
+    return parameters
+
+
 def edges(data, times):
     t_rise, t_fall = param(times, "t_rise"), param(times, "t_fall")
     return [edge * 1e9 for edge in both_edges(real_column(data, "time"), real_column(data, "out"), t_rise, t_fall, BAND)]
@@ -150,6 +177,10 @@ def measure(folder, figures):
     parameters.update(dc_parameters(folder))
     step_parameters(folder, parameters)
     parameters.update(loop_parameters(folder, parameters["tau_load"]))
+    try:
+        input_lag_parameter(folder, parameters)
+    except MeasureError as error:
+        raise MeasureError(f"input lag: {error}") from None
 
     times = read_params(folder / "settle_params.txt")
     try:
@@ -177,6 +208,7 @@ def measure(folder, figures):
     figures.add("tau_load_ns", parameters["tau_load"] * 1e9)
     figures.add("tau_hold_ns", parameters["tau_hold"] * 1e9)
     figures.add("sense_current_ua", parameters["sense_current"] * 1e6)
+    figures.add("input_lag_ns", parameters["input_lag"] * 1e9)
 
 
 if __name__ == "__main__":
