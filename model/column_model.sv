@@ -11,11 +11,11 @@ module column_model (
     output real        vrefl
 );
 
-    // defaults: the model bench at tt, core extracted, commit f941a90
+    // defaults: the model bench at tt, core extracted, commit 31e9883
     real time_step    = 20e-12;   // s
     real dac_unit     = 2.48478e-6; // A
     real sense_current = 14.583e-6; // A, the input device's standing current
-    real input_lag    = 0.0;      // s, its lag at half that current, beyond its dark one
+    real input_lag    = 2e-9;     // s, its lag at half that current, beyond its dark one
     real gain         = 0.998364; // output over bus current
     real offset       = 140.404e-9; // A, output current when dark
     real clamp        = 24.6277e-6; // A, output at a 40 uA pixel
