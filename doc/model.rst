@@ -5,9 +5,10 @@ The column has a timed SystemVerilog real-number model, ``model/column_model.sv`
 simulations and for records too long for the transistors. The model closes the column's own loop:
 the error between the bus current and the output current is integrated, and the integrator drives
 the output current through a resonant pair, with the loop's bandwidth, resonance and quality
-following the output current. On a large fall the input device cuts off: the integrator then takes
-no more than that device's standing current, and the bus holds the rest of the error until the
-device conducts again. The load, the VREFL buffer and the hold capacitor follow the output current
+following the output current. On a fall the input device starves: it hands the error on over a lag
+that grows as its current falls, and on a large fall it cuts off, so that the integrator takes no
+more than the device's standing current and the bus holds the rest of the error until the device
+conducts again. The load, the VREFL buffer and the hold capacitor follow the output current
 as first-order lags. Every parameter is taken at each corner from block simulations of the column,
 and the model bench compares the model's settling with the transistors' at the same corner.
 
@@ -32,7 +33,7 @@ every parameter of the table below, and an unknown name, a line that is not a na
 missing parameter or a time, rate, frequency, quality or current that is not positive stops the
 simulation with ``$fatal``. Without the plusarg the model takes its defaults, the tt figures of the
 model bench run named in the model (``signoff sim signoff/coolcolumn.toml model --corner tt``, core
-extracted, on commit f941a90).
+extracted, on commit 31e9883).
 
 Equations
 ---------
@@ -72,20 +73,31 @@ and the output current answers its target with T / (1 + T), one real pole near w
 pair near w_0.
 
 E is the error that reaches the integrator. The error current reaches node A through the input
-device, a common gate that carries its standing current I_S (sense_current) less the error, and
-that can carry no less than nothing. While the error is above -I_S, E is the error. On a fall
-larger than I_S the device cuts off: node A then slews on I_S alone, and the rest of the error
-charges the bus. The device conducts again only once the bus has given that charge Q back, so node
-A slews on past the point where the error has shrunk below I_S, and the output overshoots:
+device, a common gate that carries its standing current I_S (sense_current) less the error. Its
+conductance follows its current, so on a fall the bus takes the error first and the device hands
+it on, as P, over a lag that grows as the device starves, input_lag at half its standing current:
 
 .. code-block:: text
 
-    E = I_target - I                     while Q = 0 and I_target - I >= -I_S
-    E = -I_S,  dQ/dt = I_target - I + I_S   otherwise, until Q is back to 0
+    dP/dt = (I_target - I - P) / tau_P,   tau_P = input_lag * (-P) / (I_S + P)   while P < 0
+    P     = I_target - I                                                          otherwise
+
+(tau_P is taken at the mean of P and the error over each time step, the error held at -I_S, and P is
+held at or below 0 on a fall). A rise passes straight on, and so does a small signal, whose tau_P is
+input_lag times its share of I_S. The device can carry no less than nothing. While P is above -I_S,
+E is P. On a fall larger than I_S the device cuts off: node A then slews on I_S alone, and the rest
+of the error charges the bus. The device conducts again only once the bus has given that charge Q
+back, so node A slews on past the point where the error has shrunk below I_S, and the output
+overshoots:
+
+.. code-block:: text
+
+    E = P                         while Q = 0 and P >= -I_S
+    E = -I_S,  dQ/dt = P + I_S    otherwise, until Q is back to 0
 
 Q is the bus's charge in ampere-seconds, negative while it is held. A rise, and a fall smaller than
-I_S, never reach the limit, so a small signal (the thd bench's sine, the transfer) sees the loop
-alone.
+I_S, never reach the limit. With input_lag 0 the device passes every error at once and only cuts
+off.
 
 The load current I_L lags I, VREFL rises with it through the buffer's output resistance, and OUT
 sits R_load above VREFL. The hold capacitor follows OUT while ``track`` is high and keeps its value
@@ -98,7 +110,7 @@ while it is low:
     OUT       = VREFL + r_load * I_L
     dHOLD/dt  = (OUT - HOLD) / tau_hold   while track
 
-The model integrates with a fixed step of ``time_step`` (20 ps): E and Q first, then D, then R
+The model integrates with a fixed step of ``time_step`` (20 ps): P, E and Q first, then D, then R
 from the new D, then I, and each lag (I_L, HOLD) by its exact exponential over the step.
 
 Parameters
@@ -130,6 +142,8 @@ dac_unit      A      transfer run: output current at code 7 with no pixel, less 
                      times gain
 sense_current A      transfer run, dark operating point: drain current of the input device       14.583e-6
                      (coa's device from node A to in_sense under m1_gate), every finger
+input_lag     s      step run: the lag of a grid (0, 0.25 to 8 ns) whose half-scale steps of     2e-9
+                     OUT follow the transistors' most closely (below)
 tau_load      s      step run: area between VREFL plus r_load times the output current and OUT,  3.33786e-9
                      over 60 ns from each step, over OUT's move; the largest of the four steps
 tau_hold      s      step run: the same for HOLD behind OUT                                      187.524e-12
@@ -183,8 +197,18 @@ but every loop parameter is the same on both edges.
 The input device's standing current is read, not fitted: the dc run takes the dark operating
 point and sums the drain current of every device of coa between node A and in_sense under
 m1_gate, found by its nets in the run's netlist, so that the schematic and the extracted layout
-both give it (14.51 to 14.67 uA at the five corners on f941a90). The judged 0 to 20 uA step never
-enters a fit, and both edges get the same loop.
+both give it (14.51 to 14.67 uA at the five corners on f941a90).
+
+The input device's lag is fitted last, once every other parameter is known. The model runs on the
+step run's bus current (``benches/model/halfsteps.sv``: 0, 10, 20, 10 and 0 uA at the same times)
+at each lag of the grid, none and 0.25 ns times powers of the square root of two up to 8 ns. Each
+of the four steps of OUT, the transistors' and the model's, is taken as its error from its own
+final value (the mean of the last quarter of its 150 ns) over its size, and the squared difference
+is summed from where the transistors' step last leaves 10% of its size until the next edge
+(``step_misfit``). The lag of the least sum is kept: 2 or 2.8 ns at the five corners extracted on
+31e9883. A 10 uA fall takes the device from about 14.5 to 4.5 uA, so the half-scale falls show the
+lag and the rises do not; the lag is one figure for the whole device, read from all four steps,
+never from the judged 0 to 20 uA step, and both edges get the same model.
 
 Choice of the loop
 ------------------
@@ -211,9 +235,11 @@ half-scale steps moved the rising edge at tt from 46.6 to 52.9 ns against the tr
 so the model has none. What the falling edges carry beyond the loop is large-signal: after a fall of
 20 uA the transistors overshoot by 7 to 18% of the step at 20 to 28 ns, where the closed step of T
 at 0 uA does not overshoot, and their last exit from the band comes 6 to 22 ns after that step's
-(Agreement). The input device's cut-off with the bus's charge is the part of it that the circuit
-states: on a fall of more than its standing current node A slews on that current alone
-(the comment on node A's source in coa) and keeps slewing while the bus gives its charge back.
+(Agreement). The input device is where the circuit is not symmetric in the edge: a fall takes its
+current down from its standing 14.5 uA, and its conductance with it, so that the bus takes the
+error first; on a fall of more than that current node A slews on it alone (the comment on node A's
+source in coa) and keeps slewing while the bus gives its charge back. The model carries both, the
+lag from the half-scale steps and the cut-off from the operating point.
 
 Model bench
 -----------
@@ -239,14 +265,16 @@ settle.sp  the transistors' steps, as the settle bench: row 1 at 20 uA selected 
 The current sources of loop.sp, dc.sp and step.sp are bench sources at the far end of the bus
 ladder, behind 10 MOhm. The bench names the input device for dc.sp from the run's netlist (every
 device of coa from node A to in_sense under m1_gate), writes ``model_params.txt`` into the run's
-folder, runs the model in Icarus on the judged steps (``benches/model/steps.sv``) and measures both edges of OUT, model
-and transistors, to 0.1% of each step (the settle bench's measure). It prints ``settling_ns`` for
-the model's rising and falling edge and ``error_pct``, the worse of the two edges' differences from
-the transistors in percent of the transistors' figure, beside the transistors' figures and the
-parameters (``sense_current_ua`` among them). Any failed simulation or measurement, and an input
-device that the netlist does not hold, ends it with an error. One corner took 50 to 52 s of CPU on
-this machine on f941a90 (``/usr/bin/time`` of ``signoff sim``), the grid of the loop's third pass
-a few seconds of it.
+folder, fits the input device's lag on the step run with the model in Icarus
+(``benches/model/halfsteps.sv``, parameters in ``halfstep_params.txt``), runs the model on the
+judged steps (``benches/model/steps.sv``) and measures both edges of OUT, model and transistors, to
+0.1% of each step (the settle bench's measure). It prints ``settling_ns`` for the model's rising and
+falling edge and ``error_pct``, the worse of the two edges' differences from the transistors in
+percent of the transistors' figure, beside the transistors' figures and the parameters
+(``sense_current_ua`` and ``input_lag_ns`` among them). Any failed simulation or measurement, and an
+input device that the netlist does not hold, ends it with an error. One corner took 50 to 52 s of
+CPU on this machine on 31e9883 (user and system time of ``signoff sim`` under ``/usr/bin/time``),
+the grid of the loop's third pass and the twelve runs of the lag's grid a few seconds each.
 
 Each edge gets 300 ns, not the settle bench's 200 ns, so that a slower column (the planted fault
 below) still settles inside its record. The settled level is the mean of the last quarter of each
@@ -261,49 +289,46 @@ about a final value that the tail has not reached, closer to it here than in the
 Agreement
 ---------
 
-Figures of ``signoff sim signoff/coolcolumn.toml model --corner C --out build/runs/n2_C`` on commit
-f941a90, the model of this document, with the core extracted and, where named, its schematic
-(``--schematic``). Settling of OUT in ns, rising edge then falling edge, and each edge's error in
-percent of the transistors' figure:
+Figures of ``signoff sim signoff/coolcolumn.toml model --corner C --out build/runs/n3_C`` on commit
+31e9883, the model of this document, with the core extracted and, where named, its schematic
+(``--schematic``). Settling of OUT in ns, rising edge then falling edge, each edge's error in
+percent of the transistors' figure, and the input device's lag that the bench fitted:
 
-========================== =========== =========== ============ ============
-Corner                     Core        Model       Transistors  Error (%)
-========================== =========== =========== ============ ============
-tt                         extracted   46.6, 63.3  47.5, 63.4   1.8, 0.1
-ss_hot_rhigh_clow          extracted   63.9, 67.6  66.7, 73.0   4.2, 7.4
-ss_hot_rlow_chigh          extracted   50.5, 57.7  52.2, 77.4   3.1, 25.5
-ss_cold                    extracted   58.3, 62.2  60.6, 72.7   3.8, 14.4
-ff_cold                    extracted   49.3, 54.6  51.3, 60.7   3.9, 10.1
-tt                         schematic   42.4, 46.6  42.7, 42.8   0.8, 8.9
-ss_hot_rlow_chigh          schematic   53.2, 40.9  42.4, 67.9   25.5, 39.7
-========================== =========== =========== ============ ============
+========================== =========== =========== ============ ============ =========
+Corner                     Core        Model       Transistors  Error (%)    Lag (ns)
+========================== =========== =========== ============ ============ =========
+tt                         extracted   46.6, 60.3  47.5, 63.4   1.8, 5.0     2.0
+ss_hot_rhigh_clow          extracted   64.0, 72.1  66.7, 73.0   4.1, 1.2     2.8
+ss_hot_rlow_chigh          extracted   50.5, 63.2  52.2, 77.4   3.1, 18.4    2.8
+ss_cold                    extracted   58.3, 65.8  60.6, 72.7   3.8, 9.4     2.0
+ff_cold                    extracted   49.4, 58.9  51.3, 60.7   3.6, 2.9     2.8
+tt                         schematic   42.4, 48.9  42.7, 42.8   0.8, 14.4    1.4
+ss_hot_rlow_chigh          schematic   53.2, 44.5  42.4, 67.9   25.5, 34.5   2.8
+========================== =========== =========== ============ ============ =========
 
-model_agreement (10%) is met at tt and ss_hot_rhigh_clow extracted and at tt on the schematic, and
-missed at ss_hot_rlow_chigh (25.5%), ss_cold (14.4%) and ff_cold (10.05%) extracted and at
-ss_hot_rlow_chigh on the schematic (39.7%); the row stays in ``signoff/pending``. Every rising edge
-with the core extracted is within 4.2%, where the bench of f63b61a was 24.4% off at tt. The input
-device carries 14.58, 14.67, 14.53, 14.60 and 14.51 uA at the five corners. model_settling (88 ns)
-is met everywhere, 67.6 ns worst, at ss_hot_rhigh_clow.
+model_agreement (10%) is met at four corners with the core extracted, tt, ss_hot_rhigh_clow, ss_cold
+(9.4%) and ff_cold, and missed at ss_hot_rlow_chigh (18.4%), and on the schematic at tt (14.4%) and
+ss_hot_rlow_chigh (34.5%); the row stays in ``signoff/pending``. Every rising edge with the core extracted
+is within 4.1%, where the bench of f63b61a was 24.4% off at tt. The input device carries 14.58,
+14.67, 14.53, 14.60 and 14.51 uA at the five corners. model_settling (88 ns) is met everywhere, 72.1
+ns worst, at ss_hot_rhigh_clow.
 
-What is left is the falling edge:
+What is left:
 
-- ss_hot_rlow_chigh extracted: the transistors fall later (87.6% of the step short at 8 ns against
-  the model's 80.0%), overshoot by 10.5% of the step at 28 ns against the model's 2.6%, and keep a
-  tail of 0.14, 0.12 and 0.09% at 70, 75 and 80 ns, which sets their 77.4 ns; the model is inside
-  the band from 57.7 ns on.
-- ss_cold extracted: the transistors' fall rings back to 9.1% short at 28 ns, and a tail of 0.14%
-  at 70 ns sets 72.7 ns; the model's last ring leaves the band at 62.2 ns.
-- ff_cold extracted: the transistors' fall overshoots by 17.8% at 20 ns against the model's 9.5% at
-  16 ns; 60.7 against 54.6 ns.
-- The half-scale falls of the step run show the same: the transistors' 20 to 10 and 10 to 0 uA
-  steps settle at 60.5 and 59.5 ns at tt against the model's 46.1 and 53.6 ns, at 84.6 and 49.4 ns
-  at ss_hot_rlow_chigh against 55.4 and 55.4 ns, and at 58.9 and 57.3 ns at ff_cold against 50.3 and
-  52.2 ns. A fall of 10 uA stays inside the input device's standing current, so the cut-off does not
-  act there: the falls carry a large-signal slowing that sets in below the cut-off and that the
-  model does not have.
-- ss_hot_rlow_chigh on the schematic, rising edge: the closed step of T at 20 uA settles at 75.3 ns
-  there, with a tail that the transistors' rise (42.4 ns) does not show, and the third pass holds the
-  loop to the closed step's settling.
+- ss_hot_rlow_chigh extracted, falling edge: the transistors overshoot by 10.5% of the step at 28 ns,
+  where the model, whose fall the lag now holds back from the start (49.5% of the step short at 16
+  ns against the transistors' 34.1%), overshoots by 2.6%, and they keep a tail of 0.14, 0.12 and
+  0.09% at 70, 75 and 80 ns, which sets their 77.4 ns; the model is inside the band from 63.2 ns on.
+  The half-scale 20 to 10 uA step of the same run carries the same tail, 0.12, 0.11 and 0.09% at 70,
+  80 and 90 ns, and the 10 to 20 uA step a third of it, so it too follows the direction of the
+  step, and the lag, which acts only while the device starves, does not make it.
+- On the schematic at tt the transistors' fall settles at 42.8 ns, 3.8 ns before the model without
+  its lag (46.6 ns, 8.9%, bench of f941a90), so the lag of 1.4 ns that the half-scale steps give
+  there moves the wrong way.
+- On the schematic at ss_hot_rlow_chigh the rising edge is 25.5% slow, the third pass holding the
+  loop to the closed step of T at 20 uA, which settles at 75.3 ns with a tail that the transistors'
+  rise (42.4 ns) does not show, and the falling edge 34.5% fast (44.5 against 67.9 ns), the
+  transistors' fall carrying a tail of about 0.1% from 55 to 80 ns.
 
 Attempts on the runs of f63b61a (``build/runs/m_C``, core extracted, the same transistors' figures
 as above), each with the worst error at tt, ss_hot_rhigh_clow, ss_hot_rlow_chigh, ss_cold and
@@ -319,23 +344,29 @@ ff_cold, in a script outside the bench with the model in Icarus unless named as 
   over 2.3 and 40.5 ns at ss_hot_rhigh_clow, a lag in disguise
 - the same with a single lag, or with the rise at most 20 ns, at tt, ss_hot_rlow_chigh and ss_cold:
   11.9, 24.1 and 6.3%, and 11.9, 12.7 and 6.0%
-- the third pass and the cut-off, no slow part (the bench of f941a90): 1.8, 7.4, 25.5, 14.4 and
-  10.05%
+- the third pass and the cut-off, no slow part, no lag (bench runs of f941a90, ``build/runs/n2_C``):
+  1.8, 7.4, 25.5, 14.4 and 10.05%, and on the schematic 8.9% at tt and 39.7% at ss_hot_rlow_chigh
+  (rising edge 53.2 against 42.4 ns: the closed step of T at 20 uA settles at 75.3 ns there, with a
+  tail that the transistors' rise does not show, and the third pass holds the loop to it)
+- the same with the lag, the bench of 31e9883 (above): 5.0, 4.1, 18.4, 9.4 and 3.6%; its misfit on
+  the half-scale steps picks 2 or 2.8 ns, and over lags from none to 10 ns (outside the bench) the
+  judged falling edge's error runs at tt from 0.1% (none) through 5.0% (2 ns) to 9.0% (10 ns), at
+  ss_hot_rlow_chigh from 25.5% to 8.2% and at ss_cold from 14.4% to 3.7%
 - the cut-off at a fixed 12 uA instead of the input device's standing current (the third-pass loop
-  computed outside the bench): 7.0, 8.7, 9.4, 8.5
-  and 4.7%, within 10% at every corner; 12 uA is no current of the circuit, which holds 14.5 to
-  14.7 uA in that device, so it is not taken; 14 uA gives 1.3, 6.2, 16.4, 13.4 and 9.1%
+  computed outside the bench): 7.0, 8.7, 9.4, 8.5 and 4.7%, within 10% at every corner; 12 uA is no
+  current of the circuit, which holds 14.5 to 14.7 uA in that device, so it is not taken; 14 uA
+  gives 1.3, 6.2, 16.4, 13.4 and 9.1%
 - the cut-off as a soft limit, the bus holding Q0 ln(I_S / (I_S + E)) as the device's conductance
   follows its current, Q0 from 0.05 to 2 ns times I_S, at tt and ss_hot_rlow_chigh: the rising edge
   at tt moves to 51.7 to 58.6 ns (8.9 to 23.4%), since the extra input pole enters the small signal
   that T already holds; not taken
-- a falling slew limit with the integrator running on at the limit, 1.1 to 2.5 uA/ns, on the loop
-  of f63b61a without its slow part: at ss_hot_rlow_chigh 28.6% at 2.5 uA/ns down to 3.3% at 1.1 uA/ns, at tt 11.6% up to 47.3%;
-  no limit suits both, and none is read from anything but the judged step
-- other loops fitted to the closed step of T at 0, 10 and 20 uA: the pair with a pole-zero doublet or
-  with a zero, by least squares with and without weights that follow the error's size, or fitted to
-  log T itself from 300 kHz; each missed the closed step's 0.1% settling by 6 to 30 ns at some corner
-  and current
+- a falling slew limit with the integrator running on at the limit, 1.1 to 2.5 uA/ns, on the loop of
+  f63b61a without its slow part: at ss_hot_rlow_chigh 28.6% at 2.5 uA/ns down to 3.3% at 1.1 uA/ns,
+  at tt 11.6% up to 47.3%; no limit suits both, and none is read from anything but the judged step
+- other loops fitted to the closed step of T at 0, 10 and 20 uA: the pair with a pole-zero doublet
+  or with a zero, by least squares with and without weights that follow the error's size, or fitted
+  to log T itself from 300 kHz; each missed the closed step's 0.1% settling by 6 to 30 ns at some
+  corner and current
 
 Earlier figures, with a slow part on the output copy: ``signoff sim signoff/coolcolumn.toml model
 --corner C --out build/runs/c1.C`` on commit
@@ -506,7 +537,7 @@ Three records run the model for longer than CI allows. Each takes the parameters
 bench run at tt, ``build/model/model_params.txt``, which ``make`` copies from
 ``signoff sim signoff/coolcolumn.toml model --corner tt`` when a cell, the layout, the model or the
 model bench has changed. The figures below are from the parameters of the tt run on commit
-f941a90 (``build/runs/n2_tt``, core extracted), which are the model's defaults, run as ``python3
+31e9883 (``build/runs/n3_tt``, core extracted), which are the model's defaults, run as ``python3
 scripts/model_records.py RECORD --params FILE``, the command that the make targets run; the
 figures of earlier models follow each.
 
@@ -516,12 +547,14 @@ MHz timing (80 ns of track, read 10 ns into the hold). It writes ``build/model/t
 plain text file whose three columns are the bus current in uA, the settled output and the held
 output in mV, both against VREFL, after three comment lines that start with ``#``.
 
-On f941a90 the settled curve lies on its line within 0.0000002% of full scale (14983.6 V/A, 2.107
+On 31e9883 the settled curve lies on its line within 0.0000002% of full scale (14983.6 V/A, 2.107
 mV at zero), and the held curve at 10 MHz within 0.0013% of its own line, worst at 20 uA, with a
-slope 0.0026% below the settled one: the loop alone, now that no slow part leaves a remainder after
-80 ns of track. Its residual moves by at most 0.00003% of full scale from one 0.05 uA point to the
-next, the largest at 20 uA, and by 0.000004% at 10 uA; the match bench's gain sigma of 0.457% (CI run
-of b011ca6) is some 350 times the held curve's distance from its line. The record took 381 s.
+slope 0.0027% below the settled one: the loop alone, now that no slow part leaves a remainder after
+80 ns of track (each held point follows a rise from dark, which the input device's lag does not
+touch). Its residual moves by at most 0.00003% of full scale from one 0.05 uA point to the next,
+the largest at 20 uA, and by 0.000004% at 10 uA; the match bench's gain sigma of 0.457% (CI run of
+b011ca6) is some 350 times the held curve's distance from its line. The record took 450 s. On
+f941a90, without the lag, the figures were the same to the digits above (381 s).
 
 With the parameters of 44c2a13 (slow part on the output copy):
 the settled curve lies on its line within 0.0001% of full scale (14983.6 V/A, 2.106 mV at zero),
@@ -546,6 +579,11 @@ b011ca6).
 drawn at random from 0 to 20 uA in 1 nA steps (seed 1, Icarus's ``$random``). Each held value is
 compared with the model's settled transfer line at the same current, in percent of full scale.
 
+On 31e9883 no period is beyond 0.1%: the error has a mean of +0.0008%, an rms of 0.0024% and a
+worst of +0.0089% of full scale, after a fall of more than half full scale (367 periods; worst
+-0.0039% after the 327 rises of more than half, +0.0074% after the 2306 smaller steps). The record
+took 298 s. With the parameters of 44c2a13, with the slow part:
+
 ============================================ ======= =================== ==================
 Periods                                      Count   Worst error (%)     Beyond 0.1%
 ============================================ ======= =================== ==================
@@ -565,26 +603,26 @@ the loop's own settling and not on the tail. The transistors' readout row at tt 
 
 ``scripts/model_records.py thd`` runs the thd bench's signal on the model, 10 uA plus a 9 uA sine at
 1 MHz on one row with track high, for 5 us, and takes THD of OUT over the last four periods with ten
-harmonics, the thd bench's measure. On f941a90 the model gives -58.08 dB (HD2 -58.3 dB, HD3 -70.9
-dB, from the record's ``build/model/model_sine.dat``), and the thd bench at tt -57.00 dB (HD2 -58.2
-dB, HD3 -63.3 dB; ``signoff sim signoff/coolcolumn.toml thd --corner tt --out
-build/runs/thd_n2.tt``, core extracted, commit f941a90, 21 s). The sine's error stays far inside the
-input device's standing current, so the cut-off does not act; the model's distortion comes from the
+harmonics, the thd bench's measure. On 31e9883 the model gives -58.06 dB (HD2 -58.3 dB, HD3 -70.9
+dB, from the record's ``model_sine.dat``; -58.08 dB on f941a90, without the lag), and the thd bench
+at tt -57.00 dB (HD2 -58.2 dB, HD3 -63.3 dB; ``signoff sim signoff/coolcolumn.toml thd --corner tt
+--out build/runs/thd_n2.tt``, core extracted, commit f941a90, whose cells are those of 31e9883, 21
+s). The sine's error stays far inside the input device's standing current, so the cut-off does not
+act and the lag is a few tens of picoseconds; the model's distortion comes from the
 loop parameters following the output current, and the third pass now spreads the bandwidth
 evenly downward over the swing (151, 146 and 134 Mrad/s at 0, 10 and 20 uA), an even-order spread:
 the model's second harmonic is now the column's to 0.1 dB and its third is 7.6 dB below.
 
 With the parameters of 44c2a13 the model gave -60.23 dB (HD2 -72.5 dB, HD3 -60.5 dB), the
-same with the slow part left out, since that part is linear. The thd bench at tt gives -56.89 dB
+same with the slow part left out, since that part is linear, against the thd bench's -56.89 dB
 (HD2 -58.3 dB, HD3 -62.5 dB; ``signoff sim signoff/coolcolumn.toml thd --corner tt --out
-build/runs/thd.tt``, core extracted, commit 44c2a13). The model's distortion comes from its loop
-parameters following the output current. On today's core the bandwidth peaks at 10 uA (117, 128
-and 116 Mrad/s at 0, 10 and 20 uA), an even spread over the swing, so the model's third harmonic
-now leads, where with the parameters of 3528dcf (bandwidth falling from 112 to 104 Mrad/s) it gave
--59.82 dB with HD2 -59.8 dB. The column's second harmonic, -58.3 dB, is 14 dB above the model's,
-so the model's spectra understate the column's distortion by about 3 dB and its second harmonic by
-far more; they stand for the spread of the loop's time constant, not for the column's whole
-nonlinearity, and the thd bench stays the figure.
+build/runs/thd.tt``, core extracted, commit 44c2a13). Its bandwidth then peaked at 10 uA (117, 128
+and 116 Mrad/s at 0, 10 and 20 uA), an even spread over the swing, so its third harmonic led, and
+with the parameters of 3528dcf (bandwidth falling from 112 to 104 Mrad/s) it gave -59.82 dB with
+HD2 -59.8 dB. On 31e9883 the model's spectrum is within 1 dB of the column's THD and its second
+harmonic, but it stands for the spread of the loop's time constant over the swing, not for the
+column's whole nonlinearity (its third harmonic is 7.6 dB below the column's), and the thd bench
+stays the figure.
 
 Planted fault
 -------------
@@ -596,19 +634,24 @@ Its row is model_settling (at most 88 ns), which the clean column meets at every
 (Agreement).
 
 The model bench of the patched column (``signoff sim signoff/coolcolumn.toml model --corner C`` in
-a copy of the working tree of f941a90 with the patch applied, core extracted) misses model_settling
-at both corners that were run. Settling in ns, rising edge then falling edge:
+a copy of the working tree of 31e9883 with the patch applied, core extracted) misses model_settling
+at three of the four corners that were run. Settling in ns, rising edge then falling edge:
 
-======== ============== ============== ================== =============
-Corner   Model, clean   Model, fault   Transistors, fault tau_load (ns)
-======== ============== ============== ================== =============
-tt       46.6, 63.3     112.8, 113.0   116.8, 125.3       15.0
-ff_cold  49.3, 54.6     86.6, 92.3     88.5, 96.8         11.4
-======== ============== ============== ================== =============
+================== ============== ============== ================== ============= ========
+Corner             Model, clean   Model, fault   Transistors, fault tau_load (ns)  Lag (ns)
+================== ============== ============== ================== ============= ========
+tt                 46.6, 60.3     113.0, 117.9   125.3, 116.8       15.0          8
+ss_hot_rhigh_clow  64.0, 72.1     115.3, 120.5   131.8, 120.8       15.4          8
+ss_cold            58.3, 65.8     136.9, 142.8   158.4, 143.4       18.5          8
+ff_cold            49.4, 58.9     86.6, 85.1     96.8, 88.5         11.4          2.8
+================== ============== ============== ================== ============= ========
 
-The faulted model is beyond the row by 4.3 ns at ff_cold, on its falling edge, and by 25 ns at tt;
-it follows the faulted transistors within 10.5%, since the third pass holds the loop to the
-settling of the closed step of T through the larger lag. The model of 44c2a13, with its slow part,
-gave 150.0 and 149.8 ns at tt and 132.4 and 128.0 ns at ff_cold on 44c2a13, and the model of
-3528dcf, with neither the slow part nor the third pass, 88.2 and 88.5 ns at ff_cold. The other three
-corners were not run on f941a90. Each edge's record of 300 ns holds the slowest of these.
+The fault is caught: model_settling misses at tt by 30 ns and at the two slow corners by 32 to 55
+ns, where the patched column's half-scale steps give the top of the lag's grid, 8 ns. At ff_cold the
+faulted model stays 1.4 ns inside the row, where the model of f941a90, without the lag, gave 86.6
+and 92.3 ns: the lag of 2.8 ns that the patched column's half-scale steps give brings the falling
+edge in from 92.3 to 85.1 ns, while the patched transistors take 88.5 ns. The model of 44c2a13, with
+its slow part, gave 150.0 and 149.8 ns at tt and 132.4 and 128.0 ns at ff_cold, and the model of
+3528dcf, with neither the slow part nor the third pass, 88.2 and 88.5 ns at ff_cold.
+ss_hot_rlow_chigh was not run with the fault on 31e9883. Each edge's record of 300 ns holds the
+slowest of these.
