@@ -319,9 +319,10 @@ What is left:
   where the model, whose fall the lag now holds back from the start (49.5% of the step short at 16
   ns against the transistors' 34.1%), overshoots by 2.6%, and they keep a tail of 0.14, 0.12 and
   0.09% at 70, 75 and 80 ns, which sets their 77.4 ns; the model is inside the band from 63.2 ns on.
-  The half-scale 20 to 10 uA step of the same run carries the same tail, 0.12, 0.11 and 0.09% at 70,
-  80 and 90 ns, and the 10 to 20 uA step a third of it, so it too follows the direction of the
-  step, and the lag, which acts only while the device starves, does not make it.
+  The half-scale 20 to 10 uA step of the run of f63b61a (300 ns a step) carries the same tail, 0.12,
+  0.11 and 0.09% at 70, 80 and 90 ns, and its 10 to 20 uA step less than half of it, so the tail
+  follows the direction of the step, and the lag, which acts only while the device starves, does
+  not make it.
 - On the schematic at tt the transistors' fall settles at 42.8 ns, 3.8 ns before the model without
   its lag (46.6 ns, 8.9%, bench of f941a90), so the lag of 1.4 ns that the half-scale steps give
   there moves the wrong way.
