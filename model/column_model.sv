@@ -11,49 +11,51 @@ module column_model (
     output real        vrefl
 );
 
-    // defaults: the model bench at tt, core extracted, commit 44c2a13
+    // defaults: the model bench at tt, core extracted, commit 31e9883
     real time_step    = 20e-12;   // s
     real dac_unit     = 2.48478e-6; // A
-    real gain         = 0.998363; // output over bus current
-    real offset       = 140.31e-9; // A, output current when dark
-    real clamp        = 24.901e-6; // A, output at a 40 uA pixel
+    real sense_current = 14.583e-6; // A, the input device's standing current
+    real input_lag    = 2e-9;     // s, its lag at half that current, beyond its dark one
+    real gain         = 0.998364; // output over bus current
+    real offset       = 140.404e-9; // A, output current when dark
+    real clamp        = 24.6277e-6; // A, output at a 40 uA pixel
     real r_load       = 15008.2;  // ohm
     real vrefl_level  = 0.550138; // V, dark
-    real r_vrefl      = 96.857;   // ohm, vrefl buffer
-    real tau_load     = 3.3380e-9; // s
-    real tau_hold     = 0.18749e-9; // s
-    real slew_rise    = 3017.1;   // A/s
-    real slew_fall    = 2541.4;   // A/s
-    real bandwidth_0  = 117.422e6; // rad/s, dark
-    real bandwidth_10 = 127.865e6; // rad/s at 10 uA
-    real bandwidth_20 = 115.558e6; // rad/s at 20 uA
-    real resonance_0  = 387.588e6; // rad/s, dark
-    real resonance_10 = 377.335e6; // rad/s at 10 uA
-    real resonance_20 = 421.046e6; // rad/s at 20 uA
-    real quality_0    = 1.32551;
-    real quality_10   = 1.26127;
-    real quality_20   = 1.22173;
-    real slow_share   = 4.7636e-3; // slow part of the output copy, of its step
-    real slow_rise    = 69.102e-9; // s, its rise, 0 for none
-    real slow_fall    = 115.689e-9; // s, its fall
+    real r_vrefl      = 96.8569;   // ohm, vrefl buffer
+    real tau_load     = 3.33786e-9; // s
+    real tau_hold     = 187.524e-12; // s
+    real slew_rise    = 3035.1;   // A/s
+    real slew_fall    = 2598.66;   // A/s
+    real bandwidth_0  = 150.983e6; // rad/s, dark
+    real bandwidth_10 = 146.435e6; // rad/s at 10 uA
+    real bandwidth_20 = 133.506e6; // rad/s at 20 uA
+    real resonance_0  = 419.491e6; // rad/s, dark
+    real resonance_10 = 433.902e6; // rad/s at 10 uA
+    real resonance_20 = 423.08e6; // rad/s at 20 uA
+    real quality_0    = 1.05988;
+    real quality_10   = 1.03388;
+    real quality_20   = 1.06316;
 
     real bus_current;
     real target;
     real current;  // loop's current, A
-    real lag_rise, lag_fall;  // the loop's current behind the slow part's two lags, A
-    real copy;     // output current, A
     real drive;    // integrator output, A
+    real error;    // error that reaches the integrator, A
+    real passed;   // error that the input device passes on a fall, A
+    real starved;  // its mean over the step, A
+    real lag;      // the input device's lag over the step, s
+    real bus_charge; // charge that the bus holds while the input device is off, A s
     real rate;     // rate of the output current, A/s
     real load;     // current through the load, A
     real bandwidth, resonance, quality;
     real next_drive, next_rate;
-    real load_share, hold_share, rise_share, fall_share;  // per time step
+    real load_share, hold_share;  // per time step
 
     task automatic read_parameters(input string file);
         int    fd, found;
         string name;
         real   value;
-        logic [23:0] seen = '0;
+        logic [22:0] seen = '0;
         fd = $fopen(file, "r");
         if (fd == 0) $fatal(1, "column_model: cannot open %s", file);
         while (!$feof(fd)) begin
@@ -81,9 +83,8 @@ module column_model (
             else if (name == "quality_0") begin quality_0 = value; seen[18] = 1'b1; end
             else if (name == "quality_10") begin quality_10 = value; seen[19] = 1'b1; end
             else if (name == "quality_20") begin quality_20 = value; seen[20] = 1'b1; end
-            else if (name == "slow_share") begin slow_share = value; seen[21] = 1'b1; end
-            else if (name == "slow_rise") begin slow_rise = value; seen[22] = 1'b1; end
-            else if (name == "slow_fall") begin slow_fall = value; seen[23] = 1'b1; end
+            else if (name == "sense_current") begin sense_current = value; seen[21] = 1'b1; end
+            else if (name == "input_lag") begin input_lag = value; seen[22] = 1'b1; end
             else $fatal(1, "column_model: %s: unknown parameter %s", file, name);
         end
         $fclose(fd);
@@ -91,10 +92,8 @@ module column_model (
         if (!(time_step > 0 && r_load > 0 && tau_load > 0 && tau_hold > 0 && slew_rise > 0 && slew_fall > 0
               && bandwidth_0 > 0 && bandwidth_10 > 0 && bandwidth_20 > 0
               && resonance_0 > 0 && resonance_10 > 0 && resonance_20 > 0
-              && quality_0 > 0 && quality_10 > 0 && quality_20 > 0 && slow_fall > 0))
-            $fatal(1, "column_model: %s: a time, rate or frequency is not positive", file);
-        if (!(slow_share > -1.0 && slow_share < 1.0 && slow_rise >= 0 && slow_rise < slow_fall))
-            $fatal(1, "column_model: %s: slow_share %g is not between -1 and 1, or slow_rise %g not from 0 to slow_fall", file, slow_share, slow_rise);
+              && quality_0 > 0 && quality_10 > 0 && quality_20 > 0 && sense_current > 0 && input_lag >= 0))
+            $fatal(1, "column_model: %s: a time, rate, frequency or current is not positive", file);
     endtask
 
     // quadratic in the logarithm through 0, 10 and 20 uA, smooth in the current;
@@ -115,13 +114,10 @@ module column_model (
 
         load_share = 1.0 - $exp(-time_step / tau_load);
         hold_share = 1.0 - $exp(-time_step / tau_hold);
-        rise_share = slow_rise > 0 ? 1.0 - $exp(-time_step / slow_rise) : 1.0;
-        fall_share = 1.0 - $exp(-time_step / slow_fall);
         current = offset;
-        lag_rise = offset;
-        lag_fall = offset;
-        copy    = offset;
         drive   = offset;
+        bus_charge = 0.0;
+        passed  = 0.0;
         rate    = 0.0;
         load    = offset;
         vrefl   = vrefl_level + r_vrefl * load;
@@ -143,7 +139,31 @@ module column_model (
             bandwidth = smooth(bandwidth_0, bandwidth_10, bandwidth_20, current);
             resonance = smooth(resonance_0, resonance_10, resonance_20, current);
             quality   = smooth(quality_0, quality_10, quality_20, current);
-            next_drive = drive + bandwidth * (target - current) * time_step;
+            // the input device carries its standing current less the error; its conductance
+            // follows that current, so on a fall the bus takes the error first and hands it on
+            // over a lag that grows as the device starves
+            error = target - current;
+            if (error < 0.0 || passed < 0.0) begin
+                starved = 0.5 * (passed + (error > -sense_current ? error : -sense_current));
+                if (starved > 0.0) starved = 0.0;
+                lag = input_lag * -starved / (sense_current + starved);
+                if (lag > 0.0) passed += (error - passed) * (1.0 - $exp(-time_step / lag));
+                else passed = error;
+                if (passed > 0.0) passed = 0.0;
+                error = passed;
+            end
+            // and it carries no less than nothing: an error beyond its standing current charges
+            // the bus, and node a slews until the bus is back
+            if (bus_charge < 0.0 || error < -sense_current) begin
+                bus_charge += (error + sense_current) * time_step;
+                error = -sense_current;
+                if (bus_charge > 0.0) begin
+                    error += bus_charge / time_step;
+                    bus_charge = 0.0;
+        passed  = 0.0;
+                end
+            end
+            next_drive = drive + bandwidth * error * time_step;
             next_rate = rate + (resonance * resonance * (next_drive - current)
                                 - resonance / quality * rate) * time_step;
             // at a slew limit the rate is held there and the integrator stops
@@ -155,14 +175,8 @@ module column_model (
             end
             current += rate * time_step;
 
-            // the output copy follows the loop's current, less a share of it
-            // that rises and falls slowly
-            lag_rise += (current - lag_rise) * rise_share;
-            lag_fall += (current - lag_fall) * fall_share;
-            copy = current - slow_share * (lag_rise - lag_fall);
-
             // load, then the hold capacitor while tracking
-            load += (copy - load) * load_share;
+            load += (current - load) * load_share;
             vrefl = vrefl_level + r_vrefl * load;
             out = vrefl + r_load * load;
             if (track) hold += (out - hold) * hold_share;
