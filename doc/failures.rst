@@ -595,7 +595,23 @@ Attempts, each against the same transistor steps (Model):
   loop bandwidth fitted with the pair, no load lag in the fit, an error-weighted fit, and a slow
   output tail fitted on the 10 uA steps; none moved the worst corner
 
-The next form to try is a slow mode of the output copy read from the half-scale steps.
+The slow mode of the output copy was then tried, fitted on the half-scale steps (commit b011ca6),
+and gave 24.4, 20.1, 15.4, 9.4 and 10.9% at tt, ss_hot_rhigh_clow, ss_hot_rlow_chigh, ss_cold and
+ff_cold extracted, in the CI run of that commit.
+
+On the core with the pref bypass the rising edges follow the closed step of the measured loop gain
+within 5%, but the three-parameter least-squares fit to that step missed its 0.1% settling by up
+to 13 ns (tt, 60.0 against 47.0 ns), and the slow part fitted on the half-scale steps described no
+tail of the judged edges. The falling edges carry a large-signal slowing and an overshoot of 7 to
+18% that the loop gain at 0 uA does not predict. Fix (commit 31e9883): the loop's parameters are
+held to the closed step's 0.1% settling on a grid about the fit; the integrator takes no more than
+the input device's standing current on a fall, read from the operating point, with the excess on
+the bus; the device's lag as it starves is fitted on the four half-scale steps; the slow part is
+removed. Agreement, extracted: 5.0, 4.1, 18.4, 9.4 and 3.6% (model bench, commit 31e9883). Still
+open: the falling edge at ss_hot_rlow_chigh, a tail of 0.1 to 0.14% up to 80 ns that the 20 to
+10 uA step shows and the 10 to 20 uA step shows at less than half, and the schematic (14.4% at tt,
+34.5% at ss_hot_rlow_chigh). A fixed 12 uA cut-off would have met every corner, but the device
+carries 14.5 uA, so it was not used.
 
 Closed-step fit on the planted fault
 ------------------------------------
