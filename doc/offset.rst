@@ -102,5 +102,21 @@ ff_cold  97.3         111.1        103.9                        90.5
 A sigma from 100 samples is uncertain by about 7%, so the offset sigma sits at the specification's
 100 nA at tt and ff_cold, and the margin that the row's own samples show is the luck of its seed.
 The offset has grown since the group runs above (84.4 nA at ff_cold, 100 samples, schematic, 10 uA
-input stage); the groups were not run again on today's core, so which group grew is not known. The
-levers listed above still apply. This figure stands in the pending list.
+input stage). ``make offset-groups`` on the schematic of commit f63b61a (ff_cold, 100 samples) gives:
+
+=================================================== =========== ========== ===========
+Group                                               Transistors sigma (nA) mean (nA)
+=================================================== =========== ========== ===========
+input-stage sources                                 12          44.9       101.5
+output mirrors and their cascodes                   12          81.3       116.9
+auxiliary amplifiers and booster                    63          3.2        102.7
+the rest (driver, replica, clamp, bleed, bias, DAC) 154         15.6       105.3
+root sum of squares of the groups                               94.2
+all together                                        241         99.9       119.4
+=================================================== =========== ========== ===========
+
+The input stage grew as its 15 uA chain predicted (34.4 to 44.9 nA), and the rest from 6.0 to
+15.6 nA, which holds the bleed pair, the clamp and the pref line's devices added since; the mirrors
+are unchanged. The groups no longer add as independent sources: all together is 6% above their
+root sum of squares, which was not traced. The levers listed above still apply, the input stage's
+area first. This figure stands in the pending list.
