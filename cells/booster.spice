@@ -20,12 +20,13 @@ xtailc2 tail vbnc tailc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.1
 xtailc3 tail vbnc tailc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtailc4 tail vbnc tailc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* poly loads of 27 kohm beside 7 uA pfet sources, gain about 8
+* poly loads beside 7 uA pfet sources, 27 kohm on out for a gain of about 8
+* 40 kohm on side, which sets no gain, keeps its pfet sources saturated
 * at 40 kohm the loop kept 42 degrees at ss, 1.89 V, 0 C, passives high, extracted
 xrout1 vdd outr vss sky130_fd_pr__res_high_po_0p69 l=28
 xrout2 outr out vss sky130_fd_pr__res_high_po_0p69 l=28
-xrside1 vdd sider vss sky130_fd_pr__res_high_po_0p69 l=28
-xrside2 sider side vss sky130_fd_pr__res_high_po_0p69 l=28
+xrside1 vdd sider vss sky130_fd_pr__res_high_po_0p69 l=42
+xrside2 sider side vss sky130_fd_pr__res_high_po_0p69 l=42
 xpout1 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpout2 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpout3 out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -41,7 +42,7 @@ xsink2 out level vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58
 xsink3 out level vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsink4 out level vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* replica of the booster (a quarter) and m1 (a sixth) sets level, loads of 108 kohm
+* replica of the booster (a quarter) and m1 (a sixth) sets level, loads of 108 and 160 kohm
 * it lies outside the signal path, so the servo adds no slow tail to a step
 xrin rout rbus rtail vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrref rside ref rtail vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -51,10 +52,10 @@ xrrout1 vdd rout1 vss sky130_fd_pr__res_high_po_0p69 l=56
 xrrout2 rout1 rout2 vss sky130_fd_pr__res_high_po_0p69 l=56
 xrrout3 rout2 rout3 vss sky130_fd_pr__res_high_po_0p69 l=56
 xrrout4 rout3 rout vss sky130_fd_pr__res_high_po_0p69 l=56
-xrrside1 vdd rside1 vss sky130_fd_pr__res_high_po_0p69 l=56
-xrrside2 rside1 rside2 vss sky130_fd_pr__res_high_po_0p69 l=56
-xrrside3 rside2 rside3 vss sky130_fd_pr__res_high_po_0p69 l=56
-xrrside4 rside3 rside vss sky130_fd_pr__res_high_po_0p69 l=56
+xrrside1 vdd rside1 vss sky130_fd_pr__res_high_po_0p69 l=84
+xrrside2 rside1 rside2 vss sky130_fd_pr__res_high_po_0p69 l=84
+xrrside3 rside2 rside3 vss sky130_fd_pr__res_high_po_0p69 l=84
+xrrside4 rside3 rside vss sky130_fd_pr__res_high_po_0p69 l=84
 xrpout rout vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrpside rside vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrsink rout level vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

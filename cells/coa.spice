@@ -46,8 +46,8 @@ xrz a az vss sky130_fd_pr__res_high_po_0p69 l=36
 
 * node a clamp: a comparator turns a pfet on once a falls below its 24 uA level
 xacl a cmx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcma cmd a cmt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcmr cmx clr cmt vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcma cmd a cmt vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcmr cmx clr cmt vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 20 uA tail: the clamp loop is a limit cycle whose swing falls with the comparator's delay
 xcmt cmt vbnk vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xcmd cmd cmd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
