@@ -55,10 +55,35 @@ OUT (Design failures, Slow tail after each step). The capacitor also holds the n
 to vdd under a fast supply disturbance.
 
 The booster compares the bus with VBUS and drives M1's gate. It is a native nfet pair (four units of
-W 5, L 0.5 a side, 20 uA tail) with 40 kOhm poly loads beside pfet sources of about 10 uA a side, for
-a gain of about 12 by hand calculation (0.3 mS times 40 kOhm). The plan's gain of 16 left the booster
-loop 40 degrees at ss_cold (see Design failures). An nfet sink on its output carries the load current that the pair does not,
-so the output can sit wherever M1 needs its gate. That sink's gate (``level``) comes from a
+W 5, L 0.5 a side, 20 uA tail) with poly loads beside pfet sources of about 10 uA a side: 27 kOhm on
+its output, for a gain of about 8 by hand calculation (0.3 mS times 27 kOhm), and 40 kOhm on the
+other drain, which sets no gain. The plan's gain of 16 left the booster loop 40 degrees at ss_cold
+(see Design failures). With 40 kOhm on both drains (a gain of about 12) the loop kept 42.2 and 43.6
+degrees on the extracted core at the two cold crossings at 1.89 V with the passives high
+(Crossings). The output node's pole, the load resistance against M1's gate and the wiring, lies
+below the loop's crossing, so the lower resistance returns phase while the crossing moves little
+(60.2 to 62.9 MHz with 40 kOhm, 54.0 to 56.9 MHz now, at ss_cold). Booster loop margins on the
+schematic (aux bench, ``signoff sim crossings/crossings.toml aux --corner C --schematic``):
+
+====================================== ============ ================ =======
+Loads (output, other drain)            ss_cold_high ff_passives_high ss_cold
+====================================== ============ ================ =======
+40 and 40 kOhm (commit 8284522)        54.7         58.5             61.8
+32 and 32 kOhm                         61.8                          65.5
+27 and 27 kOhm (commit e9aace7)        64.1         64.8             67.5
+27 and 40 kOhm (commit 35d3d91)        67.5         68.4             69.3
+====================================== ============ ================ =======
+
+With 27 kOhm on both drains the other drain's pfet sources ran out of saturation by up to 44 mV
+(Headroom at ss_hot_rlow_chigh), so that side went back to 40 kOhm, which also raised the margin. The
+extracted core of the new loads was not run, since the drawn core still carries 40 kOhm; on the old
+loads extraction cost the loop 12.5, 14.9 and 16.4 degrees at these three corners, which would leave
+about 55, 53 and 53 degrees. The main loop pays about 3 degrees (59.6 against 62.1 at
+ss_hot_rhigh_clow, 60.4 against 63.3 at ff_cold, loop bench, commits 35d3d91 and 8284522) and the
+settled bus shift rises by up to 0.38 mV.
+
+An nfet sink on the booster's output carries the load current that the pair does not, so the output
+can sit wherever M1 needs its gate. That sink's gate (``level``) comes from a
 replica of the booster at a quarter of its size and of M1 and the bus sink at a sixth, whose bus
 node an integrator holds at VBUS. Every device of the booster is four units of its replica's, and M1
 runs at its replica's density, so the two run at the same current
@@ -156,14 +181,67 @@ Node A clamp
 ------------
 
 An overload (up to 40 uA) would drive node A toward the bus and the pfet mirror gates to ground. A
-comparator (nfet pair xcma, xcmr on a 2.5 uA tail, pfet mirror load) compares node A with ``clr``,
-the level of node A near 24 uA, made by a quarter pfet mirror stack at 7.5 uA (node ``cl1``) and a
-follower-unit copy at the follower's density above it. Below that level the comparator turns on the
-clamp pfet xacl, which feeds node A, so the pfet mirror stops at 23.5 to 25.6 uA and M1 carries the
-excess into the bus. With a 40 uA pixel the bus stays within 15 to 26 mV of its dark level and OUT at
-0.90 to 0.96 V, inside the output's compliance (operating points at 20, 24, 26 and 40 uA, tt,
-ss_hot, ss_cold, ff_cold). At 20 uA the comparator output sits within 0.2 V of VDD and the clamp
-pfet is off at every corner. The overload bench's figures are under Loops.
+comparator (nfet pair xcma, xcmr of W 4, L 0.5 on a 20 uA tail, pfet mirror load) compares node A
+with ``clr``, the level of node A near 24 uA, made by a quarter pfet mirror stack at 7.5 uA (node
+``cl1``) and a follower-unit copy at the follower's density above it. Below that level the
+comparator turns on the clamp pfet xacl, which feeds node A, so the pfet mirror stops at 23.5 to
+25.6 uA and M1 carries the excess into the bus. With a 40 uA pixel the bus stays within 15 to 26 mV
+of its dark level and OUT at 0.90 to 0.96 V, inside the output's compliance (operating points at 20,
+24, 26 and 40 uA, tt, ss_hot, ss_cold, ff_cold). At 20 uA the comparator output sits within 0.2 V of
+VDD and the clamp pfet is off at every corner.
+
+The clamp cannot be a linear loop. Broken at the clamp pfet's gate (a scratch deck with 1 H from
+``cmx`` to the gate and 1 F from the gate to the source of the test signal, the column at 40 uA,
+ss_cold, schematic, commit f63b61a), the loop gain is 43 dB from 1 to 5 MHz and its phase passes
+-180 degrees near 100 MHz with some 20 dB left, so the loop crosses at 200 MHz with about -60
+degrees. The gain is the comparator's (about 100) times the clamp pfet's gm times node A's own
+impedance, about 10 kOhm from 1 to 60 MHz, whereas the main loop itself has only some 60 uS of
+transconductance at node A. A clamp that is stable without a dominant pole therefore needs a
+transconductance of the same order, and would take 16 uA only some 160 mV below its onset, while
+node A at 20 uA lies only 26 mV above the clamp level at ss_cold, where the clamp must leak under 20
+nA. A dominant pole on ``cmx`` instead has to slew ``cmx`` from VDD to the pfet's threshold first (a
+100 fF capacitor there gave 0.286% on an earlier core, below). The clamp therefore runs as a limit
+cycle while an overload is read, and the comparator's speed sets its swing: with a 2.5 uA tail,
+``cmx`` slews rail to rail in about 10 ns, the clamp pfet pushes several hundred uA, and node A
+swings from 0.61 to 1.14 V with a period near 16 ns at ss_cold. After it, the pixel that follows is
+still settling at the hold, and two slow nodes are off: the gap (``gn`` against ``sn``, 0.1 to 0.6
+mV) and the gap integrator (``ctl``, 0.3 to 1 mV), which recover with the gap's time constant of
+about 0.7 us. A ``ctl`` capacitor three times larger gained only 0.01%, so most of the error is the
+step out of the overload state. The 20 uA tail shortens the comparator's delay, so each swing is
+shorter and the next pixel reads within 0.05% at ss_cold. The pair at L 0.5 in place of 1 keeps the
+tail's V_DS up, yet at 20 uA the tail runs out of saturation by up to 38 mV at the slow corners
+(Headroom), where the comparator idles, and it carries somewhat less than 20 uA while node A sits at
+the clamp level.
+
+Attempts on the clamp (overload bench on the schematic, error of the worst judged pixel,
+scratch copies of commit f63b61a unless noted):
+
+========================================================== ========= ==================
+Clamp                                                      ss_cold   ss_hot_rlow_chigh
+========================================================== ========= ==================
+2.5 uA tail, as drawn (commit f63b61a)                     0.133%    0.116%
+10 uA tail                                                 0.088%    0.101%
+20 uA tail (commit e9aace7, with the 27 kOhm booster)      0.070%    0.077%
+20 uA tail, pair L 0.5 (commit 35d3d91)                    0.050%    0.078%
+20 uA tail, comparator mirror W 4, L 0.5                   0.101%    0.102%
+10 uA tail, clamp pfet W 2, L 0.5                          0.113%
+10 uA tail, clamp pfet W 4, L 1                            0.136%
+10 uA tail, 20 fF from ``cmx`` to node A                   0.112%
+10 uA tail, 50 fF from ``cmx`` to node A                   0.125%
+2.5 uA tail, 40 kOhm poly in the clamp pfet's source       0.247%
+10 uA tail, 5, 10, 20 and 40 kOhm in the clamp pfet's      0.078 to  0.114 to
+source                                                     0.236%    0.117%
+2.5 uA tail, ``ctl`` capacitor 35 um a side                0.125%
+10 uA tail, ``ctl`` capacitor 35 um a side                 0.078%    0.099%
+========================================================== ========= ==================
+
+A source resistor bounds the clamp's current, but the clamp then saturates with ``cmx`` near ground
+(20 and 40 kOhm) and node A 60 to 140 mV below its level, and the pfet mirror carries 26 to 32 uA,
+so ``gn`` stays further below its 20 uA level for the whole pixel. The capacitors from ``cmx`` to
+node A made ``cmx`` move linearly but left a limit cycle of 150 mV on node A. The clamp loop broken
+at the clamp pfet's gate stays unstable with each of them (10 uA tail: -59 degrees, with 20, 50 and
+100 fF from ``cmx`` to node A -30, -12 and +9 degrees at 160, 120 and 97 MHz, with a clamp pfet of W
+2 -44 degrees). The overload bench's figures on the present core are under Loops.
 
 Operating point
 ---------------
@@ -182,8 +260,9 @@ ff_cold            0.630   0.626   1.334   0.604   0.700   0.742   5.65     4.18
 ================== ======= ======= ======= ======= ======= ======= ======== ======== ======== ========
 
 Voltages are in volts. The supply current of the column with the sequencer, pixel dark and DAC off,
-is 363.1 uA at tt (``signoff sim signoff/coolcolumn.toml supply --corner tt --schematic``, commit
-2e286b5).
+is 386.9 uA at tt (``signoff sim signoff/coolcolumn.toml supply --corner tt --schematic``, commit
+35d3d91), against 363.1 uA at commit 2e286b5: the clamp comparator's tail adds 17.5 uA (381.5 uA at
+commit 8284522) and the booster's lower output load about 5 uA.
 
 Loops
 -----
@@ -191,22 +270,23 @@ Loops
 The main loop runs from the bus through M1, node A, the followers and the feedback devices back to
 the bus. The booster loop lies inside it. The output cascodes' loops lie outside it, on the output
 copy. Margins from the loop and aux benches on the schematic (``signoff sim signoff/coolcolumn.toml
-loop --corner C --schematic`` and ``aux``, commit 2e286b5). The main loop is taken at pixel currents
+loop --corner C --schematic`` and ``aux``, commit 35d3d91). The main loop is taken at pixel currents
 of 0, 1, 5, 10, 12, 15, 18 and 20 uA, with its unity-gain frequency range and its ratio lowest over
 highest, the others at 0, 1, 10 and 20 uA, worst margin (degrees) and crossing range (MHz):
 
 ================== ========================= ================== ================== ================== ==================
 Corner             main (deg, MHz, ratio)    booster            aux_p              aux_n              VREFL
 ================== ========================= ================== ================== ================== ==================
-tt                 65.2, 26.2 to 28.5, 0.92  63.6, 55.5 to 59.1 82.7, 16.6 to 16.8 77.8, 9.4 to 9.5   72.1, 58.6 to 76.2
-ss_hot_rhigh_clow  60.6, 23.8 to 25.4, 0.94  68.6, 45.0 to 46.6 81.4, 16.4 to 16.9 76.7, 9.3 to 9.4   69.6, 59.4 to 78.8
-ss_hot_rlow_chigh  67.8, 19.9 to 21.1, 0.94  77.7, 42.2 to 43.8 83.6, 13.0 to 13.3 79.6, 7.4 to 7.5   64.5, 45.3 to 55.2
-ss_cold            67.7, 26.8 to 31.6, 0.85  58.6, 61.2 to 63.9 83.6, 15.6 to 15.8 79.3, 9.0 to 9.1   80.9, 58.3 to 83.1
-ff_cold            61.7, 28.3 to 31.1, 0.91  64.0, 58.2 to 62.9 81.7, 20.2 to 20.4 76.0, 11.1 to 11.2 65.8, 68.6 to 86.8
+tt                 64.0, 24.5 to 26.8, 0.92  75.1, 47.9 to 51.0 82.7, 16.6 to 16.8 77.8, 9.4 to 9.5   72.1, 58.6 to 76.2
+ss_hot_rhigh_clow  59.6, 22.3 to 23.7, 0.94  80.1, 38.9 to 40.4 81.4, 16.4 to 16.9 76.7, 9.3 to 9.4   69.6, 59.4 to 78.8
+ss_hot_rlow_chigh  66.2, 18.8 to 19.9, 0.94  91.2, 34.9 to 36.4 83.6, 13.0 to 13.3 79.6, 7.4 to 7.5   64.5, 45.3 to 55.2
+ss_cold            67.1, 25.1 to 29.2, 0.86  69.3, 54.0 to 56.9 83.6, 15.6 to 15.8 79.3, 9.0 to 9.1   81.0, 58.3 to 83.2
+ff_cold            60.4, 26.6 to 29.7, 0.90  75.0, 49.7 to 53.9 81.7, 20.2 to 20.4 76.0, 11.1 to 11.2 65.8, 68.6 to 86.8
 ================== ========================= ================== ================== ================== ==================
 
 The specification's 55 and 45 degrees hold at every corner, and the plan's 60 to 70 degrees for the
-main loop too. The plan's 22 MHz is missed at ss_hot_rlow_chigh (19.9 MHz), where the MIM capacitance
+main loop everywhere but ss_hot_rhigh_clow (59.6 degrees). The plan's 22 MHz is missed at
+ss_hot_rlow_chigh (18.8 MHz), where the MIM capacitance
 is high and the transistors slow and hot; a smaller capacitor that reaches 22 MHz there leaves
 about 55 degrees at ff_cold (Node A, above). With the bleed, aux_n has 76 to 80 degrees, against 51 to
 53 before it: its nfet cascode no longer turns off at 20 uA. The auxiliary crossings (7.4 to 20 MHz)
@@ -214,18 +294,31 @@ are not three times the main loop's, as the plan budgets, and aux_n, the slowest
 smaller capacitor now that its margin is large.
 
 Transient rows on the schematic (``signoff sim signoff/coolcolumn.toml BENCH --corner C
---schematic``, commit 2e286b5, before the pref capacitor, with the settle bench's earlier 200 ns
-segments), settling the worst of OUT and hold on both edges:
+--schematic``, commit 35d3d91), settling the worst of OUT and hold on both edges, the overload
+error of the worst judged pixel and the depth to which the bus falls while the 40 uA pixel is read.
+Readout ran at tt and ss_cold only:
 
-================== ============= ======== =========== ============
-Corner             settling (ns) THD (dB) readout (%) overload (%)
-================== ============= ======== =========== ============
-tt                 48.5          -57.8    0.047       0.023
-ss_hot_rhigh_clow  51.6          -57.6    0.032       0.088
-ss_hot_rlow_chigh  54.4          -56.1    0.078       0.056
-ss_cold            58.5          -54.8    0.031       0.099
-ff_cold            46.9          -59.0    0.064       0.069
-================== ============= ======== =========== ============
+================== ============= ======== =========== ============ ============== =============
+Corner             settling (ns) THD (dB) readout (%) overload (%) bus depth (mV) bus shift (mV)
+================== ============= ======== =========== ============ ============== =============
+tt                 47.3          -57.6    0.041       0.023        28.2           1.50
+ss_hot_rhigh_clow  57.4          -57.4    not run     0.061        33.5           1.96
+ss_hot_rlow_chigh  60.6          -55.9    not run     0.078        35.5           2.20
+ss_cold            54.2          -54.7    0.052       0.050        25.5           1.44
+ff_cold            44.4          -58.8    not run     0.020        27.2           1.38
+================== ============= ======== =========== ============ ============== =============
+
+On the core as drawn (commit f63b61a) the overload bench gave 0.047, 0.115, 0.116, 0.133 and 0.015%
+at the five corners in this order on the schematic, so the row was missed at both ss_hot corners on
+the schematic too, not only at ss_cold extracted. With the 20 uA clamp tail and the booster's 40 kOhm
+loads (commit 8284522) it gave 0.035, 0.069, 0.081, 0.070 and 0.023%, settling 44.6, 54.1, 58.0,
+56.8 and 41.7 ns, and the main loop at least 62.1 degrees. The slowest settling, 60.6 ns at
+ss_hot_rlow_chigh, follows the booster's lower gain (58.0 ns with 40 kOhm). The cascode bench's
+figures (Output stage) are unchanged to the digits shown at commit 35d3d91.
+
+At commit 2e286b5, before the pref capacitor and with the settle bench's earlier 200 ns segments,
+settling was 48.5, 51.6, 54.4, 58.5 and 46.9 ns, readout 0.047, 0.032, 0.078, 0.031 and 0.064% at
+the five corners in the same order.
 
 Readout with five mismatch samples, outside CI (``signoff sim signoff/coolcolumn.toml readout
 --corner C --schematic --samples 5 --seed 1 -j 1``, commit 2e286b5): 0.047, 0.043, 0.064, 0.036 and
@@ -240,18 +333,53 @@ main loop's margin at least 62.2 degrees, and its crossing 5 to 6% lower than th
 the 10% that the plan allows between schematic and extraction. The extracted core of the compact
 floorplan was not run here.
 
-The overload row holds at every corner on the schematic, but at ss_cold with 0.099% against 0.1%.
-While the 40 uA pixel is read, the node A clamp and node A oscillate (a period of about 16 ns at
-ss_hot_rhigh_clow and ss_cold, the bus moving by 15 to 20 mV), and the pixel after it reads 0.3 mV
-low with an error that is still flat 20 ns before the hold, so a slow node is disturbed by the
-oscillation. The clamp loop has the comparator's gain times the clamp pfet's gm times the zero
-resistor (on the order of a hundred) above node A's own pole near 60 MHz. A 100 fF MIM capacitor
-on the comparator's output (cmx) made it worse, 0.286% at ss_cold with the bus falling 89 mV, since
-the clamp then turns on late (overload bench on a copy, schematic).
+On commit 2e286b5 a 100 fF MIM capacitor on the comparator's output (``cmx``) made the overload
+error 0.286% at ss_cold with the bus falling 89 mV, since the clamp then turns on late (overload
+bench on a copy, schematic). Node A clamp, above, has the clamp loop's analysis.
 
-The settled bus shift from 0 to 20 uA is 1.22, 1.63, 1.82, 1.17 and 1.12 mV at the five corners (bus
-bench, schematic, commit 2e286b5). Start-up from a 1 us supply ramp with the
-bleed in place takes 1.835 us at tt and 1.935 us at ss_cold (startup bench, schematic, commit
-2e286b5); it was not run at the other corners.
+The settled bus shift from 0 to 20 uA was 1.22, 1.63, 1.82, 1.17 and 1.12 mV at the five corners
+with the booster's 40 kOhm loads (bus bench, schematic, commit 2e286b5). Start-up from a 1 us supply
+ramp takes 1.935 us at tt and 2.135 us at ss_cold (startup bench, schematic, commit 35d3d91),
+against 1.835 and 1.935 us at commit 2e286b5; it was not run at the other corners.
+
+At the eight crossings of Crossings, on the schematic (``signoff sim crossings/crossings.toml BENCH
+--corner CROSSING --schematic``, commit 35d3d91), settling is 54.9 to 60.7 ns, the main loop has at
+least 58.2 degrees (ff_hot_low), the auxiliary and booster loops at least 59.2 degrees
+(ss_passives_low), and the settled bus shift is at most 2.34 mV. With the booster's 40 kOhm loads
+(commit 8284522) the main loop had 60.7 and 60.8 degrees at ff_hot_low and ff_hot_rhigh_clow against
+58.2 and 58.5 now, and settling at ss_cold_high, ff_passives_high, tt_hot_rhigh_clow and
+ff_hot_rhigh_clow was 58.3, 56.5, 54.4 and 54.7 ns against 56.2, 54.9, 57.5 and 57.6 now. On the
+extracted core these crossings settled in 72.0 to 75.3 ns and the main loop kept 59.4 degrees at
+ff_hot_low, so the lower booster gain would leave about 3 ns and 2 to 3 degrees less there once
+drawn. Neither the crossings nor the five corners were run with the core extracted after the change.
 
 The headroom of every device at 0, 10 and 20 uA is tabled in Headroom.
+
+Supply disturbance
+------------------
+
+The disturb bench puts a 30 mV, 10 ns pulse on VDD (1 ns edges, through 1 Ohm) 40 ns into the track
+window of a 20 uA pixel, and judges the held value against VREFL at 0.3 mV. On the schematic (commit
+35d3d91) it reads 0.023, 1.43, 0.074, 2.31 and 2.22 mV at tt, ss_hot_rhigh_clow, ss_hot_rlow_chigh,
+ss_cold and ff_cold, and at commit e9aace7 0.21, 0.81, 0.22, 2.21 and 1.94 mV. VBUS and the VREFL
+target move by at most 0.38 mV. The figure swings from one commit to the next because the hold
+samples OUT while it still rings.
+
+The figures below are from scratch copies of commit e9aace7 at ss_cold with more nodes saved. The
+pulse enters through the feedback pfet mirror. Its gate (gp) follows node A through an nfet
+follower and stays put against vss, so the pulse raises both mirror devices' V_SG by 30 to 45 mV, and
+the feedback device's extra 2 to 3 uA lifts the bus by 9 mV. The main loop moves node A by up to 60 mV
+to take it back, the output copy follows gp, and OUT rings by up to 46 mV and is still 2 to 4 mV off
+when track ends, 29 ns after the pulse. On a scratch copy with both pfet mirror devices fed from a
+separate quiet supply (a diagnostic, not a circuit) the shift at ss_cold falls to 0.55 mV; with only
+the output device on the quiet supply it stays at 2.18 mV. So the output device's own V_SG is not the
+path, and the feedback device, through the loop's recovery, is. The rest (0.55 mV) shows on the
+booster's ``level`` (1.8 mV at the end of track, recovering slowly) and on vbnc (6 mV during the pulse).
+
+The compensation capacitor's bottom plate on vdd in place of vss, so that node A follows a part of the
+pulse, gave 1.28 mV at ss_cold, 0.18 mV at tt, 0.93 mV at ss_hot_rhigh_clow and 2.01 mV at ff_cold
+(scratch copies of commit e9aace7, schematic), better at the first two and worse at the others, so it
+was not kept. A fix has to keep the feedback mirror's V_SG through the pulse, for example by feeding
+both mirror devices' sources from a local supply node behind a resistor and a MIM capacitor to vss
+sized for a time constant well above 10 ns, which costs the pfet stack the drop across the resistor
+at full scale.
