@@ -251,6 +251,20 @@ of about 100 sits above node A's own pole near 60 MHz, and the next pixel then r
 final layout the row reads 0.137% at ss_cold (CI run of commit b011ca6); a clamp loop of lower gain
 and a faster pole is the next step.
 
+Broken at the clamp pfet's gate with the column at 40 uA (ss_cold, commit f63b61a), the clamp loop
+has 43 dB of gain and crosses near 200 MHz with about -60 degrees. A clamp that is stable without
+a dominant pole would be too soft, since node A at 20 uA sits only 26 mV above the clamp level,
+where the clamp must leak under 20 nA; a dominant pole on the comparator's output must first slew
+it from VDD, so the clamp turns on late. The clamp therefore stays a limit cycle (node A 0.61 to
+1.14 V, period about 16 ns at ss_cold), and the swing disturbs the gap and ctl. Fix: a faster
+comparator, whose every swing is shorter: its tail at 20 uA (xcmt W 32, L 4) and its pair at L 0.5.
+The row then reads 0.023, 0.061, 0.078, 0.050 and 0.020% at tt, ss_hot_rhigh_clow,
+ss_hot_rlow_chigh, ss_cold and ff_cold (overload bench, schematic, commit 35d3d91), against 0.115,
+0.116 and 0.133% at the two ss_hot corners and ss_cold before. The tail costs 17.5 uA of supply
+current. Source resistors, capacitors from the comparator's output to node A, a smaller clamp
+pfet, a larger gap-integrator capacitor and a faster comparator mirror were tried first (Current
+amplifier core).
+
 Open: supply disturbance
 ------------------------
 
@@ -286,6 +300,18 @@ Attempts:
   ss_cold; the compensation capacitor split into two halves, one to vss and one to vdd, so that
   node A, and with it both gate drives, follows half of the pulse (a scratch copy of the extracted
   netlist): 2.38 mV at tt, so the mirror gates held against vss are not the whole path
+- with the node A clamp and booster of commit 35d3d91 (schematic): 0.023, 1.43, 0.074, 2.31 and
+  2.22 mV at tt, ss_hot_rhigh_clow, ss_hot_rlow_chigh, ss_cold and ff_cold; the figure moves a lot
+  between commits because the hold samples OUT while it still rings
+- the compensation capacitor's bottom plate on vdd: 1.28 mV at ss_cold, worse at ff_cold and
+  ss_hot_rhigh_clow, not kept
+
+The path at ss_cold, from scratch decks that save more nodes: the pulse enters through the
+feedback pfet mirror's source-gate voltage, its extra current lifts the bus by 9 mV, and OUT then
+rings until the end of track. Feeding both pfet mirror sources from a separate quiet supply (a
+diagnostic only) brings 2.21 mV down to 0.55 mV; feeding only the output device from it leaves
+2.18 mV. A local filtered supply for the mirror would need tens of pF, or a resistor drop that the
+gp follower sinks cannot afford at ss_cold.
 
 Booster loop with a gain of 16
 ------------------------------
@@ -344,6 +370,23 @@ the supply, and cut the held shift at tt from 2.24 to 0.685 mV with the core ext
 corners read 0.026 mV, ss_cold 2.33 and ff_cold 1.81 mV (CI run of commit b011ca6). An extra 10 pF on
 nref, or on vbp, vbpc and vbpk, did not help at tt (0.340 and 0.386 mV against 0.347 mV on the
 schematic).
+
+Booster margin at cold high supply
+----------------------------------
+
+With the core extracted the booster loop kept 42.2 degrees at ss_cold_high (ss, 1.89 V, 0 C,
+passives high) and 43.6 at ff_passives_high, against the specification's 45 (crossings, commit
+ad9d945).
+
+Cause: the 56 kOhm output loads put the booster's output pole below the loop's crossing, and the
+gain rises with the supply and the load resistors, so the wiring on its output (18.1 fF, about 0.25
+degrees a femtofarad) took the rest.
+
+Fix: output loads of 27 kOhm (two of L 28) and replica loads of 108 kOhm (four of L 56); the loads
+on the other drain stay at 40 kOhm, since at 27 kOhm their pfet sources left saturation by up to
+44 mV. On the schematic the loop then has 67.5 and 68.4 degrees at the two crossings and 69.3 at
+ss_cold, against 54.7, 58.5 and 61.8 before (aux bench, commit 35d3d91). The main loop loses about
+2.5 degrees at the fast hot crossings.
 
 Open: unity-gain frequency at ss_hot
 ------------------------------------
