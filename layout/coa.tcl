@@ -438,12 +438,12 @@ proc booster {} {
     cap xcs 10 10 level vss
     mos nfet_01v8 xrsink 1 1 1 rout level vss vss
     column n
-    chain 0p69 84 {vdd rout1 rout2 rout3 rout} vss
+    chain 0p69 56 {vdd rout1 rout2 rout3 rout} vss
     column n
     chain 0p69 84 {vdd rside1 rside2 rside3 rside} vss
     # on out, nearest m1
     column n {out} {out}
-    chain 0p69 42 {vdd outr out} vss
+    chain 0p69 28 {vdd outr out} vss
     mos nfet_01v8 xsink 1 1 4 vss level out vss
     column p {out} {out}
     mos pfet_01v8 xpout 1 1 4 vdd vbp out vdd
@@ -493,9 +493,9 @@ proc coa {} {
     # input and node a
     column n
     mos nfet_01v8 xcld 4.5 0.5 1 clr clr cl1 vss
-    mos nfet_01v8 xcmt 4 4 1 cmt vbnk vss vss
+    mos nfet_01v8 xcmt 8 4 4 cmt vbnk vss vss
     mos nfet_01v8_lvt xsinkc 9 0.5 6 in_sense vbnc sinkc vss
-    units xabx 1 {a {nfet_01v8 xcma 4 1 cmd a cmt vss} b {nfet_01v8 xcmr 4 1 cmx clr cmt vss}}
+    units xabx 1 {a {nfet_01v8 xcma 4 0.5 cmd a cmt vss} b {nfet_01v8 xcmr 4 0.5 cmx clr cmt vss}}
     mos nfet_01v8 xm1 6 0.3 1 a m1_gate in_sense vss
     cap xcc 11 11 az vss
     res 0p69 xrz 36 a az vss
