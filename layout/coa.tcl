@@ -90,9 +90,12 @@ proc close_column {} {
         if {[lindex $s 0] ni $nets} {lappend nets [lindex $s 0]}
     }
     set nets [shielded $nets]
+    set ::channel [dict create]
+    set ::joins {}
     foreach net $nets {
         if {$net eq "-"} continue
         set xt [expr {$x0 + [lsearch $nets $net] * $::pitch}]
+        dict set ::channel $net $xt
         set ys {}
         foreach s $::stubs {
             lassign $s n x y layer
@@ -112,10 +115,14 @@ proc close_column {} {
         }
         set ys [lsort -real $ys]
         foreach a [lrange $ys 0 end-1] b [lrange $ys 1 end] {
-            if {$b - $a < 1.2} {rect m2 [expr {$xt - 0.17}] $a [expr {$xt + 0.17}] $b}
+            if {$b - $a < 1.2} {
+                rect m2 [expr {$xt - 0.17}] $a [expr {$xt + 0.17}] $b
+                lappend ::joins [list $xt $a $b]
+            }
         }
         dict lappend ::tracks $net [list $xt [lindex $ys 0] [lindex $ys end] [expr {$net in $::high ? "m4" : "m3"}]]
     }
+    set ::laststubs $::stubs
     set ::stubs {}
     set ::nextx [expr {$x0 + [llength $nets] * $::pitch + 1.2}]
     if {$::coly > $::top} {set ::top $::coly}
@@ -233,6 +240,85 @@ proc cap {name w l top bot} {
     stub $top $xm $yt m4
     stub $bot [expr {$mr + 1.4}] $yc m4
     grow [expr {$mr + 1.66}] [expr {$yt + 1.6}]
+}
+
+# a block of capacitors with no channel of its own: each plate joined to the one
+# below it, and the top row to the tracks of the column before the block, its top
+# plates by a metal-4 line above it, its bottom plates by a metal-2 line under
+# them, clear of that column's stubs
+
+proc clear {y x0 lo hi} {
+    set busy {}
+    foreach s $::laststubs {
+        lassign $s net x ys
+        if {[dict get $::channel $net] > $x0 - 0.4} {lappend busy [list [expr {$ys - 0.9}] [expr {$ys + 0.9}]]}
+    }
+    foreach j $::joins {
+        lassign $j xt a b
+        if {$xt > $x0 - 0.4} {lappend busy [list [expr {$a - 0.9}] [expr {$b + 0.9}]]}
+    }
+    for {set k 0} {$k < 200} {incr k} {
+        set t [expr {$y + ($k % 2 ? -1 : 1) * ($k + 1) / 2 * 0.2}]
+        if {$t < $lo || $t > $hi} continue
+        set free 1
+        foreach b $busy {
+            if {$t > [lindex $b 0] && $t < [lindex $b 1]} {set free 0; break}
+        }
+        if {$free} {return $t}
+    }
+    error "no clear line for the plates at $y"
+}
+
+proc lower {net y} {
+    set tr [dict get $::tracks $net]
+    set last [lindex $tr end]
+    if {$y < [lindex $last 1]} {lset last 1 $y}
+    dict set ::tracks $net [lreplace $tr end end $last]
+}
+
+proc gap {rows top bot} {
+    set xg [dict get $::channel $top]
+    set xs [dict get $::channel $bot]
+    set below {}
+    foreach row $rows {
+        set x $::colx
+        set k 0
+        set last [expr {$row eq [lindex $rows end]}]
+        foreach p $row {
+            lassign $p name w l
+            box [q $x]um [q $::coly]um [q $x]um [q $::coly]um
+            magic::gencell ${::kit}cap_mim_m3_1 $name w $w l $l ccov 10
+            lassign [lmap v [cellname list property [instance list celldef $name] FIXED_BBOX] {expr {$v * 0.005}}] fl fb fr ft
+            set xc [expr {$x - $fl}]
+            set yc [expr {$::coly - $fb}]
+            set xm [expr {$xc + ($fl + $fr) / 2.0}]
+            set yt [expr {$yc + $ft + 0.8}]
+            set xb [expr {$xc + $fr + 1.195}]
+            # bottoms joined by metal 3 at the far edge, tops by metal 4
+            if {[llength $below] > $k} {
+                lassign [lindex $below $k] ym yp
+                rect m3 [expr {$xc + $fr + 1.145}] [expr {$yp - 0.5}] [expr {$xc + $fr + 1.455}] [expr {$yc + $fb + 0.5}]
+                rect m4 [expr {$xm - 0.2}] $ym [expr {$xm + 0.2}] $yc
+            }
+            lset below $k [list $yc [expr {$yc + $ft}]]
+            if {$last} {
+                rect m4 [expr {$xm - 0.2}] $yc [expr {$xm + 0.2}] [expr {$yt + 0.15}]
+                if {![info exists ys]} {set ys [clear $yc $xs [expr {$yc + $fb + 1.0}] [expr {$yc + $ft - 1.0}]]}
+                pad via2 $xb $ys 0.34 0.4
+            }
+            set x [expr {$xc + $fr + 1.455 + 1.4}]
+            incr k
+        }
+        if {$last} {
+            rect m4 $xg [expr {$yt - 0.15}] $xm [expr {$yt + 0.15}]
+            pad via3 $xg $yt 0.34 0.4
+            rect m2 $xs [expr {$ys - 0.15}] $xb [expr {$ys + 0.15}]
+            pad via2 $xs $ys 0.34 0.4
+            lower $top $yt
+            lower $bot $ys
+        }
+        grow [expr {$x - 1.4}] [expr {$yt + 1.6}]
+    }
 }
 
 # a capacitor whose bottom plate is a rail, over the devices of its column
@@ -519,16 +605,14 @@ proc coa {} {
     units xacdbx 1 {a {pfet_01v8 xpfb1 12 2 pfbm gp vdd vdd} b {pfet_01v8 xpfb2 12 2 pfbm gp dpfb vdd} c {pfet_01v8 xpout1 12 2 poutm gp vdd vdd} d {pfet_01v8 xpout2 12 2 poutm gp dpout vdd}}
     column n
     block aux_p xauxp {inp dpfb inn dpout out auxp_out vbn vbnk vbp vbp vbpc vbpc vdd vdd vss vss}
-    column n
+    column n {rgn r9 rsn sn gn}
     chain 0p69 26 {gn g1 g2 g3 g4 g5 sn} vss
     chain 0p69 26 {rgn r1 r2 r3 r4 r5 r6 r7 r8 r9} vss
     chain 0p69 26 {r9 s1 s2 s3 s4 s5 s6 s7 s8 rsn} vss
+    # gap bypass, each 35 um capacitor two squares of 24.75 um, on the chains' gn and sn
     column n
-    cap xcg1 35 35 gn sn
-    cap xcg2 35 35 gn sn
-    column n
-    cap xcg3 35 35 gn sn
-    cap xcg4 35 35 gn sn
+    gap {{{xcg1_1 24.75 24.75} {xcg3_1 24.75 24.75}} {{xcg1_2 24.75 24.75} {xcg3_2 24.75 24.75}}
+        {{xcg2_1 24.75 24.75} {xcg4_1 24.75 24.75}} {{xcg2_2 24.75 24.75} {xcg4_2 24.75 24.75}}} gn sn
 
     column n
     units xabx 1 {a {nfet_01v8 xblfb 5.4 12 dnfb nref vss vss} b {nfet_01v8 xblout 5.4 12 dnout nref vss vss}}
