@@ -572,9 +572,9 @@ finish {bus vbus vbn vbnc vdd vss} 1
 
 proc coa {} {
     column n
-    block bus_clamp xclamp {bus in_sense vbus vbus vbn vbn vbnc vbnc vdd vdd vss vss}
-    column n
     block booster xbst {in in_sense ref vbus out bst_out vbn vbn vbnc vbnc vbp vbpk vdd vdd vss vss}
+    column n
+    block bus_clamp xclamp {bus in_sense vbus vbus vbn vbn vbnc vbnc vdd vdd vss vss}
 
     # input and node a
     column n
@@ -606,9 +606,10 @@ proc coa {} {
     column n
     block aux_p xauxp {inp dpfb inn dpout out auxp_out vbn vbnk vbp vbp vbpc vbpc vdd vdd vss vss}
     column n {rgn r9 rsn sn gn}
-    chain 0p69 26 {gn g1 g2 g3 g4 g5 sn} vss
     chain 0p69 26 {rgn r1 r2 r3 r4 r5 r6 r7 r8 r9} vss
     chain 0p69 26 {r9 s1 s2 s3 s4 s5 s6 s7 s8 rsn} vss
+    # the gap resistor nearest the band: gn and sn short
+    chain 0p69 26 {gn g1 g2 g3 g4 g5 sn} vss
     # gap bypass, each 35 um capacitor two squares of 24.75 um, on the chains' gn and sn
     column n
     gap {{{xcg1_1 24.75 24.75} {xcg3_1 24.75 24.75}} {{xcg1_2 24.75 24.75} {xcg3_2 24.75 24.75}}
@@ -623,9 +624,10 @@ proc coa {} {
     block aux_n xauxn {inp dnfb inn dnout out auxn_out vbn vbn vbnc vbnc vbp vbpk vbpc vbpc vdd vdd vss vss}
 
     column p
-    units aaba 1 {a {pfet_01v8 xcor 6 2 gn ctl vdd vdd} b {pfet_01v8 xrcor 2 2 rgn ctl vdd vdd}}
     units xabx 1 {a {pfet_01v8 xip1 6 2 ipm rgp vdd vdd} b {pfet_01v8 xip2 6 2 ctl rgp ipm vdd}}
     units xabx 1 {a {pfet_01v8 xrp1 6 2 rpm rgp vdd vdd} b {pfet_01v8 xrp2 6 2 ra rgp rpm vdd}}
+    # the gap current pfets on gn nearest the band
+    units aaba 1 {a {pfet_01v8 xcor 6 2 gn ctl vdd vdd} b {pfet_01v8 xrcor 2 2 rgn ctl vdd vdd}}
     column n
     mos nfet_01v8_lvt xrnc 10 0.5 1 ra vncf rnd vss
     units xabx 1 {a {nfet_01v8 xrn1 2 2 rnm rgn vss vss} b {nfet_01v8 xrn2 2 2 rnd rgn rnm vss}}
