@@ -22,20 +22,23 @@ as its tallest column (the local nfet reference) along most of its width.
 ============================ =================================================================
 Group (left to right)        Devices
 ============================ =================================================================
-bus clamp                    the bus_clamp cell, on in_sense
-booster                      the booster cell, beside M1, with the devices on its output at
-                             its M1 side
+booster                      the booster cell, with the devices on its output at its right
+                             side
+bus clamp                    the bus_clamp cell, between the booster's input and M1, so that
+                             in_sense runs from one to the next
 input and node A             bus sink cascode, node A clamp comparator, M1, then the
                              compensation (xcc under xrz, node A at the top) (nfet column); the
                              comparator's level and pfet, node A source cascode (pfet column)
 class AB driver              followers and their replicas; follower sinks and theirs
 pfet output mirror           feedback and output stacks under their cascodes, then aux_p
-gap                          gap resistor and its replica chain, the four gap capacitors
+gap                          replica chains under the gap resistor, then the gap bypass, a
+                             block of two by four squares on the chains' gn and sn tracks
 nfet output mirror           bleed pair, cascodes, feedback and output stacks, then aux_n
-gap servo                    gap current pfets, integrator and replica mirror pfets (pfet
-                             column); replica nfets, the integrator's sink cascode and the
-                             replica capacitor, with the cascodes and start-up of the local
-                             reference and the nfet quiet copies above them (nfet column)
+gap servo                    integrator and replica mirror pfets under the gap current
+                             pfets on gn (pfet column); replica nfets, the integrator's sink
+                             cascode and the replica capacitor, with the cascodes and
+                             start-up of the local reference and the nfet quiet copies above
+                             them (nfet column)
 bias                         local nfet reference units; local pfet reference units under the
                              capacitors of ctl, vbnk and vbpk; the pfet cascodes and start-up
                              of the reference and the pfet quiet copies
@@ -71,6 +74,12 @@ bias                         local nfet reference units; local pfet reference un
   to its band at its M1 side; its other columns stand at its foot. The output's tracks are metal 4,
   and the input pair's channel keeps an empty slot beside it, so that the bars of the pair's other
   nets pass under the output two levels down and no track runs beside it.
+- The gap bypass has no channel of its own. Each square's bottom plate is joined to the one below
+  it by a metal-3 strip at its far edge, 1.34 um clear of the next capacitor, and each top plate by
+  a metal-4 strip over its contact; the top row alone reaches the gn and sn tracks of the chains'
+  channel, its top plates by one metal-4 line above it and its bottom plates by one metal-2 line
+  under them, at a height clear of the chains' own stubs. The chains' channel keeps gn and sn on
+  its side nearest the block.
 - A port on a single track is labelled on that track. A block carries each port track up to its top
   edge, where coa joins it as one of its own tracks. Inside the blocks each capacitor and the bus
   clamp's margin resistor are stacked into another column of the same block.
@@ -131,61 +140,81 @@ budgets below, after ``signoff extract signoff/coa.toml``.
 Results
 -------
 
-Every figure in this section is from the extracted core of commit e493f93, unless a row names
-another commit; the drawn layout of commit 37628e5 is unchanged since.
+Every figure in this section is from the extracted core of commit 50c847c, the fourth drawing, from
+``make layout; signoff run signoff/coa.toml --out build/coa`` and ``python3 scripts/wiring.py
+build/coa/netlists/coa.spice``, unless a row names another commit.
 
 =============== =====================================================================================
 Check           Result (``make layout; signoff run signoff/coa.toml --out build/coa``)
 =============== =====================================================================================
 DRC             no errors, KLayout deck and Magic full rules
-LVS             match
-Extraction      5920 fF of wiring capacitance in all (coa.wiring_fF), commit 37628e5
-loop_pm         59.6 degrees at ff_cold, the worst corner (at least 55), commit 37628e5 (56.9 at
-                commit a7dac6f with the same loop bench)
+LVS             204 devices and 16 ports match
+Extraction      6289 fF of wiring capacitance in all (coa.wiring_fF); 6382 fF at commit f63b61a
+loop_pm         60.1 degrees at ff_cold, the worst corner (at least 55); 59.9 at commit f63b61a
 Layout fault    caught by LVS
-Area            98268 um2 (coa.area_um2), commit 37628e5, against a target of 40000 um2;
-                99608 um2 with the capacitors of pref (CI run of commit b011ca6)
+Area            99053 um2 (coa.area_um2) against a target of 40000 um2; 99608 um2 at commit f63b61a
 =============== =====================================================================================
 
-The area misses its target by a factor of 2.5; the first drawing, one column a group, covered
-155998 um2 (commit 499ccc1). The row is as tall as the local nfet reference (eleven units of one
-to three 9 um fingers at 12 um length, 126 um with their rings), every column keeps a channel of
-one track a net (about a fifth of the area), the band of lines runs over the whole width (about a
-seventh), and the four blocks are rows of their own columns with their own bands (more than a
-quarter). Meeting the
-target needs the devices of a group abutted in two dimensions with their nets drawn by hand, and
-the gap capacitors over the driver and mirror devices.
+Drawings
+~~~~~~~~
+
+Four drawings of the core are recorded, each with its area and the wiring of the budgeted nets in
+fF (a and az together; the budgets are 30, 40, 40, 40 and the plates' own capacitance plus 40 for
+sn).
+
+==================================== ========= ======== ===== ===== ===== ======== =====
+Drawing                              Commit    um2      a+az  gp    gn    in_sense sn
+==================================== ========= ======== ===== ===== ===== ======== =====
+strip, one band over the whole core  (note)    152130   83    104         115
+one column a group                   499ccc1   155998   46.5  53.6  64.3  61.0     157.1
+columns repacked under one band      f63b61a   99608    59.3  57.5  64.0  76.1     160.4
+gap bypass on the chains' tracks     50c847c   99053    59.3  57.5  49.5  67.9     154.1
+==================================== ========= ======== ===== ===== ===== ======== =====
+
+The strip's figures are those recorded in the architecture (section Layout and model) and in the
+third round of the design review, where 83 fF is node a alone; its gn and sn were not recorded. The
+third drawing's wiring is from the same commands at commit f63b61a. The fourth drawing differs from
+the third in four places: the gap bypass is one block of two by four squares with no channel of its
+own, on the gn and sn tracks of the chains (two channels fewer, 3.8 um narrower); the gap resistor
+is the top chain of its column and the gap current pfets the top units of theirs, so that gn and sn
+leave them nearest the band; and the bus clamp stands between the booster and M1, so that in_sense
+runs from the booster's input past the clamp to M1. bst_out with m1_gate stays at 18.1 fF.
+
+The area misses its target by a factor of 2.5. The row is as tall as the local nfet reference
+(eleven units of one to three 9 um fingers at 12 um length, 126 um with their rings); of its
+676 um, the four blocks take 264 um (booster 121, bus clamp 58, aux_n 47, aux_p 38), the
+columns' devices about 290 um and their channels about 130 um, and the band adds 20 um of height
+over the whole width. The columns are already about as tall as the row, so a second row, folded
+about a shared band, would save no more than about 3% (an estimate from the columns' sizes, not
+drawn). A trial that put the gap bypass at the foot of the shorter columns (under the input
+pfets, the followers and their sinks, and under aux_p and the chains), not committed, covered
+95222 to 95823 um2 but, with each plate apart and joined by lines of its own, carried 168 to
+170 fF on sn and 68 to 69 fF on gn. The MIM plates cannot lie over a column's devices while its
+channel tracks are metal 3, the plates' own layer. Meeting the target needs the devices of a
+group abutted in shared rings with their nets drawn by hand in metal 1 and 2, and the gap
+capacitors over the driver and mirror devices.
 
 Wiring
 ~~~~~~
 
-Total wiring capacitance of each budgeted net, from ``signoff extract signoff/coa.toml`` and
-``python3 scripts/wiring.py build/extracted/coa.spice``. Capacitance between the two plates of a MIM
-capacitor is part of that capacitor and is left out (az to vss 7.5 fF beside the compensation
-capacitor, gn to sn 113 fF beside the 9.8 pF gap bypass). The budget of sn is its plates' own
+Total wiring capacitance of each budgeted net. Capacitance between the two plates of a MIM
+capacitor is part of that capacitor and is left out (az to vss 7.0 fF beside the compensation
+capacitor, gn to sn 70.9 fF beside the 9.8 pF gap bypass). The budget of sn is its plates' own
 capacitance to the substrate, from their size, plus 40 fF.
 
-=========== ========== ========== =========
-Net         fF         Budget     Verdict
-=========== ========== ========== =========
-a and az    59.7       30         missed
-gp          57.5       40         missed
-gn          64.0       40         missed
-in_sense    81.1       40         missed
-sn          160.4      134.8      missed
-=========== ========== ========== =========
+=========== ========== ========== ========= ==================
+Net         fF         Budget     Verdict   commit f63b61a
+=========== ========== ========== ========= ==================
+a and az    59.3       30         missed    59.3
+gp          57.5       40         missed    57.5
+gn          49.5       40         missed    64.0
+in_sense    67.9       40         missed    76.1
+sn          154.1      134.8      missed    160.4
+=========== ========== ========== ========= ==================
 
-Every budget misses by more than in the first drawing (46.5, 53.6, 64.3, 61.0 and 157.1 fF at
-commit 499ccc1): the tracks and lines at 0.8 um lie closer to their neighbours, and the
-compensation is stacked above M1 in the input column, so that node A's track runs from the clamp
-comparator past M1 and the compensation to the band. The
-other swinging nets, which have no budget of their own, carry in_force 56.9, out 56.0, dpfb 32.0,
-dpout 32.0, dnfb 31.5, dnout 33.4, auxp_out 30.3 and auxn_out 34.5 fF, and each stack's middle
-node (pfbm, poutm, nfbm, noutm) 6.5 to 10.4 fF. The booster's output bst_out, with m1_gate, carries
-18.1 fF at commit 37628e5, against 41.4 fF at commit a7dac6f, where its devices were spread over
-three columns in the middle of the booster and its metal-3 tracks climbed up to 80 um to the band;
-at commit 37628e5 in_sense carries 76.1 fF, and the other rows of the table lie within 0.5 fF of
-their figures.
+The other swinging nets, which have no budget of their own, carry in_force 56.3, out 55.3, dpfb
+32.0, dpout 32.0, dnfb 31.6, dnout 33.4, auxp_out 30.3 and auxn_out 34.5 fF, each stack's middle
+node (pfbm, poutm, nfbm, noutm) 6.5 to 10.4 fF, and bst_out with m1_gate 18.1 fF.
 
 Coupling from each swinging net to each slow bias node, where it reaches 0.1 fF. Every other pair
 of the two lists in ``scripts/wiring.py`` is below 0.1 fF.
@@ -195,46 +224,49 @@ Pair             fF      Budget Verdict
 ================ ======= ====== =========
 gp / vbnk        4.25    2      missed
 sn / vbnk        2.81    2      missed
+gn / ctl         1.33    2      within
 dnfb / nref      1.28    2      within
 xauxp_sn / vbnk  1.19    2      within
 xauxp_sp / vbnk  1.11    2      within
-gn / ctl         1.10    2      within
 xauxn_sp / vbpk  1.01    2      within
 xauxn_sn / vbpk  1.01    2      within
 dnout / nref     0.94    2      within
 in_force / vbnk  0.89    2      within
-sn / nref        0.40    2      within
-in_sense / vbn   0.35    2      within
-bst_out / vbpk   0.35    2      within (commit 37628e5)
+sn / nref        0.44    2      within
+bst_out / vbpk   0.35    2      within
+in_sense / vbn   0.28    2      within
 auxp_out / vbnk  0.22    2      within
 auxn_out / vbpk  0.21    2      within
 dpout / vbnk     0.18    2      within
 xbst_tail / vbn  0.17    2      within
+xbst_tail / vbpk 0.14    2      within
 ================ ======= ====== =========
 
 The two pairs that miss are the follower sinks, whose drains (gp and sn) lie beside their gates
-(vbnk) along 96 um and 48 um of fingers.
+(vbnk) along 96 um and 48 um of fingers; this drawing leaves them as they were. At commit
+f63b61a in_sense / vbpk was 1.26 fF, gn / ctl 1.10 and sn / nref 0.40.
 
 Loop
 ~~~~
 
-Unity-gain frequency of the main loop in MHz at 0, 1, 10 and 20 uA, from ``signoff sim
-signoff/coolcolumn.toml loop --corner CORNER``, on the extracted core of commit e493f93 and with
-``--schematic`` (the schematic's cells at commit 1768d3e, unchanged since).
+Unity-gain frequency of the main loop in MHz at 0, 1, 10 and 20 uA, from the loop row of
+``signoff run signoff/coa.toml`` (the deck of ``signoff sim signoff/coolcolumn.toml loop --corner
+CORNER``), on the extracted core, and with ``--schematic`` (the schematic's cells at commit
+1768d3e, unchanged since; not rerun for this drawing).
 
 =================== ======================= ======================= ====================
 Corner              Extracted               Schematic               Extracted against
                                                                     schematic, %
 =================== ======================= ======================= ====================
-tt                  27.1 27.0 24.6 26.0     27.4 27.2 25.2 27.1     -1 -1 -2 -4
-ss_hot_rhigh_clow   24.0 24.1 22.6 22.0     24.3 24.4 23.1 23.0     -1 -1 -2 -4
-ss_hot_rlow_chigh   19.3 19.3 18.2 17.9     19.8 19.8 18.7 18.9     -2 -2 -3 -5
-ss_cold             32.9 32.6 27.9 25.6     31.0 30.8 27.2 26.0     +6 +6 +3 -2
-ff_cold             28.3 28.2 25.9 27.9     29.2 29.1 26.9 29.6     -3 -3 -4 -6
+tt                  27.5 27.4 25.3 26.5     27.4 27.2 25.2 27.1     0 +1 0 -2
+ss_hot_rhigh_clow   24.5 24.5 23.1 22.6     24.3 24.4 23.1 23.0     +1 0 0 -2
+ss_hot_rlow_chigh   20.2 20.2 19.1 18.8     19.8 19.8 18.7 18.9     +2 +2 +2 -1
+ss_cold             31.8 31.6 27.7 25.6     31.0 30.8 27.2 26.0     +3 +3 +2 -2
+ff_cold             29.1 29.0 26.9 28.7     29.2 29.1 26.9 29.6     0 0 0 -3
 =================== ======================= ======================= ====================
 
-The phase margin of the extracted loop is 62.0 to 76.9 degrees over the five corners and the four
-currents, 0.3 to 7.0 degrees below the schematic's at the same corner and current.
+The phase margin of the extracted loop is 60.1 to 74.8 degrees over the five corners and the
+eight currents of the bench (0, 1, 5, 10, 12, 15, 18 and 20 uA).
 
 Booster loop
 ~~~~~~~~~~~~
@@ -244,18 +276,19 @@ of ``signoff sim signoff/coolcolumn.toml aux --corner CORNER`` (at least 45), th
 ``--schematic``; ss_hot_rh and ss_hot_rl are ss_hot_rhigh_clow and ss_hot_rlow_chigh.
 
 =========== ========================= ========================= =========================
-Corner      Extracted, commit 37628e5 Extracted, commit a7dac6f Schematic
+Corner      Extracted, commit 50c847c Extracted, commit 37628e5 Schematic
 =========== ========================= ========================= =========================
-ss_cold     45.2 45.3 50.9 55.0       37.7 37.8 43.4 48.0       58.7 58.6 63.1 66.4
-ff_cold     54.6 54.7 59.0 59.1       49.7 49.8 54.3 54.7       64.1 64.0 67.3 66.3
-tt          53.2 53.2 57.4 58.3       not run                   not run
-ss_hot_rh   58.2 58.1 61.5 64.7       not run                   not run
-ss_hot_rl   68.9 68.9 71.9 74.5       not run                   not run
+ss_cold     45.8 45.9 51.4 55.6       45.2 45.3 50.9 55.0       58.7 58.6 63.1 66.4
+ff_cold     55.2 55.3 59.5 59.5       54.6 54.7 59.0 59.1       64.1 64.0 67.3 66.3
+tt          not run                   53.2 53.2 57.4 58.3       not run
+ss_hot_rh   not run                   58.2 58.1 61.5 64.7       not run
+ss_hot_rl   not run                   68.9 68.9 71.9 74.5       not run
 =========== ========================= ========================= =========================
 
-The margin falls with the wiring of bst_out: at ss_cold the lowest of the four is 43.9, 44.4,
-45.1 and 45.2 degrees with 23.0, 20.8, 18.6 and 18.1 fF on bst_out (commits a339a88, 2f748ce,
-26ae76e and 37628e5), about a quarter of a degree a femtofarad.
+The margin falls with the wiring of bst_out: at ss_cold the lowest of the four is 37.7, 43.9,
+44.4, 45.1 and 45.2 degrees with 41.4, 23.0, 20.8, 18.6 and 18.1 fF on bst_out (commits a7dac6f,
+a339a88, 2f748ce, 26ae76e and 37628e5), about a quarter of a degree a femtofarad. With bst_out
+unchanged at 18.1 fF, this drawing gives 45.8 degrees.
 
 Settling
 ~~~~~~~~
@@ -266,12 +299,19 @@ signoff/coolcolumn.toml settle --corner CORNER``.
 =================== ============================ ============================
 Corner              Extracted, ns                Schematic, ns
 =================== ============================ ============================
-ss_hot_rhigh_clow   53.7 to 70.9, commit 37628e5 49.5 to 52.8
-ss_hot_rlow_chigh   57.2 to 61.7, commit 37628e5 44.9 to 61.2
+ss_hot_rhigh_clow   52.2 to 72.1, commit 50c847c 49.5 to 52.8
+ss_hot_rlow_chigh   53.6 to 55.5, commit 50c847c 44.9 to 61.2
 =================== ============================ ============================
 
 Both are within the 80 ns of the specification. The slowest edge is the step to dark at
-ss_hot_rhigh_clow, 73 ns against 50 ns on the schematic (71 ns at commit 37628e5). It sits near a
-step of about 8 ns: with the compensation in a column of its own (commit 39b22a9, a and az 49.0 fF
-of wiring) the same edge took 81.5 ns, and with it above M1 again it takes 73 ns, so small changes
-of the wiring around node A and the booster move it across the 80 ns limit.
+ss_hot_rhigh_clow, 72.1 ns against 50 ns on the schematic (70.9 ns at commit 37628e5). It sits
+near a step of about 8 ns: with the compensation in a column of its own (commit 39b22a9, a and az
+49.0 fF of wiring) the same edge took 81.5 ns, and with it above M1 again it takes 72 to 73 ns,
+so small changes of the wiring around node A and the booster move it across the 80 ns limit; this
+drawing leaves node A's columns as they were.
+
+Readout
+~~~~~~~
+
+``signoff sim signoff/coolcolumn.toml readout --corner tt`` on the extracted core: 0.0702% (at
+most 0.1). Readout was not run at the other corners for this drawing.
