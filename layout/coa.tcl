@@ -7,12 +7,23 @@ file mkdir build/layout
 # slow bias nets keep to their own side of every channel and band, behind the rails
 set slow {pref nref vbnk vbpk ctl vbn vbp vbnc vbpc vpcf vncf vbus ref}
 set rails {vss vdd}
+set guarded {}
 
 proc shielded {nets} {
     set signal [lmap n $nets {expr {$n in $::slow || $n in $::rails ? [continue] : $n}}]
     set rail [lmap n $nets {expr {$n in $::rails ? $n : [continue]}}]
     set bias [lmap n $nets {expr {$n in $::slow ? $n : [continue]}}]
     concat $signal $rail $bias
+}
+
+# in a column of bias-gated devices the bias tracks go nearest the gates, then the
+# rails, so that the rail stands between the signal tracks and both
+proc inward {nets} {
+    set order [shielded $nets]
+    set signal [lmap n $order {expr {$n in $::slow || $n in $::rails ? [continue] : $n}}]
+    set rail [lmap n $order {expr {$n in $::rails ? $n : [continue]}}]
+    set bias [lmap n $order {expr {$n in $::slow ? $n : [continue]}}]
+    concat $bias $rail $signal
 }
 
 proc q {v} {expr {round($v * 200) / 200.0}}
@@ -50,8 +61,9 @@ proc begin {name} {
     set ::high {}
 }
 
-proc column {{well n} {order {}} {high {}}} {
+proc column {{well n} {order {}} {high {}} {sort shielded}} {
     close_column
+    set ::sort $sort
     set ::order $order
     set ::high $high
     set ::colx $::nextx
@@ -89,7 +101,7 @@ proc close_column {} {
     foreach s $::stubs {
         if {[lindex $s 0] ni $nets} {lappend nets [lindex $s 0]}
     }
-    set nets [shielded $nets]
+    set nets [$::sort $nets]
     set ::channel [dict create]
     set ::joins {}
     foreach net $nets {
@@ -168,6 +180,20 @@ proc mos {type name w l nf d g s b} {
             pad mcon [expr {$xc + ($k - $nf / 2.0) * $dx}] $y 0.17 0.17
         }
         stub $net [expr {$xc + ($k0 - $nf / 2.0) * $dx}] $y m2
+    }
+    # a guarded net's bar crosses the gate over the rail's metal 1
+    foreach net [list $d $s] other [list $s $d] y [list [expr {$yc + $bar}] [expr {$yc - $bar}]] k0 {0 1} {
+        if {$net ni $::guarded || $other ni $::rails || $bar < 0.3} continue
+        for {set j $k0} {$j < $nf} {incr j} {
+            set xa [expr {$xc + ($j - $nf / 2.0) * $dx}]
+            set xb [expr {$xa + $dx}]
+            if {($j - $k0) % 2 == 0} {
+                rect m1 [expr {$xa + 0.325}] [expr {$y - 0.25}] [expr {$xb + 0.185}] [expr {$y + 0.25}]
+                rect m1 [expr {$xb - 0.185}] $y [expr {$xb + 0.185}] [expr {2 * $yc - $y}]
+            } else {
+                rect m1 [expr {$xa - 0.185}] [expr {$y - 0.25}] [expr {$xb - 0.325}] [expr {$y + 0.25}]
+            }
+        }
     }
     pad via1 [expr {$rr - 0.4}] $::coly 0.26 0.32
     stub $b [expr {$rr - 0.4}] $::coly m2
@@ -596,9 +622,11 @@ proc coa {} {
     column n
     units aaba 2 {a {nfet_01v8_lvt xfoln 24 0.5 vdd a sn vss} b {nfet_01v8_lvt xrfn 8 0.5 vdd ra rsn vss}}
     units aaba 4 {a {nfet_01v8 xfolp 108 0.5 vdd a gp vss} b {nfet_01v8 xrfp 36 0.5 vdd ra rgp vss}}
-    column n
+    column n {} {} inward
     units aaba 4 {a {nfet_01v8 xfolns 48 4 vss vbnk sn vss} b {nfet_01v8 xrfns 16 4 vss vbnk rsn vss}}
-    units aaba 4 {a {nfet_01v8 xfolps 96 4 vss vbnk gp vss} b {nfet_01v8 xrfps 32 4 vss vbnk rgp vss}}
+    set ::guarded {gp rgp}
+    units aaba 2 {a {nfet_01v8 xfolps 96 4 vss vbnk gp vss} b {nfet_01v8 xrfps 32 4 vss vbnk rgp vss}}
+    set ::guarded {}
     column p
     mos pfet_01v8_lvt xpfbc 10 0.5 2 in_force vpcf dpfb vdd
     mos pfet_01v8_lvt xpoutc 10 0.5 2 out casp_gate dpout vdd
