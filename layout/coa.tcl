@@ -622,7 +622,7 @@ proc coa {} {
     column n
     units aaba 2 {a {nfet_01v8_lvt xfoln 24 0.5 vdd a sn vss} b {nfet_01v8_lvt xrfn 8 0.5 vdd ra rsn vss}}
     units aaba 4 {a {nfet_01v8 xfolp 108 0.5 vdd a gp vss} b {nfet_01v8 xrfp 36 0.5 vdd ra rgp vss}}
-    column n {} {} inward
+    column n {rgp rsn - sn gp} {} inward
     units aaba 4 {a {nfet_01v8 xfolns 48 4 vss vbnk sn vss} b {nfet_01v8 xrfns 16 4 vss vbnk rsn vss}}
     set ::guarded {gp rgp}
     units aaba 2 {a {nfet_01v8 xfolps 96 4 vss vbnk gp vss} b {nfet_01v8 xrfps 32 4 vss vbnk rgp vss}}
