@@ -52,17 +52,24 @@ bias                         local nfet reference units; local pfet reference un
   joined by two bars across the fingers near the middle of the diffusion, the gate by a metal-1 bar
   on the gate contacts, and the body comes from the bottom side of the guard ring. A source or drain
   strip is contacted over about 1.2 um only, under its bar, so no metal runs along the fingers
-  beside the gates.
+  beside the gates. The gp bar of the follower sinks crosses their gate over a metal-1 strip of
+  vss joined to the vss contacts on either side, so that its edges face vss instead of vbnk.
 - A finger is as wide as the schematic's device where the device is narrower than 7 um, and at
   least 7 um wide where the device is wider, so that every drawn finger takes the same model bin as
-  the device that it draws. The units of the local pfet reference have five fingers of 14.4 um, so
+  the device that it draws. The gp sinks (xfolps, xrfps) are units of two fingers of 16 um, so
+  that the gp bar crosses one gate finger of each unit instead of three. The units of the local
+  pfet reference have five fingers of 14.4 um, so
   that its column is no taller than the row. The units of the auxiliary amplifiers' pairs, loads and
   level shifts, and of the bus clamp's servo pair and load, are half as wide as their schematic
   devices, since each pair is interdigitated.
 - A channel to the right of each column holds one vertical metal-3 track for each net of the
   column, at a pitch of 0.8 um, and each bar ends on the track of its net. Signal nets take the
   tracks nearest the column, then the rails, then the bias nets, so that the rails stand between
-  the two.
+  the two. The follower sinks' column, whose gates are all vbnk, takes the reverse order: vbnk
+  nearest the gates, then vss, then rgp, rsn, an empty slot, sn and gp, so that the vss track
+  stands between the signal tracks and both the gates and the vbnk track. Magic counts a metal-3
+  track beside a long gate as coupling to that gate (about 0.55 fF for a sink unit beside sn, with
+  the gate 2 um away), and the empty slot keeps sn's own wiring where it was.
 - A net that leaves its column has one metal-4 line in the band, at a pitch of 0.8 um, with a via
   on each of its tracks. The signal nets take the lowest rows of the band, then the rails, then the
   bias lines. Lines of one kind that do not overlap share a row.
@@ -140,25 +147,25 @@ budgets below, after ``signoff extract signoff/coa.toml``.
 Results
 -------
 
-Every figure in this section is from the extracted core of commit 50c847c, the fourth drawing, from
-``make layout; signoff run signoff/coa.toml --out build/coa`` and ``python3 scripts/wiring.py
-build/coa/netlists/coa.spice``, unless a row names another commit.
+Every figure in this section is from the extracted core of commit 7aac1c9, the fifth drawing, from
+``make all layout; signoff run signoff/coa.toml --out build/coa`` and ``python3 scripts/wiring.py
+build/coa/netlists/coa.spice``, unless a row or a table names another commit.
 
 =============== =====================================================================================
 Check           Result (``make layout; signoff run signoff/coa.toml --out build/coa``)
 =============== =====================================================================================
 DRC             no errors, KLayout deck and Magic full rules
 LVS             204 devices and 16 ports match
-Extraction      6289 fF of wiring capacitance in all (coa.wiring_fF); 6382 fF at commit f63b61a
-loop_pm         60.1 degrees at ff_cold, the worst corner (at least 55); 59.9 at commit f63b61a
+Extraction      6259 fF of wiring capacitance in all (coa.wiring_fF); 6289 fF at commit 50c847c
+loop_pm         60.0 degrees at ff_cold, the worst corner (at least 55); 60.1 at commit 50c847c
 Layout fault    caught by LVS
-Area            99053 um2 (coa.area_um2) against a target of 40000 um2; 99608 um2 at commit f63b61a
+Area            97913 um2 (coa.area_um2) against a target of 40000 um2; 99053 um2 at commit 50c847c
 =============== =====================================================================================
 
 Drawings
 ~~~~~~~~
 
-Four drawings of the core are recorded, each with its area and the wiring of the budgeted nets in
+Five drawings of the core are recorded, each with its area and the wiring of the budgeted nets in
 fF (a and az together; the budgets are 30, 40, 40, 40 and the plates' own capacitance plus 40 for
 sn).
 
@@ -169,6 +176,7 @@ strip, one band over the whole core  (note)    152130   83    104         115
 one column a group                   499ccc1   155998   46.5  53.6  64.3  61.0     157.1
 columns repacked under one band      f63b61a   99608    59.3  57.5  64.0  76.1     160.4
 gap bypass on the chains' tracks     50c847c   99053    59.3  57.5  49.5  67.9     154.1
+sinks' tracks behind vss             7aac1c9   97913    59.3  55.8  49.5  67.9     154.1
 ==================================== ========= ======== ===== ===== ===== ======== =====
 
 The strip's figures are those recorded in the architecture (section Layout and model) and in the
@@ -178,11 +186,13 @@ the third in four places: the gap bypass is one block of two by four squares wit
 own, on the gn and sn tracks of the chains (two channels fewer, 3.8 um narrower); the gap resistor
 is the top chain of its column and the gap current pfets the top units of theirs, so that gn and sn
 leave them nearest the band; and the bus clamp stands between the booster and M1, so that in_sense
-runs from the booster's input past the clamp to M1. bst_out with m1_gate stays at 18.1 fF.
+runs from the booster's input past the clamp to M1. The fifth drawing differs from the fourth in
+the follower sinks alone (their channel's order, the gp units' fingers and the vss strip under the
+gp bar; see Coupling below). bst_out with m1_gate stays at 18.1 fF.
 
-The area misses its target by a factor of 2.5. The row is as tall as the local nfet reference
+The area misses its target by a factor of 2.4. The row is as tall as the local nfet reference
 (eleven units of one to three 9 um fingers at 12 um length, 126 um with their rings); of its
-676 um, the four blocks take 264 um (booster 121, bus clamp 58, aux_n 47, aux_p 38), the
+676 um in the fourth drawing, the four blocks take 264 um (booster 121, bus clamp 58, aux_n 47, aux_p 38), the
 columns' devices about 290 um and their channels about 130 um, and the band adds 20 um of height
 over the whole width. The columns are already about as tall as the row, so a second row, folded
 about a shared band, would save no more than about 3% (an estimate from the columns' sizes, not
@@ -203,18 +213,21 @@ capacitor, gn to sn 70.9 fF beside the 9.8 pF gap bypass). The budget of sn is i
 capacitance to the substrate, from their size, plus 40 fF.
 
 =========== ========== ========== ========= ==================
-Net         fF         Budget     Verdict   commit f63b61a
+Net         fF         Budget     Verdict   commit 50c847c
 =========== ========== ========== ========= ==================
 a and az    59.3       30         missed    59.3
-gp          57.5       40         missed    57.5
-gn          49.5       40         missed    64.0
-in_sense    67.9       40         missed    76.1
-sn          154.1      134.8      missed    160.4
+gp          55.8       40         missed    57.5
+gn          49.5       40         missed    49.5
+in_sense    67.9       40         missed    67.9
+sn          154.1      134.8      missed    154.1
 =========== ========== ========== ========= ==================
 
 The other swinging nets, which have no budget of their own, carry in_force 56.3, out 55.3, dpfb
-32.0, dpout 32.0, dnfb 31.6, dnout 33.4, auxp_out 30.3 and auxn_out 34.5 fF, each stack's middle
+32.0, dpout 32.0, dnfb 31.6, dnout 33.4, auxp_out 30.4 and auxn_out 34.5 fF, each stack's middle
 node (pfbm, poutm, nfbm, noutm) 6.5 to 10.4 fF, and bst_out with m1_gate 18.1 fF.
+
+Coupling
+^^^^^^^^
 
 Coupling from each swinging net to each slow bias node, where it reaches 0.1 fF. Every other pair
 of the two lists in ``scripts/wiring.py`` is below 0.1 fF.
@@ -222,8 +235,8 @@ of the two lists in ``scripts/wiring.py`` is below 0.1 fF.
 ================ ======= ====== =========
 Pair             fF      Budget Verdict
 ================ ======= ====== =========
-gp / vbnk        4.25    2      missed
-sn / vbnk        2.81    2      missed
+gp / vbnk        1.86    2      within
+sn / vbnk        1.44    2      within
 gn / ctl         1.33    2      within
 dnfb / nref      1.28    2      within
 xauxp_sn / vbnk  1.19    2      within
@@ -231,28 +244,33 @@ xauxp_sp / vbnk  1.11    2      within
 xauxn_sp / vbpk  1.01    2      within
 xauxn_sn / vbpk  1.01    2      within
 dnout / nref     0.94    2      within
-in_force / vbnk  0.89    2      within
 sn / nref        0.44    2      within
 bst_out / vbpk   0.35    2      within
 in_sense / vbn   0.28    2      within
 auxp_out / vbnk  0.22    2      within
 auxn_out / vbpk  0.21    2      within
-dpout / vbnk     0.18    2      within
+dpout / vbnk     0.17    2      within
 xbst_tail / vbn  0.17    2      within
 xbst_tail / vbpk 0.14    2      within
 ================ ======= ====== =========
 
-The two pairs that miss are the follower sinks, whose drains (gp and sn) lie beside their gates
-(vbnk) along 96 um and 48 um of fingers; this drawing leaves them as they were. At commit
-f63b61a in_sense / vbpk was 1.26 fF, gn / ctl 1.10 and sn / nref 0.40.
+At commit 50c847c gp / vbnk was 4.25 fF and sn / vbnk 2.81, both over the budget, and both in the
+follower sinks' column. There about two thirds of gp / vbnk and half of sn / vbnk were the sinks'
+own drains and bars beside their gates (about 1 fF for a gp unit of four fingers of 8 um, 0.4 fF for an sn unit of two, from
+Magic's extraction of a cell that holds the unit alone), and the rest was the gp and sn tracks of
+the channel, which ran beside the gates of the sink units above their own (0.58 fF a unit). The
+vss track now stands between those tracks and the gates, and the gp units, two fingers of 16 um
+with the gp bar over vss metal 1, carry about half of the old units' coupling. in_force / vbnk
+fell below 0.1 fF (0.89 at commit 50c847c); no other figure of ``scripts/wiring.py`` moved by
+more than 0.1 fF. At commit f63b61a in_sense / vbpk was 1.26 fF, gn / ctl 1.10 and sn / nref 0.40.
 
 Loop
 ~~~~
 
 Unity-gain frequency of the main loop in MHz at 0, 1, 10 and 20 uA, from the loop row of
 ``signoff run signoff/coa.toml`` (the deck of ``signoff sim signoff/coolcolumn.toml loop --corner
-CORNER``), on the extracted core, and with ``--schematic`` (the schematic's cells at commit
-1768d3e, unchanged since; not rerun for this drawing).
+CORNER``), on the extracted core of commit 50c847c, and with ``--schematic`` (the schematic's
+cells at commit 1768d3e, unchanged since; not rerun for this drawing).
 
 =================== ======================= ======================= ====================
 Corner              Extracted               Schematic               Extracted against
@@ -265,8 +283,9 @@ ss_cold             31.8 31.6 27.7 25.6     31.0 30.8 27.2 26.0     +3 +3 +2 -2
 ff_cold             29.1 29.0 26.9 28.7     29.2 29.1 26.9 29.6     0 0 0 -3
 =================== ======================= ======================= ====================
 
-The phase margin of the extracted loop is 60.1 to 74.8 degrees over the five corners and the
-eight currents of the bench (0, 1, 5, 10, 12, 15, 18 and 20 uA).
+The phase margin of the extracted loop is 60.0 to 74.8 degrees over the five corners and the
+eight currents of the bench (0, 1, 5, 10, 12, 15, 18 and 20 uA) at commit 7aac1c9, and 60.1 to
+74.8 at commit 50c847c.
 
 Booster loop
 ~~~~~~~~~~~~
@@ -288,7 +307,8 @@ ss_hot_rl   not run                   68.9 68.9 71.9 74.5       not run
 The margin falls with the wiring of bst_out: at ss_cold the lowest of the four is 37.7, 43.9,
 44.4, 45.1 and 45.2 degrees with 41.4, 23.0, 20.8, 18.6 and 18.1 fF on bst_out (commits a7dac6f,
 a339a88, 2f748ce, 26ae76e and 37628e5), about a quarter of a degree a femtofarad. With bst_out
-unchanged at 18.1 fF, this drawing gives 45.8 degrees.
+unchanged at 18.1 fF, the fourth drawing gives 45.8 degrees and the fifth (commit 7aac1c9)
+45.6 45.7 51.2 55.5 at ss_cold, not run at the other corners.
 
 Settling
 ~~~~~~~~
@@ -299,19 +319,19 @@ signoff/coolcolumn.toml settle --corner CORNER``.
 =================== ============================ ============================
 Corner              Extracted, ns                Schematic, ns
 =================== ============================ ============================
-ss_hot_rhigh_clow   52.2 to 72.1, commit 50c847c 49.5 to 52.8
+ss_hot_rhigh_clow   52.2 to 71.9, commit 7aac1c9 49.5 to 52.8
 ss_hot_rlow_chigh   53.6 to 55.5, commit 50c847c 44.9 to 61.2
 =================== ============================ ============================
 
 Both are within the 80 ns of the specification. The slowest edge is the step to dark at
-ss_hot_rhigh_clow, 72.1 ns against 50 ns on the schematic (70.9 ns at commit 37628e5). It sits
+ss_hot_rhigh_clow, 71.9 ns against 50 ns on the schematic (70.9 ns at commit 37628e5). It sits
 near a step of about 8 ns: with the compensation in a column of its own (commit 39b22a9, a and az
 49.0 fF of wiring) the same edge took 81.5 ns, and with it above M1 again it takes 72 to 73 ns,
-so small changes of the wiring around node A and the booster move it across the 80 ns limit; this
-drawing leaves node A's columns as they were.
+so small changes of the wiring around node A and the booster move it across the 80 ns limit; the
+fourth and fifth drawings leave node A's columns as they were (72.1 ns at commit 50c847c).
 
 Readout
 ~~~~~~~
 
 ``signoff sim signoff/coolcolumn.toml readout --corner tt`` on the extracted core: 0.0702% (at
-most 0.1). Readout was not run at the other corners for this drawing.
+most 0.1), at commit 50c847c. Readout was not run at the other corners, nor for the fifth drawing.
