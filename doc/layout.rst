@@ -256,13 +256,13 @@ xbst_tail / vbpk 0.14    2      within
 
 At commit 50c847c gp / vbnk was 4.25 fF and sn / vbnk 2.81, both over the budget, and both in the
 follower sinks' column. There about two thirds of gp / vbnk and half of sn / vbnk were the sinks'
-own drains and bars beside their gates (about 1 fF for a gp unit of four fingers of 8 um, 0.4 fF for an sn unit of two, from
-Magic's extraction of a cell that holds the unit alone), and the rest was the gp and sn tracks of
+own drains and bars beside their gates (about 1 fF for a gp unit of four fingers of 8 um, 0.4 fF
+for an sn unit of two, from Magic's extraction of a cell that holds the unit alone), and the rest was the gp and sn tracks of
 the channel, which ran beside the gates of the sink units above their own (0.58 fF a unit). The
 vss track now stands between those tracks and the gates, and the gp units, two fingers of 16 um
 with the gp bar over vss metal 1, carry about half of the old units' coupling. in_force / vbnk
-fell below 0.1 fF (0.89 at commit 50c847c); no other figure of ``scripts/wiring.py`` moved by
-more than 0.1 fF. At commit f63b61a in_sense / vbpk was 1.26 fF, gn / ctl 1.10 and sn / nref 0.40.
+fell below 0.1 fF (0.89 at commit 50c847c), gp's total fell by 1.7 fF, and no other figure of
+``scripts/wiring.py`` moved by more than 0.1 fF. At commit f63b61a in_sense / vbpk was 1.26 fF, gn / ctl 1.10 and sn / nref 0.40.
 
 Loop
 ~~~~
