@@ -201,8 +201,8 @@ while the leak grows by one decade for every 90 mV lost at 85 C.
 
 Fix: the margin is 250 mV (107 um). The leak is then 0.11 to 1.13 nA at the four corners.
 
-Open: overload
---------------
+Overload after a 40 uA pixel
+----------------------------
 
 The overload row is met at tt, ss_hot and ff_cold and misses at ss_cold. The error of the pixel that follows a
 40 uA pixel, in percent of full scale, and the depth to which the bus falls below its dark level while
@@ -264,6 +264,32 @@ ss_hot_rlow_chigh, ss_cold and ff_cold (overload bench, schematic, commit 35d3d9
 current. Source resistors, capacitors from the comparator's output to node A, a smaller clamp
 pfet, a larger gap-integrator capacitor and a faster comparator mirror were tried first (Current
 amplifier core).
+With the core drawn at those sizes and extracted, the row reads 0.039, 0.068, 0.057, 0.070 and
+0.038% at the five corners (overload bench, commit 6817a4b).
+
+Follower sinks coupled to vbnk
+------------------------------
+
+The extracted core coupled gp to vbnk by 4.25 fF and sn to vbnk by 2.81 fF, against 2 fF (finding
+23 of the design review: a slow bias gate reaches OUT at 1 to 2 nA a femtofarad).
+
+Cause: in the follower sinks' column the gp and sn metal-3 tracks ran beside the long gates of the
+sink units stacked above their own (about 0.58 fF a unit in Magic's extraction, with the gate 2 um
+away), and each gp unit's metal-2 bar crossed three gate fingers (about 0.19 fF a finger).
+
+Fix: in that column vbnk lies nearest the gates, then vss, then the signal tracks, with an empty
+slot before sn; the gp sinks are units of two 16 um fingers, their bar over a metal-1 strip on vss.
+gp/vbnk is then 1.86 fF and sn/vbnk 1.44 fF (``scripts/wiring.py`` on commit 7aac1c9).
+
+Gap bypass apart at the foot of the row
+---------------------------------------
+
+Placing the gap capacitors under the shorter columns cut the area to 95,222 to 95,823 um2, but sn
+rose by 8 to 10 fF and gn by 5 fF, because each plate stood alone with its own joining lines. The
+plates now stand in one block of two by four squares, joined plate to plate, and only the top row
+reaches the tracks. Metal-3 bridges across the 0.8 um gap between neighbouring plates broke the
+kit's capm.11 rule (1.34 um from a MIM capacitor), so the bottom plates are joined by a strip at the
+far edge; a 0.26 um via2 pad left a bottom plate open in LVS and is 0.34 by 0.4 um now.
 
 Open: supply disturbance
 ------------------------
