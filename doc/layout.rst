@@ -190,6 +190,12 @@ runs from the booster's input past the clamp to M1. The fifth drawing differs fr
 the follower sinks alone (their channel's order, the gp units' fingers and the vss strip under the
 gp bar; see Coupling below). bst_out with m1_gate stays at 18.1 fF.
 
+Commit 6817a4b draws the fifth drawing with the node A clamp comparator's wider tail (four 8 um
+fingers) and shorter pair and the booster's shorter output and replica loads (Current amplifier
+core). It covers 98820 um2 and carries a and az 60.7, gp 55.8, gn 49.5, in_sense 69.8 and sn 154.1
+fF, with bst_out and m1_gate at 18.6 fF; DRC, LVS and the layout fault pass as above, and every
+coupling stays under 2 fF.
+
 The area misses its target by a factor of 2.4. The row is as tall as the local nfet reference
 (eleven units of one to three 9 um fingers at 12 um length, 126 um with their rings); of its
 676 um in the fourth drawing, the four blocks take 264 um (booster 121, bus clamp 58, aux_n 47, aux_p 38), the
