@@ -248,16 +248,16 @@ run that covers it; the figures are in the README's results and the documents na
      - the bleed, which leaves the gap untouched
      - I_Q over 1 us after a 20 uA to dark step (cascode bench, Current amplifier core);
        readout with five mismatch seeds at tt and ss_cold (``make readout-mismatch``; the run
-       recorded in Current amplifier core is of the schematic before the pref capacitor)
+       recorded in Current amplifier core, on the extracted core)
    * - A swinging capacitor plate over the bias devices reaches OUT
      - the gap capacitor's bottom plate (sn) moves about 0.2 V; 20 fF onto pref or nref gives 0.2%
        at the step
      - high
      - MIM over devices only where the bottom plate is a rail; the gap capacitor kept off the long
        bias devices; coupling from each swinging net to each slow bias node under 2 fF
-     - coupling table of Layout of the amplifier core from the extraction, where gp and sn still
-       couple 4.25 and 2.81 fF to vbnk (pending); readout and settling rows at five corners with
-       the core extracted
+     - coupling table of Layout of the amplifier core from the extraction, every pair under 2 fF
+       since the follower sinks were redrawn (gp/vbnk 1.86, sn/vbnk 1.44 fF); readout and settling
+       rows at five corners with the core extracted
    * - A model fitted on the judged step agrees by construction
      - ff_cold: fitted from the 0 to 20 uA ladder step, the model returns about 45 ns whatever its
        form
