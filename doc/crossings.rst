@@ -41,31 +41,31 @@ Results
 -------
 
 Every figure below is from the benches of ``make crossings`` (each run as ``signoff sim
-crossings/crossings.toml BENCH --corner CROSSING``) on commit ad9d945, with the core extracted from
-its layout and every other block as its schematic. Each entry is the worst value that the bench
-prints; the settle bench runs 600 ns after each edge. All 56 runs finished. The booster loop misses
-the specification's 45 degrees at the two cold crossings at 1.89 V with the passives high, marked in
-bold; every other judged row is met.
+crossings/crossings.toml BENCH --corner CROSSING``, four at a time) on commit 6817a4b, with the core
+extracted from its layout and every other block as its schematic. Each entry is the worst value
+that the bench prints (for the loop's unity-gain frequency, the least over its eight currents); the
+settle bench runs 600 ns after each edge. All 56 runs finished, and every judged row is met.
 
 ================ ======= ========= ========= ========= ========= ========= ========= ========= =========
 Figure           Limit   ss_cold   ff_hot    ss_pas    ff_pas    tt_hot    tt_hot    ff_hot    ff_hot
                          _high     _low      sives     sives     _rhigh    _rlow     _rhigh    _rlow
                                              _low      _high     _clow     _chigh    _clow     _chigh
 ================ ======= ========= ========= ========= ========= ========= ========= ========= =========
-filter_us        >= 1    1.782     1.182     1.106     1.904     1.524     1.443     1.576     1.492
+filter_us        >= 1    1.781     1.181     1.105     1.903     1.523     1.442     1.575     1.491
 clamp leak_na    <= 20   0.153     5.08      7.82      0.071     0.785     6.38      0.570     5.08
-loop pm_deg      >= 55   63.0      59.5      60.9      60.5      60.0      66.7      59.4      65.9
-loop ugf_mhz             28.9      21.0      20.6      29.7      23.0      19.2      23.1      19.3
-loop ugf_ratio           0.868     0.951     0.937     0.876     0.939     0.942     0.947     0.946
-aux pm_deg       >= 45   **42.2**  62.7      60.0      **43.6**  60.2      66.9      62.7      68.3
-bus shift_mv     <= 10   0.919     1.94      1.74      1.08      1.64      1.83      1.76      1.94
-settling_ns      <= 80   72.0      57.1      61.5      74.0      73.5      56.3      75.3      57.5
-testmode lsb     >= 0.5  0.980     0.980     0.977     0.978     0.974     0.977     0.977     0.980
+loop pm_deg      >= 55   65.2      59.0      60.2      63.5      60.4      65.6      60.0      65.1
+loop ugf_mhz             26.1      19.6      19.2      26.8      21.2      17.9      21.3      18.1
+loop ugf_ratio           0.883     0.949     0.932     0.887     0.937     0.939     0.946     0.944
+aux pm_deg       >= 45   55.8      62.8      60.1      57.8      68.3      66.7      68.3      68.1
+bus shift_mv     <= 10   1.14      2.30      2.10      1.31      1.96      2.18      2.09      2.30
+settling_ns      <= 80   61.1      62.1      59.9      59.8      58.7      62.2      75.4      63.6
+testmode lsb     >= 0.5  0.979     0.975     0.978     0.977     0.978     0.978     0.973     0.975
 ================ ======= ========= ========= ========= ========= ========= ========= ========= =========
 
-The two misses are the booster loop, whose output node carries 18.1 fF of wiring on the extracted
-core (Layout of the amplifier core) and whose gain rises with the supply and the load resistors.
-They stand in the pending list (crossings_aux). On the earlier core (commit 80df0dc) the same
-benches missed settling at ff_hot_low and ss_passives_low (80.5 and 87.8 ns); both now settle in 57
-to 62 ns. Neither thd nor the overload, supply disturbance and readout benches were run at the
-crossings.
+On commit ad9d945, before the booster's output loads went from 56 to 27 kOhm and the node A clamp's
+comparator to a 20 uA tail (Design failures, Booster margin at cold high supply), the booster loop
+had 42.2 and 43.6 degrees at ss_cold_high and ff_passives_high, and settling took 72.0 to 75.3 ns
+at ss_cold_high, ff_passives_high and the two hot crossings with the resistors high; today the
+slowest is ff_hot_rhigh_clow at 75.4 ns. On the earlier core of commit 80df0dc the same benches
+missed settling at ff_hot_low and ss_passives_low (80.5 and 87.8 ns). Neither thd nor the overload,
+supply disturbance and readout benches were run at the crossings.
