@@ -15,7 +15,7 @@ from measure.linearity import fit_line
 from measure.loopgain import middlebrook
 from measure.model import (closed_loop_step, fit_resonant_step, input_device, lag_time_constant, match_settling,
                            resonant_loop, steepest, step_misfit, worst_error_pct)
-from measure.settling import both_edges
+from measure.settling import FINAL_SPREAD, both_edges
 from measure.transfer import value_at
 from measure.waves import complex_column, param, read_params, read_wrdata, real_column, sample
 
@@ -163,7 +163,9 @@ def input_lag_parameter(folder, parameters):
 
 def edges(data, times):
     t_rise, t_fall = param(times, "t_rise"), param(times, "t_fall")
-    return [edge * 1e9 for edge in both_edges(real_column(data, "time"), real_column(data, "out"), t_rise, t_fall, BAND)]
+    # a final window that still moves would bias the final value, as in the settle bench
+    return [edge * 1e9 for edge in both_edges(real_column(data, "time"), real_column(data, "out"), t_rise, t_fall, BAND,
+                                              FINAL_SPREAD)]
 
 
 def measure(folder, figures):

@@ -7,7 +7,7 @@ coolcolumn model: the transistors' steps, dark to 20 uA and back by the row sele
 .include $ROOT/benches/models/tester.spice
 .include $ROOT/benches/models/column_load.spice
 
-.param t_rise=300n t_fall=600n t_stop=900n
+.param t_rise=300n t_fall=900n t_stop=1500n
 .csparam t_rise={t_rise}
 .csparam t_fall={t_fall}
 .csparam t_stop={t_stop}
