@@ -259,7 +259,7 @@ dc.sp      the dark operating point with the input device's drain current; the b
 step.sp    the bus current in 10 uA steps, 0, 10, 20, 10 and 0 uA at 150, 300, 450 and 600 ns with
            0.2 ns edges, track high, with the meter, to 750 ns
 settle.sp  the transistors' steps, as the settle bench: row 1 at 20 uA selected at 300 ns and
-           deselected at 600 ns, track high, to 900 ns
+           deselected at 900 ns, track high, to 1500 ns
 ========== =========================================================================================
 
 The current sources of loop.sp, dc.sp and step.sp are bench sources at the far end of the bus
@@ -272,25 +272,104 @@ judged steps (``benches/model/steps.sv``) and measures both edges of OUT, model 
 falling edge and ``error_pct``, the worse of the two edges' differences from the transistors in
 percent of the transistors' figure, beside the transistors' figures and the parameters
 (``sense_current_ua`` and ``input_lag_ns`` among them). Any failed simulation or measurement, and an
-input device that the netlist does not hold, ends it with an error. One corner took 50 to 52 s of
-CPU on this machine on 31e9883 (user and system time of ``signoff sim`` under ``/usr/bin/time``),
-the grid of the loop's third pass and the twelve runs of the lag's grid a few seconds each.
+input device that the netlist does not hold, ends it with an error. One corner took 60 to 62 s of
+CPU on this machine on 605509c at tt and ss_hot_rhigh_clow (user and system time of ``signoff
+sim`` under ``/usr/bin/time``), the grid of the loop's third pass and the twelve runs of the lag's
+grid a few seconds each.
 
-Each edge gets 300 ns, not the settle bench's 200 ns, so that a slower column (the planted fault
-below) still settles inside its record. The settled level is the mean of the last quarter of each
-edge's record, and on the core of 44c2a13 a slow tail was still moving there, so the transistors'
-figures here differed from the settle bench's, by up to 50 ns where the tail grazed the band: at ff_cold the
-settle bench gives 44.7 and 69.4 ns for row 1 (``signoff sim signoff/coolcolumn.toml settle
---corner ff_cold --out build/runs/settle.ff_cold``, core extracted, commit be04ded) where this
-bench's transistors take 95.2 and 99.7 ns (``build/runs/c1.ff_cold``). The 0.1% band is taken
-about a final value that the tail has not reached, closer to it here than in the settle bench's
-200 ns.
+Each edge of the judged steps gets 600 ns, as in the settle bench, and the final window of each
+edge, its last quarter, must stay within a tenth of the band about its mean (``FINAL_SPREAD`` of
+``measure/settling.py``, the settle bench's check), for the model and the transistors alike; a
+window that still moves ends the bench with an error. The 0.1% band is taken about the mean of that
+window, so a tail still moving there sets the band about a value the column has not reached. With
+300 ns an edge (the bench of 545279e) the transistors' figures were 47.3 and 67.5 ns at tt and 72.1
+and 75.0 ns at ss_hot_rhigh_clow (``build/runs/a_C``), where the settle bench on the same commit
+gives 48.0 and 64.6, and 67.5 and 57.8 ns, for OUT (``signoff sim signoff/coolcolumn.toml settle
+--corner C --out build/runs/s_C``, core extracted). The two records are the same waveform to 0.1
+mV up to 300 ns after the rise; at ss_hot_rhigh_clow OUT is still rising by 0.015% of the step
+(53 uV) between the short record's final window and the settle bench's, and the rising edge's last
+exit from the band, 0.11% above the final value at 70 ns, lies just outside the band of the short
+record and just inside that of the long one. With 600 ns an edge the transistors' figures here are
+the settle bench's (Agreement). The half-scale step run keeps 150 ns a step: lengthened to 300 ns a
+step it gave the same input lag and figures at tt and ss_hot_rlow_chigh and 18 s more CPU a corner
+(``build/runs/c_C``, working tree of 605509c).
+
 
 Agreement
 ---------
 
+Figures of ``signoff sim signoff/coolcolumn.toml model --corner C --out build/runs/b_C`` on commit
+605509c, the model and bench of this document, on the core with the node A clamp comparator on a
+20 uA tail and the booster's 27 kOhm output loads, with the core extracted and, where named, its
+schematic (``--schematic``, ``build/runs/bs_C``). Settling of OUT in ns, rising edge then falling
+edge, each edge's error in percent of the transistors' figure, and the input device's lag that the
+bench fitted:
+
+========================== =========== =========== ============ ============ =========
+Corner                     Core        Model       Transistors  Error (%)    Lag (ns)
+========================== =========== =========== ============ ============ =========
+tt                         extracted   53.2, 56.4  48.0, 64.5   10.7, 12.4   2.0
+ss_hot_rhigh_clow          extracted   69.4, 55.8  67.5, 57.8   2.8, 3.4     2.0
+ss_hot_rlow_chigh          extracted   68.1, 57.7  47.7, 61.2   42.9, 5.7    2.8
+ss_cold                    extracted   57.4, 55.0  60.0, 53.4   4.3, 3.0     2.0
+ff_cold                    extracted   34.7, 53.6  31.9, 53.1   9.0, 0.9     2.8
+tt                         schematic   34.9, 43.9  40.8, 47.2   14.4, 6.9    2.8
+ss_hot_rlow_chigh          schematic   50.2, 42.6  38.5, 60.4   30.4, 29.5   2.0
+========================== =========== =========== ============ ============ =========
+
+model_agreement (10%) is met with the core extracted at ss_hot_rhigh_clow, ss_cold and ff_cold,
+and missed at tt (12.4%) and ss_hot_rlow_chigh (42.9%), and on the schematic at tt (14.4%) and
+ss_hot_rlow_chigh (30.4%); the row stays in ``signoff/pending``. The bench of 545279e, with 300 ns
+an edge, gave the same model figures and 16.4, 25.6, 27.4, 3.7 and 34.8% at the five corners
+(``build/runs/a_C`` at tt and ss_hot_rhigh_clow); the change is the transistors' figures alone,
+now those of the settle bench. The input device carries 14.58, 14.67, 14.53, 14.60 and 14.51 uA
+extracted. model_settling (88 ns) is met everywhere, 69.4 ns worst.
+
+What is left:
+
+- ss_hot_rlow_chigh extracted, rising edge: the closed step of T at 20 uA settles at 76.9 ns, with
+  a slow overshoot of 0.10 to 0.11% of the step from 60 to 76 ns that is still 0.035% at 156 ns,
+  and the third pass holds the loop at 20 uA to it (76.0 ns). The transistors' rise carries no such
+  tail: it is 0.06% over at 68 ns and 0.05% under from 130 ns on. The half-scale 10 to 20 uA step
+  of the step run shows the same, the transistors inside 0.1% of that step at 46.6 ns and the model
+  at 68.4 ns (the same at ss_hot_rhigh_clow, 43.4 against 69.4 ns). The loop run at 20 uA thus
+  holds a slow part that the column's large steps ending at 20 uA do not.
+- tt extracted, rising edge: the loop at 20 uA alone settles at 47.0 ns (the closed step of T,
+  46.3 ns), and the model with w_L, w_0 and q held at their 20 uA values rises in 46.9 ns; with the
+  three following the current (21.3 to 22.0 MHz, 62.2 to 67.1 MHz, 0.97 to 1.07) the model leaves
+  the rise ringing at the loop's 62 MHz, +0.40% at 36 ns, -0.41% at 44 ns and +0.11% at 52 ns,
+  where the transistors approach from below (-0.44, -0.28, -0.10%), so the model settles at 53.2 ns.
+- tt extracted, falling edge: the transistors overshoot by 8.6% of the step at 24 ns and ring to
+  +0.10% at 64 ns; the model, with its lag of 2 ns, overshoots by 1.8% and is inside the band from
+  56.4 ns. Over lags of none, 1, 2 and 4 ns the falling edge's error is 8.6, 15.6, 12.4 and 7.7%.
+- The figures are the last exit from a 0.1% band that rings and tails of 0.05 to 0.1% graze, so a
+  tail right to within a few hundredths of a percent moves a figure by 5 to 20 ns.
+
+Attempts on the runs of 605509c (``build/runs/b_C``, core extracted), each with the worst error at
+tt, ss_hot_rhigh_clow, ss_hot_rlow_chigh, ss_cold and ff_cold, in a script outside the bench with
+the model in Icarus:
+
+- the second fit of the loop alone, without the third pass: 1.5, 31.8, 9.2, 5.0 and 36.1%; the
+  third pass (the bench): 12.4, 3.4, 42.9, 4.3 and 9.0%
+- the second or the third pass at each corner, picked by the half-scale steps and the lag refitted
+  for each: by the least squares of the lag's fit (``step_misfit``), 12.4, 31.7, 9.2, 4.3 and 36.1%;
+  by the sum over the four half-scale steps of the difference in settling to 0.2% of the step (the
+  judged edges' band in amperes), 12.4, 31.7, 9.2, 5.0 and 9.0%. The half-scale steps do not rank
+  the two loops as the full-scale edges do; not taken
+- the step run at 300 ns a step (bench runs ``build/runs/c_C`` at tt and ss_hot_rlow_chigh): the
+  same lag and figures, 18 s more CPU a corner; not taken
+
+The planted fault (``tests/faults/hold_capacitor_size.patch``, a 1 pF hold capacitor) is no longer
+caught at ff_cold: on a copy of the tree of 605509c with the patch applied, ``make all layout`` and
+``signoff sim signoff/coolcolumn.toml model --corner ff_cold`` give the model 85.4 and 84.8 ns, rising
+and falling (model_settling met, 88 ns at most), where the transistors take 111.1 and 99.6 ns; on
+545279e the model gives the same and the transistors, on 300 ns edges, 87.5 to 96.8 ns. With the fault
+tau_load is 11.4 ns at every window from 30 to 140 ns, and the model's last 1% of the rise decays
+with it (-0.65% at 64 ns, -0.04% at 96 ns) while the transistors' decays at 16 to 24 ns (-1.06% and
+-0.15%).
+
 Figures of ``signoff sim signoff/coolcolumn.toml model --corner C --out build/runs/n3_C`` on commit
-31e9883, the model of this document, with the core extracted and, where named, its schematic
+31e9883 (300 ns an edge, the core before the clamp comparator), the model of this document, with the core extracted and, where named, its schematic
 (``--schematic``). Settling of OUT in ns, rising edge then falling edge, each edge's error in
 percent of the transistors' figure, and the input device's lag that the bench fitted:
 

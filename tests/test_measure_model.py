@@ -10,7 +10,7 @@ from measure import MeasureError
 from measure.model import (closed_loop_step, fit_resonant_step, input_device, lag_time_constant, match_settling,
                            resonant_loop, resonant_loop_step, steepest, step_misfit, step_settling,
                            worst_error_pct)
-from measure.settling import both_edges
+from measure.settling import FINAL_SPREAD, both_edges
 
 F = np.logspace(3, 9, 241)
 S = 2j * np.pi * F
@@ -169,6 +169,20 @@ def test_both_edges_need_both_steps():
         both_edges(t, edges(t, 5e-9, 9e-9), 500e-9, 200e-9)
     with pytest.raises(MeasureError):
         both_edges(t, edges(t, 5e-9, 9e-9)[:-1], 200e-9, 500e-9)
+
+
+def test_both_edges_refuse_a_moving_final_window():
+    # the model bench's check: a 0.5% tail of 200 ns still moves in the last quarter of the rise
+    t = np.linspace(0, 1500e-9, 30001)
+    y = edges(t, 5e-9, 9e-9, 300e-9, 900e-9)
+    tail = 0.3 * 5e-3 * np.exp(-(t - 300e-9) / 200e-9) * (t > 300e-9) * (t <= 900e-9)
+    rising, falling = both_edges(t, y, 300e-9, 900e-9, 1e-3, FINAL_SPREAD)
+    assert rising == pytest.approx(5e-9 * np.log(1000), abs=0.1e-9)
+    assert falling == pytest.approx(9e-9 * np.log(1000), abs=0.1e-9)
+    with pytest.raises(MeasureError, match="not settled"):
+        both_edges(t, y - tail, 300e-9, 900e-9, 1e-3, FINAL_SPREAD)
+    # without the check the band sits about a final value that the tail has not reached
+    assert both_edges(t, y - tail, 300e-9, 900e-9, 1e-3)[0] > 200e-9
 
 
 STEP_TIMES = np.arange(0.25e-9, 300e-9, 0.25e-9)
