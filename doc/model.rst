@@ -733,5 +733,10 @@ and 92.3 ns: the lag of 2.8 ns that the patched column's half-scale steps give b
 edge in from 92.3 to 85.1 ns, while the patched transistors take 88.5 ns. The model of 44c2a13, with
 its slow part, gave 150.0 and 149.8 ns at tt and 132.4 and 128.0 ns at ff_cold, and the model of
 3528dcf, with neither the slow part nor the third pass, 88.2 and 88.5 ns at ff_cold.
-ss_hot_rlow_chigh was not run with the fault on 31e9883. Each edge's record of 300 ns holds the
-slowest of these.
+ss_hot_rlow_chigh was not run with the fault on 31e9883.
+
+On 605509c (600 ns an edge, a copy of the tree with the patch applied, ``make all layout``, core
+extracted) the fault is caught at tt: the model takes 112.7 and 115.2 ns, rising and falling,
+against 88 ns (tau_load 15.0 ns, lag 5.7 ns), where the patched transistors take 134.0 and 124.2
+ns. At ff_cold it is not (model 85.4 and 84.8 ns, transistors 111.1 and 99.6 ns, Agreement), as on
+31e9883. Each edge's record of 600 ns holds the slowest of these.
