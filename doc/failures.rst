@@ -682,6 +682,19 @@ open: the falling edge at ss_hot_rlow_chigh, a tail of 0.1 to 0.14% up to 80 ns 
 34.5% at ss_hot_rlow_chigh). A fixed 12 uA cut-off would have met every corner, but the device
 carries 14.5 uA, so it was not used.
 
+On the core with the faster clamp comparator and the booster's 27 kOhm loads (commit 545279e) the
+model bench's transistor steps, 300 ns an edge, measured settling against a final value that OUT had
+not reached (it still moves by 0.015% of the step after 300 ns at ss_hot_rhigh_clow, 72.1 against
+67.5 ns). Fix (commit 605509c): 600 ns an edge, as in the settle bench, with a flat final window
+required of both edges of the model and the transistors. The row then reads 12.4, 3.4, 42.9, 4.3
+and 9.0% at tt, ss_hot_rhigh_clow, ss_hot_rlow_chigh, ss_cold and ff_cold extracted, and 14.4 and
+30.4% at tt and ss_hot_rlow_chigh on the schematic. The misses come from tails of 0.05 to 0.1% that
+the loop runs at 0, 10 and 20 uA do not predict for full-scale steps: at ss_hot_rlow_chigh the
+loop's small-signal step at 20 uA carries a slow 0.1% overshoot that the column's rise does not,
+and at tt the loop parameters that follow the current leave a 62 MHz ring on the model's rise. The
+planted hold-capacitor fault is caught at tt (115.2 ns) and not at ff_cold (85.4 ns, with the
+faulted transistors at 111 ns), since the model's load lag does not follow the faulted output.
+
 Closed-step fit on the planted fault
 ------------------------------------
 
