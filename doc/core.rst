@@ -320,8 +320,11 @@ At commit 2e286b5, before the pref capacitor and with the settle bench's earlier
 settling was 48.5, 51.6, 54.4, 58.5 and 46.9 ns, readout 0.047, 0.032, 0.078, 0.031 and 0.064% at
 the five corners in the same order.
 
-Readout with five mismatch samples, outside CI (``signoff sim signoff/coolcolumn.toml readout
---corner C --schematic --samples 5 --seed 1 -j 1``, commit 2e286b5): 0.047, 0.043, 0.064, 0.036 and
+Readout with five mismatch samples, outside CI (``make readout-mismatch``, core extracted, commit
+6817a4b): 0.049, 0.055, 0.049, 0.046 and 0.044% at tt (0.036% without mismatch) and 0.054, 0.044,
+0.064, 0.056 and 0.055% at ss_cold (0.051% without mismatch). Before, on the schematic
+(``signoff sim signoff/coolcolumn.toml readout --corner C --schematic --samples 5 --seed 1 -j 1``,
+commit 2e286b5): 0.047, 0.043, 0.064, 0.036 and
 0.054% at tt (0.047% without mismatch) and 0.036, 0.030, 0.030, 0.026 and 0.030% at ss_cold (0.031%
 without mismatch).
 

@@ -192,21 +192,21 @@ the figures of its runs.
 Known limits
 ------------
 
-Three rows of the specification and the project's own are not met, and two targets of the plan
-outside CI. Each stands in ``signoff/pending`` with its reason, and the Design failures document
-records the attempts.
+Two rows of the specification are not met, and two targets of the plan and one margin outside CI.
+Each stands in ``signoff/pending`` with its reason, and the Design failures document records the
+attempts.
 
-* Model agreement at tt, both slow hot corners and ff_cold, 10.9 to 24.4% against 10%. The model's
-  slow part, fitted on half-scale steps, was chosen while the column still had a slow tail, which
-  the pref capacitor has since removed.
-* Overload at ss_cold, 0.137% against 0.1%. While a 40 uA pixel is read, the node A clamp loop
-  oscillates, and the next pixel reads low.
-* Supply disturbance at tt, ss_cold and ff_cold, 0.685 to 2.33 mV against 0.3 mV. Both slow hot
-  corners meet it.
-* The booster loop at the two cold crossings at 1.89 V with the passives high, 42.2 and 43.6 degrees
-  against 45 (``make crossings``). Every other crossing row is met.
-* The drawn core is 99,608 um2, against the plan's 40,000, and its signal nets miss the plan's
-  wiring budget (Layout of the amplifier core).
+* Model agreement at tt and ss_hot_rlow_chigh, 12.4 and 42.9% against 10%. Full-scale steps carry
+  tails of 0.05 to 0.1% that the loop runs at 0, 10 and 20 uA do not predict.
+* Supply disturbance at every corner but tt, 0.56 to 2.44 mV against 0.3 mV. The pulse enters
+  through the feedback pfet mirror's source-gate voltage, and OUT rings until the end of track.
+* The offset sigma from 100 samples is 98.0 nA at tt and 103.9 nA at ff_cold, at the
+  specification's limit, although the row's 30 samples pass (Offset budget).
+* The drawn core is 98,820 um2, against the plan's 40,000, and its signal nets miss the plan's
+  wiring budget (Layout of the amplifier core). Every coupling from a swinging net to a slow bias
+  node is under 2 fF.
+
+Every crossing row is met (``make crossings``, Crossings).
 
 The main loop crosses unity at 18.9 to 26.7 MHz on the extracted core, below the 22 MHz that the
 plan budgets at ss_hot_rlow_chigh, with 59.9 to 67.3 degrees of margin. The noise of the column was
