@@ -5,9 +5,8 @@ coolcolumn readout: a pixel sequence at 10 MHz, then each pixel read again after
 .include benches/models/tester.spice
 .include benches/models/column_load.spice
 
-* the default reltol leaves 0.6 mv of charge error in the pedestal;
-* trtol 14 moves held values by under 0.03 mv against reltol 3e-5
-.option method=gear reltol=1e-4 trtol=14
+* the default reltol leaves 0.6 mv of charge error in the pedestal
+.option method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}

@@ -8,7 +8,7 @@ coolcolumn startup: supply ramp from zero, dark periods, then a 20 uA pixel, aga
 * ramp is the supply ramp time, s0 the first period start, dark the dark periods before row 1
 * on = 1 starts the supplies at their full value, from the operating point
 .param ramp=1u s0=1035n dark=15 on=0
-.option method=gear trtol=14
+.option method=gear
 
 vdd vdd 0 pwl(0 {on*vdd} {ramp} {vdd})
 vddd vddd 0 pwl(0 {on*vddd} {ramp} {vddd})

@@ -9,7 +9,7 @@ coolcolumn supply: supply current in readout, sequencer running, pixel dark, tes
 .csparam t_start={t_start}
 .csparam t_stop={t_stop}
 
-.option method=gear trtol=14
+.option method=gear
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}

@@ -5,7 +5,7 @@ coolcolumn testmode: test high, the sequencer steps the dac through its eight co
 .include benches/models/tester.spice
 .include benches/models/column_load.spice
 
-.option method=gear trtol=14
+.option method=gear
 
 vdd vdd 0 {vdd}
 vddd vddd 0 {vddd}

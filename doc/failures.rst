@@ -291,6 +291,19 @@ reaches the tracks. Metal-3 bridges across the 0.8 um gap between neighbouring p
 kit's capm.11 rule (1.34 um from a MIM capacitor), so the bottom plates are joined by a strip at the
 far edge; a 0.26 um via2 pad left a bottom plate open in LVS and is 0.34 by 0.4 um now.
 
+Test sequence shifted by a coarser time step
+--------------------------------------------
+
+To cut CI's CPU time the readout, start-up, test-sequence and supply decks were run with
+``trtol=14`` (the default is 7). The readout's held values moved by at most 0.026 mV against a run
+at ``reltol=3e-5``, and readout took 28% less CPU time, but the test-sequence bench at ss_cold then
+failed: the DAC's codes came one pixel period late, and the first period held the 20 uA pixel that
+test mode must keep off (testmode bench, commit 4a07ad4, core extracted). With the default
+``trtol`` the same deck reads a least step of 0.973 LSB. Moving the test input's edge off the clock
+edge did not change it, so the sequencer's transistors simulate wrongly at that step control and the
+cause was not traced further. Fix: every deck with the sequencer on transistors keeps the default
+``trtol``.
+
 Open: supply disturbance
 ------------------------
 

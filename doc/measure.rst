@@ -239,9 +239,7 @@ periods a 20 uA pixel is selected, and the script fails unless OUT at ``t_check`
 is caught. The deck keeps 15 dark periods after reset although the row is met after 9 to 10 of
 them: with 12, OUT read 4.7 mV below ``out_ref`` at ss_cold (startup bench with ``dark=12``,
 commit f63b61a, extracted core), so something in the column still settles after the supply
-current and the bus have (not traced). The deck runs with ``trtol=14``, which saved 17% of its CPU time at tt
-with the same ``startup_us``.
-
+current and the bus have (not traced). 
 Test sequence
 -------------
 
@@ -262,13 +260,9 @@ holds a dark and a 20 uA pixel.
 ``worst_error_pct(held, reference, full_scale)`` is ``max |held - reference| / full_scale 100``.
 
 The readout deck runs with ``reltol=1e-4``: at the default, the charge that the switch injects at
-each hold varied by 0.6 mV with the time steps near the edge (see Design failures). It also runs
-with ``trtol=14``, which saves about 28% of its CPU time. At tt the held values of that run lie
-within 0.026 mV of a run at ``reltol=3e-5``, and those of a run at the default ``trtol`` within
-0.011 mV. The figure is 0.0653% with ``trtol=14``, 0.0743% at the default ``trtol`` and 0.0688%
-at ``reltol=3e-5`` (the 1740 ns record of commit f63b61a, extracted core, ngspice on the deck that
-``signoff sim`` writes). The rows read again settle to within 0.008% of full scale over the
-last period before their read.
+each hold varied by 0.6 mV with the time steps near the edge (see Design failures). The rows read
+again settle to within 0.008% of full scale over the last period before their read (a run at
+``reltol=3e-5``, tt, commit f63b61a).
 
 Tests
 -----
