@@ -300,8 +300,8 @@ at ``reltol=3e-5``, and readout took 28% less CPU time, but the test-sequence be
 failed: the DAC's codes came one pixel period late, and the first period held the 20 uA pixel that
 test mode must keep off (testmode bench, commit 4a07ad4, core extracted). With the default
 ``trtol`` the same deck reads a least step of 0.973 LSB. Moving the test input's edge off the clock
-edge did not change it, so the sequencer's transistors simulate wrongly at that step control and the
-cause was not traced further. Fix: every deck with the sequencer on transistors keeps the default
+edge did not change it. The coarser step control changes how the run resolves the sequencer's
+start, and the cause was not traced further. Fix: every deck with the sequencer on transistors keeps the default
 ``trtol``.
 
 Open: supply disturbance

@@ -239,7 +239,8 @@ periods a 20 uA pixel is selected, and the script fails unless OUT at ``t_check`
 is caught. The deck keeps 15 dark periods after reset although the row is met after 9 to 10 of
 them: with 12, OUT read 4.7 mV below ``out_ref`` at ss_cold (startup bench with ``dark=12``,
 commit f63b61a, extracted core), so something in the column still settles after the supply
-current and the bus have (not traced). 
+current and the bus have (not traced).
+
 Test sequence
 -------------
 
