@@ -236,10 +236,10 @@ of the same circuit that starts with the supplies at their full value, from its 
 the start-up run starts from the operating point with both supplies at 0 V. After the dark
 periods a 20 uA pixel is selected, and the script fails unless OUT at ``t_check`` is within 3 mV
 (1% of full scale) of ``out_ref``, so a latched output stage that still draws a steady current
-is caught. The deck keeps 15 dark periods after reset although the row is met after 9 to 10 of
-them: with 12, OUT read 4.7 mV below ``out_ref`` at ss_cold (startup bench with ``dark=12``,
-commit f63b61a, extracted core), so something in the column still settles after the supply
-current and the bus have (not traced).
+is caught. The deck keeps 15 dark periods after reset. With 12, the start-up run at ss_cold ended
+with one good period where the script asks for three (startup bench with ``dark=12``, commit
+f5bb3f1, extracted core, where start-up takes about 2.1 us), and in an earlier run with a coarser
+time step OUT read 4.7 mV below ``out_ref`` (commit f63b61a).
 
 Test sequence
 -------------
