@@ -62,7 +62,7 @@ settling_ns      <= 80   61.1      62.1      59.9      59.8      58.7      62.2 
 testmode lsb     >= 0.5  0.979     0.975     0.978     0.977     0.978     0.978     0.973     0.975
 ================ ======= ========= ========= ========= ========= ========= ========= ========= =========
 
-On commit ad9d945, before the booster's output loads went from 56 to 27 kOhm and the node A clamp's
+On commit ad9d945, before the booster's output loads went from 40 to 27 kOhm and the node A clamp's
 comparator to a 20 uA tail (Design failures, Booster margin at cold high supply), the booster loop
 had 42.2 and 43.6 degrees at ss_cold_high and ff_passives_high, and settling took 72.0 to 75.3 ns
 at ss_cold_high, ff_passives_high and the two hot crossings with the resistors high; today the

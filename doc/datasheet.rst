@@ -89,28 +89,28 @@ Row                                                 Limit         tt        ss_h
                                                                             _rhigh    _rlow
                                                                             _clow     _chigh
 =================================================== ============= ========= ========= ========= ========= ========= ==========
-settling to 0.1%, 20 uA step, both edges (ns)       at most 80    62.8      72.3      55.4      72.4      59.9      extracted
-main loop phase margin, 0 to 20 uA (deg)            at least 55   63.7      60.6      67.3      65.2      59.9      extracted
-auxiliary and booster loop margins (deg)            at least 45   53.4      58.3      65.6      45.4      54.8      extracted
-start-up from a 1 us supply ramp (us)               at most 10    1.835     1.935     1.935     1.935     1.735     extracted
-bus shift, 0 to 20 uA (mV)                          at most 10    1.24      1.53      1.74      1.05      1.23      extracted
-THD, 1 to 19 uA at 1 MHz (dB)                       at most -50   -57.0     -56.5     -55.1     -53.7     -58.3     extracted
-offset sigma, 30 samples (nA)                       at most 100   81.4      72.7                85.1      87.3      extracted
-gain error sigma, 30 samples (%), stretch           at most 0.5   0.457     0.418               0.478     0.485     extracted
-supply current, dark, DAC off (uA)                  at most 400   365.5                                             extracted
-readout error at 10 MHz (% of full scale)           at most 0.1   0.074     0.064     0.059     0.051     0.060     extracted
-smallest test-mode step (LSB)                       at least 0.5  0.978     0.976     0.977     0.974     0.977     extracted
-model settling against the transistors (%)          at most 10    **24.4**  **20.1**  **15.4**  9.4       **10.9**  model
-model settling (ns)                                 at most 88    72.0      83.4      65.5      65.8      54.1      model
+settling to 0.1%, 20 uA step, both edges (ns)       at most 80    54.5      57.8      61.5      61.4      53.5      extracted
+main loop phase margin, 0 to 20 uA (deg)            at least 55   63.9      60.9      66.1      66.6      60.0      extracted
+auxiliary and booster loop margins (deg)            at least 45   67.7      68.4      65.5      57.7      66.6      extracted
+start-up from a 1 us supply ramp (us)               at most 10    1.935     2.035     2.035     2.135     1.835     extracted
+bus shift, 0 to 20 uA (mV)                          at most 10    1.51      1.86      2.10      1.31      1.48      extracted
+THD, 1 to 19 uA at 1 MHz (dB)                       at most -50   -56.7     -55.9     -54.5     -53.2     -58.1     extracted
+offset sigma, 30 samples (nA)                       at most 100   78.3      71.4                83.3      82.4      extracted
+gain error sigma, 30 samples (%), stretch           at most 0.5   0.437     0.403               0.455     0.462     extracted
+supply current, dark, DAC off (uA)                  at most 400   390.7                                             extracted
+readout error at 10 MHz (% of full scale)           at most 0.1   0.047     0.054     0.087     0.049     0.062     extracted
+smallest test-mode step (LSB)                       at least 0.5  0.978     0.975     0.977     0.974     0.977     extracted
+model settling against the transistors (%)          at most 10    3.2       **28.3**  **49.7**  6.3       **19.9**  model
+model settling (ns)                                 at most 88    56.1      56.2      70.1      56.9      54.6      model
 nfet cascodes' least current, 0 to 20 uA (uA)       at least 1    1.52      1.56      1.56      1.51      1.49      extracted
 reference filter time constant (us), own row        at least 1    1.46      1.48      1.40      1.78      1.13      schematic
 bus clamp leak, bus 10 mV down (nA), own row        at most 20    0.73      1.05      7.82      0.11      1.13      schematic
-pixel after a 40 uA pixel (% FS), own row           at most 0.1   0.016     0.059     0.097     **0.137** 0.032     extracted
-held shift, 30 mV 10 ns VDD pulse (mV), own row     at most 0.3   **0.685** 0.026     0.027     **2.33**  **1.81**  extracted
+pixel after a 40 uA pixel (% FS), own row           at most 0.1   0.039     0.068     0.057     0.070     0.038     extracted
+held shift, 30 mV 10 ns VDD pulse (mV), own row     at most 0.3   0.051     **1.60**  **0.406** **2.39**  **1.66**  extracted
 =================================================== ============= ========= ========= ========= ========= ========= ==========
 
 Every figure is from ``signoff run signoff/coolcolumn.toml`` inside ``.ci/run`` on a clean clone of
-commit b011ca6 (verdict SIGNOFF OPEN, the misses on the pending list). The settle bench judges each
+commit 849bfe6 (verdict SIGNOFF OPEN, the misses on the pending list). The settle bench judges each
 edge against the level that OUT reaches 450 to 600 ns after it. The reference filter is in the bias
 block and the clamp leak comes from the bus clamp's own bench, both on schematics. The sequencer's
 rows are in Sequencer timing.
@@ -139,9 +139,9 @@ synthesised gate netlist.
 Supply current and area
 -----------------------
 
-The column draws 365.5 uA from vdd and vddd at tt with the pixel dark and the test DAC off,
+The column draws 390.7 uA from vdd and vddd at tt with the pixel dark and the test DAC off,
 sequencer included. The drawn core (coa, with its booster, auxiliary amplifiers and bus clamp)
-covers 99,608 um2 (``signoff run signoff/coa.toml``, DRC clean, LVS matched). The routed sequencer
+covers 98,820 um2 (``signoff run signoff/coa.toml``, DRC clean, LVS matched). The routed sequencer
 takes 848 um2.
 
 Supply rejection
@@ -151,8 +151,9 @@ The output current into the load moves by 0.04 to 0.3 nA per mV of VDD below 300
 nA/mV at 1 MHz and 34 to 61 nA/mV at 10 MHz, with a peak of 165 to 228 nA/mV near 50 MHz, over the
 pixel dark and at 20 uA at tt and ss_hot_rhigh_clow (rejection bench, ``make plots``, core
 extracted, commit b011ca6). A 30 mV, 10 ns pulse on VDD 40 ns into track at 20 uA moves the held
-value by 0.685 mV at tt and 0.026 mV at ss_hot_rhigh_clow (disturb bench, same runs), against the
-0.3 mV that the project holds itself to.
+value by 0.685 mV at tt and 0.026 mV at ss_hot_rhigh_clow (disturb bench, same runs), and by 0.051
+and 1.60 mV on the core of commit 849bfe6 (CI run), against the 0.3 mV that the project holds
+itself to. The curves were not drawn again on that core.
 
 Typical curves
 --------------
@@ -208,6 +209,6 @@ attempts.
 
 Every crossing row is met (``make crossings``, Crossings).
 
-The main loop crosses unity at 18.9 to 26.7 MHz on the extracted core, below the 22 MHz that the
-plan budgets at ss_hot_rlow_chigh, with 59.9 to 67.3 degrees of margin. The noise of the column was
+The main loop crosses unity at 17.6 to 24.7 MHz on the extracted core, below the 22 MHz that the
+plan budgets at both slow hot corners, with 60.0 to 66.6 degrees of margin. The noise of the column was
 not simulated.

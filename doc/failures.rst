@@ -417,7 +417,7 @@ With the core extracted the booster loop kept 42.2 degrees at ss_cold_high (ss, 
 passives high) and 43.6 at ff_passives_high, against the specification's 45 (crossings, commit
 ad9d945).
 
-Cause: the 56 kOhm output loads put the booster's output pole below the loop's crossing, and the
+Cause: the 40 kOhm output loads put the booster's output pole below the loop's crossing, and the
 gain rises with the supply and the load resistors, so the wiring on its output (18.1 fF, about 0.25
 degrees a femtofarad) took the rest.
 

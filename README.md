@@ -21,7 +21,7 @@ amplifiers.
 The datasheet (Datasheet, `doc/datasheet.rst`) gives the pins, operating conditions, curves and
 known limits. Every figure below is from the column with the amplifier core (coa) extracted from its
 layout (capacitance only) and every other block as its schematic, made by `signoff run
-signoff/coolcolumn.toml` inside `.ci/run` on a clean clone of commit b011ca6 with the shared
+signoff/coolcolumn.toml` inside `.ci/run` on a clean clone of commit 849bfe6 with the shared
 documents beside it, whose verdicts were `SIGNOFF PASS` for coa and `SIGNOFF OPEN` for the column;
 all three planted faults of the column and the layout fault of coa were caught. Each entry is the
 worst value at that corner, over both edges, the pixel currents or every loop, as the row asks
@@ -30,75 +30,79 @@ four corners. A figure in bold misses and stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot_rhigh_clow | ss_hot_rlow_chigh | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| settling to 0.1%, 20 uA step, 600 ns after each edge (ns) | at most 80 | 62.8 | 72.3 | 55.4 | 72.4 | 59.9 |
-| main loop phase margin (deg) | at least 55 | 63.7 | 60.6 | 67.3 | 65.2 | 59.9 |
-| main loop crossing, least (MHz), and least over most | | 25.0, 0.91 | 22.7, 0.93 | 18.9, 0.93 | 25.8, 0.81 | 26.7, 0.91 |
-| auxiliary and booster loop margins (deg) | at least 45 | 53.4 | 58.3 | 65.6 | 45.4 | 54.8 |
-| start-up from a 1 us ramp (us) | at most 10 | 1.835 | 1.935 | 1.935 | 1.935 | 1.735 |
-| bus shift, 0 to 20 uA (mV) | at most 10 | 1.24 | 1.53 | 1.74 | 1.05 | 1.23 |
-| THD, 1 to 19 uA at 1 MHz (dB) | at most -50 | -57.0 | -56.5 | -55.1 | -53.7 | -58.3 |
-| offset sigma (nA) | at most 100 | 81.4 | 72.7 | | 85.1 | 87.3 |
-| gain error sigma (%), stretch | at most 0.5 | 0.457 | 0.418 | | 0.478 | 0.485 |
-| supply current, dark, DAC off (uA) | at most 400 | 365.5 | | | | |
-| readout error at 10 MHz (% of full scale) | at most 0.1 | 0.074 | 0.064 | 0.059 | 0.051 | 0.060 |
-| smallest test-mode step (LSB) | at least 0.5 | 0.978 | 0.976 | 0.977 | 0.974 | 0.977 |
-| model settling against the transistors (%), model | at most 10 | **24.4** | **20.1** | **15.4** | 9.4 | **10.9** |
-| model settling (ns), model | at most 88 | 72.0 | 83.4 | 65.5 | 65.8 | 54.1 |
+| settling to 0.1%, 20 uA step, 600 ns after each edge (ns) | at most 80 | 54.5 | 57.8 | 61.5 | 61.4 | 53.5 |
+| main loop phase margin (deg) | at least 55 | 63.9 | 60.9 | 66.1 | 66.6 | 60.0 |
+| main loop crossing, least (MHz), and least over most | | 23.1, 0.91 | 20.8, 0.92 | 17.6, 0.93 | 23.6, 0.82 | 24.7, 0.92 |
+| auxiliary and booster loop margins (deg) | at least 45 | 67.7 | 68.4 | 65.5 | 57.7 | 66.6 |
+| start-up from a 1 us ramp (us) | at most 10 | 1.935 | 2.035 | 2.035 | 2.135 | 1.835 |
+| bus shift, 0 to 20 uA (mV) | at most 10 | 1.51 | 1.86 | 2.10 | 1.31 | 1.48 |
+| THD, 1 to 19 uA at 1 MHz (dB) | at most -50 | -56.7 | -55.9 | -54.5 | -53.2 | -58.1 |
+| offset sigma (nA) | at most 100 | 78.3 | 71.4 | | 83.3 | 82.4 |
+| gain error sigma (%), stretch | at most 0.5 | 0.437 | 0.403 | | 0.455 | 0.462 |
+| supply current, dark, DAC off (uA) | at most 400 | 390.7 | | | | |
+| readout error at 10 MHz (% of full scale) | at most 0.1 | 0.047 | 0.054 | 0.087 | 0.049 | 0.062 |
+| smallest test-mode step (LSB) | at least 0.5 | 0.978 | 0.975 | 0.977 | 0.974 | 0.977 |
+| model settling against the transistors (%), model | at most 10 | 3.2 | **28.3** | **49.7** | 6.3 | **19.9** |
+| model settling (ns), model | at most 88 | 56.1 | 56.2 | 70.1 | 56.9 | 54.6 |
 | sequencer bench failures and unknown outputs after reset | 0 and 0 | 0, 0 | | | | |
 | routed sequencer: setup and hold slack (ns), violations | at least 0, 0 | 0.0985, 0.0951, 0 | | | | |
 | least current of the nfet cascodes, 0 to 20 uA (uA), own row | at least 1 | 1.52 | 1.56 | 1.56 | 1.51 | 1.49 |
 | reference filter time constant (us), own row | at least 1 | 1.46 | 1.48 | 1.40 | 1.78 | 1.13 |
 | bus clamp leak, bus 10 mV down (nA), own row | at most 20 | 0.73 | 1.05 | 7.82 | 0.11 | 1.13 |
-| pixel after a 40 uA pixel (% of full scale), own row | at most 0.1 | 0.016 | 0.059 | 0.097 | **0.137** | 0.032 |
-| held value after a 30 mV, 10 ns VDD pulse (mV), own row | at most 0.3 | **0.685** | 0.026 | 0.027 | **2.33** | **1.81** |
+| pixel after a 40 uA pixel (% of full scale), own row | at most 0.1 | 0.039 | 0.068 | 0.057 | 0.070 | 0.038 |
+| held value after a 30 mV, 10 ns VDD pulse (mV), own row | at most 0.3 | 0.051 | **1.60** | **0.406** | **2.39** | **1.66** |
 
 The reference filter is in the bias block and the clamp leak comes from the bench of the bus clamp
 alone, both schematics. The sequencer's rows have no corner: its bench runs in Icarus and its flow
 times the kit's slow and fast Liberty with a 5% derate. The core alone (`signoff run
 signoff/coa.toml`, same run): DRC clean in the kit's KLayout deck and Magic's full rules, LVS
-matched, 99,608 um2, loop_pm 59.6 degrees worst at ff_cold. The quiescent current of the class AB
-stage is 5.10 to 5.25 uA dark and 4.95 to 5.12 uA 100 ns after a 20 uA to dark step (cascode bench).
-Outside CI, the crossings (Crossings) meet every judged row but the booster loop at the two cold
-crossings at 1.89 V with the passives high (42.2 and 43.6 degrees), and the core's area and wiring
-miss the plan's layout targets; both stand in the pending list.
+matched, 98,820 um2, loop_pm 60.0 degrees worst at ff_cold. The quiescent current of the class AB
+stage is 5.10 to 5.25 uA dark and 4.97 to 5.14 uA 100 ns after a 20 uA to dark step (cascode bench).
+The offset sigma of 100 samples is 98.0 nA at tt and 103.9 nA at ff_cold (Offset budget), at the
+specification's limit although the row's own 30 samples pass, and stands in the pending list.
+Outside CI, the crossings (Crossings) meet every judged row, the readout with five mismatch samples
+reads 0.044 to 0.064% at tt and ss_cold (`make readout-mismatch`), and the core's area and wiring
+miss the plan's layout targets, which stand in the pending list.
 
 ### CI time
 
-That `.ci/run` took 1109 s of wall time (18.5 minutes) on this machine's 8 cores, and 119.9
-CPU-minutes of user and system time (`/usr/bin/time -v` around it, package installation included;
-`times` in the script gave the same). The script samples the CPU time of every process under the
-clone (`scripts/cpu_time.py`); summed per bench and corner from that run's record, with a process
-that had exited counted once (a fix made after the run), it comes to 114.2 CPU-minutes:
+That `.ci/run` took 958 s of wall time (16.0 minutes) on this machine's 8 cores, and 99.6
+CPU-minutes of user and system time (`/usr/bin/time -v` around it, package installation included).
+The script samples the CPU time of every process under the clone (`scripts/cpu_time.py`); summed per
+bench and corner from that run's record, it comes to 93.5 CPU-minutes:
 
 | Bench | tt | ss_hot_rhigh_clow | ss_hot_rlow_chigh | ss_cold | ff_cold | all |
 |---|---|---|---|---|---|---|
-| readout | 7.94 | 7.99 | 7.45 | 8.32 | 7.57 | 39.27 |
-| startup | 5.40 | 4.46 | 4.57 | 5.50 | 5.61 | 25.54 |
-| testmode | 2.22 | 1.98 | 1.97 | 2.35 | 2.29 | 10.82 |
-| match, 30 samples | 1.98 | 1.68 | | 1.91 | 2.04 | 7.60 |
-| model | 0.59 | 0.62 | 0.62 | 0.63 | 0.63 | 3.08 |
-| loop | 0.52 | 0.53 | 0.50 | 0.61 | 0.53 | 2.69 |
-| aux | 0.55 | 0.55 | 0.52 | 0.53 | 0.57 | 2.72 |
-| cascode | 0.58 | 0.48 | 0.50 | 0.57 | 0.56 | 2.70 |
-| overload | 0.48 | 0.51 | 0.39 | 0.40 | 0.41 | 2.18 |
-| settle | 0.25 | 0.40 | 0.25 | 0.22 | 0.34 | 1.45 |
-| disturb | 0.27 | 0.27 | 0.22 | 0.25 | 0.25 | 1.26 |
-| bus, clamp, thd, references | 0.60 | 0.52 | 0.49 | 0.65 | 0.61 | 2.86 |
-| supply | 2.61 | | | | | 2.61 |
+| readout | 5.46 | 6.25 | 5.43 | 6.08 | 5.65 | 28.87 |
+| startup | 4.18 | 3.83 | 4.03 | 4.32 | 4.32 | 20.68 |
+| testmode | 1.60 | 1.67 | 1.74 | 1.60 | 2.19 | 8.80 |
+| match, 30 samples | 1.74 | 1.46 | | 1.58 | 1.58 | 6.37 |
+| model | 0.55 | 0.60 | 0.62 | 0.63 | 0.63 | 3.03 |
+| aux | 0.60 | 0.59 | 0.54 | 0.56 | 0.64 | 2.94 |
+| cascode | 0.55 | 0.50 | 0.48 | 0.54 | 0.60 | 2.67 |
+| loop | 0.53 | 0.50 | 0.48 | 0.56 | 0.55 | 2.62 |
+| overload | 0.43 | 0.43 | 0.40 | 0.42 | 0.42 | 2.09 |
+| settle | 0.30 | 0.36 | 0.32 | 0.29 | 0.34 | 1.60 |
+| disturb | 0.23 | 0.26 | 0.22 | 0.23 | 0.22 | 1.17 |
+| bus, clamp, thd, references | 0.59 | 0.53 | 0.48 | 0.63 | 0.74 | 2.97 |
+| supply | 1.39 | | | | | 1.39 |
 | seq_flow | 0.90 | | | | | 0.90 |
-| aux under fault_circuit | 0.52 | 0.55 | 0.43 | 0.53 | 0.50 | 2.52 |
-| model under fault_circuit_model | 0.65 | 0.70 | 0.56 | 0.60 | 0.61 | 3.12 |
-| other (Magic, KLayout, Yosys, Icarus, Python) | | | | | | 2.87 |
-| all | 26.07 | 21.24 | 18.46 | 23.06 | 22.49 | 114.19 |
+| aux under fault_circuit | 0.45 | 0.41 | 0.40 | 0.44 | 0.41 | 2.12 |
+| model under fault_circuit_model | 0.57 | 0.58 | 0.52 | 0.53 | 0.57 | 2.77 |
+| other (Magic, KLayout, Yosys, Icarus, Python) | | | | | | 2.56 |
+| all | 20.08 | 17.98 | 15.65 | 18.40 | 18.86 | 93.54 |
 
-The coa configuration's loop runs are under loop. The longest single run is readout, about 8
-minutes at each corner, so a two-core machine would take about an hour.
+The coa configuration's loop runs are under loop. The longest single run is readout, about 6
+minutes at each corner, so a two-core machine would take about 50 minutes.
 
-Two later clean-clone runs of the same benches gave other figures. Commit cfe9eef, with nothing
-beside the clone, took 1335 s and 141.6 CPU-minutes while one other simulation ran on the machine.
-Commit 40bd7e5, whose benches are those of b011ca6, took 1596 s and 173.1 CPU-minutes alone, with
-every bench at about 1.5 times its CPU time in the first run (readout 11.7 minutes at tt). The
-machine's speed varies by that much, so the budget of 150 CPU-minutes is met only on a fast run.
+The same benches take other CPU times on other runs, because this machine's speed varies. Commit
+b011ca6 took 119.9 CPU-minutes, and commit 40bd7e5, with the same benches, 173.1 alone, with
+every bench at about 1.5 times its time in the run before (readout 11.7 minutes at tt); since then
+the readout record is 200 ns shorter and the supply record 500 ns shorter. A run of commit 4a07ad4
+with the sequencer's decks at a coarser time step took 105.2 CPU-minutes, while two readout runs
+ran beside it, and failed its test sequence at ss_cold (Design failures, Test sequence shifted by a
+coarser time step). The budget of 150 CPU-minutes is met on this run; a run 1.5 times slower, as
+that of commit 40bd7e5 was, would take about 150.
 
 ## Use
 
@@ -145,8 +149,8 @@ configuration's verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`.
 
 ## Departures from the plan
 
-- The booster's gain is about 12, not 16, since 16 left the booster loop at 40 degrees at ss_cold.
-  Its output level is set by a sink whose gate comes from a replica, not by diode loads.
+- The booster's gain is about 8, not 16: 16 left the booster loop at 40 degrees at ss_cold, and 12
+  at 42 degrees at the cold crossings at 1.89 V with the passives high. Its output level is set by a sink whose gate comes from a replica, not by diode loads.
 - The input stage carries 15 uA, not 10 uA, so that node A is not slew-limited on the step to dark.
   Its local pfet reference line is bypassed to vdd by 10 pF of MIM, which removed a slow tail of 0.1
   to 0.2% of the step after each edge (Design failures, Slow tail after each step).
@@ -155,6 +159,6 @@ configuration's verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`.
   capacitors did not change the settling.
 - The bus clamp never conducts in the overload row: the core's node A clamp lets M1 supply the
   excess, so the bus falls only about 30 mV.
-- The core is drawn as one row of device columns under a band of metal-4 lines, repacked, at 99,608
+- The core is drawn as one row of device columns under a band of metal-4 lines, repacked, at 98,820
   um2 against the plan's 40,000, and its signal nets miss the plan's wiring budget (Layout of the
   amplifier core); the two-dimensional floorplan that the plan asks for is not drawn.
