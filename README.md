@@ -101,8 +101,10 @@ every bench at about 1.5 times its time in the run before (readout 11.7 minutes 
 the readout record is 200 ns shorter and the supply record 500 ns shorter. A run of commit 4a07ad4
 with the sequencer's decks at a coarser time step took 105.2 CPU-minutes, while two readout runs
 ran beside it, and failed its test sequence at ss_cold (Design failures, Test sequence shifted by a
-coarser time step). The budget of 150 CPU-minutes is met on this run; a run 1.5 times slower, as
-that of commit 40bd7e5 was, would take about 150.
+coarser time step). Commit 93fb617, whose benches are those of 849bfe6, took 1137 s and 118.5
+CPU-minutes with nothing beside the clone, also green. The budget of 150 CPU-minutes is met on both
+runs; a run 1.5 times slower than the one tabled, as that of commit 40bd7e5 was, would take about
+150.
 
 ## Use
 
