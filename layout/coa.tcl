@@ -9,20 +9,21 @@ set slow {pref nref vbnk vbpk ctl vbn vbp vbnc vbpc vpcf vncf vbus ref}
 set rails {vss vdd}
 set guarded {}
 
+proc kinds {nets} {
+    list [lmap n $nets {expr {$n in $::slow || $n in $::rails ? [continue] : $n}}] \
+        [lmap n $nets {expr {$n in $::rails ? $n : [continue]}}] \
+        [lmap n $nets {expr {$n in $::slow ? $n : [continue]}}]
+}
+
 proc shielded {nets} {
-    set signal [lmap n $nets {expr {$n in $::slow || $n in $::rails ? [continue] : $n}}]
-    set rail [lmap n $nets {expr {$n in $::rails ? $n : [continue]}}]
-    set bias [lmap n $nets {expr {$n in $::slow ? $n : [continue]}}]
+    lassign [kinds $nets] signal rail bias
     concat $signal $rail $bias
 }
 
 # in a column of bias-gated devices the bias tracks go nearest the gates, then the
 # rails, so that the rail stands between the signal tracks and both
 proc inward {nets} {
-    set order [shielded $nets]
-    set signal [lmap n $order {expr {$n in $::slow || $n in $::rails ? [continue] : $n}}]
-    set rail [lmap n $order {expr {$n in $::rails ? $n : [continue]}}]
-    set bias [lmap n $order {expr {$n in $::slow ? $n : [continue]}}]
+    lassign [kinds $nets] signal rail bias
     concat $bias $rail $signal
 }
 

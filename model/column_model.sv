@@ -160,7 +160,7 @@ module column_model (
                 if (bus_charge > 0.0) begin
                     error += bus_charge / time_step;
                     bus_charge = 0.0;
-        passed  = 0.0;
+                    passed = 0.0;
                 end
             end
             next_drive = drive + bandwidth * error * time_step;
