@@ -102,7 +102,10 @@ the readout record is 200 ns shorter and the supply record 500 ns shorter. A run
 with the sequencer's decks at a coarser time step took 105.2 CPU-minutes, while two readout runs
 ran beside it, and failed its test sequence at ss_cold (Design failures, Test sequence shifted by a
 coarser time step). Commit 93fb617, whose benches are those of 849bfe6, took 1137 s and 118.5
-CPU-minutes with nothing beside the clone, also green. The budget of 150 CPU-minutes is met on both
+CPU-minutes with nothing beside the clone, also green, and commit bcf8059 (the layout script's
+net classifier shared by its two track orders, with the extracted core unchanged) took 1033 s and
+108.6 CPU-minutes with the shared documents beside it, green with the same verdicts and figures.
+The budget of 150 CPU-minutes is met on both
 runs; a run 1.5 times slower than the one tabled, as that of commit 40bd7e5 was, would take about
 150.
 
