@@ -5,7 +5,8 @@ coolcolumn settle: dark to 20 uA and back by the row selects, track held
 .include benches/models/tester.spice
 .include benches/models/column_load.spice
 
-.param t_rise=300n t_fall=900n t_stop=1500n
+* each final value from the last quarter of its 3 us, where the bias lines have recovered
+.param t_rise=300n t_fall=3300n t_stop=6300n
 .csparam t_rise={t_rise}
 .csparam t_fall={t_fall}
 .csparam t_stop={t_stop}

@@ -37,11 +37,26 @@ xstc pref st2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 
 * node a: 15 uA in, all of it to m1; it slews node a up on the step to dark
 xtop topc pref vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=12 ad=41.76 as=41.76 pd=288.58 ps=288.58
-xtopc a vbpc topc vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58
+* l 1, so that node a moves topc by about 5 mV over the full swing
+xtopc a vtc topc vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
+* xtopc's own gate line gives xtop 0.3 V of V_SD, about 0.1 V clear of triode at ss and 85 C;
+* near triode xtop's drain charge moved pref, which recovers for some 300 ns
+xtcn vtc nref vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=12 ad=1.566 as=1.566 pd=11.38 ps=11.38
+* at xtopc's density and body, so that v_sd of xtop is the drop across the resistor
+xtcd vtc vtc vtcs vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xtcr1 vdd tcr1 vss sky130_fd_pr__res_high_po_0p35 l=26
+xtcr2 tcr1 tcr2 vss sky130_fd_pr__res_high_po_0p35 l=26
+xtcr3 tcr2 tcr3 vss sky130_fd_pr__res_high_po_0p35 l=26
+xtcr4 tcr3 tcr4 vss sky130_fd_pr__res_high_po_0p35 l=26
+xtcr5 tcr4 tcr5 vss sky130_fd_pr__res_high_po_0p35 l=26
+xtcr6 tcr5 tcr6 vss sky130_fd_pr__res_high_po_0p35 l=26
+xtcr7 tcr6 tcr7 vss sky130_fd_pr__res_high_po_0p35 l=26
+xtcr8 tcr7 vtcs vss sky130_fd_pr__res_high_po_0p35 l=26
+xctc vtc vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * dominant pole, its zero on the pfet transit pole
 * r and c apart keep rc within 5%, so only the crossing moves with c
-xcc az vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcc az vss sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
 xrz a az vss sky130_fd_pr__res_high_po_0p69 l=36
 
 * node a clamp: a comparator turns a pfet on once a falls below its 24 uA level

@@ -5,7 +5,7 @@ set gap 0.8
 file mkdir build/layout
 
 # slow bias nets keep to their own side of every channel and band, behind the rails
-set slow {pref nref vbnk vbpk ctl vbn vbp vbnc vbpc vpcf vncf vbus ref}
+set slow {pref nref vbnk vbpk ctl vbn vbp vbnc vbpc vpcf vncf vtc vbus ref}
 set rails {vss vdd}
 set guarded {}
 
@@ -610,14 +610,15 @@ proc coa {} {
     mos nfet_01v8_lvt xsinkc 9 0.5 6 in_sense vbnc sinkc vss
     units xabx 1 {a {nfet_01v8 xcma 4 0.5 cmd a cmt vss} b {nfet_01v8 xcmr 4 0.5 cmx clr cmt vss}}
     mos nfet_01v8 xm1 6 0.3 1 a m1_gate in_sense vss
-    cap xcc 11 11 az vss
+    cap xcc 11.5 11.5 az vss
     res 0p69 xrz 36 a az vss
     column p
     mos pfet_01v8_lvt xclsc 8 0.5 2 clr vbpc clsc vdd
     units xabx 1 {a {pfet_01v8 xclp1 3 2 clpm cl1 vdd vdd} b {pfet_01v8 xclp2 3 2 cl1 cl1 clpm vdd}}
     units xabx 1 {a {pfet_01v8 xcmd 2 1 cmd cmd vdd vdd} b {pfet_01v8 xcmo 2 1 cmx cmd vdd vdd}}
     mos pfet_01v8 xacl 4 0.5 1 a cmx vdd vdd
-    mos pfet_01v8_lvt xtopc 12 0.5 8 a vbpc topc vdd
+    mos pfet_01v8_lvt xtopc 12 1 8 a vtc topc vdd
+    mos pfet_01v8_lvt xtcd 12 1 1 vtc vtc vtcs vdd
 
     # class ab driver, the output mirrors, the gap and its replica
     column n
@@ -673,6 +674,12 @@ proc coa {} {
     mos nfet_01v8 xvpcfk 2 4 1 vpcfk vbn vss vss
     mos nfet_01v8_lvt xvpcfkc 2 0.5 1 vpcf vbnc vpcfk vss
     mos nfet_01v8 xvncf 1 4 1 vncf vncf vss vss
+
+    # node a source's cascode line
+    column n
+    mos nfet_01v8 xtcn 5.4 12 1 vtc nref vss vss
+    chain 0p35 26 {vdd tcr1 tcr2 tcr3 tcr4 tcr5 tcr6 tcr7 vtcs} vss
+    cap xctc 20 20 vtc vdd
 
     # bias: the local reference and the quiet copies
     column n
