@@ -37,12 +37,13 @@ xstc pref st2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 
 * node a: 15 uA in, all of it to m1; it slews node a up on the step to dark
 xtop topc pref vdd vdd sky130_fd_pr__pfet_01v8 w=144 l=12 ad=41.76 as=41.76 pd=288.58 ps=288.58
-* l 1, so that node a moves topc by about 5 mV over the full swing
+* l 1: node a's full swing moves topc by about 4 mV
 xtopc a vtc topc vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
-* xtopc's own gate line gives xtop 0.3 V of V_SD, about 0.1 V clear of triode at ss and 85 C;
-* near triode xtop's drain charge moved pref, which recovers for some 300 ns
+
+* cascode gate line, so that xtop keeps the resistor's drop (0.24 to 0.36 V) as v_sd.
+* near triode, xtop's gate-drain capacitance put each step onto pref, which recovers in 300 ns
 xtcn vtc nref vss vss sky130_fd_pr__nfet_01v8 w=5.4 l=12 ad=1.566 as=1.566 pd=11.38 ps=11.38
-* at xtopc's density and body, so that v_sd of xtop is the drop across the resistor
+* at xtopc's density and body
 xtcd vtc vtc vtcs vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xtcr1 vdd tcr1 vss sky130_fd_pr__res_high_po_0p35 l=26
 xtcr2 tcr1 tcr2 vss sky130_fd_pr__res_high_po_0p35 l=26
@@ -52,12 +53,13 @@ xtcr5 tcr4 tcr5 vss sky130_fd_pr__res_high_po_0p35 l=26
 xtcr6 tcr5 tcr6 vss sky130_fd_pr__res_high_po_0p35 l=26
 xtcr7 tcr6 tcr7 vss sky130_fd_pr__res_high_po_0p35 l=26
 xtcr8 tcr7 vtcs vss sky130_fd_pr__res_high_po_0p35 l=26
-xctc vtc vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* to vss: after a fast supply step the held value moves less than with it on vdd
+xctc vtc vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * dominant pole, its zero on the pfet transit pole
 * r and c apart keep rc within 5%, so only the crossing moves with c
 xcc az vss sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
-xrz a az vss sky130_fd_pr__res_high_po_0p69 l=36
+xrz a az vss sky130_fd_pr__res_high_po_0p69 l=30
 
 * node a clamp: a comparator turns a pfet on once a falls below its 24 uA level
 xacl a cmx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -611,7 +611,7 @@ proc coa {} {
     units xabx 1 {a {nfet_01v8 xcma 4 0.5 cmd a cmt vss} b {nfet_01v8 xcmr 4 0.5 cmx clr cmt vss}}
     mos nfet_01v8 xm1 6 0.3 1 a m1_gate in_sense vss
     cap xcc 11.5 11.5 az vss
-    res 0p69 xrz 36 a az vss
+    res 0p69 xrz 30 a az vss
     column p
     mos pfet_01v8_lvt xclsc 8 0.5 2 clr vbpc clsc vdd
     units xabx 1 {a {pfet_01v8 xclp1 3 2 clpm cl1 vdd vdd} b {pfet_01v8 xclp2 3 2 cl1 cl1 clpm vdd}}
@@ -679,7 +679,7 @@ proc coa {} {
     column n
     mos nfet_01v8 xtcn 5.4 12 1 vtc nref vss vss
     chain 0p35 26 {vdd tcr1 tcr2 tcr3 tcr4 tcr5 tcr6 tcr7 vtcs} vss
-    cap xctc 20 20 vtc vdd
+    cap xctc 20 20 vtc vss
 
     # bias: the local reference and the quiet copies
     column n

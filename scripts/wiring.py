@@ -31,7 +31,7 @@ SWINGING = [
     "auxp_out", "auxn_out", "bst_out",
     "xauxp_sp", "xauxp_sn", "xauxn_sp", "xauxn_sn", "xbst_tail",
 ]
-SLOW = ["pref", "nref", "vbnk", "vbpk", "ctl", "vbn", "vbp"]
+SLOW = ["pref", "nref", "vbnk", "vbpk", "ctl", "vbn", "vbp", "vtc"]
 COUPLING = 2.0
 
 # metal 3 to substrate in Magic's sky130A rules, aF/um2 and aF/um; metal 3 encloses capm by 0.14 um

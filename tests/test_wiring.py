@@ -55,6 +55,7 @@ def test_coupling_rows_and_verdicts():
     assert table["coupling", "gp/vbnk"] == (pytest.approx(1.5), 2.0)
     assert table["coupling", "sn/nref"][0] == pytest.approx(0.5)
     assert table["coupling", "out/pref"][0] == pytest.approx(0.25)
+    assert table["coupling", "out/vtc"][0] == pytest.approx(0.75)
     assert table["coupling", "a/pref"][0] == 0.0
 
 
@@ -107,5 +108,5 @@ def test_empty_input_fails(tmp_path):
 
 def test_unbudgeted_signal_nets_are_listed():
     result = run(CASE)
-    assert "no budget: out 0.25 fF" in result.stdout
+    assert "no budget: out 1.00 fF" in result.stdout
     assert "no budget: bst_out 2.50 fF" in result.stdout

@@ -7,6 +7,7 @@ X3 ctl vdd sky130_fd_pr__cap_mim_m3_1 l=4 w=4
 X4 pref pref vdd vdd sky130_fd_pr__pfet_01v8 ad=1 pd=4 as=1 ps=4 w=4 l=4
 X5 nref nref vss vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=4 l=4
 X6 vbpk vbpk vdd vdd sky130_fd_pr__pfet_01v8 ad=1 pd=4 as=1 ps=4 w=4 l=4
+X7 a vtc topc vdd sky130_fd_pr__pfet_01v8_lvt ad=1 pd=4 as=1 ps=4 w=4 l=1
 Cw0 a vss 10f
 Cw1 a az 2e-15
 Cw2 az vss 5e-15
@@ -24,4 +25,5 @@ Cw12 bst_out vbn
 Cw13 out pref 0.25e-15
 Cw14 vdd vss 1e-12
 Cw15 m1_gate bst_out 3e-15
+Cw16 out vtc 0.75e-15
 .ends coa
