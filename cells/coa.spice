@@ -53,7 +53,7 @@ xtcr5 tcr4 tcr5 vss sky130_fd_pr__res_high_po_0p35 l=26
 xtcr6 tcr5 tcr6 vss sky130_fd_pr__res_high_po_0p35 l=26
 xtcr7 tcr6 tcr7 vss sky130_fd_pr__res_high_po_0p35 l=26
 xtcr8 tcr7 vtcs vss sky130_fd_pr__res_high_po_0p35 l=26
-* to vss: after a fast supply step the held value moves less than with it on vdd
+* to vss: a supply step then moves the held value less at tt and ss_cold
 xctc vtc vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * dominant pole, its zero on the pfet transit pole

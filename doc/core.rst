@@ -43,7 +43,20 @@ um2 each and the pfet diode and node A source 1728 um2 each. The node A source a
 node A rises on the step to dark, when M1 is cut off (Design failures, Settling with the core
 extracted), which is why it carries 15 uA and not the 10 uA of the first column.
 
-That pfet line carries about 30 pF of gate, which 15 uA alone slews in about 2 us. A start-up
+The node A source (xtop) is cascoded by an lvt pfet of W 96, L 1 (xtopc), whose gate has a line of
+its own (vtc): an lvt pfet diode at the cascode's current density and body (xtcd) on 208 kOhm of
+poly (xtcr1 to xtcr8), fed by a tenth of the local reference (xtcn, about 1.45 uA) and bypassed to
+vss by 0.8 pF. topc then sits the resistor's drop below vdd, 0.24 to 0.36 V over the corners, so
+xtop, whose V_DSAT reaches 0.19 V at ss and 85 C, keeps at least 51 mV of saturation, and the
+cascode at L 1 holds topc within about 4 mV over node A's full swing. Near triode, xtop's
+gate-drain capacitance (0.82 pF at 36 mV from triode) put each step onto pref, which recovers
+through its diode for some 300 ns (Design failures, Slow tail from the node A source near triode).
+When dark, node A sits highest and the cascode keeps at least 95 mV of saturation at the corners
+of Headroom. The line's capacitor goes to vss rather than vdd, so that a fast step of the supply
+lands on xtop's V_SD; with it on vdd the held value after the disturb bench's supply pulse moved
+more at tt and at ss_cold, the worst corner (Supply disturbance, below).
+
+The pfet reference line (pref) carries about 30 pF of gate, which 15 uA alone slews in about 2 us. A start-up
 circuit pulls it down while its sensor copy (xsts) is off: a weak sink (xstk) then holds ``st`` low,
 an inverter (xsti, xstu) lifts ``st2``, and xstc discharges the line. Once the sensor carries more
 than the sink, ``st2`` falls to within 3 mV of ground and xstc is off.
@@ -90,9 +103,9 @@ runs at its replica's density, so the two run at the same current
 density and the bus sits within 10 mV of VBUS at every corner and crossing. The replica is outside
 the signal path.
 
-Node A carries the dominant pole: a MIM capacitor of 11 x 11 um (about 0.26 pF) in series with a
-poly resistor of about 17 kOhm (36 um), whose zero sits near 36 MHz and takes back the phase of the
-bus pole and of the pfet feedback stack's channel transit.
+Node A carries the dominant pole: a MIM capacitor of 11.5 x 11.5 um (about 0.28 pF) in series with
+a poly resistor of about 14 kOhm (30 um), whose zero sits near 40 MHz and takes back the phase of
+the bus pole and of the pfet feedback stack's channel transit.
 
 The poly resistors and the MIM capacitors are made in separate steps, so the network is sized for
 them apart. In the kit, res_high_po moves by 14% and the MIM capacitance by 11% from their typical
@@ -100,13 +113,11 @@ values, and with the two apart the product R C moves by less than 5%, so the zer
 is the crossing: the loop gain is gm / (s C) below the zero and gm R above it, so the unity-gain
 frequency follows 1 / C while the phase that the zero returns there, about atan(gm R), does not
 depend on C. A small C therefore costs margin where the transistors are fast and C is low (ff_cold) and
-buys speed where C is high (ss_hot_rlow_chigh). At 12 um a side the loop had 66.5 to 73.9 degrees
-at ff_cold and ss_hot_rlow_chigh and settled in 61.2 ns at ss_hot_rlow_chigh, where the loop is
-overdamped at 20 uA. At 11 um the worst margin is 60.6 degrees and the slowest settling at the hot
-corners 54.4 ns. At 10 um the margin falls to 55.5 degrees with no gain in settling, and a resistor
-of 30 or 42 um instead of 36 gave no better settling (``signoff sim signoff/coolcolumn.toml settle``
-and ``loop`` at ss_hot_rlow_chigh, ss_hot_rhigh_clow and ff_cold, schematic, on copies of commit
-1768d3e with only the network changed).
+buys speed where C is high (ss_hot_rlow_chigh). With the core extracted, the capacitor at 11.5 um
+a side keeps the main loop at 58.5 degrees at ff_cold. With 11 um it kept 56.5 degrees, and with
+12 um the cold corners settled in 70 ns. The resistor at 30 um in place of 36 costs half a degree
+and damps the ring that follows the step to dark at tt, which took that edge from 64.9 to 49.7 ns
+(Design failures, Slow tail from the node A source near triode).
 
 Class AB driver
 ---------------
@@ -260,61 +271,61 @@ ff_cold            0.630   0.626   1.334   0.604   0.700   0.742   5.65     4.18
 ================== ======= ======= ======= ======= ======= ======= ======== ======== ======== ========
 
 Voltages are in volts. The supply current of the column with the sequencer, pixel dark and DAC off,
-is 386.9 uA at tt (``signoff sim signoff/coolcolumn.toml supply --corner tt --schematic``, commit
-35d3d91), against 363.1 uA at commit 2e286b5: the clamp comparator's tail adds 17.5 uA (381.5 uA at
-commit 8284522) and the booster's lower output load about 5 uA.
+is 392.2 uA at tt with the core extracted (same run as the transient rows below, commit 25acbae), of
+which the node A source cascode's gate line takes 1.45 uA; on the schematic it was 386.9 uA at
+commit 35d3d91 and 363.1 uA at commit 2e286b5, the clamp comparator's tail adding 17.5 uA and the
+booster's lower output load about 5 uA.
 
 Loops
 -----
 
 The main loop runs from the bus through M1, node A, the followers and the feedback devices back to
 the bus. The booster loop lies inside it. The output cascodes' loops lie outside it, on the output
-copy. Margins from the loop and aux benches on the schematic (``signoff sim signoff/coolcolumn.toml
-loop --corner C --schematic`` and ``aux``, commit 35d3d91). The main loop is taken at pixel currents
-of 0, 1, 5, 10, 12, 15, 18 and 20 uA, with its unity-gain frequency range and its ratio lowest over
-highest, the others at 0, 1, 10 and 20 uA, worst margin (degrees) and crossing range (MHz):
+copy. Margins from the loop and aux benches with the core extracted (``signoff sim
+crossings/crossings.toml loop aux --corner C``, commit 25acbae). The main loop is taken at pixel
+currents of 0, 1, 5, 10, 12, 15, 18 and 20 uA, with its unity-gain frequency range and its ratio
+lowest over highest, the others at 0, 1, 10 and 20 uA, worst margin (degrees) and crossing range
+(MHz):
 
-================== ========================= ================== ================== ================== ==================
-Corner             main (deg, MHz, ratio)    booster            aux_p              aux_n              VREFL
-================== ========================= ================== ================== ================== ==================
-tt                 64.0, 24.5 to 26.8, 0.92  75.1, 47.9 to 51.0 82.7, 16.6 to 16.8 77.8, 9.4 to 9.5   72.1, 58.6 to 76.2
-ss_hot_rhigh_clow  59.6, 22.3 to 23.7, 0.94  80.1, 38.9 to 40.4 81.4, 16.4 to 16.9 76.7, 9.3 to 9.4   69.6, 59.4 to 78.8
-ss_hot_rlow_chigh  66.2, 18.8 to 19.9, 0.94  91.2, 34.9 to 36.4 83.6, 13.0 to 13.3 79.6, 7.4 to 7.5   64.5, 45.3 to 55.2
-ss_cold            67.1, 25.1 to 29.2, 0.86  69.3, 54.0 to 56.9 83.6, 15.6 to 15.8 79.3, 9.0 to 9.1   81.0, 58.3 to 83.2
-ff_cold            60.4, 26.6 to 29.7, 0.90  75.0, 49.7 to 53.9 81.7, 20.2 to 20.4 76.0, 11.1 to 11.2 65.8, 68.6 to 86.8
-================== ========================= ================== ================== ================== ==================
+====================== ========================= ================== ================== ================== ==================
+Corner                 main (deg, MHz, ratio)    booster            aux_p              aux_n              VREFL
+====================== ========================= ================== ================== ================== ==================
+tt                     63.6, 22.7 to 24.9, 0.91  68.6, 44.8 to 47.0 75.9, 13.6 to 13.8 70.0, 8.3 to 8.3   72.6, 57.9 to 75.3
+ss_hot_rhigh_clow      61.2, 20.5 to 21.9, 0.94  74.1, 38.0 to 39.2 74.0, 13.2 to 13.6 68.4, 8.1 to 8.2   70.1, 58.4 to 77.6
+ss_hot_rlow_chigh      64.8, 17.5 to 19.0, 0.92  85.4, 32.9 to 34.7 77.1, 11.0 to 11.2 72.4, 6.6 to 6.7   65.2, 44.5 to 54.5
+ss_cold                68.0, 22.9 to 27.8, 0.82  58.6, 53.3 to 55.5 77.1, 12.9 to 13.1 72.2, 8.0 to 8.1   81.5, 58.0 to 82.2
+ff_cold                58.5, 24.7 to 27.1, 0.91  69.4, 44.9 to 47.9 74.6, 16.1 to 16.3 67.6, 9.7 to 9.7   66.3, 67.2 to 85.5
+ss_hot_high_rlow_chigh 64.2, 18.3 to 19.3, 0.95  87.0, 32.5 to 33.6 76.8, 11.3 to 11.4 72.3, 6.7 to 6.8   65.1, 45.2 to 55.3
+====================== ========================= ================== ================== ================== ==================
 
-The specification's 55 and 45 degrees hold at every corner, and the plan's 60 to 70 degrees for the
-main loop everywhere but ss_hot_rhigh_clow (59.6 degrees). The plan's 22 MHz is missed at
-ss_hot_rlow_chigh (18.8 MHz), where the MIM capacitance
-is high and the transistors slow and hot; a smaller capacitor that reaches 22 MHz there leaves
-about 55 degrees at ff_cold (Node A, above). With the bleed, aux_n has 76 to 80 degrees, against 51 to
-53 before it: its nfet cascode no longer turns off at 20 uA. The auxiliary crossings (7.4 to 20 MHz)
-are not three times the main loop's, as the plan budgets, and aux_n, the slowest, could take a
-smaller capacitor now that its margin is large.
+The specification's 55 and 45 degrees hold at every corner and crossing (Crossings). The plan's 60
+to 70 degrees for the main loop hold everywhere but ff_cold (58.5 degrees) and the crossings
+ff_hot_low and ss_passives_low (57.9 and 58.3). The plan's 22 MHz is missed at the hot corners
+(17.5 to 20.5 MHz), where the transistors are slow and hot; a smaller capacitor that reaches 22 MHz
+there leaves too little margin at ff_cold (Node A, above). The auxiliary crossings (6.6 to 16.3
+MHz) are not three times the main loop's, as the plan budgets.
 
-Transient rows on the schematic (``signoff sim signoff/coolcolumn.toml BENCH --corner C
---schematic``, commit 35d3d91), settling the worst of OUT and hold on both edges, the overload
-error of the worst judged pixel and the depth to which the bus falls while the 40 uA pixel is read.
-Readout ran at tt and ss_cold only:
+Transient rows with the core extracted (``signoff run signoff/coolcolumn.toml`` on commit 25acbae),
+settling the worst of OUT and hold on both edges, the overload error of the worst judged pixel and
+the depth to which the bus falls while the 40 uA pixel is read:
 
 ================== ============= ======== =========== ============ ============== =============
 Corner             settling (ns) THD (dB) readout (%) overload (%) bus depth (mV) bus shift (mV)
 ================== ============= ======== =========== ============ ============== =============
-tt                 47.3          -57.6    0.041       0.023        28.2           1.50
-ss_hot_rhigh_clow  57.4          -57.4    not run     0.061        33.5           1.96
-ss_hot_rlow_chigh  60.6          -55.9    not run     0.078        35.5           2.20
-ss_cold            54.2          -54.7    0.052       0.050        25.5           1.44
-ff_cold            44.4          -58.8    not run     0.020        27.2           1.38
+tt                 49.6          -55.8    0.024       0.041        31.8           1.48
+ss_hot_rhigh_clow  59.0          -55.8    0.032       0.055        34.1           1.82
+ss_hot_rlow_chigh  60.8          -53.3    0.026       0.030        36.8           2.00
+ss_cold            60.2          -52.6    0.037       0.083        26.4           1.29
+ff_cold            52.5          -56.8    0.029       0.045        32.0           1.43
 ================== ============= ======== =========== ============ ============== =============
 
 On the core as drawn (commit f63b61a) the overload bench gave 0.047, 0.115, 0.116, 0.133 and 0.015%
 at the five corners in this order on the schematic, so the row was missed at both ss_hot corners on
 the schematic too, not only at ss_cold extracted. With the 20 uA clamp tail and the booster's 40 kOhm
 loads (commit 8284522) it gave 0.035, 0.069, 0.081, 0.070 and 0.023%, settling 44.6, 54.1, 58.0,
-56.8 and 41.7 ns, and the main loop at least 62.1 degrees. The slowest settling, 60.6 ns at
-ss_hot_rlow_chigh, follows the booster's lower gain (58.0 ns with 40 kOhm). The cascode bench's
-figures (Output stage) are unchanged to the digits shown at commit 35d3d91.
+56.8 and 41.7 ns, and the main loop at least 62.1 degrees; with the 27 kOhm loads (commit 35d3d91,
+schematic) settling at ss_hot_rlow_chigh was 60.6 ns. The cascode bench's figures in Output stage
+are those of commit 2e286b5; at commit 25acbae, extracted, the cascode floor is 1.50 to 1.56 uA.
 
 At commit 2e286b5, before the pref capacitor and with the settle bench's earlier 200 ns segments,
 settling was 48.5, 51.6, 54.4, 58.5 and 46.9 ns, readout 0.047, 0.032, 0.078, 0.031 and 0.064% at
@@ -345,16 +356,9 @@ with the booster's 40 kOhm loads (bus bench, schematic, commit 2e286b5). Start-u
 ramp takes 1.935 us at tt and 2.135 us at ss_cold (startup bench, schematic, commit 35d3d91),
 against 1.835 and 1.935 us at commit 2e286b5; it was not run at the other corners.
 
-At the eight crossings of Crossings, on the schematic (``signoff sim crossings/crossings.toml BENCH
---corner CROSSING --schematic``, commit 35d3d91), settling is 54.9 to 60.7 ns, the main loop has at
-least 58.2 degrees (ff_hot_low), the auxiliary and booster loops at least 59.2 degrees
-(ss_passives_low), and the settled bus shift is at most 2.34 mV. With the booster's 40 kOhm loads
-(commit 8284522) the main loop had 60.7 and 60.8 degrees at ff_hot_low and ff_hot_rhigh_clow against
-58.2 and 58.5 now, and settling at ss_cold_high, ff_passives_high, tt_hot_rhigh_clow and
-ff_hot_rhigh_clow was 58.3, 56.5, 54.4 and 54.7 ns against 56.2, 54.9, 57.5 and 57.6 now. On the
-extracted core these crossings settled in 72.0 to 75.3 ns and the main loop kept 59.4 degrees at
-ff_hot_low, so the lower booster gain would leave about 3 ns and 2 to 3 degrees less there once
-drawn. Neither the crossings nor the five corners were run with the core extracted after the change.
+At the nine crossings of Crossings, with the core extracted (commit 25acbae), settling is 34.9 to
+64.3 ns, the main loop keeps at least 57.9 degrees (ff_hot_low) and the auxiliary and booster
+loops at least 56.9 degrees (ss_cold_high).
 
 The headroom of every device at 0, 10 and 20 uA is tabled in Headroom.
 
@@ -362,11 +366,14 @@ Supply disturbance
 ------------------
 
 The disturb bench puts a 30 mV, 10 ns pulse on VDD (1 ns edges, through 1 Ohm) 40 ns into the track
-window of a 20 uA pixel, and judges the held value against VREFL at 0.3 mV. On the schematic (commit
-35d3d91) it reads 0.023, 1.43, 0.074, 2.31 and 2.22 mV at tt, ss_hot_rhigh_clow, ss_hot_rlow_chigh,
-ss_cold and ff_cold, and at commit e9aace7 0.21, 0.81, 0.22, 2.21 and 1.94 mV. VBUS and the VREFL
+window of a 20 uA pixel, and judges the held value against VREFL at 0.3 mV. With the core extracted
+(commit 25acbae) it reads 0.43, 1.46, 0.68, 1.97 and 1.90 mV at tt, ss_hot_rhigh_clow,
+ss_hot_rlow_chigh, ss_cold and ff_cold. On the schematic it read 0.023, 1.43, 0.074, 2.31 and 2.22
+mV at commit 35d3d91 and 0.21, 0.81, 0.22, 2.21 and 1.94 mV at commit e9aace7. VBUS and the VREFL
 target move by at most 0.38 mV. The figure swings from one commit to the next because the hold
-samples OUT while it still rings.
+samples OUT while it still rings. Where the node A source cascode's gate line is bypassed to vdd
+instead of vss, the extracted figures are 0.91, 0.91, 0.24, 3.04 and 1.22 mV (commit fd1bc4d, with
+the zero resistor at 36 um).
 
 The figures below are from scratch copies of commit e9aace7 at ss_cold with more nodes saved. The
 pulse enters through the feedback pfet mirror. Its gate (gp) follows node A through an nfet

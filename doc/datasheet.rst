@@ -89,29 +89,29 @@ Row                                                 Limit         tt        ss_h
                                                                             _rhigh    _rlow
                                                                             _clow     _chigh
 =================================================== ============= ========= ========= ========= ========= ========= ==========
-settling to 0.1%, 20 uA step, both edges (ns)       at most 80    54.5      57.8      61.5      61.4      53.5      extracted
-main loop phase margin, 0 to 20 uA (deg)            at least 55   63.9      60.9      66.1      66.6      60.0      extracted
-auxiliary and booster loop margins (deg)            at least 45   67.7      68.4      65.5      57.7      66.6      extracted
+settling to 0.1%, 20 uA step, both edges (ns)       at most 80    49.6      59.0      60.8      60.2      52.5      extracted
+main loop phase margin, 0 to 20 uA (deg)            at least 55   63.6      61.2      64.8      68.0      58.5      extracted
+auxiliary and booster loop margins (deg)            at least 45   68.6      68.4      65.2      58.6      66.3      extracted
 start-up from a 1 us supply ramp (us)               at most 10    1.935     2.035     2.035     2.135     1.835     extracted
-bus shift, 0 to 20 uA (mV)                          at most 10    1.51      1.86      2.10      1.31      1.48      extracted
-THD, 1 to 19 uA at 1 MHz (dB)                       at most -50   -56.7     -55.9     -54.5     -53.2     -58.1     extracted
-offset sigma, 30 samples (nA)                       at most 100   78.3      71.4                83.3      82.4      extracted
-gain error sigma, 30 samples (%), stretch           at most 0.5   0.437     0.403               0.455     0.462     extracted
-supply current, dark, DAC off (uA)                  at most 400   390.7                                             extracted
-readout error at 10 MHz (% of full scale)           at most 0.1   0.047     0.054     0.087     0.049     0.062     extracted
-smallest test-mode step (LSB)                       at least 0.5  0.978     0.975     0.977     0.974     0.977     extracted
-model settling against the transistors (%)          at most 10    3.2       **28.3**  **49.7**  6.3       **19.9**  model
-model settling (ns)                                 at most 88    56.1      56.2      70.1      56.9      54.6      model
-nfet cascodes' least current, 0 to 20 uA (uA)       at least 1    1.52      1.56      1.56      1.51      1.49      extracted
-reference filter time constant (us), own row        at least 1    1.46      1.48      1.40      1.78      1.13      schematic
+bus shift, 0 to 20 uA (mV)                          at most 10    1.48      1.82      2.00      1.29      1.43      extracted
+THD, 1 to 19 uA at 1 MHz (dB)                       at most -50   -55.8     -55.8     -53.3     -52.6     -56.8     extracted
+offset sigma, 30 samples (nA)                       at most 100   96.2      87.0                **101.7** **101.8** extracted
+gain error sigma, 30 samples (%), stretch           at most 0.5   0.334     0.295               0.346     0.355     extracted
+supply current, dark, DAC off (uA)                  at most 400   392.2                                             extracted
+readout error at 10 MHz (% of full scale)           at most 0.1   0.024     0.032     0.026     0.037     0.029     extracted
+smallest test-mode step (LSB)                       at least 0.5  0.978     0.975     0.976     0.974     0.977     extracted
+model settling against the transistors (%)          at most 10    **16.6**  8.4       6.3       **33.4**  0.7       model
+model settling (ns)                                 at most 88    57.4      56.7      56.4      79.8      53.4      model
+nfet cascodes' least current, 0 to 20 uA (uA)       at least 1    1.52      1.56      1.56      1.51      1.50      extracted
+reference filter time constant (us), own row        at least 1    1.46      1.47      1.40      1.78      1.13      schematic
 bus clamp leak, bus 10 mV down (nA), own row        at most 20    0.73      1.05      7.82      0.11      1.13      schematic
-pixel after a 40 uA pixel (% FS), own row           at most 0.1   0.039     0.068     0.057     0.070     0.038     extracted
-held shift, 30 mV 10 ns VDD pulse (mV), own row     at most 0.3   0.051     **1.60**  **0.406** **2.39**  **1.66**  extracted
+pixel after a 40 uA pixel (% FS), own row           at most 0.1   0.041     0.055     0.030     0.083     0.045     extracted
+held shift, 30 mV 10 ns VDD pulse (mV), own row     at most 0.3   **0.428** **1.46**  **0.681** **1.97**  **1.90**  extracted
 =================================================== ============= ========= ========= ========= ========= ========= ==========
 
-Every figure is from ``signoff run signoff/coolcolumn.toml`` inside ``.ci/run`` on a clean clone of
-commit 849bfe6 (verdict SIGNOFF OPEN, the misses on the pending list). The settle bench judges each
-edge against the level that OUT reaches 450 to 600 ns after it. The reference filter is in the bias
+Every figure is from ``signoff run signoff/coolcolumn.toml`` on commit 25acbae (the misses are on the
+pending list). The settle bench judges each
+edge against the level that OUT reaches 2.25 to 3 us after it. The reference filter is in the bias
 block and the clamp leak comes from the bus clamp's own bench, both on schematics. The sequencer's
 rows are in Sequencer timing.
 
@@ -139,9 +139,9 @@ synthesised gate netlist.
 Supply current and area
 -----------------------
 
-The column draws 390.7 uA from vdd and vddd at tt with the pixel dark and the test DAC off,
+The column draws 392.2 uA from vdd and vddd at tt with the pixel dark and the test DAC off,
 sequencer included. The drawn core (coa, with its booster, auxiliary amplifiers and bus clamp)
-covers 98,820 um2 (``signoff run signoff/coa.toml``, DRC clean, LVS matched). The routed sequencer
+covers 104,854 um2 (``signoff run signoff/coa.toml``, DRC clean, LVS matched). The routed sequencer
 takes 848 um2.
 
 Supply rejection
@@ -151,9 +151,9 @@ The output current into the load moves by 0.04 to 0.3 nA per mV of VDD below 300
 nA/mV at 1 MHz and 34 to 61 nA/mV at 10 MHz, with a peak of 165 to 228 nA/mV near 50 MHz, over the
 pixel dark and at 20 uA at tt and ss_hot_rhigh_clow (rejection bench, ``make plots``, core
 extracted, commit b011ca6). A 30 mV, 10 ns pulse on VDD 40 ns into track at 20 uA moves the held
-value by 0.685 mV at tt and 0.026 mV at ss_hot_rhigh_clow (disturb bench, same runs), and by 0.051
-and 1.60 mV on the core of commit 849bfe6 (CI run), against the 0.3 mV that the project holds
-itself to. The curves were not drawn again on that core.
+value by 0.685 mV at tt and 0.026 mV at ss_hot_rhigh_clow (disturb bench, same runs), and by 0.43
+to 1.97 mV at the five corners on the core of commit 25acbae, against the 0.3 mV that the project
+holds itself to. The curves were not drawn again on that core.
 
 Typical curves
 --------------
@@ -193,22 +193,24 @@ the figures of its runs.
 Known limits
 ------------
 
-Two rows of the specification are not met, and two targets of the plan and one margin outside CI.
-Each stands in ``signoff/pending`` with its reason, and the Design failures document records the
+Three rows of the specification are not met, and two targets of the plan. Each stands in
+``signoff/pending`` with its reason, and the Design failures and Offset budget documents record the
 attempts.
 
-* Model agreement at tt and ss_hot_rlow_chigh, 12.4 and 42.9% against 10%. Full-scale steps carry
-  tails of 0.05 to 0.1% that the loop runs at 0, 10 and 20 uA do not predict.
-* Supply disturbance at every corner but tt, 0.56 to 2.44 mV against 0.3 mV. The pulse enters
-  through the feedback pfet mirror's source-gate voltage, and OUT rings until the end of track.
-* The offset sigma from 100 samples is 98.0 nA at tt and 103.9 nA at ff_cold, at the
-  specification's limit, although the row's 30 samples pass (Offset budget).
-* The drawn core is 98,820 um2, against the plan's 40,000, and its signal nets miss the plan's
+* Model agreement at tt and ss_cold, 16.6 and 33.4% against 10%. The transistors settle without
+  the slow tails that the earlier core had, and the model's resonant pair rings longer than they do.
+* Supply disturbance at every corner, 0.43 to 1.97 mV against 0.3 mV. The pulse enters through the
+  feedback pfet mirror's source-gate voltage, and OUT rings until the end of track.
+* Offset sigma at ss_cold and ff_cold, 101.7 and 101.8 nA against 100 nA. The sigma sits at the
+  limit (96.4 nA at ff_cold from 100 samples on the schematic), and the row's 30 samples pass or
+  miss as the draws move among the devices.
+* The drawn core is 104,854 um2, against the plan's 40,000, and its signal nets miss the plan's
   wiring budget (Layout of the amplifier core). Every coupling from a swinging net to a slow bias
   node is under 2 fF.
 
-Every crossing row is met (``make crossings``, Crossings).
+Every crossing row is met (``make crossings``, Crossings). After a 20 uA step OUT is within 0.091% of
+its final value from 80 ns on at every corner and crossing, 0.091% being at ss_cold.
 
-The main loop crosses unity at 17.6 to 24.7 MHz on the extracted core, below the 22 MHz that the
-plan budgets at both slow hot corners, with 60.0 to 66.6 degrees of margin. The noise of the column was
+The main loop crosses unity at 17.5 to 24.7 MHz on the extracted core, below the 22 MHz that the
+plan budgets at both slow hot corners, with 58.5 to 68.0 degrees of margin. The noise of the column was
 not simulated.

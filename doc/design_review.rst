@@ -195,10 +195,11 @@ reviewed as the plan was.
 Third review
 ------------
 
-The drawn column was read as a design and run at corners that the first corner table left out.
-Four faults (the first four rows) came from those runs. The revised plan was then read by hand
-against the circuits, which gave the last four. Each row's last column names the bench, test or
-run that covers it; the figures are in the README's results and the documents named there.
+The drawn column was read as a design and run at corners that the first corner table left out. Four
+faults (the first four rows) came from those runs. The revised plan was then read by hand against
+the circuits, which gave the next four, and a later run at a corner inside the ranges gave the last.
+Each row's last column names the bench, test or run that covers it; the figures are in the README's
+results and the documents named there.
 
 .. list-table::
    :header-rows: 1
@@ -265,3 +266,8 @@ run that covers it; the figures are in the README's results and the documents na
      - large-signal parameters from steps of other sizes or from block runs, never from the judged
        step
      - model_agreement row at five corners; the model's 1 MHz THD against the thd bench at tt (Model)
+   * - Node A source near triode leaves a slow tail
+     - ss, 1.89 V, 85 C, res low, cap high: 230 ns
+     - high
+     - cascode at L 1 on its own gate line
+     - settle, 3 us an edge, every corner and crossing

@@ -904,13 +904,14 @@ disturbed by each step and recovers through its diode; the node A source turns t
 current one for one. On the schematic at ff_cold with 600 ns edges, 100 pF on pref gave 57.7 ns,
 100 pF on nref 124.8 ns, and 100 pF on vbnk, vbpk, ctl, the feedback cascode gates, vbn and vbnc,
 or vbp and vbpc, and a quarter-size or an eight-fold quiet copy of vbnk, left 142 to 161 ns;
-smaller compensation capacitors in aux_p and aux_n left 144 ns. What kicks pref was not traced.
+smaller compensation capacitors in aux_p and aux_n left 144 ns. What kicks pref was not traced
+then (Slow tail from the node A source near triode, below).
 
 Fix: 10 pF of MIM from pref to vdd (xcpref1 to xcpref4, bottom plate vdd, drawn over the local
 reference devices). On the schematic with 600 ns edges the column then settles in 46.9 to 56.2 ns
 at the five corners, and the same capacitor cut the held shift after a 30 mV VDD pulse at tt from
-2.24 to 0.35 mV, since the pfet source's gate now follows VDD. The settle bench now runs 600 ns after
-each edge and refuses a final value whose window moves by more than a tenth of the band.
+2.24 to 0.35 mV, since the pfet source's gate now follows VDD. The settle bench then ran 600 ns after
+each edge and refused a final value whose window moved by more than a tenth of the band.
 
 Booster margin on the extracted core
 ------------------------------------
@@ -922,3 +923,79 @@ The booster loop's phase margin at ss_cold fell to 37.7 degrees with the core ex
 device on the output in the three columns at the booster's M1 side, lifted to its band, the output's
 tracks in metal 4 with an empty slot beside them: 18.1 fF and 45.2 degrees at ss_cold (``signoff sim
 signoff/coolcolumn.toml aux --corner ss_cold``, commit 37628e5), about 0.25 degrees a femtofarad.
+
+Slow tail from the node A source near triode
+--------------------------------------------
+
+At ss, 1.89 V, 85 C with the poly resistors low and the MIM high, a corner inside the
+specification's ranges that neither the corner table nor the crossings held, the column settled
+in 215 to 230 ns with the core extracted, judged against the level 2.25 to 3 us after each edge
+(commit e923aed). OUT entered the band about 60 ns after the edge, drifted out again and came
+back after some 200 ns. The settle bench of that commit took its final value 450 to 600 ns after
+each edge, inside the tail, which read 48 to 59 ns there, and the same tail left 0.04 to 0.09% of
+the step after 80 ns at the five corners.
+
+Cause: the node A source (xtop, W 144, L 12 at 15 uA) ran 36 mV from triode there (V_SD 0.223 V,
+V_DSAT 0.187 V), so its gate-drain capacitance was 0.82 pF, against 0.39 pF for its diode twin
+xpref. Its cascode at L 0.5 let node A's 0.31 V swing move topc by 13 mV, which put about 10 fC
+onto pref through that capacitance, 0.3 mV on the line's 40 pF. pref recovers through its diode
+with a time constant near 300 ns, and the node A source turns it into output current one for one.
+The same swing moved vbpc by 2.3 mV through the cascode's gate. An error of the other sign from
+nref and the bias block's lines, which recovers faster, partly cancelled the tail at the other
+corners. Diagnostics on scratch copies of the schematic at that corner, with lines held by an
+ideal 1 uF: pref alone, 82.5 and 86.4 ns with 0.19% of the step left 60 ns after the edge; pref
+and vbpc, 49.5 and 60.4 ns; every bias line, 38.0 and 54.4 ns. Zero-volt sources in series with
+each device on pref showed 5.9 fC going into xtop's gate within 10 ns of the edge and 9.8 fC
+within 600 ns, which the diode then returns.
+
+Fix: the cascode (xtopc) is L 1, so node A moves topc by about 4 mV over the full swing, and its
+gate has a line of its own (vtc): an lvt pfet diode at the cascode's density and body (xtcd) on
+208 kOhm of res_high_po_0p35 (xtcr1 to xtcr8), fed by a tenth of the local reference (xtcn) and
+bypassed by 0.8 pF. xtop keeps the resistor's drop as V_SD, 0.24 to 0.36 V, which leaves it 51 to
+58 mV clear of triode at ss and 85 C with the resistors low and 78 to 144 mV at the other corners
+of Headroom. The cascode keeps at least 95 mV when dark at those corners, and 60 mV at ff, 1.71 V,
+85 C with the resistors high (operating point, schematic).
+
+The source near triode had also been a loss on node A (about 100 kOhm at the loop's crossing, by
+estimate), worth about 3 degrees of main-loop margin. With the fix and the 11 um compensation
+capacitor the extracted loop kept 56.5 degrees at ff_cold, against 60.0 before; at 12 um it kept
+61.3 degrees, but ss_cold and ss_cold_high settled in 69.9 and 70.0 ns. At 11.5 um the step to
+dark at tt rang near the band and took 64.9 ns; a zero resistor of 30 um in place of 36 damps that
+ring (49.7 ns) for half a degree; 26 um settled about as fast (60.6 ns at worst against 60.9 over
+the five corners) and 33 um left tt at 64.5 ns (settle bench on scratch copies of the extracted
+netlist). The line's capacitor went to vdd first: the
+held value after the disturb bench's supply pulse then moved 0.91, 0.91, 0.24, 3.04 and 1.22 mV at
+tt, ss_hot_rhigh_clow, ss_hot_rlow_chigh, ss_cold and ff_cold (extracted, commit fd1bc4d), against
+0.05, 1.60, 0.41, 2.39 and 1.66 mV before the line. It goes to vss, so that a fast supply step
+lands on xtop's V_SD: 0.43, 1.46, 0.68, 1.97 and 1.90 mV with the final network.
+
+With the core extracted the column now settles in 59.4 ns at the new crossing and in 34.9 to
+64.3 ns at the five corners and the nine crossings (commit 25acbae, settle bench 3 us an edge);
+the main loop keeps at least 57.9 degrees and the auxiliary loops at least 56.9 degrees there.
+
+Attempts, on scratch copies of the schematic at the new crossing unless noted:
+
+- the cascode at L 1 on vbpc: 51.5 and 55.5 ns, but xtop at 0.149 V of V_SD, in triode, and
+  0.074% of the step left 150 ns after the edge
+- the cascode at L 2 on vbpc: 70.5 and 75.0 ns
+- an L 0.5 cascode whose gate an ideal source held 0.1 V below vbpc (a diagnostic): 48.0 and
+  59.9 ns
+- the vtc line with the cascode and its diode at L 0.5: 151 ns; at L 0.75, 54.1 ns with 0.078%
+  left after 80 ns and 57.8 degrees at ff_cold
+- with the 11 um capacitor, a zero resistor of 42 or 48 um in place of 36: 57.2 and 56.7 degrees
+  at ff_cold, since the crossing rises with the resistor
+
+The largest tail left is at ss_cold, 0.069 and 0.091% of the step after 80 ns (extracted, commit
+25acbae); at the other corners and crossings it is at most 0.068%. There each step moves vbnk by
+about 7.5 mV through the gate-drain capacitance of the gp follower sinks and the node A clamp
+comparator's tail, both near the edge of saturation at 20 uA, and vbnk recovers for about 300 ns.
+Node A follows by a few millivolts, and the current that charges its capacitance appears at OUT.
+With vbnk held by an ideal 1 uF the tail is 0.011% (schematic). On scratch copies of the schematic with the 11
+um capacitor (0.080% as drawn): 2.45 pF more on vbnk gave 0.042% and 7.35 pF 0.017%, but the line
+charges from 2.5 uA at start-up, and with either the start-up bench found the column not yet started
+at the end of its record, 2.84 us, at tt, ss_cold and ff_cold (schematic, with the 30 um zero
+resistor), where it starts in 1.8 to 2.1 us without; four times the diode's current gave 80 ns at
+ss_cold, since the recovery then falls inside the settling window; an lvt comparator pair, which
+keeps the comparator's tail saturated, 0.064%; the gp sinks at L 2 or L 1, 0.084 and 0.085%. None of
+these is in the circuit.
+

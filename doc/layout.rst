@@ -28,7 +28,8 @@ bus clamp                    the bus_clamp cell, between the booster's input and
                              in_sense runs from one to the next
 input and node A             bus sink cascode, node A clamp comparator, M1, then the
                              compensation (xcc under xrz, node A at the top) (nfet column); the
-                             comparator's level and pfet, node A source cascode (pfet column)
+                             comparator's level and pfet, node A source cascode and the diode
+                             of its gate line (pfet column)
 class AB driver              followers and their replicas; follower sinks and theirs
 pfet output mirror           feedback and output stacks under their cascodes, then aux_p
 gap                          replica chains under the gap resistor, then the gap bypass, a
@@ -39,6 +40,8 @@ gap servo                    integrator and replica mirror pfets under the gap c
                              cascode and the replica capacitor, with the cascodes and
                              start-up of the local reference and the nfet quiet copies above
                              them (nfet column)
+cascode gate line            the sink of the node A source cascode's gate line, its poly chain
+                             and its capacitor to vss (nfet column)
 bias                         local nfet reference units; local pfet reference units under the
                              capacitors of ctl, vbnk and vbpk; the pfet cascodes and start-up
                              of the reference and the pfet quiet copies
@@ -95,7 +98,8 @@ bias                         local nfet reference units; local pfet reference un
 
 Series poly resistors are drawn side by side as one chain joined by metal-1 bridges at alternate
 ends. The gap resistor (three segments of 52 um) and its replica (nine of 52 um) are drawn as
-segments of 26 um, and LVS merges each chain back into the schematic's total. The margin resistor
+segments of 26 um, and LVS merges each chain back into the schematic's total. The cascode gate
+line's resistor is drawn as its eight segments of 26 um. The margin resistor
 of the bus clamp (107 um) is drawn as two series segments of 53.5 um. The generator draws a MIM
 capacitor of at most 30 um a side, so each 35 by 35 um capacitor of the gap bypass is drawn as two
 parallel squares of 24.75 um with the same area within 0.01%. The capacitors of ctl (xic) and
@@ -147,25 +151,25 @@ budgets below, after ``signoff extract signoff/coa.toml``.
 Results
 -------
 
-Every figure in this section is from the extracted core of commit 7aac1c9, the fifth drawing, from
-``make all layout; signoff run signoff/coa.toml --out build/coa`` and ``python3 scripts/wiring.py
-build/coa/netlists/coa.spice``, unless a row or a table names another commit.
+Every figure in this section is from the extracted core of commit 25acbae, the sixth drawing, from
+``make all layout; signoff run signoff/coa.toml`` and ``python3 scripts/wiring.py
+build/signoff/coa/netlists/coa.spice``, unless a row or a table names another commit.
 
 =============== =====================================================================================
-Check           Result (``make layout; signoff run signoff/coa.toml --out build/coa``)
+Check           Result (``make layout; signoff run signoff/coa.toml``)
 =============== =====================================================================================
 DRC             no errors, KLayout deck and Magic full rules
-LVS             204 devices and 16 ports match
-Extraction      6259 fF of wiring capacitance in all (coa.wiring_fF); 6289 fF at commit 50c847c
-loop_pm         60.0 degrees at ff_cold, the worst corner (at least 55); 60.1 at commit 50c847c
+LVS             215 devices and 16 ports match
+Extraction      6548 fF of wiring capacitance in all (coa.wiring_fF); 6259 fF at commit 7aac1c9
+loop_pm         58.5 degrees at ff_cold, the worst corner (at least 55); 60.0 at commit 7aac1c9
 Layout fault    caught by LVS
-Area            97913 um2 (coa.area_um2) against a target of 40000 um2; 99053 um2 at commit 50c847c
+Area            104854 um2 (coa.area_um2) against a target of 40000 um2; 97913 um2 at commit 7aac1c9
 =============== =====================================================================================
 
 Drawings
 ~~~~~~~~
 
-Five drawings of the core are recorded, each with its area and the wiring of the budgeted nets in
+Six drawings of the core are recorded, each with its area and the wiring of the budgeted nets in
 fF (a and az together; the budgets are 30, 40, 40, 40 and the plates' own capacitance plus 40 for
 sn).
 
@@ -177,6 +181,7 @@ one column a group                   499ccc1   155998   46.5  53.6  64.3  61.0  
 columns repacked under one band      f63b61a   99608    59.3  57.5  64.0  76.1     160.4
 gap bypass on the chains' tracks     50c847c   99053    59.3  57.5  49.5  67.9     154.1
 sinks' tracks behind vss             7aac1c9   97913    59.3  55.8  49.5  67.9     154.1
+cascode gate line, compensation       25acbae   104854   63.9  55.8  49.5  69.0     154.1
 ==================================== ========= ======== ===== ===== ===== ======== =====
 
 The strip's figures are those recorded in the architecture (section Layout and model) and in the
@@ -196,6 +201,12 @@ core). It covers 98820 um2 and carries a and az 60.7, gp 55.8, gn 49.5, in_sense
 fF, with bst_out and m1_gate at 18.6 fF; DRC, LVS and the layout fault pass as above, and every
 coupling stays under 2 fF.
 
+The sixth drawing (commit 25acbae) adds the node A source cascode's gate line (Current amplifier
+core, Input stage): a column of its own before the bias holds its sink, its chain of eight 26 um
+segments and its 20 um capacitor, and its diode stands above the cascode in the input pfet
+column. The compensation capacitor is 11.5 um a side and its resistor 30 um long. a and az carry
+3.2 fF more, and the area grows by 6034 um2.
+
 The area misses its target by a factor of 2.4. The row is as tall as the local nfet reference
 (eleven units of one to three 9 um fingers at 12 um length, 126 um with their rings); of its
 676 um in the fourth drawing, the four blocks take 264 um (booster 121, bus clamp 58, aux_n 47, aux_p 38), the
@@ -214,23 +225,23 @@ Wiring
 ~~~~~~
 
 Total wiring capacitance of each budgeted net. Capacitance between the two plates of a MIM
-capacitor is part of that capacitor and is left out (az to vss 7.0 fF beside the compensation
+capacitor is part of that capacitor and is left out (az to vss 8.1 fF beside the compensation
 capacitor, gn to sn 70.9 fF beside the 9.8 pF gap bypass). The budget of sn is its plates' own
 capacitance to the substrate, from their size, plus 40 fF.
 
 =========== ========== ========== ========= ==================
-Net         fF         Budget     Verdict   commit 50c847c
+Net         fF         Budget     Verdict   commit 7aac1c9
 =========== ========== ========== ========= ==================
-a and az    59.3       30         missed    59.3
-gp          55.8       40         missed    57.5
+a and az    63.9       30         missed    59.3
+gp          55.8       40         missed    55.8
 gn          49.5       40         missed    49.5
-in_sense    67.9       40         missed    67.9
+in_sense    69.0       40         missed    67.9
 sn          154.1      134.8      missed    154.1
 =========== ========== ========== ========= ==================
 
 The other swinging nets, which have no budget of their own, carry in_force 56.3, out 55.3, dpfb
 32.0, dpout 32.0, dnfb 31.6, dnout 33.4, auxp_out 30.4 and auxn_out 34.5 fF, each stack's middle
-node (pfbm, poutm, nfbm, noutm) 6.5 to 10.4 fF, and bst_out with m1_gate 18.1 fF.
+node (pfbm, poutm, nfbm, noutm) 6.5 to 10.4 fF, and bst_out with m1_gate 18.6 fF.
 
 Coupling
 ^^^^^^^^
@@ -241,6 +252,7 @@ of the two lists in ``scripts/wiring.py`` is below 0.1 fF.
 ================ ======= ====== =========
 Pair             fF      Budget Verdict
 ================ ======= ====== =========
+a / vtc          1.90    2      within
 gp / vbnk        1.86    2      within
 sn / vbnk        1.44    2      within
 gn / ctl         1.33    2      within

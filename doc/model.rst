@@ -277,8 +277,8 @@ CPU on this machine on 605509c at tt and ss_hot_rhigh_clow (user and system time
 sim`` under ``/usr/bin/time``), the grid of the loop's third pass and the twelve runs of the lag's
 grid a few seconds each.
 
-Each edge of the judged steps gets 600 ns, as in the settle bench, and the final window of each
-edge, its last quarter, must stay within a tenth of the band about its mean (``FINAL_SPREAD`` of
+Each edge of the judged steps gets 600 ns, a fifth of the settle bench's 3 us, and the final window
+of each edge, its last quarter, must stay within a tenth of the band about its mean (``FINAL_SPREAD`` of
 ``measure/settling.py``, the settle bench's check), for the model and the transistors alike; a
 window that still moves ends the bench with an error. The 0.1% band is taken about the mean of that
 window, so a tail still moving there sets the band about a value the column has not reached. With
@@ -289,8 +289,11 @@ gives 48.0 and 64.6, and 67.5 and 57.8 ns, for OUT (``signoff sim signoff/coolco
 mV up to 300 ns after the rise; at ss_hot_rhigh_clow OUT is still rising by 0.015% of the step
 (53 uV) between the short record's final window and the settle bench's, and the rising edge's last
 exit from the band, 0.11% above the final value at 70 ns, lies just outside the band of the short
-record and just inside that of the long one. With 600 ns an edge the transistors' figures here are
-the settle bench's (Agreement). The half-scale step run keeps 150 ns a step: lengthened to 300 ns a
+record and just inside that of the long one. With 600 ns an edge the transistors' figures here were
+the settle bench's of that commit (Agreement); the settle bench now takes its final value 2.25 to 3
+us after each edge, and at commit 25acbae the two agree for OUT within 0.7 ns at the five corners,
+the largest difference on the step to dark at ss_hot_rhigh_clow (58.2 and 58.8 ns, core
+extracted). The half-scale step run keeps 150 ns a step: lengthened to 300 ns a
 step it gave the same input lag and figures at tt and ss_hot_rlow_chigh and 18 s more CPU a corner
 (``build/runs/c_C``, working tree of 605509c).
 

@@ -120,3 +120,21 @@ The input stage grew as its 15 uA chain predicted (34.4 to 44.9 nA), and the res
 are unchanged. The groups no longer add as independent sources: all together is 6% above their
 root sum of squares, which was not traced. The levers listed above still apply, the input stage's
 area first. This figure stands in the pending list.
+
+On commit 25acbae (the node A source cascode on its own gate line, whose diode and sink count in
+the input group) the same groups give 45.3, 76.1, 4.1 and 13.8 nA and 96.4 nA all together
+(schematic, ff_cold, 100 samples), against 44.9, 81.3, 3.2, 15.6 and 99.9 nA on commit e923aed
+in the same run of the script. The sigma is the same within the run's 7%. The row's own 30 samples,
+with the core extracted, read 96.2, 87.0, 101.7 and 101.8 nA at tt, ss_hot_rhigh_clow, ss_cold and
+ff_cold (``signoff run signoff/coolcolumn.toml``, commit 25acbae), against 71.8 to 84.2 nA on commit
+fd1bc4d, whose circuit is the same at DC and whose drawing differs in the compensation resistor's
+length: a change of the extracted netlist moves the draws among the devices. 100 samples at the
+default seed (``signoff sim signoff/coolcolumn.toml match --corner ff_cold --samples 100``, core
+extracted) give 106.8 nA on commit 25acbae and 90.1 nA on commit e923aed. The offset row stands in
+the pending list for this reason.
+
+A trial on a copy of commit 25acbae put 10 kOhm of poly in the sources of the nfet mirror's
+feedback and output stacks and 20 kOhm in the replica's: 97.0 nA against 102.6 nA at the same
+seed (schematic, ff_cold, 100 samples), with THD -59.6 dB at ss_cold and the main loop's crossing
+ratio 0.80 at tt (schematic). It was not taken further; with the pfet mirror and the input stage unchanged, the sigma would
+stay near the limit.

@@ -27,7 +27,7 @@ spec.loader.exec_module(headroom)
 
 FULL_SCALE = 20e-6
 INSTANCES = [("xcoa", "coa"), ("xbias", "bias"), ("xsh", "sample_hold"), ("xdac", "test_dac")]
-INPUT = ("xrefs", "xrefsc", "xnref", "xnrefc", "xsink", "xsinkc", "xnp", "xnpc", "xpref", "xprefc", "xtop", "xtopc")
+INPUT = ("xrefs", "xrefsc", "xnref", "xnrefc", "xsink", "xsinkc", "xnp", "xnpc", "xpref", "xprefc", "xtop", "xtopc", "xtcn", "xtcd")
 MIRRORS = ("xpfb1", "xpfb2", "xpout1", "xpout2", "xnfb1", "xnfb2", "xnout1", "xnout2",
            "xpfbc", "xpoutc", "xnfbc", "xnoutc")
 

@@ -21,47 +21,50 @@ amplifiers.
 The datasheet (Datasheet, `doc/datasheet.rst`) gives the pins, operating conditions, curves and
 known limits. Every figure below is from the column with the amplifier core (coa) extracted from its
 layout (capacitance only) and every other block as its schematic, made by `signoff run
-signoff/coolcolumn.toml` inside `.ci/run` on a clean clone of commit 849bfe6 with the shared
-documents beside it, whose verdicts were `SIGNOFF PASS` for coa and `SIGNOFF OPEN` for the column;
-all three planted faults of the column and the layout fault of coa were caught. Each entry is the
-worst value at that corner, over both edges, the pixel currents or every loop, as the row asks
-(`scripts/results.py` on that run's values). Mismatch rows are the sigma of 30 samples and run at
-four corners. A figure in bold misses and stands in `signoff/pending`.
+signoff/coolcolumn.toml` on commit 25acbae, whose verdict was `SIGNOFF FAIL` only because the offset
+row, a figure at its limit, missed at two corners; that row now stands in `signoff/pending` with
+model agreement and supply disturbance, and all three planted faults of the column were caught.
+Each entry is the worst value at that corner, over both edges, the pixel currents or every loop, as
+the row asks (`scripts/results.py` on that run's values). Mismatch rows are the sigma of 30 samples
+and run at four corners. A figure in bold misses and stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot_rhigh_clow | ss_hot_rlow_chigh | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| settling to 0.1%, 20 uA step, 600 ns after each edge (ns) | at most 80 | 54.5 | 57.8 | 61.5 | 61.4 | 53.5 |
-| main loop phase margin (deg) | at least 55 | 63.9 | 60.9 | 66.1 | 66.6 | 60.0 |
-| main loop crossing, least (MHz), and least over most | | 23.1, 0.91 | 20.8, 0.92 | 17.6, 0.93 | 23.6, 0.82 | 24.7, 0.92 |
-| auxiliary and booster loop margins (deg) | at least 45 | 67.7 | 68.4 | 65.5 | 57.7 | 66.6 |
+| settling to 0.1%, 20 uA step, against the level 2.25 to 3 us after each edge (ns) | at most 80 | 49.6 | 59.0 | 60.8 | 60.2 | 52.5 |
+| main loop phase margin (deg) | at least 55 | 63.6 | 61.2 | 64.8 | 68.0 | 58.5 |
+| main loop crossing, least (MHz), and least over most | | 22.7, 0.91 | 20.5, 0.94 | 17.5, 0.92 | 22.9, 0.82 | 24.7, 0.91 |
+| auxiliary and booster loop margins (deg) | at least 45 | 68.6 | 68.4 | 65.2 | 58.6 | 66.3 |
 | start-up from a 1 us ramp (us) | at most 10 | 1.935 | 2.035 | 2.035 | 2.135 | 1.835 |
-| bus shift, 0 to 20 uA (mV) | at most 10 | 1.51 | 1.86 | 2.10 | 1.31 | 1.48 |
-| THD, 1 to 19 uA at 1 MHz (dB) | at most -50 | -56.7 | -55.9 | -54.5 | -53.2 | -58.1 |
-| offset sigma (nA) | at most 100 | 78.3 | 71.4 | | 83.3 | 82.4 |
-| gain error sigma (%), stretch | at most 0.5 | 0.437 | 0.403 | | 0.455 | 0.462 |
-| supply current, dark, DAC off (uA) | at most 400 | 390.7 | | | | |
-| readout error at 10 MHz (% of full scale) | at most 0.1 | 0.047 | 0.054 | 0.087 | 0.049 | 0.062 |
-| smallest test-mode step (LSB) | at least 0.5 | 0.978 | 0.975 | 0.977 | 0.974 | 0.977 |
-| model settling against the transistors (%), model | at most 10 | 3.2 | **28.3** | **49.7** | 6.3 | **19.9** |
-| model settling (ns), model | at most 88 | 56.1 | 56.2 | 70.1 | 56.9 | 54.6 |
+| bus shift, 0 to 20 uA (mV) | at most 10 | 1.48 | 1.82 | 2.00 | 1.29 | 1.43 |
+| THD, 1 to 19 uA at 1 MHz (dB) | at most -50 | -55.8 | -55.8 | -53.3 | -52.6 | -56.8 |
+| offset sigma (nA) | at most 100 | 96.2 | 87.0 | | **101.7** | **101.8** |
+| gain error sigma (%), stretch | at most 0.5 | 0.334 | 0.295 | | 0.346 | 0.355 |
+| supply current, dark, DAC off (uA) | at most 400 | 392.2 | | | | |
+| readout error at 10 MHz (% of full scale) | at most 0.1 | 0.024 | 0.032 | 0.026 | 0.037 | 0.029 |
+| smallest test-mode step (LSB) | at least 0.5 | 0.978 | 0.975 | 0.976 | 0.974 | 0.977 |
+| model settling against the transistors (%), model | at most 10 | **16.6** | 8.4 | 6.3 | **33.4** | 0.7 |
+| model settling (ns), model | at most 88 | 57.4 | 56.7 | 56.4 | 79.8 | 53.4 |
 | sequencer bench failures and unknown outputs after reset | 0 and 0 | 0, 0 | | | | |
 | routed sequencer: setup and hold slack (ns), violations | at least 0, 0 | 0.0985, 0.0951, 0 | | | | |
-| least current of the nfet cascodes, 0 to 20 uA (uA), own row | at least 1 | 1.52 | 1.56 | 1.56 | 1.51 | 1.49 |
-| reference filter time constant (us), own row | at least 1 | 1.46 | 1.48 | 1.40 | 1.78 | 1.13 |
+| least current of the nfet cascodes, 0 to 20 uA (uA), own row | at least 1 | 1.52 | 1.56 | 1.56 | 1.51 | 1.50 |
+| reference filter time constant (us), own row | at least 1 | 1.46 | 1.47 | 1.40 | 1.78 | 1.13 |
 | bus clamp leak, bus 10 mV down (nA), own row | at most 20 | 0.73 | 1.05 | 7.82 | 0.11 | 1.13 |
-| pixel after a 40 uA pixel (% of full scale), own row | at most 0.1 | 0.039 | 0.068 | 0.057 | 0.070 | 0.038 |
-| held value after a 30 mV, 10 ns VDD pulse (mV), own row | at most 0.3 | 0.051 | **1.60** | **0.406** | **2.39** | **1.66** |
+| pixel after a 40 uA pixel (% of full scale), own row | at most 0.1 | 0.041 | 0.055 | 0.030 | 0.083 | 0.045 |
+| held value after a 30 mV, 10 ns VDD pulse (mV), own row | at most 0.3 | **0.428** | **1.46** | **0.681** | **1.97** | **1.90** |
 
 The reference filter is in the bias block and the clamp leak comes from the bench of the bus clamp
 alone, both schematics. The sequencer's rows have no corner: its bench runs in Icarus and its flow
 times the kit's slow and fast Liberty with a 5% derate. The core alone (`signoff run
-signoff/coa.toml`, same run): DRC clean in the kit's KLayout deck and Magic's full rules, LVS
-matched, 98,820 um2, loop_pm 60.0 degrees worst at ff_cold. The quiescent current of the class AB
-stage is 5.10 to 5.25 uA dark and 4.97 to 5.14 uA 100 ns after a 20 uA to dark step (cascode bench).
-The offset sigma of 100 samples is 98.0 nA at tt and 103.9 nA at ff_cold (Offset budget), at the
-specification's limit although the row's own 30 samples pass, and stands in the pending list.
-Outside CI, the crossings (Crossings) meet every judged row, the readout with five mismatch samples
-reads 0.044 to 0.064% at tt and ss_cold (`make readout-mismatch`), and the core's area and wiring
+signoff/coa.toml` on the same commit): DRC clean in the kit's KLayout deck and Magic's full rules,
+LVS matched, 104,854 um2, loop_pm 58.5 degrees worst at ff_cold. The quiescent current of the
+class AB stage is 5.10 to 5.25 uA dark and 4.97 to 5.15 uA 100 ns after a 20 uA to dark step
+(cascode bench, same run). The offset sigma sits at the
+specification's limit: 96.4 nA at ff_cold from 100 samples on the schematic (Offset budget), and
+the row's 30 samples pass or miss as a change of the extracted netlist moves the draws among the
+devices (71.8 to 84.2 nA on commit fd1bc4d, whose circuit is the same at DC). Outside CI, the
+crossings (Crossings), among them ss at 1.89 V and 85 C with the resistors low and the MIM high,
+meet every judged row; the largest settling tail after 80 ns is 0.091% of the step, at ss_cold
+(Design failures, Slow tail from the node A source near triode); and the core's area and wiring
 miss the plan's layout targets, which stand in the pending list.
 
 ### CI time
@@ -164,6 +167,6 @@ configuration's verdict is `SIGNOFF PASS` or `SIGNOFF OPEN`.
   capacitors did not change the settling.
 - The bus clamp never conducts in the overload row: the core's node A clamp lets M1 supply the
   excess, so the bus falls only about 30 mV.
-- The core is drawn as one row of device columns under a band of metal-4 lines, repacked, at 98,820
+- The core is drawn as one row of device columns under a band of metal-4 lines, repacked, at 104,854
   um2 against the plan's 40,000, and its signal nets miss the plan's wiring budget (Layout of the
   amplifier core); the two-dimensional floorplan that the plan asks for is not drawn.
