@@ -69,48 +69,45 @@ miss the plan's layout targets, which stand in the pending list.
 
 ### CI time
 
-That `.ci/run` took 958 s of wall time (16.0 minutes) on this machine's 8 cores, and 99.6
-CPU-minutes of user and system time (`/usr/bin/time -v` around it, package installation included).
-The script samples the CPU time of every process under the clone (`scripts/cpu_time.py`); summed per
-bench and corner from that run's record, it comes to 93.5 CPU-minutes:
+`.ci/run` on a clean clone of commit 7fddcdc, with the shared documents beside it and nothing else
+running, took 2250 s of wall time (37.5 minutes) on this machine's 8 cores and 240.4 CPU-minutes
+of user and system time (`/usr/bin/time -v` around it, package installation included), exit 0,
+with `SIGNOFF PASS` for coa and `SIGNOFF OPEN` for the column. The script samples the CPU time of
+every process under the clone (`scripts/cpu_time.py`); summed per bench and corner from that run's
+record, it comes to 232.8 CPU-minutes:
 
 | Bench | tt | ss_hot_rhigh_clow | ss_hot_rlow_chigh | ss_cold | ff_cold | all |
 |---|---|---|---|---|---|---|
-| readout | 5.46 | 6.25 | 5.43 | 6.08 | 5.65 | 28.87 |
-| startup | 4.18 | 3.83 | 4.03 | 4.32 | 4.32 | 20.68 |
-| testmode | 1.60 | 1.67 | 1.74 | 1.60 | 2.19 | 8.80 |
-| match, 30 samples | 1.74 | 1.46 | | 1.58 | 1.58 | 6.37 |
-| model | 0.55 | 0.60 | 0.62 | 0.63 | 0.63 | 3.03 |
-| aux | 0.60 | 0.59 | 0.54 | 0.56 | 0.64 | 2.94 |
-| cascode | 0.55 | 0.50 | 0.48 | 0.54 | 0.60 | 2.67 |
-| loop | 0.53 | 0.50 | 0.48 | 0.56 | 0.55 | 2.62 |
-| overload | 0.43 | 0.43 | 0.40 | 0.42 | 0.42 | 2.09 |
-| settle | 0.30 | 0.36 | 0.32 | 0.29 | 0.34 | 1.60 |
-| disturb | 0.23 | 0.26 | 0.22 | 0.23 | 0.22 | 1.17 |
-| bus, clamp, thd, references | 0.59 | 0.53 | 0.48 | 0.63 | 0.74 | 2.97 |
-| supply | 1.39 | | | | | 1.39 |
-| seq_flow | 0.90 | | | | | 0.90 |
-| aux under fault_circuit | 0.45 | 0.41 | 0.40 | 0.44 | 0.41 | 2.12 |
-| model under fault_circuit_model | 0.57 | 0.58 | 0.52 | 0.53 | 0.57 | 2.77 |
-| other (Magic, KLayout, Yosys, Icarus, Python) | | | | | | 2.56 |
-| all | 20.08 | 17.98 | 15.65 | 18.40 | 18.86 | 93.54 |
+| readout | 15.98 | 16.17 | 15.31 | 17.42 | 16.38 | 81.26 |
+| startup | 11.53 | 10.73 | 10.65 | 11.55 | 11.75 | 56.21 |
+| testmode | 5.14 | 4.66 | 4.78 | 5.17 | 5.49 | 25.25 |
+| match, 30 samples | 3.26 | 2.85 | | 2.84 | 2.63 | 11.58 |
+| settle | 1.42 | 1.83 | 1.43 | 1.76 | 2.09 | 8.54 |
+| model | 1.35 | 1.11 | 1.07 | 1.13 | 1.24 | 5.90 |
+| cascode | 1.42 | 0.91 | 1.06 | 1.26 | 1.21 | 5.86 |
+| overload | 0.95 | 1.00 | 0.96 | 0.91 | 0.79 | 4.61 |
+| aux | 0.79 | 0.71 | 0.58 | 0.86 | 0.81 | 3.76 |
+| loop | 0.86 | 0.69 | 0.69 | 0.74 | 0.71 | 3.68 |
+| disturb | 0.40 | 0.41 | 0.48 | 0.60 | 0.35 | 2.24 |
+| bus, clamp, thd, references | 1.15 | 1.06 | 1.04 | 1.24 | 1.03 | 5.51 |
+| supply | 3.30 | | | | | 3.30 |
+| seq_flow | 1.30 | | | | | 1.30 |
+| aux under fault_circuit | 0.83 | 0.67 | 0.90 | 0.79 | 0.71 | 3.90 |
+| model under fault_circuit_model | 1.14 | 1.09 | 1.06 | 0.98 | 1.25 | 5.52 |
+| other (Magic, KLayout, Yosys, Icarus, Python, bash) | | | | | | 4.33 |
+| all | 50.82 | 43.90 | 40.01 | 47.24 | 46.47 | 232.75 |
 
-The coa configuration's loop runs are under loop. The longest single run is readout, about 6
-minutes at each corner, so a two-core machine would take about 50 minutes.
+The coa configuration's loop runs are under loop. The longest single run is readout, about 16
+minutes at each corner on this run.
 
-The same benches take other CPU times on other runs, because this machine's speed varies. Commit
-b011ca6 took 119.9 CPU-minutes, and commit 40bd7e5, with the same benches, 173.1 alone, with
-every bench at about 1.5 times its time in the run before (readout 11.7 minutes at tt); since then
-the readout record is 200 ns shorter and the supply record 500 ns shorter. A run of commit 4a07ad4
-with the sequencer's decks at a coarser time step took 105.2 CPU-minutes, while two readout runs
-ran beside it, and failed its test sequence at ss_cold (Design failures, Test sequence shifted by a
-coarser time step). Commit 93fb617, whose benches are those of 849bfe6, took 1137 s and 118.5
-CPU-minutes with nothing beside the clone, also green, and commit bcf8059 (the layout script's
-net classifier shared by its two track orders, with the extracted core unchanged) took 1033 s and
-108.6 CPU-minutes with the shared documents beside it, green with the same verdicts and figures.
-The budget of 150 CPU-minutes is met on both
-runs; a run 1.5 times slower than the one tabled, as that of commit 40bd7e5 was, would take about
-150.
+This run misses the budget of 150 CPU-minutes. The settle bench now runs 6.3 us in place of 1.5 us
+(8.5 CPU-minutes here), and the rest is this machine's speed on the day. On the same machine,
+just after this run, the start-up bench at tt took 524 s of CPU on commit 25acbae, 525 s on commit
+e923aed and 518 s on commit fd1bc4d, the three side by side (`signoff sim
+signoff/coolcolumn.toml startup --corner tt` under `/usr/bin/time`), against 4.18 CPU-minutes (251 s) in the table of commit 849bfe6's CI run,
+which took 99.6 CPU-minutes in all. Earlier runs of the same benches ranged from 99.6 to 173.1
+CPU-minutes (commits 849bfe6 and 40bd7e5). At this run's speed a two-core machine would need about
+120 minutes, CI's limit.
 
 ## Use
 
