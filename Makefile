@@ -33,7 +33,7 @@ readout-mismatch: all layout
 	signoff sim crossings/readout_mismatch.toml readout --corner tt,ss_cold --samples 5 -j 2 --out build/readout_mismatch
 
 # each block's shortest bench once at the crossings, outside CI; the logs stay in build/crossings
-CROSSINGS := ss_cold_high ff_hot_low ss_passives_low ff_passives_high tt_hot_rhigh_clow tt_hot_rlow_chigh ff_hot_rhigh_clow ff_hot_rlow_chigh ss_hot_high_rlow_chigh
+CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossings/crossings.toml)
 CROSSING_BENCHES := references clamp loop aux bus settle testmode
 
 crossings: all
