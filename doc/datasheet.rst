@@ -32,10 +32,18 @@ The analog column (``cells/column.spice``, subcircuit ``column``):
 ========== ========= ==========================================================================
 Pin        Direction Function
 ========== ========= ==========================================================================
-bus        inout     column bus; pixels and the test DAC sink their current here, held near VDD/3
+bus        inout     column bus; pixels and the test DAC sink their current here, held near
+                     VDD/3; the bus voltage rows are taken at this pin, the amplifier end of
+                     the ladder, and a pixel at the far end also sees the ladder's drop, about
+                     310 Ohm times the pixel current
 out        output    load voltage, VREFL plus the pixel current times 15 kOhm
-hold       output    held output, on a 200 fF MIM capacitor
-vrefl      output    bottom of the load, 0.306 VDD; a converter samples hold against it
+hold       output    held output, on a 200 fF MIM capacitor; read it through a high-impedance
+                     input, such as a buffer, since a sampling capacitor on hold would share
+                     its charge and move the held value; the held figures are with no load on
+                     hold beyond its capacitor
+vrefl      output    bottom of the load, 0.306 VDD; hold is read against it through a
+                     high-impedance input, such as a buffer, with no load on hold beyond its
+                     200 fF capacitor
 track      input     sample-and-hold tracks while high (VDD logic)
 code0..2   input     test DAC code, binary weighted, 2.5 uA a step (VDD logic)
 iref       input     reference current, 10 uA into the pin
@@ -93,7 +101,7 @@ settling to 0.1%, 20 uA step, both edges (ns)       at most 80    49.6      59.0
 main loop phase margin, 0 to 20 uA (deg)            at least 55   63.6      61.2      64.8      68.0      58.5      extracted
 auxiliary and booster loop margins (deg)            at least 45   68.6      68.4      65.2      58.6      66.3      extracted
 start-up from a 1 us supply ramp (us)               at most 10    1.935     2.035     2.035     2.135     1.835     extracted
-bus shift, 0 to 20 uA (mV)                          at most 10    1.48      1.82      2.00      1.29      1.43      extracted
+bus shift at the bus pin, 0 to 20 uA (mV)           at most 10    1.48      1.82      2.00      1.29      1.43      extracted
 THD, 1 to 19 uA at 1 MHz (dB)                       at most -50   -55.8     -55.8     -53.3     -52.6     -56.8     extracted
 offset sigma, 30 samples (nA)                       at most 100   96.2      87.0                **101.7** **101.8** extracted
 gain error sigma, 30 samples (%), stretch           at most 0.5   0.334     0.295               0.346     0.355     extracted

@@ -35,7 +35,7 @@ and run at four corners. A figure in bold misses and stands in `signoff/pending`
 | main loop crossing, least (MHz), and least over most | | 22.7, 0.91 | 20.5, 0.94 | 17.5, 0.92 | 22.9, 0.82 | 24.7, 0.91 |
 | auxiliary and booster loop margins (deg) | at least 45 | 68.6 | 68.4 | 65.2 | 58.6 | 66.3 |
 | start-up from a 1 us ramp (us) | at most 10 | 1.935 | 2.035 | 2.035 | 2.135 | 1.835 |
-| bus shift, 0 to 20 uA (mV) | at most 10 | 1.48 | 1.82 | 2.00 | 1.29 | 1.43 |
+| bus shift at the bus pin, 0 to 20 uA (mV) | at most 10 | 1.48 | 1.82 | 2.00 | 1.29 | 1.43 |
 | THD, 1 to 19 uA at 1 MHz (dB) | at most -50 | -55.8 | -55.8 | -53.3 | -52.6 | -56.8 |
 | offset sigma (nA) | at most 100 | 96.2 | 87.0 | | **101.7** | **101.8** |
 | gain error sigma (%), stretch | at most 0.5 | 0.334 | 0.295 | | 0.346 | 0.355 |
