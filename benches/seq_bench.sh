@@ -31,7 +31,7 @@ run() {
     done
 }
 
-run rtl rtl/sequencer.sv || status=1
+run rtl -DFUNCTIONAL -DUNIT_DELAY= "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" rtl/sequencer.sv || status=1
 
 # the kit's functional cell models, one unit of delay from clock to output
 run gates -DFUNCTIONAL -DUNIT_DELAY=#1 "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" build/sequencer.v || status=1

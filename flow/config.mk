@@ -24,3 +24,7 @@ export POST_CTS_TCL = $(SEQUENCER_ROOT)/flow/post_cts.tcl
 export SEQUENCER_SDC = $(SEQUENCER_ROOT)/flow/sequencer.sdc
 
 export OR_SEED = 1
+
+# the smallest clock buffers, and no latency balancing behind the clock gate, whose registers share
+# no path with the others: the tree runs at 100 MHz from vddd
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_2 -no_insertion_delay

@@ -545,7 +545,7 @@ proc booster {} {
     units xabx 1 {a {pfet_01v8 xsd 4 2 sd sd vdd vdd} b {pfet_01v8 xsm 4 2 level sd vdd vdd}}
     mos pfet_01v8 xrpside 1 3 1 rside vbp vdd vdd
     mos pfet_01v8 xrpout 1 1 1 rout vbp vdd vdd
-    mos pfet_01v8 xpside 1 3 4 side vbp vdd vdd
+    units aaaa 1 {a {pfet_01v8 xpside 4 3 side vbp vdd vdd}}
     column n
     chain 0p69 42 {vdd sider side} vss
     cap xcs 10 10 level vss
@@ -557,9 +557,9 @@ proc booster {} {
     # on out, nearest m1
     column n {out} {out}
     chain 0p69 28 {vdd outr out} vss
-    mos nfet_01v8 xsink 1 1 4 vss level out vss
+    units aaaa 1 {a {nfet_01v8 xsink 4 1 vss level out vss}}
     column p {out} {out}
-    mos pfet_01v8 xpout 1 1 4 vdd vbp out vdd
+    units aaaa 1 {a {pfet_01v8 xpout 4 1 vdd vbp out vdd}}
     column n {out - vss tail ref side in} {out}
     units xbbaaaabbx 1 {a {nfet_03v3_nvt xin 20 0.5 tail in out vss} b {nfet_03v3_nvt xref 20 0.5 tail ref side vss}}
 }
@@ -610,8 +610,8 @@ proc coa {} {
     mos nfet_01v8_lvt xsinkc 9 0.5 6 in_sense vbnc sinkc vss
     units xabx 1 {a {nfet_01v8 xcma 4 0.5 cmd a cmt vss} b {nfet_01v8 xcmr 4 0.5 cmx clr cmt vss}}
     mos nfet_01v8 xm1 6 0.3 1 a m1_gate in_sense vss
-    cap xcc 11.5 11.5 az vss
-    res 0p69 xrz 30 a az vss
+    cap xcc 12.5 12.5 az vss
+    res 0p69 xrz 16 a az vss
     column p
     mos pfet_01v8_lvt xclsc 8 0.5 2 clr vbpc clsc vdd
     units xabx 1 {a {pfet_01v8 xclp1 3 2 clpm cl1 vdd vdd} b {pfet_01v8 xclp2 3 2 cl1 cl1 clpm vdd}}

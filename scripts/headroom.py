@@ -18,6 +18,7 @@ CORNERS = {
     "ff_hot_low": ("ff", 1.71, 85, "low"),
     "ss_cold_high": ("ss", 1.89, 0, "high"),
     "ss_hot_high_rlow_chigh": ("ss", 1.89, 85, "low/high"),
+    "ff_hot_high_low": ("ff", 1.89, 85, "low"),
 }
 QUIESCENT = ("xcolumn.xcoa.xpfb1", "xcolumn.xcoa.xnfb1")
 CASCODES = ("xcolumn.xcoa.xnfbc", "xcolumn.xcoa.xnoutc")

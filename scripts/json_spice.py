@@ -48,7 +48,7 @@ def bit_names(module):
     return names
 
 
-def subcircuit(design, top, order, kit_ports, power, ground):
+def subcircuit(design, top, order, kit_ports, power, ground, wire_load_ff=0.0):
     if top not in design["modules"]:
         raise NetlistError(f"no module {top}")
     module = design["modules"][top]
@@ -108,7 +108,20 @@ def subcircuit(design, top, order, kit_ports, power, ground):
     if len(set(instances)) != len(instances):
         raise NetlistError("two instances share one SPICE name")
 
-    return [f".subckt {top} {' '.join(port_nodes)} {power} {ground}"] + lines + [".ends"]
+    # estimated wire load, one capacitor a signal net
+    if not wire_load_ff >= 0:
+        raise NetlistError(f"wire load {wire_load_ff} fF is not a capacitance")
+    loads = []
+    if wire_load_ff > 0:
+        supplies = {power, ground}
+        nets = []
+        for line in lines:
+            for net in line.split()[1:-1]:
+                if net not in supplies and net not in nets:
+                    nets.append(net)
+        loads = [f"cw_{net} {net} {ground} {wire_load_ff:g}f" for net in nets]
+
+    return [f".subckt {top} {' '.join(port_nodes)} {power} {ground}"] + lines + loads + [".ends"]
 
 
 def main():
@@ -121,13 +134,14 @@ def main():
     parser.add_argument("--kit-spice", default=os.path.join(kit, "spice", "sky130_fd_sc_hd.spice"))
     parser.add_argument("--power", default="vddd")
     parser.add_argument("--ground", default="vss")
+    parser.add_argument("--wire-load", type=float, default=0.0, help="estimated wire capacitance of each signal net, fF")
     args = parser.parse_args()
 
     try:
         with open(args.netlist) as f:
             design = json.load(f)
         body = subcircuit(design, args.top, args.ports.split(), read_kit_ports(args.kit_spice),
-                          args.power, args.ground)
+                          args.power, args.ground, args.wire_load)
     except (NetlistError, OSError, ValueError, KeyError) as error:
         sys.exit(f"json_spice: {args.netlist}: {error}")
 
@@ -136,7 +150,8 @@ def main():
     with open(args.output + ".tmp", "w") as f:
         f.write(text)
     os.replace(args.output + ".tmp", args.output)
-    print(f"{args.output}: {len(body) - 2} cells")
+    cells = sum(1 for line in body if line.startswith("x"))
+    print(f"{args.output}: {cells} cells, {len(body) - 2 - cells} wire loads")
 
 
 if __name__ == "__main__":

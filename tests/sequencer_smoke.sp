@@ -1,6 +1,8 @@
-sequencer smoke test, synthesised netlist on kit cells
+sequencer smoke test, synthesised netlist on kit cells extracted from their layouts
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* the first definition of a cell stands: extracted cells, then the kit's buffers
+.include ../build/sequencer_cells.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../build/sequencer.spice
 

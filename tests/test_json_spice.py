@@ -49,6 +49,27 @@ def test_known_subcircuit(design):
     ]
 
 
+def test_wire_load_on_each_signal_net_once(design):
+    lines = subcircuit(design, "register", ORDER, read_kit_ports(KIT), "vddd", "vss", 2.5)
+    assert lines[5:] == [
+        "cw_d0 d0 vss 2.5f",
+        "cw__0_ _0_ vss 2.5f",
+        "cw_clk clk vss 2.5f",
+        "cw_rst_n rst_n vss 2.5f",
+        "cw_q0 q0 vss 2.5f",
+        "cw_stage3 stage3 vss 2.5f",
+        "cw_q1 q1 vss 2.5f",
+        "cw_d1 d1 vss 2.5f",
+        ".ends",
+    ]
+
+
+@pytest.mark.parametrize("load", [-1.0, float("nan")])
+def test_wire_load_that_is_no_capacitance_fails(design, load):
+    with pytest.raises(NetlistError, match="wire load"):
+        subcircuit(design, "register", ORDER, read_kit_ports(KIT), "vddd", "vss", load)
+
+
 def test_port_order_is_kept_not_sorted(design):
     assert write(design, ["q", "d", "rst_n", "clk"])[0] == ".subckt register q0 q1 d0 d1 rst_n clk vddd vss"
 
