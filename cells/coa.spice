@@ -58,8 +58,8 @@ xctc vtc vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * dominant pole, its zero on the pfet transit pole
 * r and c apart keep rc within 5%, so only the crossing moves with c
-xcc az vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xrz a az vss sky130_fd_pr__res_high_po_0p69 l=22
+xcc az vss sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+xrz a az vss sky130_fd_pr__res_high_po_0p69 l=16
 
 * node a clamp: a comparator turns a pfet on once a falls below its 24 uA level
 xacl a cmx vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -610,8 +610,8 @@ proc coa {} {
     mos nfet_01v8_lvt xsinkc 9 0.5 6 in_sense vbnc sinkc vss
     units xabx 1 {a {nfet_01v8 xcma 4 0.5 cmd a cmt vss} b {nfet_01v8 xcmr 4 0.5 cmx clr cmt vss}}
     mos nfet_01v8 xm1 6 0.3 1 a m1_gate in_sense vss
-    cap xcc 12 12 az vss
-    res 0p69 xrz 22 a az vss
+    cap xcc 12.5 12.5 az vss
+    res 0p69 xrz 16 a az vss
     column p
     mos pfet_01v8_lvt xclsc 8 0.5 2 clr vbpc clsc vdd
     units xabx 1 {a {pfet_01v8 xclp1 3 2 clpm cl1 vdd vdd} b {pfet_01v8 xclp2 3 2 cl1 cl1 clpm vdd}}
