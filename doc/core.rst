@@ -103,8 +103,8 @@ runs at its replica's density, so the two run at the same current
 density and the bus sits within 10 mV of VBUS at every corner and crossing. The replica is outside
 the signal path.
 
-Node A carries the dominant pole: a MIM capacitor of 11.5 x 11.5 um (about 0.28 pF) in series with
-a poly resistor of about 14 kOhm (30 um), whose zero sits near 40 MHz and takes back the phase of
+Node A carries the dominant pole: a MIM capacitor of 12.5 x 12.5 um (about 0.33 pF) in series with
+a poly resistor of about 8 kOhm (16 um), whose zero sits near 60 MHz and takes back the phase of
 the bus pole and of the pfet feedback stack's channel transit.
 
 The poly resistors and the MIM capacitors are made in separate steps, so the network is sized for
@@ -113,11 +113,11 @@ values, and with the two apart the product R C moves by less than 5%, so the zer
 is the crossing: the loop gain is gm / (s C) below the zero and gm R above it, so the unity-gain
 frequency follows 1 / C while the phase that the zero returns there, about atan(gm R), does not
 depend on C. A small C therefore costs margin where the transistors are fast and C is low (ff_cold) and
-buys speed where C is high (ss_hot_rlow_chigh). With the core extracted, the capacitor at 11.5 um
-a side keeps the main loop at 58.5 degrees at ff_cold. With 11 um it kept 56.5 degrees, and with
-12 um the cold corners settled in 70 ns. The resistor at 30 um in place of 36 costs half a degree
-and damps the ring that follows the step to dark at tt, which took that edge from 64.9 to 49.7 ns
-(Design failures, Slow tail from the node A source near triode).
+buys speed where C is high (ss_hot_rlow_chigh). The least margin is at ff, 1.89 V, 85 C with the
+passives low (crossing ff_hot_high_low), where the loop's crossing rises with the supply: with the
+core extracted the network keeps 55.9 degrees there and 61.3 degrees at ff_cold. A longer resistor
+or a larger capacitor buys margin there but moves the held value after a supply pulse at ss_cold
+(Design failures, Booster off its replica in the drawing).
 
 Class AB driver
 ---------------
@@ -271,7 +271,8 @@ ff_cold            0.630   0.626   1.334   0.604   0.700   0.742   5.65     4.18
 ================== ======= ======= ======= ======= ======= ======= ======== ======== ======== ========
 
 Voltages are in volts. The supply current of the column with the sequencer, pixel dark and DAC off,
-is 392.2 uA at tt with the core extracted (same run as the transient rows below, commit 25acbae), of
+is 389.6 uA at tt with the core extracted and the sequencer on its extracted cells (same run as the
+transient rows below, commit 7e78d9a), of
 which the node A source cascode's gate line takes 1.45 uA; on the schematic it was 386.9 uA at
 commit 35d3d91 and 363.1 uA at commit 2e286b5, the clamp comparator's tail adding 17.5 uA and the
 booster's lower output load about 5 uA.
@@ -282,7 +283,7 @@ Loops
 The main loop runs from the bus through M1, node A, the followers and the feedback devices back to
 the bus. The booster loop lies inside it. The output cascodes' loops lie outside it, on the output
 copy. Margins from the loop and aux benches with the core extracted (``signoff sim
-crossings/crossings.toml loop aux --corner C``, commit 25acbae). The main loop is taken at pixel
+crossings/crossings.toml loop aux --corner C`` and the signoff run, commit 7e78d9a). The main loop is taken at pixel
 currents of 0, 1, 5, 10, 12, 15, 18 and 20 uA, with its unity-gain frequency range and its ratio
 lowest over highest, the others at 0, 1, 10 and 20 uA, worst margin (degrees) and crossing range
 (MHz):
@@ -290,33 +291,34 @@ lowest over highest, the others at 0, 1, 10 and 20 uA, worst margin (degrees) an
 ====================== ========================= ================== ================== ================== ==================
 Corner                 main (deg, MHz, ratio)    booster            aux_p              aux_n              VREFL
 ====================== ========================= ================== ================== ================== ==================
-tt                     63.6, 22.7 to 24.9, 0.91  68.6, 44.8 to 47.0 75.9, 13.6 to 13.8 70.0, 8.3 to 8.3   72.6, 57.9 to 75.3
-ss_hot_rhigh_clow      61.2, 20.5 to 21.9, 0.94  74.1, 38.0 to 39.2 74.0, 13.2 to 13.6 68.4, 8.1 to 8.2   70.1, 58.4 to 77.6
-ss_hot_rlow_chigh      64.8, 17.5 to 19.0, 0.92  85.4, 32.9 to 34.7 77.1, 11.0 to 11.2 72.4, 6.6 to 6.7   65.2, 44.5 to 54.5
-ss_cold                68.0, 22.9 to 27.8, 0.82  58.6, 53.3 to 55.5 77.1, 12.9 to 13.1 72.2, 8.0 to 8.1   81.5, 58.0 to 82.2
-ff_cold                58.5, 24.7 to 27.1, 0.91  69.4, 44.9 to 47.9 74.6, 16.1 to 16.3 67.6, 9.7 to 9.7   66.3, 67.2 to 85.5
-ss_hot_high_rlow_chigh 64.2, 18.3 to 19.3, 0.95  87.0, 32.5 to 33.6 76.8, 11.3 to 11.4 72.3, 6.7 to 6.8   65.1, 45.2 to 55.3
+tt                     65.7, 19.8 to 21.5, 0.92  73.8, 44.4 to 46.4 75.9, 13.6 to 13.8 70.0, 8.3 to 8.3   72.7, 57.7 to 75.3
+ss_hot_rhigh_clow      62.4, 18.2 to 19.4, 0.94  79.8, 35.9 to 37.0 74.0, 13.2 to 13.6 68.4, 8.1 to 8.2   70.2, 58.3 to 77.6
+ss_hot_rlow_chigh      65.0, 15.6 to 16.8, 0.93  90.0, 31.0 to 32.5 77.1, 11.0 to 11.2 72.4, 6.6 to 6.7   65.1, 44.4 to 54.4
+ss_cold                70.8, 19.0 to 22.1, 0.86  69.5, 50.0 to 51.9 77.1, 12.9 to 13.1 72.2, 8.0 to 8.1   81.5, 57.7 to 82.1
+ff_cold                61.3, 22.2 to 24.3, 0.92  71.9, 46.5 to 49.6 74.6, 16.1 to 16.2 67.6, 9.7 to 9.7   66.4, 67.1 to 85.4
+ss_hot_high_rlow_chigh 65.5, 16.3 to 17.2, 0.95  87.0, 33.1 to 34.1 76.8, 11.3 to 11.4 72.3, 6.7 to 6.8   65.1, 45.1 to 55.3
+ff_hot_high_low        55.9, 21.0 to 22.3, 0.94  81.1, 33.8 to 35.3 75.9, 13.6 to 13.8 68.7, 8.0 to 8.1   62.6, 55.3 to 68.7
 ====================== ========================= ================== ================== ================== ==================
 
 The specification's 55 and 45 degrees hold at every corner and crossing (Crossings). The plan's 60
-to 70 degrees for the main loop hold everywhere but ff_cold (58.5 degrees) and the crossings
-ff_hot_low and ss_passives_low (57.9 and 58.3). The plan's 22 MHz is missed at the hot corners
-(17.5 to 20.5 MHz), where the transistors are slow and hot; a smaller capacitor that reaches 22 MHz
-there leaves too little margin at ff_cold (Node A, above). The auxiliary crossings (6.6 to 16.3
+to 70 degrees for the main loop hold at the five corners but not at the crossings ff_hot_high_low,
+ff_hot_low and ss_passives_low (55.9, 58.9 and 59.1). The plan's 22 MHz is missed at every corner
+but ff_cold (15.6 to 22.1 MHz elsewhere); a smaller capacitor that reaches 22 MHz leaves too little
+margin at ff_hot_high_low (Node A, above). The auxiliary crossings (6.6 to 16.3
 MHz) are not three times the main loop's, as the plan budgets.
 
-Transient rows with the core extracted (``signoff run signoff/coolcolumn.toml`` on commit 25acbae),
+Transient rows with the core extracted (``signoff run signoff/coolcolumn.toml`` on commit 7e78d9a),
 settling the worst of OUT and hold on both edges, the overload error of the worst judged pixel and
 the depth to which the bus falls while the 40 uA pixel is read:
 
 ================== ============= ======== =========== ============ ============== =============
 Corner             settling (ns) THD (dB) readout (%) overload (%) bus depth (mV) bus shift (mV)
 ================== ============= ======== =========== ============ ============== =============
-tt                 49.6          -55.8    0.024       0.041        31.8           1.48
-ss_hot_rhigh_clow  59.0          -55.8    0.032       0.055        34.1           1.82
-ss_hot_rlow_chigh  60.8          -53.3    0.026       0.030        36.8           2.00
-ss_cold            60.2          -52.6    0.037       0.083        26.4           1.29
-ff_cold            52.5          -56.8    0.029       0.045        32.0           1.43
+tt                 55.6          -55.5    0.036       0.029        29.3           1.44
+ss_hot_rhigh_clow  64.3          -55.5    0.036       0.045        34.0           1.90
+ss_hot_rlow_chigh  58.2          -53.0    0.026       0.022        36.2           2.09
+ss_cold            69.3          -52.3    0.055       0.082        26.8           1.40
+ff_cold            50.4          -56.5    0.032       0.028        28.3           1.32
 ================== ============= ======== =========== ============ ============== =============
 
 On the core as drawn (commit f63b61a) the overload bench gave 0.047, 0.115, 0.116, 0.133 and 0.015%
@@ -325,7 +327,7 @@ the schematic too, not only at ss_cold extracted. With the 20 uA clamp tail and 
 loads (commit 8284522) it gave 0.035, 0.069, 0.081, 0.070 and 0.023%, settling 44.6, 54.1, 58.0,
 56.8 and 41.7 ns, and the main loop at least 62.1 degrees; with the 27 kOhm loads (commit 35d3d91,
 schematic) settling at ss_hot_rlow_chigh was 60.6 ns. The cascode bench's figures in Output stage
-are those of commit 2e286b5; at commit 25acbae, extracted, the cascode floor is 1.50 to 1.56 uA.
+are those of commit 2e286b5; at commit 7e78d9a, extracted, the cascode floor is 1.50 to 1.56 uA.
 
 At commit 2e286b5, before the pref capacitor and with the settle bench's earlier 200 ns segments,
 settling was 48.5, 51.6, 54.4, 58.5 and 46.9 ns, readout 0.047, 0.032, 0.078, 0.031 and 0.064% at
@@ -356,9 +358,9 @@ with the booster's 40 kOhm loads (bus bench, schematic, commit 2e286b5). Start-u
 ramp takes 1.935 us at tt and 2.135 us at ss_cold (startup bench, schematic, commit 35d3d91),
 against 1.835 and 1.935 us at commit 2e286b5; it was not run at the other corners.
 
-At the nine crossings of Crossings, with the core extracted (commit 25acbae), settling is 34.9 to
-64.3 ns, the main loop keeps at least 57.9 degrees (ff_hot_low) and the auxiliary and booster
-loops at least 56.9 degrees (ss_cold_high).
+At the ten crossings of Crossings, with the core extracted (commit 7e78d9a), settling is 38.9 to
+70.3 ns, the main loop keeps at least 55.9 degrees (ff_hot_high_low) and the auxiliary and booster
+loops at least 59.9 degrees (ss_passives_low).
 
 The headroom of every device at 0, 10 and 20 uA is tabled in Headroom.
 
@@ -367,8 +369,9 @@ Supply disturbance
 
 The disturb bench puts a 30 mV, 10 ns pulse on VDD (1 ns edges, through 1 Ohm) 40 ns into the track
 window of a 20 uA pixel, and judges the held value against VREFL at 0.3 mV. With the core extracted
-(commit 25acbae) it reads 0.43, 1.46, 0.68, 1.97 and 1.90 mV at tt, ss_hot_rhigh_clow,
-ss_hot_rlow_chigh, ss_cold and ff_cold. On the schematic it read 0.023, 1.43, 0.074, 2.31 and 2.22
+(commit 7e78d9a) it reads 0.72, 0.41, 0.29, 2.09 and 1.98 mV at tt, ss_hot_rhigh_clow,
+ss_hot_rlow_chigh, ss_cold and ff_cold; on the drawing before the booster's units (commit 25acbae)
+it read 0.43, 1.46, 0.68, 1.97 and 1.90 mV. On the schematic it read 0.023, 1.43, 0.074, 2.31 and 2.22
 mV at commit 35d3d91 and 0.21, 0.81, 0.22, 2.21 and 1.94 mV at commit e9aace7. VBUS and the VREFL
 target move by at most 0.38 mV. The figure swings from one commit to the next because the hold
 samples OUT while it still rings. Where the node A source cascode's gate line is bypassed to vdd

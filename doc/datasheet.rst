@@ -97,28 +97,30 @@ Row                                                 Limit         tt        ss_h
                                                                             _rhigh    _rlow
                                                                             _clow     _chigh
 =================================================== ============= ========= ========= ========= ========= ========= ==========
-settling to 0.1%, 20 uA step, both edges (ns)       at most 80    49.6      59.0      60.8      60.2      52.5      extracted
-main loop phase margin, 0 to 20 uA (deg)            at least 55   63.6      61.2      64.8      68.0      58.5      extracted
-auxiliary and booster loop margins (deg)            at least 45   68.6      68.4      65.2      58.6      66.3      extracted
+settling to 0.1%, 20 uA step, both edges (ns)       at most 80    55.6      64.3      58.2      69.3      50.4      extracted
+main loop phase margin, 0 to 20 uA (deg)            at least 55   65.7      62.4      65.0      70.8      61.3      extracted
+auxiliary and booster loop margins (deg)            at least 45   70.0      68.4      65.1      69.5      66.5      extracted
 start-up from a 1 us supply ramp (us)               at most 10    1.935     2.035     2.035     2.135     1.835     extracted
-bus shift at the bus pin, 0 to 20 uA (mV)           at most 10    1.48      1.82      2.00      1.29      1.43      extracted
-THD, 1 to 19 uA at 1 MHz (dB)                       at most -50   -55.8     -55.8     -53.3     -52.6     -56.8     extracted
-offset sigma, 30 samples (nA)                       at most 100   96.2      87.0                **101.7** **101.8** extracted
-gain error sigma, 30 samples (%), stretch           at most 0.5   0.334     0.295               0.346     0.355     extracted
-supply current, dark, DAC off (uA)                  at most 400   392.2                                             extracted
-readout error at 10 MHz (% of full scale)           at most 0.1   0.024     0.032     0.026     0.037     0.029     extracted
-smallest test-mode step (LSB)                       at least 0.5  0.978     0.975     0.976     0.974     0.977     extracted
-model settling against the transistors (%)          at most 10    **16.6**  8.4       6.3       **33.4**  0.7       model
-model settling (ns)                                 at most 88    57.4      56.7      56.4      79.8      53.4      model
+bus shift at the bus pin, 0 to 20 uA (mV)           at most 10    1.44      1.90      2.09      1.40      1.32      extracted
+THD, 1 to 19 uA at 1 MHz (dB)                       at most -50   -55.5     -55.5     -53.0     -52.3     -56.5     extracted
+offset sigma, 30 samples (nA)                       at most 100   84.1      75.9                88.7      89.4      extracted
+gain error sigma, 30 samples (%), stretch           at most 0.5   0.387     0.349               0.405     0.412     extracted
+supply current, dark, DAC off (uA)                  at most 400   389.6                                             extracted
+readout error at 10 MHz (% of full scale)           at most 0.1   0.036     0.036     0.026     0.055     0.032     extracted
+smallest test-mode step (LSB)                       at least 0.5  0.977     0.974     0.975     0.978     0.978     extracted
+model settling against the transistors (%)          at most 10    8.1       **40.9**  4.5       **17.3**  5.7       model
+model settling (ns)                                 at most 88    50.3      50.4      56.2      61.5      49.4      model
 nfet cascodes' least current, 0 to 20 uA (uA)       at least 1    1.52      1.56      1.56      1.51      1.50      extracted
 reference filter time constant (us), own row        at least 1    1.46      1.47      1.40      1.78      1.13      schematic
 bus clamp leak, bus 10 mV down (nA), own row        at most 20    0.73      1.05      7.82      0.11      1.13      schematic
-pixel after a 40 uA pixel (% FS), own row           at most 0.1   0.041     0.055     0.030     0.083     0.045     extracted
-held shift, 30 mV 10 ns VDD pulse (mV), own row     at most 0.3   **0.428** **1.46**  **0.681** **1.97**  **1.90**  extracted
+pixel after a 40 uA pixel (% FS), own row           at most 0.1   0.029     0.045     0.022     0.082     0.028     extracted
+held shift, 30 mV 10 ns VDD pulse (mV), own row     at most 0.3   **0.723** **0.415** 0.293     **2.09**  **1.98**  extracted
 =================================================== ============= ========= ========= ========= ========= ========= ==========
 
-Every figure is from ``signoff run signoff/coolcolumn.toml`` on commit 25acbae (the misses are on the
-pending list). The settle bench judges each
+Every figure is from ``signoff run signoff/coolcolumn.toml`` on commit 7e78d9a (the misses are on the
+pending list). The sequencer is simulated on its kit cells extracted from their layouts, with 2 fF
+of estimated wire on each net; the routed block's clock tree is not simulated (Sequencer place and
+route). The settle bench judges each
 edge against the level that OUT reaches 2.25 to 3 us after it. The reference filter is in the bias
 block and the clamp leak comes from the bus clamp's own bench, both on schematics. The sequencer's
 rows are in Sequencer timing.
@@ -132,11 +134,11 @@ Quantity                                 Value        Condition
 clock period                             10 ns        100 MHz
 pixel period                             10 clocks    track high for 8, low for 2
 test, row_sel_in setup to period start   2 ns         required, hold 0 ns
-clock to output                          0.39-0.61 ns transistor level, 20 fF load (Sequencer)
-worst setup slack, routed                0.0985 ns    sky130hd slow and fast Liberty, 5% derate
-worst hold slack, routed                 0.0951 ns    the same
+clock to output                          0.59-1.26 ns transistor level, 20 fF load (Sequencer)
+worst setup slack, routed                0.6408 ns    sky130hd slow and fast Liberty, 5% derate
+worst hold slack, routed                 0.1006 ns    the same
 router violations                        0            the same run
-routed area                              848 um2      50 by 50 um core, 106 cells without fill
+routed area                              738 um2      50 by 50 um core, 62 cells without fill
 ======================================== ============ ============================================
 
 The slack and violations are from the seq_flow bench (the stock OpenROAD flow on sky130hd, in the same run).
@@ -147,10 +149,12 @@ synthesised gate netlist.
 Supply current and area
 -----------------------
 
-The column draws 392.2 uA from vdd and vddd at tt with the pixel dark and the test DAC off,
-sequencer included. The drawn core (coa, with its booster, auxiliary amplifiers and bus clamp)
+The column draws 389.6 uA from vdd and vddd at tt with the pixel dark and the test DAC off,
+sequencer included, on its kit cells extracted from their layouts. The routed sequencer's clock
+tree, three sky130_fd_sc_hd__clkbuf_2 at 100 MHz, is not in that figure and would add about 10 uA
+(Sequencer place and route). The drawn core (coa, with its booster, auxiliary amplifiers and bus clamp)
 covers 104,854 um2 (``signoff run signoff/coa.toml``, DRC clean, LVS matched). The routed sequencer
-takes 848 um2.
+takes 738 um2.
 
 Supply rejection
 ----------------
@@ -159,8 +163,8 @@ The output current into the load moves by 0.04 to 0.3 nA per mV of VDD below 300
 nA/mV at 1 MHz and 34 to 61 nA/mV at 10 MHz, with a peak of 165 to 228 nA/mV near 50 MHz, over the
 pixel dark and at 20 uA at tt and ss_hot_rhigh_clow (rejection bench, ``make plots``, core
 extracted, commit b011ca6). A 30 mV, 10 ns pulse on VDD 40 ns into track at 20 uA moves the held
-value by 0.685 mV at tt and 0.026 mV at ss_hot_rhigh_clow (disturb bench, same runs), and by 0.43
-to 1.97 mV at the five corners on the core of commit 25acbae, against the 0.3 mV that the project
+value by 0.685 mV at tt and 0.026 mV at ss_hot_rhigh_clow (disturb bench, same runs), and by 0.29
+to 2.09 mV at the five corners on the core of commit 7e78d9a, against the 0.3 mV that the project
 holds itself to. The curves were not drawn again on that core.
 
 Typical curves
@@ -201,24 +205,24 @@ the figures of its runs.
 Known limits
 ------------
 
-Three rows of the specification are not met, and two targets of the plan. Each stands in
+Two rows of the specification are not met, and two targets of the plan. Each stands in
 ``signoff/pending`` with its reason, and the Design failures and Offset budget documents record the
 attempts.
 
-* Model agreement at tt and ss_cold, 16.6 and 33.4% against 10%. The transistors settle without
-  the slow tails that the earlier core had, and the model's resonant pair rings longer than they do.
-* Supply disturbance at every corner, 0.43 to 1.97 mV against 0.3 mV. The pulse enters through the
-  feedback pfet mirror's source-gate voltage, and OUT rings until the end of track.
-* Offset sigma at ss_cold and ff_cold, 101.7 and 101.8 nA against 100 nA. The sigma sits at the
-  limit (96.4 nA at ff_cold from 100 samples on the schematic), and the row's 30 samples pass or
-  miss as the draws move among the devices.
+* Model agreement at ss_hot_rhigh_clow and ss_cold, 40.9 and 17.3% against 10%. The transistors'
+  edges overshoot by up to 0.13% and return over some 100 ns, a slow part that the model's
+  resonant pair does not have, so the model leaves the band sooner.
+* Supply disturbance at four corners, 0.41 to 2.09 mV against 0.3 mV (0.29 mV at ss_hot_rlow_chigh).
+  The pulse enters through the feedback pfet mirror's source-gate voltage, and OUT rings until the
+  end of track.
 * The drawn core is 104,854 um2, against the plan's 40,000, and its signal nets miss the plan's
   wiring budget (Layout of the amplifier core). Every coupling from a swinging net to a slow bias
   node is under 2 fF.
 
-Every crossing row is met (``make crossings``, Crossings). After a 20 uA step OUT is within 0.091% of
-its final value from 80 ns on at every corner and crossing, 0.091% being at ss_cold.
+The offset sigma is met at 75.9 to 89.4 nA with 30 samples; 100 samples of the schematic at
+ff_cold give 96.4 nA (Offset budget). Every crossing row is met (``make crossings``, Crossings), the
+least main-loop margin being 55.9 degrees at ff, 1.89 V, 85 C with the passives low.
 
-The main loop crosses unity at 17.5 to 24.7 MHz on the extracted core, below the 22 MHz that the
-plan budgets at both slow hot corners, with 58.5 to 68.0 degrees of margin. The noise of the column was
+The main loop crosses unity at 15.6 to 24.3 MHz on the extracted core, below the 22 MHz that the
+plan budgets at four corners, with 61.3 to 70.8 degrees of margin. The noise of the column was
 not simulated.

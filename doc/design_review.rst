@@ -271,3 +271,9 @@ results and the documents named there.
      - high
      - cascode at L 1 on its own gate line
      - settle, 3 us an edge, every corner and crossing
+   * - A drawing that merges a schematic's units moves its model bin
+     - booster loads of four W 1 drawn as one W 4: bus 39 mV under VBUS at tt; at ff, 1.89 V, 85 C
+       the booster's gain near one and the main loop 53.8 degrees
+     - high
+     - units drawn as in the schematic; compensation 12.5 um, 16 um
+     - loop and aux at the crossing ff_hot_high_low

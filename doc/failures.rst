@@ -708,6 +708,15 @@ and at tt the loop parameters that follow the current leave a 62 MHz ring on the
 planted hold-capacitor fault is caught at tt (115.2 ns) and not at ff_cold (85.4 ns, with the
 faulted transistors at 111 ns), since the model's load lag does not follow the faulted output.
 
+On the core with the booster's loads drawn in units and the 12.5 um, 16 um network (commit
+7e78d9a) the row reads 8.1, 40.9, 4.5, 17.3 and 5.7% at tt, ss_hot_rhigh_clow, ss_hot_rlow_chigh,
+ss_cold and ff_cold extracted, against 16.6, 8.4, 6.3, 33.4 and 0.7% on commit 25acbae. Both
+misses are edges that overshoot: the rise at ss_hot_rhigh_clow peaks at +0.127% of the step 50 ns
+after the edge and leaves the band at 59.1 ns, where the model settles in 34.9 ns; the fall at
+ss_cold stays 0.08 to 0.10% beyond its final value from 45 to 100 ns and leaves the band at 61.5
+ns, where the model takes 50.8 ns (model bench records, 600 ns an edge). The model was not changed
+on this core.
+
 Closed-step fit on the planted fault
 ------------------------------------
 
@@ -999,3 +1008,86 @@ ss_cold, since the recovery then falls inside the settling window; an lvt compar
 keeps the comparator's tail saturated, 0.064%; the gp sinks at L 2 or L 1, 0.084 and 0.085%. None of
 these is in the circuit.
 
+
+Booster off its replica in the drawing
+--------------------------------------
+
+At ff, 1.89 V, 85 C with the poly resistors and the MIM low, a corner that neither the corner
+table nor the crossings held, the main loop kept 53.8 degrees against 55 (extracted, commit
+25acbae), and the aux bench's post stopped at the booster loop, whose gain crossed 1 three times at
+0 uA: it lay between 0.99 and 1.02 from 40 kHz to 3 MHz. Cause: the layout script draws a device
+of several fingers narrower than 7 um as one finger of their total width, and the booster's output
+sources (xpout), output sinks (xsink) and other drain's sources (xpside), four devices of W 1 each
+in the schematic, were drawn as one of W 4, which takes another model bin. LVS merges parallel
+devices and passed. The booster then no longer ran at four times its replica's densities: with the
+replica's bus at VBUS, the extracted bus sat 39 mV below VBUS at tt and 52 mV below at that corner,
+against 2 mV on the schematic, and the native pair, steered by that offset, had a small-signal gain
+near one there (operating points of the aux deck, extracted and schematic). Fix: the three are drawn
+as four units of W 1 (Layout of the amplifier core, seventh drawing). The extracted bus then sits
+1.6 mV above VBUS at tt, 18 mV below at that corner, where the replica's own bus is 16 mV low, and
+14 mV above at ss_cold; the booster loop keeps 62.5 degrees at the corner.
+
+With the old network (11.5 um, 30 um) the main loop then kept 54.7 degrees at the corner, while the
+five corners and the other crossings kept at least 59.4 degrees with an 11.75 um capacitor. The
+drawing fix alone moved the held shift of the disturb bench at ss_cold from 1.97 to 2.44 mV, and a
+larger capacitor or a longer resistor, which buys the margin, moves it further. Pairs of capacitor
+side and resistor length, main loop at the corner and held shift at ss_cold (extracted, scratch
+copies of this core, ``signoff sim crossings/crossings.toml loop`` and ``disturb``):
+
+========= ======== ============= ==============
+C (um)    R (um)   margin (deg)  held shift (mV)
+========= ======== ============= ==============
+11.5      26       54.1          2.12
+11.5      30       54.7          2.44
+11.5      34       55.2          2.76
+11.75     26       55.2          2.28
+11.75     30       55.9          2.58
+12        20       54.9          2.00
+12        22       55.5          2.14
+12        26       56.4          2.43
+12        30       57.1          2.71
+12.25     22       56.6          2.31
+12.5      16       55.9          2.09
+12.5      18       56.6          2.22
+12.5      22       57.8          2.47
+13        14       57.1          2.36
+13        16       57.9          2.47
+13        20       59.3          2.67
+13.5      14       59.1          2.74
+========= ======== ============= ==============
+
+The capacitor is 12.5 um a side and the resistor 16 um long, the pair with the most margin whose
+held shift at ss_cold stays within a tenth of 1.97 mV; on the schematic the old network gives 1.97
+mV there too. On the whole sign-off (commit 7e78d9a) the main loop keeps 55.9 degrees at the
+corner and the column settles in 50.4 to 69.3 ns at the five corners, but the model agreement row
+reads 40.9% at ss_hot_rhigh_clow, against 33.4% at its worst before: the transistors' rise there
+overshoots by 0.13% of the step and leaves the band at 59.1 ns, where the model settles in 34.9 ns
+(Open: model agreement at five corners). The pair 12 um, 22 um kept the model agreement at most
+17.3% and the loop at 55.5 degrees, but the pixel after a 40 uA pixel missed its row at ss_cold,
+0.114% against 0.1% (signoff run of commit 114ab7f), where 12.5 um, 16 um gives 0.082%. With 12 um,
+30 um the model agreement was at most 24.3% and the loop 57.1 degrees, but the held shift at
+ss_cold was 2.71 mV (signoff run on the working tree of this change).
+
+Supply current with the sequencer's own capacitance
+---------------------------------------------------
+
+The kit's cell SPICE carries neither junction areas nor wiring, and the supply bench simulated the
+sequencer on it: 392.2 uA at tt (commit 25acbae). With the same kit cells extracted from their own
+layouts the bench read 414.4 uA, about 42 uA of it on vddd. Cause: the thirteen flip-flops ran on
+every 100 MHz clock, though eight of them load only on the period start, and one sky130_fd_sc_hd__dfrtp_1
+clocked with its data still draws 2.4 uA of vddd at 100 MHz (extracted cell, tt). Fix: the eight
+period registers are clocked through the kit's clock gate, which opens on the period start, and the
+period counter counts in a cyclic Gray code whose top bit is ``track`` inverted, so four flip-flops
+and the gate's latch run at 100 MHz and one flip-flop toggles a clock. The sequencer alone then
+draws 18.3 uA of vddd, against 41.9 uA before and 24.9 uA with the gate on the binary counter
+(extracted cells, no wire load, decks outside the project at tt). Every transistor-level bench now
+simulates the sequencer on its cells extracted from their layouts, with 2 fF of estimated wire on
+each net.
+
+The flow's clock tree synthesis then balanced the gate's latency with eleven clkbuf_8, eight of
+them at 100 MHz, where the tree had three before the gate; its tree is now built from clkbuf_2
+without that balancing (Sequencer place and route).
+
+The supply row reads 389.6 uA at tt (signoff run of commit 7e78d9a). The routed block's clock tree
+is not in the bench; its three clkbuf_2 at 100 MHz would add about 10 uA (Sequencer place and
+route).

@@ -27,6 +27,10 @@ SKIP_CTS_REPAIR_TIMING          1                                           repa
 POST_CTS_TCL                    flow/post_cts.tcl                           constraints read again on the built tree
 OR_SEED                         1                                           the router's only seed
 NUM_CORES                       2                                           given by run.sh
+CTS_ARGS                        -buf_list sky130_fd_sc_hd__clkbuf_2,        the smallest clock buffers, and no extra
+                                -no_insertion_delay, with the flow's        delay to balance the clock gate's
+                                sink clustering and clock net repair        latency, since its registers share no
+                                                                            path with the others
 ==============================  ==========================================  ==========================================
 
 The kit has no cell Liberty at the specification's 1.71 V and 85 C, nor at 1.89 V and 0 C. The
@@ -73,41 +77,37 @@ scratch session, it listed three violations.
 Results
 -------
 
-From ``signoff sim signoff/coolcolumn.toml seq_flow`` (no corners). The flow took 83 s on two
-threads and the whole bench 86 s.
+From the seq_flow bench of ``signoff run signoff/coolcolumn.toml`` on commit 7e78d9a, with the clock
+gate and the configuration above (no corners). The flow took 66 s on two threads.
 
 =========================  ===============  ========  ========  =================
 Figure                     Limit            slow      fast      printed (worst)
 =========================  ===============  ========  ========  =================
-setup slack (ns)           at least 0       0.0985    1.4201    0.0985
-hold slack (ns)            at least 0       0.3483    0.0951    0.0951
+setup slack (ns)           at least 0       0.6408    1.4479    0.6408
+hold slack (ns)            at least 0       0.3471    0.1006    0.1006
 router violations          at most 0                            0
 =========================  ===============  ========  ========  =================
-
-The worst setup path runs from ``test`` to ``test_sampled`` through a hold buffer
-(sky130_fd_sc_hd__dlygate4sd3_1, 1.21 ns at the slow corner) that the repair put in for the hold
-check at the fast corner, where the input may change right at the clock edge while the clock reaches
-the flip-flops 0.21 ns later. The worst hold path runs from ``test`` to ``dac_code[2]`` at the fast
-corner. The hold repair stopped at 0.095 ns, short of its 0.1 ns margin, with a warning. In a
-separate session on the same final design with the derate set to 1.0, the slack was 0.226 ns for
-setup and 0.119 ns for hold. The flow's own final report gives the same worst setup slack, 0.10 ns.
 
 =========================  ==============================================================
 Item                       Value
 =========================  ==============================================================
-design area                848 um2, 35% of the core
-cells, without fill        106: 13 flip-flops, 35 gates, 2 inverters, 22 repair buffers,
-                           4 clock buffers, 30 tap cells
-fill cells                 240
-clock tree                 a root and two leaf sky130_fd_sc_hd__clkbuf_8 and one dummy load,
-                           0.55 ns latency at the slow corner, 0.21 ns at the fast one
-wire                       1098 um on met1 to met3
+design area                738 um2, 30% of the core
+cells, without fill        62: 12 flip-flops, the clock gate, 23 gates, 20 repair buffers
+                           (14 sky130_fd_sc_hd__clkdlybuf4s15_1, 6 dlygate4sd3_1),
+                           6 clock buffers
+clock tree                 sky130_fd_sc_hd__clkbuf_2, a root and two leaves on clk (four
+                           flip-flops and the gate) and the same on the gated clock (eight
+                           flip-flops)
+wire                       839 um; 119 fF over 70 nets in 6_final.spef, 1.70 fF a net
 =========================  ==============================================================
 
-The repair buffers are six input and eight output port buffers, three buffers of the placement
-repair and the five hold buffers. The flow synthesises the RTL with its own Yosys script into 51 cells (564 um2), where
-``scripts/synth.tcl`` gives 40 cells (493 um2). The transistor-level benches simulate the latter, so
-the routed netlist is not the one that they simulate.
+With the flow's default tree synthesis the gate's registers got a tree of their own and the others
+a chain of three delay buffers to match its latency, eleven sky130_fd_sc_hd__clkbuf_8 of which eight
+ran at 100 MHz (seq_flow run before CTS_ARGS was set). The repair buffers hold the input ports'
+hold times at the fast corner. The flow synthesises the RTL with its own Yosys script, where
+``scripts/synth.tcl`` gives 34 cells (434 um2). The transistor-level benches simulate the latter,
+with 2 fF of estimated wire on each net, so neither the routed netlist nor its clock tree is what
+they simulate.
 
 Traps
 -----
@@ -121,4 +121,6 @@ Traps
   routed netlist has neither, so no padding or run-time copy is set.
 
 The flow's GDS was not run through KLayout's or Magic's DRC, nor LVS, and the routed netlist was
-not simulated.
+not simulated. One sky130_fd_sc_hd__clkbuf_2 with 10 fF on its output draws 3.3 uA of vddd at
+100 MHz (extracted cell, tt, a deck outside the project), so the three buffers that run at 100 MHz
+would add about 10 uA to the supply current that the supply bench reads.

@@ -151,7 +151,7 @@ budgets below, after ``signoff extract signoff/coa.toml``.
 Results
 -------
 
-Every figure in this section is from the extracted core of commit 25acbae, the sixth drawing, from
+Every figure in this section is from the extracted core of the seventh drawing (commit 7e78d9a), from
 ``make all layout; signoff run signoff/coa.toml`` and ``python3 scripts/wiring.py
 build/signoff/coa/netlists/coa.spice``, unless a row or a table names another commit.
 
@@ -160,16 +160,16 @@ Check           Result (``make layout; signoff run signoff/coa.toml``)
 =============== =====================================================================================
 DRC             no errors, KLayout deck and Magic full rules
 LVS             215 devices and 16 ports match
-Extraction      6548 fF of wiring capacitance in all (coa.wiring_fF); 6259 fF at commit 7aac1c9
-loop_pm         58.5 degrees at ff_cold, the worst corner (at least 55); 60.0 at commit 7aac1c9
+Extraction      6580 fF of wiring capacitance in all (coa.wiring_fF); 6548 fF at commit 25acbae
+loop_pm         61.3 degrees at ff_cold, the worst corner (at least 55); 58.5 at commit 25acbae
 Layout fault    caught by LVS
-Area            104854 um2 (coa.area_um2) against a target of 40000 um2; 97913 um2 at commit 7aac1c9
+Area            104854 um2 (coa.area_um2) against a target of 40000 um2; the same at commit 25acbae
 =============== =====================================================================================
 
 Drawings
 ~~~~~~~~
 
-Six drawings of the core are recorded, each with its area and the wiring of the budgeted nets in
+Seven drawings of the core are recorded, each with its area and the wiring of the budgeted nets in
 fF (a and az together; the budgets are 30, 40, 40, 40 and the plates' own capacitance plus 40 for
 sn).
 
@@ -182,6 +182,7 @@ columns repacked under one band      f63b61a   99608    59.3  57.5  64.0  76.1  
 gap bypass on the chains' tracks     50c847c   99053    59.3  57.5  49.5  67.9     154.1
 sinks' tracks behind vss             7aac1c9   97913    59.3  55.8  49.5  67.9     154.1
 cascode gate line, compensation       25acbae   104854   63.9  55.8  49.5  69.0     154.1
+booster loads in units, compensation  7e78d9a   104854   61.5  55.8  49.5  67.1     154.1
 ==================================== ========= ======== ===== ===== ===== ======== =====
 
 The strip's figures are those recorded in the architecture (section Layout and model) and in the
@@ -204,8 +205,14 @@ coupling stays under 2 fF.
 The sixth drawing (commit 25acbae) adds the node A source cascode's gate line (Current amplifier
 core, Input stage): a column of its own before the bias holds its sink, its chain of eight 26 um
 segments and its 20 um capacitor, and its diode stands above the cascode in the input pfet
-column. The compensation capacitor is 11.5 um a side and its resistor 30 um long. a and az carry
+column. The compensation capacitor was 11.5 um a side and its resistor 30 um long. a and az carry
 3.2 fF more, and the area grows by 6034 um2.
+
+The seventh drawing draws the booster's output sources (xpout), output sinks (xsink) and other
+drain's sources (xpside) as four units of W 1 each, as the schematic has them, in place of one
+finger of W 4 (Design failures, Booster off its replica in the drawing). The compensation capacitor
+is 12.5 um a side and its resistor 16 um long, in the same places. bst_out carries 25.7 fF, against
+18.6 fF, and the area does not change.
 
 The area misses its target by a factor of 2.4. The row is as tall as the local nfet reference
 (eleven units of one to three 9 um fingers at 12 um length, 126 um with their rings); of its

@@ -291,11 +291,12 @@ mV up to 300 ns after the rise; at ss_hot_rhigh_clow OUT is still rising by 0.01
 exit from the band, 0.11% above the final value at 70 ns, lies just outside the band of the short
 record and just inside that of the long one. With 600 ns an edge the transistors' figures here were
 the settle bench's of that commit (Agreement); the settle bench now takes its final value 2.25 to 3
-us after each edge, and at commit 25acbae the two agree for OUT within 0.7 ns at the five corners,
-the largest difference on the step to dark at ss_hot_rhigh_clow (58.2 and 58.8 ns, core
-extracted). The half-scale step run keeps 150 ns a step: lengthened to 300 ns a
-step it gave the same input lag and figures at tt and ss_hot_rlow_chigh and 18 s more CPU a corner
-(``build/runs/c_C``, working tree of 605509c).
+us after each edge. At commit 25acbae the two agreed for OUT within 0.7 ns at the five corners; at
+commit 7e78d9a they differ by up to 7.8 ns, on the step to dark at ss_cold (61.5 ns in the model
+bench, 69.3 ns for the worst of OUT and hold in the settle bench, core extracted), where a tail of
+0.06 to 0.08% of the step is still decaying 150 ns after the edge. The half-scale step run keeps
+150 ns a step: lengthened to 300 ns a step it gave the same input lag and figures at tt and
+ss_hot_rlow_chigh and 18 s more CPU a corner (``build/runs/c_C``, working tree of 605509c).
 
 
 Agreement

@@ -119,7 +119,7 @@ The input stage grew as its 15 uA chain predicted (34.4 to 44.9 nA), and the res
 15.6 nA, which holds the bleed pair, the clamp and the pref line's devices added since; the mirrors
 are unchanged. The groups no longer add as independent sources: all together is 6% above their
 root sum of squares, which was not traced. The levers listed above still apply, the input stage's
-area first. This figure stands in the pending list.
+area first.
 
 On commit 25acbae (the node A source cascode on its own gate line, whose diode and sink count in
 the input group) the same groups give 45.3, 76.1, 4.1 and 13.8 nA and 96.4 nA all together
@@ -130,8 +130,10 @@ ff_cold (``signoff run signoff/coolcolumn.toml``, commit 25acbae), against 71.8 
 fd1bc4d, whose circuit is the same at DC and whose drawing differs in the compensation resistor's
 length: a change of the extracted netlist moves the draws among the devices. 100 samples at the
 default seed (``signoff sim signoff/coolcolumn.toml match --corner ff_cold --samples 100``, core
-extracted) give 106.8 nA on commit 25acbae and 90.1 nA on commit e923aed. The offset row stands in
-the pending list for this reason.
+extracted) give 106.8 nA on commit 25acbae and 90.1 nA on commit e923aed. With the booster's loads
+drawn in units as the schematic has them (commit 7e78d9a) the row's 30 samples read 84.1, 75.9,
+88.7 and 89.4 nA, and the row is met; the schematic's 100 samples at ff_cold still give 96.4 nA,
+so the row's margin rests on its 30 draws.
 
 A trial on a copy of commit 25acbae put 10 kOhm of poly in the sources of the nfet mirror's
 feedback and output stacks and 20 kOhm in the replica's: 97.0 nA against 102.6 nA at the same

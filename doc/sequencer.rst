@@ -10,9 +10,13 @@ and runs on VDDD, which equals VDD at every corner (1.71 to 1.89 V).
 Design
 ------
 
-A four-bit counter ``phase`` counts the clocks of a period, 0 to 9. The
-period start edge S is the rising CLK edge on which ``phase`` goes from 9
-to 0. On S the sequencer
+A four-bit counter ``phase`` counts the clocks of a period in a cyclic
+Gray code, 0000 0001 0011 0010 0110 0111 0101 0100 1100 1000, so one of
+its flip-flops toggles on each clock. Its top bit is low for the first
+eight codes, so the ``track`` flip-flop holds that bit inverted and is
+part of the counter. An unused code goes to the last one. The period
+start edge S is the rising CLK edge on which ``phase`` goes from its last
+code (9) to its first (0). On S the sequencer
 
 * sets ``track`` high,
 * samples ``test`` and ``row_sel_in``,
@@ -23,8 +27,15 @@ to 0. On S the sequencer
   to 0.
 
 ``track`` falls on the eighth rising edge after S (phase 8) and stays low
-for two clocks. Every output is a flip-flop output, so no output glitches
-and all outputs change together, one clock-to-output delay after an edge.
+for two clocks.
+
+The eight flip-flops that load only on S (``test`` sampled, ``row_sel``
+and ``dac_code``) are clocked through the kit's integrated clock gate,
+sky130_fd_sc_hd__dlclkp_1, whose enable is ``phase`` at its last code.
+They see one clock edge a period, and only the four counter flip-flops
+and the gate's latch run at 100 MHz. Every output is a flip-flop output,
+so no output glitches. ``track`` changes one clock-to-output delay after
+an edge, and ``row_sel`` and ``dac_code`` one clock-gate delay later.
 
 Reset holds ``phase`` at 9, so the first rising edge after the release of
 ``rst_n`` is a period start. The first period with ``test`` sampled high
@@ -68,7 +79,7 @@ test, row_sel_in setup to S               2 ns          required
 test, row_sel_in hold after S             0 ns          required
 rst_n release before S0 (recovery)        2 ns          required
 rst_n release after the edge before S0    1 ns          required (removal)
-clock to output                           0.39-0.61 ns  transistor level, 20 fF load
+clock to output                           0.59-1.26 ns  transistor level, 20 fF load
 ========================================  ============  ============================
 
 Sampling. ``test`` and ``row_sel_in`` are taken on S only, the rising edge
@@ -107,10 +118,10 @@ Loads
 ========================  =====================================
 Pin                       Load or drive (tt, liberty)
 ========================  =====================================
-clk                       24 fF, 13 flip-flops
-rst_n                     47 fF
-test                      7 fF
-row_sel_in[i]             2.5 fF
+clk                       11 fF, 4 flip-flops and the clock gate
+rst_n                     43 fF
+test                      14 fF
+row_sel_in[i]             1.5 fF
 outputs                   sky130_fd_sc_hd__dfrtp_1 Q, at most 0.17 pF
 ========================  =====================================
 
@@ -119,9 +130,11 @@ An output line longer than that limit needs a kit buffer outside the block.
 Implementation
 --------------
 
-The tt liberty maps the logic onto 40 cells, 493 um2: 11 dfrtp_1 and 2
-dfstp_1 flip-flops (``phase`` resets to 9), and 27 gates. There are no
-constant drivers and no latches.
+The tt liberty maps the logic onto 34 cells, 434 um2: 12 dfrtp_1
+flip-flops (``phase`` resets to its last code, 1000, with ``track`` low),
+the clock gate sky130_fd_sc_hd__dlclkp_1, instantiated in the RTL, and 21
+gates. There are no constant drivers and no latches outside the clock
+gate.
 
 Build (``make build/sequencer.spice``):
 
@@ -130,7 +143,7 @@ Build (``make build/sequencer.spice``):
    mkdir -p build
    TMPDIR=/tmp yosys -q -l build/sequencer_synth.log -c scripts/synth.tcl
    python3 scripts/json_spice.py build/sequencer.json -o build/sequencer.spice \
-       --ports "clk rst_n test row_sel_in row_sel dac_code track"
+       --ports "clk rst_n test row_sel_in row_sel dac_code track" --wire-load 2
 
 ``scripts/synth.tcl`` reads the RTL with read_slang, maps the flip-flops
 with dfflibmap and the logic with abc onto the tt liberty, keeps
@@ -148,7 +161,16 @@ same net. The script stops with an error on a cell that the kit SPICE
 lacks, a supply or unknown pin in the netlist, an unconnected input, a
 constant on a pin, a port order that does not name each port once, and
 node names that are equal when case is ignored. Driven and undriven nets
-are checked by ``check -assert`` in the synthesis script.
+are checked by ``check -assert`` in the synthesis script. ``--wire-load``
+puts an estimated wire capacitance on every signal net: 2 fF, above the
+mean net capacitance of the routed block (1.70 fF over its 70 nets in the
+flow's ``6_final.spef``, Sequencer place and route).
+
+The kit's cell SPICE carries neither junction areas nor wiring. ``make
+build/sequencer_cells.spice`` extracts every kit cell that the netlist
+uses from its own layout (``signoff extract``, capacitance only) into one
+file, and every transistor-level bench simulates the sequencer on those
+cells (``signoff/coolcolumn.toml``). The file is generated, not committed.
 ``tests/test_json_spice.py`` tests it on a small netlist in ``tests/cases``.
 
 Verification
@@ -160,10 +182,12 @@ Testbench
 ``benches/seq_bench.sv`` is a self-checking testbench around the sequencer
 and the column's real-number model (``model/column_model.sv``, at its
 default tt parameters). ``benches/seq_bench.sh`` runs it in Icarus twice,
-on the RTL and on ``build/sequencer.v`` with the kit's functional cell
-models (``primitives.v`` and ``sky130_fd_sc_hd.v`` with ``-DFUNCTIONAL
--DUNIT_DELAY=#1``, so every flip-flop switches 1 ns after its clock edge
-and gates have no delay). It is the ``seq_bench`` command of
+on the RTL and on ``build/sequencer.v``, both with the kit's functional
+cell models (``primitives.v`` and ``sky130_fd_sc_hd.v`` with
+``-DFUNCTIONAL``), which the RTL needs for its clock gate. The RTL run
+has no cell delay; the netlist run has ``-DUNIT_DELAY=#1``, so every
+flip-flop and the clock gate switch 1 ns after their clock edge and gates
+have no delay. It is the ``seq_bench`` command of
 ``signoff/coolcolumn.toml``. Each run prints ``failures`` for the
 specification's logic_bench row and ``unknown_outputs`` for its
 logic_reset row, and both must be 0. The script exits non-zero when a
@@ -258,7 +282,7 @@ Transistor level
 ~~~~~~~~~~~~~~~~
 
 ``tests/sequencer_smoke.sp`` runs the netlist at transistor level on the
-kit cells, with CLK, ``rst_n`` and ``test`` through sky130_fd_sc_hd__buf_2,
+kit cells extracted from their layouts, with CLK, ``rst_n`` and ``test`` through sky130_fd_sc_hd__buf_2,
 ``rst_n`` released at 35 ns, ``test`` high and ``row_sel_in`` at 1010. It
 checks that all outputs are low in reset, that the first period starts on
 the edge at 40 ns, the codes 0 to 7 and the wrap to 0 in nine periods with
@@ -269,15 +293,17 @@ the edge at 40 ns, the codes 0 to 7 and the wrap to 0 in nine periods with
 Corner                track high  track low   clk to      clk to      failures
                                               track       dac_code
 ====================  ==========  ==========  ==========  ==========  ========
-tt, 1.8 V, 27 C       79.98 ns    20.02 ns    0.39 ns     0.46 ns     0
-ss, 1.71 V, 85 C      79.96 ns    20.04 ns    0.53 ns     0.61 ns     0
+tt, 1.8 V, 27 C       79.94 ns    20.06 ns    0.59 ns     0.93 ns     0
+ss, 1.71 V, 85 C      79.96 ns    20.04 ns    0.81 ns     1.26 ns     0
 ====================  ==========  ==========  ==========  ==========  ========
 
-A run of 1 us takes about 73 s of one core at tt, of which about 16 s
-reads the models and the cell SPICE. The tt row is from ``make smoke`` on
-the netlist written by ``scripts/json_spice.py``.
+A run of 1 us takes about 31 s of one core at tt. The tt row is from
+``make smoke`` on the netlist written by ``scripts/json_spice.py``, the ss
+row from a copy of the deck with the ss models, 1.71 V and 85 C. The
+clock gate puts its own delay, about 0.35 ns at tt, between ``track`` and
+the other outputs.
 
 In the column's testmode bench the sequencer is this netlist on the kit
-cells. ``signoff sim signoff/coolcolumn.toml testmode --corner tt``, with
-the core extracted, gives min_step_lsb = 0.977 and wrap_residual_lsb =
-0.016 on it.
+cells extracted from their layouts. The signoff run of commit 7e78d9a,
+with the core extracted, gives min_step_lsb = 0.977 at tt and at least
+0.974 at the five corners.

@@ -20,52 +20,49 @@ amplifiers.
 
 The datasheet (Datasheet, `doc/datasheet.rst`) gives the pins, operating conditions, curves and
 known limits. Every figure below is from the column with the amplifier core (coa) extracted from its
-layout (capacitance only) and every other block as its schematic, made by `signoff run
-signoff/coolcolumn.toml` on commit 25acbae, whose verdict was `SIGNOFF FAIL` only because the offset
-row, a figure at its limit, missed at two corners; that row now stands in `signoff/pending` with
-model agreement and supply disturbance, and all three planted faults of the column were caught.
-Each entry is the worst value at that corner, over both edges, the pixel currents or every loop, as
-the row asks (`scripts/results.py` on that run's values). Mismatch rows are the sigma of 30 samples
-and run at four corners. A figure in bold misses and stands in `signoff/pending`.
+layout (capacitance only), the sequencer on its kit cells extracted from their layouts with 2 fF of
+estimated wire a net, and every other block as its schematic, made by `signoff run
+signoff/coolcolumn.toml` on commit 7e78d9a, whose verdict was `SIGNOFF FAIL` only because the
+offset row, now met, still stood in `signoff/pending`; model agreement and supply disturbance stand
+there, and all three planted faults of the column were caught. Each entry is the worst value at
+that corner, over both edges, the pixel currents or every loop, as the row asks. Mismatch rows are
+the sigma of 30 samples and run at four corners. A figure in bold misses and stands in
+`signoff/pending`.
 
 | Row | Limit | tt | ss_hot_rhigh_clow | ss_hot_rlow_chigh | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| settling to 0.1%, 20 uA step, against the level 2.25 to 3 us after each edge (ns) | at most 80 | 49.6 | 59.0 | 60.8 | 60.2 | 52.5 |
-| main loop phase margin (deg) | at least 55 | 63.6 | 61.2 | 64.8 | 68.0 | 58.5 |
-| main loop crossing, least (MHz), and least over most | | 22.7, 0.91 | 20.5, 0.94 | 17.5, 0.92 | 22.9, 0.82 | 24.7, 0.91 |
-| auxiliary and booster loop margins (deg) | at least 45 | 68.6 | 68.4 | 65.2 | 58.6 | 66.3 |
+| settling to 0.1%, 20 uA step, against the level 2.25 to 3 us after each edge (ns) | at most 80 | 55.6 | 64.3 | 58.2 | 69.3 | 50.4 |
+| main loop phase margin (deg) | at least 55 | 65.7 | 62.4 | 65.0 | 70.8 | 61.3 |
+| main loop crossing, least (MHz), and least over most | | 19.8, 0.92 | 18.2, 0.94 | 15.6, 0.93 | 19.0, 0.86 | 22.2, 0.92 |
+| auxiliary and booster loop margins (deg) | at least 45 | 70.0 | 68.4 | 65.1 | 69.5 | 66.5 |
 | start-up from a 1 us ramp (us) | at most 10 | 1.935 | 2.035 | 2.035 | 2.135 | 1.835 |
-| bus shift at the bus pin, 0 to 20 uA (mV) | at most 10 | 1.48 | 1.82 | 2.00 | 1.29 | 1.43 |
-| THD, 1 to 19 uA at 1 MHz (dB) | at most -50 | -55.8 | -55.8 | -53.3 | -52.6 | -56.8 |
-| offset sigma (nA) | at most 100 | 96.2 | 87.0 | | **101.7** | **101.8** |
-| gain error sigma (%), stretch | at most 0.5 | 0.334 | 0.295 | | 0.346 | 0.355 |
-| supply current, dark, DAC off (uA) | at most 400 | 392.2 | | | | |
-| readout error at 10 MHz (% of full scale) | at most 0.1 | 0.024 | 0.032 | 0.026 | 0.037 | 0.029 |
-| smallest test-mode step (LSB) | at least 0.5 | 0.978 | 0.975 | 0.976 | 0.974 | 0.977 |
-| model settling against the transistors (%), model | at most 10 | **16.6** | 8.4 | 6.3 | **33.4** | 0.7 |
-| model settling (ns), model | at most 88 | 57.4 | 56.7 | 56.4 | 79.8 | 53.4 |
+| bus shift at the bus pin, 0 to 20 uA (mV) | at most 10 | 1.44 | 1.90 | 2.09 | 1.40 | 1.32 |
+| THD, 1 to 19 uA at 1 MHz (dB) | at most -50 | -55.5 | -55.5 | -53.0 | -52.3 | -56.5 |
+| offset sigma (nA) | at most 100 | 84.1 | 75.9 | | 88.7 | 89.4 |
+| gain error sigma (%), stretch | at most 0.5 | 0.387 | 0.349 | | 0.405 | 0.412 |
+| supply current, dark, DAC off (uA) | at most 400 | 389.6 | | | | |
+| readout error at 10 MHz (% of full scale) | at most 0.1 | 0.036 | 0.036 | 0.026 | 0.055 | 0.032 |
+| smallest test-mode step (LSB) | at least 0.5 | 0.977 | 0.974 | 0.975 | 0.978 | 0.978 |
+| model settling against the transistors (%), model | at most 10 | 8.1 | **40.9** | 4.5 | **17.3** | 5.7 |
+| model settling (ns), model | at most 88 | 50.3 | 50.4 | 56.2 | 61.5 | 49.4 |
 | sequencer bench failures and unknown outputs after reset | 0 and 0 | 0, 0 | | | | |
-| routed sequencer: setup and hold slack (ns), violations | at least 0, 0 | 0.0985, 0.0951, 0 | | | | |
+| routed sequencer: setup and hold slack (ns), violations | at least 0, 0 | 0.6408, 0.1006, 0 | | | | |
 | least current of the nfet cascodes, 0 to 20 uA (uA), own row | at least 1 | 1.52 | 1.56 | 1.56 | 1.51 | 1.50 |
 | reference filter time constant (us), own row | at least 1 | 1.46 | 1.47 | 1.40 | 1.78 | 1.13 |
 | bus clamp leak, bus 10 mV down (nA), own row | at most 20 | 0.73 | 1.05 | 7.82 | 0.11 | 1.13 |
-| pixel after a 40 uA pixel (% of full scale), own row | at most 0.1 | 0.041 | 0.055 | 0.030 | 0.083 | 0.045 |
-| held value after a 30 mV, 10 ns VDD pulse (mV), own row | at most 0.3 | **0.428** | **1.46** | **0.681** | **1.97** | **1.90** |
+| pixel after a 40 uA pixel (% of full scale), own row | at most 0.1 | 0.029 | 0.045 | 0.022 | 0.082 | 0.028 |
+| held value after a 30 mV, 10 ns VDD pulse (mV), own row | at most 0.3 | **0.723** | **0.415** | 0.293 | **2.09** | **1.98** |
 
 The reference filter is in the bias block and the clamp leak comes from the bench of the bus clamp
 alone, both schematics. The sequencer's rows have no corner: its bench runs in Icarus and its flow
-times the kit's slow and fast Liberty with a 5% derate. The core alone (`signoff run
+times the kit's slow and fast Liberty with a 5% derate. The supply figure leaves out the routed
+sequencer's clock tree, about 10 uA more (Sequencer place and route). The core alone (`signoff run
 signoff/coa.toml` on the same commit): DRC clean in the kit's KLayout deck and Magic's full rules,
-LVS matched, 104,854 um2, loop_pm 58.5 degrees worst at ff_cold. The quiescent current of the
-class AB stage is 5.10 to 5.25 uA dark and 4.97 to 5.15 uA 100 ns after a 20 uA to dark step
-(cascode bench, same run). The offset sigma sits at the
-specification's limit: 96.4 nA at ff_cold from 100 samples on the schematic (Offset budget), and
-the row's 30 samples pass or miss as a change of the extracted netlist moves the draws among the
-devices (71.8 to 84.2 nA on commit fd1bc4d, whose circuit is the same at DC). Outside CI, the
-crossings (Crossings), among them ss at 1.89 V and 85 C with the resistors low and the MIM high,
-meet every judged row; the largest settling tail after 80 ns is 0.091% of the step, at ss_cold
-(Design failures, Slow tail from the node A source near triode); and the core's area and wiring
-miss the plan's layout targets, which stand in the pending list.
+LVS matched, 104,854 um2, loop_pm 61.3 degrees worst at ff_cold. The offset sigma sits near the
+specification's limit: 96.4 nA at ff_cold from 100 samples on the schematic (Offset budget).
+Outside CI, the crossings (Crossings), among them ff at 1.89 V and 85 C with the passives low, where
+the main loop keeps 55.9 degrees, meet every judged row; and the core's area and wiring miss the
+plan's layout targets, which stand in the pending list.
 
 ### CI time
 
