@@ -66,45 +66,42 @@ plan's layout targets, which stand in the pending list.
 
 ### CI time
 
-`.ci/run` on a clean clone of commit 7fddcdc, with the shared documents beside it and nothing else
-running, took 2250 s of wall time (37.5 minutes) on this machine's 8 cores and 240.4 CPU-minutes
+`.ci/run` on a clean clone of commit 6a5cbd7, with the shared documents beside it and nothing else
+running, took 1035 s of wall time (17.3 minutes) on this machine's 8 cores and 109.2 CPU-minutes
 of user and system time (`/usr/bin/time -v` around it, package installation included), exit 0,
 with `SIGNOFF PASS` for coa and `SIGNOFF OPEN` for the column. The script samples the CPU time of
 every process under the clone (`scripts/cpu_time.py`); summed per bench and corner from that run's
-record, it comes to 232.8 CPU-minutes:
+record, it comes to 103.0 CPU-minutes:
 
 | Bench | tt | ss_hot_rhigh_clow | ss_hot_rlow_chigh | ss_cold | ff_cold | all |
 |---|---|---|---|---|---|---|
-| readout | 15.98 | 16.17 | 15.31 | 17.42 | 16.38 | 81.26 |
-| startup | 11.53 | 10.73 | 10.65 | 11.55 | 11.75 | 56.21 |
-| testmode | 5.14 | 4.66 | 4.78 | 5.17 | 5.49 | 25.25 |
-| match, 30 samples | 3.26 | 2.85 | | 2.84 | 2.63 | 11.58 |
-| settle | 1.42 | 1.83 | 1.43 | 1.76 | 2.09 | 8.54 |
-| model | 1.35 | 1.11 | 1.07 | 1.13 | 1.24 | 5.90 |
-| cascode | 1.42 | 0.91 | 1.06 | 1.26 | 1.21 | 5.86 |
-| overload | 0.95 | 1.00 | 0.96 | 0.91 | 0.79 | 4.61 |
-| aux | 0.79 | 0.71 | 0.58 | 0.86 | 0.81 | 3.76 |
-| loop | 0.86 | 0.69 | 0.69 | 0.74 | 0.71 | 3.68 |
-| disturb | 0.40 | 0.41 | 0.48 | 0.60 | 0.35 | 2.24 |
-| bus, clamp, thd, references | 1.15 | 1.06 | 1.04 | 1.24 | 1.03 | 5.51 |
-| supply | 3.30 | | | | | 3.30 |
-| seq_flow | 1.30 | | | | | 1.30 |
-| aux under fault_circuit | 0.83 | 0.67 | 0.90 | 0.79 | 0.71 | 3.90 |
-| model under fault_circuit_model | 1.14 | 1.09 | 1.06 | 0.98 | 1.25 | 5.52 |
-| other (Magic, KLayout, Yosys, Icarus, Python, bash) | | | | | | 4.33 |
-| all | 50.82 | 43.90 | 40.01 | 47.24 | 46.47 | 232.75 |
+| readout | 6.89 | 6.77 | 6.51 | 6.90 | 6.68 | 33.76 |
+| startup | 4.36 | 4.44 | 4.39 | 4.36 | 4.76 | 22.30 |
+| testmode | 2.45 | 1.71 | 2.26 | 2.14 | 2.20 | 10.76 |
+| match, 30 samples | 1.71 | 1.48 | | 1.51 | 1.69 | 6.39 |
+| settle | 0.65 | 0.70 | 0.73 | 0.74 | 0.67 | 3.49 |
+| model | 0.55 | 0.55 | 0.56 | 0.54 | 0.59 | 2.79 |
+| cascode | 0.56 | 0.52 | 0.52 | 0.65 | 0.63 | 2.89 |
+| overload | 0.42 | 0.45 | 0.43 | 0.45 | 0.55 | 2.30 |
+| aux | 0.46 | 0.43 | 0.44 | 0.46 | 0.53 | 2.33 |
+| loop | 0.47 | 0.45 | 0.42 | 0.45 | 0.50 | 2.30 |
+| disturb | 0.24 | 0.25 | 0.24 | 0.25 | 0.25 | 1.22 |
+| bus, clamp, thd, references | 0.55 | 0.46 | 0.44 | 0.55 | 0.53 | 2.52 |
+| supply | 1.35 | | | | | 1.35 |
+| seq_flow | 0.64 | | | | | 0.64 |
+| aux under fault_circuit | 0.46 | 0.43 | 0.45 | 0.46 | 0.53 | 2.34 |
+| model under fault_circuit_model | 0.62 | 0.58 | 0.67 | 0.64 | 0.61 | 3.11 |
+| other (Magic, KLayout, Yosys, Icarus, Python) | | | | | | 2.48 |
+| all | 22.37 | 19.23 | 18.06 | 20.11 | 20.72 | 102.97 |
 
-The coa configuration's loop runs are under loop. The longest single run is readout, about 16
+The coa configuration's loop runs are under loop. The longest single run is readout, about 7
 minutes at each corner on this run.
 
-This run misses the budget of 150 CPU-minutes. The settle bench now runs 6.3 us in place of 1.5 us
-(8.5 CPU-minutes here), and the rest is this machine's speed on the day. On the same machine,
-just after this run, the start-up bench at tt took 524 s of CPU on commit 25acbae, 525 s on commit
-e923aed and 518 s on commit fd1bc4d, the three side by side (`signoff sim
-signoff/coolcolumn.toml startup --corner tt` under `/usr/bin/time`), against 4.18 CPU-minutes (251 s) in the table of commit 849bfe6's CI run,
-which took 99.6 CPU-minutes in all. Earlier runs of the same benches ranged from 99.6 to 173.1
-CPU-minutes (commits 849bfe6 and 40bd7e5). At this run's speed a two-core machine would need about
-120 minutes, CI's limit.
+The run keeps within the budget of 150 CPU-minutes. The same benches took 240.4 CPU-minutes in the
+CI run of commit 7fddcdc, on a slower day of this machine: the start-up bench at tt took 524 CPU-s
+then and 262 CPU-s (4.36 CPU-minutes) in this run, with the sequencer now on its extracted cells.
+Earlier runs ranged from 99.6 to 240.4 CPU-minutes (commits 849bfe6 and 7fddcdc). At this run's
+speed a two-core machine would need about 55 minutes.
 
 ## Use
 
