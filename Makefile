@@ -14,7 +14,7 @@ build/sequencer.v build/sequencer.json &: rtl/sequencer.sv scripts/synth.tcl
 	mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/sequencer_synth.log -c scripts/synth.tcl
 
-# each net carries the routed block's mean wire capacitance (Sequencer, Supply current)
+# each net carries 2 fF of estimated wire, above the routed block's mean (Sequencer, Implementation)
 build/sequencer.spice: build/sequencer.json scripts/json_spice.py
 	$(PYTHON) scripts/json_spice.py build/sequencer.json -o $@ --ports "clk rst_n test row_sel_in row_sel dac_code track" --wire-load 2
 

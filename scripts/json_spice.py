@@ -72,6 +72,7 @@ def subcircuit(design, top, order, kit_ports, power, ground, wire_load_ff=0.0):
     owners = {}
     for bit, name in names.items():
         owners.setdefault(name.lower(), []).append(bit)
+    signal_nets = {}
     for instance, cell in module["cells"].items():
         kind = cell["type"]
         if kind not in kit_ports:
@@ -98,6 +99,7 @@ def subcircuit(design, top, order, kit_ports, power, ground, wire_load_ff=0.0):
             else:
                 raise NetlistError(f"{instance}: input {pin} is unconnected")
         lines.append(f"x{spice_name(instance)} {' '.join(nodes)} {kind}")
+        signal_nets.update((net, None) for net in nodes if net not in (power, ground))
 
     # ngspice ignores case
     reserved = {"0", "gnd", power.lower(), ground.lower()}
@@ -111,15 +113,7 @@ def subcircuit(design, top, order, kit_ports, power, ground, wire_load_ff=0.0):
     # estimated wire load, one capacitor a signal net
     if not wire_load_ff >= 0:
         raise NetlistError(f"wire load {wire_load_ff} fF is not a capacitance")
-    loads = []
-    if wire_load_ff > 0:
-        supplies = {power, ground}
-        nets = []
-        for line in lines:
-            for net in line.split()[1:-1]:
-                if net not in supplies and net not in nets:
-                    nets.append(net)
-        loads = [f"cw_{net} {net} {ground} {wire_load_ff:g}f" for net in nets]
+    loads = [f"cw_{net} {net} {ground} {wire_load_ff:g}f" for net in signal_nets] if wire_load_ff > 0 else []
 
     return [f".subckt {top} {' '.join(port_nodes)} {power} {ground}"] + lines + loads + [".ends"]
 
