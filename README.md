@@ -101,7 +101,9 @@ The run keeps within the budget of 150 CPU-minutes. The same benches took 240.4 
 CI run of commit 7fddcdc, on a slower day of this machine: the start-up bench at tt took 524 CPU-s
 then and 262 CPU-s (4.36 CPU-minutes) in this run, with the sequencer now on its extracted cells.
 Earlier runs ranged from 99.6 to 240.4 CPU-minutes (commits 849bfe6 and 7fddcdc). At this run's
-speed a two-core machine would need about 55 minutes.
+speed a two-core machine would need about 55 minutes. A later clean-clone run of commit 48e32c3,
+which differs in scripts/json_spice.py alone and writes the same sequencer netlist, took 1176 s of
+wall time and 124.7 CPU-minutes, exit 0, with the same verdicts and figures.
 
 ## Use
 
