@@ -3,7 +3,6 @@ import numpy as np
 from measure import MeasureError
 from measure.figures import worst
 from measure.loopgain import phase_degrees
-from measure.settling import settling_time
 from measure.waves import check_time, integral_at, mean_over, sample
 
 RESAMPLE = 0.1e-9
@@ -83,25 +82,24 @@ def resonant_loop(f, loop_gain, low=1e6, start=0.3e6, stop=0.3, iterations=100):
     return bandwidth, resonance, quality
 
 
-def closed_loop_step(f, loop_gain, times, lag=0.0):
-    # step of T / (1 + T) through a first-order lag, from its real part:
+def transfer_step(f, transfer, times):
+    # step of a transfer function from its real part:
     # s(t) = 2 / pi * integral of Re H(w) sin(w t) / w dw, H flat below the sweep and zero above it
     f = np.asarray(f, dtype=float)
-    loop_gain = np.asarray(loop_gain, dtype=complex)
+    transfer = np.asarray(transfer, dtype=complex)
     times = np.asarray(times, dtype=float)
-    if f.ndim != 1 or f.shape != loop_gain.shape or len(f) < 10 or not np.all(np.diff(f) > 0) or f[0] <= 0:
-        raise MeasureError(f"need a rising sweep of ten or more frequencies, one loop gain each ({np.size(f)} and {np.size(loop_gain)})")
-    if not np.all(np.isfinite(loop_gain)) or np.any(loop_gain == -1):
-        raise MeasureError("the loop gain is not finite, or is -1 at some frequency")
+    if f.ndim != 1 or f.shape != transfer.shape or len(f) < 10 or not np.all(np.diff(f) > 0) or f[0] <= 0:
+        raise MeasureError(f"need a rising sweep of ten or more frequencies, one value each ({np.size(f)} and {np.size(transfer)})")
+    if not np.all(np.isfinite(transfer)) or np.any(transfer == 0):
+        raise MeasureError("the transfer is not finite, or is zero at some frequency")
     if not f[0] < SPLIT < f[-1]:
         raise MeasureError(f"the sweep ({f[0]:.4g} to {f[-1]:.4g} Hz) does not hold {SPLIT:.4g} Hz")
-    if lag < 0 or np.any(times <= 0):
-        raise MeasureError("times must be after the step and the lag not negative")
-    closed = loop_gain / (1 + loop_gain)
+    if np.any(times <= 0):
+        raise MeasureError("times must be after the step")
     grid = np.concatenate([np.geomspace(f[0], SPLIT, LOG_POINTS), np.arange(SPLIT + LINEAR_STEP, f[-1], LINEAR_STEP)])
-    magnitude = np.exp(np.interp(np.log(grid), np.log(f), np.log(np.abs(closed))))
-    phase = np.interp(np.log(grid), np.log(f), np.unwrap(np.angle(closed)))
-    real = (magnitude * np.exp(1j * phase) / (1 + 2j * np.pi * grid * lag)).real
+    magnitude = np.exp(np.interp(np.log(grid), np.log(f), np.log(np.abs(transfer))))
+    phase = np.interp(np.log(grid), np.log(f), np.unwrap(np.angle(transfer)))
+    real = (magnitude * np.exp(1j * phase)).real
     w = 2 * np.pi * grid
     steps = []
     for t in times:
@@ -111,19 +109,41 @@ def closed_loop_step(f, loop_gain, times, lag=0.0):
     return np.array(steps)
 
 
-def resonant_loop_step(bandwidth, resonance, quality, lag, times):
-    # step of the loop bandwidth / s * resonance^2 / (s^2 + s resonance / quality + resonance^2),
-    # closed, through a first-order lag where lag is not zero
-    system = np.array([[0.0, 0.0, -bandwidth, 0.0],
-                       [resonance ** 2, -resonance / quality, -resonance ** 2, 0.0],
-                       [0.0, 1.0, 0.0, 0.0],
-                       [0.0, 0.0, 0.0, 0.0]])
+def closed_loop_step(f, loop_gain, times, lag=0.0):
+    # step of T / (1 + T) through a first-order lag
+    f = np.asarray(f, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if f.shape != loop_gain.shape or not np.all(np.isfinite(loop_gain)) or np.any(loop_gain == -1):
+        raise MeasureError("the loop gain is not finite, or is -1 at some frequency, or its sweep differs")
+    if lag < 0:
+        raise MeasureError("the lag is negative")
+    return transfer_step(f, loop_gain / (1 + loop_gain) / (1 + 2j * np.pi * f * lag), times)
+
+
+def column_step(column, lag, times):
+    # step of the model's small-signal chain: the loop bandwidth / s * resonance^2 / (s^2 + s
+    # resonance / quality + resonance^2) closed; its current I with a slow and a mid part,
+    # each part' = share * I' - part / time; the copy' = (I + parts - copy) / copy_lag; then the
+    # load's lag, where lag is not zero. column is (bandwidth, resonance, quality, slow_share,
+    # slow_time, mid_share, mid_time, copy_lag)
+    if len(column) != 8:
+        raise MeasureError(f"the column takes eight numbers, not {len(column)}")
+    bandwidth, resonance, quality, slow_share, slow_time, mid_share, mid_time, copy_lag = (float(x) for x in column)
+    if not all(np.isfinite(column)) or min(bandwidth, resonance, quality, slow_time, mid_time, copy_lag) <= 0 or lag < 0:
+        raise MeasureError(f"column {tuple(column)!r} and lag {lag!r}: a rate, time or quality is not positive")
+    # states: integrator, rate, current, slow part, mid part, copy, load
+    system = np.zeros((7, 7))
+    system[0, 2] = -bandwidth
+    system[1] = [resonance ** 2, -resonance / quality, -resonance ** 2, 0, 0, 0, 0]
+    system[2, 1] = 1.0
+    system[3, 1], system[3, 3] = slow_share, -1 / slow_time
+    system[4, 1], system[4, 4] = mid_share, -1 / mid_time
+    system[5, 2:6] = 1 / copy_lag, 1 / copy_lag, 1 / copy_lag, -1 / copy_lag
     if lag > 0:
-        system[3, 2:] = 1 / lag, -1 / lag
-        output = 3
+        system[6, 5:] = 1 / lag, -1 / lag
     else:
-        system = system[:3, :3]
-        output = 2
+        system = system[:6, :6]
+    output = len(system) - 1
     drive = np.zeros(len(system))
     drive[0] = bandwidth
     values, vectors = np.linalg.eig(system)
@@ -131,122 +151,105 @@ def resonant_loop_step(bandwidth, resonance, quality, lag, times):
         raise MeasureError(f"bandwidth {bandwidth:.4g}, resonance {resonance:.4g} and quality {quality:.4g} close an unstable loop")
     final = -np.linalg.solve(system, drive)
     weights = np.linalg.solve(vectors, -final)
+    times = np.asarray(times, dtype=float)
     return final[output] + (vectors[output] * weights * np.exp(np.outer(times, values))).sum(axis=1).real
 
 
-def fit_resonant_step(times, step, lag, start, band_from=0.1, band_to=150e-9, final_from=225e-9, iterations=100,
-                      reach=3.0):
-    # bandwidth, resonance and quality whose closed step through the lag follows the given step,
-    # by least squares from where the step last leaves band_from of its final value until band_to;
-    # the final value is the step's mean from final_from on, as the settling measure takes it.
-    # each stays within a factor of reach of its start, so that a step that hardly depends on
-    # one of them cannot carry it off
-    times, step = check_time(times, step)
-    if not times[-1] > final_from > band_to > times[0]:
-        raise MeasureError(f"the step ({times[0]:.4g} to {times[-1]:.4g} s) does not hold {band_to:.4g} and {final_from:.4g} s")
-    final = np.mean(step[times >= final_from])
-    if not final > 0:
-        raise MeasureError(f"the step does not rise (final value {final:.4g})")
-    step = step / final
-    outside = np.flatnonzero(np.abs(step - 1) > band_from)
-    if len(outside) == 0:
-        raise MeasureError(f"the step is within {band_from} of its final value from the start")
-    band = (np.arange(len(times)) > outside[-1]) & (times <= band_to)
-    if np.count_nonzero(band) < 10:
-        raise MeasureError(f"{np.count_nonzero(band)} points between {band_from} of the final value and {band_to:.4g} s, too few to fit")
-    x = np.log(np.asarray(start, dtype=float))
-    if not np.all(np.isfinite(x)) or len(x) != 3 or not reach > 1:
-        raise MeasureError(f"start {start!r} is not three positive numbers, or reach {reach!r} is not above 1")
-    low, high = x - np.log(reach), x + np.log(reach)
+def fit_column_steps(times, steps, lag, starts, floor=3e-3, band_from=0.1, reach=3.0, slow=(60e-9, 3e-6),
+                     mid=(8e-9, 60e-9), copy=(0.3e-9, 5e-9), slow_share=0.01, mid_share=0.05, iterations=200):
+    # the column at each current, one step each, fitted together: bandwidth, resonance, quality and the
+    # shares of both parts at each current, and the parts' and the copy's times common to all. Each
+    # step is normalised to its final value 1; its error from where it last leaves band_from is
+    # weighed by 1 / max(|step - 1|, floor), so that the tail near the 0.1% band counts as much as the
+    # edge. Bandwidth, resonance and quality stay within a factor of reach of their starts, the
+    # times within their ranges and the shares within plus or minus their bounds
+    times = np.asarray(times, dtype=float)
+    if len(steps) == 0 or len(steps) != len(starts):
+        raise MeasureError(f"{len(steps)} steps against {len(starts)} starts")
+    windows = []
+    for step in steps:
+        times, step = check_time(times, step)
+        error = np.abs(step - 1)
+        outside = np.flatnonzero(error > band_from)
+        if len(outside) == 0 or not abs(np.mean(step[-len(step) // 10:]) - 1) < band_from:
+            raise MeasureError("a step does not rise from 0 to 1")
+        inside = np.arange(len(times)) > outside[-1]
+        if np.count_nonzero(inside) < 20:
+            raise MeasureError(f"{np.count_nonzero(inside)} points after a step, too few to fit")
+        windows.append((times[inside], step[inside], 1 / np.maximum(error[inside], floor)))
+    starts = np.asarray(starts, dtype=float)
+    if starts.shape != (len(steps), 3) or not np.all(starts > 0) or not reach > 1:
+        raise MeasureError(f"starts {starts.tolist()!r} are not three positive numbers a step, or reach {reach!r} is not above 1")
+    count = len(steps)
+    # x: per step log bandwidth, log resonance, log quality, slow share, mid share; then the log times
+    x = np.concatenate([np.column_stack([np.log(starts), np.zeros(count), np.zeros(count)]).ravel(),
+                        np.log([np.sqrt(slow[0] * slow[1]), np.sqrt(mid[0] * mid[1]), np.sqrt(copy[0] * copy[1])])])
+    low, high = x.copy(), x.copy()
+    for k in range(count):
+        low[5 * k:5 * k + 3] -= np.log(reach)
+        high[5 * k:5 * k + 3] += np.log(reach)
+        low[5 * k + 3], high[5 * k + 3] = -slow_share, slow_share
+        low[5 * k + 4], high[5 * k + 4] = -mid_share, mid_share
+    low[-3:], high[-3:] = np.log([slow[0], mid[0], copy[0]]), np.log([slow[1], mid[1], copy[1]])
+
+    def columns(x):
+        slow_time, mid_time, copy_lag = np.exp(x[-3:])
+        return [(*np.exp(x[5 * k:5 * k + 3]), x[5 * k + 3], slow_time, x[5 * k + 4], mid_time, copy_lag)
+                for k in range(count)]
 
     def misfit(x):
-        return resonant_loop_step(*np.exp(x), lag, times[band]) - step[band]
-
-    def trial_misfit(x):
         # a trial that closes an unstable loop is refused like a worse one
         try:
-            return misfit(x)
-        except (MeasureError, FloatingPointError):
+            return np.concatenate([(column_step(column, lag, t) - step) * weight
+                                   for column, (t, step, weight) in zip(columns(x), windows)])
+        except (MeasureError, FloatingPointError, np.linalg.LinAlgError):
             return None
 
     residual = misfit(x)
+    if residual is None:
+        raise MeasureError("the starting columns close an unstable loop")
     cost, damping = residual @ residual, 1e-3
     for _ in range(iterations):
-        jacobian = np.empty((len(residual), 3))
-        for k in range(3):
-            nudge = np.zeros(3)
+        jacobian = np.empty((len(residual), len(x)))
+        for k in range(len(x)):
+            nudge = np.zeros(len(x))
             nudge[k] = 1e-6
-            jacobian[:, k] = (misfit(x + nudge) - residual) / 1e-6
+            nudged = misfit(x + nudge)
+            if nudged is None:
+                nudge[k] = -1e-6
+                nudged = misfit(x + nudge)
+                if nudged is None:
+                    raise MeasureError("the fit stands at the edge of a stable loop")
+            jacobian[:, k] = (nudged - residual) / nudge[k]
         normal = jacobian.T @ jacobian
-        change = -np.linalg.solve(normal + damping * np.diag(np.diag(normal)), jacobian.T @ residual)
-        # at most a factor of e a step
-        change *= min(1.0, 1.0 / np.max(np.abs(change)))
-        change = np.clip(x + change, low, high) - x
-        trial = trial_misfit(x + change)
-        trial_cost = np.inf if trial is None else trial @ trial
-        if trial_cost < cost:
-            x, residual = x + change, trial
-            done = cost - trial_cost < 1e-6 * cost
-            cost, damping = trial_cost, damping / 3
-            if done or np.max(np.abs(change)) < 1e-6:
+        gradient = jacobian.T @ residual
+        while True:
+            # a parameter held at a bound that the step would cross stays out of this step
+            free = np.ones(len(x), dtype=bool)
+            for _held in range(len(x)):
+                change = np.zeros(len(x))
+                sub = normal[np.ix_(free, free)]
+                change[free] = -np.linalg.solve(sub + damping * np.diag(np.diag(sub) + 1e-30), gradient[free])
+                held = free & (((x <= low) & (change < 0)) | ((x >= high) & (change > 0)))
+                if not held.any():
+                    break
+                free &= ~held
+            change = np.clip(x + change, low, high) - x
+            trial = misfit(x + change)
+            trial_cost = np.inf if trial is None else trial @ trial
+            if trial_cost < cost:
+                done = cost - trial_cost < 1e-6 * cost or np.max(np.abs(change)) < 1e-6
+                x, residual, cost, damping = x + change, trial, trial_cost, damping / 3
                 break
-        else:
             damping *= 10
             if damping > 1e8:
+                done = True
                 break
+        if done:
+            break
     else:
-        raise MeasureError(f"the fit of the closed step did not settle in {iterations} steps")
-    bandwidth, resonance, quality = np.exp(x)
-    if not all(np.isfinite([bandwidth, resonance, quality])):
-        raise MeasureError("the fit of the closed step diverged")
-    return bandwidth, resonance, quality
-
-
-def step_settling(times, step, band=1e-3, final_from=225e-9):
-    # last exit of a closed step from band of its final value, the mean from final_from on
-    times, step = check_time(times, step)
-    if not times[0] < final_from < times[-1]:
-        raise MeasureError(f"the step ({times[0]:.4g} to {times[-1]:.4g} s) does not hold {final_from:.4g} s")
-    final = np.mean(step[times >= final_from])
-    if not final > 0:
-        raise MeasureError(f"the step does not rise (final value {final:.4g})")
-    return times[0] + settling_time(times, step / final, times[0], band, final=1.0)
-
-
-def match_settling(times, step, lag, fitted, span=0.2, points=9, tolerance=0.02, band_from=0.1, band_to=150e-9,
-                   final_from=225e-9):
-    # the loop whose closed step settles as the given step does: on a grid of factors from
-    # exp(-span) to exp(span) on bandwidth, resonance and quality about the fitted loop, the least
-    # squares of the step from where it last leaves band_from until band_to, among the loops whose
-    # settling to 0.1% is within tolerance of the step's; where none is, the nearest settling
-    times, step = check_time(times, step)
-    fitted = np.asarray(fitted, dtype=float)
-    if fitted.shape != (3,) or not np.all(fitted > 0) or not (span > 0 and points >= 3 and points % 2 == 1):
-        raise MeasureError(f"fitted loop {fitted!r} is not three positive numbers, or the grid ({span!r}, {points!r}) is empty")
-    target = step_settling(times, step, final_from=final_from)
-    final = np.mean(step[times >= final_from])
-    outside = np.flatnonzero(np.abs(step / final - 1) > band_from)
-    band = (np.arange(len(times)) > outside[-1]) & (times <= band_to)
-    if np.count_nonzero(band) < 10:
-        raise MeasureError(f"{np.count_nonzero(band)} points between {band_from} of the final value and {band_to:.4g} s, too few to fit")
-    factors = np.exp(np.linspace(-span, span, points))
-    best = None
-    for a in factors:
-        for b in factors:
-            for c in factors:
-                loop = fitted * (a, b, c)
-                try:
-                    model = resonant_loop_step(*loop, lag, times)
-                    settling = step_settling(times, model, final_from=final_from)
-                except MeasureError:
-                    continue
-                cost = np.sum((model[band] - step[band] / final) ** 2)
-                key = (max(abs(settling - target) / target, tolerance), cost)
-                if best is None or key < best[0]:
-                    best = (key, loop)
-    if best is None:
-        raise MeasureError("no loop on the grid settles")
-    return tuple(best[1])
+        raise MeasureError(f"the fit of the column's steps did not settle in {iterations} steps")
+    return columns(x), float(np.sqrt(cost / len(residual)))
 
 
 def input_device(netlist, cell="coa", instance="xcoa", drain="a", gate="m1_gate", source="in_sense"):

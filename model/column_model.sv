@@ -11,30 +11,39 @@ module column_model (
     output real        vrefl
 );
 
-    // defaults: the model bench at tt, core extracted, commit 31e9883
+    // defaults: the model bench at tt, core extracted, on the core of commit 7e78d9a
     real time_step    = 20e-12;   // s
-    real dac_unit     = 2.48478e-6; // A
-    real sense_current = 14.583e-6; // A, the input device's standing current
-    real input_lag    = 2e-9;     // s, its lag at half that current, beyond its dark one
-    real gain         = 0.998364; // output over bus current
-    real offset       = 140.404e-9; // A, output current when dark
-    real clamp        = 24.6277e-6; // A, output at a 40 uA pixel
+    real dac_unit     = 2.49259e-6; // A
+    real sense_current = 14.6789e-6; // A, the input device's standing current
+    real input_lag    = 1.41421e-9;  // s, its lag at half that current, beyond its dark one
+    real gain         = 0.999666; // output over bus current
+    real offset       = 51.7687e-9; // A, output current when dark
+    real clamp        = 24.3725e-6; // A, output at a 40 uA pixel
     real r_load       = 15008.2;  // ohm
-    real vrefl_level  = 0.550138; // V, dark
-    real r_vrefl      = 96.8569;   // ohm, vrefl buffer
-    real tau_load     = 3.33786e-9; // s
-    real tau_hold     = 187.524e-12; // s
-    real slew_rise    = 3035.1;   // A/s
-    real slew_fall    = 2598.66;   // A/s
-    real bandwidth_0  = 150.983e6; // rad/s, dark
-    real bandwidth_10 = 146.435e6; // rad/s at 10 uA
-    real bandwidth_20 = 133.506e6; // rad/s at 20 uA
-    real resonance_0  = 419.491e6; // rad/s, dark
-    real resonance_10 = 433.902e6; // rad/s at 10 uA
-    real resonance_20 = 423.08e6; // rad/s at 20 uA
-    real quality_0    = 1.05988;
-    real quality_10   = 1.03388;
-    real quality_20   = 1.06316;
+    real vrefl_level  = 0.550135; // V, dark
+    real r_vrefl      = 97.119;  // ohm, vrefl buffer
+    real tau_load     = 3.33762e-9; // s
+    real tau_hold     = 187.069e-12; // s
+    real slew_rise    = 2354.81;   // A/s
+    real slew_fall    = 1992.18;   // A/s
+    real bandwidth_0  = 117.715e6; // rad/s, dark
+    real bandwidth_10 = 108.582e6; // rad/s at 10 uA
+    real bandwidth_20 = 112.797e6; // rad/s at 20 uA
+    real resonance_0  = 447.069e6; // rad/s, dark
+    real resonance_10 = 430.013e6; // rad/s at 10 uA
+    real resonance_20 = 485.127e6; // rad/s at 20 uA
+    real quality_0    = 0.807831;
+    real quality_10   = 0.776723;
+    real quality_20   = 0.763064;
+    real slow_share_0  = 12.5171e-6; // of the current's move, dark
+    real slow_share_10 = 189.437e-6; // at 10 uA
+    real slow_share_20 = 645.829e-6; // at 20 uA
+    real slow_time    = 264.154e-9; // s
+    real mid_share_0  = 21.2391e-3;
+    real mid_share_10 = 15.6479e-3;
+    real mid_share_20 = 16.0114e-3;
+    real mid_time     = 13.4935e-9; // s
+    real copy_lag     = 725.016e-12; // s, output copy
 
     real bus_current;
     real target;
@@ -46,16 +55,19 @@ module column_model (
     real lag;      // the input device's lag over the step, s
     real bus_charge; // charge that the bus holds while the input device is off, A s
     real rate;     // rate of the output current, A/s
+    real slow;     // slow part of the output current, A
+    real mid;      // mid part, A
+    real copy;     // output copy's current, A
     real load;     // current through the load, A
     real bandwidth, resonance, quality;
     real next_drive, next_rate;
-    real load_share, hold_share;  // per time step
+    real load_share, hold_share, slow_decay, mid_decay, copy_share;  // per time step
 
     task automatic read_parameters(input string file);
         int    fd, found;
         string name;
         real   value;
-        logic [22:0] seen = '0;
+        logic [31:0] seen = '0;
         fd = $fopen(file, "r");
         if (fd == 0) $fatal(1, "column_model: cannot open %s", file);
         while (!$feof(fd)) begin
@@ -85,6 +97,15 @@ module column_model (
             else if (name == "quality_20") begin quality_20 = value; seen[20] = 1'b1; end
             else if (name == "sense_current") begin sense_current = value; seen[21] = 1'b1; end
             else if (name == "input_lag") begin input_lag = value; seen[22] = 1'b1; end
+            else if (name == "slow_share_0") begin slow_share_0 = value; seen[23] = 1'b1; end
+            else if (name == "slow_share_10") begin slow_share_10 = value; seen[24] = 1'b1; end
+            else if (name == "slow_share_20") begin slow_share_20 = value; seen[25] = 1'b1; end
+            else if (name == "slow_time") begin slow_time = value; seen[26] = 1'b1; end
+            else if (name == "mid_share_0") begin mid_share_0 = value; seen[27] = 1'b1; end
+            else if (name == "mid_share_10") begin mid_share_10 = value; seen[28] = 1'b1; end
+            else if (name == "mid_share_20") begin mid_share_20 = value; seen[29] = 1'b1; end
+            else if (name == "mid_time") begin mid_time = value; seen[30] = 1'b1; end
+            else if (name == "copy_lag") begin copy_lag = value; seen[31] = 1'b1; end
             else $fatal(1, "column_model: %s: unknown parameter %s", file, name);
         end
         $fclose(fd);
@@ -92,7 +113,8 @@ module column_model (
         if (!(time_step > 0 && r_load > 0 && tau_load > 0 && tau_hold > 0 && slew_rise > 0 && slew_fall > 0
               && bandwidth_0 > 0 && bandwidth_10 > 0 && bandwidth_20 > 0
               && resonance_0 > 0 && resonance_10 > 0 && resonance_20 > 0
-              && quality_0 > 0 && quality_10 > 0 && quality_20 > 0 && sense_current > 0 && input_lag >= 0))
+              && quality_0 > 0 && quality_10 > 0 && quality_20 > 0 && sense_current > 0 && input_lag >= 0
+              && slow_time > 0 && mid_time > 0 && copy_lag > 0))
             $fatal(1, "column_model: %s: a time, rate, frequency or current is not positive", file);
     endtask
 
@@ -108,17 +130,33 @@ module column_model (
                     + $ln(at_20) * share * (share - 1.0) / 2.0);
     endfunction
 
+    // quadratic through 0, 10 and 20 uA, for a share that may change sign; held as above
+    function automatic real parabola(input real at_0, input real at_10, input real at_20, input real at);
+        real share;
+        share = at / 10e-6;
+        if (share < -1.0) share = -1.0;
+        if (share > 3.0) share = 3.0;
+        return at_0 * (share - 1.0) * (share - 2.0) / 2.0 - at_10 * share * (share - 2.0)
+               + at_20 * share * (share - 1.0) / 2.0;
+    endfunction
+
     initial begin
         string file;
         if ($value$plusargs("params=%s", file)) read_parameters(file);
 
         load_share = 1.0 - $exp(-time_step / tau_load);
         hold_share = 1.0 - $exp(-time_step / tau_hold);
+        slow_decay = $exp(-time_step / slow_time);
+        mid_decay  = $exp(-time_step / mid_time);
+        copy_share = 1.0 - $exp(-time_step / copy_lag);
         current = offset;
         drive   = offset;
         bus_charge = 0.0;
         passed  = 0.0;
         rate    = 0.0;
+        slow    = 0.0;
+        mid     = 0.0;
+        copy    = offset;
         load    = offset;
         vrefl   = vrefl_level + r_vrefl * load;
         out     = vrefl + r_load * load;
@@ -175,8 +213,12 @@ module column_model (
             end
             current += rate * time_step;
 
-            // load, then the hold capacitor while tracking
-            load += (current - load) * load_share;
+            // the slow and mid parts follow each move of the current and decay; the output copy
+            // lags their sum, then the load, then the hold capacitor while tracking
+            slow = (slow + parabola(slow_share_0, slow_share_10, slow_share_20, current) * rate * time_step) * slow_decay;
+            mid = (mid + parabola(mid_share_0, mid_share_10, mid_share_20, current) * rate * time_step) * mid_decay;
+            copy += (current + slow + mid - copy) * copy_share;
+            load += (copy - load) * load_share;
             vrefl = vrefl_level + r_vrefl * load;
             out = vrefl + r_load * load;
             if (track) hold += (out - hold) * hold_share;

@@ -180,3 +180,58 @@ def test_input_lag_negative_fails(binary, tmp_path):
     params = tmp_path / "bad.txt"
     params.write_text("\n".join(lines + ["input_lag -1e-9"]) + "\n")
     assert run(binary, params).returncode != 0
+
+
+def output_after(binary, tmp_path, name, lines, times):
+    t, current = run_with(binary, tmp_path, name, lines)
+    return sample(t, current, times)
+
+
+def test_part_decays_at_its_time_with_the_mean_share(binary, tmp_path, part="slow"):
+    # 5 to 8 uA at 200 ns: the part adds the mean of its share over the move, times the move, and
+    # decays at its own time; the share is quadratic through 0, 10 and 20 uA (0.01, 0.03, 0.01 is
+    # 0.01 + 0.04 x - 0.02 x^2 in x = I / 10 uA), so its mean over the move is 2.7 times 0.01
+    times = np.array([300e-9, 340e-9])
+    plain = output_after(binary, tmp_path, f"{part}_plain", [], times)
+    flat = output_after(binary, tmp_path, f"{part}_flat", [f"{part}_share_0 0.01", f"{part}_share_10 0.01",
+                                                            f"{part}_share_20 0.01", f"{part}_time 40e-9"], times)
+    curved = output_after(binary, tmp_path, f"{part}_curved", [f"{part}_share_0 0.01", f"{part}_share_10 0.03",
+                                                                f"{part}_share_20 0.01", f"{part}_time 40e-9"], times)
+    negative = output_after(binary, tmp_path, f"{part}_negative", [f"{part}_share_0 -0.01", f"{part}_share_10 -0.01",
+                                                                    f"{part}_share_20 -0.01", f"{part}_time 40e-9"],
+                            times)
+    low, high = output_current(5e-6) / 10e-6, output_current(8e-6) / 10e-6
+    x = np.linspace(low, high, 1001)
+    mean = np.mean(0.01 + 0.04 * x - 0.02 * x ** 2)
+    flat, curved, negative = flat - plain, curved - plain, negative - plain
+    assert np.all(flat > 0) and np.all(negative < 0)
+    assert np.log(flat[0] / flat[1]) / 40e-9 == pytest.approx(1 / 40e-9, rel=0.02)
+    assert curved / flat == pytest.approx([mean / 0.01] * 2, rel=0.02)
+    assert negative == pytest.approx(-flat, rel=1e-6)
+
+
+def test_mid_part_is_the_slow_part(binary, tmp_path):
+    times = np.linspace(200e-9, 390e-9, 96)
+    slow = output_after(binary, tmp_path, "slow_only", ["slow_share_0 0.01", "slow_share_10 0.03", "slow_share_20 0.02",
+                                                        "slow_time 40e-9"], times)
+    mid = output_after(binary, tmp_path, "mid_only", ["mid_share_0 0.01", "mid_share_10 0.03", "mid_share_20 0.02",
+                                                      "mid_time 40e-9"], times)
+    assert mid == pytest.approx(slow, abs=1e-13)
+
+
+def test_copy_lag_delays_by_its_time(binary, tmp_path):
+    # a first-order lag holds back the area of its time constant times the move
+    times = np.linspace(200e-9, 390e-9, 3801)
+    plain = output_after(binary, tmp_path, "copy_plain", [], times)
+    for lag in (2e-9, 4e-9):
+        lagged = output_after(binary, tmp_path, f"copy_{lag:g}", [f"copy_lag {lag}"], times)
+        area = np.sum((plain - lagged)[1:] * np.diff(times))
+        assert area / (output_current(8e-6) - output_current(5e-6)) == pytest.approx(lag, rel=0.02)
+
+
+@pytest.mark.parametrize("name", ["slow_time", "mid_time", "copy_lag"])
+def test_part_times_not_positive_fail(binary, tmp_path, name):
+    lines = [line for line in PARAMS.read_text().splitlines() if not line.startswith(name)]
+    params = tmp_path / "bad.txt"
+    params.write_text("\n".join(lines + [f"{name} 0"]) + "\n")
+    assert run(binary, params).returncode != 0

@@ -7,9 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasureError
-from measure.model import (closed_loop_step, fit_resonant_step, input_device, lag_time_constant, match_settling,
-                           resonant_loop, resonant_loop_step, steepest, step_misfit, step_settling,
-                           worst_error_pct)
+from measure.model import (closed_loop_step, column_step, fit_column_steps, input_device, lag_time_constant,
+                           resonant_loop, steepest, step_misfit, transfer_step, worst_error_pct)
 from measure.settling import FINAL_SPREAD, both_edges
 
 F = np.logspace(3, 9, 241)
@@ -199,12 +198,17 @@ def test_closed_step_of_an_integrator():
     assert np.max(np.abs(lagged - expected)) < 2e-4
 
 
+def loop_only(bandwidth, resonance, quality):
+    # the column with no parts and a copy far faster than the loop
+    return (bandwidth, resonance, quality, 0.0, 1e-6, 0.0, 1e-6, 1e-13)
+
+
 def test_closed_step_of_the_resonant_loop():
     loop = resonant(17 * MHZ, 60 * MHZ, 1.3)
     step = closed_loop_step(F, loop, STEP_TIMES, 3e-9)
-    assert np.max(np.abs(step - resonant_loop_step(17 * MHZ, 60 * MHZ, 1.3, 3e-9, STEP_TIMES))) < 5e-4
+    assert np.max(np.abs(step - column_step(loop_only(17 * MHZ, 60 * MHZ, 1.3), 3e-9, STEP_TIMES))) < 5e-4
     # half the bandwidth is another step
-    assert np.max(np.abs(step - resonant_loop_step(8.5 * MHZ, 60 * MHZ, 1.3, 3e-9, STEP_TIMES))) > 0.05
+    assert np.max(np.abs(step - column_step(loop_only(8.5 * MHZ, 60 * MHZ, 1.3), 3e-9, STEP_TIMES))) > 0.05
 
 
 def test_closed_step_refuses_a_bad_sweep():
@@ -216,78 +220,103 @@ def test_closed_step_refuses_a_bad_sweep():
         closed_loop_step(F, np.full(len(F), np.nan), STEP_TIMES)
 
 
-@pytest.mark.parametrize("bandwidth, resonance, quality", [(17 * MHZ, 60 * MHZ, 1.3), (25 * MHZ, 90 * MHZ, 0.8)])
-def test_fit_to_the_closed_step(bandwidth, resonance, quality):
-    # from a start about 20% off each way, as the fit to T gives one
-    step = closed_loop_step(F, resonant(bandwidth, resonance, quality), STEP_TIMES, 3e-9)
-    start = (1.2 * bandwidth, 0.8 * resonance, 1.25 * quality)
-    found = fit_resonant_step(STEP_TIMES, step, 3e-9, start)
-    assert found == pytest.approx((bandwidth, resonance, quality), rel=0.02)
+@pytest.mark.parametrize("tau", [5e-9, 10e-9])
+def test_transfer_step_of_one_pole(tau):
+    step = transfer_step(F, 1 / (1 + S * tau), STEP_TIMES)
+    assert np.max(np.abs(step - (1 - np.exp(-STEP_TIMES / tau)))) < 2e-4
+    assert np.max(np.abs(step - (1 - np.exp(-STEP_TIMES / (2 * tau))))) > 0.1
 
 
-def test_fit_to_the_closed_step_needs_a_step():
-    flat = np.ones(len(STEP_TIMES))
+def test_transfer_step_bad_input_fails():
     with pytest.raises(MeasureError):
-        fit_resonant_step(STEP_TIMES, flat, 3e-9, (17 * MHZ, 60 * MHZ, 1.3))
+        transfer_step(F, np.zeros(len(F)), STEP_TIMES)
     with pytest.raises(MeasureError):
-        fit_resonant_step(STEP_TIMES[:400], flat[:400], 3e-9, (17 * MHZ, 60 * MHZ, 1.3))
+        transfer_step(F[::-1], 1 / (1 + S[::-1] * 5e-9), STEP_TIMES)
     with pytest.raises(MeasureError):
-        fit_resonant_step(STEP_TIMES, -resonant_loop_step(17 * MHZ, 60 * MHZ, 1.3, 3e-9, STEP_TIMES), 3e-9,
-                          (17 * MHZ, 60 * MHZ, 1.3))
+        transfer_step(F, 1 / (1 + S * 5e-9), -STEP_TIMES)
 
 
-def test_unstable_loop_is_refused():
+FAST = (1e12, 1e14, 0.7)
+
+
+def test_column_step_of_the_integrator():
+    # a pair far above the bandwidth leaves 1 - exp(-w t)
+    w = 17 * MHZ
+    step = column_step((w, 1e12, 0.7, 0.0, 1e-6, 0.0, 1e-6, 1e-14), 0.0, STEP_TIMES)
+    assert np.max(np.abs(step - (1 - np.exp(-w * STEP_TIMES)))) < 5e-4
+    assert np.max(np.abs(step - (1 - np.exp(-2 * w * STEP_TIMES)))) > 0.1
+
+
+@pytest.mark.parametrize("share, time", [(2e-3, 200e-9), (-1e-3, 100e-9)])
+def test_column_step_of_a_slow_part(share, time):
+    # a loop far faster than the part: the current steps and the part jumps by share and decays
+    step = column_step((*FAST, share, time, 0.0, 1e-6, 1e-13), 0.0, STEP_TIMES)
+    late = STEP_TIMES > 20e-9
+    assert np.max(np.abs(step[late] - (1 + share * np.exp(-STEP_TIMES[late] / time)))) < 2e-6
+    # the mid part is the same part
+    mid = column_step((*FAST, 0.0, 1e-6, share, time, 1e-13), 0.0, STEP_TIMES)
+    assert mid == pytest.approx(step, abs=1e-9)
+
+
+def test_column_step_of_the_copy_and_the_load():
+    # two lags in turn: 1 - (a exp(-t / a) - b exp(-t / b)) / (a - b)
+    a, b = 2e-9, 5e-9
+    step = column_step((*FAST, 0.0, 1e-6, 0.0, 1e-6, a), b, STEP_TIMES)
+    expected = 1 - (a * np.exp(-STEP_TIMES / a) - b * np.exp(-STEP_TIMES / b)) / (a - b)
+    assert np.max(np.abs(step - expected)) < 5e-4
+    assert np.max(np.abs(step - (1 - np.exp(-STEP_TIMES / b)))) > 0.05
+    swapped = column_step((*FAST, 0.0, 1e-6, 0.0, 1e-6, b), a, STEP_TIMES)
+    assert swapped == pytest.approx(step, abs=1e-6)
+
+
+def test_column_step_bad_input_fails():
     # integrator and pair close unstable once the bandwidth passes resonance / quality
-    assert resonant_loop_step(17 * MHZ, 60 * MHZ, 1.3, 3e-9, STEP_TIMES)[-1] == pytest.approx(1, abs=1e-6)
+    with pytest.raises(MeasureError, match="unstable"):
+        column_step(loop_only(60 * MHZ / 1.3 * 1.1, 60 * MHZ, 1.3), 3e-9, STEP_TIMES)
     with pytest.raises(MeasureError):
-        resonant_loop_step(60 * MHZ / 1.3 * 1.1, 60 * MHZ, 1.3, 3e-9, STEP_TIMES)
-
-
-def test_step_settling_of_one_pole():
-    # 1 - exp(-t / tau) is within 0.1% of its final value from tau ln 1000 on
-    for tau in (5e-9, 10e-9):
-        step = 1 - np.exp(-STEP_TIMES / tau)
-        assert step_settling(STEP_TIMES, step) == pytest.approx(tau * np.log(1000), abs=0.3e-9)
-
-
-def test_step_settling_bad_input_fails():
+        column_step(loop_only(17 * MHZ, 60 * MHZ, 1.3)[:7], 3e-9, STEP_TIMES)
     with pytest.raises(MeasureError):
-        step_settling(STEP_TIMES, -(1 - np.exp(-STEP_TIMES / 10e-9)))
+        column_step((17 * MHZ, 60 * MHZ, 1.3, 0.0, -1e-6, 0.0, 1e-6, 1e-9), 3e-9, STEP_TIMES)
     with pytest.raises(MeasureError):
-        step_settling(STEP_TIMES[:100], 1 - np.exp(-STEP_TIMES[:100] / 10e-9))
+        column_step(loop_only(17 * MHZ, 60 * MHZ, 1.3), -3e-9, STEP_TIMES)
+
+
+LONG_TIMES = np.arange(0.25e-9, 600e-9, 0.5e-9)
+COLUMNS = [(17 * MHZ, 62 * MHZ, 0.9, 0.0005, 200e-9, 0.010, 15e-9, 1.5e-9),
+           (16 * MHZ, 58 * MHZ, 0.8, 0.0010, 200e-9, 0.007, 15e-9, 1.5e-9),
+           (18 * MHZ, 70 * MHZ, 0.7, 0.0030, 200e-9, 0.002, 15e-9, 1.5e-9)]
+
+
+def test_fit_column_steps_finds_the_columns_again():
+    # from starts about 20% off each way, as the fit to T gives them
+    steps = [column_step(column, 3e-9, LONG_TIMES) for column in COLUMNS]
+    starts = [(1.2 * c[0], 0.8 * c[1], 1.25 * c[2]) for c in COLUMNS]
+    found, rms = fit_column_steps(LONG_TIMES, steps, 3e-9, starts)
+    assert rms < 1e-3
+    for column, fitted in zip(COLUMNS, found):
+        assert fitted[:3] == pytest.approx(column[:3], rel=0.02)
+        assert fitted[3] == pytest.approx(column[3], abs=1e-4)
+        assert fitted[5] == pytest.approx(column[5], abs=1e-3)
+        assert fitted[4] == pytest.approx(200e-9, rel=0.1)
+        assert fitted[6] == pytest.approx(15e-9, rel=0.1)
+        assert fitted[7] == pytest.approx(1.5e-9, rel=0.1)
+
+
+def test_fit_column_steps_bad_input_fails():
+    steps = [column_step(column, 3e-9, LONG_TIMES) for column in COLUMNS]
+    starts = [c[:3] for c in COLUMNS]
     with pytest.raises(MeasureError):
-        step_settling(STEP_TIMES, np.full(len(STEP_TIMES), np.nan))
-
-
-@pytest.mark.parametrize("factors", [(1.1, 0.9, 1.1), (0.9, 1.1, 0.9)])
-def test_match_settling_finds_the_loop_again(factors):
-    # the loop lies on the grid about a fit that is 0.1 off in the logarithm each way
-    loop = np.array((17 * MHZ, 60 * MHZ, 1.3))
-    step = resonant_loop_step(*loop, 3e-9, STEP_TIMES)
-    fitted = loop * np.exp(np.log(factors) / abs(np.log(factors)) * 0.1)
-    found = match_settling(STEP_TIMES, step, 3e-9, fitted)
-    assert found == pytest.approx(tuple(loop), rel=1e-6)
-
-
-def test_match_settling_keeps_the_settling():
-    # a fit that settles 30% early is moved to a loop that settles within 2% of the step
-    loop = (17 * MHZ, 60 * MHZ, 1.3)
-    step = resonant_loop_step(*loop, 3e-9, STEP_TIMES)
-    target = step_settling(STEP_TIMES, step)
-    fitted = (17 * MHZ, 60 * MHZ, 0.9)
-    assert abs(step_settling(STEP_TIMES, resonant_loop_step(*fitted, 3e-9, STEP_TIMES)) - target) > 0.1 * target
-    found = match_settling(STEP_TIMES, step, 3e-9, fitted)
-    assert step_settling(STEP_TIMES, resonant_loop_step(*found, 3e-9, STEP_TIMES)) == pytest.approx(target, rel=0.02)
-
-
-def test_match_settling_bad_input_fails():
-    step = resonant_loop_step(17 * MHZ, 60 * MHZ, 1.3, 3e-9, STEP_TIMES)
+        fit_column_steps(LONG_TIMES, steps, 3e-9, starts[:2])
     with pytest.raises(MeasureError):
-        match_settling(STEP_TIMES, step, 3e-9, (17 * MHZ, -60 * MHZ, 1.3))
+        fit_column_steps(LONG_TIMES, [np.ones(len(LONG_TIMES))] + steps[1:], 3e-9, starts)
     with pytest.raises(MeasureError):
-        match_settling(STEP_TIMES, step, 3e-9, (17 * MHZ, 60 * MHZ))
+        fit_column_steps(LONG_TIMES, [-steps[0]] + steps[1:], 3e-9, starts)
     with pytest.raises(MeasureError):
-        match_settling(STEP_TIMES, -step, 3e-9, (17 * MHZ, 60 * MHZ, 1.3))
+        fit_column_steps(LONG_TIMES[:300], [step[:300] for step in steps], 3e-9, [(1, 1, 1)] * 3)
+    garbled = steps[0].copy()
+    garbled[500] = np.nan
+    with pytest.raises(MeasureError):
+        fit_column_steps(LONG_TIMES, [garbled] + steps[1:], 3e-9, starts)
 
 
 NETLIST = """* two cells

@@ -1,4 +1,4 @@
-coolcolumn model: main loop at 0, 10 and 20 uA, double injection
+coolcolumn model: main loop at 0, 10 and 20 uA, double injection, and the output current against the fed-back one
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/models/bus_ladder.spice
@@ -15,7 +15,9 @@ vinj forward return dc 0 ac {acv}
 iinj 0 forward dc 0 ac {aci}
 vsense forward sense dc 0
 
-xcoa sense return out bst bst auxp auxp auxn auxn vbn vbnc vbp vbpc vbus vdd 0 coa
+xcoa sense return drive bst bst auxp auxp auxn auxn vbn vbnc vbp vbpc vbus vdd 0 coa
+* a meter between the core and the load
+vmeter drive out 0
 xbias iref vbn vbnc vbp vbpc vbus vrefl follower follower vdd 0 bias
 xsh out vrefl vdd hold vdd 0 sample_hold
 xdac sense itref 0 0 0 vdd 0 test_dac
@@ -44,7 +46,8 @@ foreach current 0 10 20
   ac dec 40 1k 1g
   let ireturn = i(vinj)
   let iforward = i(vsense)
-  wrdata loop_i_{$current}.dat ireturn iforward
+  let ioutput = i(vmeter)
+  wrdata loop_i_{$current}.dat ireturn iforward ioutput
 end
 .endc
 .end

@@ -13,8 +13,8 @@ from measure import MeasureError
 from measure.figures import main
 from measure.linearity import fit_line
 from measure.loopgain import middlebrook
-from measure.model import (closed_loop_step, fit_resonant_step, input_device, lag_time_constant, match_settling,
-                           resonant_loop, steepest, step_misfit, worst_error_pct)
+from measure.model import (fit_column_steps, input_device, lag_time_constant, resonant_loop, steepest, step_misfit,
+                           transfer_step, worst_error_pct)
 from measure.settling import FINAL_SPREAD, both_edges
 from measure.transfer import value_at
 from measure.waves import complex_column, param, read_params, read_wrdata, real_column, sample
@@ -30,8 +30,8 @@ TIME_STEP = 20e-12
 BAND = 1e-3
 # lags are fitted while the step moves, from its start to this long after it
 LAG_WINDOW = 60e-9
-# the closed loop's step, as long as an edge of the settle run
-STEP_TIMES = np.arange(0.25e-9, 300e-9, 0.25e-9)
+# the column's small-signal step, as long as an edge of the judged steps
+STEP_TIMES = np.arange(0.25e-9, 600e-9, 0.25e-9)
 HALF_STEPS = ("t_up1", "t_up2", "t_down1", "t_down2")
 RECORD_STEP = 0.1e-9
 # the input device's lag at half its standing current: none, then 0.25 to 8 ns
@@ -56,24 +56,34 @@ def simulate(folder, deck, extra=()):
 
 
 def loop_parameters(folder, lag):
-    # the pair's fit to T starts the fit to the step of T / (1 + T), through the load's lag
-    parameters = {}
+    # at each current the output current's step, from T / (1 + T) of the loop, the output copy over
+    # the fed-back current and the load's lag; the column's chain fitted to the three together, from
+    # the pair's fit to T
+    steps, starts = [], []
     for current in CURRENTS:
         voltage = read_wrdata(folder / f"loop_v_{current}.dat")
         injected = read_wrdata(folder / f"loop_i_{current}.dat")
         frequency = real_column(voltage, "frequency")
         gain = middlebrook(complex_column(voltage, "vreturn"), complex_column(voltage, "vforward"),
                            complex_column(injected, "ireturn"), complex_column(injected, "iforward"))
+        copy = complex_column(injected, "ioutput") / complex_column(injected, "ireturn")
         try:
-            start = resonant_loop(frequency, gain)
-            step = closed_loop_step(frequency, gain, STEP_TIMES, lag)
-            fitted = fit_resonant_step(STEP_TIMES, step, lag, start)
-            bandwidth, resonance, quality = match_settling(STEP_TIMES, step, lag, fitted)
+            starts.append(resonant_loop(frequency, gain))
+            column = gain / (1 + gain) * copy / copy[0] / (1 + 2j * np.pi * frequency * lag)
+            steps.append(transfer_step(frequency, column, STEP_TIMES) / column[0].real)
         except MeasureError as error:
             raise MeasureError(f"loop at {current} uA: {error}") from None
-        parameters[f"bandwidth_{current}"] = bandwidth
-        parameters[f"resonance_{current}"] = resonance
-        parameters[f"quality_{current}"] = quality
+    try:
+        columns, _ = fit_column_steps(STEP_TIMES, steps, lag, starts)
+    except MeasureError as error:
+        raise MeasureError(f"column's steps: {error}") from None
+    parameters = {}
+    for current, column in zip(CURRENTS, columns):
+        bandwidth, resonance, quality, slow_share, slow_time, mid_share, mid_time, copy_lag = column
+        parameters.update({f"bandwidth_{current}": bandwidth, f"resonance_{current}": resonance,
+                           f"quality_{current}": quality, f"slow_share_{current}": slow_share,
+                           f"mid_share_{current}": mid_share})
+    parameters.update({"slow_time": slow_time, "mid_time": mid_time, "copy_lag": copy_lag})
     return parameters
 
 
@@ -205,6 +215,13 @@ def measure(folder, figures):
         figures.add("resonance_mhz", parameters[f"resonance_{current}"] / (2e6 * math.pi))
     for current in CURRENTS:
         figures.add("quality", parameters[f"quality_{current}"])
+    for current in CURRENTS:
+        figures.add("slow_share_pct", parameters[f"slow_share_{current}"] * 100)
+    figures.add("slow_time_ns", parameters["slow_time"] * 1e9)
+    for current in CURRENTS:
+        figures.add("mid_share_pct", parameters[f"mid_share_{current}"] * 100)
+    figures.add("mid_time_ns", parameters["mid_time"] * 1e9)
+    figures.add("copy_lag_ns", parameters["copy_lag"] * 1e9)
     figures.add("slew_rise_ua_per_ns", parameters["slew_rise"] * 1e-3)
     figures.add("slew_fall_ua_per_ns", parameters["slew_fall"] * 1e-3)
     figures.add("tau_load_ns", parameters["tau_load"] * 1e9)
