@@ -108,8 +108,8 @@ gain error sigma, 30 samples (%), stretch           at most 0.5   0.387     0.34
 supply current, dark, DAC off (uA)                  at most 400   389.6                                             extracted
 readout error at 10 MHz (% of full scale)           at most 0.1   0.036     0.036     0.026     0.055     0.032     extracted
 smallest test-mode step (LSB)                       at least 0.5  0.977     0.974     0.975     0.978     0.978     extracted
-model settling against the transistors (%)          at most 10    8.1       **40.9**  4.5       **17.3**  5.7       model
-model settling (ns)                                 at most 88    50.3      50.4      56.2      61.5      49.4      model
+model settling against the transistors (%)          at most 10    2.2       3.5       3.6       **16.8**  1.7       model
+model settling (ns)                                 at most 88    54.9      64.7      59.6      53.8      50.1      model
 nfet cascodes' least current, 0 to 20 uA (uA)       at least 1    1.52      1.56      1.56      1.51      1.50      extracted
 reference filter time constant (us), own row        at least 1    1.46      1.47      1.40      1.78      1.13      schematic
 bus clamp leak, bus 10 mV down (nA), own row        at most 20    0.73      1.05      7.82      0.11      1.13      schematic
@@ -117,8 +117,9 @@ pixel after a 40 uA pixel (% FS), own row           at most 0.1   0.029     0.04
 held shift, 30 mV 10 ns VDD pulse (mV), own row     at most 0.3   **0.723** **0.415** 0.293     **2.09**  **1.98**  extracted
 =================================================== ============= ========= ========= ========= ========= ========= ==========
 
-Every figure is from ``signoff run signoff/coolcolumn.toml`` on commit 7e78d9a (the misses are on the
-pending list). The sequencer is simulated on its kit cells extracted from their layouts, with 2 fF
+Every figure is from ``signoff run signoff/coolcolumn.toml`` on commit 7e78d9a but the two model
+rows, which are from ``signoff sim signoff/coolcolumn.toml model`` at the five corners on commit
+b0775c3, whose core is the same (the misses are on the pending list). The sequencer is simulated on its kit cells extracted from their layouts, with 2 fF
 of estimated wire on each net; the routed block's clock tree is not simulated (Sequencer place and
 route). The settle bench judges each
 edge against the level that OUT reaches 2.25 to 3 us after it. The reference filter is in the bias
@@ -209,9 +210,9 @@ Two rows of the specification are not met, and two targets of the plan. Each sta
 ``signoff/pending`` with its reason, and the Design failures and Offset budget documents record the
 attempts.
 
-* Model agreement at ss_hot_rhigh_clow and ss_cold, 40.9 and 17.3% against 10%. The transistors'
-  edges overshoot by up to 0.13% and return over some 100 ns, a slow part that the model's
-  resonant pair does not have, so the model leaves the band sooner.
+* Model agreement at ss_cold, 16.8% against 10%, on the falling edge (51.1 against 61.5 ns). The
+  transistors' fall carries more tail than their rise and bumps 0.002% over the 0.1% band at 60
+  ns, where the model's slow and mid parts, linear in the signal, leave it inside the band.
 * Supply disturbance at four corners, 0.41 to 2.09 mV against 0.3 mV (0.29 mV at ss_hot_rlow_chigh).
   The pulse enters through the feedback pfet mirror's source-gate voltage, and OUT rings until the
   end of track.

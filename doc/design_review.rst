@@ -277,3 +277,8 @@ results and the documents named there.
      - high
      - units drawn as in the schematic; compensation 12.5 um, 16 um
      - loop and aux at the crossing ff_hot_high_low
+   * - The loop run alone misses the column's tail and copy
+     - ss_hot_rhigh_clow: the model settles at 34.9 ns, the transistors' rise 0.13% over until 59 ns
+     - medium
+     - slow and mid parts and the copy's lag, fitted to T / (1 + T) times the copy at three currents
+     - model_agreement row at five corners (model bench)

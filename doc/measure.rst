@@ -198,6 +198,20 @@ over w_L. It fails when the loop gain does not start between -100 and 10 degrees
 feedback), when the sweep does not hold 1 MHz, never lags 180 degrees or leaves fewer than ten
 points to fit, on nan, and when the fit does not settle in 100 steps.
 
+``transfer_step(f, transfer, times)`` returns the step of a transfer function by its sine integral,
+2 / pi times the integral of Re H(w) sin(w t) / w, with H flat below the sweep and zero above it, on
+a log grid up to 1 MHz and a 20 kHz grid above; ``closed_loop_step(f, loop_gain, times, lag)`` is
+that step for T / (1 + T) through a first-order lag. Both fail on a sweep that is not rising, holds
+fewer than ten points or not 1 MHz, on a value that is zero, nan or infinite, and on times not after
+the step. ``column_step(column, lag, times)`` returns the step of the model's small-signal chain
+(Real-number model) in closed form from its eigenvalues, and fails on a column of other than eight
+numbers, a time or rate that is not positive, and a loop that closes unstable.
+``fit_column_steps(times, steps, lag, starts)`` fits that chain to one normalised step at each
+current, by the weighted least squares of Real-number model, and returns the columns and the
+weighted rms error; it fails on steps that do not rise from 0 to 1, on nan, on fewer than twenty
+points after a step, on starts that are not three positive numbers a step, on a start that closes
+unstable, and when the fit does not settle in 200 steps.
+
 ``lag_time_constant(t, source, follower, start, stop)`` returns tau of a first-order lag,
 follower' = (source - follower) / tau, as the area between source and follower over the window
 divided by the follower's move. It fails when the follower does not move or leads its source.

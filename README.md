@@ -24,7 +24,9 @@ layout (capacitance only), the sequencer on its kit cells extracted from their l
 estimated wire a net, and every other block as its schematic, made by `signoff run
 signoff/coolcolumn.toml` on commit 7e78d9a, whose verdict was `SIGNOFF FAIL` only because the
 offset row, now met, still stood in `signoff/pending`; model agreement and supply disturbance stand
-there, and all three planted faults of the column were caught. Each entry is the worst value at
+there, and all three planted faults of the column were caught. The two model rows are from
+`signoff sim signoff/coolcolumn.toml model` at the five corners on commit b0775c3, whose core is the
+same, with the model's slow part, mid part and output copy. Each entry is the worst value at
 that corner, over both edges, the pixel currents or every loop, as the row asks. Mismatch rows are
 the sigma of 30 samples and run at four corners. A figure in bold misses and stands in
 `signoff/pending`.
@@ -43,8 +45,8 @@ the sigma of 30 samples and run at four corners. A figure in bold misses and sta
 | supply current, dark, DAC off (uA) | at most 400 | 389.6 | | | | |
 | readout error at 10 MHz (% of full scale) | at most 0.1 | 0.036 | 0.036 | 0.026 | 0.055 | 0.032 |
 | smallest test-mode step (LSB) | at least 0.5 | 0.977 | 0.974 | 0.975 | 0.978 | 0.978 |
-| model settling against the transistors (%), model | at most 10 | 8.1 | **40.9** | 4.5 | **17.3** | 5.7 |
-| model settling (ns), model | at most 88 | 50.3 | 50.4 | 56.2 | 61.5 | 49.4 |
+| model settling against the transistors (%), model | at most 10 | 2.2 | 3.5 | 3.6 | **16.8** | 1.7 |
+| model settling (ns), model | at most 88 | 54.9 | 64.7 | 59.6 | 53.8 | 50.1 |
 | sequencer bench failures and unknown outputs after reset | 0 and 0 | 0, 0 | | | | |
 | routed sequencer: setup and hold slack (ns), violations | at least 0, 0 | 0.6408, 0.1006, 0 | | | | |
 | least current of the nfet cascodes, 0 to 20 uA (uA), own row | at least 1 | 1.52 | 1.56 | 1.56 | 1.51 | 1.50 |
