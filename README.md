@@ -107,6 +107,18 @@ speed a two-core machine would need about 55 minutes. A later clean-clone run of
 which differs in scripts/json_spice.py alone and writes the same sequencer netlist, took 1176 s of
 wall time and 124.7 CPU-minutes, exit 0, with the same verdicts and figures.
 
+The clean-clone runs of commit 09f5923, the model with its slow part, mid part and output copy, came
+on a slow day of this machine and did not keep within the budget. With the shared documents beside
+the clone: 1814 s of wall time and 190.1 CPU-minutes, exit 0; with nothing beside it: 1626 s and
+171.4 CPU-minutes, exit 0; both with `SIGNOFF PASS` for coa and `SIGNOFF OPEN` for the column, the
+open rows model agreement at ss_cold and supply disturbance. The benches that the change leaves as
+they were took 1.2 to 2.0 times their CPU of the 6a5cbd7 run (readout 64.7 and 52.8 CPU-minutes
+against 33.8, start-up 44.2 and 42.9 against 22.3), and the settle bench at tt alone on the idle
+machine afterwards took 86 to 90 CPU-seconds against the 39 of that run. The model bench took 4.05
+and 3.57 CPU-minutes over its five corners, and 4.94 and 3.49 under its planted fault, against 2.79
+and 3.11. At the slower speed a two-core machine would need about 90 minutes, within the two hours
+at which CI stops.
+
 ## Use
 
 The project needs the kit at `$PDK_ROOT` (sky130A), ngspice 45, Yosys with the sky130_fd_sc_hd
