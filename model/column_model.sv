@@ -118,19 +118,8 @@ module column_model (
             $fatal(1, "column_model: %s: a time, rate, frequency or current is not positive", file);
     endtask
 
-    // quadratic in the logarithm through 0, 10 and 20 uA, smooth in the current;
+    // quadratic through 0, 10 and 20 uA, smooth in the current, for a share that may change sign;
     // held beyond -10 and 30 uA, outside any current that the column carries
-    function automatic real smooth(input real at_0, input real at_10, input real at_20, input real at);
-        real share;
-        share = at / 10e-6;
-        if (share < -1.0) share = -1.0;
-        if (share > 3.0) share = 3.0;
-        return $exp($ln(at_0) * (share - 1.0) * (share - 2.0) / 2.0
-                    - $ln(at_10) * share * (share - 2.0)
-                    + $ln(at_20) * share * (share - 1.0) / 2.0);
-    endfunction
-
-    // quadratic through 0, 10 and 20 uA, for a share that may change sign; held as above
     function automatic real parabola(input real at_0, input real at_10, input real at_20, input real at);
         real share;
         share = at / 10e-6;
@@ -138,6 +127,11 @@ module column_model (
         if (share > 3.0) share = 3.0;
         return at_0 * (share - 1.0) * (share - 2.0) / 2.0 - at_10 * share * (share - 2.0)
                + at_20 * share * (share - 1.0) / 2.0;
+    endfunction
+
+    // the same quadratic in the logarithm, for a rate, frequency or quality
+    function automatic real smooth(input real at_0, input real at_10, input real at_20, input real at);
+        return $exp(parabola($ln(at_0), $ln(at_10), $ln(at_20), at));
     endfunction
 
     initial begin
