@@ -760,6 +760,20 @@ error at tt, ss_hot_rhigh_clow, ss_hot_rlow_chigh, ss_cold and ff_cold:
   of the fitted 4 ns: 16.1, 13.2, 13.4 and 14.1% there
 - the copy fitted alone with the same weights, at tt: 20.5%
 
+Column fit that did not settle
+------------------------------
+
+The first cut of the fit of the column's chain ended the model bench with an error at
+ss_hot_rlow_chigh and ff_cold: it had not settled in 200 steps (``signoff sim
+signoff/coolcolumn.toml model``, working tree before b0775c3). Cause: it stopped only when a step
+lowered the sum by less than one part in ten million, and at both corners some parameters end at a
+bound (slow_time at 3 us at ff_cold, copy_lag at 0.3 ns at ss_hot_rlow_chigh). A trace of the same
+fit on a prototype outside the bench, with parameters at their bounds, showed each step, clipped
+back at the bound, lowering the sum by 0.1% or less, a fit that crept in a zig-zag; the bench runs
+themselves were not traced. Fix: it stops at one part in a million or when no parameter moves by more
+than one part in a million, and a parameter at a bound that a step would cross is held out of that
+step (commit b0775c3); both corners then settle, in the figures of Real-number model.
+
 Closed-step fit on the planted fault
 ------------------------------------
 
