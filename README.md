@@ -117,7 +117,10 @@ against 33.8, start-up 44.2 and 42.9 against 22.3), and the settle bench at tt a
 machine afterwards took 86 to 90 CPU-seconds against the 39 of that run. The model bench took 4.05
 and 3.57 CPU-minutes over its five corners, and 4.94 and 3.49 under its planted fault, against 2.79
 and 3.11. At the slower speed a two-core machine would need about 90 minutes, within the two hours
-at which CI stops.
+at which CI stops. A later clean-clone run of commit 124ad07, with the shared documents beside it,
+whose model is the same to the byte and whose other changes are documents, took 1887 s of wall time
+and 201.6 CPU-minutes, exit 0, with the same verdicts and figures (readout 61.6 CPU-minutes, the
+model bench 3.98 and 4.57 under its fault): over the budget as well, on the same slow day.
 
 ## Use
 
