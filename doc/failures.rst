@@ -760,6 +760,16 @@ error at tt, ss_hot_rhigh_clow, ss_hot_rlow_chigh, ss_cold and ff_cold:
   of the fitted 4 ns: 16.1, 13.2, 13.4 and 14.1% there
 - the copy fitted alone with the same weights, at tt: 20.5%
 
+On the schematic the bench's model (``signoff sim signoff/coolcolumn.toml model --schematic``,
+commit b683279) reads 6.1, 16.3, 9.3, 42.4 and 1.9%, every rising edge within 4.4% and both misses
+on falls: the transistors' falls overshoot by 13.5% of the step at ss_hot_rhigh_clow and 2.8% at
+ss_cold at 25 ns, and at ss_cold return on a tail of 0.13% at 60 ns. A copy of the settle deck at
+ss_cold with the core's nodes saved, run outside the bench on the extracted netlist, puts the
+difference between the edges' tails on the gates of the class AB stage (gn 1.9 mV from its final
+value 100 ns after the rise and 0.5 mV after the fall, gp 0.2 and 0.8 mV); none of the runs that
+the model's parameters come from drives that stage through a full-scale fall, and the model was not
+changed.
+
 Column fit that did not settle
 ------------------------------
 

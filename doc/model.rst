@@ -362,7 +362,7 @@ ff_cold            0.000, 0.002, 0.007; 3 us    2.44, 1.78, 2.63; 11.1 ns    0.5
 
 model_agreement (10%) is met at tt, ss_hot_rhigh_clow, ss_hot_rlow_chigh and ff_cold and missed at
 ss_cold (16.8%); the row stays in ``signoff/pending``. model_settling (88 ns) is met everywhere, 64.7
-ns worst. The schematic (``--schematic``) was not run with this model.
+ns worst.
 
 What is left: the falling edge at ss_cold. The transistors fall faster, 17% of the step short at
 19 ns against the model's 44%, reach -0.6% at 25 ns, dip to -1.3% at 31 ns, and then lie 0.12% over
@@ -371,7 +371,18 @@ fall approaches from below and sits on a tail of 0.08% from 65 ns, inside the ba
 The transistors' falls carry more tail than their rises, 0.08 against 0.06% of the step at 100 ns
 on the full-scale edges and 0.011% more on each 10 uA fall of the 600 ns half-scale steps, where
 the model's parts, linear in the signal, carry the same on both; and the bump at 58 to 61 ns is
-0.002% over the band. Attempts are in Design failures (Open: model agreement at five corners).
+0.002% over the band. The gates of the class AB stage are the nodes whose residues differ most
+between the edges: 100 ns after the edge gn lies 1.9 mV from its final value after the rise and
+0.5 mV after the fall, gp 0.2 and 0.8 mV, against 2.8 and 3.3 mV on node A (a copy of the model
+bench's settle deck at ss_cold with the core's nodes saved, run outside the bench on the netlist of
+the run above). Attempts are in Design failures (Open: model agreement at five corners).
+
+With every block as its schematic (the same bench with ``--schematic``, commit b683279, whose core
+and model are those above) the row reads 6.1, 16.3, 9.3, 42.4 and 1.9% at tt, ss_hot_rhigh_clow,
+ss_hot_rlow_chigh, ss_cold and ff_cold. Every rising edge is within 4.4%; the misses are falling
+edges, 45.6 against 54.5 ns at ss_hot_rhigh_clow and 41.7 against 72.3 ns at ss_cold, where the
+transistors' falls overshoot by 13.5% and 2.8% of the step at 25 ns; at ss_cold they come back on
+a tail of 0.13% at 60 ns, where the model's lies at 0.10%. model_settling is met, 55.5 ns worst.
 
 Long records
 ------------
