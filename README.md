@@ -120,7 +120,13 @@ and 3.11. At the slower speed a two-core machine would need about 90 minutes, wi
 at which CI stops. A later clean-clone run of commit 124ad07, with the shared documents beside it,
 whose model is the same to the byte and whose other changes are documents, took 1887 s of wall time
 and 201.6 CPU-minutes, exit 0, with the same verdicts and figures (readout 61.6 CPU-minutes, the
-model bench 3.98 and 4.57 under its fault): over the budget as well, on the same slow day.
+model bench 3.98 and 4.57 under its fault): over the budget as well, on the same slow day. The
+clean-clone run of commit c22489a, whose code is that of 124ad07 and whose other changes are
+documents, with the shared documents beside it, took 2089 s of wall time and 227.0 CPU-minutes,
+exit 0, with the same verdicts and figures (readout 73.7, start-up 56.2 CPU-minutes): over the
+budget again. The settle bench at tt alone on the idle machine just after it took 104 CPU-seconds
+against the 39 of the 6a5cbd7 run; at that speed a two-core machine would need about 115 minutes,
+close to the two hours at which CI stops.
 
 ## Use
 
