@@ -200,10 +200,9 @@ points to fit, on nan, and when the fit does not settle in 100 steps.
 
 ``transfer_step(f, transfer, times)`` returns the step of a transfer function by its sine integral,
 2 / pi times the integral of Re H(w) sin(w t) / w, with H flat below the sweep and zero above it, on
-a log grid up to 1 MHz and a 20 kHz grid above; ``closed_loop_step(f, loop_gain, times, lag)`` is
-that step for T / (1 + T) through a first-order lag. Both fail on a sweep that is not rising, holds
-fewer than ten points or not 1 MHz, on a value that is zero, nan or infinite, and on times not after
-the step. ``column_step(column, lag, times)`` returns the step of the model's small-signal chain
+a log grid up to 1 MHz and a 20 kHz grid above. It fails on a sweep that is not rising, holds fewer
+than ten points or not 1 MHz, on a value that is zero, nan or infinite, and on times not after the
+step. ``column_step(column, lag, times)`` returns the step of the model's small-signal chain
 (Real-number model) in closed form from its eigenvalues, and fails on a column of other than eight
 numbers, a time or rate that is not positive, and a loop that closes unstable.
 ``fit_column_steps(times, steps, lag, starts)`` fits that chain to one normalised step at each

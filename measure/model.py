@@ -109,17 +109,6 @@ def transfer_step(f, transfer, times):
     return np.array(steps)
 
 
-def closed_loop_step(f, loop_gain, times, lag=0.0):
-    # step of T / (1 + T) through a first-order lag
-    f = np.asarray(f, dtype=float)
-    loop_gain = np.asarray(loop_gain, dtype=complex)
-    if f.shape != loop_gain.shape or not np.all(np.isfinite(loop_gain)) or np.any(loop_gain == -1):
-        raise MeasureError("the loop gain is not finite, or is -1 at some frequency, or its sweep differs")
-    if lag < 0:
-        raise MeasureError("the lag is negative")
-    return transfer_step(f, loop_gain / (1 + loop_gain) / (1 + 2j * np.pi * f * lag), times)
-
-
 def column_step(column, lag, times):
     # step of the model's small-signal chain: the loop bandwidth / s * resonance^2 / (s^2 + s
     # resonance / quality + resonance^2) closed; its current I with a slow and a mid part,

@@ -7,8 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasureError
-from measure.model import (closed_loop_step, column_step, fit_column_steps, input_device, lag_time_constant,
-                           resonant_loop, steepest, step_misfit, transfer_step, worst_error_pct)
+from measure.model import (column_step, fit_column_steps, input_device, lag_time_constant, resonant_loop, steepest,
+                           step_misfit, transfer_step, worst_error_pct)
 from measure.settling import FINAL_SPREAD, both_edges
 
 F = np.logspace(3, 9, 241)
@@ -187,13 +187,18 @@ def test_both_edges_refuse_a_moving_final_window():
 STEP_TIMES = np.arange(0.25e-9, 300e-9, 0.25e-9)
 
 
+def closed(loop, lag=0.0):
+    # T / (1 + T) through a first-order lag, as the model bench takes the column
+    return loop / (1 + loop) / (1 + S[:len(loop)] * lag)
+
+
 def test_closed_step_of_an_integrator():
     # T = w / s closes to one pole: 1 - exp(-w t), and through a lag tau of its own value
     # 1 - (w exp(-t / tau) tau - exp(-w t)) / (w tau - 1)
     w, tau = 17 * MHZ, 4e-9
-    step = closed_loop_step(F, w / S, STEP_TIMES)
+    step = transfer_step(F, closed(w / S), STEP_TIMES)
     assert np.max(np.abs(step - (1 - np.exp(-w * STEP_TIMES)))) < 2e-4
-    lagged = closed_loop_step(F, w / S, STEP_TIMES, tau)
+    lagged = transfer_step(F, closed(w / S, tau), STEP_TIMES)
     expected = 1 - (w * tau * np.exp(-STEP_TIMES / tau) - np.exp(-w * STEP_TIMES)) / (w * tau - 1)
     assert np.max(np.abs(lagged - expected)) < 2e-4
 
@@ -205,7 +210,7 @@ def loop_only(bandwidth, resonance, quality):
 
 def test_closed_step_of_the_resonant_loop():
     loop = resonant(17 * MHZ, 60 * MHZ, 1.3)
-    step = closed_loop_step(F, loop, STEP_TIMES, 3e-9)
+    step = transfer_step(F, closed(loop, 3e-9), STEP_TIMES)
     assert np.max(np.abs(step - column_step(loop_only(17 * MHZ, 60 * MHZ, 1.3), 3e-9, STEP_TIMES))) < 5e-4
     # half the bandwidth is another step
     assert np.max(np.abs(step - column_step(loop_only(8.5 * MHZ, 60 * MHZ, 1.3), 3e-9, STEP_TIMES))) > 0.05
@@ -213,11 +218,11 @@ def test_closed_step_of_the_resonant_loop():
 
 def test_closed_step_refuses_a_bad_sweep():
     with pytest.raises(MeasureError):
-        closed_loop_step(F[::-1], resonant(17 * MHZ, 60 * MHZ, 1.3)[::-1], STEP_TIMES)
+        transfer_step(F[::-1], closed(resonant(17 * MHZ, 60 * MHZ, 1.3))[::-1], STEP_TIMES)
     with pytest.raises(MeasureError):
-        closed_loop_step(F[:100], resonant(17 * MHZ, 60 * MHZ, 1.3)[:100], STEP_TIMES)
+        transfer_step(F[:100], closed(resonant(17 * MHZ, 60 * MHZ, 1.3)[:100]), STEP_TIMES)
     with pytest.raises(MeasureError):
-        closed_loop_step(F, np.full(len(F), np.nan), STEP_TIMES)
+        transfer_step(F, closed(np.full(len(F), np.nan)), STEP_TIMES)
 
 
 @pytest.mark.parametrize("tau", [5e-9, 10e-9])
