@@ -124,7 +124,9 @@ model bench 3.98 and 4.57 under its fault): over the budget as well, on the same
 clean-clone run of commit c22489a, whose code is that of 124ad07 and whose other changes are
 documents, with the shared documents beside it, took 2089 s of wall time and 227.0 CPU-minutes,
 exit 0, with the same verdicts and figures (readout 73.7, start-up 56.2 CPU-minutes): over the
-budget again. The settle bench at tt alone on the idle machine just after it took 104 CPU-seconds
+budget again. The clean-clone run of commit deaee52, which removes a measurement function that no
+bench called, took 2211 s and 234.9 CPU-minutes, exit 0, with the same verdicts and figures
+(readout 79.7, start-up 52.0 CPU-minutes): over the budget as well. The settle bench at tt alone on the idle machine just after it took 104 CPU-seconds
 against the 39 of the 6a5cbd7 run; at that speed a two-core machine would need about 115 minutes,
 close to the two hours at which CI stops.
 
