@@ -25,6 +25,8 @@ export SEQUENCER_SDC = $(SEQUENCER_ROOT)/flow/sequencer.sdc
 
 export OR_SEED = 1
 
-# the smallest clock buffers, and no latency balancing behind the clock gate, whose registers share
-# no path with the others: the tree runs at 100 MHz from vddd
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_2 -no_insertion_delay
+# a tree of clkbuf_2 behind the clock gate alone, with no latency balancing, since the gate's
+# registers share no path with the others. clk's five sinks are driven from the port, where the
+# flow's least tree, a root and two leaves, drew about 8 uA of vddd at 100 MHz
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_2 -no_insertion_delay \
+	-dont_use_dummy_load -clk_nets clk_start

@@ -1,4 +1,5 @@
 import json
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -8,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from json_spice import NetlistError, read_kit_ports, subcircuit
+from json_spice import NetlistError, read_kit_ports, read_spef_loads, subcircuit
 
 CASES = ROOT / "tests" / "cases"
 KIT = CASES / "kit_cells.spice"
@@ -139,3 +140,112 @@ def test_command_fails_on_missing_or_garbled_netlist(tmp_path, text):
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert not output.exists()
+
+
+SPEF = CASES / "register.spef"
+
+
+def write_routed(design, spef_text=None, tmp_path=None):
+    path = SPEF
+    if spef_text is not None:
+        path = tmp_path / "register.spef"
+        path.write_text(spef_text)
+    return subcircuit(design, "register", ORDER, read_kit_ports(KIT), "vddd", "vss",
+                      net_loads=read_spef_loads(path), subckt_name="register_routed")
+
+
+def test_spef_loads_in_femtofarads_by_any_name_of_a_net(design):
+    lines = write_routed(design)
+    assert lines[0] == ".subckt register_routed clk rst_n d0 d1 q0 q1 vddd vss"
+    assert lines[5:] == [
+        "cw_d0 d0 vss 1f",
+        "cw__0_ _0_ vss 0.8f",
+        "cw_clk clk vss 2.1f",
+        "cw_rst_n rst_n vss 4f",
+        "cw_q0 q0 vss 3f",
+        "cw_stage3 stage3 vss 2.25f",
+        "cw_q1 q1 vss 3.5f",
+        "cw_d1 d1 vss 1.5f",
+        ".ends",
+    ]
+
+
+def test_spef_in_femtofarads_reads_the_same(design, tmp_path):
+    text = SPEF.read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    text = re.sub(r"(?m)^(\*D_NET \S+|1 \S+) (\S+)$", lambda m: f"{m[1]} {float(m[2]) * 1e3:g}", text)
+    assert write_routed(design, text, tmp_path) == write_routed(design)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("*D_NET *6 0.0035", "*D_NET *6 0.0035x", "capacitance"),
+    ("*D_NET *6 0.0035", "*D_NET *6 -0.0035", "capacitance"),
+    ("*D_NET *6 0.0035", "*D_NET *6", "net line"),
+    ("*D_NET *6 0.0035", "*D_NET *66 0.0035", "name map"),
+    ("*D_NET *6 0.0035", "*D_NET *5 0.0035", "twice"),
+    ("*C_UNIT 1 PF", "*C_UNIT 1 NF", "unit"),
+    ("*C_UNIT 1 PF", "", "before the capacitance unit"),
+    ("*D_NET *6 0.0035", "*D_NET *9 0.0035", "not a net"),
+    ("*D_NET *7 0.004", "*D_NET *7x 0.004", "name map"),
+])
+def test_garbled_spef_fails(design, tmp_path, old, new, message):
+    text = SPEF.read_text()
+    assert old in text
+    with pytest.raises(NetlistError, match=message):
+        write_routed(design, text.replace(old, new), tmp_path)
+
+
+def test_spef_without_a_net_fails(tmp_path):
+    empty = tmp_path / "empty.spef"
+    empty.write_text("*SPEF \"ieee 1481-1999\"\n*C_UNIT 1 PF\n")
+    with pytest.raises(NetlistError, match="no net"):
+        read_spef_loads(empty)
+
+
+def test_signal_net_missing_from_spef_fails(design, tmp_path):
+    text = SPEF.read_text().split("*D_NET *7")[0]
+    with pytest.raises(NetlistError, match="rst_n has no capacitance"):
+        write_routed(design, text, tmp_path)
+
+
+def test_spef_net_that_reaches_no_cell_fails(design, tmp_path):
+    design["modules"]["register"]["netnames"]["spare"] = {"hide_name": 0, "bits": [10]}
+    text = SPEF.read_text() + "\n*D_NET spare 0.001\n*END\n"
+    with pytest.raises(NetlistError, match="reaches no cell"):
+        write_routed(design, text, tmp_path)
+
+
+def test_estimated_and_spef_loads_together_fail(design):
+    with pytest.raises(NetlistError, match="both"):
+        subcircuit(design, "register", ORDER, read_kit_ports(KIT), "vddd", "vss", 2.0, read_spef_loads(SPEF))
+
+
+def test_open_output_takes_its_direction_from_the_cell_module(design):
+    cell = design["modules"]["register"]["cells"]["_3_"]
+    del cell["connections"]["Y"]
+    del cell["port_directions"]["Y"]
+    with pytest.raises(NetlistError, match="input Y"):
+        write(design)
+    design["modules"]["sky130_fd_sc_hd__inv_1"] = {"ports": {"A": {"direction": "input"}, "Y": {"direction": "output"}}}
+    assert "x_3_ d0 vss vss vddd vddd nc__3__Y sky130_fd_sc_hd__inv_1" in write(design)
+
+
+def test_command_with_spef_names_both_sources(tmp_path):
+    output = tmp_path / "register.spice"
+    command = [sys.executable, str(ROOT / "scripts" / "json_spice.py"), str(NETLIST), "-o", str(output),
+               "--top", "register", "--ports", " ".join(ORDER), "--kit-spice", str(KIT), "--name", "register_routed"]
+    done = subprocess.run(command + ["--spef", str(SPEF)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    lines = output.read_text().splitlines()
+    assert str(SPEF) in lines[0]
+    assert lines[1] == ".subckt register_routed clk rst_n d0 d1 q0 q1 vddd vss"
+    assert "cw_stage3 stage3 vss 2.25f" in lines
+    output.unlink()
+    done = subprocess.run(command + ["--spef", str(SPEF), "--wire-load", "2"], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert not output.exists()
+
+
+def test_netlist_name_of_two_nets_fails(design):
+    design["modules"]["register"]["netnames"]["stage[3]"] = {"hide_name": 0, "bits": [4]}
+    with pytest.raises(NetlistError, match="two nets"):
+        write_routed(design)
