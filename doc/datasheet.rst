@@ -106,6 +106,7 @@ THD, 1 to 19 uA at 1 MHz (dB)                       at most -50   -55.5     -55.
 offset sigma, 30 samples (nA)                       at most 100   84.1      75.9                88.7      89.4      extracted
 gain error sigma, 30 samples (%), stretch           at most 0.5   0.387     0.349               0.405     0.412     extracted
 supply current, dark, DAC off (uA)                  at most 400   389.6                                             extracted
+supply current, routed sequencer (uA), own row      at most 400   391.2                                             extracted
 readout error at 10 MHz (% of full scale)           at most 0.1   0.036     0.036     0.026     0.055     0.032     extracted
 smallest test-mode step (LSB)                       at least 0.5  0.977     0.974     0.975     0.978     0.978     extracted
 model settling against the transistors (%)          at most 10    2.2       3.5       3.6       **16.8**  1.7       model
@@ -119,9 +120,11 @@ held shift, 30 mV 10 ns VDD pulse (mV), own row     at most 0.3   **0.723** **0.
 
 Every figure is from ``signoff run signoff/coolcolumn.toml`` on commit 7e78d9a but the two model
 rows, which are from ``signoff sim signoff/coolcolumn.toml model`` at the five corners on commit
-b0775c3, whose core is the same (the misses are on the pending list). The sequencer is simulated on its kit cells extracted from their layouts, with 2 fF
-of estimated wire on each net; the routed block's clock tree is not simulated (Sequencer place and
-route). The settle bench judges each
+b0775c3, whose core is the same (the misses are on the pending list), and the routed sequencer's
+row, which is from ``signoff sim signoff/coolcolumn.toml supply_routed --corner tt`` on commit
+6479725, whose column is the same. The sequencer is simulated on its kit cells extracted from their
+layouts, with 2 fF of estimated wire on each net, but in that row, where it is the routed block with
+each net's extracted capacitance (Sequencer place and route). The settle bench judges each
 edge against the level that OUT reaches 2.25 to 3 us after it. The reference filter is in the bias
 block and the clamp leak comes from the bus clamp's own bench, both on schematics. The sequencer's
 rows are in Sequencer timing.
@@ -136,13 +139,15 @@ clock period                             10 ns        100 MHz
 pixel period                             10 clocks    track high for 8, low for 2
 test, row_sel_in setup to period start   2 ns         required, hold 0 ns
 clock to output                          0.59-1.26 ns transistor level, 20 fF load (Sequencer)
-worst setup slack, routed                0.6408 ns    sky130hd slow and fast Liberty, 5% derate
-worst hold slack, routed                 0.1006 ns    the same
+worst setup slack, routed                0.3268 ns    sky130hd slow and fast Liberty, 5% derate
+worst hold slack, routed                 0.2351 ns    the same
 router violations                        0            the same run
-routed area                              738 um2      50 by 50 um core, 62 cells without fill
+routed area                              719 um2      50 by 50 um core, 58 cells without fill
+clk load, routed                         19 fF        11 fF of pins, 8 fF of wire, no clock buffer
 ======================================== ============ ============================================
 
-The slack and violations are from the seq_flow bench (the stock OpenROAD flow on sky130hd, in the same run).
+The slack and violations are from the seq_flow bench (the stock OpenROAD flow on sky130hd), run by
+``signoff sim signoff/coolcolumn.toml seq_flow`` on commit 6479725.
 The self-checking bench around the sequencer and the real-number model (seq_bench, Icarus) found
 0 failed checks and 0 unknown outputs after reset, on the RTL and on the
 synthesised gate netlist.
@@ -151,11 +156,14 @@ Supply current and area
 -----------------------
 
 The column draws 389.6 uA from vdd and vddd at tt with the pixel dark and the test DAC off,
-sequencer included, on its kit cells extracted from their layouts. The routed sequencer's clock
-tree, three sky130_fd_sc_hd__clkbuf_2 at 100 MHz, is not in that figure and would add about 10 uA
-(Sequencer place and route). The drawn core (coa, with its booster, auxiliary amplifiers and bus clamp)
-covers 104,854 um2 (``signoff run signoff/coa.toml``, DRC clean, LVS matched). The routed sequencer
-takes 738 um2.
+sequencer included, on its kit cells extracted from their layouts. With the sequencer as its routed
+block (the flow's final netlist, each net with its capacitance from the flow's extraction, on the
+same extracted cells) it draws 391.2 uA, 370.5 uA of it from vdd and 20.7 uA from vddd (a copy of
+the supply_routed deck that writes both supplies, commit 6479725, outside CI). The clock driver
+outside the column charges clk's routed 19 fF, 3.5 uA at 100 MHz and 1.8 V, which neither figure
+counts, as it counts neither the pixel nor the tester's references. The drawn core (coa, with its
+booster, auxiliary amplifiers and bus clamp) covers 104,854 um2 (``signoff run signoff/coa.toml``,
+DRC clean, LVS matched). The routed sequencer takes 719 um2.
 
 Supply rejection
 ----------------

@@ -282,3 +282,8 @@ results and the documents named there.
      - medium
      - slow and mid parts and the copy's lag, fitted to T / (1 + T) times the copy at three currents
      - model_agreement row at five corners (model bench)
+   * - The supply row reads the synthesised sequencer, not the routed block
+     - tt: three clkbuf_2 and a dummy load on clk at 100 MHz, 402.35 uA
+     - medium
+     - no tree on clk; the gate's tree alone
+     - supply_routed row at tt

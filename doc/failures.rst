@@ -1667,9 +1667,35 @@ simulates the sequencer on its cells extracted from their layouts, with 2 fF of 
 each net.
 
 The flow's clock tree synthesis then balanced the gate's latency with eleven clkbuf_8, eight of
-them at 100 MHz, where the tree had three before the gate; its tree is now built from clkbuf_2
-without that balancing (Sequencer place and route).
+them at 100 MHz, where the tree had three before the gate; its tree was then built from clkbuf_2
+without that balancing, and the next entry takes the tree off clk.
 
-The supply row reads 389.6 uA at tt (signoff run of commit 7e78d9a). The routed block's clock tree
-is not in the bench; its three clkbuf_2 at 100 MHz would add about 10 uA (Sequencer place and
-route).
+The supply row reads 389.6 uA at tt (signoff run of commit 7e78d9a).
+
+Supply current with the routed sequencer's clock tree
+-----------------------------------------------------
+
+The supply bench simulates the synthesised sequencer, so the routed block's clock tree was never in
+a supply figure. The supply_routed bench, which has the flow's final netlist with each net's
+extracted capacitance on the kit cells extracted from their layouts, read 402.35 uA at tt against
+the limit of 400 (commit 0d0d34b's flow), 370.48 uA from vdd and 31.87 uA from vddd (a copy of the
+deck that writes both supplies, outside CI). Cause: the flow's tree synthesis built a root and two
+leaves of clkbuf_2 on clk, and a dummy load inverter on one leaf, all running at 100 MHz from vddd,
+for five sinks that lie within 40 um of each other. The leaves also took over the charge of the
+flip-flops' clock pins and wiring, which the synthesised netlist's clock source outside the column
+had carried.
+
+Three trees were run, each a flow run and the supply_routed deck at tt:
+
+=======================================  ==========  ==========================================
+Tree on clk                              Supply      Flow
+=======================================  ==========  ==========================================
+root and two leaves, no dummy load       401.02 uA   slack as before
+root and two leaves of clkbuf_1          399.41 uA   setup slack 0.0746 ns at the slow corner
+none, the gate's tree alone              391.17 uA   setup 0.3268 ns, hold 0.2351 ns, 0 violations
+=======================================  ==========  ==========================================
+
+Fix: the tree is built behind the clock gate alone (``-clk_nets clk_start``, no dummy load), so the
+port drives clk's four flip-flops and the gate. The column draws 391.2 uA at tt with the routed
+block (vddd 20.70 uA), and clk presents 19 fF to the driver outside it, which that driver charges
+with 3.5 uA at 100 MHz (Sequencer place and route).

@@ -27,10 +27,12 @@ SKIP_CTS_REPAIR_TIMING          1                                           repa
 POST_CTS_TCL                    flow/post_cts.tcl                           constraints read again on the built tree
 OR_SEED                         1                                           the router's only seed
 NUM_CORES                       2                                           given by run.sh
-CTS_ARGS                        -buf_list sky130_fd_sc_hd__clkbuf_2,        the smallest clock buffers, and no extra
-                                -no_insertion_delay, with the flow's        delay to balance the clock gate's
-                                sink clustering and clock net repair        latency, since its registers share no
-                                                                            path with the others
+CTS_ARGS                        -clk_nets clk_start,                        a tree behind the clock gate alone, so
+                                -buf_list sky130_fd_sc_hd__clkbuf_2,        that clk's five sinks are driven from
+                                -no_insertion_delay,                        the port; no dummy load and no delay
+                                -dont_use_dummy_load, with the flow's       to balance the gate's latency, since
+                                sink clustering and clock net repair        its registers share no path with the
+                                                                            others
 ==============================  ==========================================  ==========================================
 
 The kit has no cell Liberty at the specification's 1.71 V and 85 C, nor at 1.89 V and 0 C. The
@@ -77,37 +79,55 @@ scratch session, it listed three violations.
 Results
 -------
 
-From the seq_flow bench of ``signoff run signoff/coolcolumn.toml`` on commit 7e78d9a, with the clock
-gate and the configuration above (no corners). The flow took 66 s on two threads.
+From the seq_flow bench of ``signoff sim signoff/coolcolumn.toml seq_flow`` on commit 6479725, with
+the clock gate and the configuration above (no corners). The flow took 84 s on two threads.
 
 =========================  ===============  ========  ========  =================
 Figure                     Limit            slow      fast      printed (worst)
 =========================  ===============  ========  ========  =================
-setup slack (ns)           at least 0       0.6408    1.4479    0.6408
-hold slack (ns)            at least 0       0.3471    0.1006    0.1006
+setup slack (ns)           at least 0       0.3268    1.4919    0.3268
+hold slack (ns)            at least 0       0.6295    0.2351    0.2351
 router violations          at most 0                            0
 =========================  ===============  ========  ========  =================
 
 =========================  ==============================================================
 Item                       Value
 =========================  ==============================================================
-design area                738 um2, 30% of the core
-cells, without fill        62: 12 flip-flops, the clock gate, 23 gates, 20 repair buffers
+design area                719 um2, 30% of the core
+cells, without fill        58: 12 flip-flops, the clock gate, 22 gates, 20 repair buffers
                            (14 sky130_fd_sc_hd__clkdlybuf4s15_1, 6 dlygate4sd3_1),
-                           6 clock buffers
-clock tree                 sky130_fd_sc_hd__clkbuf_2, a root and two leaves on clk (four
-                           flip-flops and the gate) and the same on the gated clock (eight
-                           flip-flops)
-wire                       839 um; 119 fF over 70 nets in 6_final.spef, 1.70 fF a net
+                           3 clock buffers
+clock tree                 none on clk, whose port drives four flip-flops and the gate;
+                           sky130_fd_sc_hd__clkbuf_2, a root and two leaves, on the gated
+                           clock (eight flip-flops)
+clk load                   11.3 fF of pins (tt Liberty) and 8.07 fF of wire
+wire                       804 um; 110 fF over 67 nets in 6_final.spef, 1.64 fF a net
 =========================  ==============================================================
 
-With the flow's default tree synthesis the gate's registers got a tree of their own and the others
-a chain of three delay buffers to match its latency, eleven sky130_fd_sc_hd__clkbuf_8 of which eight
-ran at 100 MHz (seq_flow run before CTS_ARGS was set). The repair buffers hold the input ports'
-hold times at the fast corner. The flow synthesises the RTL with its own Yosys script, where
-``scripts/synth.tcl`` gives 34 cells (434 um2). The transistor-level benches simulate the latter,
-with 2 fF of estimated wire on each net, so neither the routed netlist nor its clock tree is what
-they simulate.
+With clk given to it as well, the flow's tree synthesis built a root and two leaves on it with
+either clustering setting tried, and a dummy load inverter unless told not to: three clkbuf_2 at
+100 MHz, which the supply_routed bench read as 402.35 uA at tt against the limit of 400 (Design
+failures, Supply current with the routed sequencer's clock tree). Without the tree, the four flip-flops and
+the gate lie within 40 um of each other, so the port's own wire sets their skew. The gated clock
+runs at 10 MHz, so its tree costs little. The repair buffers hold the input ports' hold times at the
+fast corner. The flow synthesises the RTL with its own Yosys script, where ``scripts/synth.tcl``
+gives 34 cells (434 um2).
+
+Routed netlist in the column
+----------------------------
+
+``make`` runs ``flow/run.sh`` once more in ``build/flow`` and turns its ``6_final.v`` into
+``build/sequencer_routed.spice``, the subcircuit ``sequencer_routed``. Yosys reads the netlist
+against the tt Liberty and writes it as JSON with the modules of the cells it uses, and
+``scripts/json_spice.py --spef`` writes each cell as for the synthesised netlist and puts on each
+signal net one capacitor to vss of its total capacitance in ``6_final.spef``. The script stops on a
+SPEF net that the netlist lacks or that reaches no cell, a signal net that the SPEF lacks, an unknown
+name-map reference, a repeated net, and a capacitance or unit that it cannot read. An output that the
+netlist leaves open gets a node of its own, with the direction taken from the cell's module. The
+kit cells are extracted from their layouts as for the other netlist
+(``build/sequencer_routed_cells.spice``). The supply_routed bench simulates this netlist in the column
+(Datasheet, Supply current and area). Every other transistor-level bench simulates the synthesised
+netlist with 2 fF of estimated wire a net.
 
 Traps
 -----
@@ -120,7 +140,4 @@ Traps
 - The sky130hd items of the flow's known traps concern SRAMs and sky130_fd_sc_hd__conb_1. The
   routed netlist has neither, so no padding or run-time copy is set.
 
-The flow's GDS was not run through KLayout's or Magic's DRC, nor LVS, and the routed netlist was
-not simulated. One sky130_fd_sc_hd__clkbuf_2 with 10 fF on its output draws 3.3 uA of vddd at
-100 MHz (extracted cell, tt, a deck outside the project), so the three buffers that run at 100 MHz
-would add about 10 uA to the supply current that the supply bench reads.
+The flow's GDS was not run through KLayout's or Magic's DRC, nor LVS.

@@ -108,7 +108,7 @@ path is 0.93 ns against the 10 ns clock. The required values in the table
 leave margin for clock skew on the chip; the hold limit of 0 ns assumes
 the driver's clock skew to ``clk`` is smaller than its own clock-to-output
 delay.
-The placed and routed block, with its clock tree and a 5% derate, meets
+The placed and routed block, with its extracted wiring and a 5% derate, meets
 the table's setup, hold, recovery and removal times at both of these
 views (Sequencer place and route).
 
@@ -118,7 +118,8 @@ Loads
 ========================  =====================================
 Pin                       Load or drive (tt, liberty)
 ========================  =====================================
-clk                       11 fF, 4 flip-flops and the clock gate
+clk                       11 fF, 4 flip-flops and the clock gate;
+                          19 fF routed, with 8 fF of wire
 rst_n                     43 fF
 test                      14 fF
 row_sel_in[i]             1.5 fF
@@ -126,6 +127,9 @@ outputs                   sky130_fd_sc_hd__dfrtp_1 Q, at most 0.17 pF
 ========================  =====================================
 
 An output line longer than that limit needs a kit buffer outside the block.
+The routed block has no buffer on clk (Sequencer place and route), so the
+chip's clock driver charges the routed 19 fF itself, 3.5 uA at 100 MHz and
+1.8 V.
 
 Implementation
 --------------
@@ -163,7 +167,7 @@ constant on a pin, a port order that does not name each port once, and
 node names that are equal when case is ignored. Driven and undriven nets
 are checked by ``check -assert`` in the synthesis script. ``--wire-load``
 puts an estimated wire capacitance on every signal net: 2 fF, above the
-mean net capacitance of the routed block (1.70 fF over its 70 nets in the
+mean net capacitance of the routed block (1.64 fF over its 67 nets in the
 flow's ``6_final.spef``, Sequencer place and route).
 
 The kit's cell SPICE carries neither junction areas nor wiring. ``make

@@ -43,12 +43,13 @@ the sigma of 30 samples and run at four corners. A figure in bold misses and sta
 | offset sigma (nA) | at most 100 | 84.1 | 75.9 | | 88.7 | 89.4 |
 | gain error sigma (%), stretch | at most 0.5 | 0.387 | 0.349 | | 0.405 | 0.412 |
 | supply current, dark, DAC off (uA) | at most 400 | 389.6 | | | | |
+| supply current with the routed sequencer (uA), own row | at most 400 | 391.2 | | | | |
 | readout error at 10 MHz (% of full scale) | at most 0.1 | 0.036 | 0.036 | 0.026 | 0.055 | 0.032 |
 | smallest test-mode step (LSB) | at least 0.5 | 0.977 | 0.974 | 0.975 | 0.978 | 0.978 |
 | model settling against the transistors (%), model | at most 10 | 2.2 | 3.5 | 3.6 | **16.8** | 1.7 |
 | model settling (ns), model | at most 88 | 54.9 | 64.7 | 59.6 | 53.8 | 50.1 |
 | sequencer bench failures and unknown outputs after reset | 0 and 0 | 0, 0 | | | | |
-| routed sequencer: setup and hold slack (ns), violations | at least 0, 0 | 0.6408, 0.1006, 0 | | | | |
+| routed sequencer: setup and hold slack (ns), violations | at least 0, 0 | 0.3268, 0.2351, 0 | | | | |
 | least current of the nfet cascodes, 0 to 20 uA (uA), own row | at least 1 | 1.52 | 1.56 | 1.56 | 1.51 | 1.50 |
 | reference filter time constant (us), own row | at least 1 | 1.46 | 1.47 | 1.40 | 1.78 | 1.13 |
 | bus clamp leak, bus 10 mV down (nA), own row | at most 20 | 0.73 | 1.05 | 7.82 | 0.11 | 1.13 |
@@ -57,8 +58,11 @@ the sigma of 30 samples and run at four corners. A figure in bold misses and sta
 
 The reference filter is in the bias block and the clamp leak comes from the bench of the bus clamp
 alone, both schematics. The sequencer's rows have no corner: its bench runs in Icarus and its flow
-times the kit's slow and fast Liberty with a 5% derate. The supply figure leaves out the routed
-sequencer's clock tree, about 10 uA more (Sequencer place and route). The core alone (`signoff run
+times the kit's slow and fast Liberty with a 5% derate. The routed sequencer's three rows and the
+supply current with it are from `signoff sim` of the seq_flow and supply_routed benches on commit
+6479725, whose column is the same; that supply row simulates the flow's final netlist with each
+net's extracted capacitance, where every other bench has the synthesised netlist with 2 fF of
+estimated wire a net (Sequencer place and route). The core alone (`signoff run
 signoff/coa.toml` on the same commit): DRC clean in the kit's KLayout deck and Magic's full rules,
 LVS matched, 104,854 um2, loop_pm 61.3 degrees worst at ff_cold. The offset sigma sits near the
 specification's limit: 96.4 nA at ff_cold from 100 samples on the schematic (Offset budget).
