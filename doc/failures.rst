@@ -1685,7 +1685,7 @@ for five sinks that lie within 40 um of each other. The leaves also took over th
 flip-flops' clock pins and wiring, which the synthesised netlist's clock source outside the column
 had carried.
 
-Three trees were run, each a flow run and the supply_routed deck at tt:
+Three settings of the tree synthesis were run, each a flow run and the supply_routed deck at tt:
 
 =======================================  ==========  ==========================================
 Tree on clk                              Supply      Flow

@@ -134,6 +134,15 @@ bench called, took 2211 s and 234.9 CPU-minutes, exit 0, with the same verdicts 
 against the 39 of the 6a5cbd7 run; at that speed a two-core machine would need about 115 minutes,
 close to the two hours at which CI stops.
 
+The clean-clone run of commit b8c7afb, which adds the supply_routed bench and the flow run in
+`make` that builds its netlist, with the shared documents beside the clone, took 1796 s of wall time
+and 173.9 CPU-minutes (`/usr/bin/time -v`), exit 0, with `SIGNOFF PASS` for coa and `SIGNOFF OPEN`
+for the column, the open rows model agreement at ss_cold and supply disturbance; 164.4 CPU-minutes
+by bench and corner, of which readout took 54.7, start-up 39.9, supply_routed 3.0 and the flow in
+`make` 0.8. It is over the budget. The supply bench at tt alone, on the idle machine that day, took
+141 CPU-seconds against the 81 of the 6a5cbd7 run; at the run's speed a two-core machine would need
+about 90 minutes.
+
 ## Use
 
 The project needs the kit at `$PDK_ROOT` (sky130A), ngspice 45, Yosys with the sky130_fd_sc_hd
