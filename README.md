@@ -140,7 +140,7 @@ and 173.9 CPU-minutes (`/usr/bin/time -v`), exit 0, with `SIGNOFF PASS` for coa 
 for the column, the open rows model agreement at ss_cold and supply disturbance; 164.4 CPU-minutes
 by bench and corner, of which readout took 54.7, start-up 39.9, supply_routed 3.0 and the flow in
 `make` 0.8. It is over the budget. The supply bench at tt alone, on the idle machine that day, took
-141 CPU-seconds against the 81 of the 6a5cbd7 run; at the run's speed a two-core machine would need
+142 CPU-seconds against the 81 of the 6a5cbd7 run; at the run's speed a two-core machine would need
 about 90 minutes.
 
 ## Use
