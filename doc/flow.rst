@@ -107,11 +107,11 @@ wire                       804 um; 110 fF over 67 nets in 6_final.spef, 1.64 fF 
 With clk given to it as well, the flow's tree synthesis built a root and two leaves on it with
 either clustering setting tried, and a dummy load inverter unless told not to: three clkbuf_2 at
 100 MHz, which the supply_routed bench read as 402.35 uA at tt against the limit of 400 (Design
-failures, Supply current with the routed sequencer's clock tree). Without the tree, the four flip-flops and
-the gate lie within 40 um of each other, so the port's own wire sets their skew. The gated clock
-runs at 10 MHz, so its tree costs little. The repair buffers hold the input ports' hold times at the
-fast corner. The flow synthesises the RTL with its own Yosys script, where ``scripts/synth.tcl``
-gives 34 cells (434 um2).
+failures, Supply current with the routed sequencer's clock tree). Without the tree, the four
+flip-flops and the gate lie within 40 um of each other, so the port's own wire sets their skew. The
+gated clock runs at 10 MHz, so its tree costs little. The repair buffers hold the input ports' hold
+times at the fast corner. The flow synthesises the RTL with its own Yosys script, where
+``scripts/synth.tcl`` gives 34 cells (434 um2).
 
 Routed netlist in the column
 ----------------------------
